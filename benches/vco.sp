@@ -1,0 +1,241 @@
+vco bench: 16 bands of vco + vcobuf over vctrl 0.45 to 1.25 V
+* One slice per run: vco on tie-off band sources, its vcobuf, and the gates the buffer drives.
+* Overlap of adjacent bands is (fmax(b+1) - fmin(b)) / fmin(b) * 100, with band b+1 the slower one.
+
+.option method=trap klu
+
+.param vstart=0.85
+
+* kit device shorthand with the symbols' junction areas
+.subckt kn d g s b w=1 l=0.15
+X1 d g s b sky130_fd_pr__nfet_01v8 L={l} W={w} nf=1 ad={w*0.29} as={w*0.29} pd={2*(w+0.29)} ps={2*(w+0.29)} nrd={0.29/w} nrs={0.29/w} sa=0 sb=0 sd=0 mult=1 m=1
+.ends
+.subckt kp d g s b w=2 l=0.15
+X1 d g s b sky130_fd_pr__pfet_01v8 L={l} W={w} nf=1 ad={w*0.29} as={w*0.29} pd={2*(w+0.29)} ps={2*(w+0.29)} nrd={0.29/w} nrs={0.29/w} sa=0 sb=0 sd=0 mult=1 m=1
+.ends
+.subckt kpl d g s b w=8 l=1
+X1 d g s b sky130_fd_pr__pfet_01v8_lvt L={l} W={w} nf=1 ad={w*0.29} as={w*0.29} pd={2*(w+0.29)} ps={2*(w+0.29)} nrd={0.29/w} nrs={0.29/w} sa=0 sb=0 sd=0 mult=1 m=1
+.ends
+
+.subckt slice vsrc b0 b1 b2 b3 pbias vddr vddb out outb vdd vss
+* vctrl through the filter's R3
+Xr3 vsrc vctrl vss sky130_fd_pr__res_high_po_1p41 L=43 mult=1 m=1
+* ivco from the bias mirror
+Xpi ivco pbias vdd vdd kpl w=8 l=1
+Xvco vctrl b0 b1 b2 b3 ivco ck ckb vddr vss vco
+Xbuf ck ckb out outb vddb vss vcobuf
+* first 2/3 cell clock input (about 5 fF)
+Xtn t out vss vss kn w=1
+Xtp t out vdd vdd kp w=2
+* divide-by-two clock inputs (about 10 fF a side)
+Xdn1 d1 out vss vss kn w=2
+Xdp1 d1 out vdd vdd kp w=4
+Xdn2 d2 outb vss vss kn w=2
+Xdp2 d2 outb vdd vdd kp w=4
+.ends
+
+V1 vdd 0 {vdd}
+Vc vc 0 {vstart}
+Xrc vc vsrc 0 sky130_fd_pr__res_high_po_1p41 L=4.3 mult=1 m=1
+
+* 10 uA bias reference
+Xpb pbias pbias vdd vdd kpl w=8 l=1
+Xrb pbias 0 0 sky130_fd_pr__res_high_po_0p35 L=122 mult=1 m=1
+
+* band code driven by tie-off sources, supplies metered
+Vr vdd vr 0
+Vb vdd vb 0
+Vt0 b0 0 0
+Vt1 b1 0 0
+Vt2 b2 0 0
+Vt3 b3 0 0
+Xs vsrc b0 b1 b2 b3 pbias vr vb o ob vdd 0 slice
+
+* kick the ring into its differential mode
+.ic v(xs.xvco.a1)=0 v(xs.xvco.b1)={vdd}
+
+.control
+set num_threads=1
+save v(vdd) v(o) v(ob) i(vr) i(vb)
+let nv = 7
+let ftab = vector(112)*0
+let ptab = vector(112)*0
+let btab = vector(112)*0
+let fails = 0
+let vddv = 0
+let vh = 0
+let bi = 0
+let bit0 = 0
+let bit1 = 0
+let bit2 = 0
+let bit3 = 0
+let k = 0
+let vn = 0
+let fx = 0
+let span = 0
+let good = 0
+op
+let vddv = v(vdd)
+let vh = vddv/2
+destroy
+
+foreach b 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
+  let bi = $b
+  let bit0 = bi - 2*floor(bi/2)
+  let bit1 = floor(bi/2) - 2*floor(bi/4)
+  let bit2 = floor(bi/4) - 2*floor(bi/8)
+  let bit3 = floor(bi/8)
+  alter vt0 dc = $&bit0*$&vddv
+  alter vt1 dc = $&bit1*$&vddv
+  alter vt2 dc = $&bit2*$&vddv
+  alter vt3 dc = $&bit3*$&vddv
+  let k = 0
+  foreach v 045 050 065 085 105 120 125
+    let vn = $v/100
+    alter vc dc = $&vn
+
+    * three periods after 5 ns of start-up, with one longer retry for a slow ring
+    let span = 24n
+    let t1 = -1
+    let t4 = -1
+    while span < 100n
+      tran 12p $&span
+      let t1 = -1
+      let t4 = -1
+      meas tran t1 when v(o)=$&vh rise=1 td=5n
+      meas tran t4 when v(o)=$&vh rise=4 td=5n
+      if t1 > 0 and t4 > t1
+        let span = 1
+      else
+        let span = span*3
+      end
+    end
+    let good = 1
+    if t1 < 0 or t4 <= t1
+      echo "ERROR: band $b vctrl $&vn no oscillation at out"
+      let fails = fails + 1
+      let good = 0
+      let t1 = 5n
+      let t4 = 20n
+    end
+    let ir = -1
+    let ib = -1
+    let hi = -1
+    let lo = 99
+    let hib = -1
+    let lob = 99
+    meas tran ir avg i(vr) from=$&t1 to=$&t4
+    meas tran ib avg i(vb) from=$&t1 to=$&t4
+    meas tran hi max v(o) from=$&t1 to=$&t4
+    meas tran lo min v(o) from=$&t1 to=$&t4
+    meas tran hib max v(ob) from=$&t1 to=$&t4
+    meas tran lob min v(ob) from=$&t1 to=$&t4
+    if ir <= 0 or ib <= 0
+      echo "ERROR: band $b vctrl $&vn supply current not measured"
+      let fails = fails + 1
+    end
+    if hi < 0.9*vddv or hib < 0.9*vddv or lo > 0.1*vddv or lob > 0.1*vddv
+      echo "ERROR: band $b vctrl $&vn vcobuf output not full swing"
+      let fails = fails + 1
+    end
+    let fx = 3/(t4-t1)/1e6
+    let ftab[bi*nv+k] = fx
+    let ptab[bi*nv+k] = ir*vddv*1e3
+    let btab[bi*nv+k] = ib*vddv*1e3
+    if good = 1
+      echo "f_b{$b}_v{$v} = $&fx"
+    end
+    let k = k + 1
+    destroy
+  end
+end
+
+if fails > 0
+  echo "ERROR: $&fails measurements failed, summary figures withheld"
+else
+  let fmin = vector(16)
+  let fmax = vector(16)
+  let gerr = 0
+  let tmin = 1e9
+  foreach b 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
+    let bi = $b
+    let fmin[bi] = vecmin(ftab[bi*nv,bi*nv+nv-1])
+    let fmax[bi] = vecmax(ftab[bi*nv,bi*nv+nv-1])
+    let tune = (fmax[bi]/fmin[bi]-1)*100
+    if tune < tmin
+      let tmin = tune
+    end
+
+    * secant 0.50 to 1.20 V against each local segment inside it
+    let kv = (ftab[bi*nv+5]-ftab[bi*nv+1])/0.70
+    let seg = vector(4)
+    let seg[0] = (ftab[bi*nv+2]-ftab[bi*nv+1])/0.15
+    let seg[1] = (ftab[bi*nv+3]-ftab[bi*nv+2])/0.20
+    let seg[2] = (ftab[bi*nv+4]-ftab[bi*nv+3])/0.20
+    let seg[3] = (ftab[bi*nv+5]-ftab[bi*nv+4])/0.15
+    let err = vecmax(abs(seg/kv-1))*100
+    if err > gerr
+      let gerr = err
+    end
+    echo "kvco_b{$b} = $&kv"
+  end
+
+  * overlap of each band with the next slower one
+  let omin = 1e9
+  let bi = 0
+  while bi < 15
+    let ov = (fmax[bi+1]-fmin[bi])/fmin[bi]*100
+    if ov < omin
+      let omin = ov
+    end
+    let bi = bi + 1
+  end
+
+  * 50 MHz steps that no band covers
+  let miss = 0
+  let target = 500
+  while target < 1001
+    let hit = 0
+    let bi = 0
+    while bi < 16
+      if fmin[bi] <= target and fmax[bi] >= target
+        let hit = 1
+      end
+      let bi = bi + 1
+    end
+    if hit = 0
+      let miss = miss + 1
+      echo "unreachable: $&target MHz"
+    end
+    let target = target + 50
+  end
+
+  * power at the point nearest 800 MHz
+  let dist = abs(ftab-800)
+  let near = 0
+  let i = 0
+  while i < 112
+    if dist[i] < dist[near]
+      let near = i
+    end
+    let i = i + 1
+  end
+  let flo = vecmin(ftab)
+  let fhi = vecmax(ftab)
+  let fnear = ftab[near]
+  let pring = ptab[near]
+  let pbuf = btab[near]
+  let bnear = floor(near/nv)
+  echo "power point: band $&bnear at $&fnear MHz"
+  echo "f_low_mhz = $&flo"
+  echo "f_high_mhz = $&fhi"
+  echo "overlap_min_pct = $&omin"
+  echo "unreachable_steps = $&miss"
+  echo "tuning_min_pct = $&tmin"
+  echo "gain_err_max_pct = $&gerr"
+  echo "ring_power_mw = $&pring"
+  echo "vcobuf_power_mw = $&pbuf"
+end
+.endc
+
+.end

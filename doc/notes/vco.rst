@@ -1,0 +1,144 @@
+Ring oscillator and buffer notes
+================================
+
+The ring is three pseudo-differential stages of lvt inverters with cross-coupled
+inverters at 0.3 of their size between the two halves. The pull-ups sit on a
+supply node (vring) fed by a PMOS mirror at 12 times a reference current, and
+vring carries 0.8 pF of MIM decoupling. The reference current is a fixed part
+(15 times ivco) plus a V-to-I, a wide nfet_01v8_lvt with 5.3 k of res_high_po
+in its source. About three quarters of the ring current at vctrl 0.85 V is the
+fixed part, because a degenerated NMOS conducts almost nothing at 0.45 V and
+alone would tune a band by a factor of three or more. Every ring node carries a
+binary bank of cap_mim_m3_1 units (4.5 um square) switched to vss by nfet_01v8
+switches of 2 um per unit, and 5 fF of estimated wire load.
+
+The vcobuf couples each ring output through 32 fF into a small self-biased
+inverter (100 k of res_high_po from output to input), so the trip point follows
+the ring swing instead of a fixed threshold. Two more inverters bring the
+signal to full swing, with weak cross-coupling at the middle stage.
+
+All figures below are from the schematic with wire load estimates, bench
+``vco``, run by ``signoff sim signoff/clockgen.toml vco --corner C --out
+build/work/vco/so_C``.
+
+Pull-up with no model at L = 0.3 um
+-----------------------------------
+
+The first netlist used pfet_01v8_lvt at L = 0.3 um and ngspice stopped with
+"could not find a valid modelname". The kit bins this device from L = 0.35 um,
+so the ring and cross-coupling pull-ups now use 0.35 um.
+
+Ring too weak for its current
+-----------------------------
+
+With 4/8 um inverters (nfet_01v8_lvt and pfet_01v8) the ring could not take the
+mirror's current. vring rose to 1.70 V, the mirror fell into triode, and band 0
+ran at 1.03 GHz while band 15 was too slow to measure within the window. Five
+times the width and lvt pull-ups bring vring to about 1.1 V at tt, which
+leaves the mirror about 0.7 V of headroom there.
+
+Bench bias delivered half its current
+-------------------------------------
+
+The ivco mirror in the bench first used a pfet_01v8 diode. Its |Vgs| at 10 uA is
+about 1.2 V, so 102 k from it gave 5.6 uA and the ring lost 30 % of its
+current (band 0 at 0.85 V fell from 1280 to 1033 MHz). The bench now uses a
+pfet_01v8_lvt diode (|Vgs| 0.67 V at tt) with 122 um of res_high_po_0p35, which
+gives close to 10 uA.
+
+Sixteen rings in one deck were too slow
+---------------------------------------
+
+The first bench held sixteen slices, one per band, in one transient. Each
+vctrl point took over two minutes because sixteen free-running rings at
+different frequencies keep the time step small all the time, and the run would
+have taken 15 minutes a corner. The bench now holds one slice and runs 112
+short transients (band code on tie-off sources, 24 ns each, with one retry at
+72 ns for a slow ring), which takes three to four minutes a corner.
+
+Vectors lost between runs
+-------------------------
+
+Scalars made with ``let`` after the first ``op`` belong to that plot, and
+``destroy`` between runs removed them, so every later measure failed. Every
+loop variable is now created before the first analysis, in the const plot.
+
+Gain compressed at the bottom of the window
+-------------------------------------------
+
+With the V-to-I device at W = 20 um, L = 1 um, the local gain from 0.50 to
+0.65 V was 16 % below the secant at tt and 23 % at ff (gain_err_max_pct 18.4
+and 23.0), because gm R was only about 3 at 0.5 V. At W = 200 um, L = 0.5 um
+the device stays in weak inversion and the error fell to 5.5 % at tt. The
+large gate is bootstrapped by the degeneration, so its load on the filter is
+mostly Cgd.
+
+Tuning too wide and band 15 too fast at ff
+------------------------------------------
+
+With 4.6 k of degeneration the bands tuned by 32 % at tt and Kvco near 800 MHz
+was 349 MHz/V, while band 15 at ff reached down only to 491 MHz against the
+500 MHz row. We raised the degeneration to 5.3 k (less V-to-I current) and
+grew the unit capacitor from 4.2 to 4.5 um square. The top band step is now
+about 14 %, which is the price of covering 1000 MHz at ss and 500 MHz at ff.
+
+Results
+-------
+
+Schematic with wire load estimates, bench ``vco``, one run per corner. Kvco
+is the secant from 0.50 to 1.20 V of the band nearest 800 MHz at 0.85 V, and
+the powers are taken at the band and vctrl nearest 800 MHz.
+
+======================  =======  =======  =======
+figure                  tt       ss       ff
+======================  =======  =======  =======
+f_low_mhz               321.8    243.1    445.0
+f_high_mhz              1472.1   1158.4   1861.5
+overlap_min_pct         11.6     8.5      13.1
+unreachable_steps       0        0        0
+tuning_min_pct          28.7     26.3     28.5
+gain_err_max_pct        5.3      9.0      5.7
+ring_power_mw           4.80     3.23     7.43
+vcobuf_power_mw         0.23     0.21     0.26
+======================  =======  =======  =======
+
+At tt and 0.85 V band 0 runs at 1308 MHz and band 15 at 375 MHz. Band 4 is
+nearest 800 MHz (793 MHz) with a Kvco of 277 MHz/V, above the 200 MHz/V of the
+loop plan, so the gain trim will settle on a lower pump current (about 22 uA
+at N = 16). The wider tuning is kept on purpose, because the overlap at ss
+would drop under 6 % with 200 MHz/V.
+
+Temperature drift
+-----------------
+
+Band 7 at vctrl 0.85 V, from a copy of the bench cut down to that one point
+(``signoff sim build/work/vco/drift/drift.toml drift --corner C --at
+temp=-40,125``). The bench's own ivco reference moves with temperature too.
+
+==========================  =========  =========  =======  ========
+process and supply          -40 C      125 C      drift    per C
+==========================  =========  =========  =======  ========
+tt, 1.80 V                  599.9 MHz  601.1 MHz  +0.2 %   +12 ppm
+ss, 1.71 V, high R and C    422.1 MHz  462.7 MHz  +9.6 %   +582 ppm
+ff, 1.89 V, low R and C     820.7 MHz  767.5 MHz  -6.5 %   -393 ppm
+==========================  =========  =========  =======  ========
+
+At tt the V-to-I and the ring cancel. At ss the ring speeds up when hot, so
+vctrl must fall. A band picked cold then needs half a step (4.0 % between bands
+7 and 8 at ss) plus the 9.6 % drift, which is 13.6 %, while band 7 at ss has
+only 13.0 % of range below 0.85 V. It misses by a little at ss, and bands
+nearer 0 with their larger steps miss by more, so a relock (band search again)
+is needed after a large temperature change at ss. At ff the same sum is 10.1 %
+against 14.2 % of range above 0.85 V. Part of the ss drift comes from the
+bench's ivco reference, and the bias block's own temperature behaviour will
+change it.
+
+Open points
+-----------
+
+The band switches leave their drain floating when off. We have not looked at
+that node in simulation yet, and a weak pull-up may be wanted for leakage at
+125 C. Start-up without the bench's ``.ic`` kick was checked only at tt with an
+earlier sizing, where the ring came up in its differential mode (ck and ckb 180
+degrees apart). The ring's vctrl input capacitance has not been measured yet,
+and the filter's C3 budget assumes it.
