@@ -133,6 +133,45 @@ against 14.2 % of range above 0.85 V. Part of the ss drift comes from the
 bench's ivco reference, and the bias block's own temperature behaviour will
 change it.
 
+Band chosen at one temperature extreme loses lock at the other
+--------------------------------------------------------------
+
+Bench ``drift`` runs the ring slice of bench ``vco`` at the corner's process
+and supply, once at -40 C and once at 125 C. A target lies up to half a band
+step from band b at vctrl 0.85 V, at the temperature where the band search
+ran, and half a step is half the ratio of band b to band b+1 there. The margin
+is the distance from the target to the nearer end of band b's 0.45 to 1.25 V
+range at the other temperature, as a share of the target, and is negative when
+lock is lost. drift_margin_pct is the least over bands 0, 1, 4, 7, 10 and 14,
+both directions and both ends of the window. It came out negative at every
+corner (schematic with wire load estimates, ``signoff sim CONFIG drift
+--corner C`` with a configuration that adds the bench).
+
+=======  =======  =======  =======
+band     tt       ss       ff
+=======  =======  =======  =======
+0        -9.95    -4.07    -13.56
+1        -5.73    2.27     -10.64
+4        2.42     1.39     -4.66
+7        6.89     0.26     -1.04
+10       6.65     -0.43    1.48
+14       5.94     -0.92    3.54
+=======  =======  =======  =======
+
+The failures are not only in bands outside the 500 to 1000 MHz output range.
+Band 7 at ff sits at 821 MHz cold and fails by 1.0 %, and band 1 at tt (1158
+MHz cold, 1065 MHz hot) fails by 5.7 %. The drift from -40 to 125 C at 0.85 V
+depends on the band. The fast bands slow down when hot (band 0 by 10.9 % at
+tt and 15.0 % at ff), because their delay is mostly the devices' own
+capacitance, while the slow bands carry mostly MIM and speed up as the ring
+current rises (band 14 by 3.5 % at tt and 13.7 % at ss). The range also
+narrows when hot, from 34 % to 23 % for band 0 at tt. A temperature slope
+on ivco would trade the fast bands against the slow ones, so it cannot
+fix both ends. The estimate for ff in Temperature drift above used the range
+above 0.85 V at -40 C (14.2 %), while at 125 C band 7 has only 9.7 %. The ring is unchanged for now, and a band search must be run
+again after a large temperature change. Widening the fast bands' tuning is
+the other way out.
+
 Open points
 -----------
 
