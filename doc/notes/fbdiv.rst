@@ -1,0 +1,146 @@
+Feedback divider
+================
+
+The divider is a Vaucher-style chain of four TSPC 2/3 cells (``div23``) behind
+a clock input buffer, with one retime flip-flop on the output (``retime``).
+``spice/fbdiv.spice`` joins them. With n4 high all four cells count and
+N = 16 + 8 n3 + 4 n2 + 2 n1 + n0. With n4 low the last cell's ``mod_out`` is
+forced high, so the third cell acts as the end of the chain and N = 8 + 4 n2 +
+2 n1 + n0 (n3 must then be high). Ratios below 8 are not supported.
+
+Each 2/3 cell holds three TSPC flip-flops on the rising edge of its input:
+a toggle flop ``a`` whose output is the next cell's clock, a flop ``b`` that
+delays ``a`` by one input cycle, and the end-of-cycle flop ``m``. In state
+a = 0, b = 1 the cell swallows one input cycle when ``p`` and ``mod_in`` are
+both high, and ``m`` goes high for exactly one input cycle at that same edge.
+``mod_in`` and ``p`` therefore have two input cycles of setup, and the only
+one-cycle path is the toggle loop through ``a`` itself.
+
+The first cell's ``m`` is already clocked by the input, so ``retime`` samples
+it once more and stretches it with a second flop. The fb pulse is two input
+cycles wide (1.2 ns at 1.7 GHz), and its rising edge is one flop and two gates
+after an input edge, whatever the chain's own delay.
+
+NMOS devices are ``nfet_01v8_lvt`` at L = 0.15 um. PMOS devices are
+``pfet_01v8`` at L = 0.15 um, because ``pfet_01v8_lvt`` has no model below
+L = 0.35 um and is slower at that length.
+
+Ports
+-----
+
+=========  =========  ===================================================
+cell       port       use
+=========  =========  ===================================================
+div23      in         clock, rising edge
+div23      mod_in     from the next cell's ``mod_out``, high at the end
+div23      p          divide by 3 once per chain cycle when high
+div23      active     low forces ``mod_out`` high (range extension)
+div23      out        clock to the next cell
+div23      mod_out    to the previous cell's ``mod_in``
+retime     in         divider input clock from the ring buffer
+retime     d          first cell's ``mod_out``
+retime     ck         buffered clock to the first cell
+retime     fb         retimed and stretched output
+=========  =========  ===================================================
+
+Both cells end their port lists with vdd and vss.
+
+Bench
+-----
+
+``benches/fbdiv.sp`` feeds the divider from ``vco`` and ``vcobuf`` at band 0
+with vctrl 1.25 V and at band 15 with vctrl 0.45 V, through the filter's 10 k
+R3 and with ivco from a PMOS mirror. The buffer outputs also carry the
+divide-by-two clock load. A short run first measures the ring frequency, which
+sets the step (a fiftieth of a cycle) and the length of each ratio run. For
+every ratio we skip fb edges in the first 5 ns and the first fb period, then
+count clock edges across the next two fb periods. Each must hold exactly N.
+Power is taken at N = 16 with the ring near 800 MHz (band 4, 0.85 V) and scaled
+to 800 MHz, since the divider's power is dynamic.
+
+Results
+-------
+
+Run with ``signoff sim signoff/clockgen.toml fbdiv --corner CORNER --out
+build/work/fbdiv/so`` on the schematics of ``div23``, ``retime``, ``vco`` and
+``vcobuf``.
+
+======  ===========  ===========  ============  ================  ========
+corner  band 0 MHz   band 15 MHz  ratio_errors  power at 800 MHz  run time
+======  ===========  ===========  ============  ================  ========
+tt      1477         322          0             0.31 mW           10 min
+ss      1161         244          0             0.29 mW           8 min
+ff      1865         445          0             0.34 mW           10 min
+======  ===========  ===========  ============  ================  ========
+
+The ring frequencies are those of the ``vco`` schematic at the time of each run,
+and they move as that cell changes. The power sits well under the 1.4 mW
+planned for the chain and retime together, because only the first cell and the
+retime flops run at the input rate.
+
+Crossing corners
+----------------
+
+We ran the slow band alone at ff with 125 C and 1.71 V, which the corners do
+not cover (``signoff sim`` with ``--corner ff --at temp=125 --at vdd=1.71`` on
+a copy of the bench without the fast band and the power run). Ten of the 12
+ratios divided correctly at 412 MHz, but N = 18 and 19 alternated between
+periods of 10 and 18 (and 11 and 19). This is an open miss.
+
+The cause is leakage in the slowest cells. At ff and 125 C a ``pfet_01v8``
+leaks about 175 nA/um at full drain bias, so the nodes that TSPC leaves
+floating low drift up within the long clock phases of the last two cells
+(10 to 30 ns at this input). In that run the last cell's ``a``, ``xa`` and
+``ya`` spent 42, 16 and 17 ns of 190 ns between 0.35 and 1.35 V, and so did
+the third cell's ``xm`` for 27 ns. The fix we expect to need is a weak keeper
+on each node that floats low (an NMOS to vss gated by the inverted output on
+``a``, ``bb`` and ``mb``, and a clocked NMOS pair gated by ``y`` on each stage 1
+node), or a static 2/3 cell for the last two stages. Neither has been tried
+yet, and the slow and cold crossing (ss at -40 C) has not been run.
+
+Before the ring existed the same bench ran from a pulse source through 1 k and
+two inverters at 1.7 GHz and 400 MHz, with the swallow stack in its first
+order (see below). At ss (1.71 V, 125 C) all 12 ratios
+divided correctly at 1.7 GHz, which is faster than the ring's band 0 reaches at
+ss, and the divider took 0.29 mW at 800 MHz.
+
+Problems met
+------------
+
+Charge sharing in the swallow stack broke the slow band at ff. The first
+ring-fed ff run (band 15, 445 MHz, -40 C) divided N = 14, 15, 18 and 19 wrongly
+(14 gave 12). In the second cell the swallow stack under ``xa`` was ordered
+b, p, mod_in from ``xa`` down. Its inner nodes charged to about 1.4 V while
+``xa`` was high, and when b rose in a clock-high phase they lifted the floating
+``xa`` from 0 to 0.6 V. With low-threshold devices at ff that half-opened the
+stage 2 pull-down, ``ya`` sagged over the long clock-high phase and ``a``
+toggled mid-cycle. The fast band hid it because the clock fell before ``ya``
+had moved far. The stack is now p, mod_in, b from ``xa`` down. Its inner nodes
+only charge while b is low and are discharged as b rises, and the case then
+divided by 14.
+
+Counting edges in a control loop was too slow. A ``while`` loop over every
+sample took 11 s of a 34 s case. The bench now finds edges with vector
+operations and gets the fb edge positions from ``sortorder``, which takes well
+under a second.
+
+A correct case was counted as an error. The number of fb edges, computed as
+the mean of a 0/1 vector times its length, came out just under 4 for N = 15 at
+ss and 400 MHz, so the case failed the ``nfb >= 4`` test. Every count is now
+rounded to the nearest integer.
+
+Vectors made after one ``tran`` vanish with the next plot. The first
+ring-fed run lost its threshold and frequency after the probe run and judged
+nothing. Vectors that must outlive a run are now made before the first
+analysis.
+
+The slow band's probe window was too short. A 10 ns window holds only three
+edges at 350 MHz, so the probe reported no clock. It now runs for 30 ns after
+start-up.
+
+The bench is slow. At a fiftieth of a cycle the step control still added
+points on every internal edge of the chain, about 69 points a cycle with 12 %
+rejected. With ``trtol=20`` the step is set by the fiftieth-of-a-cycle limit
+(about 62 points a cycle) and a case runs about 20 % faster. Even so, the 24
+ratio runs on about 330 transistors take about 10 minutes a corner, against the
+5 minutes we aimed for.
