@@ -1,0 +1,373 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {self-biased differential receiver} -20 -90 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=1.0 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=bias}
+C {lab_pin.sym} 20 30 0 1 {name=l2 lab=tail_n}
+C {lab_pin.sym} -20 0 0 0 {name=l3 lab=in}
+C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
+T {input pairs, rail-to-rail common mode} 50 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M2 L=0.15 W=1.0 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 -30 0 1 {name=l5 lab=rx}
+C {lab_pin.sym} 320 30 0 1 {name=l6 lab=tail_n}
+C {lab_pin.sym} 280 0 0 0 {name=l7 lab=inb}
+C {lab_pin.sym} 320 0 0 1 {name=l8 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=M3 L=0.15 W=2.0 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 -30 0 1 {name=l9 lab=tail_p}
+C {lab_pin.sym} 620 30 0 1 {name=l10 lab=bias}
+C {lab_pin.sym} 580 0 0 0 {name=l11 lab=in}
+C {lab_pin.sym} 620 0 0 1 {name=l12 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=M4 L=0.15 W=2.0 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 -30 0 1 {name=l13 lab=tail_p}
+C {lab_pin.sym} 920 30 0 1 {name=l14 lab=rx}
+C {lab_pin.sym} 880 0 0 0 {name=l15 lab=inb}
+C {lab_pin.sym} 920 0 0 1 {name=l16 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M5 L=0.15 W=2.0 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 -30 0 1 {name=l17 lab=tail_n}
+C {lab_pin.sym} 1220 30 0 1 {name=l18 lab=vss}
+C {lab_pin.sym} 1180 0 0 0 {name=l19 lab=bias}
+C {lab_pin.sym} 1220 0 0 1 {name=l20 lab=vss}
+T {tails biased from the left branch} 1250 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=M6 L=0.15 W=4.0 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 -30 0 1 {name=l21 lab=vdd}
+C {lab_pin.sym} 1520 30 0 1 {name=l22 lab=tail_p}
+C {lab_pin.sym} 1480 0 0 0 {name=l23 lab=bias}
+C {lab_pin.sym} 1520 0 0 1 {name=l24 lab=vdd}
+T {restore to CMOS} 1780 -90 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=M7 L=0.15 W=0.84 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 -30 0 1 {name=l25 lab=clock_b}
+C {lab_pin.sym} 1820 30 0 1 {name=l26 lab=vss}
+C {lab_pin.sym} 1780 0 0 0 {name=l27 lab=rx}
+C {lab_pin.sym} 1820 0 0 1 {name=l28 lab=vss}
+T {restores full swing} 1850 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 0 0 0 {name=M8 L=0.15 W=1.68 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 -30 0 1 {name=l29 lab=vdd}
+C {lab_pin.sym} 2120 30 0 1 {name=l30 lab=clock_b}
+C {lab_pin.sym} 2080 0 0 0 {name=l31 lab=rx}
+C {lab_pin.sym} 2120 0 0 1 {name=l32 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 0 240 0 0 {name=M9 L=0.15 W=0.84 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 210 0 1 {name=l33 lab=clock}
+C {lab_pin.sym} 20 270 0 1 {name=l34 lab=vss}
+C {lab_pin.sym} -20 240 0 0 {name=l35 lab=clock_b}
+C {lab_pin.sym} 20 240 0 1 {name=l36 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 300 240 0 0 {name=M10 L=0.15 W=1.68 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 210 0 1 {name=l37 lab=vdd}
+C {lab_pin.sym} 320 270 0 1 {name=l38 lab=clock}
+C {lab_pin.sym} 280 240 0 0 {name=l39 lab=clock_b}
+C {lab_pin.sym} 320 240 0 1 {name=l40 lab=vdd}
+C {capa.sym} 600 240 0 0 {name=Cw1 m=1 value=1f}
+C {lab_pin.sym} 600 210 0 1 {name=l41 lab=clock}
+C {lab_pin.sym} 600 270 0 1 {name=l42 lab=vss}
+T {wire load estimate} 620 230 0 0 0.2 0.2 {}
+C {capa.sym} 900 240 0 0 {name=Cw2 m=1 value=1f}
+C {lab_pin.sym} 900 210 0 1 {name=l43 lab=clock_b}
+C {lab_pin.sym} 900 270 0 1 {name=l44 lab=vss}
+T {wire load estimate} 920 230 0 0 0.2 0.2 {}
+T {enable flop on the falling edge} 1180 150 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 240 0 0 {name=M11 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 210 0 1 {name=l45 lab=hold_b}
+C {lab_pin.sym} 1220 270 0 1 {name=l46 lab=hold_b_n10}
+C {lab_pin.sym} 1180 240 0 0 {name=l47 lab=clock}
+C {lab_pin.sym} 1220 240 0 1 {name=l48 lab=vss}
+T {master open while clock is high} 1250 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 240 0 0 {name=M12 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 210 0 1 {name=l49 lab=hold_b_n10}
+C {lab_pin.sym} 1520 270 0 1 {name=l50 lab=vss}
+C {lab_pin.sym} 1480 240 0 0 {name=l51 lab=enable}
+C {lab_pin.sym} 1520 240 0 1 {name=l52 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 240 0 0 {name=M13 L=0.15 W=0.84 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 210 0 1 {name=l53 lab=hold_b_p10}
+C {lab_pin.sym} 1820 270 0 1 {name=l54 lab=hold_b}
+C {lab_pin.sym} 1780 240 0 0 {name=l55 lab=clock_b}
+C {lab_pin.sym} 1820 240 0 1 {name=l56 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 240 0 0 {name=M14 L=0.15 W=0.84 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 210 0 1 {name=l57 lab=vdd}
+C {lab_pin.sym} 2120 270 0 1 {name=l58 lab=hold_b_p10}
+C {lab_pin.sym} 2080 240 0 0 {name=l59 lab=enable}
+C {lab_pin.sym} 2120 240 0 1 {name=l60 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 0 480 0 0 {name=M15 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 450 0 1 {name=l61 lab=hold}
+C {lab_pin.sym} 20 510 0 1 {name=l62 lab=vss}
+C {lab_pin.sym} -20 480 0 0 {name=l63 lab=hold_b}
+C {lab_pin.sym} 20 480 0 1 {name=l64 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 300 480 0 0 {name=M16 L=0.15 W=0.84 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 450 0 1 {name=l65 lab=vdd}
+C {lab_pin.sym} 320 510 0 1 {name=l66 lab=hold}
+C {lab_pin.sym} 280 480 0 0 {name=l67 lab=hold_b}
+C {lab_pin.sym} 320 480 0 1 {name=l68 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 600 480 0 0 {name=M17 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 450 0 1 {name=l69 lab=hold_b}
+C {lab_pin.sym} 620 510 0 1 {name=l70 lab=hold_b_n16}
+C {lab_pin.sym} 580 480 0 0 {name=l71 lab=clock_b}
+C {lab_pin.sym} 620 480 0 1 {name=l72 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 900 480 0 0 {name=M18 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 450 0 1 {name=l73 lab=hold_b_n16}
+C {lab_pin.sym} 920 510 0 1 {name=l74 lab=vss}
+C {lab_pin.sym} 880 480 0 0 {name=l75 lab=hold}
+C {lab_pin.sym} 920 480 0 1 {name=l76 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 480 0 0 {name=M19 L=0.15 W=0.84 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 450 0 1 {name=l77 lab=hold_b_p16}
+C {lab_pin.sym} 1220 510 0 1 {name=l78 lab=hold_b}
+C {lab_pin.sym} 1180 480 0 0 {name=l79 lab=clock}
+C {lab_pin.sym} 1220 480 0 1 {name=l80 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 480 0 0 {name=M20 L=0.15 W=0.84 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 450 0 1 {name=l81 lab=vdd}
+C {lab_pin.sym} 1520 510 0 1 {name=l82 lab=hold_b_p16}
+C {lab_pin.sym} 1480 480 0 0 {name=l83 lab=hold}
+C {lab_pin.sym} 1520 480 0 1 {name=l84 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 480 0 0 {name=M21 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 450 0 1 {name=l85 lab=gate}
+C {lab_pin.sym} 1820 510 0 1 {name=l86 lab=gate_n20}
+C {lab_pin.sym} 1780 480 0 0 {name=l87 lab=clock_b}
+C {lab_pin.sym} 1820 480 0 1 {name=l88 lab=vss}
+T {slave open while clock is low} 1850 420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 480 0 0 {name=M22 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 450 0 1 {name=l89 lab=gate_n20}
+C {lab_pin.sym} 2120 510 0 1 {name=l90 lab=vss}
+C {lab_pin.sym} 2080 480 0 0 {name=l91 lab=hold_b}
+C {lab_pin.sym} 2120 480 0 1 {name=l92 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 0 720 0 0 {name=M23 L=0.15 W=0.84 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 690 0 1 {name=l93 lab=gate_p20}
+C {lab_pin.sym} 20 750 0 1 {name=l94 lab=gate}
+C {lab_pin.sym} -20 720 0 0 {name=l95 lab=clock}
+C {lab_pin.sym} 20 720 0 1 {name=l96 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 300 720 0 0 {name=M24 L=0.15 W=0.84 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 690 0 1 {name=l97 lab=vdd}
+C {lab_pin.sym} 320 750 0 1 {name=l98 lab=gate_p20}
+C {lab_pin.sym} 280 720 0 0 {name=l99 lab=hold_b}
+C {lab_pin.sym} 320 720 0 1 {name=l100 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 600 720 0 0 {name=M25 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 690 0 1 {name=l101 lab=gate_b}
+C {lab_pin.sym} 620 750 0 1 {name=l102 lab=vss}
+C {lab_pin.sym} 580 720 0 0 {name=l103 lab=gate}
+C {lab_pin.sym} 620 720 0 1 {name=l104 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 900 720 0 0 {name=M26 L=0.15 W=0.84 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 690 0 1 {name=l105 lab=vdd}
+C {lab_pin.sym} 920 750 0 1 {name=l106 lab=gate_b}
+C {lab_pin.sym} 880 720 0 0 {name=l107 lab=gate}
+C {lab_pin.sym} 920 720 0 1 {name=l108 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 720 0 0 {name=M27 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 690 0 1 {name=l109 lab=gate}
+C {lab_pin.sym} 1220 750 0 1 {name=l110 lab=gate_n26}
+C {lab_pin.sym} 1180 720 0 0 {name=l111 lab=clock}
+C {lab_pin.sym} 1220 720 0 1 {name=l112 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 720 0 0 {name=M28 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 690 0 1 {name=l113 lab=gate_n26}
+C {lab_pin.sym} 1520 750 0 1 {name=l114 lab=vss}
+C {lab_pin.sym} 1480 720 0 0 {name=l115 lab=gate_b}
+C {lab_pin.sym} 1520 720 0 1 {name=l116 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 720 0 0 {name=M29 L=0.15 W=0.84 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 690 0 1 {name=l117 lab=gate_p26}
+C {lab_pin.sym} 1820 750 0 1 {name=l118 lab=gate}
+C {lab_pin.sym} 1780 720 0 0 {name=l119 lab=clock_b}
+C {lab_pin.sym} 1820 720 0 1 {name=l120 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 720 0 0 {name=M30 L=0.15 W=0.84 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 690 0 1 {name=l121 lab=vdd}
+C {lab_pin.sym} 2120 750 0 1 {name=l122 lab=gate_p26}
+C {lab_pin.sym} 2080 720 0 0 {name=l123 lab=gate_b}
+C {lab_pin.sym} 2120 720 0 1 {name=l124 lab=vdd}
+T {gate and driver} -20 870 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 960 0 0 {name=M31 L=0.15 W=2.0 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 930 0 1 {name=l125 lab=vdd}
+C {lab_pin.sym} 20 990 0 1 {name=l126 lab=pass_p}
+C {lab_pin.sym} -20 960 0 0 {name=l127 lab=gate_b}
+C {lab_pin.sym} 20 960 0 1 {name=l128 lab=vdd}
+T {NOR, output high only while clock and gate are high} 50 900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 960 0 0 {name=M32 L=0.15 W=2.0 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 930 0 1 {name=l129 lab=pass_p}
+C {lab_pin.sym} 320 990 0 1 {name=l130 lab=pass}
+C {lab_pin.sym} 280 960 0 0 {name=l131 lab=clock_b}
+C {lab_pin.sym} 320 960 0 1 {name=l132 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 600 960 0 0 {name=M33 L=0.15 W=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 930 0 1 {name=l133 lab=pass}
+C {lab_pin.sym} 620 990 0 1 {name=l134 lab=vss}
+C {lab_pin.sym} 580 960 0 0 {name=l135 lab=clock_b}
+C {lab_pin.sym} 620 960 0 1 {name=l136 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 900 960 0 0 {name=M34 L=0.15 W=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 930 0 1 {name=l137 lab=pass}
+C {lab_pin.sym} 920 990 0 1 {name=l138 lab=vss}
+C {lab_pin.sym} 880 960 0 0 {name=l139 lab=gate_b}
+C {lab_pin.sym} 920 960 0 1 {name=l140 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 960 0 0 {name=M35 L=0.15 W=1.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 930 0 1 {name=l141 lab=drive_b}
+C {lab_pin.sym} 1220 990 0 1 {name=l142 lab=vss}
+C {lab_pin.sym} 1180 960 0 0 {name=l143 lab=pass}
+C {lab_pin.sym} 1220 960 0 1 {name=l144 lab=vss}
+T {taper of about 4 into 150 fF} 1250 900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 960 0 0 {name=M36 L=0.15 W=3.0 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 930 0 1 {name=l145 lab=vdd}
+C {lab_pin.sym} 1520 990 0 1 {name=l146 lab=drive_b}
+C {lab_pin.sym} 1480 960 0 0 {name=l147 lab=pass}
+C {lab_pin.sym} 1520 960 0 1 {name=l148 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 960 0 0 {name=M37 L=0.15 W=5.0 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 930 0 1 {name=l149 lab=clk}
+C {lab_pin.sym} 1820 990 0 1 {name=l150 lab=vss}
+C {lab_pin.sym} 1780 960 0 0 {name=l151 lab=drive_b}
+C {lab_pin.sym} 1820 960 0 1 {name=l152 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 960 0 0 {name=M38 L=0.15 W=10.0 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 930 0 1 {name=l153 lab=vdd}
+C {lab_pin.sym} 2120 990 0 1 {name=l154 lab=clk}
+C {lab_pin.sym} 2080 960 0 0 {name=l155 lab=drive_b}
+C {lab_pin.sym} 2120 960 0 1 {name=l156 lab=vdd}
+C {ipin.sym} -400 0 0 0 {name=p1 lab=in}
+C {ipin.sym} -400 40 0 0 {name=p2 lab=inb}
+C {ipin.sym} -400 80 0 0 {name=p3 lab=enable}
+C {opin.sym} -400 120 0 0 {name=p4 lab=clk}
+C {iopin.sym} -400 160 0 0 {name=p5 lab=vdd}
+C {iopin.sym} -400 200 0 0 {name=p6 lab=vss}
