@@ -1,0 +1,204 @@
+"""Phase generator figures from the raw files of the phase bench."""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import clockmeas as cm  # noqa: E402
+
+DIVIDES = (2, 4, 8)
+OCTAVE_MHZ = (500.0, 750.0, 1000.0)
+SWEEP_DIVIDE = {2: "inl_400_deg", 8: "inl_100_deg"}
+STEP_DEG = 11.25
+
+
+def triangle_law():
+    """Reset code table: (wi, wq) for codes 0 to 31, sign and magnitude."""
+    table = []
+    for code in range(32):
+        phase = code * STEP_DEG
+        quadrant, rest = divmod(phase, 90.0)
+        if rest <= 45.0:
+            major, minor = 31, int(round(31 * rest / (90.0 - rest)))
+        else:
+            major, minor = int(round(31 * (90.0 - rest) / rest)), 31
+        wi, wq = [(major, minor), (-minor, major), (-major, -minor), (minor, -major)][int(quadrant)]
+        table.append((wi, wq))
+    return table
+
+
+def decode_codes(data, vdd):
+    """Code index at every sample from the twelve weight bits, -1 where no table entry matches."""
+    weights = []
+    for channel in "iq":
+        bits = [np.asarray(data[f"v(w{channel}{k})"]) > vdd / 2 for k in range(6)]
+        magnitude = sum(bits[k].astype(int) << k for k in range(5))
+        weights.append(np.where(bits[5], -magnitude, magnitude))
+    lookup = {pair: code for code, pair in enumerate(triangle_law())}
+    return np.array([lookup.get((int(a), int(b)), -1) for a, b in zip(*weights)])
+
+
+def code_windows(t, codes):
+    """Longest run of samples for every code: {code: (start, end)}."""
+    windows = {}
+    change = np.nonzero(np.diff(codes))[0] + 1
+    starts = np.concatenate(([0], change))
+    ends = np.concatenate((change, [len(codes)])) - 1
+    for first, last in zip(starts, ends):
+        code = int(codes[first])
+        if code < 0:
+            continue
+        span = (t[first], t[last])
+        if code not in windows or span[1] - span[0] > windows[code][1] - windows[code][0]:
+            windows[code] = span
+    return windows
+
+
+def ring_segments(t, ring_phase, tolerance=0.002):
+    """Stretches of constant ring frequency: list of (start, end, hertz)."""
+    t = np.asarray(t, dtype=float)
+    cycles = np.asarray(ring_phase, dtype=float)
+    grid = np.arange(t[0], t[-1], 50e-12)
+    if len(grid) < 3:
+        raise cm.MeasureError("run too short to find its ring frequency")
+    rate = np.diff(np.interp(grid, t, cycles)) / np.diff(grid)
+    segments = []
+    start = 0
+    for k in range(1, len(rate) + 1):
+        if k == len(rate) or abs(rate[k] - rate[start]) > tolerance * rate[start]:
+            if k - start > 4:
+                segments.append((grid[start], grid[k], float(np.median(rate[start:k]))))
+            start = k
+    return segments
+
+
+def window(t, v, t_from, t_to):
+    keep = (t >= t_from) & (t <= t_to)
+    if np.count_nonzero(keep) < 4:
+        raise cm.MeasureError(f"no samples between {t_from} and {t_to}")
+    return v[keep]
+
+
+def sweep(data, period, t_to, vdd):
+    """Phase, swing, level and duty for every code held before t_to."""
+    t = np.asarray(data["time"])
+    windows = code_windows(t, decode_codes(data, vdd))
+    missing = [code for code in range(32) if code not in windows or windows[code][0] >= t_to]
+    if missing:
+        raise cm.MeasureError(f"codes {missing} never held in the sweep")
+
+    level = vdd / 2
+    clk_i, clk_p = np.asarray(data["v(clk_i)"]), np.asarray(data["v(clk_p)"])
+    ref = cm.crossings(t, clk_i, level, "rise")
+    rises = cm.crossings(t, clk_p, level, "rise")
+    falls = cm.crossings(t, clk_p, level, "fall")
+    diff = np.asarray(data["v(xdut.ip)"]) - np.asarray(data["v(xdut.ipb)"])
+    common = (np.asarray(data["v(xdut.ip)"]) + np.asarray(data["v(xdut.ipb)"])) / 2
+
+    # Code 0 is also held while the bench settles, so every window is cut to the usual hold.
+    hold = np.median([windows[code][1] - windows[code][0] for code in range(1, 31)])
+    phases, swings, levels, duties = [], [], [], []
+    for code in range(32):
+        end = min(windows[code][1], t_to)
+        start = max(windows[code][0], end - hold)
+        # The first 0.4 period after a code change is left for settling.
+        edges = rises[(rises >= start + 0.4 * period) & (rises <= end)]
+        if len(edges) == 0:
+            raise cm.MeasureError(f"code {code}: no rising edge of clk_p")
+        phases.append(cm.phase_deg(ref, edges, period))
+        # Duty only where the whole high phase lies inside the code.
+        after = falls[falls > edges[0]]
+        if len(after) and after[0] <= end:
+            duties.append((after[0] - edges[0]) / period)
+        swing = window(t, diff, end - period, end)
+        swings.append(swing.max() - swing.min())
+        levels.append(window(t, common, end - period, end).mean())
+    if len(duties) < 8:
+        raise cm.MeasureError(f"only {len(duties)} codes hold a whole high phase of clk_p")
+    duties.append(cm.duty(t, clk_i, level, windows[0][1] - hold, min(windows[31][1], t_to)))
+    return np.array(phases), np.array(swings), np.array(levels), np.array(duties)
+
+
+def octave_point(data, start, end, period, vdd):
+    """True when both outputs toggle once a period with full swing over the last three periods."""
+    t = np.asarray(data["time"])
+    t_from = max(start, end - 3.2 * period)
+    for name in ("v(clk_i)", "v(clk_p)"):
+        v = np.asarray(data[name])
+        rises = cm.crossings(t, v, vdd / 2, "rise")
+        rises = rises[(rises >= t_from) & (rises <= end)]
+        part = window(t, v, t_from, end)
+        # The phase of clk_p still drifts after the ring frequency steps, so a period
+        # is only checked for a missing or extra pulse, not for its exact length.
+        if len(rises) < 3 or np.any(np.abs(np.diff(rises) / period - 1) > 0.2):
+            return False
+        if part.min() > 0.1 * vdd or part.max() < 0.9 * vdd:
+            return False
+    return True
+
+
+def spread_db(swings):
+    swings = np.asarray(swings, dtype=float)
+    if np.any(swings <= 0):
+        raise cm.MeasureError("an output swing is not positive")
+    return 20 * math.log10(swings.max() / swings.min())
+
+
+def measure(folder):
+    figures = {}
+    gaps = 0
+    swing_db, level_mv, duty_err = [], [], []
+    for divide in DIVIDES:
+        data = cm.read_raw(os.path.join(folder, f"phase_div{divide}.raw"))
+        t = np.asarray(data["time"])
+        vdd = float(np.median(data["v(vdd)"]))
+        segments = ring_segments(t, data["v(ring_phase)"])
+
+        if divide in SWEEP_DIVIDE:
+            start, end, ring = segments[0]
+            period = divide / ring
+            phases, swings, levels, duties = sweep(data, period, end, vdd)
+            figures[SWEEP_DIVIDE[divide]] = cm.inl_deg(phases, STEP_DEG)
+            swing_db.append(spread_db(swings))
+            level_mv.append(1e3 * (levels.max() - levels.min()))
+            duty_err.extend(np.abs(duties - 0.5) * 100)
+            for code, (phase, swing) in enumerate(zip(phases, swings)):
+                print(f"phase: divide {divide} code {code} at {phase:.2f} deg, swing {swing * 1e3:.1f} mV")
+
+        for target in OCTAVE_MHZ:
+            found = [s for s in segments if abs(s[2] / 1e6 - target) < 0.01 * target]
+            if not found:
+                raise cm.MeasureError(f"divide {divide}: no stretch with the ring at {target} MHz")
+            start, end, ring = found[0]
+            ok = octave_point(data, start, end, divide / ring, vdd)
+            print(f"phase: divide {divide} ring {target:.0f} MHz {'toggles' if ok else 'fails'}")
+            gaps += 0 if ok else 1
+
+    figures["swing_var_db"] = max(swing_db)
+    figures["dc_shift_mv"] = max(level_mv)
+    figures["octave_gaps"] = gaps
+    figures["duty_err_pct"] = max(duty_err)
+    return figures
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR", "")
+    if not folder:
+        print("phase_post: give the run folder or set SIGNOFF_DIR", file=sys.stderr)
+        return 2
+    try:
+        figures = measure(folder)
+        for name in ("inl_100_deg", "inl_400_deg", "swing_var_db", "dc_shift_mv", "octave_gaps", "duty_err_pct"):
+            cm.print_figure(name, figures[name])
+    except (cm.MeasureError, OSError, KeyError) as error:
+        print(f"phase_post: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

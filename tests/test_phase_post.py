@@ -1,0 +1,142 @@
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import clockmeas as cm  # noqa: E402
+import phase_post as post  # noqa: E402
+
+VDD = 1.8
+PERIOD = 2.5e-9
+STEP = 5e-12
+
+
+def square(t, delay, period, duty=0.5, edge=20e-12):
+    """Clock with linear edges, rising at delay + n period."""
+    phase = ((t - delay) % period) / period
+    high = np.clip(phase / (edge / period), 0, 1) * (phase < duty)
+    fall = np.clip(1 - (phase - duty) / (edge / period), 0, 1) * (phase >= duty)
+    return VDD * np.maximum(high, fall)
+
+
+def sweep_data(errors_deg=None, swings=None, levels=None, duty_p=0.5, duty_i=0.5, offset_deg=40.0):
+    """A clean 32-code sweep: code k held for 1.5 periods, clk_p at offset + k x 11.25 degrees."""
+    errors_deg = np.zeros(32) if errors_deg is None else np.asarray(errors_deg)
+    swings = np.full(32, 0.3) if swings is None else np.asarray(swings)
+    levels = np.full(32, 0.9) if levels is None else np.asarray(levels)
+    start, hold = 10e-9, 1.5 * PERIOD
+    t = np.arange(0, start + 32 * hold, STEP)
+    code = np.clip(((t - start) // hold).astype(int), 0, 31)
+
+    data = {"time": t, "v(vdd)": np.full_like(t, VDD), "v(clk_i)": square(t, 0.0, PERIOD, duty_i)}
+    delay = (offset_deg + 11.25 * code + errors_deg[code]) / 360 * PERIOD
+    data["v(clk_p)"] = square(t - delay, 0.0, PERIOD, duty_p)
+    triangle = 2 * np.abs(((t / PERIOD) % 1) - 0.5) - 0.5
+    data["v(xdut.ip)"] = levels[code] + swings[code] * triangle / 2
+    data["v(xdut.ipb)"] = levels[code] - swings[code] * triangle / 2
+    table = post.triangle_law()
+    for channel, index in (("i", 0), ("q", 1)):
+        weight = np.array([table[k][index] for k in code])
+        for bit in range(5):
+            data[f"v(w{channel}{bit})"] = VDD * ((np.abs(weight) >> bit) & 1)
+        data[f"v(w{channel}5)"] = VDD * (weight < 0)
+    return data, start + 32 * hold
+
+
+def test_triangle_law_table():
+    table = post.triangle_law()
+    assert table[0] == (31, 0)
+    assert table[1] == (31, 4)
+    assert table[3] == (31, 19)
+    assert table[4] == (31, 31)
+    assert table[9] == (-4, 31)
+    assert table[17] == (-31, -4)
+    assert table[31] == (31, -4)
+
+
+def test_clean_sweep_has_only_rounding():
+    data, end = sweep_data()
+    phases, swings, levels, duties = post.sweep(data, PERIOD, end, VDD)
+    assert cm.inl_deg(phases) < 0.05
+    assert post.spread_db(swings) < 0.01
+    assert np.ptp(levels) < 1e-4
+    assert np.all(np.abs(duties - 0.5) < 0.005)
+
+
+def test_one_code_off_by_three_degrees():
+    errors = np.zeros(32)
+    errors[5] = 3.0
+    data, end = sweep_data(errors)
+    phases, _, _, _ = post.sweep(data, PERIOD, end, VDD)
+    # 3 degrees less its share of the mean offset, so a factor of 2 or a sign slip shows
+    assert cm.inl_deg(phases) == pytest.approx(3.0 - 3.0 / 32, abs=0.05)
+    assert phases[5] - phases[4] == pytest.approx(11.25 + 3.0, abs=0.05)
+
+
+def test_swing_and_level_spread_in_either_order():
+    for high in (0, 31):
+        swings = np.full(32, 0.3)
+        swings[high] = 0.33
+        levels = np.full(32, 0.9)
+        levels[31 - high] = 0.912
+        data, end = sweep_data(swings=swings, levels=levels)
+        _, measured, level, _ = post.sweep(data, PERIOD, end, VDD)
+        assert post.spread_db(measured) == pytest.approx(20 * math.log10(0.33 / 0.3), abs=0.02)
+        assert 1e3 * np.ptp(level) == pytest.approx(12.0, abs=0.2)
+
+
+def test_worst_duty_in_either_order():
+    for duty_i, duty_p in ((0.52, 0.47), (0.47, 0.52)):
+        data, end = sweep_data(duty_p=duty_p, duty_i=duty_i)
+        _, _, _, duties = post.sweep(data, PERIOD, end, VDD)
+        assert 100 * np.max(np.abs(duties - 0.5)) == pytest.approx(3.0, abs=0.3)
+
+
+def test_missing_code_fails():
+    data, end = sweep_data()
+    data["v(wq5)"] = np.zeros_like(data["time"])
+    with pytest.raises(cm.MeasureError):
+        post.sweep(data, PERIOD, end, VDD)
+
+
+def test_ring_segments_find_each_frequency():
+    t = np.arange(0, 60e-9, 10e-12)
+    cycles = np.where(t < 40e-9, 800e6 * t, 800e6 * 40e-9 + 500e6 * (t - 40e-9))
+    segments = post.ring_segments(t, cycles)
+    assert len(segments) == 2
+    assert segments[0][2] == pytest.approx(800e6, rel=1e-3)
+    assert segments[1][2] == pytest.approx(500e6, rel=1e-3)
+    assert segments[1][0] == pytest.approx(40e-9, abs=0.2e-9)
+
+
+def test_octave_point_needs_frequency_and_swing():
+    t = np.arange(0, 40e-9, STEP)
+    good = {"time": t, "v(clk_i)": square(t, 0, 4e-9), "v(clk_p)": square(t, 1e-9, 4e-9)}
+    assert post.octave_point(good, 0, 40e-9, 4e-9, VDD)
+    slow = dict(good, **{"v(clk_p)": square(t, 1e-9, 8e-9)})
+    assert not post.octave_point(slow, 0, 40e-9, 4e-9, VDD)
+    fast = dict(good, **{"v(clk_i)": square(t, 1e-9, 2e-9)})
+    assert not post.octave_point(fast, 0, 40e-9, 4e-9, VDD)
+    weak = dict(good, **{"v(clk_p)": 0.5 + 0.5 * square(t, 1e-9, 4e-9)})
+    assert not post.octave_point(weak, 0, 40e-9, 4e-9, VDD)
+    stuck = dict(good, **{"v(clk_i)": np.zeros_like(t)})
+    assert not post.octave_point(stuck, 0, 40e-9, 4e-9, VDD)
+
+
+def test_missing_raw_fails(tmp_path, capsys):
+    assert post.main([str(tmp_path)]) != 0
+    assert "phase_div2.raw" in capsys.readouterr().err
+
+
+def test_garbled_raw_fails(tmp_path):
+    for divide in post.DIVIDES:
+        (tmp_path / f"phase_div{divide}.raw").write_bytes(b"Title: phase\nNo. Variables: x\n\x00\x01")
+    assert post.main([str(tmp_path)]) != 0
+
+
+def test_no_folder_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert post.main([]) != 0
