@@ -34,14 +34,16 @@ r3 vctrl vtune 10k
 c3 vtune vss 0.5p
 .ends
 
-* ring as a controlled oscillator
-.subckt vco_b vctrl band0 band1 band2 band3 ivco ck ckb vdd vss params: v1=0.45 f1=650e6 v2=1.25 f2=950e6
+* ring as a controlled oscillator, tuning curve through five points
+.subckt vco_b vctrl band0 band1 band2 band3 ivco ck ckb vdd vss
++ params: v1=0.45 f1=650e6 v2=0.65 f2=725e6 v3=0.85 f3=800e6 v4=1.05 f4=875e6 v5=1.25 f5=950e6
 aosc vctrl ckd osc_b
 adac [ckd] [ck] logic_out
 ainv ckd ckbd inv_b
 adacb [ckbd] [ckb] logic_out
 rterm ivco vss 50k
-.model osc_b d_osc(cntl_array=[{v1} {v2}] freq_array=[{f1} {f2}] duty_cycle=0.5 init_phase=0 rise_delay=1p fall_delay=1p)
+.model osc_b d_osc(cntl_array=[{v1} {v2} {v3} {v4} {v5}] freq_array=[{f1} {f2} {f3} {f4} {f5}]
++ duty_cycle=0.5 init_phase=0 rise_delay=1p fall_delay=1p)
 .model inv_b d_inverter(rise_delay=1p fall_delay=1p)
 .ends
 
@@ -51,10 +53,10 @@ aadc [ck ckb] [ckd ckbd] logic_in
 adac [ckd ckbd] [out outb] logic_out
 .ends
 
-* feedback divider, fixed ratio
-.subckt fbdiv_b in n0 n1 n2 n3 n4 fb vdd vss params: ratio=16
+* feedback divider, fixed ratio and delay
+.subckt fbdiv_b in n0 n1 n2 n3 n4 fb vdd vss params: ratio=16 delay=1p
 aadc [in] [ind] logic_in
 adiv ind fbd div_b
 adac [fbd] [fb] logic_out
-.model div_b d_fdiv(div_factor={ratio} high_cycles={ratio/2} i_count=0 rise_delay=1p fall_delay=1p)
+.model div_b d_fdiv(div_factor={ratio} high_cycles={ratio/2} i_count=0 rise_delay={delay} fall_delay={delay})
 .ends

@@ -1,0 +1,56 @@
+Loop bring-up notes
+===================
+
+We closed the loop on behavioural blocks first (``benches/loop_bringup.sp``, with the stand-ins in
+``spice/behavioural.spice``), at N = 16 and 800 MHz, and then put in the transistor cells one at a
+time. Every run below was at tt on the schematics, 5 us at a 25 ps step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Transistor blocks
+     - Result
+   * - none
+     - locks, vtune settles at 0.85 V, phase error 0 ps
+   * - pfd
+     - locks, phase error -2 ps
+   * - pfd, cp, bias
+     - locks, static phase error 31 ps, 6 minutes of CPU
+   * - pfd, cp, lpf, bias
+     - locks, static phase error 19 ps, 8 minutes of CPU
+   * - pfd, cp, lpf, bias, vco, vcobuf
+     - did not finish within 30 minutes
+   * - all of pll_core
+     - did not finish within 40 minutes
+
+Loop too slow on transistors
+----------------------------
+
+With the ring on transistors the 5 us run did not finish. A 100 ns piece of the whole pll_core
+(about 470 devices with the feedback divider and the phase generator's first stage as load) took
+5938 time points and 63 s, so 5 us would take about 50 minutes a corner, beyond the 30 minutes
+that the loop bench may take. The ring with a behavioural divider was slower still, because the
+event bridges force extra points at every ring edge.
+
+The loop bench therefore uses the two runs that the specification allows. The settling run keeps
+the detector, pump, filter and bias on transistors and replaces ring and divider by a controlled
+oscillator and a counter, fitted at the same corner to the transistor ring's tuning at five vctrl
+points and to the transistor divider's delay. A second run holds pll_core wholly on transistors for
+ten reference cycles from lock and checks the count and the sign of the correction. Each figure of
+the loop bench says which run made it.
+
+Phase step taken against the wrong divider
+------------------------------------------
+
+The first settling run started 8.6 ns off instead of 2 ns, because the reference was placed
+against the transistor divider's edges while the behavioural counter starts at another phase. The
+step is now placed against the behavioural ring and divider's own open-loop edges.
+
+Divider start-up pulled vtune down
+----------------------------------
+
+In the first transistor cycles run the divider gave two feedback edges 10 ns apart at power-up,
+before the first reference edge. The detector held dn for 30 ns and vtune fell by 125 mV, so the
+loop was far from lock and only ten feedback edges came in the run. The reference now follows
+every open-loop feedback edge from power-up, including the short first cycle, and then runs on at
+50 MHz, so the detector sees a reference edge just ahead of every feedback edge.
