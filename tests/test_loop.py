@@ -1,0 +1,85 @@
+"""Tests of the loop bench's own measurements on synthetic waveforms."""
+
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
+import clockmeas as cm  # noqa: E402
+import loop  # noqa: E402
+
+VDD = 1.8
+
+
+def square(edges, high, time_axis, ramp=40e-12):
+    """A rail-to-rail wave that crosses mid-rail rising at each edge and falling `high` seconds later."""
+    wave = np.zeros_like(time_axis)
+    for edge in edges:
+        wave += np.clip((time_axis - edge) / ramp + 0.5, 0, 1) - np.clip((time_axis - edge - high) / ramp + 0.5, 0, 1)
+    return VDD * wave
+
+
+def settling_data(final_offset, ring_frequency=loop.F_TARGET, cycles=100):
+    time_axis = np.arange(0, cycles / loop.F_REF, 5e-12)
+    ref = 5e-9 + np.arange(cycles) / loop.F_REF
+    # fb starts 2 ns late and decays to the final offset
+    offsets = final_offset + 2e-9 * np.exp(-np.arange(cycles) / 8.0)
+    fb = ref + offsets
+    return {
+        "time": time_axis,
+        "v(ref)": square(ref, 10e-9, time_axis),
+        "v(fb)": square(fb, 2.5e-9, time_axis),
+        "v(ck)": VDD / 2 * (1 + np.sin(2 * np.pi * ring_frequency * time_axis)),
+        "v(vtune)": np.full_like(time_axis, 0.84),
+    }, ref
+
+
+def test_settling_known_offset_and_sign():
+    for offset in (30e-12, -30e-12):
+        data, ref = settling_data(offset)
+        figures = loop.judge_settling(data, VDD, ref - 100e-12)
+        assert figures["settle_locked"] == 1
+        assert figures["static_phase_ps"] == pytest.approx(30, abs=1)
+        assert figures["static_phase_signed_ps"] == pytest.approx(offset * 1e12, abs=1)
+        assert figures["initial_error_ps"] == pytest.approx(2030 if offset > 0 else 1970, abs=2)
+        assert figures["driver_delay_ps"] == pytest.approx(100, abs=1)
+
+
+def test_settling_wrong_frequency_is_not_locked():
+    data, ref = settling_data(30e-12, ring_frequency=loop.F_TARGET * 1.01)
+    assert loop.judge_settling(data, VDD, ref)["settle_locked"] == 0
+
+
+def test_settling_too_short_fails():
+    data, ref = settling_data(30e-12, cycles=40)
+    with pytest.raises(loop.LoopError):
+        loop.judge_settling(data, VDD, ref)
+
+
+def test_pulse_widths_known_total():
+    time_axis = np.arange(0, 100e-9, 1e-12)
+    wave = square([10e-9, 30e-9, 50e-9], 150e-12, time_axis)
+    assert loop.pulse_widths(time_axis, wave, VDD / 2, 0, 100e-9) == pytest.approx(450e-12, rel=0.01)
+    assert loop.pulse_widths(time_axis, wave, VDD / 2, 20e-9, 100e-9) == pytest.approx(300e-12, rel=0.01)
+
+
+def test_following_reference_leads_each_edge():
+    edges = np.array([1e-9, 11e-9, 31e-9, 51e-9])
+    lines, starts = loop.following_reference(edges, 500e-12, 120e-9, 100e-12)
+    assert starts[:4] == pytest.approx(edges - 600e-12)
+    assert np.diff(starts[3:]) == pytest.approx(np.full(len(starts) - 4, 1 / loop.F_REF))
+    assert lines.startswith("vref refsrc 0 pwl(")
+
+
+def test_bits_least_significant_first():
+    assert loop.bits(16, 5) == "0 0 0 0 vdd"
+    assert loop.bits(27, 6) == "vdd vdd 0 vdd vdd 0"
+
+
+def test_garbled_settling_data_fails(tmp_path):
+    bad = tmp_path / "settle.raw"
+    bad.write_text("Title: nothing\nNo. Variables: 2\n")
+    with pytest.raises(cm.MeasureError):
+        cm.read_raw(bad)
