@@ -30,6 +30,7 @@ TUNING_POINTS = [0.45, 0.65, 0.85, 1.05, 1.25]
 CHECK_CYCLES = 10
 CHECK_LEAD = 500e-12
 DRIVER_DELAY = 0.12e-9
+DETECTOR_WAKE = 5e-9
 
 RUNS = """Runs behind the figures:
   settle: detector, pump, filter and bias on transistors, ring and divider behavioural and fitted to
@@ -256,7 +257,8 @@ def judge_settling(data, vdd, starts):
 
 def following_reference(edges, lead, stop, driver_delay):
     """A reference that leads each open-loop feedback edge by lead, then runs on at 50 MHz."""
-    times = list(edges[edges < stop])
+    # the detector powers up with both outputs set and ignores fb until its own reset has passed
+    times = list(edges[(edges > DETECTOR_WAKE) & (edges < stop)])
     while times[-1] + 1 / F_REF < stop:
         times.append(times[-1] + 1 / F_REF)
     points, starts = ["0 0"], []

@@ -118,3 +118,45 @@ Findings on the plan
      - minor
      - Table redone with the ring at 5 mW: 11.8 mW.
      - ``loop``: power_mw at tt
+
+Findings of a second review
+---------------------------
+
+A second reading of the plan found four more cases. Each held when worked through, and the one
+that a block bench can show was simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - A band chosen at one temperature extreme has too little tuning left at the other. The
+       ``drift`` bench shows it on the schematic: band 0 slows by 10.9 % from -40 to 125 C at tt,
+       and band 7 at ff (about 820 MHz) runs out of range by 1 % when the part warms.
+     - serious
+     - Not fixed yet. The ways out are a band search after a large temperature change or wider
+       tuning on the fast bands. A temperature slope on the ring bias only trades fast bands
+       against slow ones.
+     - ``drift``: drift_margin_pct, project row band_hold_drift, on signoff/pending
+   * - 19
+     - Loss of lock never sees a frequency error under about 3 %, because a 32-cycle window at 2 %
+       error reads 31 or 32 forever, and lock can be declared at 1 % error.
+     - serious
+     - A signed count error that accumulates across windows (Calibration and lock logic, Lock and loss of lock).
+     - pending: ``logic`` case with a model ring held 0.5 % and 2 % off
+   * - 20
+     - A phase code change just after an output edge gives a runt pulse and an extra edge.
+     - serious
+     - Weights change together in the shifted clock's domain, a quarter period after its edge.
+     - pending: ``logic`` case sweeping the update time
+   * - 21
+     - Count quantisation makes the reach check reject a reachable 500 MHz at ff on about one start
+       in six.
+     - serious
+     - Recount the chosen band over 160 cycles before the check.
+     - pending: ``logic`` case over several starting phases

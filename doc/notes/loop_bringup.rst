@@ -54,3 +54,13 @@ before the first reference edge. The detector held dn for 30 ns and vtune fell b
 loop was far from lock and only ten feedback edges came in the run. The reference now follows
 every open-loop feedback edge from power-up, including the short first cycle, and then runs on at
 50 MHz, so the detector sees a reference edge just ahead of every feedback edge.
+
+Detector lost the first feedback edge
+-------------------------------------
+
+The first settling runs at tt and ss slipped a cycle after the 2 ns step instead of pulling in.
+The detector's operating point has both outputs set, so it spends its first 1.3 ns in reset and
+ignores any edge in that time. The behavioural divider's first edge came at 0.9 ns and was lost,
+the next reference edge then held up for 17.6 ns, and vtune rose by 0.3 V. The reference now
+follows only the feedback edges after 5 ns. A 60 ns piece of the settling run at tt then gives a
+2.2 ns dn pulse on the first pair of edges and vtune falls, as it should.

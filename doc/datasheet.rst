@@ -1,0 +1,95 @@
+lodestone_iq_clockgen datasheet
+===============================
+
+lodestone_iq_clockgen multiplies a 50 MHz reference by an integer N from 10 to 20 into a ring
+oscillator at 0.5 to 1.0 GHz, divides the ring by 2, 4 or 8 into I and Q, and places a second clock
+at any of 32 phases in 11.25 degree steps. It runs from one 1.8 V supply (1.71 to 1.89 V) from -40 to
+125 C in SKY130.
+
+Every figure below names its source. In this release every analog figure comes from the schematics
+with junction areas and estimated wire loads. Nothing is drawn yet, so there is no extracted
+figure, and the model and the logic are not built.
+
+Operation
+---------
+
+The detector (``pfd``) is a tri-state detector with a reset delay of about 220 ps, which removes the
+dead zone. The pump (``cp``) steers its up and down currents between vctrl and a dump node that a
+follower holds at vctrl, and a replica sets the down current equal to the up current. Its 6-bit
+code spans 11.5 to 100 uA in steps under 6.4 %, and code 27 gives 31 uA, the reset value. The
+filter (``lpf``) is R = 16 k, C1 = 33 pF, C2 = 1.8 pF, R3 = 10 k and C3 = 0.45 pF of MIM plus the
+ring's input. Its force switches drive the pump node and the C1 plate together to 0.50, 0.85 or
+1.20 V while the sequencer calibrates.
+
+The ring (``vco``) has three pseudo-differential stages of lvt inverters on a supply node fed by a
+PMOS mirror. About three quarters of its current is fixed, from the bias block, and the rest comes
+from a degenerated V-to-I on vtune, so every band tunes by a similar fraction of its frequency. A
+binary bank of MIM capacitors on every stage sets 16 bands, band 0 fastest. The buffer
+(``vcobuf``) turns the ring's swing into full-swing complementary clocks for the feedback divider
+and the phase generator.
+
+The feedback divider (``fbdiv``) is four TSPC 2/3 cells with range extension, so N runs from 8 to
+31, and a retiming flop clocked by the ring, so the chain's delay drops out of fb. The phase
+generator (``phase_gen``) has two pre-divider stages, a 3:1 differential clock mux and the last
+divide-by-two (``iqdiv``), whose master and slave give I and Q. An edge load (``edgeload``) turns I
+and Q into triangles in a switched capacitor chosen by the output divide, and the interpolator
+(``interp``) adds them with sign and 5-bit magnitude weights. Two output buffers (``outbuf``) with
+glitch-free gates drive the I clock and the shifted clock into 150 fF each.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - ref
+     - in
+     - 50 MHz reference
+   * - cal
+     - in
+     - runs the force ladder while the sequencer calibrates
+   * - band[3:0]
+     - in
+     - ring band, 0 fastest
+   * - code[5:0]
+     - in
+     - pump current code, 27 for 31 uA
+   * - n[4:0]
+     - in
+     - feedback ratio, 8 to 31
+   * - force_lo, force_hi, force_mid
+     - in
+     - force vctrl to 0.50, 1.20 or 0.85 V
+   * - sel[1:0], en_pre1, en_pre2, load[1:0]
+     - in
+     - output divide: sel 01, 10, 11 for 2, 4, 8, with the matching pre-divider enables and load
+   * - wi[5:0], wq[5:0]
+     - in
+     - interpolator weights, bit 5 the sign
+   * - en_i, en_p
+     - in
+     - output enables, latched while each output's own clock is low
+   * - clk_i, clk_p
+     - out
+     - I clock and the shifted clock, 62.5 to 500 MHz
+   * - fb, vctrl
+     - out
+     - divided clock for the logic, and the pump node for test
+   * - vdd, vss
+     - supply
+     - 1.8 V
+
+Results
+-------
+
+RESULTS
+
+Plots
+-----
+
+.. image:: plots/tuning_tt.png
+
+.. image:: plots/lock_tt.png
