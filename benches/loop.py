@@ -30,7 +30,6 @@ TUNING_POINTS = [0.45, 0.65, 0.85, 1.05, 1.25]
 CHECK_CYCLES = 10
 CHECK_LEAD = 500e-12
 DRIVER_DELAY = 0.12e-9
-DETECTOR_WAKE = 5e-9
 
 RUNS = """Runs behind the figures:
   settle: detector, pump, filter and bias on transistors, ring and divider behavioural and fitted to
@@ -76,6 +75,12 @@ def bias_lines():
         "xm pin pin vss vss sky130_fd_pr__nfet_01v8 l=1 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
         ".ends",
     ])
+
+
+def detector_reset(instance):
+    # The operating point can leave a detector flop set, which then eats the first reference or
+    # feedback edge, so both flops start cleared as the sequencer leaves them.
+    return f"v({instance}.q_up)=0 v({instance}.q_dn)=0"
 
 
 def ring_lines(band_nodes, vtune_source):
@@ -213,7 +218,7 @@ def settle(runner, vdd, vtune, curve, divider_delay, reference):
         "xpfd ref fb up upb dn dnb vdd 0 pfd",
         f"xcp up upb dn dnb {bits(RESET_CODE, 6)} icp vctrl vdd 0 cp",
         "xlpf vctrl 0 0 0 vlo vhi vmid vtune vdd 0 lpf",
-        f".ic v(vctrl)={vtune:.6f} v(vtune)={vtune:.6f}",
+        f".ic v(vctrl)={vtune:.6f} v(vtune)={vtune:.6f} {detector_reset('xpfd')}",
         f".tran {SETTLE_STEP:.3e} {SETTLE_TIME:.3e} 0 {SETTLE_STEP:.3e}",
         ".control", "set num_threads=1", "run",
         "write settle.raw v(ref) v(fb) v(ck) v(vctrl) v(vtune)", ".endc", ".end",
@@ -257,8 +262,7 @@ def judge_settling(data, vdd, starts):
 
 def following_reference(edges, lead, stop, driver_delay):
     """A reference that leads each open-loop feedback edge by lead, then runs on at 50 MHz."""
-    # the detector powers up with both outputs set and ignores fb until its own reset has passed
-    times = list(edges[(edges > DETECTOR_WAKE) & (edges < stop)])
+    times = list(edges[edges < stop])
     while times[-1] + 1 / F_REF < stop:
         times.append(times[-1] + 1 / F_REF)
     points, starts = ["0 0"], []
@@ -289,7 +293,7 @@ def transistor_cycles(runner, vdd, band, vtune, edges, lead, divider_delay, driv
         f"xcore ref {bits(band, 4)} {bits(RESET_CODE, 6)} {bits(N, 5)} 0 0 0 vlo vhi vmid icp ivco",
         "+ ck ckb fb vctrl vtune vdd 0 pll_core",
         "xload ck ckb 0 loadq loadqb vdd 0 div2",
-        f".ic v(vctrl)={vtune:.6f} v(vtune)={vtune:.6f}",
+        f".ic v(vctrl)={vtune:.6f} v(vtune)={vtune:.6f} {detector_reset('xcore.xpfd')}",
         f".tran {SETTLE_STEP:.3e} {stop:.4e} 0 {SETTLE_STEP:.3e}",
         ".control", "set num_threads=1", "run",
         "write cycles.raw v(ref) v(fb) v(ck) v(vctrl) v(vtune) v(xcore.up) v(xcore.dn)", ".endc", ".end",
@@ -338,7 +342,7 @@ def power_run(runner, vdd, band, vtune, edges, static, driver_delay):
         f"+ vdd 0 0 0 vdd 0 {weights_i} {weights_q} vdd vdd clk_i clk_p fb vctrl vdd 0 clockgen",
         "cload_i clk_i 0 150f",
         "cload_p clk_p 0 150f",
-        f".ic v(vctrl)={vtune:.6f} v(xip.vtune)={vtune:.6f}",
+        f".ic v(vctrl)={vtune:.6f} v(xip.vtune)={vtune:.6f} {detector_reset('xip.xcore.xpfd')}",
         f".tran 10p {POWER_TIME:.3e} 0 20p",
         ".control", "set num_threads=1", "run",
         "write power.raw v(clk_i) v(clk_p) v(fb) v(ref) i(vdd)", ".endc", ".end",

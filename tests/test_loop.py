@@ -66,10 +66,9 @@ def test_pulse_widths_known_total():
 
 
 def test_following_reference_leads_each_edge():
-    edges = np.array([1e-9, 11e-9, 21e-9, 41e-9, 61e-9])
+    edges = np.array([1e-9, 11e-9, 31e-9, 51e-9])
     lines, starts = loop.following_reference(edges, 500e-12, 120e-9, 100e-12)
-    # the edge inside the detector's power-up reset gets no reference
-    assert starts[:4] == pytest.approx(edges[1:] - 600e-12)
+    assert starts[:4] == pytest.approx(edges - 600e-12)
     assert np.diff(starts[3:]) == pytest.approx(np.full(len(starts) - 4, 1 / loop.F_REF))
     assert lines.startswith("vref refsrc 0 pwl(")
 

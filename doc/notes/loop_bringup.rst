@@ -55,12 +55,22 @@ loop was far from lock and only ten feedback edges came in the run. The referenc
 every open-loop feedback edge from power-up, including the short first cycle, and then runs on at
 50 MHz, so the detector sees a reference edge just ahead of every feedback edge.
 
-Detector lost the first feedback edge
--------------------------------------
+Detector flop set at the operating point
+----------------------------------------
 
-The first settling runs at tt and ss slipped a cycle after the 2 ns step instead of pulling in.
-The detector's operating point has both outputs set, so it spends its first 1.3 ns in reset and
-ignores any edge in that time. The behavioural divider's first edge came at 0.9 ns and was lost,
-the next reference edge then held up for 17.6 ns, and vtune rose by 0.3 V. The reference now
-follows only the feedback edges after 5 ns. A 60 ns piece of the settling run at tt then gives a
-2.2 ns dn pulse on the first pair of edges and vtune falls, as it should.
+The first transistor cycles run with the following reference still went the wrong way. The
+operating point left the detector's dn flop set, so the first reference edge only cleared it, every
+later feedback edge was paired with the next reference edge, and dn was held for about 18 ns a cycle
+while vtune fell. The settling run, with both flops set at its operating point, lost its first
+feedback edge in the same way. Each run now starts with both detector flops cleared
+(``.ic`` on q_up and q_dn), as the sequencer leaves them when it closes the loop, and a 60 ns piece
+of the settling run at tt then gives a 2.2 ns dn pulse on the first pair of edges.
+
+Transistor ring faster in the loop
+----------------------------------
+
+In the cycles run at tt the feedback edges drift early by about 150 ps a cycle, so the transistor
+ring runs about 0.75 % faster in the loop than in the open-loop run that held vtune with a source,
+at the same starting vtune. We have not found the cause yet. A likely one is charge that the
+V-to-I device (W = 200 um) couples back onto the 0.45 pF vtune node. The settling run uses a
+behavioural ring that does not load vtune, so its spur figure does not contain this effect.
