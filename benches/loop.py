@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Loop bench: settling from a phase step, ten cycles on transistors, and a locked run of the whole IP for power."""
 
-import math
 import os
 import pathlib
 import resource

@@ -85,7 +85,89 @@ Ports
 Results
 -------
 
-RESULTS
+The sign-off rows, with every corner, are in the project's README, made by ``signoff run
+signoff/clockgen.toml`` on the schematics. The block figures below come from the design benches,
+each run by ``signoff sim signoff/clockgen.toml BENCH --corner C`` on the schematics. These benches
+carry no rows yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Bench
+     - tt
+     - ss
+     - ff
+   * - detector reset delay (ps)
+     - pfd
+     - 217
+     - 284
+     - 162
+   * - detector up to dn skew (ps)
+     - pfd
+     - 4.0
+     - 3.5
+     - 5.1
+   * - pump current at code 0 and 63 (uA)
+     - pump
+     - 11.5, 100.0
+     - 11.0, 94.6
+     - 13.0, 114.5
+   * - largest pump code step (%)
+     - pump
+     - 6.4
+     - 6.4
+     - 6.4
+   * - pump up to down mismatch over vctrl 0.45 to 1.25 V (%)
+     - pump
+     - 0.59
+     - 1.17
+     - 0.50
+   * - bias currents (uA)
+     - bias
+     - 10.0
+     - 8.2
+     - 12.3
+   * - force levels vlo, vmid, vhi (V)
+     - bias
+     - 0.501, 0.850, 1.200
+     - 0.478, 0.809, 1.140
+     - 0.523, 0.891, 1.259
+   * - forced filter settling to 1 mV (ns, limit 960)
+     - bias
+     - 226
+     - 314
+     - 160
+   * - ring tuning per band, least (%)
+     - vco
+     - 28.7
+     - 26.3
+     - 28.5
+   * - local against secant gain, worst (%)
+     - vco
+     - 5.3
+     - 9.0
+     - 5.7
+   * - ring power near 800 MHz (mW)
+     - vco
+     - 4.80
+     - 3.23
+     - 7.43
+   * - I to Q skew at 400 MHz, nominal (ps)
+     - outdiv
+     - 0.51
+     - 0.69
+     - 0.28
+   * - feedback divider power at 800 MHz, N = 16 (mW)
+     - fbdiv
+     - 0.31
+     - 0.29
+     - 0.34
+
+The ring's gain near 800 MHz is 270 MHz/V at tt (loop bench, tuning probe), above the 200 MHz/V of
+the plan, so the reset pump code gives a wider loop than the nominal 1.6 MHz until the gain trim
+sets the pump current. The I to Q skew over eight mismatch samples at tt was 1.42 ps rms for the
+last divider alone, from a hand run of the outdiv deck that is not part of sign-off.
 
 Plots
 -----

@@ -82,7 +82,10 @@ Findings on the plan
      - serious
      - The settling run holds pll_core alone for 5 us, and a 0.5 us locked run of the whole IP gives
        power.
-     - ``loop``: settle_cpu_s, power_cpu_s printed at every corner
+     - ``loop``: the CPU time of every run is printed at every corner. pll_core wholly on
+       transistors takes about 50 minutes for 5 us, so the bench uses the two runs that the
+       specification allows (settling with a behavioural ring and divider, ten cycles on
+       transistors).
    * - 11
      - In lock fb and ref rise together, so a counter sampled on the reference edge reads 31 or 33.
      - minor
