@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before any circuit was drawn, by working concrete
+The plan was tested against the specification before any circuit was drawn, by working concrete
 cases through it. Each finding below was shown with numbers, and the plan carries its fix. The last
 column names the bench and figure that covers it now, or the part that will and is still on
 signoff/pending.
