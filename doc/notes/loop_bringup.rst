@@ -3,7 +3,10 @@ Loop bring-up notes
 
 We closed the loop on behavioural blocks first (``benches/loop_bringup.sp``, with the stand-ins in
 ``spice/behavioural.spice``), at N = 16 and 800 MHz, and then put in the transistor cells one at a
-time. Every run below was at tt on the schematics, 5 us at a 25 ps step.
+time. Every run below was at tt on the schematics, 5 us at a 25 ps step. Each swap ran a copy of
+``benches/loop_bringup.sp`` with the chosen instances renamed from the ``_b`` stand-ins to the cells,
+and with the bias cell added once the pump was on transistors (it feeds icp). Those copies were
+scratch files and are not committed, so the table records what they gave.
 
 .. list-table::
    :header-rows: 1
