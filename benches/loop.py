@@ -20,25 +20,30 @@ N = 16
 F_TARGET = N * F_REF
 RESET_CODE = 27
 PHASE_STEP = 2e-9
-SETTLE_TIME = 5e-6
-SETTLE_STEP = 25e-12
-POWER_TIME = 0.3e-6
+SETTLE_TIME = 3.5e-6
+SETTLE_STEP = 50e-12
+CORE_STEP = 25e-12
+POWER_TIME = 0.2e-6
 LAST_CYCLES = 20
 BANDS = 16
 TUNING_POINTS = [0.45, 0.65, 0.85, 1.05, 1.25]
 CHECK_CYCLES = 10
+LOCKED_CYCLES = 5
+OPEN_TIME = 70e-9
 CHECK_LEAD = 500e-12
 DRIVER_DELAY = 0.12e-9
 
 RUNS = """Runs behind the figures:
   settle: detector, pump, filter and bias on transistors, ring and divider behavioural and fitted to
-    this corner's transistor ring and divider, 5 us from a 2 ns phase step (settle_*, static_phase_*,
-    spur_dbc, settle_time_us, phase_wander_ps, ring_mhz)
-  cycles: pll_core wholly on transistors for ten reference cycles, started at the preset vctrl with
-    the reference 500 ps early (cycles_*)
+    this corner's transistor ring and divider, 3.5 us from a 2 ns phase step (settle_*, static_phase_*,
+    spur_settle_dbc, settle_time_us, phase_wander_ps, ring_mhz)
+  cycles: pll_core wholly on transistors for ten reference cycles, started at the preset vctrl, with
+    the reference at the settled phase for five cycles and then 500 ps early (cycles_*; cycles_spur_dbc
+    from the vtune ripple of the five locked cycles and the measured Kvco)
+  spur_dbc: the worse of spur_settle_dbc and cycles_spur_dbc
   locked: settle_locked and cycles_count_ok and cycles_correction_ok
-  power: the whole IP on transistors for 0.3 us from lock, divide by two, interpolator on, averaged
-    over the last 0.15 us (power_mw)"""
+  power (tt only): the whole IP on transistors for 0.2 us from lock, divide by two, interpolator on,
+    averaged over the last 0.1 us (power_mw)"""
 
 
 class LoopError(RuntimeError):
@@ -76,10 +81,18 @@ def bias_lines():
     ])
 
 
-def detector_reset(instance):
-    # The operating point can leave a detector flop set, which then eats the first reference or
-    # feedback edge, so both flops start cleared as the sequencer leaves them.
-    return f"v({instance}.q_up)=0 v({instance}.q_dn)=0"
+def detector_reset(release):
+    """The sequencer's detector reset: high from power-up, released at release through a kit driver."""
+    return "\n".join([
+        f"vrst rstsrc 0 pwl(0 {{vdd}} {release:.5e} {{vdd}} {release + 100e-12:.5e} 0)",
+        "rrst rstsrc rstin 1k",
+        "xrst rstin pfd_rst vdd 0 clkdrv",
+    ])
+
+
+def release_time(*first_edges):
+    """A nanosecond before the detector's first input edge, so neither flop starts set."""
+    return max(min(first_edges) - 1e-9, 0.2e-9)
 
 
 def ring_lines(band_nodes, vtune_source):
@@ -170,11 +183,26 @@ def preset_vctrl(runner, vdd, band):
     return value, gain, found
 
 
+def core_deck(title, band, vtune, reference, release, stop, name, saves):
+    """pll_core on transistors with the ring's load, the same in every run but for the reference and the
+    detector's release, so the ring starts up alike and the open loop's edges hold for the closed one."""
+    return "\n".join([
+        preamble(title), bias_lines(), reference, detector_reset(release),
+        f"xcore ref pfd_rst {bits(band, 4)} {bits(RESET_CODE, 6)} {bits(N, 5)} 0 0 0 vlo vhi vmid icp ivco",
+        "+ ck ckb fb vctrl vtune vdd 0 pll_core",
+        "xload ck ckb 0 loadq loadqb vdd 0 div2",
+        f".ic v(vctrl)={vtune:.6f} v(vtune)={vtune:.6f}",
+        f".tran {CORE_STEP:.3e} {stop:.4e} 0 {CORE_STEP:.3e}",
+        ".control", "set num_threads=1", "run", f"write {name}.raw {saves}", ".endc", ".end", "",
+    ])
+
+
 def open_loop(runner, vdd, band, vtune):
-    """Feedback edges of the open loop at the preset vctrl, and the divider's delay from its input edge."""
-    lines = [preamble("open-loop feedback timing"), bias_lines(), ring_lines(bits(band, 4), f"vtune vtune 0 {vtune:.6f}")]
-    lines += [".tran 10p 120n", ".control", "set num_threads=1", "run", "write open.raw v(fb) v(ck)", ".endc", ".end"]
-    runner.run("open", "\n".join(lines) + "\n", 10)
+    """Feedback edges with the detector held in reset at the preset vctrl, and the divider's delay from its input edge."""
+    reference = "\n".join(["vref refsrc 0 0", "rref refsrc refin 1k", "xref refin ref vdd 0 clkdrv"])
+    deck = core_deck("pll_core on transistors, detector held in reset", band, vtune, reference,
+                     OPEN_TIME + 1e-9, OPEN_TIME, "open", "v(fb) v(ck)")
+    runner.run("open", deck, 10)
     data = cm.read_raw(runner.folder / "open.raw")
     fb = cm.crossings(data["time"], data["v(fb)"], vdd / 2, "rise")
     ring = cm.crossings(data["time"], data["v(ck)"], vdd / 2, "rise")
@@ -186,12 +214,13 @@ def open_loop(runner, vdd, band, vtune):
 
 
 def behavioural_lines(curve, divider_delay):
+    # The ring's edges stay digital up to the divider, so the run pays only for fb's analog edges.
+    # Its ck would cross mid-rail as the divider's digital input does, so the delay is the measured one.
     tuning = " ".join(f"v{index + 1}={volts:.4f} f{index + 1}={frequency:.6e}"
                       for index, (volts, frequency) in enumerate(zip(TUNING_POINTS, curve)))
     return "\n".join([
         f".include {ROOT}/spice/behavioural.spice",
-        f"xvco vtune 0 0 0 0 ivco ck ckb vdd 0 vco_b {tuning}",
-        f"xdiv ck {bits(N, 5)} fb vdd 0 fbdiv_b ratio={N} delay={max(divider_delay - 20e-12, 1e-12):.4e}",
+        f"xring vtune fb vdd 0 ringdiv_b {tuning} ratio={N} delay={max(divider_delay, 1e-12):.4e}",
         "cfb fb 0 5f",
     ])
 
@@ -209,24 +238,24 @@ def behavioural_edges(runner, vdd, vtune, curve, divider_delay):
     return edges
 
 
-def settle(runner, vdd, vtune, curve, divider_delay, reference):
+def settle(runner, vdd, vtune, curve, divider_delay, reference, release):
     """Detector, pump, filter and bias on transistors; ring and divider behavioural, fitted at this corner."""
     lines = [preamble("loop settling from a phase step, behavioural ring and divider"),
-             bias_lines(), reference, behavioural_lines(curve, divider_delay)]
+             bias_lines(), reference, detector_reset(release), behavioural_lines(curve, divider_delay)]
     lines += [
-        "xpfd ref fb up upb dn dnb vdd 0 pfd",
+        "xpfd ref fb pfd_rst up upb dn dnb vdd 0 pfd",
         f"xcp up upb dn dnb {bits(RESET_CODE, 6)} icp vctrl vdd 0 cp",
         "xlpf vctrl 0 0 0 vlo vhi vmid vtune vdd 0 lpf",
-        f".ic v(vctrl)={vtune:.6f} v(vtune)={vtune:.6f} {detector_reset('xpfd')}",
+        f".ic v(vctrl)={vtune:.6f} v(vtune)={vtune:.6f}",
         f".tran {SETTLE_STEP:.3e} {SETTLE_TIME:.3e} 0 {SETTLE_STEP:.3e}",
         ".control", "set num_threads=1", "run",
-        "write settle.raw v(ref) v(fb) v(ck) v(vctrl) v(vtune)", ".endc", ".end",
+        "write settle.raw v(ref) v(fb) v(vctrl) v(vtune)", ".endc", ".end",
     ]
     runner.run("settle", "\n".join(lines) + "\n", 30)
     return cm.read_raw(runner.folder / "settle.raw")
 
 
-def judge_settling(data, vdd, starts):
+def judge_settling(data, vdd, starts, kvco):
     time_axis = data["time"]
     ref = cm.crossings(time_axis, data["v(ref)"], vdd / 2, "rise")
     count = min(len(ref), len(starts))
@@ -236,12 +265,12 @@ def judge_settling(data, vdd, starts):
     delays = cm.edge_delays(ref, fb)
     tail = delays[-LAST_CYCLES:]
     window = (ref[-LAST_CYCLES - 1], ref[-1])
-    fb_count = int(np.sum((fb > window[0]) & (fb <= window[1])))
-    ring = cm.crossings(time_axis, data["v(ck)"], vdd / 2, "rise")
-    ring = ring[(ring > window[0]) & (ring <= window[1])]
-    ring_frequency = (len(ring) - 1) / (ring[-1] - ring[0])
+    inside = fb[(fb > window[0]) & (fb <= window[1])]
+    if len(inside) < 2:
+        raise LoopError("fewer than two feedback edges in the last cycles of the settling run")
+    ring_frequency = N * (len(inside) - 1) / (inside[-1] - inside[0])
     static = cm.static_phase(ref, fb, LAST_CYCLES)
-    locked = (fb_count == LAST_CYCLES and abs(static) < 1e-9 and np.ptp(tail) < 50e-12
+    locked = (len(inside) == LAST_CYCLES and abs(static) < 1e-9 and np.ptp(tail) < 50e-12
               and abs(ring_frequency / F_TARGET - 1) < 5e-4)
     settled = np.nonzero(np.abs(delays - static) > 50e-12)[0]
     settle_time = ref[settled[-1] + 1] if len(settled) and settled[-1] + 1 < len(ref) else ref[0]
@@ -253,20 +282,24 @@ def judge_settling(data, vdd, starts):
         "phase_wander_ps": np.ptp(tail) * 1e12,
         "settle_time_us": settle_time * 1e6,
         "ring_mhz": ring_frequency / 1e6,
-        "spur_dbc": cm.spur_dbc(ring, F_TARGET, F_REF),
+        "spur_dbc": ripple_spur_dbc(time_axis, data["v(vtune)"], *window, kvco),
         "final_vtune_v": float(np.mean(data["v(vtune)"][time_axis > window[0]])),
         "driver_delay_ps": float(np.mean(ref[:count] - starts[:count])) * 1e12,
     }
 
 
-def following_reference(edges, lead, stop, driver_delay):
-    """A reference that leads each open-loop feedback edge by lead, then runs on at 50 MHz."""
+def following_reference(edges, lead, stop, driver_delay, step_from=None, step=0.0):
+    """A reference that leads each open-loop feedback edge by lead, then runs on at 50 MHz.
+
+    From edge index step_from on, the reference leads by lead + step.
+    """
     times = list(edges[edges < stop])
     while times[-1] + 1 / F_REF < stop:
         times.append(times[-1] + 1 / F_REF)
     points, starts = ["0 0"], []
     for index, edge in enumerate(times):
-        start = max(edge - lead - driver_delay, 0.2e-9)
+        shift = lead + (step if step_from is not None and index >= step_from else 0.0)
+        start = max(edge - shift - driver_delay, 0.2e-9)
         width = min(0.5 / F_REF, 0.5 * (times[index + 1] - edge)) if index + 1 < len(times) else 0.5 / F_REF
         points += [f"{start:.5e} 0", f"{start + 100e-12:.5e} {{vdd}}", f"{start + width:.5e} {{vdd}}", f"{start + width + 100e-12:.5e} 0"]
         starts.append(start)
@@ -284,45 +317,76 @@ def pulse_widths(time_axis, signal, level, t_from, t_to):
     return total
 
 
-def transistor_cycles(runner, vdd, band, vtune, edges, lead, divider_delay, driver_delay):
-    """pll_core on transistors alone from lock, the reference early by lead at every feedback edge."""
-    stop = edges[0] + (CHECK_CYCLES + 2.5) / F_REF
-    lines = [preamble("pll_core on transistors, ten cycles from lock"), bias_lines(), following_reference(edges, lead, stop, driver_delay)[0]]
-    lines += [
-        f"xcore ref {bits(band, 4)} {bits(RESET_CODE, 6)} {bits(N, 5)} 0 0 0 vlo vhi vmid icp ivco",
-        "+ ck ckb fb vctrl vtune vdd 0 pll_core",
-        "xload ck ckb 0 loadq loadqb vdd 0 div2",
-        f".ic v(vctrl)={vtune:.6f} v(vtune)={vtune:.6f} {detector_reset('xcore.xpfd')}",
-        f".tran {SETTLE_STEP:.3e} {stop:.4e} 0 {SETTLE_STEP:.3e}",
-        ".control", "set num_threads=1", "run",
-        "write cycles.raw v(ref) v(fb) v(ck) v(vctrl) v(vtune) v(xcore.up) v(xcore.dn)", ".endc", ".end",
-    ]
-    runner.run("cycles", "\n".join(lines) + "\n", 30)
+def ripple_spur_dbc(time_axis, vtune, t_from, t_to, kvco, f_ref=F_REF):
+    """Reference spur from the fundamental of vtune's ripple: beta = Kvco A / f_ref, spur = beta / 2."""
+    if not (kvco > 0 and f_ref > 0):
+        raise LoopError(f"ripple spur needs a positive gain and reference, got {kvco} and {f_ref}")
+    if t_to - t_from < 1 / f_ref:
+        raise LoopError("ripple window shorter than one reference period")
+    inside = (time_axis >= t_from) & (time_axis <= t_to)
+    if np.count_nonzero(inside) < 50:
+        raise LoopError(f"only {np.count_nonzero(inside)} points in the ripple window")
+
+    # uniform resampling, then the fundamental fitted together with a line for the loop's drift
+    grid = np.linspace(t_from, t_to, 4000)
+    level = np.interp(grid, time_axis, vtune)
+    angle = 2 * np.pi * f_ref * grid
+    basis = np.column_stack([np.ones_like(grid), grid - t_from, np.cos(angle), np.sin(angle)])
+    solution = np.linalg.lstsq(basis, level, rcond=None)[0]
+    amplitude = float(np.hypot(solution[2], solution[3]))
+    if not amplitude > 0:
+        raise LoopError("no ripple at the reference frequency")
+    return 20 * np.log10(kvco * amplitude / f_ref / 2)
+
+
+def transistor_cycles(runner, vdd, band, vtune, edges, static, divider_delay, driver_delay, kvco):
+    """pll_core on transistors alone from lock: the reference at the settled phase for LOCKED_CYCLES,
+    then CHECK_LEAD earlier at every feedback edge."""
+    # the first cycle of the divider is short, so the checked cycles start at its second edge
+    stop = edges[1] + (CHECK_CYCLES + 1.5) / F_REF
+    reference, starts = following_reference(edges, static, stop, driver_delay, LOCKED_CYCLES + 1, CHECK_LEAD)
+    deck = core_deck("pll_core on transistors, ten cycles from lock", band, vtune, reference,
+                     release_time(edges[0], starts[0]), stop, "cycles",
+                     "v(ref) v(fb) v(ck) v(vctrl) v(vtune) v(xcore.up) v(xcore.dn)")
+    runner.run("cycles", deck, 30)
     data = cm.read_raw(runner.folder / "cycles.raw")
     time_axis = data["time"]
     ref = cm.crossings(time_axis, data["v(ref)"], vdd / 2, "rise")
     fb = cm.crossings(time_axis, data["v(fb)"], vdd / 2, "rise")
     ring = cm.crossings(time_axis, data["v(ck)"], vdd / 2, "rise")
-    fb = fb[fb > edges[0] - 1e-9]
+    fb = fb[fb > edges[1] - 1e-9]
     if len(fb) < CHECK_CYCLES + 1:
         raise LoopError(f"only {len(fb)} feedback edges in the transistor cycles run")
-    fb = fb[-(CHECK_CYCLES + 1):]
+    fb = fb[:CHECK_CYCLES + 1]
 
     # count windows end half a ring period before each divider input edge
     shift = divider_delay + 0.5 / F_TARGET
     counts = [int(np.sum((ring > fb[index] - shift) & (ring <= fb[index + 1] - shift))) for index in range(CHECK_CYCLES)]
 
-    # the pump must push against the phase error it sees
-    window = (fb[0] - 0.5 / F_REF, fb[-1] + 0.25 / F_REF)
+    # spur from the locked cycles' ripple, clear of the first cycle and of the first early reference edge
+    spur = ripple_spur_dbc(time_axis, data["v(vtune)"], fb[1] - 2e-9, fb[LOCKED_CYCLES] - 2e-9, kvco)
+
+    # ring frequency over the locked cycles, against the target, before the early reference pulls it
+    locked_ring = ring[(ring > fb[1]) & (ring <= fb[LOCKED_CYCLES])]
+    locked_mhz = (len(locked_ring) - 1) / (locked_ring[-1] - locked_ring[0]) / 1e6
+
+    # the pump must push against the phase error it sees once the reference runs early
+    window = (fb[LOCKED_CYCLES] - 0.5 / F_REF, fb[-1] + 0.25 / F_REF)
     up = pulse_widths(time_axis, data["v(xcore.up)"], vdd / 2, *window)
     down = pulse_widths(time_axis, data["v(xcore.dn)"], vdd / 2, *window)
     delays = cm.edge_delays(ref, fb)[(ref >= window[0]) & (ref <= window[1])]
+    if len(delays) < 2:
+        raise LoopError("fewer than two early reference edges in the transistor cycles run")
     error = float(np.mean(delays))
+    stepped = CHECK_CYCLES - LOCKED_CYCLES
     return {
         "cycles_count_ok": int(all(count == N for count in counts)),
         "cycles_count_min": min(counts),
         "cycles_count_max": max(counts),
-        "cycles_up_minus_dn_ps": (up - down) / CHECK_CYCLES * 1e12,
+        "cycles_spur_dbc": spur,
+        "cycles_locked_ring_mhz": locked_mhz,
+        "cycles_locked_offset_pct": (locked_mhz * 1e6 / F_TARGET - 1) * 100,
+        "cycles_up_minus_dn_ps": (up - down) / stepped * 1e12,
         "cycles_mean_error_ps": error * 1e12,
         "cycles_correction_ok": int(abs(error) > 20e-12 and (up - down) * error > 0),
         "cycles_vtune_change_mv": (data["v(vtune)"][-1] - vtune) * 1e3,
@@ -335,13 +399,14 @@ def power_run(runner, vdd, band, vtune, edges, static, driver_delay):
     lines = [preamble("whole IP locked, divide by two, interpolator on"),
              f".include {ROOT}/spice/phase_gen.spice", f".include {ROOT}/spice/clockgen.spice"]
     weights_i, weights_q = bits(31, 6), bits(0, 6)
+    reference, starts = following_reference(edges, static, POWER_TIME, driver_delay)
     lines += [
-        following_reference(edges, -static, POWER_TIME, driver_delay)[0],
-        f"xip ref 0 {bits(band, 4)} {bits(RESET_CODE, 6)} {bits(N, 5)} 0 0 0",
+        reference, detector_reset(release_time(edges[0], starts[0])),
+        f"xip ref pfd_rst 0 {bits(band, 4)} {bits(RESET_CODE, 6)} {bits(N, 5)} 0 0 0",
         f"+ vdd 0 0 0 vdd 0 {weights_i} {weights_q} vdd vdd clk_i clk_p fb vctrl vdd 0 clockgen",
         "cload_i clk_i 0 150f",
         "cload_p clk_p 0 150f",
-        f".ic v(vctrl)={vtune:.6f} v(xip.vtune)={vtune:.6f} {detector_reset('xip.xcore.xpfd')}",
+        f".ic v(vctrl)={vtune:.6f} v(xip.vtune)={vtune:.6f}",
         f".tran 10p {POWER_TIME:.3e} 0 20p",
         ".control", "set num_threads=1", "run",
         "write power.raw v(clk_i) v(clk_p) v(fb) v(ref) i(vdd)", ".endc", ".end",
@@ -373,19 +438,25 @@ def main(argv):
 
     # settling run, then ten cycles on transistors alone
     # the reference trails every behavioural feedback edge by the step from power-up on
-    reference, starts = following_reference(behavioural_edges(runner, vdd, vtune, curve, divider_delay),
-                                            -PHASE_STEP, SETTLE_TIME, DRIVER_DELAY)
-    figures |= judge_settling(settle(runner, vdd, vtune, curve, divider_delay, reference), vdd, starts)
+    behavioural = behavioural_edges(runner, vdd, vtune, curve, divider_delay)
+    reference, starts = following_reference(behavioural, -PHASE_STEP, SETTLE_TIME, DRIVER_DELAY)
+    release = release_time(behavioural[0], starts[0])
+    figures |= judge_settling(settle(runner, vdd, vtune, curve, divider_delay, reference, release), vdd, starts, gain)
     driver_delay = figures["driver_delay_ps"] * 1e-12
-    lead = CHECK_LEAD + figures["static_phase_signed_ps"] * 1e-12
-    figures |= transistor_cycles(runner, vdd, band, vtune, edges, lead, divider_delay, driver_delay)
+    static = figures["static_phase_signed_ps"] * 1e-12
+    figures |= transistor_cycles(runner, vdd, band, vtune, edges, static, divider_delay, driver_delay, gain)
+    figures["spur_settle_dbc"] = figures.pop("spur_dbc")
+    figures["spur_dbc"] = max(figures["spur_settle_dbc"], figures["cycles_spur_dbc"])
     figures["locked"] = int(figures["settle_locked"] and figures["cycles_count_ok"] and figures["cycles_correction_ok"])
 
-    figures |= power_run(runner, vdd, band, vtune, edges, figures["static_phase_signed_ps"] * 1e-12, driver_delay)
+    # power is bound at tt alone, and the whole IP's run is the longest of the bench
+    if os.environ.get("SIGNOFF_CORNER") == "tt":
+        figures |= power_run(runner, vdd, band, vtune, edges, static, driver_delay)
 
     for name, (cpu, wall) in runner.cpu.items():
         figures[f"{name}_cpu_s"] = cpu
         figures[f"{name}_wall_s"] = wall
+    figures["cpu_s"] = sum(cpu for cpu, _ in runner.cpu.values())
     print(RUNS)
     for name, value in figures.items():
         cm.print_figure(name, value)

@@ -11,7 +11,7 @@ rref refsrc refin 1k
 xref refin ref vdd 0 clkdrv
 
 * loop
-xpfd ref fb up upb dn dnb vdd 0 pfd_b
+xpfd ref fb 0 up upb dn dnb vdd 0 pfd_b
 xcp up upb dn dnb 0 0 0 0 0 0 icp vctrl vdd 0 cp_b
 xlpf vctrl 0 0 0 vlo vhi vmid vtune vdd 0 lpf_b
 xvco vtune 0 0 0 0 ivco ring ringb vdd 0 vco_b

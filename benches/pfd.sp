@@ -12,13 +12,13 @@ xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8
 .ends
 
 * detector with its pump as load, fb offset by dt (positive: fb late)
-.subckt stage rs vdd vddp vctl dt=0
+.subckt stage rs rst vdd vddp vctl dt=0
 vfb fs 0 pulse(0 {vdd} {2n + dt} 100p 100p 9.9n 20n)
 rref rs rsi 1k
 rfb fs fsi 1k
 xdr rsi ref vdd 0 drv
 xdf fsi fb vdd 0 drv
-xpfd ref fb up upb dn dnb vddp 0 pfd
+xpfd ref fb rst up upb dn dnb vddp 0 pfd
 xrf fbias 0 0 sky130_fd_pr__res_high_po_0p35 L=60 mult=1 m=1
 xmf0 fbias fbias vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=1 m=1
 xmf1 icp fbias vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=1 m=1
@@ -26,11 +26,17 @@ xcp up upb dn dnb vdd vdd 0 vdd vdd 0 icp vctl vdd 0 cp
 .ends
 
 vref rs 0 pulse(0 {vdd} 2n 100p 100p 9.9n 20n)
-xm100 rs vdd vdd vctl stage dt=-100p
-xm20 rs vdd vdd vctl stage dt=-20p
-xz rs vdd vddp vctl stage dt=0
-xp20 rs vdd vdd vctl stage dt=20p
-xp100 rs vdd vdd vctl stage dt=100p
+
+* detector reset, released before the first edge
+vrst rsts 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
+rrst rsts rsti 1k
+xdrst rsti rst vdd 0 drv
+
+xm100 rs rst vdd vdd vctl stage dt=-100p
+xm20 rs rst vdd vdd vctl stage dt=-20p
+xz rs rst vdd vddp vctl stage dt=0
+xp20 rs rst vdd vdd vctl stage dt=20p
+xp100 rs rst vdd vdd vctl stage dt=100p
 
 .control
 set num_threads=1

@@ -44,8 +44,13 @@ rfb fs fsi 1k
 xdr rsi ref vdd 0 drv
 xdf fsi fb vdd 0 drv
 
+* detector reset, released before the first edge
+vrst rsts 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
+rrst rsts rsti 1k
+xdrst rsti rst vdd 0 drv
+
 * locked detector and pump
-xpfd ref fb up upb dn dnb vddp 0 pfd
+xpfd ref fb rst up upb dn dnb vddp 0 pfd
 vlock vlk 0 0.85
 xcpl up upb dn dnb c0 c1 c2 c3 c4 c5 icpl_in vlk vddc 0 cp
 

@@ -140,7 +140,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 -30 0 1 {name=l57 lab=vdd}
 C {lab_pin.sym} 1320 30 0 1 {name=l58 lab=pq_up}
-C {lab_pin.sym} 1280 0 0 0 {name=l59 lab=rst}
+C {lab_pin.sym} 1280 0 0 0 {name=l59 lab=clr}
 C {lab_pin.sym} 1320 0 0 1 {name=l60 lab=vdd}
 T {wide NOR keeps the reset loop short} 1360 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 120 0 0 {name=M16 L=0.15 W=3 nf=1 mult=1
@@ -159,7 +159,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 230 0 1 {name=l65 lab=q_up}
 C {lab_pin.sym} 1320 290 0 1 {name=l66 lab=vss}
-C {lab_pin.sym} 1280 260 0 0 {name=l67 lab=rst}
+C {lab_pin.sym} 1280 260 0 0 {name=l67 lab=clr}
 C {lab_pin.sym} 1320 260 0 1 {name=l68 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1520 260 0 0 {name=M18 L=0.15 W=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -389,7 +389,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 870 0 1 {name=l165 lab=vdd}
 C {lab_pin.sym} 1320 930 0 1 {name=l166 lab=pq_dn}
-C {lab_pin.sym} 1280 900 0 0 {name=l167 lab=rst}
+C {lab_pin.sym} 1280 900 0 0 {name=l167 lab=clr}
 C {lab_pin.sym} 1320 900 0 1 {name=l168 lab=vdd}
 T {wide NOR keeps the reset loop short} 1360 850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 1020 0 0 {name=M42 L=0.15 W=3 nf=1 mult=1
@@ -408,7 +408,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 1130 0 1 {name=l173 lab=q_dn}
 C {lab_pin.sym} 1320 1190 0 1 {name=l174 lab=vss}
-C {lab_pin.sym} 1280 1160 0 0 {name=l175 lab=rst}
+C {lab_pin.sym} 1280 1160 0 0 {name=l175 lab=clr}
 C {lab_pin.sym} 1320 1160 0 1 {name=l176 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1520 1160 0 0 {name=M44 L=0.15 W=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -553,24 +553,63 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1120 1870 0 1 {name=l238 lab=vdd}
-C {lab_pin.sym} 1120 1930 0 1 {name=l239 lab=rst}
+C {lab_pin.sym} 1120 1930 0 1 {name=l239 lab=clr}
 C {lab_pin.sym} 1080 1900 0 0 {name=l240 lab=rc}
 C {lab_pin.sym} 1120 1900 0 1 {name=l241 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 2020 0 0 {name=M58 L=0.15 W=3 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1100 2020 0 0 {name=M58 L=0.15 W=6 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1120 1990 0 1 {name=l242 lab=rst}
-C {lab_pin.sym} 1120 2050 0 1 {name=l243 lab=vss}
+C {lab_pin.sym} 1120 1990 0 1 {name=l242 lab=clr}
+C {lab_pin.sym} 1120 2050 0 1 {name=l243 lab=nclr}
 C {lab_pin.sym} 1080 2020 0 0 {name=l244 lab=rc}
 C {lab_pin.sym} 1120 2020 0 1 {name=l245 lab=vss}
 C {capa.sym} 1400 1930 0 0 {name=Cw5 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1400 1900 0 1 {name=l246 lab=rst}
+C {lab_pin.sym} 1400 1900 0 1 {name=l246 lab=clr}
 C {lab_pin.sym} 1400 1960 0 1 {name=l247 lab=vss}
 T {wire load estimate} 1420 1970 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 2140 0 0 {name=M60 L=0.15 W=6 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1120 2110 0 1 {name=l300 lab=nclr}
+C {lab_pin.sym} 1120 2170 0 1 {name=l301 lab=vss}
+C {lab_pin.sym} 1080 2140 0 0 {name=l302 lab=rstb}
+C {lab_pin.sym} 1120 2140 0 1 {name=l303 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 1900 0 0 {name=M59 L=0.15 W=6 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1720 1870 0 1 {name=l304 lab=vdd}
+C {lab_pin.sym} 1720 1930 0 1 {name=l305 lab=clr}
+C {lab_pin.sym} 1680 1900 0 0 {name=l306 lab=rstb}
+C {lab_pin.sym} 1720 1900 0 1 {name=l307 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 1900 0 0 {name=M61 L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 1870 0 1 {name=l308 lab=vdd}
+C {lab_pin.sym} 2020 1930 0 1 {name=l309 lab=rstb}
+C {lab_pin.sym} 1980 1900 0 0 {name=l310 lab=rst}
+C {lab_pin.sym} 2020 1900 0 1 {name=l311 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 2020 0 0 {name=M62 L=0.15 W=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 1990 0 1 {name=l312 lab=rstb}
+C {lab_pin.sym} 2020 2050 0 1 {name=l313 lab=vss}
+C {lab_pin.sym} 1980 2020 0 0 {name=l314 lab=rst}
+C {lab_pin.sym} 2020 2020 0 1 {name=l315 lab=vss}
+T {the sequencer's rst joins the delayed reset in a NAND; its NMOS pair is twice the old inverter's, so the release keeps its speed} 1100 2220 0 0 0.2 0.2 {}
+T {rst inverter} 1960 1820 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -200 0 0 {name=p1 lab=ref}
 C {ipin.sym} -400 -160 0 0 {name=p2 lab=fb}
+C {ipin.sym} -400 -120 0 0 {name=p9 lab=rst}
 C {opin.sym} -200 -200 0 0 {name=p3 lab=up}
 C {opin.sym} -200 -160 0 0 {name=p4 lab=upb}
 C {opin.sym} -200 -120 0 0 {name=p5 lab=dn}

@@ -1,10 +1,10 @@
 * pll_core: detector to feedback divider
 
-.subckt pll_core ref band0 band1 band2 band3 code0 code1 code2 code3 code4 code5
+.subckt pll_core ref pfd_rst band0 band1 band2 band3 code0 code1 code2 code3 code4 code5
 + n0 n1 n2 n3 n4 force_lo force_hi force_mid vlo vhi vmid icp ivco ck ckb fb vctrl vtune vdd vss
 
 * detector and pump
-xpfd ref fb up upb dn dnb vdd vss pfd
+xpfd ref fb pfd_rst up upb dn dnb vdd vss pfd
 xcp up upb dn dnb code0 code1 code2 code3 code4 code5 icp vctrl vdd vss cp
 
 * filter

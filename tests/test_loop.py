@@ -21,41 +21,43 @@ def square(edges, high, time_axis, ramp=40e-12):
     return VDD * wave
 
 
-def settling_data(final_offset, ring_frequency=loop.F_TARGET, cycles=100):
+def settling_data(final_offset, fb_frequency=loop.F_REF, cycles=100, ripple=1e-3):
     time_axis = np.arange(0, cycles / loop.F_REF, 5e-12)
     ref = 5e-9 + np.arange(cycles) / loop.F_REF
     # fb starts 2 ns late and decays to the final offset
     offsets = final_offset + 2e-9 * np.exp(-np.arange(cycles) / 8.0)
-    fb = ref + offsets
+    fb = 5e-9 + np.arange(cycles) / fb_frequency + offsets
     return {
         "time": time_axis,
         "v(ref)": square(ref, 10e-9, time_axis),
         "v(fb)": square(fb, 2.5e-9, time_axis),
-        "v(ck)": VDD / 2 * (1 + np.sin(2 * np.pi * ring_frequency * time_axis)),
-        "v(vtune)": np.full_like(time_axis, 0.84),
+        "v(vtune)": 0.84 + ripple * np.sin(2 * np.pi * loop.F_REF * time_axis),
     }, ref
 
 
 def test_settling_known_offset_and_sign():
     for offset in (30e-12, -30e-12):
         data, ref = settling_data(offset)
-        figures = loop.judge_settling(data, VDD, ref - 100e-12)
+        figures = loop.judge_settling(data, VDD, ref - 100e-12, 200e6)
         assert figures["settle_locked"] == 1
         assert figures["static_phase_ps"] == pytest.approx(30, abs=1)
         assert figures["static_phase_signed_ps"] == pytest.approx(offset * 1e12, abs=1)
         assert figures["initial_error_ps"] == pytest.approx(2030 if offset > 0 else 1970, abs=2)
         assert figures["driver_delay_ps"] == pytest.approx(100, abs=1)
+        assert figures["ring_mhz"] == pytest.approx(loop.F_TARGET / 1e6, rel=1e-4)
+        # 1 mV on 200 MHz/V: beta = 4e-3, spur = 20 log10(2e-3)
+        assert figures["spur_dbc"] == pytest.approx(20 * np.log10(2e-3), abs=0.1)
 
 
 def test_settling_wrong_frequency_is_not_locked():
-    data, ref = settling_data(30e-12, ring_frequency=loop.F_TARGET * 1.01)
-    assert loop.judge_settling(data, VDD, ref)["settle_locked"] == 0
+    data, ref = settling_data(30e-12, fb_frequency=loop.F_REF * 1.001)
+    assert loop.judge_settling(data, VDD, ref, 200e6)["settle_locked"] == 0
 
 
 def test_settling_too_short_fails():
     data, ref = settling_data(30e-12, cycles=40)
     with pytest.raises(loop.LoopError):
-        loop.judge_settling(data, VDD, ref)
+        loop.judge_settling(data, VDD, ref, 200e6)
 
 
 def test_pulse_widths_known_total():
@@ -83,3 +85,37 @@ def test_garbled_settling_data_fails(tmp_path):
     bad.write_text("Title: nothing\nNo. Variables: 2\n")
     with pytest.raises(cm.MeasureError):
         cm.read_raw(bad)
+
+
+def test_following_reference_steps_from_an_edge():
+    edges = np.array([1e-9, 21e-9, 41e-9, 61e-9])
+    lines, starts = loop.following_reference(edges, 50e-12, 80e-9, 100e-12, step_from=2, step=500e-12)
+    assert starts[:2] == pytest.approx(edges[:2] - 150e-12)
+    assert starts[2:4] == pytest.approx(edges[2:4] - 650e-12)
+
+
+def ripple(amplitude, kvco=200e6):
+    time_axis = np.linspace(0, 100e-9, 5001)
+    vtune = 0.8 + 2e3 * time_axis + amplitude * np.sin(2 * np.pi * loop.F_REF * time_axis + 0.3)
+    return loop.ripple_spur_dbc(time_axis, vtune, 10e-9, 90e-9, kvco)
+
+
+def test_ripple_spur_known_answer():
+    # 2 mV at 50 MHz on 200 MHz/V: beta = 8e-3, spur = 20 log10(4e-3)
+    assert ripple(2e-3) == pytest.approx(20 * np.log10(4e-3), abs=0.05)
+
+
+def test_ripple_spur_doubles_by_six_db():
+    assert ripple(4e-3) - ripple(2e-3) == pytest.approx(6.02, abs=0.05)
+
+
+def test_ripple_spur_short_window_fails():
+    time_axis = np.linspace(0, 100e-9, 5001)
+    with pytest.raises(loop.LoopError):
+        loop.ripple_spur_dbc(time_axis, np.zeros_like(time_axis), 10e-9, 20e-9, 200e6)
+
+
+def test_ripple_spur_needs_a_gain():
+    time_axis = np.linspace(0, 100e-9, 5001)
+    with pytest.raises(loop.LoopError):
+        loop.ripple_spur_dbc(time_axis, np.zeros_like(time_axis), 10e-9, 90e-9, 0)
