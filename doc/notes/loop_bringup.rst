@@ -65,15 +65,54 @@ The first transistor cycles run with the following reference still went the wron
 operating point left the detector's dn flop set, so the first reference edge only cleared it, every
 later feedback edge was paired with the next reference edge, and dn was held for about 18 ns a cycle
 while vtune fell. The settling run, with both flops set at its operating point, lost its first
-feedback edge in the same way. Each run now starts with both detector flops cleared
-(``.ic`` on q_up and q_dn), as the sequencer leaves them when it closes the loop, and a 60 ns piece
-of the settling run at tt then gives a 2.2 ns dn pulse on the first pair of edges.
+feedback edge in the same way. The first loop cleared both flops with ``.ic``. The detector now has
+a reset input (``rst``, joined to its own delayed reset in a NAND), which the sequencer holds high
+from any restart until the loop closes. Every loop run drives it from a source through a kit driver,
+high at the operating point and released 1 ns before the detector's first input edge, and no run
+sets a detector node with ``.ic`` any more. With it the settling run at tt gave a static phase error
+of 13.3 ps (``signoff sim signoff/clockgen.toml loop --corner tt``, schematic, 2026-12-20).
 
-Transistor ring faster in the loop
-----------------------------------
+Transistor ring "faster" in the loop
+------------------------------------
 
-In the cycles run at tt the feedback edges drift early by about 150 ps a cycle, so the transistor
-ring runs about 0.75 % faster in the loop than in the open-loop run that held vtune with a source,
-at the same starting vtune. We have not found the cause yet. A likely one is charge that the
-V-to-I device (W = 200 um) couples back onto the 0.45 pF vtune node. The settling run uses a
-behavioural ring that does not load vtune, so its spur figure does not contain this effect.
+The first loop reported that in the ten-cycle run the transistor ring ran about 0.75 % faster than
+in the open-loop run at the same vtune. We looked at it in three ways at tt and ss on the
+schematic:
+
+- A 300 ns run of the ring, its buffer and its loads with vtune held by a source drifts by only
+  0.09 % after the first 14 ns (578.46 to 578.97 MHz in band 8 at 0.85 V, tt).
+- The same run with vtune fed through the filter's R3 and C3 from a held vctrl, so that the ring's
+  kickback stays on vtune, gives the same frequency to 0.03 %.
+- In the first loop's ten-cycle run at tt the ring ran at 800.3 to 801.2 MHz, as in the open-loop
+  run (800.9 to 801.8 MHz). What differed was the phase: the first feedback edge came 630 ps
+  earlier than in the open-loop run, before any pump current flowed.
+
+So the ring was not faster. A ring started from its operating point grows out of numerical noise,
+and two decks that differ anywhere give it a different starting phase. The reference, placed
+against the open-loop run's edges, then sat 630 ps off at tt and, once the checked cycles began at
+the divider's short first cycle, several nanoseconds off at ss, where a trial run with the reference
+at the settled phase lost the count (cycles_count_min = 8). The open-loop run is now the same
+pll_core deck as the ten-cycle run, with the detector held in reset and the reference held low, so
+both start the ring alike. In the ten-cycle run at ss the first error is then 482 ps for a reference
+placed 500 ps early plus the 43 ps static error, and the ring runs 0.24 % above 800 MHz over the
+locked cycles, which is how far the preset vctrl from a 14 ns tuning run misses (``signoff sim
+signoff/clockgen.toml loop --corner ss``, schematic, 2026-12-20).
+
+Reference spur with the transistor ring
+---------------------------------------
+
+The settling run's behavioural ring does not load vtune, so its spur leaves out the transistor
+ring's kickback. The ten-cycle run now holds the reference at the settled phase for its first five
+cycles and only then moves it 500 ps early for the correction check. The spur is taken from the
+fundamental of vtune's ripple over the four locked cycles after the first, with the measured local
+Kvco (beta = Kvco A / f_ref, spur = 20 log10(beta / 2)), and the settling run's spur is taken the same
+way from its last 20 cycles. The row takes the worse of the two. At ss they are -92.8 dBc (settling
+run) and -92.5 dBc (ten-cycle run).
+
+Run time
+--------
+
+The settling run keeps the behavioural ring's edges digital up to the divider (``ringdiv_b``), so
+only fb is an analog clock, it runs 3.5 us (the loop is within 50 ps of its final phase after
+1.2 us at tt and 1.4 us at ss), and its time step is 50 ps. The ten-cycle and open-loop runs keep
+25 ps. The whole IP's power run is made at tt alone and lasts 0.2 us.
