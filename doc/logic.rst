@@ -1,39 +1,473 @@
 Calibration and lock logic
 ==========================
 
-The logic is not built yet. This page holds the rules that it must follow beyond the plan's
-sequence, each found by working a case through the plan. Each rule has a case in the logic's
-self-checking bench when that bench lands, and until then it stands on signoff/pending.
+The logic in ``rtl/`` runs on the 50 MHz reference. It finds the ring's band, trims the pump
+current to the ring's measured gain, closes the loop, watches lock, and drives the output divide,
+the output gates and the interpolator weights. The top module is ``clockgen_logic``. Every module
+is synthesisable SystemVerilog, one a file:
 
-Band choice and reach check
----------------------------
+.. list-table::
+   :header-rows: 1
 
-The reach check must not judge the chosen band from a 32-cycle count. At ff the slowest band can
-run at 540 MHz at vmid, so N = 10 (a target of 40 counts at divide by 8) reads 43 or 44 depending on
-the starting phase, and 44 is 10 % off, above the 9 % limit, although vctrl can still reach 500 MHz.
-We recount the chosen band over 160 reference cycles before the check (3.2 us more, still inside the
-25 us lock time), so one count of quantisation is 0.6 %. The bench runs this case over several
-starting phases.
+   * - module
+     - job
+   * - ``register_block``
+     - write and read ports, legality of every write, sticky bits
+   * - ``sequencer``
+     - start-up, band search, recount, reach check, trim, close, lock and relock
+   * - ``fb_gray_counter``, ``fb_sampler``
+     - fb edges per reference cycle
+   * - ``lock_detector``
+     - accumulated count error, lock and loss
+   * - ``trim_calc``
+     - pump code from the two trim counts
+   * - ``output_control``
+     - output gates, pre-dividers, mux and edge load
+   * - ``code_table``, ``phase_stepper``, ``weight_loader``, ``sync_bit``
+     - interpolator code table and the weight crossing
+
+Sequence
+--------
+
+A sequence starts when ``enable`` rises, when ``restart`` is written with 1, when N is written
+while enabled, and after a loss of lock with ``relock_en`` set. From that cycle both outputs are
+gated and ``pfd_rst`` holds the detector clear until the loop closes. The state can be read in
+``result[7:4]`` with ``page`` at 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - state
+     - name
+     - what happens
+     - reference cycles
+   * - 0
+     - idle
+     - ``enable`` low, pump at the reset code, divider at 8
+     -
+   * - 1
+     - start-up
+     - ``cal`` high, vctrl forced to vmid, divider at 8, band 8 (or the override)
+     - 48
+   * - 2
+     - search
+     - four binary steps from band 8, each 8 to settle and 32 to count
+     - 160
+   * - 3
+     - band 0
+     - only when the search ends at band 1 with too few counts, count band 0
+     - 40
+   * - 4
+     - recount
+     - b and b + 1 over 80 cycles each, 2 to settle, keep the nearer to 10N
+     - 164
+   * - 5
+     - trim
+     - force vlo, 48 to settle, count 128; force vhi, 48 to settle, count 128
+     - 352
+   * - 6
+     - close
+     - vmid and divider at N for 48, then ``cal`` and the force off, then ``pfd_rst`` off, then the
+       pump code
+     - 51
+   * - 7
+     - locking
+     - pull-in, then 128 cycles of zero accumulated count error
+     - about 140
+   * - 8
+     - locked
+     - outputs open, loss watched
+     -
+   * - 9
+     - unreachable
+     - no band reaches the target, stopped with the outputs gated
+     -
+
+During the search and the trim the loop is open and the divider runs at 8, so fb runs at up to
+about 210 MHz and a 32-cycle window near the target reads about 4N counts. A window with more than 4N counts means the
+ring is too fast, so that band bit stays set (more capacitance). The search never tries band 0,
+which is why it is counted on its own when the search ends at band 1 with too few counts.
+
+The recount removes the search's 2.5 % quantisation at N = 10. The last band b and b + 1 are
+counted over 80 cycles (target 10N) and the nearer is kept, so a target sits at most half a band
+step plus one count from vmid. Band 15 has no b + 1, and a band 0 that already counted short in its
+own 32-cycle window is taken alone. The reach check then judges the chosen band's own recount. When
+it is more than 9 % off 10N (half the least tuning range), ``unreachable`` is set and the sequence
+stops with ``cal`` low and the outputs gated.
+
+Close runs in a fixed order (bench check ``close_order``). The force to vmid and the divider at N come first, so fb is at its
+locked rate when the detector wakes. ``cal`` and the force then drop together, ``pfd_rst`` falls
+one cycle later and the pump code follows one cycle after that. The detector so starts from a
+clear state with fb already near the reference, and the trimmed code only acts in the closed loop.
+
+With the stand-in tt ring of ``tests/cases/model_tt.params`` the model locks 18.2 to 18.4 us after
+N is written for every N from 10 to 20 (``sh model/run.sh DIR +params=tests/cases/model_tt.params
++mode=coldstart +n=N``, model, not the transistor ring). That is shorter than the plan's 21.1 us,
+because the pull-in from vmid with the band chosen within half a step takes few cycles.
+
+Gain trim
+---------
+
+The trim holds Icp Kvco / N at its nominal value, 30.7 uA (the reset code) times 200 MHz/V over
+16. At divide by 8 a 128-cycle window counts f_ring x 320 ns, so the difference d between the two
+counts gives Kvco = d x 50 MHz x 8 / 128 / 0.70 V = d x 4.46 MHz/V. The pump needs
+
+    units = 42 x (200 / 4.46) x (N / 16) / d = 117.6 N / d
+
+units of 0.73 uA. ``trim_calc`` divides 3764 N by 8 d in 17 cycles with a restoring divider, which
+gives four times the units, and rounds to a code. Up to 46 units the code is units - 15. Above
+that, bit 5 (times 3.17) is set and the mantissa is units / 3.17 - 15.
+
+For example, at tt with N = 16 the model picks band 6 and counts 224 at vlo and 278 at vhi. Then d
+is 54 and the trim reads Kvco as 241 MHz/V (the model ring's secant over the same span is
+237 MHz/V). The pump needs 117.6 x 16 / 54 = 34.8 units, which rounds to 35, code 20 (25.6 uA).
+With the ring's own Kvco the loop gain is 25.6 x 237 / 16 = 379 uA MHz/V against the nominal 384
+(``sh model/run.sh DIR +params=tests/cases/model_tt.params +mode=coldstart +n=16``, model). Another
+start phase can read one count more or less at each end, as in the logic bench's own N = 16 case.
+
+The trim fails when d is below 16 counts, negative, or the code leaves 0 to 50. It then keeps the
+reset code 27 and sets ``trim_fail``, and the sequence goes on to close the loop at code 27. Code
+50 (3.17 x 33 units, 76.5 uA) is the top of the trim's own range. A trim override above it is a bad
+write. With the plan's filter at N = 10 and Kvco / N of 13 MHz/V, ``model/pll.py`` gives 4.0 MHz
+bandwidth and 46 degrees at code 50 (a calculation, not a bench run), under the 5 MHz that every
+code must keep.
 
 Lock and loss of lock
 ---------------------
 
-A window that reads more than one count off never sees a small frequency error. With the ring 2 %
-slow a 32-cycle window holds 31.36 feedback edges and reads 31 or 32 forever, and at 1 % error two
-successive windows often read exactly 32, so lock can also be declared falsely. We keep the signed
-count error of every window in an accumulator that is never cleared while locked. Loss of lock is
-declared when it reaches two counts in either direction, and lock is declared only after the
-accumulator has stayed within one count for 128 reference cycles (2.6 us, which with the recount
-above keeps the lock time near 22.5 us). A loop in phase lock has a bounded
-accumulator, and any steady frequency error walks it off. The bench holds a model ring 0.5 % and 2 %
-off frequency and checks both decisions.
+``fb_sampler`` gives the number of fb edges in each reference cycle, and the lock detector adds
+the signed error (count minus one) of every cycle. Before lock, the error must stay exactly zero
+for 128 cycles, which no ring more than 0.8 % off passes. Once locked, the accumulator is never
+cleared. A loss is an accumulated error of two counts either way. It clears ``lock``, sets the
+sticky ``lost`` and, with ``relock_en``, restarts the sequence. Without ``relock_en`` the detector
+starts looking for lock again and the outputs stay open.
 
-Phase code steps
-----------------
+A single 32-cycle window can't see a ring 2 % off (it reads 31 or 32), and two exact windows can
+pass a ring 1 % off, so a per-window test is never used.
 
-Stepping the phase code one step per reference cycle does not by itself stop a runt pulse. With
-N = 10 and divide by 8 one code is 500 ps. If the weights move to the next later phase 250 ps after
-the shifted clock has risen, the new weighted sum is still negative for another 250 ps, so the
-output falls and rises again. The wi and wq bits must therefore change together in the shifted
-clock's own domain, about a quarter period after its rising edge, where the old and new sums have the
-same sign. The bench sweeps the update time across a whole period and checks the shortest pulse.
+Outputs
+-------
+
+``en_i`` and ``en_p`` are low from any restart until lock. The outbuf cell latches its enable while
+its own clock is low, so a gate change never cuts a pulse. A write of the output divide does not
+restart the loop. It closes both gates, waits two reference cycles so that the slowest output
+(62.5 MHz) has latched the closed gate, switches ``sel``, ``load``, ``en_pre1`` and ``en_pre2``,
+waits four cycles for the dividers, and opens the gates again.
+
+.. list-table::
+   :header-rows: 1
+
+   * - outdiv
+     - divide
+     - sel1 sel0
+     - load1 load0
+     - en_pre1
+     - en_pre2
+   * - 1
+     - 2
+     - 01
+     - 01
+     - 0
+     - 0
+   * - 2
+     - 4
+     - 10
+     - 10
+     - 1
+     - 0
+   * - 3
+     - 8
+     - 11
+     - 11
+     - 1
+     - 1
+
+Interpolator weights
+--------------------
+
+The code table holds 32 entries of ``wi`` and ``wq`` in sign and magnitude (bit 5 set is
+negative). Its reset contents are 31 cos and 31 sin of k x 11.25 degrees, rounded, so code 0 is
+I 31 and Q 0, code 4 is 22 and 22, and code 8 is I 0 and Q 31. The phase stepper moves the
+current code one step at a time toward the phase register, the short way round, and sends each
+step's twelve bits across as one word. A rewritten entry of the current code is sent the same way.
+
+Clock crossings
+---------------
+
+Three clocks meet in the logic.
+
+fb to the reference.
+    fb clocks only the 4-bit Gray counter. The reference samples it on its falling edge. In lock fb
+    rises with the reference, so the sample sits half a period from any counter transition. A
+    sample that does land on a transition (during search and trim, when fb is free) reads the old
+    or the new count, because one bit moves, and the half cycle to the rising edge lets a
+    metastable flop resolve. At up to 210 MHz fb moves the counter at most five times a reference
+    cycle, well inside 16.
+
+Reference to the shifted clock.
+    The weight register lives in the domain of ``load_clk``, the shifted clock a quarter period
+    late. There the old and new weighted sums have the same sign, so a load neither cuts nor
+    repeats an edge. The stepper holds the twelve bits stable in the reference domain and flips a
+    request toggle. ``weight_loader`` synchronises the toggle in two flops, loads all twelve bits on
+    the next ``load_clk`` edge and returns the toggle as the acknowledge, which comes back through
+    two reference flops. The stepper changes the held bits only after the acknowledge, so the other
+    domain never samples a changing word. Bits taken one by one could mix two codes (code 4 to 5
+    read as 16 and 30 moves an edge by 17 degrees). The round trip paces the steps at one code every
+    three to five reference cycles, depending on the output frequency, never faster than one a
+    reference cycle. ``weight_loader`` releases its own reset through two ``load_clk`` flops. The
+    weight flops take ``rst_n`` directly, since request and acknowledge stay equal until that
+    release and the weights don't move across it.
+
+Reference to the output clocks.
+    ``en_i`` and ``en_p`` leave the reference domain as levels. Each outbuf latches its own enable
+    while its clock is low, which is the gate in the output's own domain.
+
+The static controls (``band``, ``code``, ``n``, the forces, ``cal``, ``pfd_rst``, ``sel``,
+``load`` and the pre-divider enables) change only while the detector is held or the outputs are
+gated, so they need no synchroniser.
+
+Note that ``load_clk`` has no source in the analog ``clockgen`` subcircuit yet. The model makes it
+from the interpolator's output. The phase generator must give a clock a quarter period after the
+shifted clock's rising edge before the logic can be joined to the transistors.
+
+Rules
+-----
+
+These rules came from working cases through the plan. Each is held by cases of the logic bench
+(``tb/logic_tb.sv``), named as the bench names its checks.
+
+Band choice and reach check.
+    The reach check never judges a band from a 32-cycle count. At ff the slowest band can run at
+    540 MHz at vmid, so N = 10 reads 43 or 44 in 32 cycles depending on the starting phase, and 44
+    is 10 % off, above the 9 % limit, although vctrl can still reach 500 MHz. The 80-cycle recount
+    makes one count 1 % at N = 10. Cases ``coldstart_{tt,ss,ff}_n10`` to ``_n20`` (locked vctrl
+    within 0.50 to 1.20 V), ``slow_ring_n20_*`` (band 0 must be counted and lock) and
+    ``unreachable_*``.
+
+Lock and loss of lock.
+    Lock needs zero accumulated error over 128 cycles, and the accumulator is never cleared while
+    locked. Cases ``pull_0p5_*`` and ``pull_2_*`` pull the ring after lock. With vctrl held, a
+    0.5 % pull was seen as a loss after 342 cycles and a 2 % pull after 80 (the bench accepts 200
+    to 500 and 40 to 150), and the 2 % case relocks with ``relock_en`` and keeps ``lost``. With the
+    loop closed a 0.5 % pull is tracked and lock holds. Case ``fb_aligned_*`` holds fb within 100 ps of the
+    reference for 2000 cycles and checks that every cycle reads exactly one edge.
+
+Phase code steps.
+    Stepping one code a reference cycle doesn't by itself stop a runt pulse. With N = 10 and divide
+    by 8 one code is 500 ps. If the weights move to the next later phase 250 ps after the shifted
+    clock has risen, the new weighted sum is still negative for another 250 ps, so the output falls
+    and rises again. The twelve bits therefore move together a quarter period after the shifted
+    clock's rising edge. Cases ``phase_divide8_*`` and ``phase_divide2_*`` write 16 codes at times
+    spread over at least 8 sixteenths of the output period and check the position of every code and
+    the shortest pulse (0.45 of a period at least).
+
+Registers
+---------
+
+Writes are synchronous in the reference domain (``reg_we``, ``reg_addr``, ``reg_wdata``), and
+``reg_rdata`` reads the addressed register without a clock. A write outside a field's legal range
+is refused whole. The register keeps its value, nothing else changes, and the sticky ``bad_write``
+is set.
+
+.. list-table::
+   :header-rows: 1
+
+   * - addr
+     - name
+     - bits
+     - legal writes
+     - reset
+   * - 0
+     - ctrl
+     - 0 enable, 1 restart (reads 0), 2 band_ovr_en, 3 trim_ovr_en, 4 relock_en, 5 page, 6 table
+     - bit 7 clear
+     - 0
+   * - 1
+     - n
+     - [4:0] feedback ratio
+     - 10 to 20
+     - 16
+   * - 2
+     - outdiv
+     - [1:0] 1 = divide by 2, 2 = by 4, 3 = by 8
+     - 1 to 3
+     - 1
+   * - 3
+     - phase
+     - [4:0] code, 11.25 degrees a step
+     - 0 to 31
+     - 0
+   * - 4
+     - band_ovr
+     - [3:0] band (table entry with ctrl.table set)
+     - 0 to 15 (0 to 31)
+     - 0
+   * - 5
+     - trim_ovr
+     - [5:0] pump code (the entry's wi with ctrl.table set)
+     - 0 to 50 (0 to 63)
+     - 27
+   * - 6
+     - status
+     - 0 lock, 1 lost, 2 unreachable, 3 trim_fail, 4 bad_write
+     - bits 7 to 5 clear
+     - 0
+   * - 7
+     - result
+     - state[3:0] and band[3:0] with page 0, pump code with page 1 (the entry's wq with ctrl.table
+       set)
+     - only with ctrl.table set, 0 to 63
+     -
+
+``lost`` and ``bad_write`` are sticky and clear when written with 1. The other status bits ignore
+writes.
+
+The code table is reached through the same eight addresses. With ``ctrl.table`` set, address 4
+selects the entry, and addresses 5 and 7 read and write that entry's ``wi`` and ``wq``. A new
+entry reaches the interpolator when the stepper next sends it, at once for the current code.
+
+Ports
+-----
+
+.. list-table:: Ports of ``clockgen_logic``
+   :header-rows: 1
+
+   * - port
+     - direction
+     - width
+     - use
+   * - ref_clk
+     - in
+     - 1
+     - 50 MHz reference, clocks everything but the fb counter and the weight register
+   * - rst_n
+     - in
+     - 1
+     - asynchronous reset, low active
+   * - reg_we, reg_addr, reg_wdata
+     - in
+     - 1, 3, 8
+     - register write port
+   * - reg_rdata
+     - out
+     - 8
+     - register read port
+   * - fb
+     - in
+     - 1
+     - feedback divider output
+   * - load_clk
+     - in
+     - 1
+     - shifted clock a quarter period late, clocks the weight register
+   * - cal
+     - out
+     - 1
+     - bias ladder on, high from start-up to close
+   * - force_lo, force_mid, force_hi
+     - out
+     - 1 each
+     - vctrl and C1 plate force switches
+   * - pfd_rst
+     - out
+     - 1
+     - holds the detector clear, high from any restart until close
+   * - band
+     - out
+     - 4
+     - ring band
+   * - code
+     - out
+     - 6
+     - pump code, 27 at reset
+   * - n
+     - out
+     - 5
+     - divider pins (n4 high gives 16 + n[3:0], n4 low with n3 high gives 8 + n[2:0])
+   * - sel, load
+     - out
+     - 2 each
+     - output mux select and edge-load code
+   * - en_pre1, en_pre2
+     - out
+     - 1 each
+     - pre-divider enables
+   * - wi, wq
+     - out
+     - 6 each
+     - interpolator weights, sign in bit 5, in the ``load_clk`` domain
+   * - en_i, en_p
+     - out
+     - 1 each
+     - output gates
+   * - lock
+     - out
+     - 1
+     - lock flag
+
+.. list-table:: Ports of the analog ``clockgen`` subcircuit (``spice/clockgen.spice``)
+   :header-rows: 1
+
+   * - port
+     - direction
+     - use
+   * - ref
+     - in
+     - 50 MHz reference
+   * - pfd_rst
+     - in
+     - detector reset, both flip-flops clear while high
+   * - cal
+     - in
+     - bias ladder on
+   * - band0 to band3
+     - in
+     - ring band
+   * - code0 to code5
+     - in
+     - pump code
+   * - n0 to n4
+     - in
+     - feedback divider ratio
+   * - force_lo, force_hi, force_mid
+     - in
+     - force switches
+   * - sel0, sel1, en_pre1, en_pre2, load0, load1
+     - in
+     - output divide
+   * - wi0 to wi5, wq0 to wq5
+     - in
+     - interpolator weights
+   * - en_i, en_p
+     - in
+     - output enables
+   * - clk_i, clk_p
+     - out
+     - I clock and shifted clock
+   * - fb
+     - out
+     - feedback clock to the logic
+   * - vctrl
+     - out
+     - control voltage, for test
+   * - vdd, vss
+     - supply
+     - 1.8 V and ground
+
+Verification
+------------
+
+``sh tb/logic.sh`` builds the logic with the model in Verilator and runs ``tb/logic_tb.sv``, which
+prints a ``FAIL`` line for every failed check and ends with ``failures = N``. It then synthesises
+the logic with Yosys onto sky130_fd_sc_hd and runs ``tb/reset_tb.v`` in Icarus on the kit's cell
+models, which counts every output bit that is X or Z during reset and after it
+(``reset_unknowns``). The model parameters are the stand-in fits in ``tests/cases``, written by
+``tb/make_params.py`` until the model bench writes measured ones.
+
+``signoff sim signoff/clockgen.toml logic`` gave 251 checks with ``failures = 0``,
+``reset_unknowns = 0`` and 93 CPU seconds, most of it the Verilator compile (82 to 103 over five
+runs on a shared machine, model with stand-in rings at tt, ss and ff). The trim's Kvco came within 2.5 % of the
+model ring's for every N at every corner, and the phase cases saw 0.467 of a period as the
+shortest pulse. The deliberate fault ``tests/faults/logic_sample_edge.patch`` (counter sampled on
+the rising reference edge) fails ``fb_aligned_no_false_counts``. The OpenROAD flow was not run
+with this logic, and the rings are stand-ins until the model bench writes measured files.

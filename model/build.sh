@@ -1,0 +1,29 @@
+#!/bin/sh
+# Compiles the logic and the real-number model into DIR (Verilator).
+# usage: sh model/build.sh DIR
+set -eu
+
+if [ $# -ne 1 ]; then
+    echo "usage: sh model/build.sh DIR" >&2
+    exit 2
+fi
+
+root=$(cd "$(dirname "$0")/.." && pwd)
+dir=$1
+mkdir -p "$dir"
+rm -f "$dir/model_top"
+
+# the package first, then the blocks
+sources="$root/model/model_params.sv $(ls "$root"/rtl/*.sv) \
+$(ls "$root"/model/*.sv | grep -v '/model_params.sv$')"
+
+verilator --binary --timing --sched-zero-delay -O3 --x-assign fast --x-initial fast \
+    -Wno-fatal -Wno-lint -Wno-style -Wno-UNOPTFLAT \
+    --top-module model_top -Mdir "$dir/obj" -o "$dir/model_top" \
+    -CFLAGS -O1 -j 2 \
+    $sources > "$dir/build.log" 2>&1 || {
+    tail -40 "$dir/build.log" >&2
+    echo "ERROR: model build failed, see $dir/build.log" >&2
+    exit 1
+}
+test -x "$dir/model_top"

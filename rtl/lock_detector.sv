@@ -1,0 +1,62 @@
+// Lock and loss of lock from the signed count error of every reference cycle
+// (fb edges seen minus one). Lock is declared after 128 cycles whose
+// accumulated error stays exactly zero. Once locked the accumulator is never
+// cleared, so a steady frequency error walks it off however small the error
+// of one window, and two counts either way is a loss.
+
+module lock_detector (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       active,
+    input  logic [3:0] delta,
+    output logic       found,
+    output logic       loss
+);
+
+    logic signed [5:0] error;
+    logic signed [5:0] error_sum;
+    logic signed [5:0] accumulated;
+    logic        [6:0] run;
+    logic              locked;
+
+    assign error     = $signed({2'b00, delta}) - 6'sd1;
+    assign error_sum = accumulated + error;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            accumulated <= '0;
+            run         <= '0;
+            locked      <= 1'b0;
+            found       <= 1'b0;
+            loss        <= 1'b0;
+        end else begin
+            found <= 1'b0;
+            loss  <= 1'b0;
+
+            if (!active) begin
+                accumulated <= '0;
+                run         <= '0;
+                locked      <= 1'b0;
+            end else if (!locked) begin
+                accumulated <= '0;
+                if (error_sum != 0) begin
+                    run <= '0;
+                end else begin
+                    run <= run + 7'd1;
+                    if (run == 7'd127) begin
+                        locked <= 1'b1;
+                        found  <= 1'b1;
+                    end
+                end
+            end else begin
+                accumulated <= error_sum;
+                if (error_sum >= 6'sd2 || error_sum <= -6'sd2) begin
+                    locked      <= 1'b0;
+                    loss        <= 1'b1;
+                    accumulated <= '0;
+                    run         <= '0;
+                end
+            end
+        end
+
+endmodule

@@ -1,0 +1,353 @@
+// Start-up sequencer. From a restart it holds the detector in reset and vctrl
+// at vmid, finds the band by a binary search and a recount of the two nearest
+// bands, trims the pump from counts at the two forced voltages, closes the
+// loop and waits for lock. Counts come from fb_sampler one reference cycle at
+// a time; every settle time below includes the sampler's two-cycle lag.
+
+module sequencer #(
+    parameter logic [5:0] RESET_CODE = 6'd27,
+    parameter int         CODE_MAX   = 50
+) (
+    input  logic        clk,
+    input  logic        rst_n,
+
+    input  logic        enable,
+    input  logic        restart,
+    input  logic [4:0]  n_target,
+    input  logic        band_ovr_en,
+    input  logic [3:0]  band_ovr,
+    input  logic        trim_ovr_en,
+    input  logic [5:0]  trim_ovr,
+    input  logic        relock_en,
+    input  logic [3:0]  delta,
+
+    output logic [3:0]  state,
+    output logic [3:0]  band,
+    output logic [5:0]  code,
+    output logic [4:0]  ratio,
+    output logic        cal,
+    output logic        force_lo,
+    output logic        force_mid,
+    output logic        force_hi,
+    output logic        pfd_rst,
+    output logic        gate_open,
+    output logic        locked,
+    output logic        lost,
+    output logic        unreachable,
+    output logic        trim_fail
+);
+
+    localparam logic [3:0] IDLE        = 4'd0;
+    localparam logic [3:0] STARTUP     = 4'd1;
+    localparam logic [3:0] SEARCH      = 4'd2;
+    localparam logic [3:0] BAND0       = 4'd3;
+    localparam logic [3:0] RECOUNT     = 4'd4;
+    localparam logic [3:0] TRIM        = 4'd5;
+    localparam logic [3:0] CLOSE       = 4'd6;
+    localparam logic [3:0] LOCKING     = 4'd7;
+    localparam logic [3:0] LOCKED      = 4'd8;
+    localparam logic [3:0] UNREACHABLE = 4'd9;
+
+    localparam int STARTUP_CYCLES = 48;
+    localparam int FORCE_CYCLES   = 48;
+
+    logic [7:0]  timer;
+    logic [1:0]  step;
+    logic [3:0]  result;
+    logic [10:0] count;
+    logic [10:0] count_sum;
+    logic [10:0] count_b;
+    logic [10:0] count_lo;
+    logic [10:0] count_hi;
+    logic        band0_short;
+    logic        single;
+    logic [5:0]  code_trim;
+    logic        trim_start;
+
+    // counting windows
+    logic [7:0] settle;
+    logic [7:0] window;
+    logic       counting;
+    logic       window_end;
+
+    always_comb begin
+        case (state)
+            SEARCH, BAND0: begin settle = 8'd8;  window = 8'd32;  end
+            RECOUNT:       begin settle = 8'd2;  window = 8'd80;  end
+            TRIM:          begin settle = 8'd48; window = 8'd128; end
+            default:       begin settle = 8'd0;  window = 8'd0;   end
+        endcase
+    end
+
+    assign counting   = (window != 0) && (timer >= settle);
+    assign window_end = counting && (timer == settle + window - 8'd1);
+    assign count_sum  = count + 11'(delta);
+
+    // targets at divide by 8
+    logic [10:0] target_search;
+    logic [10:0] target_recount;
+
+    assign target_search  = 11'(n_target) << 2;
+    assign target_recount = 11'(n_target) * 11'd10;
+
+    // recount choice and reach check
+    logic [10:0] error_b;
+    logic [10:0] error_b1;
+    logic [10:0] error_chosen;
+    logic        take_b;
+    logic        out_of_reach;
+
+    function automatic logic [10:0] distance(input logic [10:0] a, input logic [10:0] b);
+        return (a > b) ? a - b : b - a;
+    endfunction
+
+    assign error_b      = distance(count_b, target_recount);
+    assign error_b1     = distance(count_sum, target_recount);
+    // band 15 has no b + 1, and a band 0 that already counts short of 4N is nearer than band 1
+    assign single       = (result == 4'd15) || band0_short;
+    assign take_b       = single || (error_b <= error_b1);
+    assign error_chosen = take_b ? error_b : error_b1;
+    assign out_of_reach = 15'(error_chosen) * 15'd10 > 15'(n_target) * 15'd9;
+
+    logic last_band_out_of_reach;
+
+    assign last_band_out_of_reach = 15'(error_b1) * 15'd10 > 15'(n_target) * 15'd9;
+
+    // lock detection
+    logic lock_found;
+    logic lock_loss;
+
+    lock_detector lock_detect (
+        .clk    (clk),
+        .rst_n  (rst_n),
+        .active (state == LOCKING || state == LOCKED),
+        .delta  (delta),
+        .found  (lock_found),
+        .loss   (lock_loss)
+    );
+
+    // pump code from the trim counts
+    logic trim_done;
+    logic trim_bad;
+
+    trim_calc #(.CODE_MAX(CODE_MAX)) trim (
+        .clk      (clk),
+        .rst_n    (rst_n),
+        .start    (trim_start),
+        .n        (n_target),
+        .count_lo (count_lo),
+        .count_hi (count_hi),
+        .done     (trim_done),
+        .fail     (trim_bad),
+        .code     (code_trim)
+    );
+
+    logic enable_last;
+    logic begin_sequence;
+
+    assign begin_sequence = enable && (restart || !enable_last);
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            enable_last <= 1'b0;
+            state       <= IDLE;
+            timer       <= '0;
+            step        <= '0;
+            result      <= '0;
+            band        <= 4'd8;
+            code        <= RESET_CODE;
+            ratio       <= 5'd8;
+            cal         <= 1'b0;
+            force_lo    <= 1'b0;
+            force_mid   <= 1'b0;
+            force_hi    <= 1'b0;
+            pfd_rst     <= 1'b1;
+            gate_open   <= 1'b0;
+            locked      <= 1'b0;
+            lost        <= 1'b0;
+            unreachable <= 1'b0;
+            trim_fail   <= 1'b0;
+            count       <= '0;
+            count_b     <= '0;
+            band0_short <= 1'b0;
+            count_lo    <= '0;
+            count_hi    <= '0;
+            trim_start  <= 1'b0;
+        end else begin
+            enable_last <= enable;
+            lost        <= 1'b0;
+            trim_start  <= 1'b0;
+            timer       <= timer + 8'd1;
+
+            if (counting) count <= window_end ? 11'd0 : count_sum;
+
+            if (!enable) begin
+                state     <= IDLE;
+                cal       <= 1'b0;
+                force_lo  <= 1'b0;
+                force_mid <= 1'b0;
+                force_hi  <= 1'b0;
+                pfd_rst   <= 1'b1;
+                gate_open <= 1'b0;
+                locked    <= 1'b0;
+                code      <= RESET_CODE;
+                ratio     <= 5'd8;
+            end else if (begin_sequence) begin
+                state       <= STARTUP;
+                timer       <= '0;
+                pfd_rst     <= 1'b1;
+                gate_open   <= 1'b0;
+                locked      <= 1'b0;
+                unreachable <= 1'b0;
+                trim_fail   <= 1'b0;
+            end else begin
+                case (state)
+                    // The outputs close and the detector stops first. The ring
+                    // moves two cycles later, once the output buffers have
+                    // latched the closed gate, so no fast or short pulse leaves.
+                    STARTUP: begin
+                        if (timer == 8'd1) begin
+                            step        <= '0;
+                            result      <= '0;
+                            count       <= '0;
+                            band0_short <= 1'b0;
+                            band        <= band_ovr_en ? band_ovr : 4'd8;
+                            code        <= RESET_CODE;
+                            ratio       <= 5'd8;
+                            cal         <= 1'b1;
+                            force_lo    <= 1'b0;
+                            force_mid   <= 1'b1;
+                            force_hi    <= 1'b0;
+                        end
+                        if (timer == 8'(STARTUP_CYCLES - 1)) begin
+                            timer <= '0;
+                            if (band_ovr_en) begin
+                                state <= trim_ovr_en ? CLOSE : TRIM;
+                                if (!trim_ovr_en) begin
+                                    force_mid <= 1'b0;
+                                    force_lo  <= 1'b1;
+                                end
+                            end else begin
+                                state <= SEARCH;
+                                step  <= 2'd3;
+                            end
+                        end
+                    end
+
+                    // more counts than 4N: ring too fast, keep the capacitance
+                    SEARCH:
+                        if (window_end) begin
+                            timer <= '0;
+                            if (count_sum > target_search) result <= band;
+                            if (step == 2'd0) begin
+                                if (count_sum <= target_search && band == 4'd1) begin
+                                    state <= BAND0;
+                                    band  <= 4'd0;
+                                end else begin
+                                    state <= RECOUNT;
+                                    band  <= (count_sum > target_search) ? band : result;
+                                end
+                            end else begin
+                                step <= step - 2'd1;
+                                band <= ((count_sum > target_search) ? band : result)
+                                        | (4'd1 << (step - 2'd1));
+                            end
+                        end
+
+                    // band 0 is never tried by the search
+                    BAND0:
+                        if (window_end) begin
+                            timer       <= '0;
+                            result      <= 4'd0;
+                            state       <= RECOUNT;
+                            step        <= 2'd0;
+                            band0_short <= (count_sum <= target_search);
+                        end
+
+                    // b over 80 cycles, then b + 1, and the nearer to 10N
+                    RECOUNT:
+                        if (window_end) begin
+                            timer <= '0;
+                            if (step == 2'd0 && !single) begin
+                                count_b <= count_sum;
+                                band    <= result + 4'd1;
+                                step    <= 2'd1;
+                            end else begin
+                                if (step == 2'd0) count_b <= count_sum;
+                                if (take_b || step == 2'd0) band <= result;
+                                if ((step == 2'd0) ? last_band_out_of_reach : out_of_reach) begin
+                                    state       <= UNREACHABLE;
+                                    unreachable <= 1'b1;
+                                    cal         <= 1'b0;
+                                    force_mid   <= 1'b0;
+                                end else begin
+                                    state     <= trim_ovr_en ? CLOSE : TRIM;
+                                    step      <= 2'd0;
+                                    force_mid <= trim_ovr_en;
+                                    force_lo  <= !trim_ovr_en;
+                                end
+                            end
+                        end
+
+                    TRIM:
+                        if (window_end) begin
+                            timer <= '0;
+                            if (step == 2'd0) begin
+                                count_lo <= count_sum;
+                                step     <= 2'd1;
+                                force_lo <= 1'b0;
+                                force_hi <= 1'b1;
+                            end else begin
+                                count_hi   <= count_sum;
+                                trim_start <= 1'b1;
+                                state      <= CLOSE;
+                                force_hi   <= 1'b0;
+                                force_mid  <= 1'b1;
+                            end
+                        end
+
+                    // vmid and the divider at N, then cal low and the force off,
+                    // then the detector's reset off, then the pump's code
+                    CLOSE: begin
+                        if (timer == 8'd0) ratio <= n_target;
+                        if (trim_done && !trim_ovr_en) trim_fail <= trim_bad;
+                        if (timer == 8'(FORCE_CYCLES)) begin
+                            cal       <= 1'b0;
+                            force_mid <= 1'b0;
+                        end
+                        if (timer == 8'(FORCE_CYCLES + 1)) pfd_rst <= 1'b0;
+                        if (timer == 8'(FORCE_CYCLES + 2)) begin
+                            if (trim_ovr_en)    code <= trim_ovr;
+                            else if (!trim_fail) code <= code_trim;
+                            state <= LOCKING;
+                            timer <= '0;
+                        end
+                    end
+
+                    LOCKING:
+                        if (lock_found) begin
+                            state     <= LOCKED;
+                            locked    <= 1'b1;
+                            gate_open <= 1'b1;
+                        end
+
+                    LOCKED:
+                        if (lock_loss) begin
+                            locked <= 1'b0;
+                            lost   <= 1'b1;
+                            if (relock_en) begin
+                                state     <= STARTUP;
+                                timer     <= '0;
+                                pfd_rst   <= 1'b1;
+                                gate_open <= 1'b0;
+                            end else begin
+                                state <= LOCKING;
+                            end
+                        end
+
+                    default: ;
+                endcase
+            end
+        end
+
+endmodule
