@@ -1,0 +1,352 @@
+"""Tests of the noise budget's arithmetic on spectra and kick responses with known answers."""
+
+import math
+import pathlib
+import struct
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches"))
+import noise  # noqa: E402
+import plot_noise  # noqa: E402
+
+LOOP = dict(n=16, kvco=200e6, icp=31e-6, r=16e3, c1=33e-12, c2=1.8e-12, r3=10e3, c3=0.5e-12,
+            band=2, vctrl=0.9, f_out=800e6)
+
+
+# integrated jitter
+
+def test_flat_floor_integrates_to_its_known_jitter():
+    # -100 dBc/Hz over 10 kHz to 25 MHz: sqrt(2e-10 x 24.99e6) rad at 800 MHz is 14.07 ps
+    grid = np.logspace(3, 9, 300)
+    density = np.full_like(grid, 2e-10)
+    expected = math.sqrt(2e-10 * (25e6 - 10e3)) / (2 * math.pi * 800e6)
+    assert noise.integrated_jitter(grid, density, 800e6) == pytest.approx(expected, rel=1e-3)
+    assert expected == pytest.approx(14.07e-12, rel=1e-3)
+
+
+def test_one_over_f_squared_integrates_exactly():
+    grid = np.logspace(3, 9, 300)
+    density = 1e3 / grid ** 2
+    expected = math.sqrt(1e3 * (1 / 10e3 - 1 / 25e6)) / (2 * math.pi * 800e6)
+    assert noise.integrated_jitter(grid, density, 800e6) == pytest.approx(expected, rel=2e-3)
+
+
+def test_integration_refuses_a_short_grid_or_bad_density():
+    grid = np.logspace(5, 9, 50)
+    with pytest.raises(noise.NoiseError):
+        noise.integrated_jitter(grid, np.ones_like(grid), 800e6)
+    grid = np.logspace(3, 9, 50)
+    with pytest.raises(noise.NoiseError):
+        noise.integrated_jitter(grid, -np.ones_like(grid), 800e6)
+    with pytest.raises(noise.NoiseError):
+        noise.integrated_jitter(grid, np.full_like(grid, np.nan), 800e6)
+    with pytest.raises(noise.NoiseError):
+        noise.integrated_jitter(grid[::-1], np.ones_like(grid), 800e6)
+
+
+def test_dbc_is_half_the_one_sided_density():
+    assert noise.to_dbc(2e-10) == pytest.approx(-100.0)
+
+
+# impulse sensitivity function
+
+def kicked_wave(dc, swing, kicks, sign, period=1.25e-9, step=0.5e-12, charge=2e-15):
+    """A sine whose phase jumps by sign x charge x (dc + swing cos(2 pi x)) at each kick, with a slow drift."""
+    time_axis = np.arange(0, kicks[-1][0] + 6 * period, step)
+    phase = 2 * np.pi * time_axis / period + 2 * np.pi * 4e-5 * (time_axis / period) ** 2 / 2
+    for kick_time, _ in kicks:
+        at = 2 * np.pi * kick_time / period + 2 * np.pi * 4e-5 * (kick_time / period) ** 2 / 2
+        cycle = (at / (2 * np.pi)) % 1.0
+        phase += np.where(time_axis > kick_time, sign * charge * (dc + swing * np.cos(2 * np.pi * cycle)), 0.0)
+    return time_axis, np.sin(phase)
+
+
+@pytest.mark.parametrize("dc, swing", [(0.6e12, 1.0e12), (-0.3e12, 2.0e12)])
+def test_kicks_give_the_known_rms_and_dc(dc, swing):
+    period = 1.25e-9
+    kicks = noise.kick_schedule(period, per_node=12, nodes=1)
+    time_plus, plus = kicked_wave(dc, swing, kicks, 1)
+    time_minus, minus = kicked_wave(dc, swing, kicks, -1)
+    found, measured = noise.measure_isf(time_plus, plus, time_minus, minus, kicks, 0.0)
+    assert measured == pytest.approx(period, rel=2e-3)
+    phases = [phase for _, phase, _ in found]
+    values = [value for _, _, value in found]
+    expected = dc + swing * np.cos(2 * np.pi * np.array(phases))
+    assert np.allclose(values, expected, atol=0.03 * swing)
+    rms, mean = noise.isf_statistics(phases, values)
+    assert mean == pytest.approx(dc, abs=0.03 * swing)
+    assert rms == pytest.approx(math.sqrt(dc ** 2 + swing ** 2 / 2), rel=0.03)
+
+
+def test_a_positive_kick_on_a_rising_edge_advances_the_phase():
+    period = 1.25e-9
+    kicks = noise.kick_schedule(period, per_node=12, nodes=1)
+    time_plus, plus = kicked_wave(1e12, 0.0, kicks, 1)
+    time_minus, minus = kicked_wave(1e12, 0.0, kicks, -1)
+    found, _ = noise.measure_isf(time_plus, plus, time_minus, minus, kicks, 0.0)
+    assert all(value > 0.9e12 for _, _, value in found)
+
+
+def test_kicks_without_ring_cycles_before_them_fail():
+    period = 1.25e-9
+    kicks = [(0.5e-9, 0), (4.5e-9, 0)]
+    time_axis = np.arange(0, 10e-9, 1e-12)
+    wave = np.sin(2 * np.pi * time_axis / period)
+    with pytest.raises(noise.NoiseError):
+        noise.measure_isf(time_axis, wave, time_axis, wave, kicks, 0.0)
+
+
+def test_interpolation_wraps_and_refuses_a_gap():
+    phases = [0.1, 0.3, 0.5, 0.7, 0.9]
+    values = [1.0, 3.0, 5.0, 7.0, 9.0]
+    assert noise.periodic_interpolate(phases, values, [0.0])[0] == pytest.approx(5.0)
+    assert noise.periodic_interpolate(phases, values, [0.4])[0] == pytest.approx(4.0)
+    with pytest.raises(noise.NoiseError):
+        noise.periodic_interpolate([0.0, 0.1, 0.2, 0.3], [1, 1, 1, 1], [0.5])
+
+
+def test_kick_schedule_spreads_every_node_over_the_cycle():
+    period = 1.0e-9
+    kicks = noise.kick_schedule(period)
+    assert len(kicks) == noise.KICKS_PER_NODE * len(noise.RING_SIDE)
+    for node in range(len(noise.RING_SIDE)):
+        phases = sorted(((time / period) % 1.0) for time, kicked in kicks if kicked == node)
+        assert np.max(np.diff(phases + [phases[0] + 1])) < noise.MAX_PHASE_GAP
+
+
+# ring phase noise from sensitivities and device spectra
+
+def spectra_of(total, flicker, points):
+    return [{"m1": (np.array(total), np.array(flicker))} for _ in range(points)]
+
+
+def test_white_source_converts_through_the_rms():
+    frequency = np.array([1e3, 1e6, 1e9])
+    sensitivity = 1e12 * np.cos(2 * np.pi * np.arange(16) / 16)
+    total = [2e-11, 2e-11, 2e-11]
+    white, flicker = noise.ring_phase_noise(frequency, {"ck": sensitivity}, {"ck": spectra_of(total, [0, 0, 0], 16)})
+    expected = 2 * 0.5e24 * 4e-22 / (2 * np.pi * frequency) ** 2
+    assert np.allclose(white, expected, rtol=1e-9)
+    assert np.all(flicker == 0)
+
+
+def test_flicker_converts_through_the_dc_only():
+    frequency = np.array([1e3, 1e6, 1e9])
+    part = [1e-9, 1e-11, 0.0]
+    total = [1e-9, 1e-11, 1e-12]
+    # a zero-mean sensitivity upconverts no flicker, one with a dc of 0.25e12 does
+    balanced = 1e12 * np.cos(2 * np.pi * np.arange(16) / 16)
+    _, flicker = noise.ring_phase_noise(frequency, {"ck": balanced}, {"ck": spectra_of(total, part, 16)})
+    assert np.allclose(flicker, 0, atol=1e-30)
+    offset = balanced + 0.25e12
+    _, flicker = noise.ring_phase_noise(frequency, {"ck": offset}, {"ck": spectra_of(total, part, 16)})
+    expected = 2 * (0.25e12 * np.array(part)) ** 2 / (2 * np.pi * frequency) ** 2
+    assert np.allclose(flicker, expected, rtol=1e-9)
+
+
+def test_noise_points_must_match_bias_points():
+    with pytest.raises(noise.NoiseError):
+        noise.ring_phase_noise(np.array([1e3, 1e9]), {"ck": np.ones(16)}, {"ck": spectra_of([1, 1], [0, 0], 15)})
+
+
+def test_corner_of_a_known_flicker():
+    frequency = np.logspace(3, 9, 61)
+    white = 1e-3 / frequency ** 2
+    flicker = white * 2e5 / frequency
+    assert noise.corner_frequency(frequency, white, flicker) == pytest.approx(2e5, rel=1e-3)
+    assert noise.corner_frequency(frequency, white, white * 20 / frequency) == pytest.approx(20, rel=1e-6)
+
+
+# the loop's other sources
+
+def test_loop_shapes_white_sources_at_low_and_high_offsets():
+    grid = np.array([1e3, 10e3, 100e6, 1e9])
+    flat = np.ones_like(grid)
+    sources = noise.loop_sources(grid, LOOP, flat, 0 * flat, 0 * flat, 250e-12, 300.0)
+    # the ring is high-passed: gone at 10 kHz, itself at 1 GHz
+    assert sources["ring"][1] < 1e-3
+    assert sources["ring"][3] == pytest.approx(1.0, rel=0.02)
+    # the reference is low-passed and multiplied by N squared
+    floor = 2 * 10 ** (noise.REFERENCE_FLOOR_DBC / 10)
+    assert sources["reference"][1] == pytest.approx(256 * floor, rel=0.01)
+    assert sources["reference"][2] < 1e-3 * 256 * floor
+
+
+def test_pump_noise_refers_through_two_pi_over_icp():
+    grid = np.array([10e3])
+    white = np.array([1e-22])
+    sources = noise.loop_sources(grid, LOOP, np.zeros(1), white, np.zeros(1), 10e-9, 300.0)
+    # duty 0.5 at 50 MHz: half the white density, then (2 pi N / Icp)^2 in band
+    expected = 0.5e-22 * (2 * np.pi * 16 / 31e-6) ** 2
+    assert sources["pump"][0] == pytest.approx(expected, rel=0.01)
+
+
+def test_gated_pump_keeps_duty_of_white_and_its_square_of_flicker():
+    assert noise.pump_noise_density(1.0, 0.0, 250e-12, 20e-9) == pytest.approx(0.0125)
+    assert noise.pump_noise_density(0.0, 1.0, 250e-12, 20e-9) == pytest.approx(0.0125 ** 2)
+    with pytest.raises(noise.NoiseError):
+        noise.pump_noise_density(1.0, 1.0, 30e-9, 20e-9)
+
+
+def test_filter_noise_divides_onto_the_capacitors_at_low_frequency():
+    through_r, through_r3 = noise.filter_transfers(np.array([1.0]), LOOP)
+    total = LOOP["c1"] + LOOP["c2"] + LOOP["c3"]
+    assert abs(through_r[0]) == pytest.approx(LOOP["c1"] / total, rel=1e-4)
+    assert abs(through_r3[0]) == pytest.approx(1 - LOOP["c3"] / total, rel=1e-4)
+
+
+def test_edge_jitter_spreads_its_variance_up_to_half_the_reference():
+    sigma, f_ref = 1e-12, 50e6
+    density = noise.edge_jitter_density(sigma, f_ref)
+    assert density * f_ref / 2 == pytest.approx((2 * np.pi * f_ref * sigma) ** 2)
+
+
+def test_pump_code_for_a_current():
+    assert noise.pump_code(30.7e-6, 30.7e-6) == 27
+    assert noise.pump_code(12e-6, 30.7e-6) == 1
+    assert noise.pump_code(100e-6, 30.7e-6) == 60
+
+
+# inputs
+
+def write_raw(path, names, rows, binary=True, plotname="Noise Spectral Density Curves"):
+    header = ["Title: test", f"Plotname: {plotname}", "Flags: real", f"No. Variables: {len(names)}",
+              f"No. Points: {len(rows)}", "Variables:"]
+    header += [f"\t{index}\t{name}\t{'frequency' if index == 0 else 'voltage-density'}" for index, name in enumerate(names)]
+    if binary:
+        body = b"".join(struct.pack(f"<{len(row)}d", *row) for row in rows)
+        path.write_bytes(("\n".join(header + ["Binary:"]) + "\n").encode() + body)
+    else:
+        lines = header + ["Values:"]
+        for index, row in enumerate(rows):
+            lines.append(f" {index}\t{row[0]:.6e}")
+            lines += [f"\t{value:.6e}" for value in row[1:]]
+        path.write_text("\n".join(lines) + "\n")
+
+
+NAMES = ["frequency", "inoise_spectrum", "onoise.m.x1.mn", "onoise.m.x1.mn.1overf", "onoise.m.x1.mn.id",
+         "onoise_r1", "onoise_r1_thermal", "onoise_spectrum"]
+ROWS = [[1e3, 1.0, 3e-10, 2.9e-10, 4e-11, 1e-12, 1e-12, 3.1e-10], [1e9, 1.0, 5e-12, 1e-12, 4.9e-12, 1e-12, 1e-12, 5.2e-12]]
+
+
+@pytest.mark.parametrize("binary", [True, False])
+def test_spectra_and_devices_read_back(tmp_path, binary):
+    path = tmp_path / "n.raw"
+    write_raw(path, NAMES, ROWS, binary)
+    vectors = noise.read_spectra(path)
+    assert vectors["frequency"][1] == 1e9
+    devices = noise.device_spectra(vectors)
+    assert set(devices) == {"onoise.m.x1.mn", "onoise_r1"}
+    total, flicker = devices["onoise.m.x1.mn"]
+    assert total[0] == 3e-10 and flicker[0] == 2.9e-10
+    assert np.all(devices["onoise_r1"][1] == 0)
+
+
+def test_truncated_or_missing_spectra_fail(tmp_path):
+    path = tmp_path / "n.raw"
+    write_raw(path, NAMES, ROWS)
+    path.write_bytes(path.read_bytes()[:-20])
+    with pytest.raises(noise.NoiseError):
+        noise.read_spectra(path)
+    with pytest.raises(noise.NoiseError):
+        noise.read_spectra(tmp_path / "absent.raw")
+    (tmp_path / "text.raw").write_text("Title: x\nNo. Points: 2\nValues:\n0 1\n")
+    with pytest.raises(noise.NoiseError):
+        noise.read_spectra(tmp_path / "text.raw")
+
+
+def test_a_run_without_device_contributions_fails():
+    with pytest.raises(noise.NoiseError):
+        noise.device_spectra({"frequency": np.ones(2), "onoise_spectrum": np.ones(2)})
+
+
+def test_loop_with_a_missing_or_garbled_entry_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 125\n.param vdd=1.71\n")
+    loop = LOOP | {"header": str(header), "netlist": str(header)}
+    noise.check_loop(loop)
+    for broken in ({"kvco": "fast"}, {"icp": -1e-6}, {"band": 16}, {"band": 2.5}, {"netlist": str(tmp_path / "none")}):
+        with pytest.raises(noise.NoiseError):
+            noise.check_loop(loop | broken)
+    without = dict(loop)
+    del without["f_out"]
+    with pytest.raises(noise.NoiseError):
+        noise.check_loop(without)
+    assert noise.header_temperature(header) == 125.0
+    assert noise.header_vdd(header) == 1.71
+    header.write_text(".param vdd=1.71\n")
+    with pytest.raises(noise.NoiseError):
+        noise.header_temperature(header)
+
+
+def test_netlist_ports_and_ring_nodes_are_checked(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    body = "xm1 a1 ck vss vss n\nxm2 a2 a1 vss vss n\nxm3 ck a2 vring vring p\nxm4 b1 ckb vss vss n\nxm5 b2 b1 vss vss n\n"
+    netlist.write_text(f".subckt vco {noise.PORTS['vco']}\n{body}.ends\n")
+    noise.check_ports(netlist, "vco", noise.PORTS["vco"])
+    names = noise.ring_nodes(netlist)
+    assert names["ck"] == "ring" and names["a1"] == "xvco.a1" and names["vring"] == "xvco.vring"
+    with pytest.raises(noise.NoiseError):
+        noise.check_ports(netlist, "vco", "vctrl ivco ck ckb vdd vss")
+    with pytest.raises(noise.NoiseError):
+        noise.check_ports(netlist, "cp", noise.PORTS["cp"])
+    netlist.write_text(f".subckt vco {noise.PORTS['vco']}\n{body.replace('a2', 'n2')}.ends\n")
+    with pytest.raises(noise.NoiseError):
+        noise.ring_nodes(netlist)
+
+
+# the plot's table
+
+def test_plot_table_reads_back_and_refuses_a_short_row(tmp_path):
+    path = tmp_path / "phase_noise.txt"
+    columns = "offset_hz ring_free ring pump filter divider_pfd reference total"
+    path.write_text(f"# generated\n# jitter_ps = 9.5\n{columns}\n1e3 -50 -90 -100 -140 -130 -126 -89\n"
+                    "1e4 -80 -95 -105 -130 -130 -126 -94\n")
+    table, figures = plot_noise.read_table(path)
+    assert figures["jitter_ps"] == 9.5
+    assert table["pump"][1] == -105
+    path.write_text(path.read_text() + "1e5 -90 -100\n")
+    with pytest.raises(plot_noise.TableError):
+        plot_noise.read_table(path)
+    path.write_text(f"{columns.replace('pump ', '')}\n1e3 -50 -90 -140 -130 -126 -89\n")
+    with pytest.raises(plot_noise.TableError):
+        plot_noise.read_table(path)
+
+
+def test_bias_chain_refers_to_vctrl_and_leaves_ring_devices_out():
+    frequency = np.array([1e3, 1e6])
+    gain = 1e-3
+    supply = {"frequency": frequency, "onoise_spectrum": np.array([2e-12, 2e-12]),
+              "inoise_spectrum": np.array([2e-12, 2e-12]) / gain,
+              "onoise.m.xvco.xmb.mn": np.array([1e-12, 1e-12]), "onoise.m.xvco.xmb.mn.1overf": np.array([1e-12, 0.0]),
+              "onoise.m.xvco.xmpa0.mp": np.array([5e-12, 5e-12])}
+    ring_sum = {"frequency": frequency, "onoise.m.xvco.xmb.mn": np.zeros(2), "onoise.m.xvco.xmpa0.mp": np.ones(2)}
+    white, flicker = noise.bias_path(supply, ring_sum, 200e6)
+    # only xmb counts: 1 pA/sqrt(Hz) over 1 mA/V is 1 nV/sqrt(Hz) at vctrl
+    assert flicker[0] == pytest.approx((200e6 * 1e-9) ** 2 / 1e3 ** 2)
+    assert white[0] == pytest.approx(0.0, abs=1e-30)
+    assert white[1] == pytest.approx((200e6 * 1e-9) ** 2 / 1e6 ** 2)
+    assert flicker[1] == 0.0
+
+
+def test_decks_kick_every_node_and_force_every_ring_node():
+    loop = LOOP | {"header": "h.spice", "netlist": "c.spice"}
+    names = {"ck": "ring", "ckb": "ringb", "a1": "xvco.a1", "a2": "xvco.a2", "b1": "xvco.b1", "b2": "xvco.b2",
+             "vring": "xvco.vring"}
+    plus, kicks = noise.kick_deck(loop, names, 1.25e-9, 1)
+    minus, _ = noise.kick_deck(loop, names, 1.25e-9, -1)
+    for node in noise.RING_SIDE:
+        line = next(line for line in plus.splitlines() if line.startswith(f"ikick{node} "))
+        assert line.split()[2] == names[node]
+        assert line.count(" 4.000000e-04") == noise.KICKS_PER_NODE
+    assert minus.count(" -4.000000e-04") == len(kicks)
+    points = [{node: 0.5 for node in names} for _ in range(3)]
+    deck = noise.noise_deck(loop, names, points)
+    assert all(f"vf{node} {names[node]} 0" in deck for node in names)
+    assert deck.count("noise v(") == 3 * len(noise.RING_SIDE) + 2
+    assert ".options sparse" in deck
