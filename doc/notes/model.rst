@@ -1,0 +1,444 @@
+Model bench and parameter file
+==============================
+
+The model bench (``benches/model.py``, bench ``model`` in ``signoff/clockgen.toml``)
+measures every block of the loop on transistors at the corner of its run, writes
+what it found into the model's parameter file, runs the model (the logic of
+``rtl/`` around the real-number blocks of ``model/``) and turns the model's trim
+codes into loop figures with the linear loop of ``model/pll.py``. Every figure it
+prints is therefore from the model, fitted to block measurements on the schematic
+at that corner. Nothing is carried over from another run or corner, and there are
+no default values: a measurement that fails, or a parameter file that lacks an
+entry, stops the bench with a non-zero exit.
+
+Block measurements
+------------------
+
+Each run is a plain ngspice deck that includes ``$SIGNOFF_HEADER`` and
+``$SIGNOFF_NETLIST``. Logic inputs come through 1 k and two kit inverters
+(``benches/drivers.spice``), current references from the bias block, and each
+block drives the input of its next stage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 52 36
+
+   * - run
+     - circuit
+     - result
+   * - ``force``
+     - bias block with ``cal`` high, filter with its force switches, the ring's
+       V-to-I stage on ``vtune``, forced to vmid, then vlo, vhi and vmid for
+       400 ns each
+     - force levels, ``force_tau`` (slowest single-pole fit of ``vtune``),
+       ``force_settle_ns`` (last time 1 mV off)
+   * - ``ring``
+     - ``vco`` and ``vcobuf``, ``vctrl`` through the filter from a source,
+       ``ivco`` from the bias block, band on tie-offs, the buffer loaded by the
+       input gates of the retime flop and the divide-by-two stage
+     - frequency of every band at the three force levels, where the logic
+       counts, and at 0.45, 0.65, 1.05 and 1.25 V
+   * - ``ring_cold``, ``ring_hot``
+     - the same at -40 C and 125 C (``.temp`` in the deck), corner process and
+       supply
+     - every band at the force levels, 0.45 and 1.25 V (at ss and ff, whose
+       temperature is an extreme, the corner's own table serves for it)
+   * - ``delay``
+     - the ring at vmid in the band nearest 800 MHz, driving the real feedback
+       divider (ratio 8) and divide-by-two stage
+     - ``divider_delay`` (ring edge at the divider input to fb), and the ring's
+       frequency against its table (``ring_load_shift_pct``)
+   * - ``pump``
+     - one pump sourcing and one sinking, each fed by its own bias block, output
+       held at the measured vmid through a meter, one operating point a code
+     - up and down current of codes 0 to 63
+   * - ``pfd``
+     - detector with ``rst`` low and aligned 50 MHz inputs, driving the pump
+       into the filter
+     - ``pfd_reset``, the mean width of the up and down pulses
+   * - ``filter``
+     - small-signal run with the pump (off) on ``vctrl`` and the ring at its bias
+       on ``vtune``, 1 A into ``vctrl`` and then into ``vtune`` from 200 kHz to
+       5 MHz
+     - R, C1, C2, R3 and C3 from the node equations, least squares
+       (``model/fit.py``, ``filter_from_ac``)
+
+Each ring point is its own operating point and transient. Two ring nodes are
+kicked apart so that the ring starts at once. The frequency is the mean over the
+periods at the ring's own output that start 2 ns or more after the kick, leaving
+out the first, and the buffer's output must toggle once in each of them. The step
+is a fiftieth of the last point's period. A base point within 50 mV of a force
+level is left out, and a force level outside 0.45 to 1.25 V takes the place of
+the window's end (vhi is 1.26 V at ff). The filter's C2 holds the pump's output
+and the force switches, and its C3 holds the ring's input, which is how the loop
+sees them.
+
+Parameter file
+--------------
+
+The bench writes ``params.txt`` in its run folder, and ``params_cold.txt`` and
+``params_hot.txt`` with the ring tables of the two temperature extremes and every
+other entry from the corner's own temperature. The file is plain text, one entry
+a line, fields separated by spaces, and ``#`` starts a comment line. Every kind
+must be present, and the model's reader and ``fit.read_params`` both refuse a
+file with a missing, repeated or garbled entry.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - entry
+     - meaning
+   * - ``corner <name>``
+     - corner of the run
+   * - ``vdd <volts>``
+     - supply
+   * - ``ring <band> <vctrl_volts> <frequency_hz>``
+     - at least 3 points a band, bands 0 to 15, vctrl ascending, covering 0.45 to 1.25 V
+   * - ``pump <code> <up_amps> <down_amps>``
+     - codes 0 to 63
+   * - ``filter <r|c1|c2|r3|c3> <value>``
+     - ohms or farads
+   * - ``divider_delay <seconds>``
+     - divider input edge to fb edge
+   * - ``pfd_reset <seconds>``
+     - width of the detector's reset pulse with aligned inputs
+   * - ``force <lo|mid|hi> <volts>``
+     - forced vctrl levels
+   * - ``force_tau <seconds>``
+     - time constant of a forced vctrl
+
+For example, the typical run below wrote ``ring 4 0.850406 8.0493063e+08``
+(band 4 at the measured vmid), ``pump 27 3.070420e-05 3.080760e-05`` and
+``force_tau 3.914720e-08``.
+
+Model runs and loop figures
+---------------------------
+
+The model is built once a run (``sh model/build.sh``) and run from the shell
+(``sh model/run.sh``). A cold start from reset runs for every N from 10 to 20,
+and ``lock_time_us`` is the longest. The band search at vmid and the choice of the
+nearer of two bands can leave a target on the band just faster than it or on the
+next one, so those two, when they pass the 9 % reach check at vmid, are the
+selectable bands of that N. The model's trim runs on each with a band override
+and gives the logic's own pump code. A cold start that locks on a band outside
+this set stops the bench, and one that does not lock within the model's 60 us
+counts as 60 us.
+
+The linear loop then runs at every N and selectable band. It takes the locked
+vctrl from the band's table, the local gain there from a cubic spline through the
+table's points, the mean of the up and down current of the trim code, and the
+measured filter. The detector's half-period delay is in the loop.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - figure
+     - what it is
+   * - ``lock_time_us``
+     - longest cold start to lock over N = 10 to 20
+   * - ``bw_min_mhz``, ``bw_max_mhz``, ``pm_min_deg``
+     - over every N and selectable band, with the trim code
+   * - ``bw_max_untrimmed_mhz``
+     - over every N and every band whose table reaches N x 50 MHz, at the reset
+       code 27
+   * - ``bw_drift_min_mhz``, ``bw_drift_max_mhz``
+     - trimmed on the ring at one temperature extreme, judged on the ring at the
+       other, both ways, every band selectable at the trim's temperature
+   * - ``trim_gain_error_max_pct``
+     - largest error of the gain that the trim's counts imply against the
+       table's secant between vlo and vhi
+   * - ``gain_local_secant_max_pct``
+     - largest difference of the local gain at lock from that secant
+   * - ``jitter_ps`` and its parts
+     - the noise budget of ``model/noise.py`` at N = 16 on the band and code of
+       the model's own cold start (slow corner only)
+
+The worst case of each row is printed with its N, band and code
+(``bw_min_n`` and so on). A drift case whose band cannot reach its target at the
+other temperature is judged at the end of the window it runs into, and is counted
+in ``drift_unreachable_cases``. Lock is lost there, which the project row
+``band_hold_drift`` holds.
+
+Use from the loop bench
+-----------------------
+
+The loop bench imports three functions. ``measure_blocks(folder, bands={b})``
+makes the same block runs with the full tuning table for band b alone (three
+points for every other band, so the file stays whole) and writes
+``params.txt``. ``run_model(folder, params, "step", n=..., band=..., code=...,
+vctrl=..., step_ps=..., cycles=...)`` builds and runs the model and returns its
+figures and the phase error (fb edge minus reference edge) of every reference
+cycle from the step on. ``fit.model_error_pct(transistor, model, step,
+offsets)`` gives the model's agreement: the largest difference of the two phase
+errors over the cycles both runs hold, as a share of the step, each taken from
+its own static phase error when offsets are given.
+
+Results
+-------
+
+Model with block measurements on the schematic (wire load estimates included),
+one run a corner: ``signoff sim signoff/clockgen.toml model --corner C --out
+/tmp/model/RUN`` with runs tt2, ss2 and ff1. The worst case of each row is
+given as N, band and pump code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 36
+
+   * - figure
+     - tt
+     - ss
+     - ff
+     - worst case at tt
+   * - lock_time_us
+     - 18.44
+     - 19.48
+     - 18.38
+     - N = 19
+   * - bw_min_mhz
+     - 1.575
+     - 1.612
+     - 1.565
+     - N = 17, band 4, code 17
+   * - bw_max_mhz
+     - 1.699
+     - 1.750
+     - 1.668
+     - N = 12, band 7, code 15
+   * - pm_min_deg
+     - 54.2
+     - 53.6
+     - 52.5
+     - N = 12, band 7, code 15
+   * - bw_max_untrimmed_mhz
+     - 2.452
+     - 2.240
+     - 2.570
+     - N = 10, band 9, code 27
+   * - bw_drift_min_mhz
+     - 1.079
+     - 0.993
+     - 1.024
+     - N = 18, band 4, code 15
+   * - bw_drift_max_mhz
+     - 2.428
+     - 2.580
+     - 2.281
+     - N = 16, band 4, code 23
+   * - drift_unreachable_cases
+     - 11 of 40
+     - 5 of 29
+     - 19 of 43
+     -
+   * - trim codes
+     - 13 to 19
+     - 18 to 24
+     - 11 to 16
+     -
+   * - trim_gain_error_max_pct
+     - 2.1
+     - 2.6
+     - 2.3
+     -
+   * - gain_local_secant_max_pct
+     - 3.2
+     - 4.0
+     - 3.4
+     -
+   * - jitter_ps
+     -
+     - 42.4
+     -
+     -
+
+Lock time, bandwidth, phase margin and the untrimmed bandwidth are met at the
+three corners. Jitter at ss, an estimate of ``model/noise.py`` from ``.noise``
+and the ring's impulse sensitivity function, is 42.4 ps against 14, and 99.8 % of the ring's
+phase noise at 1 MHz comes through its bias (``ring_bias_share_1mhz_pct`` of the
+noise budget). The ring's own devices give -108 dBc/Hz at 1 MHz against -81 in
+all. The drift rows are met at tt and ff but missed at ss, both on band 1: a
+trim at one extreme and the loop at the other give 0.993 MHz (N = 17, code 19)
+and 2.580 MHz (N = 19, code 24). The slow corner's band 1 changes its gain by
+too much between -40 and 125 C, which is the case the architecture's section
+Loop warns of. Besides, in 11 of the 40 drift cases at tt (5 of 29 at ss, 19 of
+43 at ff) the band that the trim chose at one extreme no longer reaches its
+target at the other, so the loop would lose lock before its bandwidth mattered.
+
+Block figures of the same runs:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - block
+     - tt
+     - ss
+     - ff
+   * - filter R, C1, C2 (k, pF, pF)
+     - 16.00, 33.00, 1.834
+     - 18.65, 37.02, 2.055
+     - 13.74, 29.18, 1.625
+   * - filter R3, C3 (k, pF)
+     - 10.00, 0.662
+     - 11.64, 0.738
+     - 8.59, 0.608
+   * - pump code 0, 27, 63 (uA)
+     - 11.47, 30.76, 99.99
+     - 9.88, 26.42, 85.18
+     - 13.55, 36.50, 119.5
+   * - pump up against down, worst code (%)
+     - 0.35
+     - 0.36
+     - 0.36
+   * - reset pulse, divider delay (ps)
+     - 261, 254
+     - 337, 341
+     - 199, 197
+   * - force levels (V)
+     - 0.501, 0.850, 1.200
+     - 0.477, 0.809, 1.140
+     - 0.523, 0.891, 1.259
+   * - force time constant, to 1 mV (ns)
+     - 39.1, 252
+     - 56.6, 347
+     - 27.3, 179
+   * - ring band 0 and 15 at vmid (MHz)
+     - 1328, 381
+     - 1031, 277
+     - 1695, 532
+   * - ring with the real divider load, against its table (%)
+     - +0.03
+     - -0.00
+     - +0.05
+
+C3 holds 0.45 pF of MIM, 5 fF of wire and the ring's V-to-I input, which comes
+to about 0.2 pF against the 0.05 pF the plan allowed for it. The loop still has
+52 degrees or more at every corner. The forced vctrl settles to 1 mV in 252 ns at tt
+(347 ns at ss), inside the 48 reference cycles (960 ns) that the logic
+waits.
+
+``doc/plots/lock_reset_tt.png`` shows the cold start at N = 16 from the tt run
+(``model_coldstart_params_n16_trace1.log`` in its run folder, drawn by
+``benches/plot_reset.py``): vmid during start-up and band search, vlo and vhi
+for the trim, vmid again, then the loop closing and lock at 18.2 us.
+
+CPU time in seconds, the whole bench and its parts:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 10 10 10 10 10 10 10 10 10
+
+   * - corner
+     - ring
+     - ring_cold
+     - ring_hot
+     - delay
+     - pump
+     - pfd, filter, force
+     - build
+     - model
+     - noise
+     - total
+   * - tt
+     - 138
+     - 97
+     - 102
+     - 44
+     - 23
+     - 10
+     - 46
+     - 5
+     -
+     - 464
+   * - ss
+     - 111
+     - 84
+     -
+     - 33
+     - 21
+     - 9
+     - 46
+     - 4
+     - 87
+     - 394
+   * - ff
+     - 148
+     -
+     - 88
+     - 41
+     - 21
+     - 9
+     - 41
+     - 5
+     -
+     - 353
+
+At ss and ff the corner's own table serves for the extreme it sits at. The bench
+takes 7.7 CPU minutes at tt, against the 6 we aimed for, 5.1 at ss without the
+noise budget (6.6 with it) and 5.9 at ff. The ring tables are most of it. The
+Verilator build takes another 40 to 46 s every run, because benches share no
+build.
+
+Problems met
+------------
+
+Ring loaded by the real divider
+    With the feedback divider and the divide-by-two stage as load, one ring point
+    took 13 s, ten times the ring alone, because the TSPC nodes hold the step
+    down. The input gates of both stages stand in for them, and the ``delay``
+    run, which has the real stages, checks the difference at one point every
+    run. The bench stops if it is over 1 %, and it was 0.03 % at tt.
+
+Force run with the ring running
+    The first force run had the whole ring on ``vtune`` and took 150 s for
+    1.25 us. Its time constant is set by C1 through the ladder and switches, and
+    the ring's V-to-I stage alone (cut from the ``vco`` netlist by the bench)
+    gave the same 39.1 ns in 2 s.
+
+Ring start and floating switch drains
+    The first table was read at the buffer's output, and a point read soon after
+    start-up came out up to 1 % slow. At ss the run stopped because band 8 at
+    0.65 V had not settled within 1 % after 6 ns. The buffer's inputs are
+    self-biased through 100 k into 32 fF and settle for about 15 ns, moving its
+    delay meanwhile, while the ring itself held its period within 0.1 % from the
+    second cycle. The period is now taken at the ring. Separately, in every band
+    where a band switch is off, its drain floats and charges for hundreds of
+    nanoseconds. Band 0 at 1.25 V ran 0.6 % faster after 300 ns than after 10 ns
+    (tt, a scratch run of the ring deck), so a fast band runs a few tenths of a
+    percent faster in a long run than in the model. A keeper on those drains
+    would remove this, and the ring is unchanged here.
+
+Force level outside the table
+    The first ff run stopped because vhi is 1.2586 V there (the ladder follows
+    the 1.89 V supply), past the 1.25 V end of the table, so the trim's counts
+    could not be checked against it. The table now takes its points at the
+    force levels themselves, which also makes the model's trim count exactly
+    the measured frequencies.
+
+Local gain from a monotone spline
+    A monotone (PCHIP) curve through the points under-read the local gain of a
+    curved band by 6 % at 0.85 V. A not-a-knot cubic spline is exact for a cubic
+    and is used instead.
+
+Pump codes stepped in a transient
+    The first pump run stepped the code every 100 ns in one transient. At ss
+    the down current of code 32, where the exponent bit turns on, was still
+    0.2 % off its end value after 85 ns, and a 2 ns time step added a 0.4 %
+    ripple of its own. The currents are DC figures, so the run now takes one
+    operating point a code, which costs 14 s at ss against 44 s for a settled
+    transient.
+
+Runs outside signoff
+    ngspice reads the ``.spiceinit`` that signoff writes (``ngbehavior=hsa``).
+    Without it the same decks gave a ring about 1 % faster, so every figure here
+    comes from ``signoff sim``.
+
+Not run
+-------
+
+The crossings (slow and cold, fast and hot at low supply, passives against
+transistors) were not run with this bench. The ring's temperature tables move
+the ring alone: the pump, filter and bias stay at the corner's temperature in
+the drift figures. Mismatch is not applied to any block measurement.

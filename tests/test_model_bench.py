@@ -1,0 +1,367 @@
+"""Tests of the model bench's own measurements on synthetic waveforms and files."""
+
+import pathlib
+import stat
+import sys
+
+import numpy as np
+import pytest
+
+HERE = pathlib.Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent / "benches"))
+sys.path.insert(0, str(HERE.parent / "model"))
+import clockmeas as cm  # noqa: E402
+import fit  # noqa: E402
+import model as bench  # noqa: E402
+
+VDD = 1.8
+CASES = HERE / "cases"
+
+
+def write_raw(path, vectors):
+    """An ngspice ascii raw file of one transient plot."""
+    names = list(vectors)
+    rows = len(vectors[names[0]])
+    lines = ["Title: test", "Date: none", "Plotname: Transient Analysis", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {rows}", "Variables:"]
+    for index, name in enumerate(names):
+        kind = "time" if name == "time" else "current" if name.startswith("i(") else "voltage"
+        lines.append(f"\t{index}\t{name}\t{kind}")
+    lines.append("Values:")
+    for row in range(rows):
+        lines.append(f" {row}\t{vectors[names[0]][row]:.15e}")
+        lines += [f"\t{vectors[name][row]:.15e}" for name in names[1:]]
+    pathlib.Path(path).write_text("\n".join(lines) + "\n")
+
+
+def square(edges, high, time_axis, ramp=40e-12):
+    wave = np.zeros_like(time_axis)
+    for edge in edges:
+        wave += np.clip((time_axis - edge) / ramp + 0.5, 0, 1) - np.clip((time_axis - edge - high) / ramp + 0.5, 0, 1)
+    return VDD * wave
+
+
+# pump
+
+def pump_currents(code):
+    return 11.5e-6 + 1.4e-6 * code, 11.6e-6 + 1.4e-6 * code
+
+
+def pump_text(codes=64, skip=None, flip=False):
+    lines = ["Circuit: pump current of every code at vmid"]
+    for code in range(codes):
+        if code == skip:
+            continue
+        up, down = pump_currents(code)
+        # the up meter reads the sourced current as negative
+        lines.append(f"pump_point {code} {up if flip else -up:.6E} {down:.6E}")
+    return "\n".join(lines) + "\n"
+
+
+def test_pump_table_known_currents():
+    table = bench.pump_table(pump_text())
+    assert sorted(table) == list(range(64))
+    for code in (0, 27, 63):
+        assert table[code][0] == pytest.approx(pump_currents(code)[0], rel=1e-5)
+        assert table[code][1] == pytest.approx(pump_currents(code)[1], rel=1e-5)
+
+
+@pytest.mark.parametrize("text", [pump_text(skip=32), pump_text(flip=True), pump_text(codes=40),
+                                  pump_text() + "pump_point 5 -1e-5\n", pump_text() + "pump_point 5 -1e-5 1e-5\n",
+                                  pump_text().replace("pump_point 7 ", "pump_point x ")])
+def test_pump_table_bad_input_fails(text):
+    with pytest.raises(cm.MeasureError):
+        bench.pump_table(text)
+
+
+# detector
+
+def detector_data(up_width, down_width, cycles=5):
+    time_axis = np.arange(0, 2e-9 + cycles * 20e-9, 5e-12)
+    edges = 2e-9 + np.arange(cycles) * 20e-9
+    return {"time": time_axis, "v(up)": square(edges + 0.2e-9, up_width, time_axis),
+            "v(dn)": square(edges + 0.2e-9, down_width, time_axis)}
+
+
+def test_reset_width_known():
+    assert bench.reset_width(detector_data(250e-12, 270e-12), VDD, 20e-9) == pytest.approx(260e-12, abs=1e-12)
+
+
+def test_reset_width_missing_or_uneven_pulses_fail():
+    with pytest.raises(cm.MeasureError):
+        bench.reset_width(detector_data(250e-12, 250e-12, cycles=2), VDD, 20e-9)
+    with pytest.raises(cm.MeasureError):
+        bench.reset_width(detector_data(250e-12, 600e-12), VDD, 20e-9)
+
+
+# divider
+
+def divider_data(delay, frequency=800e6, ratio=8, stop=30e-9, wander=0.0):
+    time_axis = np.arange(0, stop, 5e-12)
+    ring = 0.3e-9 + np.arange(int(stop * frequency)) / frequency
+    fb_edges = ring[3::ratio] + delay + wander * np.arange(len(ring[3::ratio]))
+    return {"time": time_axis, "v(ck)": square(ring, 0.5 / frequency, time_axis),
+            "v(ring)": square(ring - 60e-12, 0.5 / frequency, time_axis) * 1.05 / VDD,
+            "v(fb)": square(fb_edges, 2 / frequency, time_axis)}
+
+
+def test_divider_delay_known():
+    delay, frequency = bench.divider_delay(divider_data(255e-12), VDD)
+    assert delay == pytest.approx(255e-12, abs=1e-12)
+    assert frequency == pytest.approx(800e6, rel=1e-4)
+
+
+def test_divider_delay_late_edges_fail():
+    with pytest.raises(cm.MeasureError):
+        bench.divider_delay(divider_data(255e-12, wander=500e-12), VDD)
+    with pytest.raises(cm.MeasureError):
+        bench.divider_delay(divider_data(255e-12, stop=12e-9), VDD)
+
+
+# ring
+
+def ring_raw(path, frequency, start_periods=(2.0e-9, 1.2e-9), periods=7, spread=0.0, buffered=True):
+    edges = [0.1e-9]
+    for period in start_periods:
+        edges.append(edges[-1] + period)
+    for index in range(periods):
+        edges.append(edges[-1] + (1 + spread * (index % 2)) / frequency)
+    edges = np.array(edges)
+    time_axis = np.arange(0, edges[-1] + 1 / frequency, 5e-12)
+    # the ring swings to its own supply, about 1.05 V; the buffer follows 60 ps later at full swing
+    ring = square(edges, 0.5 / frequency, time_axis) * 1.05 / VDD
+    ck = square(edges + 60e-12, 0.5 / frequency, time_axis) if buffered else np.zeros_like(time_axis)
+    write_raw(path, {"time": time_axis, "v(ring)": ring, "v(ck)": ck})
+
+
+def test_ring_frequency_skips_start(tmp_path):
+    ring_raw(tmp_path / "ring.raw", 812.5e6)
+    assert bench.ring_frequency(tmp_path / "ring.raw", VDD, settle=2e-9) == pytest.approx(812.5e6, rel=1e-4)
+    ring_raw(tmp_path / "late.raw", 812.5e6, start_periods=(2.0e-9, 1.2e-9, 1.27e-9, 1.26e-9, 1.25e-9), periods=8)
+    assert bench.ring_frequency(tmp_path / "late.raw", VDD, settle=6e-9) == pytest.approx(812.5e6, rel=1e-4)
+
+
+def test_ring_frequency_unsettled_short_or_unbuffered_fails(tmp_path):
+    ring_raw(tmp_path / "ring.raw", 812.5e6, spread=0.03)
+    with pytest.raises(cm.MeasureError):
+        bench.ring_frequency(tmp_path / "ring.raw", VDD, settle=2e-9)
+    ring_raw(tmp_path / "short.raw", 812.5e6, periods=2)
+    with pytest.raises(cm.MeasureError):
+        bench.ring_frequency(tmp_path / "short.raw", VDD, settle=2e-9)
+    ring_raw(tmp_path / "flat.raw", 812.5e6, buffered=False)
+    with pytest.raises(cm.MeasureError):
+        bench.ring_frequency(tmp_path / "flat.raw", VDD, settle=2e-9)
+
+
+# filter text
+
+def test_read_ac(tmp_path):
+    path = tmp_path / "ac.txt"
+    path.write_text(" frequency v(vctrl) v(vctrl) v(xlpf.plate) v(xlpf.plate) v(vtune) v(vtune)\n"
+                    " 1e6 1 -2 3 -4 5 -6\n 2e6 1 -2 3 -4 5 -6\n 4e6 1 -2 3 -4 5 -6\n")
+    omega, nodes = bench.read_ac(path)
+    assert omega[1] == pytest.approx(2 * np.pi * 2e6)
+    assert nodes["plate"][0] == 3 - 4j
+    assert nodes["vtune"][2] == 5 - 6j
+
+
+def test_read_ac_garbled_fails(tmp_path):
+    path = tmp_path / "ac.txt"
+    path.write_text(" frequency v(vctrl) v(vctrl)\n 1e6 1 -2\n 2e6 1 -2\n 4e6 1 -2\n")
+    with pytest.raises(cm.MeasureError):
+        bench.read_ac(path)
+    path.write_text(" frequency a a b b c c\n 1e6 1 -2 3 -4 5 x\n 2e6 1 -2 3 -4 5 -6\n 4e6 1 -2 3 -4 5 -6\n")
+    with pytest.raises(cm.MeasureError):
+        bench.read_ac(path)
+    with pytest.raises(cm.MeasureError):
+        bench.read_ac(tmp_path / "absent.txt")
+
+
+# forced vctrl
+
+def test_force_figures_pick_the_slowest():
+    slots = bench.force_schedule()
+    time_axis = np.arange(0, slots[-1][2], 0.5e-9)
+    volts = np.full_like(time_axis, 0.85)
+    targets = {"lo": 0.50, "hi": 1.20, "mid": 0.85}
+    taus = {"lo": 35e-9, "hi": 45e-9, "mid": 40e-9}
+    level = 0.85
+    for name, start, stop in slots:
+        inside = (time_axis >= start) & (time_axis < stop)
+        volts[inside] = targets[name] + (level - targets[name]) * np.exp(-(time_axis[inside] - start) / taus[name])
+        level = volts[inside][-1]
+    levels, tau, settle = bench.force_figures({"time": time_axis, "v(vtune)": volts}, slots)
+    assert levels == pytest.approx(targets, abs=1e-4)
+    assert tau == pytest.approx(45e-9, rel=0.01)
+    assert settle == pytest.approx(45e-9 * np.log(0.70 / 1e-3), rel=0.03)
+
+
+# netlist handling
+
+def test_input_stage_keeps_the_vctrl_devices():
+    netlist = CASES / "model_bench_cells.spice"
+    stage = bench.input_stage(netlist)
+    assert stage.splitlines()[0] == ".subckt vco_input vctrl ivco vdd vss"
+    assert "XMV pd vctrl sv vss" in stage
+    assert "+ w=4" not in stage and "XMPD pd pd vdd vdd sky130_fd_pr__pfet_01v8_lvt l=0.5 w=4" in stage
+    assert "XMPR" not in stage and "XN1" not in stage
+
+
+def test_port_check(tmp_path):
+    bench.check_ports(CASES / "model_bench_cells.spice")
+    old = tmp_path / "old.spice"
+    old.write_text((CASES / "model_bench_cells.spice").read_text().replace("ref fb rst up", "ref fb up"))
+    with pytest.raises(bench.BenchError):
+        bench.check_ports(old)
+    with pytest.raises(bench.BenchError):
+        bench.subckt_lines(old, "nothing")
+
+
+def test_driven_levels():
+    text = bench.driven("force_lo", "force_lo", [(0.0, 0), (50e-9, 1), (450e-9, 1), (850e-9, 0)])
+    assert "pwl(0 0 5.00000e-08 0 5.01000e-08 {vdd} 8.50000e-07 {vdd} 8.50100e-07 0)" in text
+    assert "rforce_lo force_lo_src force_lo_in 1k" in text
+
+
+# model output
+
+def test_model_output_parsed():
+    figures, steps = bench.parse_model_output("lock_time_us = 21.4\nband = 5\nstep 0 2.0e-9\nstep 1 1.5e-9\n"
+                                              "step 2 -1e-10\nnote text\n")
+    assert figures == {"lock_time_us": 21.4, "band": 5.0}
+    assert steps == [2.0e-9, 1.5e-9, -1e-10]
+
+
+@pytest.mark.parametrize("text", ["band = five\n", "step 0\n", "step 0 1e-9\nstep 2 1e-9\n", "step 0 1e-9\nstep 0 2e-9\n",
+                                  "step 0 nan\n"])
+def test_model_output_garbled_fails(text):
+    with pytest.raises(bench.BenchError):
+        bench.parse_model_output(text)
+
+
+def fake_runner(tmp_path, body):
+    script = tmp_path / "run.sh"
+    script.write_text("#!/bin/sh\n" + body + "\n")
+    script.chmod(script.stat().st_mode | stat.S_IEXEC)
+    return script
+
+
+def test_model_run_checks_its_figures(tmp_path):
+    script = fake_runner(tmp_path, 'echo "pump_code = 22"; echo "count_lo = 30"; echo "count_hi = 70"; '
+                                   'echo "trim_fail = 0"')
+    model = bench.Model(tmp_path, tmp_path, script=script)
+    assert model.run(tmp_path / "p.txt", "trim", n=16, band=4)["pump_code"] == 22
+    with pytest.raises(bench.BenchError):
+        model.run(tmp_path / "p.txt", "coldstart", n=16)
+
+
+def test_model_run_failure_raises(tmp_path):
+    script = fake_runner(tmp_path, 'echo "ERROR: assertion"; exit 1')
+    with pytest.raises(bench.BenchError):
+        bench.Model(tmp_path, tmp_path, script=script).run(tmp_path / "p.txt", "trim", n=16, band=4)
+
+
+def test_model_step_lines(tmp_path):
+    script = fake_runner(tmp_path, 'echo "step 0 2e-9"; echo "step 1 1e-9"; echo "step 2 5e-10"')
+    model = bench.Model(tmp_path, tmp_path, script=script)
+    figures, steps = model.run(tmp_path / "p.txt", "step", n=16, band=4, code=27, vctrl=0.8, step_ps=2000, cycles=3)
+    assert steps == [2e-9, 1e-9, 5e-10]
+    with pytest.raises(bench.BenchError):
+        model.run(tmp_path / "p.txt", "step", n=16, band=4, code=27, vctrl=0.8, step_ps=2000, cycles=4)
+
+
+# loop figures
+
+def linear_params():
+    ring = {band: [(volts, 800e6 * 0.92 ** (band - 4) + 200e6 * (volts - 0.85)) for volts in (0.45, 0.5, 0.85, 1.2, 1.25)]
+            for band in range(fit.BANDS)}
+    pump = {code: (31e-6 * (1 + (code - 27) * 0.04),) * 2 for code in range(fit.CODES)}
+    return {"ring": ring, "pump": pump,
+            "filter": {"r": 16e3, "c1": 33e-12, "c2": 1.8e-12, "r3": 10e3, "c3": 0.5e-12}}
+
+
+def test_loop_case_at_the_nominal_loop():
+    case = bench.loop_case(linear_params(), linear_params()["ring"], 16, 4, 27)
+    assert case["vctrl"] == pytest.approx(0.85, abs=1e-6)
+    assert case["kvco"] == pytest.approx(200e6, rel=1e-6)
+    assert case["icp"] == pytest.approx(31e-6)
+    assert case["bw_mhz"] == pytest.approx(1.59, abs=0.02)
+    assert case["pm_deg"] == pytest.approx(55.7, abs=0.3)
+    assert not case["clipped"]
+
+
+def test_loop_case_out_of_reach_is_clipped():
+    params = linear_params()
+    case = bench.loop_case(params, params["ring"], 20, 4, 27)
+    assert case["clipped"] and case["vctrl"] == 1.25
+
+
+# cold start trace for the plot
+
+def trace_text(rows=40, back=False, extra=""):
+    lines = [f"trace {0.5 * index:.3f} {0.85 + 0.001 * index:.4f} {min(index // 5, 8)} {int(index > 35)}"
+             for index in range(rows)]
+    if back:
+        lines[10], lines[11] = lines[11], lines[10]
+    return "\n".join(lines + ["lock_time_us = 18.2", "locked = 1", extra]) + "\n"
+
+
+def test_trace_read():
+    import plot_reset
+    rows, figures = plot_reset.read_trace(trace_text())
+    assert len(rows) == 40
+    assert rows[3] == (1.5, pytest.approx(0.853), 0, 0)
+    assert rows[-1][3] == 1
+    assert figures["lock_time_us"] == 18.2
+
+
+@pytest.mark.parametrize("text", [trace_text(rows=5), trace_text(back=True), trace_text(extra="trace 30 0.8 x 1"),
+                                  trace_text(extra="trace 30 0.8 2 3"), trace_text(extra="trace 30 0.8")])
+def test_trace_garbled_fails(text):
+    import plot_reset
+    with pytest.raises(plot_reset.TraceError):
+        plot_reset.read_trace(text)
+
+
+def test_trace_plot_written(tmp_path):
+    import plot_reset
+    log = tmp_path / "coldstart.log"
+    log.write_text(trace_text())
+    assert plot_reset.main([str(log), str(tmp_path / "plot.png")]) == 0
+    assert (tmp_path / "plot.png").read_bytes()[:4] == b"\x89PNG"
+    assert plot_reset.main([str(tmp_path / "absent.log"), str(tmp_path / "other.png")]) == 1
+
+
+def test_trim_accuracy_from_counts():
+    params = linear_params()
+    params["force"] = {"lo": 0.5, "mid": 0.85, "hi": 1.2}
+    # 200 MHz/V over 0.7 V is 140 MHz, which is 44.8 counts of 128 cycles at ratio 8
+    exact = {(16, 4): {"count_lo": 100, "count_hi": 144.8, "code": 27}}
+    assert bench.trim_accuracy(params, exact) == pytest.approx(0, abs=1e-9)
+    off = {(16, 4): {"count_lo": 100, "count_hi": 144.8, "code": 27},
+           (17, 3): {"count_lo": 120, "count_hi": 162.8, "code": 27}}
+    assert bench.trim_accuracy(params, off) == pytest.approx(2 / 44.8 * 100, rel=1e-6)
+    assert bench.trim_accuracy(params, dict(reversed(list(off.items())))) == pytest.approx(2 / 44.8 * 100, rel=1e-6)
+
+
+def test_ring_points_follow_the_force_levels():
+    typical = bench.ring_points({"lo": 0.5006, "mid": 0.8504, "hi": 1.1996})
+    assert typical == pytest.approx((0.45, 0.5006, 0.65, 0.8504, 1.05, 1.1996, 1.25))
+    slow = bench.ring_points({"lo": 0.4775, "mid": 0.8091, "hi": 1.1402})
+    assert slow == pytest.approx((0.45, 0.4775, 0.65, 0.8091, 1.05, 1.1402, 1.25))
+    # vhi above the window takes the place of its end
+    fast = bench.ring_points({"lo": 0.5231, "mid": 0.8907, "hi": 1.258639})
+    assert fast == pytest.approx((0.45, 0.5231, 0.65, 0.8907, 1.05, 1.258639))
+    assert bench.ring_points({"mid": 0.8504}, base=bench.EXTREME_POINTS) == pytest.approx((0.45, 0.8504, 1.25))
+
+
+def test_cold_start_that_never_locks_counts_as_the_whole_wait(tmp_path):
+    script = fake_runner(tmp_path, 'case "$*" in *n=13*) locked=0;; *) locked=1;; esac; '
+                                   'echo "lock_time_us = 18.2"; echo "band = 5"; echo "pump_code = 16"; '
+                                   'echo "vctrl_lock_v = 0.8"; echo "unreachable = 0"; echo "trim_fail = 0"; '
+                                   'echo "locked = $locked"')
+    results = bench.coldstart(bench.Model(tmp_path, tmp_path, script=script), tmp_path / "p.txt")
+    assert results[12]["lock_time_us"] == 18.2
+    assert results[13]["lock_time_us"] == bench.COLDSTART_LIMIT_US
+    value, case = fit.worst([dict(figures, n=n) for n, figures in results.items()], "lock_time_us")
+    assert value == bench.COLDSTART_LIMIT_US and case["n"] == 13
