@@ -7,14 +7,36 @@ PACKAGES := numpy scipy control matplotlib pytest
 # benches run python3 from here, so the project's packages come first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlists test clean
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CROSSINGS := ss_cold ff_hot_low ss_low_rc ff_high_rc
+CROSSING_BENCHES := vco drift fbdiv phase pfd pump bias
 
-# rows still open make signoff sim exit 1, so only the plots below judge this target
+.PHONY: all netlists test clean typical design-benches crossings
+
+# The model's cold start from reset to lock at tt, from this corner's block measurements. Rows
+# still open make signoff sim exit 1, so only the plot below judges these targets.
 all: netlists $(VENV)/ready
+	-signoff sim benches/design.toml reset --corner tt --out build/first
+	python3 benches/plot_reset.py build/first/spec/reset/tt/model_coldstart_params_n16_trace1.log \
+		doc/plots/lock_reset_tt.png
+
+# the transistor runs at tt: the loop and the ring, with their plots
+typical: netlists $(VENV)/ready
 	-signoff sim signoff/clockgen.toml loop vco --corner tt --out build/typical
 	python3 benches/plot_lock.py build/typical/spec/loop/tt/settle.raw doc/plots/lock_tt.png \
 		--title "settling run, tt, schematic"
 	python3 benches/plot_tuning.py build/typical/spec/vco/tt/run.log doc/plots/tuning_tt.png
+
+# single-block benches at tt, outside the sign-off run
+design-benches: netlists $(VENV)/ready
+	-signoff sim benches/design.toml pfd pump bias outdiv bringup --corner tt --out build/design
+
+# each block's shortest bench at the crossings of the specification's ranges, once outside CI
+crossings: netlists $(VENV)/ready
+	-for corner in $(CROSSINGS); do \
+		signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 \
+			--out build/crossings/$$corner; \
+	done
 
 netlists: $(NETLISTS)
 
@@ -31,7 +53,7 @@ $(VENV)/ready:
 
 test: netlists $(VENV)/ready
 	python3 -m pytest -q tests
-	signoff run signoff/clockgen.toml
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 clean:
 	rm -rf build

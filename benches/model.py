@@ -900,8 +900,25 @@ def model_figures(folder, measured, build=None):
     return figures, cold
 
 
+def first_lock(env):
+    """The IP as a user first meets it: this corner's blocks and one traced cold start at N = 16."""
+    folder = env["folder"]
+    start = resource.getrusage(resource.RUSAGE_CHILDREN)
+    measured = measure_blocks(folder, env)
+    model = Model(folder, build_model(folder))
+    figures = model.run(measured["files"]["here"], "coldstart", n=TRACE_RATIO, trace=1)
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["cpu_s"] = used.ru_utime + used.ru_stime - start.ru_utime - start.ru_stime
+    print_figures(figures)
+    return 0
+
+
 def main(argv):
     env = environment()
+    if argv == ["--first-lock"]:
+        return first_lock(env)
+    if argv:
+        raise BenchError(f"unknown arguments {argv}; the bench takes none, or --first-lock")
     folder = env["folder"]
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
     measured = measure_blocks(folder, env, extremes=True)
