@@ -11,7 +11,10 @@ import time
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "model"))
 import clockmeas as cm  # noqa: E402
+import fit  # noqa: E402
+import model as blocks  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -29,17 +32,21 @@ BANDS = 16
 TUNING_POINTS = [0.45, 0.65, 0.85, 1.05, 1.25]
 CHECK_CYCLES = 10
 LOCKED_CYCLES = 5
-OPEN_TIME = 70e-9
+OPEN_TIME = 90e-9
 CHECK_LEAD = 500e-12
 DRIVER_DELAY = 0.12e-9
 
 RUNS = """Runs behind the figures:
+  blocks: every block measured as the model bench measures it (benches/model.py); the band comes from
+    the sequencer's search on the ring's table at vmid and the preset vctrl from that band's curve
   settle: detector, pump, filter and bias on transistors, ring and divider behavioural and fitted to
     this corner's transistor ring and divider, 3.5 us from a 2 ns phase step (settle_*, static_phase_*,
     spur_settle_dbc, settle_time_us, phase_wander_ps, ring_mhz)
   cycles: pll_core wholly on transistors for ten reference cycles, started at the preset vctrl, with
     the reference at the settled phase for five cycles and then 500 ps early (cycles_*; cycles_spur_dbc
     from the vtune ripple of the five locked cycles and the measured Kvco)
+  model: the real-number model, from the block measurements, on the settling run's step from the same band, pump code and vctrl (model_*; model_error_pct is the
+    largest difference of the two per-cycle phase errors over the settling run, as a share of the step)
   spur_dbc: the worse of spur_settle_dbc and cycles_spur_dbc
   locked: settle_locked and cycles_count_ok and cycles_correction_ok
   power (tt only): the whole IP on transistors for 0.2 us from lock, divide by two, interpolator on,
@@ -133,54 +140,23 @@ class Runner:
         return done.stdout
 
 
-def band_frequency(runner, vdd, band, volts=0.85):
-    return tune(runner, vdd, band, [volts], f"band{band}")[0]
-
-
-def search_band(runner, vdd):
+def search_band(frequency_of):
     """Binary band search at vmid as the sequencer runs it, then the nearer of b and b+1."""
-    seen = {}
-
-    def measure(band):
-        if band not in seen:
-            seen[band] = band_frequency(runner, vdd, band)
-        return seen[band]
-
     band = 0
     for bit in (8, 4, 2, 1):
-        if measure(band | bit) > F_TARGET:
+        if frequency_of(band | bit) > F_TARGET:
             band |= bit
     candidates = [band] + [band + 1] * (band < BANDS - 1)
-    chosen = min(candidates, key=lambda one: abs(measure(one) - F_TARGET))
-    return chosen, seen
+    return min(candidates, key=lambda one: abs(frequency_of(one) - F_TARGET))
 
 
-def tune(runner, vdd, band, volts, name="tune"):
-    """Frequency of one band at each vctrl in volts."""
-    lines = [preamble("tuning probe"), bias_lines(), ring_lines(bits(band, 4), "vtune vtune 0 0.85")]
-    lines += [".tran 5p 14n", ".control", "set num_threads=1"]
-    for index, value in enumerate(volts):
-        lines += [f"alter vtune dc={value:.6f}", "run", f"write {name}_{index}.raw v(ck)", "destroy all"]
-    lines += [".endc", ".end"]
-    runner.run(name, "\n".join(lines) + "\n", 10)
-    found = []
-    for index in range(len(volts)):
-        data = cm.read_raw(runner.folder / f"{name}_{index}.raw")
-        found.append(cm.frequency(data["time"], data["v(ck)"], vdd / 2, t_from=6e-9))
-    return found
-
-
-def preset_vctrl(runner, vdd, band):
-    """vctrl for the target on this band, and the tuning curve that the behavioural ring is fitted to."""
-    found = tune(runner, vdd, band, TUNING_POINTS)
-    curve = np.polyfit(TUNING_POINTS, found, 2)
-    roots = [root.real for root in np.roots(curve - np.array([0, 0, F_TARGET]))
-             if abs(root.imag) < 1e-9 and TUNING_POINTS[0] <= root.real <= TUNING_POINTS[-1]]
-    if not roots:
-        raise LoopError(f"band {band} does not reach {F_TARGET / 1e6:.0f} MHz inside the tuning window: {found}")
-    value = min(roots, key=lambda root: abs(root - 0.85))
-    gain = float(np.polyval(np.polyder(curve), value))
-    return value, gain, found
+def preset(ring, band):
+    """vctrl for the target on this band from the measured table, its local gain, and the fitted curve."""
+    vtune = fit.locked_vctrl(ring[band], F_TARGET)
+    if vtune is None:
+        raise LoopError(f"band {band} does not reach {F_TARGET / 1e6:.0f} MHz inside the tuning window")
+    curve = [fit.frequency_at(ring[band], volts) for volts in TUNING_POINTS]
+    return vtune, fit.local_gain(ring[band], vtune), curve
 
 
 def core_deck(title, band, vtune, reference, release, stop, name, saves):
@@ -288,6 +264,29 @@ def judge_settling(data, vdd, starts, kvco):
     }
 
 
+def settling_errors(data, vdd):
+    """fb edge minus reference edge at every reference edge of the settling run, from the step on."""
+    ref = cm.crossings(data["time"], data["v(ref)"], vdd / 2, "rise")
+    fb = cm.crossings(data["time"], data["v(fb)"], vdd / 2, "rise")
+    half = 0.5 / F_REF
+    return cm.edge_delays(ref[(ref >= fb[0] - half) & (ref <= fb[-1] + half)], fb)
+
+
+def model_step(folder, measured, band, vtune, transistor):
+    """The model on the settling run's step, from this corner's block measurements."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures, steps = blocks.run_model(folder, measured["files"]["here"], "step", n=N, band=band, code=RESET_CODE,
+                                      vctrl=f"{vtune:.6f}", step_ps=f"{PHASE_STEP * 1e12:.1f}",
+                                      cycles=len(transistor))
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return {
+        "model_error_pct": fit.model_error_pct(transistor, steps, PHASE_STEP),
+        "model_first_error_ps": steps[0] * 1e12,
+        "model_last_error_ps": steps[-1] * 1e12,
+        "model_cpu_s": after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime,
+    }
+
+
 def following_reference(edges, lead, stop, driver_delay, step_from=None, step=0.0):
     """A reference that leads each open-loop feedback edge by lead, then runs on at 50 MHz.
 
@@ -339,12 +338,25 @@ def ripple_spur_dbc(time_axis, vtune, t_from, t_to, kvco, f_ref=F_REF):
     return 20 * np.log10(kvco * amplitude / f_ref / 2)
 
 
+def first_full_cycle(edges):
+    """Index of the feedback edge after which every open-loop cycle is a whole reference period.
+
+    The divider starts with one or two short cycles whose number depends on the corner.
+    """
+    short = np.nonzero(np.diff(edges) < 0.75 / F_REF)[0]
+    start = int(short[-1]) + 1 if len(short) else 0
+    if len(edges) - start < 3:
+        raise LoopError(f"fewer than two whole cycles in the open loop's feedback edges: {edges}")
+    return start
+
+
 def transistor_cycles(runner, vdd, band, vtune, edges, static, divider_delay, driver_delay, kvco):
     """pll_core on transistors alone from lock: the reference at the settled phase for LOCKED_CYCLES,
     then CHECK_LEAD earlier at every feedback edge."""
-    # the first cycle of the divider is short, so the checked cycles start at its second edge
-    stop = edges[1] + (CHECK_CYCLES + 1.5) / F_REF
-    reference, starts = following_reference(edges, static, stop, driver_delay, LOCKED_CYCLES + 1, CHECK_LEAD)
+    # the checked cycles start after the divider's short start-up cycles
+    start = first_full_cycle(edges)
+    stop = edges[start] + (CHECK_CYCLES + 1.5) / F_REF
+    reference, starts = following_reference(edges, static, stop, driver_delay, start + LOCKED_CYCLES, CHECK_LEAD)
     deck = core_deck("pll_core on transistors, ten cycles from lock", band, vtune, reference,
                      release_time(edges[0], starts[0]), stop, "cycles",
                      "v(ref) v(fb) v(ck) v(vctrl) v(vtune) v(xcore.up) v(xcore.dn)")
@@ -354,7 +366,7 @@ def transistor_cycles(runner, vdd, band, vtune, edges, static, divider_delay, dr
     ref = cm.crossings(time_axis, data["v(ref)"], vdd / 2, "rise")
     fb = cm.crossings(time_axis, data["v(fb)"], vdd / 2, "rise")
     ring = cm.crossings(time_axis, data["v(ck)"], vdd / 2, "rise")
-    fb = fb[fb > edges[1] - 1e-9]
+    fb = fb[fb > edges[start] - 1e-9]
     if len(fb) < CHECK_CYCLES + 1:
         raise LoopError(f"only {len(fb)} feedback edges in the transistor cycles run")
     fb = fb[:CHECK_CYCLES + 1]
@@ -425,12 +437,15 @@ def main(argv):
     runner = Runner(folder)
     figures = {}
 
-    # band and vctrl from the ring at this corner
-    band, seen = search_band(runner, vdd)
-    vtune, gain, curve = preset_vctrl(runner, vdd, band)
-    figures |= {"band": band, "preset_vctrl_v": vtune, "kvco_mhz_per_v": gain / 1e6}
-    for index, value in sorted(seen.items()):
-        figures[f"search_b{index:02d}_mhz"] = value / 1e6
+    # every block measured as the model bench does; band and vctrl from the ring's table at this corner
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    measured = blocks.measure_blocks(folder)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    blocks_cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    ring, vmid = measured["params"]["ring"], measured["params"]["force"]["mid"]
+    band = search_band(lambda one: fit.frequency_at(ring[one], vmid))
+    vtune, gain, curve = preset(ring, band)
+    figures |= {"band": band, "preset_vctrl_v": vtune, "kvco_mhz_per_v": gain / 1e6, "blocks_cpu_s": blocks_cpu}
 
     # reference a phase step after the open loop's feedback edge
     edges, divider_delay = open_loop(runner, vdd, band, vtune)
@@ -441,7 +456,9 @@ def main(argv):
     behavioural = behavioural_edges(runner, vdd, vtune, curve, divider_delay)
     reference, starts = following_reference(behavioural, -PHASE_STEP, SETTLE_TIME, DRIVER_DELAY)
     release = release_time(behavioural[0], starts[0])
-    figures |= judge_settling(settle(runner, vdd, vtune, curve, divider_delay, reference, release), vdd, starts, gain)
+    settled = settle(runner, vdd, vtune, curve, divider_delay, reference, release)
+    figures |= judge_settling(settled, vdd, starts, gain)
+    figures |= model_step(folder, measured, band, vtune, settling_errors(settled, vdd))
     driver_delay = figures["driver_delay_ps"] * 1e-12
     static = figures["static_phase_signed_ps"] * 1e-12
     figures |= transistor_cycles(runner, vdd, band, vtune, edges, static, divider_delay, driver_delay, gain)
@@ -456,7 +473,7 @@ def main(argv):
     for name, (cpu, wall) in runner.cpu.items():
         figures[f"{name}_cpu_s"] = cpu
         figures[f"{name}_wall_s"] = wall
-    figures["cpu_s"] = sum(cpu for cpu, _ in runner.cpu.values())
+    figures["cpu_s"] = sum(cpu for cpu, _ in runner.cpu.values()) + blocks_cpu + figures["model_cpu_s"]
     print(RUNS)
     for name, value in figures.items():
         cm.print_figure(name, value)
@@ -466,6 +483,6 @@ def main(argv):
 if __name__ == "__main__":
     try:
         sys.exit(main(sys.argv[1:]))
-    except (LoopError, cm.MeasureError) as error:
+    except (LoopError, cm.MeasureError, blocks.BenchError, fit.FitError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -119,3 +119,44 @@ def test_ripple_spur_needs_a_gain():
     time_axis = np.linspace(0, 100e-9, 5001)
     with pytest.raises(loop.LoopError):
         loop.ripple_spur_dbc(time_axis, np.zeros_like(time_axis), 10e-9, 90e-9, 0)
+
+
+def test_settling_errors_known_offset():
+    data, ref = settling_data(30e-12)
+    errors = loop.settling_errors(data, VDD)
+    assert errors[0] == pytest.approx(2030e-12, abs=2e-12)
+    assert errors[-1] == pytest.approx(30e-12, abs=1e-12)
+
+
+def test_search_band_takes_the_nearer_of_b_and_b_plus_one():
+    # binary search ends at band 7 (843 MHz); band 8 (793 MHz) is nearer 800 MHz
+    assert loop.search_band(lambda band: 1300e6 * 0.94 ** band) == 8
+    # here the search ends at band 8 (824 MHz), nearer than band 9 (775 MHz)
+    assert loop.search_band(lambda band: 1352e6 * 0.94 ** band) == 8
+
+
+def test_preset_on_a_straight_band():
+    points = [(volts, 500e6 + 625e6 * (volts - 0.45)) for volts in (0.45, 0.65, 0.85, 1.05, 1.25)]
+    vtune, gain, curve = loop.preset({3: points}, 3)
+    assert vtune == pytest.approx(0.93, abs=1e-4)
+    assert gain == pytest.approx(625e6, rel=1e-3)
+    assert curve[0] == pytest.approx(500e6) and curve[-1] == pytest.approx(1000e6)
+
+
+def test_preset_out_of_reach_fails():
+    points = [(volts, 300e6 + 100e6 * volts) for volts in (0.45, 0.85, 1.25)]
+    with pytest.raises(loop.LoopError):
+        loop.preset({0: points}, 0)
+
+
+def test_first_full_cycle_after_short_ones():
+    # one short cycle, as at tt and ss
+    assert loop.first_full_cycle(np.array([18.3, 28.3, 48.3, 68.3]) * 1e-9) == 1
+    # an extra early edge and a short cycle, as at ff
+    assert loop.first_full_cycle(np.array([2.2, 18.3, 28.3, 48.3, 68.4]) * 1e-9) == 2
+    assert loop.first_full_cycle(np.array([8.0, 28.0, 48.0]) * 1e-9) == 0
+
+
+def test_first_full_cycle_too_few_edges_fails():
+    with pytest.raises(loop.LoopError):
+        loop.first_full_cycle(np.array([2.2, 18.3, 28.3, 48.3]) * 1e-9)
