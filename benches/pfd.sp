@@ -130,5 +130,6 @@ if failed = 0
 else
   echo "error: $&failed measures failed, figures withheld"
 end
+shell python3 $ROOT/benches/cpu_time.py
 .endc
 .end

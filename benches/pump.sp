@@ -6,12 +6,11 @@ vdd vdd 0 {vdd}
 vddp vddp 0 {vdd}
 vddc vddc 0 {vdd}
 
-* icp feeds, a poly resistor into a PMOS diode mirrored out like the bias block
-xrf fbias 0 0 sky130_fd_pr__res_high_po_0p35 L=60 mult=1 m=1
-xmf0 fbias fbias vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=1 m=1
-xmf1 icpa fbias vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=1 m=1
-xmf2 icpd fbias vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=1 m=1
-xmf3 icpl fbias vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=1 m=1
+* icp feeds, one bias cell for each pump, cal low as in lock
+vcal cal 0 0
+xba cal vloa vmida vhia icpa ivcoa itaila iedgea vdd 0 bias
+xbd cal vlod vmidd vhid icpd ivcod itaild iedged vdd 0 bias
+xbl cal vlol vmidl vhil icpl ivcol itaill iedgel vdd 0 bias
 vmi icpl icpl_in 0
 
 * code bits, tied to vdd or vss from the control section
@@ -203,5 +202,6 @@ if failed = 0
 else
   echo "error: $&failed measures failed, offset_ps and cp_power_mw withheld"
 end
+shell python3 $ROOT/benches/cpu_time.py
 .endc
 .end

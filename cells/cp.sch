@@ -262,21 +262,22 @@ C {lab_pin.sym} 620 1230 0 1 {name=l107 lab=su}
 C {lab_pin.sym} 620 1290 0 1 {name=l108 lab=dump}
 C {lab_pin.sym} 580 1260 0 0 {name=l109 lab=up}
 C {lab_pin.sym} 620 1260 0 1 {name=l110 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1460 0 0 {name=M28 L=0.15 W=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 1460 0 0 {name=M28 L=0.15 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_01v8 spiceprefix=X}
+model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 1430 0 1 {name=l111 lab=vctrl}
 C {lab_pin.sym} 320 1490 0 1 {name=l112 lab=sd}
 C {lab_pin.sym} 280 1460 0 0 {name=l113 lab=dn}
 C {lab_pin.sym} 320 1460 0 1 {name=l114 lab=vss}
 T {equal gate area on all four switches balances the detector loads} 360 1410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1460 0 0 {name=M29 L=0.15 W=4 nf=1 mult=1
+T {lvt NMOS switches: with vctrl at 1.25 V their source sits near 0.9 V, and a 1.71 V gate does not turn a standard device on at ss, -40 C} 360 1380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 1460 0 0 {name=M29 L=0.15 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_01v8 spiceprefix=X}
+model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 1430 0 1 {name=l115 lab=dump}
 C {lab_pin.sym} 620 1490 0 1 {name=l116 lab=sd}
 C {lab_pin.sym} 580 1460 0 0 {name=l117 lab=dnb}
@@ -318,11 +319,11 @@ C {lab_pin.sym} 1620 1230 0 1 {name=l131 lab=rsu}
 C {lab_pin.sym} 1620 1290 0 1 {name=l132 lab=rep}
 C {lab_pin.sym} 1580 1260 0 0 {name=l133 lab=vss}
 C {lab_pin.sym} 1620 1260 0 1 {name=l134 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 1460 0 0 {name=M33 L=0.15 W=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 1460 0 0 {name=M33 L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_01v8 spiceprefix=X}
+model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 1430 0 1 {name=l135 lab=rep}
 C {lab_pin.sym} 1620 1490 0 1 {name=l136 lab=rsd}
 C {lab_pin.sym} 1580 1460 0 0 {name=l137 lab=vdd}
@@ -358,21 +359,22 @@ C {lab_pin.sym} 270 2270 0 1 {name=l147 lab=dump}
 C {lab_pin.sym} 270 2330 0 1 {name=l148 lab=tn1}
 C {lab_pin.sym} 230 2300 0 0 {name=l149 lab=dump}
 C {lab_pin.sym} 270 2300 0 1 {name=l150 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2000 0 0 {name=M37 L=1 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2000 0 0 {name=M37 L=1 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=pfet_01v8 spiceprefix=X}
+model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1970 0 1 {name=l151 lab=vdd}
 C {lab_pin.sym} 20 2030 0 1 {name=l152 lab=da1}
 C {lab_pin.sym} -20 2000 0 0 {name=l153 lab=da1}
 C {lab_pin.sym} 20 2000 0 1 {name=l154 lab=vdd}
 T {L 1 for gain} 60 1950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 250 2000 0 0 {name=M38 L=1 W=2 nf=1 mult=1
+T {lvt loads, as in the replica amplifier} 60 1920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 250 2000 0 0 {name=M38 L=1 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=pfet_01v8 spiceprefix=X}
+model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 270 1970 0 1 {name=l155 lab=vdd}
 C {lab_pin.sym} 270 2030 0 1 {name=l156 lab=dump}
 C {lab_pin.sym} 230 2000 0 0 {name=l157 lab=da1}
@@ -452,21 +454,22 @@ C {lab_pin.sym} 1570 2270 0 1 {name=l187 lab=vbn}
 C {lab_pin.sym} 1570 2330 0 1 {name=l188 lab=tn2}
 C {lab_pin.sym} 1530 2300 0 0 {name=l189 lab=vctrl}
 C {lab_pin.sym} 1570 2300 0 1 {name=l190 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 2000 0 0 {name=M47 L=1 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 2000 0 0 {name=M47 L=1 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=pfet_01v8 spiceprefix=X}
+model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1320 1970 0 1 {name=l191 lab=vdd}
 C {lab_pin.sym} 1320 2030 0 1 {name=l192 lab=da2}
 C {lab_pin.sym} 1280 2000 0 0 {name=l193 lab=da2}
 C {lab_pin.sym} 1320 2000 0 1 {name=l194 lab=vdd}
 T {L 1 for gain} 1360 1950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1550 2000 0 0 {name=M48 L=1 W=2 nf=1 mult=1
+T {lvt loads leave the NMOS pair out of triode at vctrl 1.25 V and 1.71 V} 1360 1920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1550 2000 0 0 {name=M48 L=1 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=pfet_01v8 spiceprefix=X}
+model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1570 1970 0 1 {name=l195 lab=vdd}
 C {lab_pin.sym} 1570 2030 0 1 {name=l196 lab=vbn}
 C {lab_pin.sym} 1530 2000 0 0 {name=l197 lab=da2}

@@ -539,11 +539,11 @@ C {lab_pin.sym} 20 2130 0 1 {name=l229 lab=nr}
 C {lab_pin.sym} 20 2190 0 1 {name=l230 lab=vss}
 C {lab_pin.sym} -20 2160 0 0 {name=l231 lab=q_dn}
 C {lab_pin.sym} 20 2160 0 1 {name=l232 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 500 1960 0 0 {name=R1 L=3.5 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 500 1960 0 0 {name=R1 L=1.2 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 500 1930 0 1 {name=l233 lab=rn}
 C {lab_pin.sym} 500 1990 0 1 {name=l234 lab=rc}
 C {lab_pin.sym} 480 1960 0 0 {name=l235 lab=vss}
-T {R and C lengthen the reset loop to about 210 ps at tt, centred between ss and ff} 560 1910 0 0 0.2 0.2 {}
+T {R and C lengthen the reset loop to about 213 ps at tt, centred between the slowest (ss, 125 C) and fastest (ff, -40 C) corners} 560 1910 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1960 0 0 {name=C1 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 1930 0 1 {name=l236 lab=rc}
 C {lab_pin.sym} 800 1990 0 1 {name=l237 lab=vss}
