@@ -192,6 +192,7 @@ else
     echo "drift_margin_pct = $&worst"
   end
 end
+shell python3 $ROOT/benches/cpu_time.py
 .endc
 
 .end

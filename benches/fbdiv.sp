@@ -192,5 +192,6 @@ if nfb >= 4
 else
   echo "fbdiv_power_mw = failed"
 end
+shell python3 $ROOT/benches/cpu_time.py
 .endc
 .end

@@ -188,6 +188,7 @@ else
   echo "ring_power_mw = $&pring"
   echo "vcobuf_power_mw = $&pbuf"
 end
+shell python3 $ROOT/benches/cpu_time.py
 .endc
 
 .end
