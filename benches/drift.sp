@@ -1,6 +1,9 @@
 drift bench: does a band picked at one temperature extreme still lock at the other
 * Temperature is set in .control, so the corner's own temperature is never run.
-* Margin: target half a step from band b at 0.85 V where b was chosen, to the nearer end of b's range at the other extreme.
+* A band is selectable where some 500 to 1000 MHz target can pick it: targets from half a
+* step below to half a step above its 0.85 V frequency, plus one recount count (5 MHz).
+* Margin: from the farthest such target to the nearer end of the band's 0.45 to 1.25 V range
+* at the other extreme, as a share of the target.
 
 .include vco_slice.spice
 
@@ -8,188 +11,229 @@ drift bench: does a band picked at one temperature extreme still lock at the oth
 
 .control
 set num_threads=1
-save v(vdd) v(o) v(ob)
+save v(vdd) v(o)
 
-* tables indexed by temperature * 16 + band
+* tables indexed by temperature * 16 + band; range points 0.45, 0.50, 1.20, 1.25 V
 let fmid = vector(32)*0
-let flow = vector(32)*0
-let fhigh = vector(32)*0
-let vpoint = vector(4)
-let vpoint[0] = 0.45
-let vpoint[1] = 0.85
-let vpoint[2] = 1.25
-let vpoint[3] = 0.85
+let frng = vector(128)*0
+let sel = vector(16)*0
+let tlo = vector(32)*0
+let thi = vector(32)*0
+let vpts = vector(4)
+let vpts[0] = 0.45
+let vpts[1] = 0.50
+let vpts[2] = 1.20
+let vpts[3] = 1.25
+let gfac = vector(4)
+let gfac[0] = 0.6
+let gfac[1] = 0.65
+let gfac[2] = 1.15
+let gfac[3] = 1.2
+let count = 5
 let fails = 0
 let vddv = 0
 let vh = 0
 let ti = 0
 let bi = 0
-let code = 0
 let bit0 = 0
 let bit1 = 0
 let bit2 = 0
 let bit3 = 0
+let np = 0
 let p = 0
 let vn = 0
 let fx = 0
+let fguess = 1.6e9
+let tstep = 0
 let span = 0
+let tries = 0
 let t1 = -1
-let t4 = -1
+let t3 = -1
 let hi = -1
 let lo = 99
-let worst = 1e9
-let fchosen = 0
-let fslower = 0
-let half = 0
-let rlow = 0
-let rhigh = 0
-let target = 0
-let edge = 0
-let m = 0
-let bandworst = 0
-let stepworst = 0
-let shift = 0
+let lower = 0
+let upper = 0
 op
 let vddv = v(vdd)
 let vh = vddv/2
 destroy
 
-* frequency table at both extremes
-let ti = 0
-foreach t -40 125
-  option temp=$t
-  foreach b 00 01 04 07 10 14
-    let bi = $b
-    let p = 0
-    while p < 4
-      let code = bi
-      if p = 3
-        let code = bi + 1
+* pass 1: every band at 0.85 V; pass 2: the range of each selectable band
+foreach pass 1 2
+  let ti = 0
+  foreach t -40 125
+    option temp=$t
+    let bi = 0
+    while bi < 16
+      let np = 0
+      if $pass = 1
+        let np = 1
       end
-      let bit0 = code - 2*floor(code/2)
-      let bit1 = floor(code/2) - 2*floor(code/4)
-      let bit2 = floor(code/4) - 2*floor(code/8)
-      let bit3 = floor(code/8)
+      if $pass = 2 and sel[bi] > 0
+        let np = 4
+      end
+      let bit0 = bi - 2*floor(bi/2)
+      let bit1 = floor(bi/2) - 2*floor(bi/4)
+      let bit2 = floor(bi/4) - 2*floor(bi/8)
+      let bit3 = floor(bi/8)
       alter vt0 dc = $&bit0*$&vddv
       alter vt1 dc = $&bit1*$&vddv
       alter vt2 dc = $&bit2*$&vddv
       alter vt3 dc = $&bit3*$&vddv
-      let vn = vpoint[p]
-      alter vc dc = $&vn
+      let p = 0
+      while p < np
+        let vn = 0.85
+        if $pass = 2
+          let vn = vpts[p]
+          let fguess = fmid[ti*16+bi]*1e6*gfac[p]
+        end
+        alter vc dc = $&vn
 
-      * three periods after 5 ns, one longer retry for a slow ring
-      let span = 24n
-      while span < 100n
-        tran 12p $&span
-        let t1 = -1
-        let t4 = -1
-        meas tran t1 when v(o)=$&vh rise=1 td=5n
-        meas tran t4 when v(o)=$&vh rise=4 td=5n
-        if t1 > 0 and t4 > t1
-          let span = 1
-        else
-          let span = span*3
+        * 50 steps a cycle of a ring up to 1.15 times the guess, 2.5 ns start-up, two periods
+        let tstep = 1/(50*1.15*fguess)
+        let span = 2.5n + 3.5*1.15/fguess
+        let tries = 0
+        while tries < 3
+          tran $&tstep $&span
+          let t1 = -1
+          let t3 = -1
+          meas tran t1 when v(o)=$&vh rise=1 td=2.5n
+          meas tran t3 when v(o)=$&vh rise=3 td=2.5n
+          if t1 > 0 and t3 > t1
+            let tries = 9
+          else
+            let tries = tries + 1
+            let span = span*3
+            destroy
+          end
         end
-      end
-      let fx = 0
-      if t1 < 0 or t4 <= t1
-        echo "ERROR: $t C band $&code vctrl $&vn no oscillation at out"
-        let fails = fails + 1
-      else
-        let hi = -1
-        let lo = 99
-        meas tran hi max v(o) from=$&t1 to=$&t4
-        meas tran lo min v(o) from=$&t1 to=$&t4
-        if hi < 0.9*vddv or lo > 0.1*vddv
-          echo "ERROR: $t C band $&code vctrl $&vn vcobuf output not full swing"
+        let fx = 0
+        if tries < 9
+          echo "ERROR: $t C band $&bi vctrl $&vn no oscillation at out"
           let fails = fails + 1
+        else
+          let hi = -1
+          let lo = 99
+          meas tran hi max v(o) from=$&t1 to=$&t3
+          meas tran lo min v(o) from=$&t1 to=$&t3
+          if hi < 0.9*vddv or lo > 0.1*vddv
+            echo "ERROR: $t C band $&bi vctrl $&vn vcobuf output not full swing"
+            let fails = fails + 1
+          end
+          let fx = 2/(t3-t1)/1e6
         end
-        let fx = 3/(t4-t1)/1e6
+        echo "$t C band $&bi vctrl $&vn: $&fx MHz"
+        if $pass = 1
+          let fmid[ti*16+bi] = fx
+          let fguess = fx*0.9e6
+        else
+          let frng[(ti*16+bi)*4+p] = fx
+        end
+        let p = p + 1
+        destroy
       end
-      echo "$t C band $&code vctrl $&vn: $&fx MHz"
-      if p = 0
-        let flow[ti*16+bi] = fx
+      let bi = bi + 1
+    end
+    let ti = ti + 1
+  end
+
+  * targets that can pick each band, and which bands any 500 to 1000 MHz target picks
+  if $pass = 1
+    let ti = 0
+    while ti < 2
+      let bi = 0
+      while bi < 16
+        let lower = 500
+        let upper = 1000
+        if bi < 15
+          if fmid[ti*16+bi+1] >= fmid[ti*16+bi]
+            echo "ERROR: band $&bi not faster than the next band"
+            let fails = fails + 1
+          end
+          let lower = (fmid[ti*16+bi] + fmid[ti*16+bi+1])/2 - count
+        end
+        if bi > 0
+          let upper = (fmid[ti*16+bi] + fmid[ti*16+bi-1])/2 + count
+        end
+        if lower < 500
+          let lower = 500
+        end
+        if upper > 1000
+          let upper = 1000
+        end
+        let tlo[ti*16+bi] = lower
+        let thi[ti*16+bi] = upper
+        if lower <= upper
+          let sel[bi] = sel[bi] + 1 + ti
+        end
+        let bi = bi + 1
       end
-      if p = 1
-        let fmid[ti*16+bi] = fx
-      end
-      if p = 2
-        let fhigh[ti*16+bi] = fx
-      end
-      if p = 3
-        let fmid[ti*16+code] = fx
-      end
-      let p = p + 1
-      destroy
+      let ti = ti + 1
     end
   end
-  let ti = ti + 1
 end
 
 if fails > 0
   echo "ERROR: $&fails measurements failed, figures withheld"
 else
-  foreach b 00 01 04 07 10 14
-    let bi = $b
-    let bandworst = 1e9
-    let stepworst = 0
-    let ti = 0
-    while ti < 2
+  let worst = 1e9
+  let gworst = 0
+  let nsel = 0
+  let bi = 0
+  while bi < 16
+    if sel[bi] > 0
+      let nsel = nsel + 1
+      let bandworst = 1e9
+      let ti = 0
+      while ti < 2
+        let oi = 1 - ti
+        if tlo[ti*16+bi] <= thi[ti*16+bi]
 
-      * window around the band where it was chosen
-      let fchosen = fmid[ti*16+bi]
-      let fslower = fmid[ti*16+bi+1]
-      if fslower >= fchosen
-        echo "ERROR: band $b not faster than the next band"
-        let fails = fails + 1
-      end
-      let half = (fchosen/fslower - 1)/2
-      if half > stepworst
-        let stepworst = half
-      end
-
-      * range at the other extreme
-      let rlow = flow[(1-ti)*16+bi]
-      let rhigh = fhigh[(1-ti)*16+bi]
-      if rlow > rhigh
-        let rlow = fhigh[(1-ti)*16+bi]
-        let rhigh = flow[(1-ti)*16+bi]
-      end
-      if fmid[(1-ti)*16+bi] < rlow
-        let rlow = fmid[(1-ti)*16+bi]
-      end
-      if fmid[(1-ti)*16+bi] > rhigh
-        let rhigh = fmid[(1-ti)*16+bi]
-      end
-
-      let edge = -1
-      while edge < 2
-        let target = fchosen*(1 + edge*half)
-        let m = target - rlow
-        if rhigh - target < m
-          let m = rhigh - target
+          * range at the other extreme over 0.45 to 1.25 V
+          let rlow = vecmin(frng[(oi*16+bi)*4,(oi*16+bi)*4+3])
+          let rhigh = vecmax(frng[(oi*16+bi)*4,(oi*16+bi)*4+3])
+          if fmid[oi*16+bi] < rlow
+            let rlow = fmid[oi*16+bi]
+          end
+          if fmid[oi*16+bi] > rhigh
+            let rhigh = fmid[oi*16+bi]
+          end
+          let m = (tlo[ti*16+bi] - rlow)/tlo[ti*16+bi]*100
+          let mhigh = (rhigh - thi[ti*16+bi])/thi[ti*16+bi]*100
+          if mhigh < m
+            let m = mhigh
+          end
+          if m < bandworst
+            let bandworst = m
+          end
         end
-        let m = m/target*100
-        if m < bandworst
-          let bandworst = m
-        end
-        let edge = edge + 2
+        let ti = ti + 1
       end
-      let ti = ti + 1
+
+      * secant gain 0.50 to 1.20 V at each extreme
+      let kcold = (frng[bi*4+2] - frng[bi*4+1])/0.70
+      let khot = (frng[(16+bi)*4+2] - frng[(16+bi)*4+1])/0.70
+      let gchange = (khot/kcold - 1)*100
+      let shift = (fmid[16+bi]/fmid[bi] - 1)*100
+      set bname = $&bi
+      echo "drift_b{$bname}_pct = $&shift"
+      echo "gain_drift_b{$bname}_pct = $&gchange"
+      echo "margin_b{$bname}_pct = $&bandworst"
+      if bandworst < worst
+        let worst = bandworst
+      end
+      if abs(gchange) > abs(gworst)
+        let gworst = gchange
+      end
     end
-    let shift = (fmid[16+bi]/fmid[bi] - 1)*100
-    let stepworst = stepworst*100
-    echo "drift_b{$b}_pct = $&shift"
-    echo "step_b{$b}_pct = $&stepworst"
-    echo "margin_b{$b}_pct = $&bandworst"
-    if bandworst < worst
-      let worst = bandworst
-    end
+    let bi = bi + 1
   end
-  if fails > 0
-    echo "ERROR: band order wrong, drift_margin_pct withheld"
+  if nsel = 0
+    echo "ERROR: no band selectable, figures withheld"
   else
+    echo "selectable_bands = $&nsel"
     echo "drift_margin_pct = $&worst"
+    echo "gain_drift_pct = $&gworst"
   end
 end
 shell python3 $ROOT/benches/cpu_time.py

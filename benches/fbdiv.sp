@@ -2,12 +2,17 @@
 
 .include ../spice/fbdiv.spice
 
-.param nval=16 band=0 vtune=1.25
-.param b0='nval-2*floor(nval/2)' b1='floor(nval/2)-2*floor(nval/4)' b2='floor(nval/4)-2*floor(nval/8)'
-.param b3='floor(nval/8)-2*floor(nval/16)' b4='floor(nval/16)-2*floor(nval/32)'
+.param band=0 vtune=1.25 fclk=1e9 tstart=5n
 .param k0='band-2*floor(band/2)' k1='floor(band/2)-2*floor(band/4)' k2='floor(band/4)-2*floor(band/8)'
 .param k3='floor(band/8)-2*floor(band/16)'
-.option method=trap
+
+* One run a band steps the ratio through 8 and 10 to 20. Each ratio holds for 4 N + 6 clock
+* cycles: at most N to the first fb edge, one fb period that the change may still reach
+* through the retimer, then two whole fb periods that are counted.
+.param c1='38/fclk+tstart' c2='c1+46/fclk' c3='c2+50/fclk' c4='c3+54/fclk' c5='c4+58/fclk'
+.param c6='c5+62/fclk' c7='c6+66/fclk' c8='c7+70/fclk' c9='c8+74/fclk' c10='c9+78/fclk'
+.param c11='c10+82/fclk' c12='c11+86/fclk' te=20p
+.option method=trap klu
 
 * Loose truncation control, so the step is set by the fiftieth-of-a-cycle limit and not by
 * every internal edge of the chain. The bench counts edges and times nothing finer.
@@ -17,10 +22,11 @@
 vsup vdd 0 {vdd}
 vdiv vdiv 0 {vdd}
 
-* ring bias, 10 uA from a kit resistor and pmos mirror
-xpb pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0 mult=1 m=1
-xrb pbias 0 0 sky130_fd_pr__res_high_po_0p35 L=122 mult=1 m=1
-xpi ivco pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0 mult=1 m=1
+* ring bias from the bias block in lock, its other outputs into diode loads
+xbias 0 vlo vmid vhi icp ivco itail iedge vdd 0 bias
+xli icp icp 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+xlt itail itail 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+xle iedge iedge 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 
 * control voltage through the filter's R3, band code tied off
 vc vc 0 {vtune}
@@ -39,12 +45,16 @@ xd2 d1 clk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.
 xd3 d2 clkb 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 xd4 d2 clkb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
 
-* ratio bits
-vn0 n0 0 {vdd*b0}
-vn1 n1 0 {vdd*b1}
-vn2 n2 0 {vdd*b2}
-vn3 n3 0 {vdd*b3}
-vn4 n4 0 {vdd*b4}
+* ratio bits, as the register would write them: 8, 10, 11 ... 20
+vn0 n0 0 pwl(0 0 c1 0 {c1+te} 0 c2 0 {c2+te} {vdd} c3 {vdd} {c3+te} 0 c4 0 {c4+te} {vdd}
++ c5 {vdd} {c5+te} 0 c6 0 {c6+te} {vdd} c7 {vdd} {c7+te} 0 c8 0 {c8+te} {vdd} c9 {vdd} {c9+te} 0
++ c10 0 {c10+te} {vdd} c11 {vdd} {c11+te} 0)
+vn1 n1 0 pwl(0 0 c1 0 {c1+te} {vdd} c2 {vdd} {c2+te} {vdd} c3 {vdd} {c3+te} 0 c4 0 {c4+te} 0
++ c5 0 {c5+te} {vdd} c6 {vdd} {c6+te} {vdd} c7 {vdd} {c7+te} 0 c8 0 {c8+te} 0 c9 0 {c9+te} {vdd}
++ c10 {vdd} {c10+te} {vdd} c11 {vdd} {c11+te} 0)
+vn2 n2 0 pwl(0 0 c3 0 {c3+te} {vdd} c7 {vdd} {c7+te} 0 c11 0 {c11+te} {vdd})
+vn3 n3 0 pwl(0 {vdd} c7 {vdd} {c7+te} 0)
+vn4 n4 0 pwl(0 0 c7 0 {c7+te} {vdd})
 
 xdut clk n0 n1 n2 n3 n4 fb vdiv 0 fbdiv
 
@@ -60,42 +70,50 @@ cfb fb 0 20f
 
 .control
 set num_threads=1
-save v(vdd) v(clk) v(fb) v(vdiv) i(vdiv)
+save v(vdd) v(clk) v(fb) i(vdiv)
 
 * Vectors that outlive a run are made here, ahead of the first plot.
 let settle = 5n
+let ratios = vector(12)
+let ratios[0] = 8
+let k = 1
+while k < 12
+  let ratios[k] = k + 9
+  let k = k + 1
+end
+let start = vector(13)
 let errors = 0
 let cases = 0
 let thr = 0
 let fclk = 0
 let fmhz = 0
 let bad = 0
-let ratio = 0
-let power = 0
+let power = -1
 let pstep = 0
 let pstop = 0
+let si = 0
+let q = 0
+let nq = 0
 
 foreach band 0 15
   if $band = 0
     alterparam band = 0
     alterparam vtune = 1.25
     set tag = b00_n
-    set tag0 = b00_n0
     set ftag = fin_b00_mhz
     let pstep = 5p
-    let pstop = 15n
+    let pstop = 12n
   else
     alterparam band = 15
     alterparam vtune = 0.45
     set tag = b15_n
-    set tag0 = b15_n0
     set ftag = fin_b15_mhz
     let pstep = 20p
-    let pstop = 35n
+    let pstop = 25n
   end
 
-  * ring frequency after start-up, over at least ten cycles
-  alterparam nval = 8
+  * ring frequency after start-up, over at least six cycles
+  alterparam fclk = 1e9
   reset
   tran $&pstep $&pstop 0 $&pstep
   let len = length(time)
@@ -112,85 +130,96 @@ foreach band 0 15
   echo "$ftag = $&fmhz"
   destroy
 
-  foreach n 8 10 11 12 13 14 15 16 17 18 19 20
-    let bad = 1
-    let ratio = 0
-    if fclk > 0
-      alterparam nval = $n
-      reset
-      let tstep = 1/(50*fclk)
-      let tstop = settle + (4*$n + 12)/fclk
-      tran $&tstep $&tstop 0 $&tstep
+  if fclk > 0
+    alterparam fclk = $&fclk
+    reset
+    let tstep = 1/(50*fclk)
+    let start[0] = settle
+    let si = 1
+    while si < 13
+      let start[si] = start[si-1] + (4*ratios[si-1] + 6)/fclk
+      let si = si + 1
+    end
+    let tstop = start[12]
+    tran $&tstep $&tstop 0 $&tstep
 
-      * rising edges of the clock and of fb, sample by sample
-      let len = length(time)
-      let high = v(clk) gt thr
-      let rise = high[1,len-1] * (1 - high[0,len-2])
-      let fbhigh = v(fb) gt thr
-      let fbrise = fbhigh[1,len-1] * (1 - fbhigh[0,len-2]) * (time[1,len-1] gt settle)
-      let nfb = floor(mean(fbrise)*(len-1) + 0.5)
-      let order = sortorder(vector(len-1) + (1 - fbrise)*1e12)
+    * rising edges of the clock and of fb, sample by sample
+    let len = length(time)
+    let high = v(clk) gt thr
+    let rise = high[1,len-1] * (1 - high[0,len-2])
+    let fbhigh = v(fb) gt thr
+    let fbrise = fbhigh[1,len-1] * (1 - fbhigh[0,len-2]) * (time[1,len-1] gt settle)
+    let nfb = floor(mean(fbrise)*(len-1) + 0.5)
+    let order = sortorder(vector(len-1) + (1 - fbrise)*1e12)
 
-      * clock edges up to each fb edge; the first fb period is start-up
-      if nfb >= 4
-        let bad = 0
-        let j = order[1]
-        let before = floor(mean(rise[0,j])*(j+1) + 0.5)
-        let first = before
-        let m = 2
-        while m <= 3
-          let j = order[m]
-          let upto = floor(mean(rise[0,j])*(j+1) + 0.5)
-          if abs(upto - before - $n) > 0.5
-            let bad = 1
-          end
-          let before = upto
-          let m = m + 1
+    * per ratio: skip the first fb edge after the change and the period after it, then count
+    * clock edges over two periods
+    let q = 0
+    let si = 0
+    while si < 12
+      let bad = 1
+      let nq = 0
+      while q < nfb
+        let j = order[q]
+        if time[j+1] > start[si]
+          break
         end
-        let ratio = (before - first)/2
+        let q = q + 1
       end
-      destroy
+      if q + 3 < nfb
+        let j = order[q+3]
+        if time[j+1] < start[si+1]
+          let bad = 0
+          let q = q + 1
+          let j = order[q]
+          let before = floor(mean(rise[0,j])*(j+1) + 0.5)
+          let first = before
+          let m = 1
+          while m <= 2
+            let j = order[q+m]
+            let upto = floor(mean(rise[0,j])*(j+1) + 0.5)
+            if abs(upto - before - ratios[si]) > 0.5
+              let bad = 1
+            end
+            let before = upto
+            let m = m + 1
+          end
+          let nq = (before - first)/2
+
+          * divider power at N = 16 on the fast band, scaled to 800 MHz
+          if ratios[si] = 16 and $band = 0
+            let j = order[q]
+            let tfrom = time[j+1]
+            let j = order[q+2]
+            let tto = time[j+1]
+            meas tran idiv avg i(vdiv) from=$&tfrom to=$&tto
+            let power = -idiv*mean(v(vdd))*1e3*800e6/fclk
+          end
+        end
+      end
+      let errors = errors + bad
+      let cases = cases + 1
+      let n = ratios[si]
+      if n < 10
+        echo "ratio_{$tag}0$&n = $&nq"
+      else
+        echo "ratio_$tag$&n = $&nq"
+      end
+      let si = si + 1
     end
-    let errors = errors + bad
-    let cases = cases + 1
-    if $n < 10
-      echo "ratio_$tag0$n = $&ratio"
-    else
-      echo "ratio_$tag$n = $&ratio"
-    end
+    destroy
+  else
+    let errors = errors + 12
+    let cases = cases + 12
+    echo "ERROR: band $band ring did not start"
   end
 end
 echo "ratio_cases = $&cases"
 echo "ratio_errors = $&errors"
-
-* Power at N = 16 with the ring near 800 MHz, scaled to exactly 800 MHz. The divider's
-* leakage is a few nA, so its power is dynamic and goes with frequency.
-alterparam band = 4
-alterparam vtune = 0.85
-alterparam nval = 16
-reset
-tran 2.5e-11 1.1e-7 0 2.5e-11
-let len = length(time)
-let fbhigh = v(fb) gt thr
-let fbrise = fbhigh[1,len-1] * (1 - fbhigh[0,len-2]) * (time[1,len-1] gt settle)
-let high = v(clk) gt thr
-let rise = high[1,len-1] * (1 - high[0,len-2])
-let nfb = floor(mean(fbrise)*(len-1) + 0.5)
-let order = sortorder(vector(len-1) + (1 - fbrise)*1e12)
-if nfb >= 4
-  let tfrom = time[order[1]+1]
-  let tto = time[order[3]+1]
-  let j = order[3]
-  let upto = floor(mean(rise[0,j])*(j+1) + 0.5)
-  let j = order[1]
-  let fpower = (upto - mean(rise[0,j])*(j+1))/(tto - tfrom)
-  meas tran idiv avg i(vdiv) from=$&tfrom to=$&tto
-  let power = -idiv*mean(v(vdiv))*1e3*800e6/fpower
-  let fmhz = fpower/1e6
-  echo "power_fin_mhz = $&fmhz"
+if power > 0
   echo "fbdiv_power_mw = $&power"
 else
-  echo "fbdiv_power_mw = failed"
+  echo "ERROR: divider power not measured"
 end
 shell python3 $ROOT/benches/cpu_time.py
 .endc

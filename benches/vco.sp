@@ -24,8 +24,13 @@ let bit3 = 0
 let k = 0
 let vn = 0
 let fx = 0
+let fguess = 1.6e9
+let tstep = 0
 let span = 0
+let tries = 0
 let good = 0
+let t1 = -1
+let t3 = -1
 op
 let vddv = v(vdd)
 let vh = vddv/2
@@ -41,34 +46,44 @@ foreach b 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
   alter vt1 dc = $&bit1*$&vddv
   alter vt2 dc = $&bit2*$&vddv
   alter vt3 dc = $&bit3*$&vddv
+
+  * first guess for this band from the band above at 0.45 V
+  if bi > 0
+    let fguess = ftab[(bi-1)*nv]*0.9e6
+  end
   let k = 0
   foreach v 045 050 065 085 105 120 125
     let vn = $v/100
     alter vc dc = $&vn
 
-    * three periods after 5 ns of start-up, with one longer retry for a slow ring
-    let span = 24n
+    * Step and length follow the expected frequency: 50 steps a cycle of a ring up to
+    * 1.15 times faster, 2.5 ns of start-up and two periods, with two longer retries.
+    let tstep = 1/(50*1.15*fguess)
+    let span = 2.5n + 3.5*1.15/fguess
+    let tries = 0
     let t1 = -1
-    let t4 = -1
-    while span < 100n
-      tran 12p $&span
+    let t3 = -1
+    while tries < 3
+      tran $&tstep $&span
       let t1 = -1
-      let t4 = -1
-      meas tran t1 when v(o)=$&vh rise=1 td=5n
-      meas tran t4 when v(o)=$&vh rise=4 td=5n
-      if t1 > 0 and t4 > t1
-        let span = 1
+      let t3 = -1
+      meas tran t1 when v(o)=$&vh rise=1 td=2.5n
+      meas tran t3 when v(o)=$&vh rise=3 td=2.5n
+      if t1 > 0 and t3 > t1
+        let tries = 9
       else
+        let tries = tries + 1
         let span = span*3
+        destroy
       end
     end
     let good = 1
-    if t1 < 0 or t4 <= t1
+    if tries < 9
       echo "ERROR: band $b vctrl $&vn no oscillation at out"
       let fails = fails + 1
       let good = 0
-      let t1 = 5n
-      let t4 = 20n
+      let t1 = 3n
+      let t3 = 5n
     end
     let ir = -1
     let ib = -1
@@ -76,12 +91,12 @@ foreach b 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
     let lo = 99
     let hib = -1
     let lob = 99
-    meas tran ir avg i(vr) from=$&t1 to=$&t4
-    meas tran ib avg i(vb) from=$&t1 to=$&t4
-    meas tran hi max v(o) from=$&t1 to=$&t4
-    meas tran lo min v(o) from=$&t1 to=$&t4
-    meas tran hib max v(ob) from=$&t1 to=$&t4
-    meas tran lob min v(ob) from=$&t1 to=$&t4
+    meas tran ir avg i(vr) from=$&t1 to=$&t3
+    meas tran ib avg i(vb) from=$&t1 to=$&t3
+    meas tran hi max v(o) from=$&t1 to=$&t3
+    meas tran lo min v(o) from=$&t1 to=$&t3
+    meas tran hib max v(ob) from=$&t1 to=$&t3
+    meas tran lob min v(ob) from=$&t1 to=$&t3
     if ir <= 0 or ib <= 0
       echo "ERROR: band $b vctrl $&vn supply current not measured"
       let fails = fails + 1
@@ -90,12 +105,22 @@ foreach b 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
       echo "ERROR: band $b vctrl $&vn vcobuf output not full swing"
       let fails = fails + 1
     end
-    let fx = 3/(t4-t1)/1e6
+
+    * the two halves must run in antiphase: outb falls within an eighth of a period of out rising
+    let tob = -1
+    let tq = t1 - (t3-t1)/8
+    meas tran tob when v(ob)=$&vh fall=1 td=$&tq
+    if tob < 0 or abs(tob - t1) > (t3-t1)/16
+      echo "ERROR: band $b vctrl $&vn ring not in its differential mode"
+      let fails = fails + 1
+    end
+    let fx = 2/(t3-t1)/1e6
     let ftab[bi*nv+k] = fx
     let ptab[bi*nv+k] = ir*vddv*1e3
     let btab[bi*nv+k] = ib*vddv*1e3
     if good = 1
       echo "f_b{$b}_v{$v} = $&fx"
+      let fguess = fx*1e6
     end
     let k = k + 1
     destroy
@@ -178,7 +203,11 @@ else
   let pring = ptab[near]
   let pbuf = btab[near]
   let bnear = floor(near/nv)
+  let fb0 = ftab[3]
+  let fb15 = ftab[15*nv+3]
   echo "power point: band $&bnear at $&fnear MHz"
+  echo "f_b0_vmid_mhz = $&fb0"
+  echo "f_b15_vmid_mhz = $&fb15"
   echo "f_low_mhz = $&flo"
   echo "f_high_mhz = $&fhi"
   echo "overlap_min_pct = $&omin"
