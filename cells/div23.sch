@@ -96,11 +96,11 @@ C {lab_pin.sym} 20 1500 0 1 {name=l37 lab=vdd}
 C {lab_pin.sym} 20 1560 0 1 {name=l38 lab=ya}
 C {lab_pin.sym} -20 1530 0 0 {name=l39 lab=in}
 C {lab_pin.sym} 20 1530 0 1 {name=l40 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1700 0 0 {name=MA11 L=0.15 W=0.84 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 0 1700 0 0 {name=MA11 L=0.15 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-T {0.84, two nmos in series} 90 1680 0 0 0.2 0.2 {}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {0.84, regular Vt so ya leaks little while it floats high} 90 1680 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 1670 0 1 {name=l41 lab=ya}
 C {lab_pin.sym} 20 1730 0 1 {name=l42 lab=a5}
 C {lab_pin.sym} -20 1700 0 0 {name=l43 lab=xa}
@@ -178,11 +178,11 @@ C {lab_pin.sym} 440 480 0 1 {name=l73 lab=vdd}
 C {lab_pin.sym} 440 540 0 1 {name=l74 lab=yb}
 C {lab_pin.sym} 400 510 0 0 {name=l75 lab=in}
 C {lab_pin.sym} 440 510 0 1 {name=l76 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 680 0 0 {name=MB5 L=0.15 W=0.84 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 420 680 0 0 {name=MB5 L=0.15 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-T {0.84, two nmos in series} 510 660 0 0 0.2 0.2 {}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {0.84, regular Vt so yb leaks little while it floats high} 510 660 0 0 0.2 0.2 {}
 C {lab_pin.sym} 440 650 0 1 {name=l77 lab=yb}
 C {lab_pin.sym} 440 710 0 1 {name=l78 lab=b2}
 C {lab_pin.sym} 400 680 0 0 {name=l79 lab=xb}
@@ -296,11 +296,11 @@ C {lab_pin.sym} 860 820 0 1 {name=l125 lab=vdd}
 C {lab_pin.sym} 860 880 0 1 {name=l126 lab=ym}
 C {lab_pin.sym} 820 850 0 0 {name=l127 lab=in}
 C {lab_pin.sym} 860 850 0 1 {name=l128 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 1020 0 0 {name=MM7 L=0.15 W=0.84 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 840 1020 0 0 {name=MM7 L=0.15 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-T {0.84, two nmos in series} 930 1000 0 0 0.2 0.2 {}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {0.84, regular Vt so ym leaks little while it floats high} 930 1000 0 0 0.2 0.2 {}
 C {lab_pin.sym} 860 990 0 1 {name=l129 lab=ym}
 C {lab_pin.sym} 860 1050 0 1 {name=l130 lab=m3}
 C {lab_pin.sym} 820 1020 0 0 {name=l131 lab=xm}
@@ -430,3 +430,175 @@ C {opin.sym} -250 240 0 0 {name=p5 lab=out}
 C {opin.sym} -250 300 0 0 {name=p6 lab=mod_out}
 C {iopin.sym} -250 360 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -250 420 0 0 {name=p8 lab=vss}
+T {keepers} 2100 -120 0 0 0.35 0.35 {}
+T {At ff and 125 C a pfet_01v8 leaks about 175 nA/um, which lifts a floating low node by 0.5 V in a few ns. The slow cells hold one phase for up to 30 ns, so every dynamic node that can float low gets a weak keeper, and the stage 2 devices that hold a node high use regular Vt.} 1700 -200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 0 0 0 {name=KA1 L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {weak, holds a while in is low} 2190 -20 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2120 -30 0 1 {name=l185 lab=vdd}
+C {lab_pin.sym} 2120 30 0 1 {name=l186 lab=a}
+C {lab_pin.sym} 2080 0 0 0 {name=l187 lab=ab}
+C {lab_pin.sym} 2120 0 0 1 {name=l188 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 170 0 0 {name=KA2 L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 140 0 1 {name=l189 lab=a}
+C {lab_pin.sym} 2120 200 0 1 {name=l190 lab=vss}
+C {lab_pin.sym} 2080 170 0 0 {name=l191 lab=ab}
+C {lab_pin.sym} 2120 170 0 1 {name=l192 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 340 0 0 {name=KB1 L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {weak, holds bb while in is low} 2190 320 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2120 310 0 1 {name=l193 lab=vdd}
+C {lab_pin.sym} 2120 370 0 1 {name=l194 lab=bb}
+C {lab_pin.sym} 2080 340 0 0 {name=l195 lab=b}
+C {lab_pin.sym} 2120 340 0 1 {name=l196 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 510 0 0 {name=KB2 L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 480 0 1 {name=l197 lab=bb}
+C {lab_pin.sym} 2120 540 0 1 {name=l198 lab=vss}
+C {lab_pin.sym} 2080 510 0 0 {name=l199 lab=b}
+C {lab_pin.sym} 2120 510 0 1 {name=l200 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 680 0 0 {name=KM0 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {min inverter, mod_out is forced high in the last cell} 2190 660 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2120 650 0 1 {name=l201 lab=mk}
+C {lab_pin.sym} 2120 710 0 1 {name=l202 lab=vss}
+C {lab_pin.sym} 2080 680 0 0 {name=l203 lab=mb}
+C {lab_pin.sym} 2120 680 0 1 {name=l204 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 850 0 0 {name=KM00 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 820 0 1 {name=l205 lab=vdd}
+C {lab_pin.sym} 2120 880 0 1 {name=l206 lab=mk}
+C {lab_pin.sym} 2080 850 0 0 {name=l207 lab=mb}
+C {lab_pin.sym} 2120 850 0 1 {name=l208 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 1020 0 0 {name=KM1 L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {weak, holds mb while in is low} 2190 1000 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2120 990 0 1 {name=l209 lab=vdd}
+C {lab_pin.sym} 2120 1050 0 1 {name=l210 lab=mb}
+C {lab_pin.sym} 2080 1020 0 0 {name=l211 lab=mk}
+C {lab_pin.sym} 2120 1020 0 1 {name=l212 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1190 0 0 {name=KM2 L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 1160 0 1 {name=l213 lab=mb}
+C {lab_pin.sym} 2120 1220 0 1 {name=l214 lab=vss}
+C {lab_pin.sym} 2080 1190 0 0 {name=l215 lab=mk}
+C {lab_pin.sym} 2120 1190 0 1 {name=l216 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1360 0 0 {name=KA3 L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {weak, holds xa low while in is high} 2190 1340 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2120 1330 0 1 {name=l217 lab=xa}
+C {lab_pin.sym} 2120 1390 0 1 {name=l218 lab=ka1}
+C {lab_pin.sym} 2080 1360 0 0 {name=l219 lab=ya}
+C {lab_pin.sym} 2120 1360 0 1 {name=l220 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1530 0 0 {name=KA4 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 1500 0 1 {name=l221 lab=ka1}
+C {lab_pin.sym} 2120 1560 0 1 {name=l222 lab=vss}
+C {lab_pin.sym} 2080 1530 0 0 {name=l223 lab=in}
+C {lab_pin.sym} 2120 1530 0 1 {name=l224 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1700 0 0 {name=KA5 L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {weak, holds ya low while in is high} 2190 1680 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2120 1670 0 1 {name=l225 lab=ya}
+C {lab_pin.sym} 2120 1730 0 1 {name=l226 lab=ka2}
+C {lab_pin.sym} 2080 1700 0 0 {name=l227 lab=a}
+C {lab_pin.sym} 2120 1700 0 1 {name=l228 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1870 0 0 {name=KA6 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 1840 0 1 {name=l229 lab=ka2}
+C {lab_pin.sym} 2120 1900 0 1 {name=l230 lab=vss}
+C {lab_pin.sym} 2080 1870 0 0 {name=l231 lab=in}
+C {lab_pin.sym} 2120 1870 0 1 {name=l232 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 2040 0 0 {name=KB3 L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {weak, holds xb low while in is high} 2190 2020 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2120 2010 0 1 {name=l233 lab=xb}
+C {lab_pin.sym} 2120 2070 0 1 {name=l234 lab=kb1}
+C {lab_pin.sym} 2080 2040 0 0 {name=l235 lab=yb}
+C {lab_pin.sym} 2120 2040 0 1 {name=l236 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 2210 0 0 {name=KB4 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 2180 0 1 {name=l237 lab=kb1}
+C {lab_pin.sym} 2120 2240 0 1 {name=l238 lab=vss}
+C {lab_pin.sym} 2080 2210 0 0 {name=l239 lab=in}
+C {lab_pin.sym} 2120 2210 0 1 {name=l240 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 2380 0 0 {name=KB5 L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {weak, holds yb low while in is high} 2190 2360 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2120 2350 0 1 {name=l241 lab=yb}
+C {lab_pin.sym} 2120 2410 0 1 {name=l242 lab=kb2}
+C {lab_pin.sym} 2080 2380 0 0 {name=l243 lab=bb}
+C {lab_pin.sym} 2120 2380 0 1 {name=l244 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2520 0 0 0 {name=KB6 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2540 -30 0 1 {name=l245 lab=kb2}
+C {lab_pin.sym} 2540 30 0 1 {name=l246 lab=vss}
+C {lab_pin.sym} 2500 0 0 0 {name=l247 lab=in}
+C {lab_pin.sym} 2540 0 0 1 {name=l248 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2520 170 0 0 {name=KM3 L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {weak, holds xm low while in is high} 2610 150 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2540 140 0 1 {name=l249 lab=xm}
+C {lab_pin.sym} 2540 200 0 1 {name=l250 lab=km1}
+C {lab_pin.sym} 2500 170 0 0 {name=l251 lab=ym}
+C {lab_pin.sym} 2540 170 0 1 {name=l252 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2520 340 0 0 {name=KM4 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2540 310 0 1 {name=l253 lab=km1}
+C {lab_pin.sym} 2540 370 0 1 {name=l254 lab=vss}
+C {lab_pin.sym} 2500 340 0 0 {name=l255 lab=in}
+C {lab_pin.sym} 2540 340 0 1 {name=l256 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2520 510 0 0 {name=KM5 L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {weak, holds ym low while in is high} 2610 490 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2540 480 0 1 {name=l257 lab=ym}
+C {lab_pin.sym} 2540 540 0 1 {name=l258 lab=km2}
+C {lab_pin.sym} 2500 510 0 0 {name=l259 lab=mb}
+C {lab_pin.sym} 2540 510 0 1 {name=l260 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2520 680 0 0 {name=KM6 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2540 650 0 1 {name=l261 lab=km2}
+C {lab_pin.sym} 2540 710 0 1 {name=l262 lab=vss}
+C {lab_pin.sym} 2500 680 0 0 {name=l263 lab=in}
+C {lab_pin.sym} 2540 680 0 1 {name=l264 lab=vss}
