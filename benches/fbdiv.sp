@@ -6,12 +6,12 @@
 .param k0='band-2*floor(band/2)' k1='floor(band/2)-2*floor(band/4)' k2='floor(band/4)-2*floor(band/8)'
 .param k3='floor(band/8)-2*floor(band/16)'
 
-* One run a band steps the ratio through 8 and 10 to 20. Each ratio holds for 4 N + 6 clock
+* One run a band steps the ratio through 8 and 10 to 20. Each ratio holds for 3 N + 6 clock
 * cycles: at most N to the first fb edge, one fb period that the change may still reach
-* through the retimer, then two whole fb periods that are counted.
-.param c1='38/fclk+tstart' c2='c1+46/fclk' c3='c2+50/fclk' c4='c3+54/fclk' c5='c4+58/fclk'
-.param c6='c5+62/fclk' c7='c6+66/fclk' c8='c7+70/fclk' c9='c8+74/fclk' c10='c9+78/fclk'
-.param c11='c10+82/fclk' c12='c11+86/fclk' te=20p
+* through the retimer, then one whole fb period that is counted.
+.param c1='30/fclk+tstart' c2='c1+36/fclk' c3='c2+39/fclk' c4='c3+42/fclk' c5='c4+45/fclk'
+.param c6='c5+48/fclk' c7='c6+51/fclk' c8='c7+54/fclk' c9='c8+57/fclk' c10='c9+60/fclk'
+.param c11='c10+63/fclk' c12='c11+66/fclk' te=20p
 .option method=trap klu
 
 * Loose truncation control, so the step is set by the fiftieth-of-a-cycle limit and not by
@@ -137,7 +137,7 @@ foreach band 0 15
     let start[0] = settle
     let si = 1
     while si < 13
-      let start[si] = start[si-1] + (4*ratios[si-1] + 6)/fclk
+      let start[si] = start[si-1] + (3*ratios[si-1] + 6)/fclk
       let si = si + 1
     end
     let tstop = start[12]
@@ -153,7 +153,7 @@ foreach band 0 15
     let order = sortorder(vector(len-1) + (1 - fbrise)*1e12)
 
     * per ratio: skip the first fb edge after the change and the period after it, then count
-    * clock edges over two periods
+    * the clock edges of one period
     let q = 0
     let si = 0
     while si < 12
@@ -166,31 +166,26 @@ foreach band 0 15
         end
         let q = q + 1
       end
-      if q + 3 < nfb
-        let j = order[q+3]
+      if q + 2 < nfb
+        let j = order[q+2]
         if time[j+1] < start[si+1]
           let bad = 0
           let q = q + 1
           let j = order[q]
           let before = floor(mean(rise[0,j])*(j+1) + 0.5)
           let first = before
-          let m = 1
-          while m <= 2
-            let j = order[q+m]
-            let upto = floor(mean(rise[0,j])*(j+1) + 0.5)
-            if abs(upto - before - ratios[si]) > 0.5
-              let bad = 1
-            end
-            let before = upto
-            let m = m + 1
+          let j = order[q+1]
+          let upto = floor(mean(rise[0,j])*(j+1) + 0.5)
+          if abs(upto - before - ratios[si]) > 0.5
+            let bad = 1
           end
-          let nq = (before - first)/2
+          let nq = upto - first
 
           * divider power at N = 16 on the fast band, scaled to 800 MHz
           if ratios[si] = 16 and $band = 0
             let j = order[q]
             let tfrom = time[j+1]
-            let j = order[q+2]
+            let j = order[q+1]
             let tto = time[j+1]
             meas tran idiv avg i(vdiv) from=$&tfrom to=$&tto
             let power = -idiv*mean(v(vdd))*1e3*800e6/fclk

@@ -202,6 +202,7 @@ else
   let fnear = ftab[near]
   let pring = ptab[near]
   let pbuf = btab[near]
+  let pmid = ptab[3]
   let bnear = floor(near/nv)
   let fb0 = ftab[3]
   let fb15 = ftab[15*nv+3]
@@ -216,6 +217,7 @@ else
   echo "gain_err_max_pct = $&gerr"
   echo "ring_power_mw = $&pring"
   echo "vcobuf_power_mw = $&pbuf"
+  echo "ring_power_vmid_mw = $&pmid"
 end
 shell python3 $ROOT/benches/cpu_time.py
 .endc

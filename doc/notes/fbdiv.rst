@@ -25,6 +25,15 @@ NMOS devices are ``nfet_01v8_lvt`` at L = 0.15 um. PMOS devices are
 ``pfet_01v8`` at L = 0.15 um, because ``pfet_01v8_lvt`` has no model below
 L = 0.35 um and is slower at that length.
 
+Every dynamic node of the cell has a weak keeper (W = 0.42 um, L = 0.5 um).
+The third stage of each flop (``a``, ``bb``, ``mb``) floats while ``in`` is
+low, and is held by a weak inverter pair fed back from the next static node
+(``ab``, ``b``, and a minimum inverter for ``mb``, because ``mod_out`` is
+forced high in the last cell). The first and second stages float while ``in``
+is high, and are held low by a keeper gated by the next stage and by ``in``,
+so it never fights the precharge. The second stages are held high by a PMOS
+gated by the flop's output. The reason is in Keepers against leakage below.
+
 Ports
 -----
 
@@ -50,13 +59,15 @@ Bench
 
 ``benches/fbdiv.sp`` feeds the divider from ``vco`` and ``vcobuf`` at band 0
 with vctrl 1.25 V and at band 15 with vctrl 0.45 V, through the filter's 10 k
-R3 and with ivco from a PMOS mirror. The buffer outputs also carry the
-divide-by-two clock load. A short run first measures the ring frequency, which
-sets the step (a fiftieth of a cycle) and the length of each ratio run. For
-every ratio we skip fb edges in the first 5 ns and the first fb period, then
-count clock edges across the next two fb periods. Each must hold exactly N.
-Power is taken at N = 16 with the ring near 800 MHz (band 4, 0.85 V) and scaled
-to 800 MHz, since the divider's power is dynamic.
+R3 and with ivco from the bias block. The buffer outputs also carry the
+divide-by-two clock load. A short run first measures the ring frequency. A
+single run for each band then steps the ratio bits, as the register would
+write them, through 8 and 10 to 20, holding each ratio for 3 N + 6 clock
+cycles. The step is a fiftieth of a clock cycle. For each ratio we skip the
+first fb edge after the change and the fb period that follows it, then count
+the clock edges of the next fb period, which must hold exactly N. Power is
+taken over the N = 16 period of the fast band and scaled to 800 MHz, since
+the divider's power is dynamic.
 
 Results
 -------

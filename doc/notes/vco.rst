@@ -1,16 +1,18 @@
 Ring oscillator and buffer notes
 ================================
 
-The ring is three pseudo-differential stages of lvt inverters with cross-coupled
-inverters at 0.3 of their size between the two halves. The pull-ups sit on a
-supply node (vring) fed by a PMOS mirror at 12 times a reference current, and
-vring carries 0.8 pF of MIM decoupling. The reference current is a fixed part
-(15 times ivco) plus a V-to-I, a wide nfet_01v8_lvt with 5.3 k of res_high_po
-in its source. About three quarters of the ring current at vctrl 0.85 V is the
-fixed part, because a degenerated NMOS conducts almost nothing at 0.45 V and
-alone would tune a band by a factor of three or more. Every ring node carries a
-binary bank of cap_mim_m3_1 units (4.5 um square) switched to vss by nfet_01v8
-switches of 2 um per unit, and 5 fF of estimated wire load.
+The ring is three pseudo-differential stages of lvt inverters (N 16/0.3, P
+32/0.35) with cross-coupled inverters at 0.19 of their size between the two
+halves. The pull-ups sit on a supply node (vring) fed by a PMOS mirror at 11
+times a reference current, and vring carries 0.8 pF of MIM decoupling. The
+reference current is a fixed part (11 times ivco) plus a V-to-I, a wide
+nfet_01v8_lvt with 2.3 k of res_high_po in its source. About 45 % of the ring
+current at vctrl 0.85 V is the fixed part, because a degenerated NMOS conducts
+almost nothing at 0.45 V and alone would tune a band by a factor of three or
+more. Every ring node carries a binary bank of cap_mim_m3_1 units (4.8 um
+square) switched to vss by nfet_01v8 switches of 1.6 um per unit, and 5 fF of
+estimated wire load. The ring's ivco comes from the bias block in the benches,
+so its temperature and corner behaviour is that of the IP.
 
 The vcobuf couples each ring output through 32 fF into a small self-biased
 inverter (100 k of res_high_po from output to input), so the trip point follows
@@ -18,8 +20,74 @@ the ring swing instead of a fixed threshold. Two more inverters bring the
 signal to full swing, with weak cross-coupling at the middle stage.
 
 All figures below are from the schematic with wire load estimates, bench
-``vco``, run by ``signoff sim signoff/clockgen.toml vco --corner C --out
-build/work/vco/so_C``.
+``vco``, run by ``signoff sim signoff/clockgen.toml vco --corner C``. The
+sections up to Results describe the first ring, and the sizes they quote are
+that ring's.
+
+Re-centred ring
+---------------
+
+The first ring (its sizes and figures are in the sections further down) had
+too little margin for extraction and lost lock over temperature. We re-centred
+it on the schematic so that, at vctrl 0.85 V and at the worse of -40 and 125 C,
+band 0 runs at 1250 MHz or more at ss and band 15 at 500 MHz or less at ff,
+and widened its tuning so that a band chosen at one temperature still holds at
+the other (``drift.rst``). The changes were:
+
+==================================  ==============  ==============
+item                                first ring      now
+==================================  ==============  ==============
+ring inverters (N / P)              20 / 40 um      16 / 32 um
+cross-coupling (N / P)              6 / 12 um       3 / 6 um
+mirror to vring                     12 x 40 um      11 x 80 um
+fixed part of the reference         15 x ivco       11 x ivco
+V-to-I degeneration                 5.3 k           2.3 k
+band unit                           4.5 um square   4.8 um square
+band switch per unit                2 um            1.6 um
+ivco in the benches                 PMOS and R      the bias block
+==================================  ==============  ==============
+
+The weaker cross-coupling was worth 15 % on band 0, which is loaded mostly by
+the ring's own devices. The wider mirror keeps the V-to-I's drain out of triode
+at ss when vctrl is near 1.25 V. The bench checks that ck and ckb stay in
+antiphase at every point, because the halves are now coupled more loosely.
+
+Schematic with wire load estimates, ``signoff sim signoff/clockgen.toml vco
+--corner C``:
+
+=========================  =======  =======  =======
+figure                     tt       ss       ff
+=========================  =======  =======  =======
+f_low_mhz                  250.3    190.7    343.7
+f_high_mhz                 1963.4   1509.8   2480.0
+overlap_min_pct            32.8     26.5     35.9
+unreachable_steps          0        0        0
+tuning_min_pct             59.6     51.6     61.2
+gain_err_max_pct           14.6     27.9     14.3
+band 0 at 0.85 V (MHz)     1628     1290     2040
+band 15 at 0.85 V (MHz)    345      257      475
+ring_power_mw              6.69     2.49     3.72
+vcobuf_power_mw            0.23     0.21     0.26
+CPU                        94 s     99 s     134 s
+=========================  =======  =======  =======
+
+Band 0 at ss reaches 1435 MHz at -40 C and 1290 MHz at 125 C, and band 15 at
+ff 475 MHz at -40 C and 451 MHz at 125 C (bench ``drift`` at ss and ff), so the
+worse ends are 1290 and 475 MHz, with 3 % and 5 % in hand. ring_power_mw is
+taken at the table point nearest 800 MHz, which at tt is band 6 at 1.20 V. An
+800 MHz target locks in band 4 near 0.8 V, where the ring draws about 4.9 mW.
+
+What is still wrong:
+
+- The local gain strays from the secant by 14 % at tt and ff and 28 % at ss,
+  against 10 %. The ring's frequency grows slower than its current, because
+  vring (the swing) rises from about 1.1 to 1.4 V over the window, and the
+  wider tuning makes that curvature count. It is worst at ss and 125 C.
+- Kvco near 800 MHz at tt is 490 to 550 MHz/V (bands 4 and 5), so Kvco/N is
+  31 to 34 MHz/V against 12.5 in the loop plan. The trim then wants a pump
+  current of about 12 uA at N = 16, at the bottom of the pump's range.
+- Each selectable band loses 27 to 32 % of its gain from -40 to 125 C
+  (``drift.rst``).
 
 Pull-up with no model at L = 0.3 um
 -----------------------------------
@@ -82,8 +150,8 @@ was 349 MHz/V, while band 15 at ff reached down only to 491 MHz against the
 grew the unit capacitor from 4.2 to 4.5 um square. The top band step is now
 about 14 %, which is the price of covering 1000 MHz at ss and 500 MHz at ff.
 
-Results
--------
+First ring results
+------------------
 
 Schematic with wire load estimates, bench ``vco``, one run per corner. Kvco
 is the secant from 0.50 to 1.20 V of the band nearest 800 MHz at 0.85 V, and
@@ -108,8 +176,8 @@ loop plan, so the gain trim will settle on a lower pump current (about 22 uA
 at N = 16). The wider tuning is kept on purpose, because the overlap at ss
 would drop under 6 % with 200 MHz/V.
 
-Temperature drift
------------------
+Temperature drift of the first ring
+-----------------------------------
 
 Band 7 at vctrl 0.85 V, from a copy of the bench cut down to that one point
 (``signoff sim build/work/vco/drift/drift.toml drift --corner C --at
@@ -133,8 +201,8 @@ against 14.2 % of range above 0.85 V. Part of the ss drift comes from the
 bench's ivco reference, and the bias block's own temperature behaviour will
 change it.
 
-Band chosen at one temperature extreme loses lock at the other
---------------------------------------------------------------
+First ring: band chosen at one temperature extreme loses lock at the other
+--------------------------------------------------------------------------
 
 Bench ``drift`` runs the ring slice of bench ``vco`` at the corner's process
 and supply, once at -40 C and once at 125 C. A target lies up to half a band
@@ -171,6 +239,19 @@ fix both ends. The estimate for ff in Temperature drift above used the range
 above 0.85 V at -40 C (14.2 %), while at 125 C band 7 has only 9.7 %. The ring is unchanged for now, and a band search must be run
 again after a large temperature change. Widening the fast bands' tuning is
 the other way out.
+
+Bench time
+----------
+
+The bench first took 4.3 CPU minutes at tt, most of it simulating 24 ns for
+every point whatever the ring's frequency. Each point now runs for 2.5 ns of
+start-up and two periods, with a step of a fiftieth of a period, both sized
+from the frequency of the previous point (the band above for a band's first
+point), and retries longer if the ring was slower than expected. After the
+``.ic`` kick the period settles with the mirror gate, and in a 16 ns scratch
+run of band 0 at ss and 125 C the periods from 2.9 ns on were within 0.8 % of
+the settled value, reading low. The bench now takes 94 to 134 CPU seconds a
+corner.
 
 Open points
 -----------
