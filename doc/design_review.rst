@@ -24,18 +24,18 @@ Findings on the plan
      - serious
      - Icp = 31 uA at N = 16 and 200 MHz/V, C2 = 1.8 pF, C3 = 0.5 pF, and local gain within 10 % of
        the secant gain, so the stack is 0.69 to 1.40 of nominal.
-     - pending: ``model`` rows bandwidth_min, bandwidth_max, phase_margin
+     - ``model``: rows bandwidth_min, bandwidth_max, phase_margin over every N and selectable band at tt, ss and ff, with the sampling delay
    * - 2
      - The binary search keeps the band just faster than the target, so at tt with N = 19 the lock
        point needs vctrl = 0.44 V, outside the pump's window.
      - serious
      - Keep every count and take whichever of b and b+1 reads nearer 4N.
-     - pending: ``logic`` bench case over every N with slow, typical and fast model rings
+     - ``logic``: cold_starts over N = 10 to 20 with the rings of tt, ss and ff, locked vctrl inside 0.50 to 1.20 V
    * - 3
      - Band 0 is never counted, so at ss with N = 20 a reachable target is flagged unreachable.
      - serious
      - Count band 0 when the search ends there, and judge reach from the chosen band's own count.
-     - pending: ``logic`` bench cases for a slow ring at N = 20
+     - ``logic``: slow_ring_n20_lock and unreachable_flag
    * - 4
      - The band plan covered 1.52:1 while the R and C corners alone spread the ring by 1.65:1, so
        N = 20 was missed at ss and N = 10 at ff.
@@ -56,7 +56,7 @@ Findings on the plan
        counts of error is 15 %.
      - serious
      - Count band search and trim with the loop open and the divider at 8.
-     - ``fbdiv``: ratio 8 divides at both ends of the ring; the trim itself is pending in ``logic``
+     - ``fbdiv``: ratio 8 divides at both ends of the ring; ``logic``: cold_starts checks the trim's Kvco within 8 % of the model ring's
    * - 7
      - Rail-to-rail I and Q switch the interpolator's pairs hard, which spreads the swing by 3 dB
        and gives 26 to 33 degrees of phase error.
@@ -70,12 +70,12 @@ Findings on the plan
      - serious
      - Both outputs gated low in their own clock domains until lock, one phase code per reference
        cycle, an output-divide write only gates and switches the mux.
-     - in part: ``outdiv`` gate_min_pulse_ns; the sequencing is pending in ``logic``
+     - ``logic``: unreachable_outputs_low, output_divide and phase_steps (shortest pulse at least 0.45 of a period)
    * - 9
      - A 3 mW ring at 150 dB with a 1 MHz flicker corner alone gives 9.4 ps in the 1.6 MHz loop.
      - serious
      - The ring gets 5 mW, at least 152 dB, flicker corner under 1 MHz.
-     - pending: ``model`` row jitter at ss
+     - ``model``: row jitter at ss, with doc/plots/phase_noise_ss.png; not met, on signoff/pending
    * - 10
      - The loop bench with the phase generator in it held about 650 transistors and overran 30
        minutes a corner.
@@ -90,7 +90,7 @@ Findings on the plan
      - In lock fb and ref rise together, so a counter sampled on the reference edge reads 31 or 33.
      - minor
      - Sample the Gray counter on the falling reference edge.
-     - pending: ``logic`` case with fb within 100 ps of ref
+     - ``logic``: fb_aligned_within_100ps, fb_aligned_no_false_counts
    * - 12
      - 3 mV of ripple gives -41 to -44 dBc, and with C2 = 1.8 pF the same pump charge gives -37 dBc.
      - minor
@@ -105,17 +105,17 @@ Findings on the plan
      - A trim override of 100 uA at N = 10 gives up to 5 MHz and 20 degrees.
      - minor
      - An override above the trim's own range is refused.
-     - pending: ``logic`` bad-input case, ``model`` row bandwidth_untrimmed
+     - ``logic``: override_trim_above_range; ``model``: row bandwidth_untrimmed
    * - 15
      - The sticky status bits could not be cleared, and state[2:0] could not name nine states.
      - minor
      - Write 1 to clear, state[3:0] in the result register.
-     - pending: ``logic`` register cases
+     - ``logic``: bad_writes, lost_clears
    * - 16
      - An output-divide write reran the calibration and lost lock for 17 us.
      - minor
      - It only gates the outputs and switches the mux.
-     - pending: ``logic`` case
+     - ``logic``: output_divide (no relock, outputs gated and released)
    * - 17
      - The power table did not add up.
      - minor
@@ -142,24 +142,147 @@ that a block bench can show was simulated.
        ``drift`` bench shows it on the schematic: band 0 slows by 10.9 % from -40 to 125 C at tt,
        and band 7 at ff (about 820 MHz) runs out of range by 1 % when the part warms.
      - serious
-     - Not fixed yet. The ways out are a band search after a large temperature change or wider
-       tuning on the fast bands. A temperature slope on the ring bias only trades fast bands
-       against slow ones.
-     - ``drift``: drift_margin_pct, project row band_hold_drift, on signoff/pending
+     - Wider tuning: each band now tunes by 40 to 50 % over 0.45 to 1.25 V (Band hold over
+       temperature, in doc/notes/drift.rst).
+     - ``drift``: drift_margin_pct, project row band_hold_drift, at tt, ss and ff
    * - 19
      - Loss of lock never sees a frequency error under about 3 %, because a 32-cycle window at 2 %
        error reads 31 or 32 forever, and lock can be declared at 1 % error.
      - serious
      - A signed count error that accumulates across windows (Calibration and lock logic, Lock and loss of lock).
-     - pending: ``logic`` case with a model ring held 0.5 % and 2 % off
+     - ``logic``: pull_0p5_* and pull_2_* cases
    * - 20
      - A phase code change just after an output edge gives a runt pulse and an extra edge.
      - serious
      - Weights change together in the shifted clock's domain, a quarter period after its edge.
-     - pending: ``logic`` case sweeping the update time
+     - ``logic``: phase_steps at 16 update times across a period
    * - 21
      - Count quantisation makes the reach check reject a reachable 500 MHz at ff on about one start
        in six.
      - serious
-     - Recount the chosen band over 160 cycles before the check.
-     - pending: ``logic`` case over several starting phases
+     - Recount b and b+1 over 80 cycles each before the check.
+     - ``logic``: cold_starts; the recount of b and b+1 over 80 cycles replaced the 160-cycle recount
+
+Review of the first loop
+------------------------
+
+The first transistor loop was read at a design review, from its netlists, benches, waveforms and
+sign-off run at tt, ss and ff. Each finding was shown by a figure of that run or a short check.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The interpolator's phase error was 8.2 degrees at 400 MHz without mismatch and 22.7
+       degrees in the worst of 8 samples. The triangle law changed the crossing slope 2:1 over the
+       codes and the output buffer, fed about 70 mV, turned slope into delay.
+     - serious
+     - Edge load of three poles (a steered triangle and two more poles of the load's code), the
+       rounded cosine table, and gain stages before the buffer (doc/notes/interp.rst).
+     - ``phase``: inl_100, inl_400 with 8 samples; the error-by-source bench in benches/design.toml
+   * - R2
+     - At ss clk_p stayed high at a 1000 MHz ring and divide by 2, and its duty was 10.2 % off.
+     - serious
+     - The gain stages of R1.
+     - ``phase``: octave_cover and duty_cycle at tt, ss and ff
+   * - R3
+     - A band chosen at one temperature extreme ran out of tuning at the other (band 7 at ff by
+       1.0 %, band 14 at ss by 0.9 %).
+     - serious
+     - Wider tuning, so each selectable band reaches half a step plus the drift on each side of
+       vmid. The gain still changes by about 30 % over temperature, more than the 15 % asked.
+     - ``drift``: band_hold_drift and gain_drift_pct; ``model``: bw_drift_min and bw_drift_max
+   * - R4
+     - Band 0 reached 1158 MHz at ss on the schematic, too little for a 20 % extraction loss.
+     - serious
+     - Ring re-centred: band 0 at vmid is 1290 MHz at ss and 125 C, band 15 at vmid 475 MHz at ff
+       and -40 C, each at the worse temperature (doc/notes/vco.rst).
+     - ``vco`` and ``drift`` on the schematic; the extracted ring is not drawn yet
+   * - R5
+     - CI used 517 CPU minutes and ended in SIGNOFF FAIL when two phase runs passed 30 minutes.
+     - serious
+     - Power run at tt only, design benches moved out of the sign-off run, a digital ring path in
+       the settling run, CPU printed by every bench. The phase bench is still far over its share.
+     - ``cpu_s`` of every bench; README's table of benches; signoff/pending
+   * - R6
+     - The detector had no reset input, so every loop run set its flops with .ic.
+     - serious
+     - A ``rst`` input joined to the detector's own delayed reset, driven by the sequencer's pfd_rst.
+     - ``loop`` without .ic on the detector; ``logic``: pfd_rst_held_until_close, close_order
+   * - R7
+     - The spur came from a run whose ring does not load vtune, and the transistor ring seemed to
+       run 0.75 % fast in the ten-cycle run.
+     - minor
+     - Spur from the ten-cycle run's vtune ripple and the measured Kvco, the row on the worse of
+       the two. The 0.75 % was a starting-phase offset of the ring between two decks, not a
+       frequency offset (doc/notes/loop_bringup.rst).
+     - ``loop``: spur_dbc, spur_settle_dbc, cycles_spur_dbc, cycles_locked_offset_pct
+   * - R8
+     - At ff, 125 C and 1.71 V the divider divided 18 and 19 wrongly.
+     - serious
+     - Weak keepers on the nodes of the 2/3 cell that float low, regular-Vt pull-downs in stage 2
+       (doc/notes/fbdiv.rst).
+     - ``fbdiv``: project row divider_hot_low
+
+Review of the plan's changes
+----------------------------
+
+The changes made after that review were read once more by working cases through them by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - Two poles in all left a third harmonic of 1/27 and at least 2.5 degrees.
+     - serious
+     - Three poles: the triangle and two more of the load's code.
+     - ``phase``: inl_100, inl_400
+   * - C2
+     - The extraction margin was set at the top of the window while the search works at vmid.
+     - serious
+     - Margins set at vmid at the worse temperature (R4).
+     - ``vco`` and ``drift`` at ss and ff; ``model`` cold start at N = 20
+   * - C3
+     - One trim could not hold the bandwidth across temperature.
+     - serious
+     - Judged by the model with the trim taken at the other extreme. The ring's gain still drifts by
+       about 30 %.
+     - ``model``: bw_drift_min_mhz, bw_drift_max_mhz
+   * - C4
+     - The plan's bench times added to 169 CPU minutes before faults.
+     - serious
+     - As R5.
+     - README's table of benches
+   * - C5
+     - The band choice could leave a target 5.0 % from vmid.
+     - serious
+     - Recount of b and b+1 over 80 cycles; the drift bench widens each band's target interval by
+       one count of the recount.
+     - ``drift``; ``logic``: cold_starts
+   * - C6
+     - Trim counts over 96 cycles were too few.
+     - minor
+     - 128-cycle trim counts.
+     - ``model``: lock_time; ``logic``: cold_starts
+   * - C7
+     - Weight bits sampled one by one could mix old and new codes.
+     - minor
+     - The twelve bits are held and loaded together by a synchronised toggle.
+     - ``logic``: phase_steps
+   * - C8
+     - Lock within one count over 128 cycles passed a ring 1.5 % off.
+     - minor
+     - Lock needs zero accumulated error.
+     - ``logic``: pull_0p5_* and pull_2_*

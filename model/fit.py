@@ -13,7 +13,7 @@ TRIM_POINTS = (0.50, 1.20)
 FILTER_PARTS = ("r", "c1", "c2", "r3", "c3")
 FORCE_LEVELS = ("lo", "mid", "hi")
 SCALARS = ("vdd", "divider_delay", "pfd_reset", "force_tau")
-REACH_LIMIT = 0.09
+REACH_LIMIT = 0.18
 
 
 class FitError(RuntimeError):

@@ -91,6 +91,10 @@ module sequencer #(
     assign target_recount = 11'(n_target) * 11'd10;
 
     // recount choice and reach check
+    // The reach limit is half the least tuning range of a band: each band tunes by 40 to 60 %
+    // over 0.45 to 1.25 V, and a target may sit half of a top band step (up to 23 % at ss) off vmid.
+    localparam int REACH_PCT = 18;
+
     logic [10:0] error_b;
     logic [10:0] error_b1;
     logic [10:0] error_chosen;
@@ -107,11 +111,11 @@ module sequencer #(
     assign single       = (result == 4'd15) || band0_short;
     assign take_b       = single || (error_b <= error_b1);
     assign error_chosen = take_b ? error_b : error_b1;
-    assign out_of_reach = 15'(error_chosen) * 15'd10 > 15'(n_target) * 15'd9;
+    assign out_of_reach = 15'(error_chosen) * 15'd10 > 15'(n_target) * 15'(REACH_PCT);
 
     logic last_band_out_of_reach;
 
-    assign last_band_out_of_reach = 15'(error_b1) * 15'd10 > 15'(n_target) * 15'd9;
+    assign last_band_out_of_reach = 15'(error_b1) * 15'd10 > 15'(n_target) * 15'(REACH_PCT);
 
     // lock detection
     logic lock_found;

@@ -140,7 +140,8 @@ def test_band_choice_brackets_the_target():
 
 
 def test_band_far_from_target_is_not_selectable():
-    ring = sample_params()["ring"]
+    # band 1 sits 29 % below the target, beyond the 18 % reach limit; band 0 only 5 % above
+    ring = {band: linear_band(1300e6 * 0.75 ** band, 250e6 * 0.75 ** band) for band in range(fit.BANDS)}
     target = fit.frequency_at(ring[0], 0.85) * 1.05
     assert fit.candidate_bands(ring, target, 0.85) == [0, 1]
     assert fit.selectable_bands(ring, target, 0.85) == [0]
