@@ -92,8 +92,11 @@ The recount removes the search's 2.5 % quantisation at N = 10. The last band b a
 counted over 80 cycles (target 10N) and the nearer is kept, so a target sits at most half a band
 step plus one count from vmid. Band 15 has no b + 1, and a band 0 that already counted short in its
 own 32-cycle window is taken alone. The reach check then judges the chosen band's own recount. When
-it is more than 9 % off 10N (half the least tuning range), ``unreachable`` is set and the sequence
-stops with ``cal`` low and the outputs gated.
+it is more than 18 % off 10N, ``unreachable`` is set and the sequence stops with ``cal`` low and
+the outputs gated. The limit is half the least tuning range of a band. The plan's 9 % belonged to a
+ring whose bands tuned by 18 %. The re-centred ring tunes each band by 40 to 60 %, and its top bands
+are up to 23 % apart at ss, so with 9 % a target of 950 MHz at ss lay more than 9 % from both
+neighbouring bands and was flagged unreachable (model bench at ss, 2026-12-20).
 
 Close runs in a fixed order (bench check ``close_order``). The force to vmid and the divider at N come first, so fb is at its
 locked rate when the detector wakes. ``cal`` and the force then drop together, ``pfd_rst`` falls
@@ -239,7 +242,8 @@ These rules came from working cases through the plan. Each is held by cases of t
 Band choice and reach check.
     The reach check never judges a band from a 32-cycle count. At ff the slowest band can run at
     540 MHz at vmid, so N = 10 reads 43 or 44 in 32 cycles depending on the starting phase, and 44
-    is 10 % off, above the 9 % limit, although vctrl can still reach 500 MHz. The 80-cycle recount
+    is 10 % off, which a limit set at the first ring's 9 % would have refused although vctrl can
+    still reach 500 MHz. The 80-cycle recount
     makes one count 1 % at N = 10. Cases ``coldstart_{tt,ss,ff}_n10`` to ``_n20`` (locked vctrl
     within 0.50 to 1.20 V), ``slow_ring_n20_*`` (band 0 must be counted and lock) and
     ``unreachable_*``.
