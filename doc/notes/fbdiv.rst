@@ -25,14 +25,16 @@ NMOS devices are ``nfet_01v8_lvt`` at L = 0.15 um. PMOS devices are
 ``pfet_01v8`` at L = 0.15 um, because ``pfet_01v8_lvt`` has no model below
 L = 0.35 um and is slower at that length.
 
-Every dynamic node of the cell has a weak keeper (W = 0.42 um, L = 0.5 um).
-The third stage of each flop (``a``, ``bb``, ``mb``) floats while ``in`` is
-low, and is held by a weak inverter pair fed back from the next static node
-(``ab``, ``b``, and a minimum inverter for ``mb``, because ``mod_out`` is
-forced high in the last cell). The first and second stages float while ``in``
-is high, and are held low by a keeper gated by the next stage and by ``in``,
-so it never fights the precharge. The second stages are held high by a PMOS
-gated by the flop's output. The reason is in Keepers against leakage below.
+Every dynamic node that can float low has a weak keeper (W = 0.42 um,
+L = 0.5 um). The third stage of each flop (``a``, ``bb``, ``mb``) floats while
+``in`` is low, and is held both ways by a weak inverter pair fed back from the
+next static node (``ab``, ``b``, and a minimum inverter for ``mb``, because
+``mod_out`` is forced high in the last cell). The first and second stages
+float while ``in`` is high, and are held low by a keeper gated by the next
+stage and by ``in``, so it never fights the precharge. A second stage that
+floats high leaks only through its pull-down gated by the first stage, and
+that device is a regular-Vt ``nfet_01v8``. The reason is in Keepers against
+leakage below.
 
 Ports
 -----
@@ -72,42 +74,81 @@ the divider's power is dynamic.
 Results
 -------
 
-Run with ``signoff sim signoff/clockgen.toml fbdiv --corner CORNER --out
-build/work/fbdiv/so`` on the schematics of ``div23``, ``retime``, ``vco`` and
-``vcobuf``.
+Run with ``signoff sim signoff/clockgen.toml fbdiv --corner CORNER`` on the
+schematics of ``div23``, ``retime``, ``vco``, ``vcobuf`` and ``bias``, with the
+keepers and the re-centred ring.
 
-======  ===========  ===========  ============  ================  ========
-corner  band 0 MHz   band 15 MHz  ratio_errors  power at 800 MHz  run time
-======  ===========  ===========  ============  ================  ========
-tt      1477         322          0             0.31 mW           10 min
-ss      1161         244          0             0.29 mW           8 min
-ff      1865         445          0             0.34 mW           10 min
-======  ===========  ===========  ============  ================  ========
+======================  ===========  ===========  ============  ================  ========
+corner                  band 0 MHz   band 15 MHz  ratio_errors  power at 800 MHz  CPU
+======================  ===========  ===========  ============  ================  ========
+tt                      1977         251          0             0.41 mW           918 s
+ss                      1521         191          0             0.38 mW           901 s
+ff                      2494         345          12            not measured      1030 s
+ff, 125 C, 1.71 V       1842         328          0             0.39 mW           898 s
+======================  ===========  ===========  ============  ================  ========
 
-The ring frequencies are those of the ``vco`` schematic at the time of each run,
-and they move as that cell changes. The power sits well under the 1.4 mW
-planned for the chain and retime together, because only the first cell and the
-retime flops run at the input rate.
+The ring frequencies are those of the ``vco`` schematic, measured by the bench
+itself. The crossing row is ``benches/crossings.toml`` at ``ff_hot_low``.
 
-Crossing corners
-----------------
+At ff the fast band fails. The re-centred ring's band 0 runs at 2494 MHz at
+1.25 V, where the first ring ran at 1865 MHz, and the chain gives no fb edge
+for most ratios (the counts read 0, with 12 and 18 for N = 11 and 17). The
+slow band divides every ratio. A scratch deck of the divider alone, clocked
+through two inverters, divided N = 10 correctly at 2.5 GHz at ff with these
+keepers, so the clock that ``vcobuf`` and the retimer's input buffer deliver
+at that rate is the first suspect. This is open. Band 0 at 0.85 V, where the
+band search counts, runs at 2040 MHz at ff.
 
-We ran the slow band alone at ff with 125 C and 1.71 V, which the corners do
-not cover (``signoff sim`` with ``--corner ff --at temp=125 --at vdd=1.71`` on
-a copy of the bench without the fast band and the power run). Ten of the 12
-ratios divided correctly at 412 MHz, but N = 18 and 19 alternated between
-periods of 10 and 18 (and 11 and 19). This is an open miss.
+The power sits well under the 1.4 mW planned for the chain and retime
+together, because only the first cell and the retime flops run at the input
+rate, and it is taken at the fast band's N = 16 period, scaled to 800 MHz.
 
-The cause is leakage in the slowest cells. At ff and 125 C a ``pfet_01v8``
-leaks about 175 nA/um at full drain bias, so the nodes that TSPC leaves
-floating low drift up within the long clock phases of the last two cells
-(10 to 30 ns at this input). In that run the last cell's ``a``, ``xa`` and
-``ya`` spent 42, 16 and 17 ns of 190 ns between 0.35 and 1.35 V, and so did
-the third cell's ``xm`` for 27 ns. The fix we expect to need is a weak keeper
-on each node that floats low (an NMOS to vss gated by the inverted output on
-``a``, ``bb`` and ``mb``, and a clocked NMOS pair gated by ``y`` on each stage 1
-node), or a static 2/3 cell for the last two stages. Neither has been tried
-yet, and the slow and cold crossing (ss at -40 C) has not been run.
+The first chain, before the keepers and with the first ring, gave no error at
+tt, ss and ff in about 10 CPU minutes a corner (band 0 at 1477, 1161 and 1865
+MHz, band 15 at 322, 244 and 445 MHz, 0.31, 0.29 and 0.34 mW).
+
+Keepers against leakage
+-----------------------
+
+At ff, 125 C and 1.71 V the first chain divided N = 18 and 19 wrongly, with
+periods alternating between 10 and 18 (and 11 and 19) at 412 MHz. The cause
+is leakage in the slowest cells. There a ``pfet_01v8`` leaks about 175 nA/um at
+full drain bias, so the nodes that TSPC leaves floating low drift up within
+the long clock phases of the last two cells (10 to 30 ns at this input). In
+that run the last cell's ``a``, ``xa`` and ``ya`` spent 42, 16 and 17 ns of
+190 ns between 0.35 and 1.35 V, and so did the third cell's ``xm`` for 27 ns.
+With the re-centred ring the slow band runs at 328 MHz there, and six ratios
+divided wrongly.
+
+We tried the keepers in a scratch deck of the divider alone, clocked through
+two inverters at 300 MHz for the hot crossing and at 2.5 GHz at ff, -40 C and
+1.89 V, where the re-centred ring's band 0 runs at 1.25 V:
+
+=======================================  ================================  ==============
+keepers                                  ff, 125 C, 1.71 V, 300 MHz        ff, 2.5 GHz
+=======================================  ================================  ==============
+none                                     N = 18 gives 10, N = 20 gives 12  divides
+third stages only (a, bb, mb)            N = 16, 18, 20 give 8, 10, 12     divides
+and the first stages low                 N = 17 gives 9, N = 20 gives 12   divides
+and the second stages low                N = 17 gives 9                    divides
+and the second stages high (PMOS)        every ratio divides               no fb output
+the second stages high at L = 2 um       not run                           no fb output
+second stages low, regular-Vt pull-down  every ratio divides               divides (kept)
+=======================================  ================================  ==============
+
+In the kept version, N = 19 read 11 in the third fb period after power-up and
+19 in every later one, which we take to be the chain settling from its DC
+state.
+
+A PMOS that holds a second stage high fights that stage's pull-down at every
+rising clock edge, and at 2.5 GHz the toggle loop no longer closes, even with
+a keeper four times weaker. A second stage floats high only while the first
+stage holds its pull-down off, so a regular-Vt device there cuts the leakage
+by about two decades at a small cost in speed, and no high keeper is needed.
+With all keepers, high ones included, the full bench at the crossing
+(``signoff sim signoff/clockgen.toml fbdiv --corner ff --at temp=125 --at
+vdd=1.71``) divided every ratio of both bands correctly, but at ff the fast
+band (2494 MHz) gave no fb edge at all.
 
 Before the ring existed the same bench ran from a pulse source through 1 k and
 two inverters at 1.7 GHz and 400 MHz, with the swallow stack in its first
@@ -117,6 +158,19 @@ ss, and the divider took 0.29 mW at 800 MHz.
 
 Problems met
 ------------
+
+The bench was too slow for its budget. The first form ran 24 separate
+transients and took about 10 CPU minutes a corner. The present form steps the
+ratio within one run a band. We first counted two periods right after the
+first fb edge that followed a change, and at tt that read 11 for N = 12 and 23
+for N = 16, because the retimer's latency lets a change reach the period after
+that edge too. Skipping that period costs N cycles a ratio. A looser reltol
+(1e-3) cut the time points by 2.5 times, but then the edge counts were
+nonsense at every corner, so the bench keeps the sign-off's reltol with
+trtol = 20. The transistor chain needs about five Newton iterations a time
+point at any step we tried (a fiftieth or a twentieth of a cycle gave the same
+73757 points at tt, 300 MHz), so the bench stays far over the 1.5 CPU minutes
+we aimed for.
 
 Charge sharing in the swallow stack broke the slow band at ff. The first
 ring-fed ff run (band 15, 445 MHz, -40 C) divided N = 14, 15, 18 and 19 wrongly
