@@ -109,10 +109,10 @@ foreach band 0 15
     set tag = b15_n
     set ftag = fin_b15_mhz
     let pstep = 20p
-    let pstop = 25n
+    let pstop = 45n
   end
 
-  * ring frequency after start-up, over at least six cycles
+  * ring frequency after start-up, over at least six cycles of the slowest ring (166 MHz at ss, -40 C)
   alterparam fclk = 1e9
   reset
   tran $&pstep $&pstop 0 $&pstep

@@ -240,6 +240,30 @@ above 0.85 V at -40 C (14.2 %), while at 125 C band 7 has only 9.7 %. The ring i
 again after a large temperature change. Widening the fast bands' tuning is
 the other way out.
 
+Crossing corners
+----------------
+
+One run each of ``signoff sim benches/crossings.toml vco --corner C`` and the
+same for ``drift``, on the re-centred ring. Bench ``drift`` sets -40 and 125 C
+itself, so its crossing runs differ from the plain corners only in supply and
+R and C.
+
+==================  =======  =======  =======  ======  =========  ========  ========  ==========
+corner              f_low    f_high   overlap  steps   gain err   band 0    band 15   drift
+                    MHz      MHz      %        missed  %          0.85 V    0.85 V    margin %
+==================  =======  =======  =======  ======  =========  ========  ========  ==========
+ss_cold             166.0    1803.8   37.5     0       18.9       1435      243       5.89
+ff_hot_low          326.3    1830.2   26.2     0       33.0       1607      426       1.37
+ss_low_rc           281.2    1623.8   24.4     0       40.7       1442      372       3.57
+ff_high_rc          228.3    2190.4   30.1     0       12.4       1790      319       3.69
+==================  =======  =======  =======  ======  =========  ========  ========  ==========
+
+Every oscillator row and band_hold_drift hold at the crossings. The gain
+error is worst at low supply and 125 C (ff_hot_low, ss_low_rc), where vring
+runs closest to the mirror's headroom. The gain change over temperature
+(gain_drift_pct) is -27.5, -35.6, -35.5 and -28.3 %. The benches took 107 to
+133 CPU seconds (vco) and 65 to 106 (drift).
+
 Bench time
 ----------
 
