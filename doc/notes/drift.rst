@@ -46,7 +46,9 @@ ss       5.89 (band 2)     -27.5             bands 1 to 6    89 s
 ff       2.64 (band 6)     -31.4             bands 4 to 14   109 s
 =======  ================  ================  ==============  ==========
 
-The row band_hold_drift is met at every corner. The first ring gave -10.0,
+The row band_hold_drift is met at every corner, and at the four crossing
+corners of ``benches/crossings.toml`` (``vco.rst``, 1.37 % at the least, at
+ff_hot_low). The first ring gave -10.0,
 -4.1 and -13.6 % on the older form of this bench, which judged a fixed set of
 bands (0, 1, 4, 7, 10 and 14) whether a target could pick them or not.
 

@@ -85,12 +85,17 @@ tt                      1977         251          0             0.41 mW         
 ss                      1521         191          0             0.38 mW           901 s
 ff                      2494         345          12            not measured      1030 s
 ff, 125 C, 1.71 V       1842         328          0             0.39 mW           898 s
+ss, -40 C, 1.71 V       1833         none         24            not measured      255 s
 ======================  ===========  ===========  ============  ================  ========
 
 The ring frequencies are those of the ``vco`` schematic, measured by the bench
-itself. The crossing row is ``benches/crossings.toml`` at ``ff_hot_low``.
+itself. The crossing rows are ``benches/crossings.toml`` at ``ff_hot_low`` and
+``ss_cold``. In the ``ss_cold`` run the fast band gave no fb edge at 1833 MHz,
+and the slow band (166 MHz at 0.45 V) was judged not started because its probe
+held only 20 ns. The probe now runs 40 ns after start-up, and that run has not
+been repeated.
 
-At ff the fast band fails. The re-centred ring's band 0 runs at 2494 MHz at
+At ff and at ss, -40 C the fast band fails. The re-centred ring's band 0 runs at 2494 MHz at
 1.25 V, where the first ring ran at 1865 MHz, and the chain gives no fb edge
 for most ratios (the counts read 0, with 12 and 18 for N = 11 and 17). The
 slow band divides every ratio. A scratch deck of the divider alone, clocked
