@@ -46,7 +46,9 @@ ss       5.89 (band 2)     -27.5             bands 1 to 6    89 s
 ff       2.64 (band 6)     -31.4             bands 4 to 14   109 s
 =======  ================  ================  ==============  ==========
 
-The row band_hold_drift is met at every corner. The first ring gave -10.0,
+The row band_hold_drift is met at every corner, and at the four crossing
+corners of ``benches/crossings.toml`` (``vco.rst``, 1.37 % at the least, at
+ff_hot_low). The first ring gave -10.0,
 -4.1 and -13.6 % on the older form of this bench, which judged a fixed set of
 bands (0, 1, 4, 7, 10 and 14) whether a target could pick them or not.
 
@@ -54,7 +56,8 @@ How the ring was changed
 ------------------------
 
 We widened the tuning rather than compensating the current. A band now tunes
-by about 40 to 50 % over 0.45 to 1.25 V, where the first ring tuned by 27 %.
+by 52 to 61 % (tuning_min_pct at ss and ff) over 0.45 to 1.25 V, where the
+first ring tuned by 26 to 29 %.
 At ff the selectable bands still slow down by 6 to 10 % from -40 to 125 C, and
 the widened range covers that drift plus half a band step on each side. See
 ``vco.rst`` for the sizes.
