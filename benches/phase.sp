@@ -2,103 +2,30 @@
 .include drivers.spice
 .include ../spice/phase_gen.spice
 
-.param fring=800e6 sel0=1 sel1=0 en1=0 en2=0 load0=1 load1=0
-.param tstart=300n tcode=10n kfix=0
-
-vdd vdd 0 {vdd}
-
-* ring-like differential clock, frequency stepped by a piecewise-linear phase in cycles
-.param ta=400n fa=500e6 tb=420n fb=750e6 tc=440n fc=1e9 tend=460n
-.param pa={fring*ta} pb={pa+fa*(tb-ta)} pc={pb+fb*(tc-tb)} pe={pc+fc*(tend-tc)}
-bphase ring_phase 0 v = pwl(time, 0, 0, {ta}, {pa}, {tb}, {pb}, {tc}, {pc}, {tend}, {pe})
-bck cksrc 0 v = {vdd} * (0.5 + 0.5 * tanh(8 * sin(2 * pi * v(ring_phase))))
-bckb ckbsrc 0 v = {vdd} * (0.5 - 0.5 * tanh(8 * sin(2 * pi * v(ring_phase))))
-rck cksrc ckin 1k
-rckb ckbsrc ckbin 1k
-xck ckin ckmid vdd 0 clkdrv
-xckb ckbin ckbmid vdd 0 clkdrv
-xck2 ckmid ck vdd 0 clkdrv
-xckb2 ckbmid ckb vdd 0 clkdrv
-
-* itail and iedge from a PMOS mirror on a poly resistor
-xpref pref pref vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrref pref 0 0 sky130_fd_pr__res_high_po_0p35 l=52 mult=1 m=1
-xptail itail pref vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpedge iedge pref vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-
-* static controls tied to the rails
-vsel0 sel0 0 {sel0*vdd}
-vsel1 sel1 0 {sel1*vdd}
-ven1 en1 0 {en1*vdd}
-ven2 en2 0 {en2*vdd}
-vload0 load0 0 {load0*vdd}
-vload1 load1 0 {load1*vdd}
-ven en 0 {vdd}
-
-* weight bits, inverted at the source, through 1 k into one kit inverter
-.subckt bitdrv in out vdd vss
-xn out in vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xp out in vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-.ends
-
-* code sequence, triangle-law table, one code every tcode after tstart
-bcode code 0 v = (time - {tstart}) / {tcode} + {kfix}
-bwi0 wi0_src 0 v = {vdd} * (1 - pwl(v(code), -100, 1, 0, 1, 5.97, 1, 6, 0, 10.97, 0, 11, 1, 21.97, 1, 22, 0, 26.97, 0, 27, 1, 100, 1))
-bwi1 wi1_src 0 v = {vdd} * (1 - pwl(v(code), -100, 1, 0, 1, 6.97, 1, 7, 0, 9.97, 0, 10, 1, 22.97, 1, 23, 0, 25.97, 0, 26, 1, 100, 1))
-bwi2 wi2_src 0 v = {vdd} * (1 - pwl(v(code), -100, 1, 0, 1, 4.97, 1, 5, 0, 6.97, 0, 7, 1, 7.97, 1, 8, 0, 8.97, 0, 9, 1, 9.97, 1, 10, 0, 11.97, 0, 12, 1, 20.97, 1, 21, 0, 22.97, 0, 23, 1, 23.97, 1, 24, 0, 24.97, 0, 25, 1, 25.97, 1, 26, 0, 27.97, 0, 28, 1, 100, 1))
-bwi3 wi3_src 0 v = {vdd} * (1 - pwl(v(code), -100, 1, 0, 1, 4.97, 1, 5, 0, 5.97, 0, 6, 1, 6.97, 1, 7, 0, 9.97, 0, 10, 1, 10.97, 1, 11, 0, 11.97, 0, 12, 1, 20.97, 1, 21, 0, 21.97, 0, 22, 1, 22.97, 1, 23, 0, 25.97, 0, 26, 1, 26.97, 1, 27, 0, 27.97, 0, 28, 1, 100, 1))
-bwi4 wi4_src 0 v = {vdd} * (1 - pwl(v(code), -100, 1, 0, 1, 5.97, 1, 6, 0, 10.97, 0, 11, 1, 21.97, 1, 22, 0, 26.97, 0, 27, 1, 100, 1))
-bwi5 wi5_src 0 v = {vdd} * (1 - pwl(v(code), -100, 0, 0, 0, 8.97, 0, 9, 1, 23.97, 1, 24, 0, 100, 0))
-bwq0 wq0_src 0 v = {vdd} * (1 - pwl(v(code), -100, 0, 0, 0, 2.97, 0, 3, 1, 13.97, 1, 14, 0, 18.97, 0, 19, 1, 29.97, 1, 30, 0, 100, 0))
-bwq1 wq1_src 0 v = {vdd} * (1 - pwl(v(code), -100, 0, 0, 0, 1.97, 0, 2, 1, 14.97, 1, 15, 0, 17.97, 0, 18, 1, 30.97, 1, 31, 0, 100, 0))
-bwq2 wq2_src 0 v = {vdd} * (1 - pwl(v(code), -100, 0, 0, 0, 0.97, 0, 1, 1, 1.97, 1, 2, 0, 3.97, 0, 4, 1, 12.97, 1, 13, 0, 14.97, 0, 15, 1, 15.97, 1, 16, 0, 16.97, 0, 17, 1, 17.97, 1, 18, 0, 19.97, 0, 20, 1, 28.97, 1, 29, 0, 30.97, 0, 31, 1, 100, 1))
-bwq3 wq3_src 0 v = {vdd} * (1 - pwl(v(code), -100, 0, 0, 0, 1.97, 0, 2, 1, 2.97, 1, 3, 0, 3.97, 0, 4, 1, 12.97, 1, 13, 0, 13.97, 0, 14, 1, 14.97, 1, 15, 0, 17.97, 0, 18, 1, 18.97, 1, 19, 0, 19.97, 0, 20, 1, 28.97, 1, 29, 0, 29.97, 0, 30, 1, 30.97, 1, 31, 0, 100, 0))
-bwq4 wq4_src 0 v = {vdd} * (1 - pwl(v(code), -100, 0, 0, 0, 2.97, 0, 3, 1, 13.97, 1, 14, 0, 18.97, 0, 19, 1, 29.97, 1, 30, 0, 100, 0))
-bwq5 wq5_src 0 v = {vdd} * (1 - pwl(v(code), -100, 0, 0, 0, 16.97, 0, 17, 1, 100, 1))
-rwi0 wi0_src wi0_in 1k
-xwi0 wi0_in wi0 vdd 0 bitdrv
-rwi1 wi1_src wi1_in 1k
-xwi1 wi1_in wi1 vdd 0 bitdrv
-rwi2 wi2_src wi2_in 1k
-xwi2 wi2_in wi2 vdd 0 bitdrv
-rwi3 wi3_src wi3_in 1k
-xwi3 wi3_in wi3 vdd 0 bitdrv
-rwi4 wi4_src wi4_in 1k
-xwi4 wi4_in wi4 vdd 0 bitdrv
-rwi5 wi5_src wi5_in 1k
-xwi5 wi5_in wi5 vdd 0 bitdrv
-rwq0 wq0_src wq0_in 1k
-xwq0 wq0_in wq0 vdd 0 bitdrv
-rwq1 wq1_src wq1_in 1k
-xwq1 wq1_in wq1 vdd 0 bitdrv
-rwq2 wq2_src wq2_in 1k
-xwq2 wq2_in wq2 vdd 0 bitdrv
-rwq3 wq3_src wq3_in 1k
-xwq3 wq3_in wq3 vdd 0 bitdrv
-rwq4 wq4_src wq4_in 1k
-xwq4 wq4_in wq4 vdd 0 bitdrv
-rwq5 wq5_src wq5_in 1k
-xwq5 wq5_in wq5 vdd 0 bitdrv
-
-xdut ck ckb sel0 sel1 en1 en2 load0 load1 wi0 wi1 wi2 wi3 wi4 wi5 wq0 wq1 wq2 wq3 wq4 wq5
-+ en en itail iedge clk_i clk_p vdd 0 phase_gen
-cload_i clk_i 0 150f
-cload_p clk_p 0 150f
-
-* start the ramps balanced so the input coupling settles sooner
-.ic v(xdut.tri_i)=1.1 v(xdut.tri_ib)=1.1 v(xdut.tri_q)=1.1 v(xdut.tri_qb)=1.1
+.include phase_stimulus.spice
 
 .control
 set num_threads=1
 option method=trap
 
-* one run a divide: ring at 800 MHz to settle and sweep the codes, then 500, 750 and 1000 MHz
-compose run_div values 2 4 8
-compose run_settle values 250e-9 60e-9 300e-9
-compose run_sweep values 1 0 1
-let run = 0
+* sample runs make only the two code sweeps
+op
+let flag = v(mm)
+setplot const
+let sample = op1.flag
+let runs = 3
+if sample > 0.5
+  let runs = 2
+end
 
-while run < 3
+* divide 2 and 8 sweep the codes at the 800 MHz ring, divide 4 holds code 5;
+* corner runs then step the ring to 500, 750 and 1000 MHz
+compose run_div values 2 8 4
+compose run_settle values 45e-9 60e-9 40e-9
+compose run_hold values 1.75 1.5 1
+let run = 0
+while run < runs
+  setplot const
   let div = run_div[run]
   let tout = div / 800e6
   let tstep = 1 / (50 * 800e6)
@@ -122,21 +49,26 @@ while run < 3
     let l0 = 1
   end
 
-  * codes step every 1.5 output periods, or code 5 is held
   let ts = run_settle[run]
-  if run_sweep[run] > 0
-    let step = 1.5 * tout
+  if div = 4
+    let step = 1
+    let kf = 5
+    let t_a = ts
+  else
+    let step = run_hold[run] * tout
     let kf = 0
     let t_a = ts + 32 * step
-  else
-    let step = 1
-    let ts = 0
-    let kf = 5
-    let t_a = run_settle[run]
   end
   let t_b = t_a + 3.5 * div / 500e6
   let t_c = t_b + 3.5 * div / 750e6
   let t_end = t_c + 3.5 * div / 1000e6
+  if sample > 0.5
+    let t_end = t_a
+    let t_b = t_a + 1e-9
+    let t_c = t_a + 2e-9
+    let t_a = t_a + 0.5e-9
+  end
+  let t_last = t_c + 1e-9
 
   alterparam sel0 = $&s0
   alterparam sel1 = $&s1
@@ -150,7 +82,7 @@ while run < 3
   alterparam ta = $&t_a
   alterparam tb = $&t_b
   alterparam tc = $&t_c
-  alterparam tend = $&t_end
+  alterparam tend = $&t_last
   reset
   tran $&tstep $&t_end 0 $&tstep
   if div = 2
@@ -162,8 +94,10 @@ while run < 3
   if div = 8
     set rawfile = phase_div8.raw
   end
-  write $rawfile v(vdd) v(ring_phase) v(clk_i) v(clk_p) v(xdut.ip) v(xdut.ipb) v(wi0) v(wi1) v(wi2) v(wi3) v(wi4) v(wi5) v(wq0) v(wq1) v(wq2) v(wq3) v(wq4) v(wq5)
+  write $rawfile v(vdd) v(mm) v(ring_phase) v(clk_i) v(clk_p) v(xdut.ip) v(xdut.ipb) v(wi0) v(wi1) v(wi2) v(wi3) v(wi4) v(wi5) v(wq0) v(wq1) v(wq2) v(wq3) v(wq4) v(wq5)
+  setplot const
   let run = run + 1
 end
+shell python3 $ROOT/benches/cpu_time.py
 .endc
 .end

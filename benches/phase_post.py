@@ -13,20 +13,15 @@ DIVIDES = (2, 4, 8)
 OCTAVE_MHZ = (500.0, 750.0, 1000.0)
 SWEEP_DIVIDE = {2: "inl_400_deg", 8: "inl_100_deg"}
 STEP_DEG = 11.25
+FIGURES = ("inl_100_deg", "inl_400_deg", "swing_var_db", "dc_shift_mv", "octave_gaps", "duty_err_pct")
 
 
-def triangle_law():
-    """Reset code table: (wi, wq) for codes 0 to 31, sign and magnitude."""
+def cosine_table():
+    """Reset code table: (wi, wq) for codes 0 to 31, 31 cos and 31 sin rounded."""
     table = []
     for code in range(32):
-        phase = code * STEP_DEG
-        quadrant, rest = divmod(phase, 90.0)
-        if rest <= 45.0:
-            major, minor = 31, int(round(31 * rest / (90.0 - rest)))
-        else:
-            major, minor = int(round(31 * (90.0 - rest) / rest)), 31
-        wi, wq = [(major, minor), (-minor, major), (-major, -minor), (minor, -major)][int(quadrant)]
-        table.append((wi, wq))
+        phase = math.radians(code * STEP_DEG)
+        table.append((int(round(31 * math.cos(phase))), int(round(31 * math.sin(phase)))))
     return table
 
 
@@ -37,7 +32,7 @@ def decode_codes(data, vdd):
         bits = [np.asarray(data[f"v(w{channel}{k})"]) > vdd / 2 for k in range(6)]
         magnitude = sum(bits[k].astype(int) << k for k in range(5))
         weights.append(np.where(bits[5], -magnitude, magnitude))
-    lookup = {pair: code for code, pair in enumerate(triangle_law())}
+    lookup = {pair: code for code, pair in enumerate(cosine_table())}
     return np.array([lookup.get((int(a), int(b)), -1) for a, b in zip(*weights)])
 
 
@@ -82,6 +77,21 @@ def window(t, v, t_from, t_to):
     return v[keep]
 
 
+def buffer_lag(zero_rises, clock_rises, period):
+    """Median delay from a rising zero crossing of the interpolator output to the next clk_p rise."""
+    zero_rises = np.asarray(zero_rises, dtype=float)
+    clock_rises = np.asarray(clock_rises, dtype=float)
+    if len(zero_rises) == 0 or len(clock_rises) == 0:
+        raise cm.MeasureError("no rising crossing of the interpolator output or of clk_p")
+    after = np.searchsorted(clock_rises, zero_rises)
+    keep = after < len(clock_rises)
+    delays = clock_rises[after[keep]] - zero_rises[keep]
+    delays = delays[delays < 0.75 * period]
+    if len(delays) < 4:
+        raise cm.MeasureError("clk_p does not follow the interpolator output")
+    return float(np.median(delays))
+
+
 def sweep(data, period, t_to, vdd):
     """Phase, swing, level and duty for every code held before t_to."""
     t = np.asarray(data["time"])
@@ -97,6 +107,7 @@ def sweep(data, period, t_to, vdd):
     falls = cm.crossings(t, clk_p, level, "fall")
     diff = np.asarray(data["v(xdut.ip)"]) - np.asarray(data["v(xdut.ipb)"])
     common = (np.asarray(data["v(xdut.ip)"]) + np.asarray(data["v(xdut.ipb)"])) / 2
+    lag = buffer_lag(cm.crossings(t, diff, 0.0, "rise"), rises, period)
 
     # Code 0 is also held while the bench settles, so every window is cut to the usual hold.
     hold = np.median([windows[code][1] - windows[code][0] for code in range(1, 31)])
@@ -104,8 +115,9 @@ def sweep(data, period, t_to, vdd):
     for code in range(32):
         end = min(windows[code][1], t_to)
         start = max(windows[code][0], end - hold)
-        # The first 0.4 period after a code change is left for settling.
-        edges = rises[(rises >= start + 0.4 * period) & (rises <= end)]
+        # The interpolator gets 0.4 period after a code change to settle, and clk_p
+        # follows its output's crossing by the buffer's delay.
+        edges = rises[(rises >= start + 0.4 * period + lag) & (rises <= end)]
         if len(edges) == 0:
             raise cm.MeasureError(f"code {code}: no rising edge of clk_p")
         phases.append(cm.phase_deg(ref, edges, period))
@@ -147,12 +159,26 @@ def spread_db(swings):
     return 20 * math.log10(swings.max() / swings.min())
 
 
+def is_sample(data):
+    """A mismatch sample run, from the deck's copy of MC_MM_SWITCH."""
+    flag = np.asarray(data["v(mm)"], dtype=float)
+    if not np.all(np.isfinite(flag)) or np.any((flag > 0.01) & (flag < 0.99)):
+        raise cm.MeasureError("the mismatch flag is neither 0 nor 1")
+    return bool(flag[0] > 0.5)
+
+
 def measure(folder):
     figures = {}
     gaps = 0
     swing_db, level_mv, duty_err = [], [], []
+    first = cm.read_raw(os.path.join(folder, "phase_div2.raw"))
+    sample = is_sample(first)
     for divide in DIVIDES:
-        data = cm.read_raw(os.path.join(folder, f"phase_div{divide}.raw"))
+        if sample and divide not in SWEEP_DIVIDE:
+            continue
+        data = first if divide == 2 else cm.read_raw(os.path.join(folder, f"phase_div{divide}.raw"))
+        if is_sample(data) != sample:
+            raise cm.MeasureError(f"phase_div{divide}.raw has another mismatch flag")
         t = np.asarray(data["time"])
         vdd = float(np.median(data["v(vdd)"]))
         segments = ring_segments(t, data["v(ring_phase)"])
@@ -168,6 +194,8 @@ def measure(folder):
             for code, (phase, swing) in enumerate(zip(phases, swings)):
                 print(f"phase: divide {divide} code {code} at {phase:.2f} deg, swing {swing * 1e3:.1f} mV")
 
+        if sample:
+            continue
         for target in OCTAVE_MHZ:
             found = [s for s in segments if abs(s[2] / 1e6 - target) < 0.01 * target]
             if not found:
@@ -177,6 +205,8 @@ def measure(folder):
             print(f"phase: divide {divide} ring {target:.0f} MHz {'toggles' if ok else 'fails'}")
             gaps += 0 if ok else 1
 
+    if sample:
+        return figures
     figures["swing_var_db"] = max(swing_db)
     figures["dc_shift_mv"] = max(level_mv)
     figures["octave_gaps"] = gaps
@@ -192,8 +222,9 @@ def main(argv=None):
         return 2
     try:
         figures = measure(folder)
-        for name in ("inl_100_deg", "inl_400_deg", "swing_var_db", "dc_shift_mv", "octave_gaps", "duty_err_pct"):
-            cm.print_figure(name, figures[name])
+        for name in FIGURES:
+            if name in figures:
+                cm.print_figure(name, figures[name])
     except (cm.MeasureError, OSError, KeyError) as error:
         print(f"phase_post: {error}", file=sys.stderr)
         return 1

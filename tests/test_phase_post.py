@@ -12,6 +12,7 @@ import phase_post as post  # noqa: E402
 VDD = 1.8
 PERIOD = 2.5e-9
 STEP = 5e-12
+LAG = 300e-12
 
 
 def square(t, delay, period, duty=0.5, edge=20e-12):
@@ -23,21 +24,22 @@ def square(t, delay, period, duty=0.5, edge=20e-12):
 
 
 def sweep_data(errors_deg=None, swings=None, levels=None, duty_p=0.5, duty_i=0.5, offset_deg=40.0):
-    """A clean 32-code sweep: code k held for 1.5 periods, clk_p at offset + k x 11.25 degrees."""
+    """A clean 32-code sweep: code k held for 1.75 periods, clk_p at offset + k x 11.25 degrees."""
     errors_deg = np.zeros(32) if errors_deg is None else np.asarray(errors_deg)
     swings = np.full(32, 0.3) if swings is None else np.asarray(swings)
     levels = np.full(32, 0.9) if levels is None else np.asarray(levels)
-    start, hold = 10e-9, 1.5 * PERIOD
+    start, hold = 10e-9, 1.75 * PERIOD
     t = np.arange(0, start + 32 * hold, STEP)
     code = np.clip(((t - start) // hold).astype(int), 0, 31)
 
     data = {"time": t, "v(vdd)": np.full_like(t, VDD), "v(clk_i)": square(t, 0.0, PERIOD, duty_i)}
     delay = (offset_deg + 11.25 * code + errors_deg[code]) / 360 * PERIOD
     data["v(clk_p)"] = square(t - delay, 0.0, PERIOD, duty_p)
-    triangle = 2 * np.abs(((t / PERIOD) % 1) - 0.5) - 0.5
-    data["v(xdut.ip)"] = levels[code] + swings[code] * triangle / 2
-    data["v(xdut.ipb)"] = levels[code] - swings[code] * triangle / 2
-    table = post.triangle_law()
+    # the interpolator output crosses zero LAG ahead of each clk_p rise
+    wave = np.sin(2 * np.pi * (t - delay + LAG) / PERIOD)
+    data["v(xdut.ip)"] = levels[code] + swings[code] * wave / 4
+    data["v(xdut.ipb)"] = levels[code] - swings[code] * wave / 4
+    table = post.cosine_table()
     for channel, index in (("i", 0), ("q", 1)):
         weight = np.array([table[k][index] for k in code])
         for bit in range(5):
@@ -46,15 +48,31 @@ def sweep_data(errors_deg=None, swings=None, levels=None, duty_p=0.5, duty_i=0.5
     return data, start + 32 * hold
 
 
-def test_triangle_law_table():
-    table = post.triangle_law()
+def test_cosine_table():
+    table = post.cosine_table()
     assert table[0] == (31, 0)
-    assert table[1] == (31, 4)
-    assert table[3] == (31, 19)
-    assert table[4] == (31, 31)
-    assert table[9] == (-4, 31)
-    assert table[17] == (-31, -4)
-    assert table[31] == (31, -4)
+    assert table[1] == (30, 6)
+    assert table[2] == (29, 12)
+    assert table[3] == (26, 17)
+    assert table[4] == (22, 22)
+    assert table[8] == (0, 31)
+    assert table[16] == (-31, 0)
+    assert table[17] == (-30, -6)
+    assert table[31] == (30, -6)
+
+
+def test_buffer_lag():
+    zeros = np.arange(10) * PERIOD
+    assert post.buffer_lag(zeros, zeros + 0.3e-9, PERIOD) == pytest.approx(0.3e-9)
+    # the median, so one slow edge does not move it
+    lags = np.full(10, 0.3e-9)
+    lags[4] = 1.2e-9
+    assert post.buffer_lag(zeros, zeros + lags, PERIOD) == pytest.approx(0.3e-9)
+    # a clock edge a whole period late is no follower
+    with pytest.raises(cm.MeasureError):
+        post.buffer_lag(zeros, zeros + 2.2e-9, PERIOD)
+    with pytest.raises(cm.MeasureError):
+        post.buffer_lag(zeros, zeros[:0], PERIOD)
 
 
 def test_clean_sweep_has_only_rounding():
@@ -85,6 +103,7 @@ def test_swing_and_level_spread_in_either_order():
         data, end = sweep_data(swings=swings, levels=levels)
         _, measured, level, _ = post.sweep(data, PERIOD, end, VDD)
         assert post.spread_db(measured) == pytest.approx(20 * math.log10(0.33 / 0.3), abs=0.02)
+        assert np.min(measured) == pytest.approx(0.3, rel=0.01)
         assert 1e3 * np.ptp(level) == pytest.approx(12.0, abs=0.2)
 
 
@@ -140,3 +159,12 @@ def test_garbled_raw_fails(tmp_path):
 def test_no_folder_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert post.main([]) != 0
+
+
+def test_mismatch_flag():
+    assert post.is_sample({"v(mm)": np.ones(5)})
+    assert not post.is_sample({"v(mm)": np.zeros(5)})
+    with pytest.raises(cm.MeasureError):
+        post.is_sample({"v(mm)": np.full(5, 0.5)})
+    with pytest.raises(KeyError):
+        post.is_sample({})
