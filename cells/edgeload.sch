@@ -75,11 +75,11 @@ C {lab_pin.sym} 0 410 0 0 {name=l25 lab=vdd}
 C {lab_pin.sym} 0 470 0 0 {name=l26 lab=a1_i}
 C {lab_pin.sym} -20 440 0 0 {name=l27 lab=vss}
 T {divide by 2} 300 370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 260 440 0 0 {name=C1 model=cap_mim_m3_1 W=4.74 L=4.74 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 260 440 0 0 {name=C1 model=cap_mim_m3_1 W=4.58 L=4.58 MF=1 spiceprefix=X}
 C {lab_pin.sym} 260 410 0 0 {name=l28 lab=a1_i}
 C {lab_pin.sym} 260 470 0 0 {name=l29 lab=vss}
 T {added at divide by 4} 560 370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 440 0 0 {name=C2 model=cap_mim_m3_1 W=5.34 L=5.34 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 440 0 0 {name=C2 model=cap_mim_m3_1 W=5.2 L=5.2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 520 410 0 0 {name=l30 lab=a1_i}
 C {lab_pin.sym} 520 470 0 0 {name=l31 lab=s1a_i}
 C {sky130_fd_pr/nfet_01v8.sym} 780 440 0 0 {name=M7 L=0.15 W=1 nf=1 mult=1
@@ -92,7 +92,7 @@ C {lab_pin.sym} 760 440 0 0 {name=l33 lab=load_a}
 C {lab_pin.sym} 800 470 0 1 {name=l34 lab=vss}
 C {lab_pin.sym} 800 440 0 1 {name=l35 lab=vss}
 T {added at divide by 8} 1080 370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 440 0 0 {name=C3 model=cap_mim_m3_1 W=7.55 L=7.55 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 440 0 0 {name=C3 model=cap_mim_m3_1 W=7.35 L=7.35 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1040 410 0 0 {name=l36 lab=a1_i}
 C {lab_pin.sym} 1040 470 0 0 {name=l37 lab=s1b_i}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 440 0 0 {name=M8 L=0.15 W=2 nf=1 mult=1
@@ -125,7 +125,7 @@ C {lab_pin.sym} 1840 470 0 1 {name=l48 lab=vss}
 C {lab_pin.sym} 1840 440 0 1 {name=l49 lab=vss}
 T {second pole} 2120 370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2080 440 0 0 {name=R2
-L=45.23
+L=38.77
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -180,7 +180,7 @@ C {lab_pin.sym} 1320 690 0 1 {name=l73 lab=vdd}
 C {lab_pin.sym} 1320 660 0 1 {name=l74 lab=vdd}
 T {third pole, with the interpolator input} 1600 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1560 660 0 0 {name=R3
-L=7.54
+L=5.82
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -249,11 +249,11 @@ C {lab_pin.sym} 0 1070 0 0 {name=l98 lab=vdd}
 C {lab_pin.sym} 0 1130 0 0 {name=l99 lab=a1_ib}
 C {lab_pin.sym} -20 1100 0 0 {name=l100 lab=vss}
 T {divide by 2} 300 1030 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 260 1100 0 0 {name=C10 model=cap_mim_m3_1 W=4.74 L=4.74 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 260 1100 0 0 {name=C10 model=cap_mim_m3_1 W=4.58 L=4.58 MF=1 spiceprefix=X}
 C {lab_pin.sym} 260 1070 0 0 {name=l101 lab=a1_ib}
 C {lab_pin.sym} 260 1130 0 0 {name=l102 lab=vss}
 T {added at divide by 4} 560 1030 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 1100 0 0 {name=C11 model=cap_mim_m3_1 W=5.34 L=5.34 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 1100 0 0 {name=C11 model=cap_mim_m3_1 W=5.2 L=5.2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 520 1070 0 0 {name=l103 lab=a1_ib}
 C {lab_pin.sym} 520 1130 0 0 {name=l104 lab=s1a_ib}
 C {sky130_fd_pr/nfet_01v8.sym} 780 1100 0 0 {name=M17 L=0.15 W=1 nf=1 mult=1
@@ -266,7 +266,7 @@ C {lab_pin.sym} 760 1100 0 0 {name=l106 lab=load_a}
 C {lab_pin.sym} 800 1130 0 1 {name=l107 lab=vss}
 C {lab_pin.sym} 800 1100 0 1 {name=l108 lab=vss}
 T {added at divide by 8} 1080 1030 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 1100 0 0 {name=C12 model=cap_mim_m3_1 W=7.55 L=7.55 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 1100 0 0 {name=C12 model=cap_mim_m3_1 W=7.35 L=7.35 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1040 1070 0 0 {name=l109 lab=a1_ib}
 C {lab_pin.sym} 1040 1130 0 0 {name=l110 lab=s1b_ib}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 1100 0 0 {name=M18 L=0.15 W=2 nf=1 mult=1
@@ -299,7 +299,7 @@ C {lab_pin.sym} 1840 1130 0 1 {name=l121 lab=vss}
 C {lab_pin.sym} 1840 1100 0 1 {name=l122 lab=vss}
 T {second pole} 2120 1030 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2080 1100 0 0 {name=R5
-L=45.23
+L=38.77
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -354,7 +354,7 @@ C {lab_pin.sym} 1320 1350 0 1 {name=l146 lab=vdd}
 C {lab_pin.sym} 1320 1320 0 1 {name=l147 lab=vdd}
 T {third pole, with the interpolator input} 1600 1250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1560 1320 0 0 {name=R6
-L=7.54
+L=5.82
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -453,11 +453,11 @@ C {lab_pin.sym} 0 1950 0 0 {name=l183 lab=vdd}
 C {lab_pin.sym} 0 2010 0 0 {name=l184 lab=a1_q}
 C {lab_pin.sym} -20 1980 0 0 {name=l185 lab=vss}
 T {divide by 2} 300 1910 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 260 1980 0 0 {name=C19 model=cap_mim_m3_1 W=4.74 L=4.74 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 260 1980 0 0 {name=C19 model=cap_mim_m3_1 W=4.58 L=4.58 MF=1 spiceprefix=X}
 C {lab_pin.sym} 260 1950 0 0 {name=l186 lab=a1_q}
 C {lab_pin.sym} 260 2010 0 0 {name=l187 lab=vss}
 T {added at divide by 4} 560 1910 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 1980 0 0 {name=C20 model=cap_mim_m3_1 W=5.34 L=5.34 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 1980 0 0 {name=C20 model=cap_mim_m3_1 W=5.2 L=5.2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 520 1950 0 0 {name=l188 lab=a1_q}
 C {lab_pin.sym} 520 2010 0 0 {name=l189 lab=s1a_q}
 C {sky130_fd_pr/nfet_01v8.sym} 780 1980 0 0 {name=M30 L=0.15 W=1 nf=1 mult=1
@@ -470,7 +470,7 @@ C {lab_pin.sym} 760 1980 0 0 {name=l191 lab=load_a}
 C {lab_pin.sym} 800 2010 0 1 {name=l192 lab=vss}
 C {lab_pin.sym} 800 1980 0 1 {name=l193 lab=vss}
 T {added at divide by 8} 1080 1910 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 1980 0 0 {name=C21 model=cap_mim_m3_1 W=7.55 L=7.55 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 1980 0 0 {name=C21 model=cap_mim_m3_1 W=7.35 L=7.35 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1040 1950 0 0 {name=l194 lab=a1_q}
 C {lab_pin.sym} 1040 2010 0 0 {name=l195 lab=s1b_q}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 1980 0 0 {name=M31 L=0.15 W=2 nf=1 mult=1
@@ -503,7 +503,7 @@ C {lab_pin.sym} 1840 2010 0 1 {name=l206 lab=vss}
 C {lab_pin.sym} 1840 1980 0 1 {name=l207 lab=vss}
 T {second pole} 2120 1910 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2080 1980 0 0 {name=R8
-L=45.23
+L=38.77
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -558,7 +558,7 @@ C {lab_pin.sym} 1320 2230 0 1 {name=l231 lab=vdd}
 C {lab_pin.sym} 1320 2200 0 1 {name=l232 lab=vdd}
 T {third pole, with the interpolator input} 1600 2130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1560 2200 0 0 {name=R9
-L=7.54
+L=5.82
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -627,11 +627,11 @@ C {lab_pin.sym} 0 2610 0 0 {name=l256 lab=vdd}
 C {lab_pin.sym} 0 2670 0 0 {name=l257 lab=a1_qb}
 C {lab_pin.sym} -20 2640 0 0 {name=l258 lab=vss}
 T {divide by 2} 300 2570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 260 2640 0 0 {name=C28 model=cap_mim_m3_1 W=4.74 L=4.74 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 260 2640 0 0 {name=C28 model=cap_mim_m3_1 W=4.58 L=4.58 MF=1 spiceprefix=X}
 C {lab_pin.sym} 260 2610 0 0 {name=l259 lab=a1_qb}
 C {lab_pin.sym} 260 2670 0 0 {name=l260 lab=vss}
 T {added at divide by 4} 560 2570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 2640 0 0 {name=C29 model=cap_mim_m3_1 W=5.34 L=5.34 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 2640 0 0 {name=C29 model=cap_mim_m3_1 W=5.2 L=5.2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 520 2610 0 0 {name=l261 lab=a1_qb}
 C {lab_pin.sym} 520 2670 0 0 {name=l262 lab=s1a_qb}
 C {sky130_fd_pr/nfet_01v8.sym} 780 2640 0 0 {name=M40 L=0.15 W=1 nf=1 mult=1
@@ -644,7 +644,7 @@ C {lab_pin.sym} 760 2640 0 0 {name=l264 lab=load_a}
 C {lab_pin.sym} 800 2670 0 1 {name=l265 lab=vss}
 C {lab_pin.sym} 800 2640 0 1 {name=l266 lab=vss}
 T {added at divide by 8} 1080 2570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 2640 0 0 {name=C30 model=cap_mim_m3_1 W=7.55 L=7.55 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 2640 0 0 {name=C30 model=cap_mim_m3_1 W=7.35 L=7.35 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1040 2610 0 0 {name=l267 lab=a1_qb}
 C {lab_pin.sym} 1040 2670 0 0 {name=l268 lab=s1b_qb}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 2640 0 0 {name=M41 L=0.15 W=2 nf=1 mult=1
@@ -677,7 +677,7 @@ C {lab_pin.sym} 1840 2670 0 1 {name=l279 lab=vss}
 C {lab_pin.sym} 1840 2640 0 1 {name=l280 lab=vss}
 T {second pole} 2120 2570 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2080 2640 0 0 {name=R11
-L=45.23
+L=38.77
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -732,7 +732,7 @@ C {lab_pin.sym} 1320 2890 0 1 {name=l304 lab=vdd}
 C {lab_pin.sym} 1320 2860 0 1 {name=l305 lab=vdd}
 T {third pole, with the interpolator input} 1600 2790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1560 2860 0 0 {name=R12
-L=7.54
+L=5.82
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
