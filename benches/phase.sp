@@ -18,11 +18,12 @@ if sample > 0.5
   let runs = 2
 end
 
-* divide 2 and 8 sweep the codes at the 800 MHz ring, divide 4 holds code 5;
-* corner runs then step the ring to 500, 750 and 1000 MHz
+* divide 2 sweeps the codes in order and divide 8 in pairs half a period apart (chop),
+* both at the 800 MHz ring; divide 4 holds code 5. Corner runs then hold the last code
+* for 2.5 periods, for the duty cycle, and step the ring to 500, 750 and 1000 MHz.
 compose run_div values 2 8 4
 compose run_settle values 45e-9 60e-9 40e-9
-compose run_hold values 1.75 1.5 1
+compose run_chop values 0 1 0
 let run = 0
 while run < runs
   setplot const
@@ -50,19 +51,26 @@ while run < runs
   end
 
   let ts = run_settle[run]
+  let tq = 0.25 * tout
+  let ch = run_chop[run]
   if div = 4
-    let step = 1
     let kf = 5
     let t_a = ts
+    let ts = 1
   else
-    let step = run_hold[run] * tout
     let kf = 0
-    let t_a = ts + 32 * step
+    let t_a = ts + 33 * tout * (1 + 1 / 32)
+    if ch > 0.5
+      let t_a = ts + 17 * tout * (1 + 1 / 32)
+    end
+    let t_sweep = t_a
+    let t_a = t_a + 2.5 * tout
   end
-  let t_b = t_a + 3.5 * div / 500e6
-  let t_c = t_b + 3.5 * div / 750e6
-  let t_end = t_c + 3.5 * div / 1000e6
+  let t_b = t_a + 4.5 * div / 500e6
+  let t_c = t_b + 4.5 * div / 750e6
+  let t_end = t_c + 4.5 * div / 1000e6
   if sample > 0.5
+    let t_a = t_sweep
     let t_end = t_a
     let t_b = t_a + 1e-9
     let t_c = t_a + 2e-9
@@ -76,8 +84,9 @@ while run < runs
   alterparam en2 = $&e2
   alterparam load0 = $&l0
   alterparam load1 = $&l1
-  alterparam tcode = $&step
   alterparam tstart = $&ts
+  alterparam tquarter = $&tq
+  alterparam chop = $&ch
   alterparam kfix = $&kf
   alterparam ta = $&t_a
   alterparam tb = $&t_b

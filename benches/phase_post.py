@@ -77,61 +77,32 @@ def window(t, v, t_from, t_to):
     return v[keep]
 
 
-def buffer_lag(zero_rises, clock_rises, period):
-    """Median delay from a rising zero crossing of the interpolator output to the next clk_p rise."""
-    zero_rises = np.asarray(zero_rises, dtype=float)
-    clock_rises = np.asarray(clock_rises, dtype=float)
-    if len(zero_rises) == 0 or len(clock_rises) == 0:
-        raise cm.MeasureError("no rising crossing of the interpolator output or of clk_p")
-    after = np.searchsorted(clock_rises, zero_rises)
-    keep = after < len(clock_rises)
-    delays = clock_rises[after[keep]] - zero_rises[keep]
-    delays = delays[delays < 0.75 * period]
-    if len(delays) < 4:
-        raise cm.MeasureError("clk_p does not follow the interpolator output")
-    return float(np.median(delays))
-
-
 def sweep(data, period, t_to, vdd):
-    """Phase, swing, level and duty for every code held before t_to."""
+    """Phase, swing and level for every code held before t_to."""
     t = np.asarray(data["time"])
     windows = code_windows(t, decode_codes(data, vdd))
     missing = [code for code in range(32) if code not in windows or windows[code][0] >= t_to]
     if missing:
         raise cm.MeasureError(f"codes {missing} never held in the sweep")
 
-    level = vdd / 2
-    clk_i, clk_p = np.asarray(data["v(clk_i)"]), np.asarray(data["v(clk_p)"])
-    ref = cm.crossings(t, clk_i, level, "rise")
-    rises = cm.crossings(t, clk_p, level, "rise")
-    falls = cm.crossings(t, clk_p, level, "fall")
+    ref = cm.crossings(t, np.asarray(data["v(clk_i)"]), vdd / 2, "rise")
+    rises = cm.crossings(t, np.asarray(data["v(clk_p)"]), vdd / 2, "rise")
     diff = np.asarray(data["v(xdut.ip)"]) - np.asarray(data["v(xdut.ipb)"])
     common = (np.asarray(data["v(xdut.ip)"]) + np.asarray(data["v(xdut.ipb)"])) / 2
-    lag = buffer_lag(cm.crossings(t, diff, 0.0, "rise"), rises, period)
 
-    # Code 0 is also held while the bench settles, so every window is cut to the usual hold.
-    hold = np.median([windows[code][1] - windows[code][0] for code in range(1, 31)])
-    phases, swings, levels, duties = [], [], [], []
+    phases, swings, levels = [], [], []
     for code in range(32):
-        end = min(windows[code][1], t_to)
-        start = max(windows[code][0], end - hold)
-        # The interpolator gets 0.4 period after a code change to settle, and clk_p
-        # follows its output's crossing by the buffer's delay.
-        edges = rises[(rises >= start + 0.4 * period + lag) & (rises <= end)]
+        start, end = windows[code][0], min(windows[code][1], t_to)
+        # The code changes a quarter period after a rise of clk_p, so the rise that it
+        # sets is the last one in its window.
+        edges = rises[(rises > start) & (rises <= end)]
         if len(edges) == 0:
             raise cm.MeasureError(f"code {code}: no rising edge of clk_p")
-        phases.append(cm.phase_deg(ref, edges, period))
-        # Duty only where the whole high phase lies inside the code.
-        after = falls[falls > edges[0]]
-        if len(after) and after[0] <= end:
-            duties.append((after[0] - edges[0]) / period)
+        phases.append(cm.phase_deg(ref, edges[-1:], period))
         swing = window(t, diff, end - period, end)
         swings.append(swing.max() - swing.min())
         levels.append(window(t, common, end - period, end).mean())
-    if len(duties) < 8:
-        raise cm.MeasureError(f"only {len(duties)} codes hold a whole high phase of clk_p")
-    duties.append(cm.duty(t, clk_i, level, windows[0][1] - hold, min(windows[31][1], t_to)))
-    return np.array(phases), np.array(swings), np.array(levels), np.array(duties)
+    return np.array(phases), np.array(swings), np.array(levels)
 
 
 def octave_point(data, start, end, period, vdd):
@@ -143,13 +114,17 @@ def octave_point(data, start, end, period, vdd):
         rises = cm.crossings(t, v, vdd / 2, "rise")
         rises = rises[(rises >= t_from) & (rises <= end)]
         part = window(t, v, t_from, end)
-        # The phase of clk_p still drifts after the ring frequency steps, so a period
-        # is only checked for a missing or extra pulse, not for its exact length.
         if len(rises) < 3 or np.any(np.abs(np.diff(rises) / period - 1) > 0.2):
             return False
         if part.min() > 0.1 * vdd or part.max() < 0.9 * vdd:
             return False
     return True
+
+
+def held_duties(data, end, period, vdd):
+    """Duty cycles of clk_i and clk_p over the two periods before end, with the code held."""
+    t = np.asarray(data["time"])
+    return [cm.duty(t, np.asarray(data[name]), vdd / 2, end - 2.2 * period, end) for name in ("v(clk_i)", "v(clk_p)")]
 
 
 def spread_db(swings):
@@ -186,16 +161,20 @@ def measure(folder):
         if divide in SWEEP_DIVIDE:
             start, end, ring = segments[0]
             period = divide / ring
-            phases, swings, levels, duties = sweep(data, period, end, vdd)
+            phases, swings, levels = sweep(data, period, end, vdd)
             figures[SWEEP_DIVIDE[divide]] = cm.inl_deg(phases, STEP_DEG)
             swing_db.append(spread_db(swings))
             level_mv.append(1e3 * (levels.max() - levels.min()))
-            duty_err.extend(np.abs(duties - 0.5) * 100)
             for code, (phase, swing) in enumerate(zip(phases, swings)):
                 print(f"phase: divide {divide} code {code} at {phase:.2f} deg, swing {swing * 1e3:.1f} mV")
 
         if sample:
             continue
+        start, end, ring = segments[0]
+        duties = held_duties(data, end, divide / ring, vdd)
+        print(f"phase: divide {divide} ring {ring / 1e6:.0f} MHz, duty {100 * duties[0]:.1f} % (clk_i), "
+              f"{100 * duties[1]:.1f} % (clk_p)")
+        duty_err.extend(100 * abs(value - 0.5) for value in duties)
         for target in OCTAVE_MHZ:
             found = [s for s in segments if abs(s[2] / 1e6 - target) < 0.01 * target]
             if not found:

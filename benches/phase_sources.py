@@ -79,26 +79,26 @@ def code_phases(data, period, t_to, vdd):
     clk = cm.crossings(t, np.asarray(data["v(clk_p)"]), vdd / 2, "rise")
     total = differential(data, "xdut.xinterp.sum")
     out = differential(data, "xdut.ip")
-    hold = np.median([windows[code][1] - windows[code][0] for code in range(1, 31)])
+    sum_rises = cm.crossings(t, total, 0.0, "rise")
+    out_rises = cm.crossings(t, out, 0.0, "rise")
 
     result = {key: [] for key in ("sum", "out", "clk", "slope", "delay", "offset")}
     for code in range(32):
-        end = min(windows[code][1], t_to)
-        start = max(windows[code][0], end - hold) + 0.4 * period
-        sum_edges = cm.crossings(t, total, 0.0, "rise")
-        sum_edges = sum_edges[(sum_edges >= start) & (sum_edges <= end)]
-        out_edges = cm.crossings(t, out, 0.0, "rise")
-        out_edges = out_edges[(out_edges >= start) & (out_edges <= end)]
-        clk_edges = clk[(clk >= start) & (clk <= end)]
-        if not (len(sum_edges) and len(out_edges) and len(clk_edges)):
+        start, end = windows[code][0], min(windows[code][1], t_to)
+        # the last crossings in the window belong to this code; see phase_post.sweep
+        clk_edges = clk[(clk > start) & (clk <= end)][-1:]
+        if len(clk_edges) == 0:
+            raise cm.MeasureError(f"code {code}: no rising edge of clk_p")
+        sum_edges = sum_rises[(sum_rises > start) & (sum_rises <= clk_edges[0])][-1:]
+        out_edges = out_rises[(out_rises > start) & (out_rises <= clk_edges[0])][-1:]
+        if not (len(sum_edges) and len(out_edges)):
             raise cm.MeasureError(f"code {code}: a rising crossing is missing")
         result["sum"].append(cm.phase_deg(ref, sum_edges, period))
         result["out"].append(cm.phase_deg(ref, out_edges, period))
         result["clk"].append(cm.phase_deg(ref, clk_edges, period))
-        follower = clk[clk >= out_edges[0]]
-        if len(follower) == 0 or follower[0] - out_edges[0] > 0.75 * period:
+        if clk_edges[0] - out_edges[0] > 0.75 * period:
             raise cm.MeasureError(f"code {code}: clk_p does not follow the output crossing")
-        result["delay"].append(follower[0] - out_edges[0])
+        result["delay"].append(clk_edges[0] - out_edges[0])
 
         # slope of the sum at its crossing, over 2 % of a period either side
         edge = sum_edges[0]

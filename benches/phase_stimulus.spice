@@ -1,7 +1,6 @@
 * Phase generator driven as in the phase bench: ring clock, bias, controls and code sequence
 
 .param fring=800e6 sel0=1 sel1=0 en1=0 en2=0 load0=1 load1=0
-.param tstart=45n tcode=4.375n kfix=0
 
 vdd vdd 0 {vdd}
 
@@ -39,8 +38,23 @@ xn out in vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.12 as=0.12 pd=
 xp out in vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 .ends
 
-* code sequence, rounded cosine table, one code every tcode after tstart
-bcode code 0 v = (time - {tstart}) / {tcode} + {kfix}
+* code sequence: a count of clk_p rises steps the code about a quarter output period after
+* each rise, where the logic loads a new code, so every code holds one rising edge.
+* With chop = 1 the sequence is 0, 16, 1, 17 and so on, two codes an output period.
+.param tstart=45n tquarter=0.625n chop=0 kfix=0
+* The clipped clk_p charges a capacitor, and only the charge of each rise is kept; the
+* resistor damps the trapezoidal rule's ringing, which would otherwise add to the count.
+bclip clip 0 v = min(max(v(clk_p), 0.3), 1.5)
+cedge clip clip_r 1p
+redge clip_r sense 100
+vsense sense 0 0
+bsteps 0 steps i = (time > {tstart}) * max(i(vsense), 0) / 1.2
+csteps steps 0 1p
+rsteps steps 0 1e15
+bcopy steps_copy 0 v = floor(v(steps) + 0.5)
+rdelay steps_copy steps_late {tquarter / 0.693 / 1p}
+cdelay steps_late 0 1p
+bcode code 0 v = {chop} > 0.5 ? pwl(v(steps_late) + 0.53, -100, 0, 0, 0, 0.999, 0, 1, 16, 1.999, 16, 2, 1, 2.999, 1, 3, 17, 3.999, 17, 4, 2, 4.999, 2, 5, 18, 5.999, 18, 6, 3, 6.999, 3, 7, 19, 7.999, 19, 8, 4, 8.999, 4, 9, 20, 9.999, 20, 10, 5, 10.999, 5, 11, 21, 11.999, 21, 12, 6, 12.999, 6, 13, 22, 13.999, 22, 14, 7, 14.999, 7, 15, 23, 15.999, 23, 16, 8, 16.999, 8, 17, 24, 17.999, 24, 18, 9, 18.999, 9, 19, 25, 19.999, 25, 20, 10, 20.999, 10, 21, 26, 21.999, 26, 22, 11, 22.999, 11, 23, 27, 23.999, 27, 24, 12, 24.999, 12, 25, 28, 25.999, 28, 26, 13, 26.999, 13, 27, 29, 27.999, 29, 28, 14, 28.999, 14, 29, 30, 29.999, 30, 30, 15, 30.999, 15, 31, 31, 100, 31) : v(steps_late) + 0.53 + {kfix}
 bwi0 wi0_src 0 v = {vdd} * (1 - pwl(v(code), -100, 1, 0, 1, 0.97, 1, 1, 0, 1.97, 0, 2, 1, 2.97, 1, 3, 0, 4.97, 0, 5, 1, 5.97, 1, 6, 0, 10.97, 0, 11, 1, 11.97, 1, 12, 0, 13.97, 0, 14, 1, 14.97, 1, 15, 0, 15.97, 0, 16, 1, 16.97, 1, 17, 0, 17.97, 0, 18, 1, 18.97, 1, 19, 0, 20.97, 0, 21, 1, 21.97, 1, 22, 0, 26.97, 0, 27, 1, 27.97, 1, 28, 0, 29.97, 0, 30, 1, 30.97, 1, 31, 0, 100, 0))
 bwi1 wi1_src 0 v = {vdd} * (1 - pwl(v(code), -100, 1, 0, 1, 1.97, 1, 2, 0, 2.97, 0, 3, 1, 4.97, 1, 5, 0, 6.97, 0, 7, 1, 7.97, 1, 8, 0, 8.97, 0, 9, 1, 9.97, 1, 10, 0, 11.97, 0, 12, 1, 13.97, 1, 14, 0, 14.97, 0, 15, 1, 17.97, 1, 18, 0, 18.97, 0, 19, 1, 20.97, 1, 21, 0, 22.97, 0, 23, 1, 23.97, 1, 24, 0, 24.97, 0, 25, 1, 25.97, 1, 26, 0, 27.97, 0, 28, 1, 29.97, 1, 30, 0, 30.97, 0, 31, 1, 100, 1))
 bwi2 wi2_src 0 v = {vdd} * (1 - pwl(v(code), -100, 1, 0, 1, 2.97, 1, 3, 0, 3.97, 0, 4, 1, 4.97, 1, 5, 0, 5.97, 0, 6, 1, 7.97, 1, 8, 0, 8.97, 0, 9, 1, 10.97, 1, 11, 0, 11.97, 0, 12, 1, 12.97, 1, 13, 0, 13.97, 0, 14, 1, 18.97, 1, 19, 0, 19.97, 0, 20, 1, 20.97, 1, 21, 0, 21.97, 0, 22, 1, 23.97, 1, 24, 0, 24.97, 0, 25, 1, 26.97, 1, 27, 0, 27.97, 0, 28, 1, 28.97, 1, 29, 0, 29.97, 0, 30, 1, 100, 1))

@@ -23,7 +23,7 @@ def square(t, delay, period, duty=0.5, edge=20e-12):
     return VDD * np.maximum(high, fall)
 
 
-def sweep_data(errors_deg=None, swings=None, levels=None, duty_p=0.5, duty_i=0.5, offset_deg=40.0):
+def sweep_data(errors_deg=None, swings=None, levels=None, offset_deg=40.0):
     """A clean 32-code sweep: code k held for 1.75 periods, clk_p at offset + k x 11.25 degrees."""
     errors_deg = np.zeros(32) if errors_deg is None else np.asarray(errors_deg)
     swings = np.full(32, 0.3) if swings is None else np.asarray(swings)
@@ -32,9 +32,9 @@ def sweep_data(errors_deg=None, swings=None, levels=None, duty_p=0.5, duty_i=0.5
     t = np.arange(0, start + 32 * hold, STEP)
     code = np.clip(((t - start) // hold).astype(int), 0, 31)
 
-    data = {"time": t, "v(vdd)": np.full_like(t, VDD), "v(clk_i)": square(t, 0.0, PERIOD, duty_i)}
+    data = {"time": t, "v(vdd)": np.full_like(t, VDD), "v(clk_i)": square(t, 0.0, PERIOD)}
     delay = (offset_deg + 11.25 * code + errors_deg[code]) / 360 * PERIOD
-    data["v(clk_p)"] = square(t - delay, 0.0, PERIOD, duty_p)
+    data["v(clk_p)"] = square(t - delay, 0.0, PERIOD)
     # the interpolator output crosses zero LAG ahead of each clk_p rise
     wave = np.sin(2 * np.pi * (t - delay + LAG) / PERIOD)
     data["v(xdut.ip)"] = levels[code] + swings[code] * wave / 4
@@ -61,34 +61,19 @@ def test_cosine_table():
     assert table[31] == (30, -6)
 
 
-def test_buffer_lag():
-    zeros = np.arange(10) * PERIOD
-    assert post.buffer_lag(zeros, zeros + 0.3e-9, PERIOD) == pytest.approx(0.3e-9)
-    # the median, so one slow edge does not move it
-    lags = np.full(10, 0.3e-9)
-    lags[4] = 1.2e-9
-    assert post.buffer_lag(zeros, zeros + lags, PERIOD) == pytest.approx(0.3e-9)
-    # a clock edge a whole period late is no follower
-    with pytest.raises(cm.MeasureError):
-        post.buffer_lag(zeros, zeros + 2.2e-9, PERIOD)
-    with pytest.raises(cm.MeasureError):
-        post.buffer_lag(zeros, zeros[:0], PERIOD)
-
-
 def test_clean_sweep_has_only_rounding():
     data, end = sweep_data()
-    phases, swings, levels, duties = post.sweep(data, PERIOD, end, VDD)
+    phases, swings, levels = post.sweep(data, PERIOD, end, VDD)
     assert cm.inl_deg(phases) < 0.05
     assert post.spread_db(swings) < 0.01
     assert np.ptp(levels) < 1e-4
-    assert np.all(np.abs(duties - 0.5) < 0.005)
 
 
 def test_one_code_off_by_three_degrees():
     errors = np.zeros(32)
     errors[5] = 3.0
     data, end = sweep_data(errors)
-    phases, _, _, _ = post.sweep(data, PERIOD, end, VDD)
+    phases, _, _ = post.sweep(data, PERIOD, end, VDD)
     # 3 degrees less its share of the mean offset, so a factor of 2 or a sign slip shows
     assert cm.inl_deg(phases) == pytest.approx(3.0 - 3.0 / 32, abs=0.05)
     assert phases[5] - phases[4] == pytest.approx(11.25 + 3.0, abs=0.05)
@@ -101,17 +86,17 @@ def test_swing_and_level_spread_in_either_order():
         levels = np.full(32, 0.9)
         levels[31 - high] = 0.912
         data, end = sweep_data(swings=swings, levels=levels)
-        _, measured, level, _ = post.sweep(data, PERIOD, end, VDD)
+        _, measured, level = post.sweep(data, PERIOD, end, VDD)
         assert post.spread_db(measured) == pytest.approx(20 * math.log10(0.33 / 0.3), abs=0.02)
         assert np.min(measured) == pytest.approx(0.3, rel=0.01)
         assert 1e3 * np.ptp(level) == pytest.approx(12.0, abs=0.2)
 
 
-def test_worst_duty_in_either_order():
+def test_held_duty_in_either_order():
+    t = np.arange(0, 40e-9, STEP)
     for duty_i, duty_p in ((0.52, 0.47), (0.47, 0.52)):
-        data, end = sweep_data(duty_p=duty_p, duty_i=duty_i)
-        _, _, _, duties = post.sweep(data, PERIOD, end, VDD)
-        assert 100 * np.max(np.abs(duties - 0.5)) == pytest.approx(3.0, abs=0.3)
+        data = {"time": t, "v(clk_i)": square(t, 0, 4e-9, duty_i), "v(clk_p)": square(t, 1e-9, 4e-9, duty_p)}
+        assert post.held_duties(data, 40e-9, 4e-9, VDD) == pytest.approx([duty_i, duty_p], abs=0.003)
 
 
 def test_missing_code_fails():
@@ -168,3 +153,49 @@ def test_mismatch_flag():
         post.is_sample({"v(mm)": np.full(5, 0.5)})
     with pytest.raises(KeyError):
         post.is_sample({})
+
+
+def write_raw(path, data):
+    """An ngspice ascii raw file of the vectors in data, time first."""
+    names = ["time"] + [name for name in data if name != "time"]
+    rows = len(data["time"])
+    lines = ["Title: phase test", "Date: none", "Plotname: Transient Analysis", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {rows}", "Variables:"]
+    lines += [f"\t{k}\t{name}\t{'time' if name == 'time' else 'voltage'}" for k, name in enumerate(names)]
+    lines.append("Values:")
+    table = np.column_stack([np.asarray(data[name], dtype=float) for name in names])
+    for k, row in enumerate(table):
+        lines.append(f" {k}\t{row[0]:.12e}")
+        lines.extend(f"\t{value:.12e}" for value in row[1:])
+    path.write_text("\n".join(lines) + "\n")
+
+
+def sample_raw(folder, divide, flag):
+    data, end = sweep_data(offset_deg=40.0 + divide)
+    data["v(mm)"] = np.full_like(data["time"], flag)
+    data["v(ring_phase)"] = data["time"] * 2 / PERIOD
+    keep = slice(None, None, 4)
+    write_raw(folder / f"phase_div{divide}.raw", {name: np.asarray(v)[keep] for name, v in data.items()})
+
+
+def test_sample_run_prints_the_sweeps_alone(tmp_path, capsys):
+    for divide in (2, 8):
+        sample_raw(tmp_path, divide, 1.0)
+    assert post.main([str(tmp_path)]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert sorted(figures) == ["inl_100_deg", "inl_400_deg"]
+    assert float(figures["inl_400_deg"]) < 0.5
+
+
+def test_sample_run_needs_both_sweeps_with_one_flag(tmp_path):
+    sample_raw(tmp_path, 2, 1.0)
+    assert post.main([str(tmp_path)]) != 0
+    sample_raw(tmp_path, 8, 0.0)
+    assert post.main([str(tmp_path)]) != 0
+
+
+def test_corner_run_needs_the_octave_points(tmp_path):
+    for divide in (2, 4, 8):
+        sample_raw(tmp_path, divide, 0.0)
+    # the ring never leaves 800 MHz, so no octave point can be found
+    assert post.main([str(tmp_path)]) != 0
