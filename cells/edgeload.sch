@@ -30,9 +30,9 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 540 -30 0 1 {name=l9 lab=pbias}
+C {lab_pin.sym} 540 -30 0 1 {name=l9 lab=vdd}
 C {lab_pin.sym} 500 0 0 0 {name=l10 lab=pbias}
-C {lab_pin.sym} 540 30 0 1 {name=l11 lab=vdd}
+C {lab_pin.sym} 540 30 0 1 {name=l11 lab=pbias}
 C {lab_pin.sym} 540 0 0 1 {name=l12 lab=vdd}
 T {I driver} 0 100 0 0 0.3 0.3 {}
 T {70 uA, sets the edge swing} 40 150 0 0 0.2 0.2 {}
@@ -165,18 +165,18 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1060 630 0 1 {name=l67 lab=vss}
+C {lab_pin.sym} 1060 630 0 1 {name=l67 lab=f2_i}
 C {lab_pin.sym} 1020 660 0 0 {name=l68 lab=a2_i}
-C {lab_pin.sym} 1060 690 0 1 {name=l69 lab=f2_i}
+C {lab_pin.sym} 1060 690 0 1 {name=l69 lab=vss}
 C {lab_pin.sym} 1060 660 0 1 {name=l70 lab=f2_i}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 660 0 0 {name=M14 L=1 W=4 nf=1 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1320 630 0 1 {name=l71 lab=f2_i}
+C {lab_pin.sym} 1320 630 0 1 {name=l71 lab=vdd}
 C {lab_pin.sym} 1280 660 0 0 {name=l72 lab=pbias}
-C {lab_pin.sym} 1320 690 0 1 {name=l73 lab=vdd}
+C {lab_pin.sym} 1320 690 0 1 {name=l73 lab=f2_i}
 C {lab_pin.sym} 1320 660 0 1 {name=l74 lab=vdd}
 T {third pole, with the interpolator input} 1600 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1560 660 0 0 {name=R3
@@ -339,18 +339,18 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1060 1290 0 1 {name=l140 lab=vss}
+C {lab_pin.sym} 1060 1290 0 1 {name=l140 lab=f2_ib}
 C {lab_pin.sym} 1020 1320 0 0 {name=l141 lab=a2_ib}
-C {lab_pin.sym} 1060 1350 0 1 {name=l142 lab=f2_ib}
+C {lab_pin.sym} 1060 1350 0 1 {name=l142 lab=vss}
 C {lab_pin.sym} 1060 1320 0 1 {name=l143 lab=f2_ib}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 1320 0 0 {name=M24 L=1 W=4 nf=1 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1320 1290 0 1 {name=l144 lab=f2_ib}
+C {lab_pin.sym} 1320 1290 0 1 {name=l144 lab=vdd}
 C {lab_pin.sym} 1280 1320 0 0 {name=l145 lab=pbias}
-C {lab_pin.sym} 1320 1350 0 1 {name=l146 lab=vdd}
+C {lab_pin.sym} 1320 1350 0 1 {name=l146 lab=f2_ib}
 C {lab_pin.sym} 1320 1320 0 1 {name=l147 lab=vdd}
 T {third pole, with the interpolator input} 1600 1250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1560 1320 0 0 {name=R6
@@ -543,18 +543,18 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1060 2170 0 1 {name=l225 lab=vss}
+C {lab_pin.sym} 1060 2170 0 1 {name=l225 lab=f2_q}
 C {lab_pin.sym} 1020 2200 0 0 {name=l226 lab=a2_q}
-C {lab_pin.sym} 1060 2230 0 1 {name=l227 lab=f2_q}
+C {lab_pin.sym} 1060 2230 0 1 {name=l227 lab=vss}
 C {lab_pin.sym} 1060 2200 0 1 {name=l228 lab=f2_q}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 2200 0 0 {name=M37 L=1 W=4 nf=1 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1320 2170 0 1 {name=l229 lab=f2_q}
+C {lab_pin.sym} 1320 2170 0 1 {name=l229 lab=vdd}
 C {lab_pin.sym} 1280 2200 0 0 {name=l230 lab=pbias}
-C {lab_pin.sym} 1320 2230 0 1 {name=l231 lab=vdd}
+C {lab_pin.sym} 1320 2230 0 1 {name=l231 lab=f2_q}
 C {lab_pin.sym} 1320 2200 0 1 {name=l232 lab=vdd}
 T {third pole, with the interpolator input} 1600 2130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1560 2200 0 0 {name=R9
@@ -717,18 +717,18 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1060 2830 0 1 {name=l298 lab=vss}
+C {lab_pin.sym} 1060 2830 0 1 {name=l298 lab=f2_qb}
 C {lab_pin.sym} 1020 2860 0 0 {name=l299 lab=a2_qb}
-C {lab_pin.sym} 1060 2890 0 1 {name=l300 lab=f2_qb}
+C {lab_pin.sym} 1060 2890 0 1 {name=l300 lab=vss}
 C {lab_pin.sym} 1060 2860 0 1 {name=l301 lab=f2_qb}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 2860 0 0 {name=M47 L=1 W=4 nf=1 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1320 2830 0 1 {name=l302 lab=f2_qb}
+C {lab_pin.sym} 1320 2830 0 1 {name=l302 lab=vdd}
 C {lab_pin.sym} 1280 2860 0 0 {name=l303 lab=pbias}
-C {lab_pin.sym} 1320 2890 0 1 {name=l304 lab=vdd}
+C {lab_pin.sym} 1320 2890 0 1 {name=l304 lab=f2_qb}
 C {lab_pin.sym} 1320 2860 0 1 {name=l305 lab=vdd}
 T {third pole, with the interpolator input} 1600 2790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1560 2860 0 0 {name=R12
@@ -797,18 +797,18 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 3270 0 1 {name=l329 lab=load_ab}
+C {lab_pin.sym} 20 3270 0 1 {name=l329 lab=vdd}
 C {lab_pin.sym} -20 3300 0 0 {name=l330 lab=load0}
-C {lab_pin.sym} 20 3330 0 1 {name=l331 lab=vdd}
+C {lab_pin.sym} 20 3330 0 1 {name=l331 lab=load_ab}
 C {lab_pin.sym} 20 3300 0 1 {name=l332 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 260 3300 0 0 {name=M51 L=0.15 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 280 3270 0 1 {name=l333 lab=load_ab}
+C {lab_pin.sym} 280 3270 0 1 {name=l333 lab=vdd}
 C {lab_pin.sym} 240 3300 0 0 {name=l334 lab=load1}
-C {lab_pin.sym} 280 3330 0 1 {name=l335 lab=vdd}
+C {lab_pin.sym} 280 3330 0 1 {name=l335 lab=load_ab}
 C {lab_pin.sym} 280 3300 0 1 {name=l336 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 520 3300 0 0 {name=M52 L=0.15 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -833,9 +833,9 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1060 3270 0 1 {name=l345 lab=load_b}
+C {lab_pin.sym} 1060 3270 0 1 {name=l345 lab=vdd}
 C {lab_pin.sym} 1020 3300 0 0 {name=l346 lab=load_ab}
-C {lab_pin.sym} 1060 3330 0 1 {name=l347 lab=vdd}
+C {lab_pin.sym} 1060 3330 0 1 {name=l347 lab=load_b}
 C {lab_pin.sym} 1060 3300 0 1 {name=l348 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 3300 0 0 {name=M55 L=0.15 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -852,9 +852,9 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1580 3270 0 1 {name=l353 lab=load_a1}
+C {lab_pin.sym} 1580 3270 0 1 {name=l353 lab=vdd}
 C {lab_pin.sym} 1540 3300 0 0 {name=l354 lab=load1}
-C {lab_pin.sym} 1580 3330 0 1 {name=l355 lab=vdd}
+C {lab_pin.sym} 1580 3330 0 1 {name=l355 lab=load_a1}
 C {lab_pin.sym} 1580 3300 0 1 {name=l356 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1820 3300 0 0 {name=M57 L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -870,9 +870,9 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2100 3270 0 1 {name=l361 lab=load_a}
+C {lab_pin.sym} 2100 3270 0 1 {name=l361 lab=vdd}
 C {lab_pin.sym} 2060 3300 0 0 {name=l362 lab=load_a1}
-C {lab_pin.sym} 2100 3330 0 1 {name=l363 lab=vdd}
+C {lab_pin.sym} 2100 3330 0 1 {name=l363 lab=load_a}
 C {lab_pin.sym} 2100 3300 0 1 {name=l364 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 2340 3300 0 0 {name=M59 L=0.15 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
