@@ -90,15 +90,23 @@ def sweep(data, period, t_to, vdd):
     diff = np.asarray(data["v(xdut.ip)"]) - np.asarray(data["v(xdut.ipb)"])
     common = (np.asarray(data["v(xdut.ip)"]) + np.asarray(data["v(xdut.ipb)"])) / 2
 
+    zeros = cm.crossings(t, diff, 0.0, "rise")
+
     phases, swings, levels = [], [], []
     for code in range(32):
         start, end = windows[code][0], min(windows[code][1], t_to)
-        # The code changes a quarter period after a rise of clk_p, so the rise that it
-        # sets is the last one in its window.
-        edges = rises[(rises > start) & (rises <= end)]
+        # The code changes a quarter period after a rising zero crossing of the interpolator
+        # output, so the crossing that it sets is the last one in its window, and clk_p
+        # rises once the buffer has followed it.
+        edges = []
+        for crossing in zeros[(zeros > start) & (zeros <= end)][::-1]:
+            edges = rises[(rises > crossing) & (rises < crossing + 0.75 * period)][:1]
+            if len(edges):
+                break
         if len(edges) == 0:
-            raise cm.MeasureError(f"code {code}: no rising edge of clk_p")
-        phases.append(cm.phase_deg(ref, edges[-1:], period))
+            raise cm.MeasureError(f"code {code}: no rising crossing of the interpolator output "
+                                  "that clk_p follows")
+        phases.append(cm.phase_deg(ref, edges, period))
         swing = window(t, diff, end - period, end)
         swings.append(swing.max() - swing.min())
         levels.append(window(t, common, end - period, end).mean())

@@ -85,19 +85,17 @@ def code_phases(data, period, t_to, vdd):
     result = {key: [] for key in ("sum", "out", "clk", "slope", "delay", "offset")}
     for code in range(32):
         start, end = windows[code][0], min(windows[code][1], t_to)
-        # the last crossings in the window belong to this code; see phase_post.sweep
-        clk_edges = clk[(clk > start) & (clk <= end)][-1:]
-        if len(clk_edges) == 0:
-            raise cm.MeasureError(f"code {code}: no rising edge of clk_p")
-        sum_edges = sum_rises[(sum_rises > start) & (sum_rises <= clk_edges[0])][-1:]
-        out_edges = out_rises[(out_rises > start) & (out_rises <= clk_edges[0])][-1:]
-        if not (len(sum_edges) and len(out_edges)):
+        # the last output crossing in the window belongs to this code; see phase_post.sweep
+        out_edges = out_rises[(out_rises > start) & (out_rises <= end)][-1:]
+        if len(out_edges) == 0:
+            raise cm.MeasureError(f"code {code}: no rising crossing of the output")
+        sum_edges = sum_rises[(sum_rises > out_edges[0] - 0.5 * period) & (sum_rises <= out_edges[0] + 0.25 * period)][-1:]
+        clk_edges = clk[(clk > out_edges[0]) & (clk < out_edges[0] + 0.75 * period)][:1]
+        if not (len(sum_edges) and len(clk_edges)):
             raise cm.MeasureError(f"code {code}: a rising crossing is missing")
         result["sum"].append(cm.phase_deg(ref, sum_edges, period))
         result["out"].append(cm.phase_deg(ref, out_edges, period))
         result["clk"].append(cm.phase_deg(ref, clk_edges, period))
-        if clk_edges[0] - out_edges[0] > 0.75 * period:
-            raise cm.MeasureError(f"code {code}: clk_p does not follow the output crossing")
         result["delay"].append(clk_edges[0] - out_edges[0])
 
         # slope of the sum at its crossing, over 2 % of a period either side

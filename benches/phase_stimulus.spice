@@ -38,13 +38,14 @@ xn out in vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.12 as=0.12 pd=
 xp out in vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 .ends
 
-* code sequence: a count of clk_p rises steps the code about a quarter output period after
-* each rise, where the logic loads a new code, so every code holds one rising edge.
-* With chop = 1 the sequence is 0, 16, 1, 17 and so on, two codes an output period.
+* code sequence: a count of the interpolator output's rising zero crossings steps the code a
+* quarter output period after each, where the logic loads a new code, so every code holds one
+* rising edge of clk_p. With chop = 1 the sequence is 0, 16, 1, 17 and so on, two codes an
+* output period.
 .param tstart=45n tquarter=0.625n chop=0 kfix=0
-* The clipped clk_p charges a capacitor, and only the charge of each rise is kept; the
+* The clipped output charges a capacitor, and only the charge of each rise is kept; the
 * resistor damps the trapezoidal rule's ringing, which would otherwise add to the count.
-bclip clip 0 v = min(max(v(clk_p), 0.3), 1.5)
+bclip clip 0 v = min(max(0.9 + 20 * (v(xdut.ip) - v(xdut.ipb)), 0.3), 1.5)
 cedge clip clip_r 1p
 redge clip_r sense 100
 vsense sense 0 0

@@ -24,19 +24,20 @@ def square(t, delay, period, duty=0.5, edge=20e-12):
 
 
 def sweep_data(errors_deg=None, swings=None, levels=None, offset_deg=40.0):
-    """A clean 32-code sweep: code k held for 1.75 periods, clk_p at offset + k x 11.25 degrees."""
+    """A clean 32-code sweep: code k steps a quarter period after the output crosses zero, clk_p at offset + k x 11.25 degrees."""
     errors_deg = np.zeros(32) if errors_deg is None else np.asarray(errors_deg)
     swings = np.full(32, 0.3) if swings is None else np.asarray(swings)
     levels = np.full(32, 0.9) if levels is None else np.asarray(levels)
-    start, hold = 10e-9, 1.75 * PERIOD
+    start, hold = 10e-9 + ((offset_deg - LAG / PERIOD * 360) / 360 + 0.25) * PERIOD, PERIOD * (1 + 1 / 32)
     t = np.arange(0, start + 32 * hold, STEP)
     code = np.clip(((t - start) // hold).astype(int), 0, 31)
 
     data = {"time": t, "v(vdd)": np.full_like(t, VDD), "v(clk_i)": square(t, 0.0, PERIOD)}
     delay = (offset_deg + 11.25 * code + errors_deg[code]) / 360 * PERIOD
-    data["v(clk_p)"] = square(t - delay, 0.0, PERIOD)
-    # the interpolator output crosses zero LAG ahead of each clk_p rise
+    # clk_p follows the interpolator output's sign LAG later, as the buffer does
     wave = np.sin(2 * np.pi * (t - delay + LAG) / PERIOD)
+    late = np.interp(t - LAG, t, wave)
+    data["v(clk_p)"] = VDD * np.clip(0.5 + late / 0.02, 0, 1)
     data["v(xdut.ip)"] = levels[code] + swings[code] * wave / 4
     data["v(xdut.ipb)"] = levels[code] - swings[code] * wave / 4
     table = post.cosine_table()
@@ -174,7 +175,7 @@ def sample_raw(folder, divide, flag):
     data, end = sweep_data(offset_deg=40.0 + divide)
     data["v(mm)"] = np.full_like(data["time"], flag)
     data["v(ring_phase)"] = data["time"] * 2 / PERIOD
-    keep = slice(None, None, 4)
+    keep = slice(None, None, 2)
     write_raw(folder / f"phase_div{divide}.raw", {name: np.asarray(v)[keep] for name, v in data.items()})
 
 

@@ -69,15 +69,19 @@ def test_edge_outside_run_fails():
 
 
 def sweep_data(sum_errors_deg, buffer_ps):
-    """Codes held 1.75 periods; the sum crosses at k x 11.25 degrees plus an error, clk_p follows."""
+    """The sum crosses at 30 + k x 11.25 degrees plus an error, and the code steps a quarter
+    period after each crossing, as in the bench; clk_p follows by the buffer delay."""
     step = 2e-12
-    start, hold = 5e-9, 1.75 * PERIOD
+    start, hold = 5e-9 + (30 / 360 + 0.25) * PERIOD, PERIOD * (1 + 1 / 32)
     t = np.arange(0, start + 32 * hold, step)
     code = np.clip(((t - start) // hold).astype(int), 0, 31)
     sum_delay = (30 + 11.25 * code + np.asarray(sum_errors_deg)[code]) / 360 * PERIOD
     wave = np.sin(2 * np.pi * (t - sum_delay) / PERIOD)
     clock = lambda delay: VDD * (np.sin(2 * np.pi * (t - delay) / PERIOD) > 0)
-    data = {"time": t, "v(clk_i)": clock(0.0), "v(clk_p)": clock(sum_delay + np.asarray(buffer_ps)[code] * 1e-12)}
+    # clk_p follows each crossing by the buffer delay of the code held at that crossing
+    held = np.clip(((t - 150e-12 - start) // hold).astype(int), 0, 31)
+    late = (30 + 11.25 * held + np.asarray(sum_errors_deg)[held]) / 360 * PERIOD
+    data = {"time": t, "v(clk_i)": clock(0.0), "v(clk_p)": clock(late + np.asarray(buffer_ps)[held] * 1e-12)}
     data["v(xdut.xinterp.sum)"] = 1.2 + 0.05 * wave
     data["v(xdut.xinterp.sumb)"] = 1.2 - 0.05 * wave
     data["v(xdut.ip)"] = 0.9 + 0.3 * wave + 0.004
