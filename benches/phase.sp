@@ -20,9 +20,10 @@ end
 
 * divide 2 sweeps the codes in order and divide 8 in pairs half a period apart (chop),
 * both at the 800 MHz ring; divide 4 holds code 5. Corner runs then hold the last code
-* for 2.5 periods, for the duty cycle, and step the ring to 500, 750 and 1000 MHz.
+* for 2.5 periods, for the duty cycle, and step the ring to 500, 750 and 1000 MHz for
+* 6.5 output periods each, so the coupling capacitors recover from each step.
 compose run_div values 2 8 4
-compose run_settle values 45e-9 60e-9 40e-9
+compose run_settle values 90e-9 100e-9 60e-9
 compose run_chop values 0 1 0
 let run = 0
 while run < runs
@@ -66,9 +67,9 @@ while run < runs
     let t_sweep = t_a
     let t_a = t_a + 2.5 * tout
   end
-  let t_b = t_a + 4.5 * div / 500e6
-  let t_c = t_b + 4.5 * div / 750e6
-  let t_end = t_c + 4.5 * div / 1000e6
+  let t_b = t_a + 6.5 * div / 500e6
+  let t_c = t_b + 6.5 * div / 750e6
+  let t_end = t_c + 6.5 * div / 1000e6
   if sample > 0.5
     let t_a = t_sweep
     let t_end = t_a

@@ -42,7 +42,7 @@ xp out in vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.24 as=0.24 pd=
 * quarter output period after each, where the logic loads a new code, so every code holds one
 * rising edge of clk_p. With chop = 1 the sequence is 0, 16, 1, 17 and so on, two codes an
 * output period.
-.param tstart=45n tquarter=0.625n chop=0 kfix=0
+.param tstart=90n tquarter=0.625n chop=0 kfix=0
 * The clipped output charges a capacitor, and only the charge of each rise is kept; the
 * resistor damps the trapezoidal rule's ringing, which would otherwise add to the count.
 bclip clip 0 v = min(max(0.9 + 20 * (v(xdut.ip) - v(xdut.ipb)), 0.3), 1.5)
