@@ -12,6 +12,7 @@ import clockmeas as cm  # noqa: E402
 DIVIDES = (2, 4, 8)
 OCTAVE_MHZ = (500.0, 750.0, 1000.0)
 SWEEP_DIVIDE = {2: "inl_400_deg", 8: "inl_100_deg"}
+ORDERED_SWEEP = 2
 STEP_DEG = 11.25
 FIGURES = ("inl_100_deg", "inl_400_deg", "swing_var_db", "dc_shift_mv", "octave_gaps", "duty_err_pct")
 
@@ -171,8 +172,10 @@ def measure(folder):
             period = divide / ring
             phases, swings, levels = sweep(data, period, end, vdd)
             figures[SWEEP_DIVIDE[divide]] = cm.inl_deg(phases, STEP_DEG)
-            swing_db.append(spread_db(swings))
-            level_mv.append(1e3 * (levels.max() - levels.min()))
+            # A chopped window holds two codes, so swing and level come from the ordered sweep.
+            if divide == ORDERED_SWEEP:
+                swing_db.append(spread_db(swings))
+                level_mv.append(1e3 * (levels.max() - levels.min()))
             for code, (phase, swing) in enumerate(zip(phases, swings)):
                 print(f"phase: divide {divide} code {code} at {phase:.2f} deg, swing {swing * 1e3:.1f} mV")
 
