@@ -2,43 +2,51 @@ Edge load and interpolator
 ==========================
 
 The shifted clock ``clk_p`` is made from the I and Q outputs of ``iqdiv``.
-``edgeload`` turns each of them into a differential triangle, ``interp`` sums
-the two triangles with signed 5-bit weights, and an ``outbuf`` squares the sum
-up again. ``spice/phase_gen.spice`` joins these with the dividers, the mux and
-the two output buffers.
+``edgeload`` filters each of them into a near-sinusoidal differential edge,
+``interp`` sums the two edges with signed 5-bit weights and amplifies the sum,
+and an ``outbuf`` squares it up again. ``spice/phase_gen.spice`` joins these
+with the dividers, the mux and the two output buffers.
+
+The phase error of a Cartesian interpolator comes mostly from the shape of its
+inputs. With the rounded cosine table, pure sinusoids give 0.57 degrees (the
+rounding alone), a bare triangle 3.8 degrees, and a square through three equal
+poles at 0.7 to 0.8 of the octave's lowest frequency 1.4 to 1.7 degrees over
+the octave (a numerical sum of the ideal waveforms, not a simulation). The
+edge load is built to give that third case in every octave.
 
 Edge load
 ---------
 
-Each channel is a hard-switched NMOS pair with a 50 uA tail, driven by ``i``
-and ``ib`` (or ``q`` and ``qb``). Its drains carry the triangle nodes. Two
-``pfet_01v8_lvt`` loads each supply half the tail, and their gates sit on the
-middle of the bleed resistors between the two nodes, so the resistors set the
-differential time constant and the PMOS gates hold the common mode near 1.1 V.
-The bleed resistors are 56 k each, so the time constant is about 3.5 periods
-at the bottom of every octave.
+Each channel has a hard-switched NMOS pair with a 70 uA tail, driven by ``i``
+and ``ib`` (or ``q`` and ``qb``). Its drains work into 16 k to vdd and a
+capacitor, which is the first pole. An NMOS follower and 36 k into a second
+capacitor make the second pole, and a PMOS follower in its own well and 5.4 k
+into the third capacitor, which includes the interpolator's input, make the
+third. The followers keep the three poles from loading each other, and the
+PMOS follower brings the level back up to about 1.25 V. The square at the
+drains swings 1.1 V differential, and the edge at the output is about 0.2 V
+peak to peak at 1.6 times the octave's lowest frequency.
 
-Every triangle node carries a fixed MIM capacitor and two switched ones. The
-load code picks the capacitance for the octave of the output divide.
+Every pole has a fixed MIM capacitor and two switched ones, chosen by the load
+code for the octave of the output divide. The first two poles sit at about 0.8
+of the lowest frequency of the octave and the third, which carries the
+interpolator's input, at about 0.55 (an AC run of the two cells at balance, tt).
 
 .. list-table::
    :header-rows: 1
 
    * - load1 load0
      - divide
-     - capacitance per node
+     - capacitance at each pole
    * - 01 (00 acts the same)
      - 2
-     - C0
+     - fixed
    * - 10
      - 4
-     - C0 + Ca (about 2 C0)
+     - fixed + a (about twice)
    * - 11
      - 8
-     - C0 + Ca + Cb (about 4 C0)
-
-Since the capacitance and the period both scale by the divide, the triangle
-amplitude is nearly the same in every octave and varies 2:1 across one.
+     - fixed + a + b (about four times)
 
 .. list-table:: Ports of ``edgeload``
    :header-rows: 1
@@ -57,7 +65,7 @@ amplitude is nearly the same in every octave and varies 2:1 across one.
      - 10 uA sourced into the pin
    * - tri_i, tri_ib, tri_q, tri_qb
      - out
-     - differential triangles
+     - differential edges
    * - vdd, vss
      - supply
      -
@@ -65,32 +73,45 @@ amplitude is nearly the same in every octave and varies 2:1 across one.
 Interpolator
 ------------
 
-``interp`` takes the triangles through 0.4 pF MIM capacitors onto its own
-gate bias (``vb``, about 1.0 V, through 110 k). We AC-couple here because a
-leaky integrator with a time constant of several periods turns every DC
-current error into a large DC offset of the triangle. A 1 % mismatch of the
-edge-load PMOS currents would shift one triangle's rising and falling zero
-crossings in opposite directions by several degrees, and a duty error of the
-I or Q clock does the same. After the coupling capacitor a duty error only
-delays that triangle.
+``interp`` takes the edges through 0.4 pF MIM capacitors onto its own gate
+bias (``vb``, about 1.0 V, through 19 k). We AC-couple here because the edge
+load turns every DC error into a large offset against its small edge. A duty
+error of 1 % in I gives 22 mV of differential DC at the edge, almost half of
+its amplitude at the top of an octave, and would move the rising and falling
+crossings of that channel apart by about 50 degrees. After the coupling capacitor a
+duty error only delays that edge. The coupling time constant is about 8 ns, so
+the high-pass corner (20 MHz) is a third of the lowest octave's lowest
+frequency. Its phase lead is the same for I and Q and every code, and it raises
+the third harmonic against the fundamental by under 5 %. The bias chain runs at 40 uA and
+``vb`` carries 1 pF, so the gates' common mode settles within a few tens of
+nanoseconds after power-up.
 
 Each channel has 31 unit cells in binary groups of 1, 2, 4, 8 and 16. A unit
-is an LVT pair with a 10 uA tail and 30 k of source degeneration in each leg,
-so the pair stays linear over the 2:1 amplitude range. The pair always
-conducts, so the load on the coupling capacitors does not change with the
-code. Its drain currents are steered by the magnitude bit either to the
+is an LVT pair with a 10 uA tail and 27 k of source degeneration in each leg,
+so the pair stays linear over the edges' amplitude at 1.6 times the octave's
+lowest frequency, where the phase is measured, and compresses only mildly at
+the bottom of the octave. The pair
+always conducts, so the load on the coupling capacitors does not change with
+the code. Its drain currents are steered by the magnitude bit either to the
 channel's summing lines or to a shared split node, whose two devices feed both
 outputs equally. The sign bit drives a four-device commutator that swaps the
-channel's summing lines onto the two load resistors. The total current into
-the loads is therefore the same for every code, and so is the DC level.
+channel's summing lines onto the two 2.4 k load resistors. The total current
+into the loads is therefore the same for every code, and so is the DC level.
 
 Every group gets its own source resistor in a wider strip (0.35, 0.69, 1.41,
-2.85 and 5.73 um) with its length trimmed so the value scales as 1/m. A small
-MIM capacitor across each source resistor puts a zero near 1.5 GHz, which
-cancels most of the roll-off of the summing and output nodes. LVT source
-followers move the output level from about 1.45 V down to about 0.86 V, where
-``outbuf`` has the least offset (its threshold moves by 15 mV at 0.7 V and
-by 150 mV at 1.34 V).
+2.85 and 5.73 um) with its length trimmed so the value scales as 1/m, because
+the kit's resistor ignores ``mult``. A small MIM capacitor across each source
+resistor puts a zero near 1.5 GHz against the roll-off of the summing nodes.
+
+The sum swings about 0.3 V peak to peak at 400 MHz, too little for
+``outbuf``, whose delay then follows the slope of its input. Two LVT pairs
+lift it, the first with a 100 uA tail and 9 k loads (level near 1.35 V), the
+second with 200 uA and 7 k loads (level near 1.1 V at tt and 0.9 V at ss,
+where the buffer is fastest). Together they give a gain of about 30 at
+400 MHz at tt and 20 at ss (an AC run at balance), enough to limit at 1.6 times
+an octave's lowest frequency and to give well over 400 mV peak to peak at the
+top of the octave. Their delay depends on the amplitude, which is the same for
+every code at one frequency, and on nothing that changes with the code.
 
 .. list-table:: Ports of ``interp``
    :header-rows: 1
@@ -100,7 +121,7 @@ by 150 mV at 1.34 V).
      - use
    * - tri_i, tri_ib, tri_q, tri_qb
      - in
-     - triangles from ``edgeload``
+     - edges from ``edgeload``
    * - wi0 to wi5, wq0 to wq5
      - in
      - weights, bit 5 is the sign (1 for negative), bits 4 to 0 the magnitude
@@ -109,43 +130,119 @@ by 150 mV at 1.34 V).
      - 10 uA sourced into the pin
    * - out, outb
      - out
-     - interpolated differential output to ``outbuf``
+     - amplified differential output to ``outbuf``
    * - vdd, vss
      - supply
      -
 
-The reset code table follows the triangle law. For code k the phase is
-k x 11.25 degrees, and in each quadrant the larger weight is 31 and the smaller
-is 31 times the phase from the larger axis over its distance to the other, so
-code 1 is (31, 4), code 3 is (31, 19) and code 9 is (-4, 31).
+The reset code table is 31 cos and 31 sin of the code's phase, rounded (code 1
+is 30 and 6, code 3 is 26 and 17, code 4 is 22 and 22, code 8 is 0 and 31).
+
+Power
+-----
+
+At tt, with I and Q held balanced, ``edgeload`` draws 0.48 mW and ``interp``
+1.58 mW (a scratch operating-point run with a separate supply for each
+cell, so the switching of the dividers and buffers is not in it). The edge load runs two 70 uA tails and eight 20 uA followers, the
+interpolator 62 units of 10 uA, the two gain stages (100 and 200 uA) and a
+40 uA bias chain. The second gain stage takes the interpolator above the
+1.5 mW of the plan.
 
 Phase bench
 -----------
 
-``benches/phase.sp`` drives ``phase_gen`` from an 800 MHz ring-like clock
-(a phase-driven source through 1 k into four kit inverters each side). There
-is one transient for each divide. The ring first runs at 800 MHz until the
-coupling capacitors have settled, then the 32 codes are stepped every 1.5
-output periods (divides 2 and 8 only), and finally the ring steps to 500, 750
-and 1000 MHz for 3.5 output periods each. ``benches/phase_post.py`` decodes
-the weight bits from the raw file, so it needs no timing from the deck, and
-finds the ring frequency from the phase source. The first 0.4 period after a
-code change is not measured. The swing of a code is the peak-to-peak value of
-``out - outb`` of ``interp`` over the last period it is held, and its level is
-the mean of ``(out + outb) / 2`` over the same period.
+``benches/phase.sp`` drives ``phase_gen`` from an 800 MHz ring-like clock (a
+phase-driven source through 1 k into four kit inverters each side). The
+stimulus, the code sequence and the instance are in
+``benches/phase_stimulus.spice``, which the error-by-source bench shares.
+There is one transient for each divide, and each starts from the operating
+point with ``i``, ``ib``, ``q`` and ``qb`` held at half the supply. The edge
+load's nodes and the coupling capacitors then start at their running common
+mode with no differential charge, so nothing has to charge from zero.
 
-An octave point counts as covered when both outputs swing from below 10 % to
+A sample run (signoff sets ``MC_MM_SWITCH`` to 1, which the deck reads from
+the source ``vmm`` after an operating point) makes only the two code sweeps:
+
+#. Divide by 2 (400 MHz): 90 ns of settling with code 0, then the 32 codes in
+   order.
+#. Divide by 8 (100 MHz): 100 ns of settling, then the codes in pairs half a
+   period apart (0, 16, 1, 17 and so on).
+
+A corner run adds 2.5 output periods with the last code held, where the duty
+cycle of both outputs is measured, and steps the ring to 500, 750 and
+1000 MHz for 4.5 output periods each. It also makes a third run, divide by 4
+with code 5, for its duty and octave points.
+
+The code steps a quarter output period after every rising zero crossing of
+the interpolator's output, as the logic loads a new code in the shifted
+clock's own domain. A count of those crossings (a clipped copy of the output
+charging a capacitor, with only the charge of each rise kept, rounded and
+delayed by an RC) indexes the code table. Every code therefore holds exactly
+one rising edge, 0.75 period after the change, and the sweep needs 33 output
+periods instead of the 48 a fixed 1.5-period hold took. At divide by 8 the
+pairs cut it to 17 periods. A change from code k to k + 16 flips the sum from
+its positive peak to its negative one, and the output then rises a quarter
+period later at the new code's crossing. The 2.5 ns that this leaves at
+100 MHz is ten sum-node time constants. At 400 MHz a quarter period is too
+short, so that sweep stays in order.
+
+``benches/phase_post.py`` decodes the weight bits from the raw file, so it
+needs no timing from the deck. For every code it takes the last rising zero
+crossing of the interpolator output in the code's window and the clk_p edge
+that follows it. Swing and level come from the divide-by-2 sweep only, over
+the last period of each code, because a chopped window holds two codes. An
+octave point counts as covered when both outputs swing from below 10 % to
 above 90 % of vdd and every period of the last three is within 20 % of the
-expected one. We do not hold the exact period or the duty there, because the
-phase of ``clk_p`` is still moving after the ring frequency steps (the
-coupling capacitors settle with about 55 ns). Duty is taken in the two code
-sweeps, where the bench has settled.
+expected one.
+
+Phase error by source
+---------------------
+
+``signoff sim benches/design.toml phase_sources --corner tt`` runs the
+divide-by-2 sweep alone, saves the coupled edges, the sum and the output, and
+``benches/phase_sources.py`` splits the error:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - what it is
+   * - edge_harmonic_deg
+     - the code table applied exactly to the I edge and to itself a quarter period
+       later, so the edge's harmonics and the rounding alone
+   * - edge_inl_deg
+     - the code table applied exactly to the I and Q edges as they are
+   * - iq_amp_err_pct, iq_skew_deg
+     - I/Q amplitude and phase error of the edges' fundamentals
+   * - sum_inl_deg
+     - INL of the summing node's zero crossings
+   * - slope_spread_pct
+     - spread of the summing node's crossing slope over the codes
+   * - gain_inl_deg
+     - INL of the gain stages' output crossings
+   * - clk_inl_deg, buffer_delay_spread_ps
+     - INL of clk_p, and the spread of the buffer's delay over the codes
+   * - out_offset_mv
+     - largest offset of the output over the codes
+
+It was run once, at tt on the design of attempt 2 (one gain stage, before the
+sequencer counted the interpolator's own crossings), and not again on the
+final design for lack of machine time. It gave 1.93 degrees from the edge
+shape alone, 3.21 with the edges as they were (I and Q 3.5 % apart in
+amplitude and 1.06 degrees in skew at code 0, where only I is selected),
+1.73 at the sum, 1.67 after the gain stage and 1.52 at ``clk_p``. The
+crossing slope spread 7.0 % over the codes and the buffer's delay 19.8 ps.
+That the sum comes out better than the edges it is made of is the
+code-dependent loading described under the design failures: the amplitude
+difference between I and Q follows the code, so the exact table applied to
+the edges of code 0 overstates it.
 
 Results
 -------
 
 Figures of ``signoff sim signoff/clockgen.toml phase --corner CORNER --samples 0``
-on the schematics (nominal, no mismatch).
+on the schematics (nominal, no mismatch), and of one mismatch sample
+(``--samples 1``, seed 1) at tt.
 
 .. list-table::
    :header-rows: 1
@@ -155,85 +252,138 @@ on the schematics (nominal, no mismatch).
      - tt
      - ss
      - ff
+     - tt, sample 1
    * - inl_400_deg
      - 4
-     - 8.29
-     - 8.50
-     - 7.85
+     - 1.15
+     - 1.92
+     - 0.94
+     - 4.97
    * - inl_100_deg
      - 4
-     - 3.41
-     - 2.66
-     - 3.82
+     - 1.70
+     - 2.90
+     - 1.27
+     - 3.96
    * - swing_var_db
      - 1.0
-     - 1.80
-     - 1.70
-     - 2.18
+     - 0.47
+     - 0.92
+     - 0.33
+     -
    * - dc_shift_mv
      - 30
-     - 2.4
-     - 3.2
-     - 2.2
+     - 15.2
+     - 16.7
+     - 22.8
+     -
    * - octave_gaps
      - 0
      - 0
-     - 1
      - 0
+     - 0
+     -
    * - duty_err_pct
      - 5
-     - 3.5
-     - 10.2
-     - 6.6
+     - 3.82
+     - 3.05
+     - 4.35
+     -
+   * - cpu_s
+     -
+     - 1484
+     - 1202
+     - 1742
+     - 767
 
-Power at tt with the ring at 800 MHz, divide 2 and code 5 is 0.18 mW in
-``edgeload`` and 1.06 mW in ``interp`` (a scratch copy of the bench with a
-separate supply for each cell, mean over 40 ns after 120 ns).
+The worst duty cycle is that of ``clk_p`` (45.9 % at 400 MHz at ff), and
+``clk_i`` stays within 51.3 %. The sample run was the first of
+``signoff sim signoff/clockgen.toml phase --corner tt --samples 2 -j 1``, whose
+second sample was stopped to free the machine for the crossing corners, so
+the eight-sample rows inl_100 and inl_400 were not run in full. With 4.97
+degrees in one sample the 400 MHz row fails, and the 100 MHz row is within
+0.05 degrees of its limit in that sample.
 
-The eight mismatch samples at tt were not run. One run of the bench took 15
-to 18 minutes on this machine, so the sample set needs about two hours of one
-core. Most of it is the divide-by-8 sweep and the 300 ns the coupling
-capacitors need to settle before it.
+The error of sample 1 at 400 MHz is mostly one cycle over the 32 codes
+(2.5 degrees peak), which is what a DC offset at the interpolator's pairs
+does after the coupling capacitors: the offsets of the I and Q units add to
+the sum in proportion to the weights, so the offset turns with the code. The
+edge at the pairs is about 0.1 V differential at 1.6 times the octave's
+lowest frequency, so 4 mV of offset is 2.5 degrees. A larger edge at the
+gates, larger unit pairs (the 1 by 0.5 um LVT pairs), or the later
+calibration would reduce it.
 
-Open misses
------------
+CPU
+---
 
-Phase error at 400 MHz
-   The zero crossings of the interpolator's own differential output are
-   within 1.6 degrees of the ideal steps (tt, divide 2, dev run of the sweep
-   before ``outbuf``), but ``clk_p`` is 8.3 degrees off. ``outbuf`` is built
-   for full-swing inputs. With about 70 mV of differential swing its delay
-   depends on the input slope, which changes 2:1 over the codes under the
-   triangle law (31 s at code 0 and 62 s at code 4), and the error has exactly
-   that pattern: codes at 45 degrees come out 8 degrees early. The error is a
-   time, so it is a third as large in degrees at 100 MHz (3.4). The same
-   effect, seen as a threshold shift, is what made us move the output level.
+The CPU times above are from ``cpu_s`` of the same runs, on a machine shared
+with other simulations. A corner run takes 20 to 29 CPU minutes and a sample
+run 13, against targets of 5 and 1.5, and the ff run comes within a minute of
+signoff's 30-minute limit for one run. A time point costs about 16 ms with
+about 450 transistors, and the 800 MHz ring's edges set the step (about
+80 accepted points a nanosecond under ``reltol=1e-4``). The sample run holds
+450 ns of simulation: 90 and 100 ns of settling, 85 ns for the ordered sweep
+and 175 ns for the chopped one. The targets need both a stiffer tail mirror
+in ``interp`` (halving the settling) and a run that simulates fewer time
+points per nanosecond; we found no way to the second that keeps the bench's
+clock chain.
 
-   Attempts, all at tt on the divide-by-2 sweep:
+Design attempts on the phase rows
+---------------------------------
 
-   1. Followers to 0.86 V and a 25 % larger load (the design above): 8.3
-      degrees.
-   2. Edge load at 70 uA instead of 50 uA, so the interpolator swings 40 %
-      more: 7.2 degrees, and the swing spread grew to 1.9 dB because the
-      pairs compress.
-   3. Less high-frequency boost (1.5 fF instead of 3.5 fF per unit across the
-      source resistors): 8.0 degrees and 1.9 dB.
+All runs are of the schematics, at the corner given, with the phase bench in the
+form of its time (dev copies of the deck in a scratch folder for one divide).
 
-   At ss the same limit costs an octave point and the duty. With the ring at
-   1000 MHz and divide 2 the interpolator output swings about 35 mV each way
-   and ``clk_p`` stays high, and at 400 MHz its duty is 59 to 60 %. At ff the
-   duty of ``clk_p`` is 6.6 % off at 400 MHz.
+.. list-table::
+   :header-rows: 1
 
-   A limiter made for small inputs (a fast gain stage that keeps its delay
-   independent of slope) between ``interp`` and the ``clk_p`` buffer is the
-   fix we would try next. More swing alone costs power in proportion.
-
-Swing spread
-   The pp swing at the 45 degree codes is 23 % above that at code 0 (1.8 dB).
-   Summing the measured coupled triangles by the ideal weights already gives
-   0.86 dB, from the rounded triangle corners and the bleed curvature. The
-   interpolator adds about as much again. Attempts 2 and 3 above did not
-   reduce it.
+   * - attempt
+     - change
+     - corner
+     - inl_400 / inl_100 (deg)
+     - swing (dB), level (mV), duty (%)
+     - octave points failing
+   * - 0
+     - first loop: triangle edges, triangle-law table, no gain stage
+     - tt, ss, ff
+     - 8.3 / 3.4 nominal, 22.7 / 16.4 worst of 8 samples at tt
+     - 1.80, 2.4, 3.5 at tt; 10.2 % duty at ss
+     - 1 at ss
+   * - 1
+     - three switched poles behind a steered driver (0.76, 0.69 and 0.67 of
+       the octave's lowest frequency), rounded cosine table, 40 k
+       degeneration, one gain stage (200 uA, 6 k), codes held 1.75 periods
+     - tt, divide 2 only
+     - 2.97 / not run
+     - 0.84, 11, 6.3
+     - divide 2 at 1000 MHz (0.30 V peak to peak at the buffer)
+   * - 2
+     - poles at 0.8, 27 k degeneration, 2.4 k sum loads, gain stage 9 k,
+       40 uA gate bias chain, codes stepped from the clk_p count
+     - tt; ss
+     - tt 1.52 / 2.10 (chopped); ss 31 (the count double-stepped, see below)
+     - tt 0.87, 13.6, 2.4
+     - ss: divide 2 at 750 and 1000 MHz
+   * - 3
+     - two gain stages (100 uA 9 k, 200 uA 9 k), codes counted from the
+       interpolator output
+     - ss, divide 2 only
+     - 4.62 / not run (the buffer's delay still drifting, see below)
+     - 1.76, 29, 2.7
+     - divide 2 at 750 and 1000 MHz
+   * - 4
+     - second stage at 7 k, 90 and 100 ns of settling
+     - tt; ss, divide 2 only
+     - tt 1.15; ss 1.94
+     - tt 0.47, 15, 3.8; ss 0.92, 17, 3.5
+     - tt 1000 MHz, ss 750 and 1000 MHz: a crossing lost after each ring
+       frequency step, while the octave points lasted 4.5 periods
+   * - 5
+     - octave points 6.5 periods long (the design of attempt 4)
+     - tt, ss, ff
+     - see Results
+     - see Results
+     - see Results
 
 Design failures
 ---------------
@@ -242,27 +392,67 @@ The kit resistor ignores ``mult``
    With ``mult=16`` on ``res_high_po`` the simulated value stays that of one
    resistor, while ``mult`` on a MOSFET does scale. The first cut used
    ``mult`` for the group resistors, so the large groups were almost
-   undegenerated. The swing at code 0 was a third of the estimate and the sum
-   was distorted. Every group now has its own strip width and length.
+   undegenerated. Every group now has its own strip width and length.
 
 Split tails put capacitance on the degeneration
-   The first unit had a resistor between the two sources and two half tails.
-   The tail drains then sit on the degeneration nodes, and the gain rose by
-   10 % from 0.5 to 1.5 GHz with a delay that changed with frequency. A single
-   tail on the common node fixed this, at the cost of 0.15 V of headroom.
+   A resistor between the two sources with two half tails put the tail drains
+   on the degeneration nodes, and the gain rose by 10 % from 0.5 to 1.5 GHz. A
+   single tail on the common node fixed this.
 
-The output level was wrong for ``outbuf``
-   With the loads alone the output sat at 1.34 V and ``clk_p`` never toggled
-   (tt, divide 2, ``outbuf`` threshold 155 mV off at that level). The LVT
-   followers fixed it.
+The buffer turned slope into delay
+   The first loop fed ``outbuf`` about 70 mV from the interpolator, and the
+   triangle law changed the crossing slope 2:1 over the codes. The buffer's
+   slope-dependent delay and its offset gave 8.3 degrees at 400 MHz nominal and
+   22.7 degrees in the worst mismatch sample. The edges are now near-sinusoidal,
+   the cosine table holds the slope within about 10 %, and the gain stages give
+   the buffer over 1 V peak to peak.
 
-The weight sources extrapolated
-   A behavioural ``pwl()`` of the code index keeps the slope of its last
-   segment beyond the last point, so every code after a bit's last change got
-   a wrong bit. Each table now ends with a flat point at index 100.
+The interpolator input loads the third pole
+   With the coupling capacitor's bias resistor at 19 k, the capacitor is
+   nearly a short at the edge frequencies, so the third pole sees the bias
+   resistor and most of the gate load. The first sizes put that pole at 0.34
+   of the octave's lowest frequency. The third resistor went from 20 k to
+   5.4 k (measured with an AC run at balance, see the attempts).
+
+A slow coupling constant hides a start-up kick
+   The first loop's coupling took 44 ns, and the bench spent 250 to 300 ns
+   charging it before each sweep. With the coupling at 8 ns and the edges
+   starting balanced, the edges settle in a few periods. What then sets the
+   settling is the interpolator's tail mirror: the 62 unit tails and the gain
+   stages put about 4 pF on the mirror's gate, which its 10 uA diode drives
+   with a time constant of about 25 ns. The running bias differs slightly from
+   the operating point, the output level drifts by up to 100 mV at ss, and the
+   buffer's delay follows it. The bench waits 90 ns (100 ns at divide by 8).
+   A stiffer mirror gate would halve that time.
+
+A ring frequency step loses a crossing
+   The bench steps the ring frequency between octave points. The half period
+   in which the step falls leaves a net area in the square drive, the coupling
+   capacitors turn it into an offset of about a fifth of the top-of-octave
+   amplitude, and one or two crossings are lost before it decays. Each octave
+   point now lasts 6.5 output periods and is judged on its last three. A ring
+   in the loop changes frequency over microseconds and never steps.
+
+The code count must follow the interpolator, not the buffer
+   The first sequencer counted clk_p and changed the code a quarter period
+   later. At ss the buffer's delay reached a quarter period, the change came
+   at the sum's falling crossing, the output pulsed twice and the count
+   stepped twice. It now counts the interpolator output's own crossings. Two
+   faults on the way: the count's capacitor first shared its charge with the
+   delay capacitor, so every rise counted a half, and a bare capacitor driven
+   through ``ddt`` rang under the trapezoidal rule and added counts. An XSPICE
+   counter counted correctly but its events cut the time step and doubled the
+   run time.
+
+Code-dependent edge loading
+   With code 0 the I edge at the interpolator input is 4 to 9 % larger than
+   the Q edge at 400 MHz, and the other way round with code 8 (AC runs at
+   balance with both channels driven). Holding the selected pairs' drains still
+   with cascodes did not change it, and clamping the sum made it 6 %, so the
+   cause is not the sum's swing. Its share of the phase error is in the
+   error-by-source figures (edge_inl_deg against edge_harmonic_deg).
 
 Mismatch switch in the deck
    A deck line ``.param mc_mm_switch=1`` makes signoff refuse every run
-   without samples (``signoff sim ... --corner ss`` stops with "asks for
-   statistical models"). The line is left out, and signoff sets
-   ``MC_MM_SWITCH=1`` itself in each sample run.
+   without samples. The deck reads ``MC_MM_SWITCH`` through a source and never
+   sets it.
