@@ -146,7 +146,7 @@ At tt, with I and Q held balanced, ``edgeload`` draws 0.48 mW and ``interp``
 cell, so the switching of the dividers and buffers is not in it). The edge load runs two 70 uA tails and eight 20 uA followers, the
 interpolator 62 units of 10 uA, the two gain stages (100 and 200 uA) and a
 40 uA bias chain. The second gain stage takes the interpolator above the
-1.5 mW of the plan.
+1.5 mW that the architecture (section Blocks) gives it.
 
 Phase bench
 -----------
