@@ -12,21 +12,17 @@ import clockmeas as cm  # noqa: E402
 DIVIDES = (2, 4, 8)
 OCTAVE_MHZ = (500.0, 750.0, 1000.0)
 SWEEP_DIVIDE = {2: "inl_400_deg", 8: "inl_100_deg"}
+ORDERED_SWEEP = 2
 STEP_DEG = 11.25
+FIGURES = ("inl_100_deg", "inl_400_deg", "swing_var_db", "dc_shift_mv", "octave_gaps", "duty_err_pct")
 
 
-def triangle_law():
-    """Reset code table: (wi, wq) for codes 0 to 31, sign and magnitude."""
+def cosine_table():
+    """Reset code table: (wi, wq) for codes 0 to 31, 31 cos and 31 sin rounded."""
     table = []
     for code in range(32):
-        phase = code * STEP_DEG
-        quadrant, rest = divmod(phase, 90.0)
-        if rest <= 45.0:
-            major, minor = 31, int(round(31 * rest / (90.0 - rest)))
-        else:
-            major, minor = int(round(31 * (90.0 - rest) / rest)), 31
-        wi, wq = [(major, minor), (-minor, major), (-major, -minor), (minor, -major)][int(quadrant)]
-        table.append((wi, wq))
+        phase = math.radians(code * STEP_DEG)
+        table.append((int(round(31 * math.cos(phase))), int(round(31 * math.sin(phase)))))
     return table
 
 
@@ -37,7 +33,7 @@ def decode_codes(data, vdd):
         bits = [np.asarray(data[f"v(w{channel}{k})"]) > vdd / 2 for k in range(6)]
         magnitude = sum(bits[k].astype(int) << k for k in range(5))
         weights.append(np.where(bits[5], -magnitude, magnitude))
-    lookup = {pair: code for code, pair in enumerate(triangle_law())}
+    lookup = {pair: code for code, pair in enumerate(cosine_table())}
     return np.array([lookup.get((int(a), int(b)), -1) for a, b in zip(*weights)])
 
 
@@ -83,43 +79,39 @@ def window(t, v, t_from, t_to):
 
 
 def sweep(data, period, t_to, vdd):
-    """Phase, swing, level and duty for every code held before t_to."""
+    """Phase, swing and level for every code held before t_to."""
     t = np.asarray(data["time"])
     windows = code_windows(t, decode_codes(data, vdd))
     missing = [code for code in range(32) if code not in windows or windows[code][0] >= t_to]
     if missing:
         raise cm.MeasureError(f"codes {missing} never held in the sweep")
 
-    level = vdd / 2
-    clk_i, clk_p = np.asarray(data["v(clk_i)"]), np.asarray(data["v(clk_p)"])
-    ref = cm.crossings(t, clk_i, level, "rise")
-    rises = cm.crossings(t, clk_p, level, "rise")
-    falls = cm.crossings(t, clk_p, level, "fall")
+    ref = cm.crossings(t, np.asarray(data["v(clk_i)"]), vdd / 2, "rise")
+    rises = cm.crossings(t, np.asarray(data["v(clk_p)"]), vdd / 2, "rise")
     diff = np.asarray(data["v(xdut.ip)"]) - np.asarray(data["v(xdut.ipb)"])
     common = (np.asarray(data["v(xdut.ip)"]) + np.asarray(data["v(xdut.ipb)"])) / 2
 
-    # Code 0 is also held while the bench settles, so every window is cut to the usual hold.
-    hold = np.median([windows[code][1] - windows[code][0] for code in range(1, 31)])
-    phases, swings, levels, duties = [], [], [], []
+    zeros = cm.crossings(t, diff, 0.0, "rise")
+
+    phases, swings, levels = [], [], []
     for code in range(32):
-        end = min(windows[code][1], t_to)
-        start = max(windows[code][0], end - hold)
-        # The first 0.4 period after a code change is left for settling.
-        edges = rises[(rises >= start + 0.4 * period) & (rises <= end)]
+        start, end = windows[code][0], min(windows[code][1], t_to)
+        # The code changes a quarter period after a rising zero crossing of the interpolator
+        # output, so the crossing that it sets is the last one in its window, and clk_p
+        # rises once the buffer has followed it.
+        edges = []
+        for crossing in zeros[(zeros > start) & (zeros <= end)][::-1]:
+            edges = rises[(rises > crossing) & (rises < crossing + 0.75 * period)][:1]
+            if len(edges):
+                break
         if len(edges) == 0:
-            raise cm.MeasureError(f"code {code}: no rising edge of clk_p")
+            raise cm.MeasureError(f"code {code}: no rising crossing of the interpolator output "
+                                  "that clk_p follows")
         phases.append(cm.phase_deg(ref, edges, period))
-        # Duty only where the whole high phase lies inside the code.
-        after = falls[falls > edges[0]]
-        if len(after) and after[0] <= end:
-            duties.append((after[0] - edges[0]) / period)
         swing = window(t, diff, end - period, end)
         swings.append(swing.max() - swing.min())
         levels.append(window(t, common, end - period, end).mean())
-    if len(duties) < 8:
-        raise cm.MeasureError(f"only {len(duties)} codes hold a whole high phase of clk_p")
-    duties.append(cm.duty(t, clk_i, level, windows[0][1] - hold, min(windows[31][1], t_to)))
-    return np.array(phases), np.array(swings), np.array(levels), np.array(duties)
+    return np.array(phases), np.array(swings), np.array(levels)
 
 
 def octave_point(data, start, end, period, vdd):
@@ -131,13 +123,17 @@ def octave_point(data, start, end, period, vdd):
         rises = cm.crossings(t, v, vdd / 2, "rise")
         rises = rises[(rises >= t_from) & (rises <= end)]
         part = window(t, v, t_from, end)
-        # The phase of clk_p still drifts after the ring frequency steps, so a period
-        # is only checked for a missing or extra pulse, not for its exact length.
         if len(rises) < 3 or np.any(np.abs(np.diff(rises) / period - 1) > 0.2):
             return False
         if part.min() > 0.1 * vdd or part.max() < 0.9 * vdd:
             return False
     return True
+
+
+def held_duties(data, end, period, vdd):
+    """Duty cycles of clk_i and clk_p over the two periods before end, with the code held."""
+    t = np.asarray(data["time"])
+    return [cm.duty(t, np.asarray(data[name]), vdd / 2, end - 2.2 * period, end) for name in ("v(clk_i)", "v(clk_p)")]
 
 
 def spread_db(swings):
@@ -147,12 +143,26 @@ def spread_db(swings):
     return 20 * math.log10(swings.max() / swings.min())
 
 
+def is_sample(data):
+    """A mismatch sample run, from the deck's copy of MC_MM_SWITCH."""
+    flag = np.asarray(data["v(mm)"], dtype=float)
+    if not np.all(np.isfinite(flag)) or np.any((flag > 0.01) & (flag < 0.99)):
+        raise cm.MeasureError("the mismatch flag is neither 0 nor 1")
+    return bool(flag[0] > 0.5)
+
+
 def measure(folder):
     figures = {}
     gaps = 0
     swing_db, level_mv, duty_err = [], [], []
+    first = cm.read_raw(os.path.join(folder, "phase_div2.raw"))
+    sample = is_sample(first)
     for divide in DIVIDES:
-        data = cm.read_raw(os.path.join(folder, f"phase_div{divide}.raw"))
+        if sample and divide not in SWEEP_DIVIDE:
+            continue
+        data = first if divide == 2 else cm.read_raw(os.path.join(folder, f"phase_div{divide}.raw"))
+        if is_sample(data) != sample:
+            raise cm.MeasureError(f"phase_div{divide}.raw has another mismatch flag")
         t = np.asarray(data["time"])
         vdd = float(np.median(data["v(vdd)"]))
         segments = ring_segments(t, data["v(ring_phase)"])
@@ -160,14 +170,22 @@ def measure(folder):
         if divide in SWEEP_DIVIDE:
             start, end, ring = segments[0]
             period = divide / ring
-            phases, swings, levels, duties = sweep(data, period, end, vdd)
+            phases, swings, levels = sweep(data, period, end, vdd)
             figures[SWEEP_DIVIDE[divide]] = cm.inl_deg(phases, STEP_DEG)
-            swing_db.append(spread_db(swings))
-            level_mv.append(1e3 * (levels.max() - levels.min()))
-            duty_err.extend(np.abs(duties - 0.5) * 100)
+            # A chopped window holds two codes, so swing and level come from the ordered sweep.
+            if divide == ORDERED_SWEEP:
+                swing_db.append(spread_db(swings))
+                level_mv.append(1e3 * (levels.max() - levels.min()))
             for code, (phase, swing) in enumerate(zip(phases, swings)):
                 print(f"phase: divide {divide} code {code} at {phase:.2f} deg, swing {swing * 1e3:.1f} mV")
 
+        if sample:
+            continue
+        start, end, ring = segments[0]
+        duties = held_duties(data, end, divide / ring, vdd)
+        print(f"phase: divide {divide} ring {ring / 1e6:.0f} MHz, duty {100 * duties[0]:.1f} % (clk_i), "
+              f"{100 * duties[1]:.1f} % (clk_p)")
+        duty_err.extend(100 * abs(value - 0.5) for value in duties)
         for target in OCTAVE_MHZ:
             found = [s for s in segments if abs(s[2] / 1e6 - target) < 0.01 * target]
             if not found:
@@ -177,6 +195,8 @@ def measure(folder):
             print(f"phase: divide {divide} ring {target:.0f} MHz {'toggles' if ok else 'fails'}")
             gaps += 0 if ok else 1
 
+    if sample:
+        return figures
     figures["swing_var_db"] = max(swing_db)
     figures["dc_shift_mv"] = max(level_mv)
     figures["octave_gaps"] = gaps
@@ -192,8 +212,9 @@ def main(argv=None):
         return 2
     try:
         figures = measure(folder)
-        for name in ("inl_100_deg", "inl_400_deg", "swing_var_db", "dc_shift_mv", "octave_gaps", "duty_err_pct"):
-            cm.print_figure(name, figures[name])
+        for name in FIGURES:
+            if name in figures:
+                cm.print_figure(name, figures[name])
     except (cm.MeasureError, OSError, KeyError) as error:
         print(f"phase_post: {error}", file=sys.stderr)
         return 1
