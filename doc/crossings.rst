@@ -1,0 +1,84 @@
+Crossing corners
+================
+
+The sign-off corners pair slow devices with the hot end and the low supply, and fast devices with
+the cold end and the high supply. The specification's ranges also allow the crossings below, so we
+ran each block's shortest bench once at each of them, outside CI, with ``signoff sim
+benches/crossings.toml BENCH --corner CORNER`` (``make crossings`` runs them all). The corners are
+defined in ``benches/crossings.toml``.
+
+======================  =========  ======  =====  ==========
+corner                  devices    supply  temp   R and C
+======================  =========  ======  =====  ==========
+ss_cold                 ss         1.71 V  -40 C  high
+ff_hot_low              ff         1.71 V  125 C  low
+ss_low_rc               ss         1.71 V  125 C  low
+ff_high_rc              ff         1.89 V  -40 C  high
+======================  =========  ======  =====  ==========
+
+All figures are from the schematics with estimated wire loads, run on 2026-12-20.
+
+Bias, detector and pump
+-----------------------
+
+The bias block works at every crossing: icp is 8.88, 10.18, 10.88 and 9.20 uA in the order of the
+table above, and a forced vctrl settles within 308 ns, well inside the 48 reference cycles the
+sequencer waits.
+
+The first run of the pump bench failed at ss_cold. Its down switch and the replica amplifier's
+switch could not turn on with their sources near 1 V at -40 C, so up and down differed by 199 %.
+Both switches and the amplifier's loads are now low-threshold devices, and the detector's reset
+delay, 335 ps at ss_cold against the plan's 150 to 300 ps, was centred. After the mend
+(doc/notes/pfd_cp.rst):
+
+==================  =======  ==========  =========  ==========
+figure              ss_cold  ff_hot_low  ss_low_rc  ff_high_rc
+==================  =======  ==========  =========  ==========
+reset_delay_ps      266      200         252        186
+up_dn_skew_ps       3.4      7.6         4.9        5.1
+up/down mismatch %  0.80     2.41        1.22       0.47
+offset_ps           22       35          40         21
+==================  =======  ==========  =========  ==========
+
+Ring and divider
+----------------
+
+==================  =======  ==========  =========  ==========
+figure              ss_cold  ff_hot_low  ss_low_rc  ff_high_rc
+==================  =======  ==========  =========  ==========
+f_low_mhz           166.0    326.3       281.2      228.3
+f_high_mhz          1803.8   1830.2      1623.8     2190.4
+overlap_min_pct     37.5     26.2        24.4       30.1
+unreachable_steps   0        0           0          0
+drift_margin_pct    5.89     1.37        3.57       3.69
+gain_drift_pct      -27.5    -35.6       -35.5      -28.3
+fbdiv ratio_errors  24       0           0          not run
+==================  =======  ==========  =========  ==========
+
+The ring holds its rows at every crossing. The divider divided 18 and 19 wrongly at ff_hot_low with
+the first 2/3 cell, because leakage lifted the nodes that the cell leaves floating low. Weak
+keepers mended it, and the case is kept as the project row divider_hot_low. At ss_cold the
+divider's run is not clean: band 0 at 1833 MHz gave no feedback edge, and band 15 was judged not
+started because the bench's probe was too short. The probe is longer now, and that corner has not
+been run again. The fast band's failure matches the one at ff (doc/notes/fbdiv.rst) and is listed.
+
+Phase generator
+---------------
+
+==================  =======  ==========  =========  ==========
+figure              ss_cold  ff_hot_low  ss_low_rc  ff_high_rc
+==================  =======  ==========  =========  ==========
+inl_400_deg         4.56     1.29        2.35       not run
+inl_100_deg         none     1.56        1.62       not run
+swing_var_db        0.24     0.53        0.41       not run
+dc_shift_mv         8.3      15.5        22.0       not run
+octave_gaps         1        0           0          not run
+duty_err_pct        9.9      1.54        3.91       not run
+==================  =======  ==========  =========  ==========
+
+At ss_cold the output buffer's delay is 1.02 ns, 0.41 of a period at 400 MHz, and clk_p sits at
+59.9 % duty. In the 100 MHz sweep clk_p stays high after the first code pair, so no inl_100 figure
+comes out, and the bench's post script stopped; the figures in that column were read from its raw
+files with the post script's own functions. The buffer needs a faster receiver at slow devices
+and -40 C. The ff_high_rc run was not made for lack of machine time. Both are listed on
+signoff/pending.
