@@ -7,23 +7,26 @@ at any of 32 phases in 11.25 degree steps. It runs from one 1.8 V supply (1.71 t
 125 C in SKY130.
 
 Every figure below names its source. In this release every analog figure comes from the schematics
-with junction areas and estimated wire loads. Nothing is drawn yet, so there is no extracted
-figure, and the model and the logic are not built.
+with junction areas and estimated wire loads, and the loop's cold start, bandwidth and jitter come
+from the real-number model around the synthesisable logic, with its parameters measured on those
+schematics at the same corner. Nothing is drawn yet, so there is no extracted figure.
 
 Operation
 ---------
 
-The detector (``pfd``) is a tri-state detector with a reset delay of about 220 ps, which removes the
-dead zone. The pump (``cp``) steers its up and down currents between vctrl and a dump node that a
+The detector (``pfd``) is a tri-state detector with a reset delay of about 210 ps, which removes the
+dead zone. Its ``rst`` input, driven by the sequencer, holds both flip-flops clear until the loop
+closes. The pump (``cp``) steers its up and down currents between vctrl and a dump node that a
 follower holds at vctrl, and a replica sets the down current equal to the up current. Its 6-bit
-code spans 11.5 to 100 uA in steps under 6.4 %, and code 27 gives 31 uA, the reset value. The
+code spans 11.5 to 100 uA at tt in steps under 6.4 %, and code 27 gives 31 uA, the reset value. The
 filter (``lpf``) is R = 16 k, C1 = 33 pF, C2 = 1.8 pF, R3 = 10 k and C3 = 0.45 pF of MIM plus the
 ring's input. Its force switches drive the pump node and the C1 plate together to 0.50, 0.85 or
 1.20 V while the sequencer calibrates.
 
 The ring (``vco``) has three pseudo-differential stages of lvt inverters on a supply node fed by a
-PMOS mirror. About three quarters of its current is fixed, from the bias block, and the rest comes
-from a degenerated V-to-I on vtune, so every band tunes by a similar fraction of its frequency. A
+PMOS mirror. Part of its current is fixed, from the bias block, and the rest comes from a
+degenerated V-to-I on vtune, so every band tunes by a similar fraction of its frequency, 40 to 60 %
+over 0.45 to 1.25 V, enough to hold a band chosen at one temperature extreme at the other. A
 binary bank of MIM capacitors on every stage sets 16 bands, band 0 fastest. The buffer
 (``vcobuf``) turns the ring's swing into full-swing complementary clocks for the feedback divider
 and the phase generator.
@@ -32,9 +35,37 @@ The feedback divider (``fbdiv``) is four TSPC 2/3 cells with range extension, so
 31, and a retiming flop clocked by the ring, so the chain's delay drops out of fb. The phase
 generator (``phase_gen``) has two pre-divider stages, a 3:1 differential clock mux and the last
 divide-by-two (``iqdiv``), whose master and slave give I and Q. An edge load (``edgeload``) turns I
-and Q into triangles in a switched capacitor chosen by the output divide, and the interpolator
-(``interp``) adds them with sign and 5-bit magnitude weights. Two output buffers (``outbuf``) with
+and Q into near-sinusoidal edges, a steered triangle followed by two more poles, all switched by the
+output divide, and the interpolator (``interp``) adds them with sign and 5-bit magnitude weights
+from a rounded cosine table, then lifts the sum through two gain stages. Two output buffers (``outbuf``) with
 glitch-free gates drive the I clock and the shifted clock into 150 fF each.
+
+Calibration and lock
+--------------------
+
+The logic (``rtl/``, clocked by the reference) starts the ring at vmid with the divider at 8, finds
+the band by a binary search on 32-cycle counts, recounts the last band and the next over 80 cycles
+and keeps the nearer, trims the pump code from two 128-cycle counts at vctrl forced to 0.50 and
+1.20 V, closes the loop and declares lock after 128 cycles of zero accumulated count error. Both
+outputs stay low until lock. doc/logic.rst has the sequence, the registers and the ports.
+
+.. image:: plots/lock_reset_tt.png
+   :width: 480
+
+The plot is the model's cold start at tt with N = 16 (``make``, which runs ``signoff sim
+benches/design.toml reset --corner tt``), from block measurements on the schematics.
+
+Phase noise
+-----------
+
+.. image:: plots/phase_noise_ss.png
+   :width: 480
+
+Phase noise at the oscillator by source at ss, 800 MHz (model bench at ss, an estimate from
+``.noise`` at the ring's bias points through its impulse sensitivity function, with the pump,
+filter, divider and reference sources shaped by the loop). It was drawn from the first ring's
+model bench run. The ring's own current bias dominates, and the jitter row is not met
+(doc/notes/noise.rst).
 
 Ports
 -----
@@ -48,6 +79,9 @@ Ports
    * - ref
      - in
      - 50 MHz reference
+   * - pfd_rst
+     - in
+     - holds the detector's flip-flops clear until the loop closes
    * - cal
      - in
      - runs the force ladder while the sequencer calibrates
@@ -87,8 +121,9 @@ Results
 
 The sign-off rows, with every corner, are in the project's README, made by ``signoff run
 signoff/clockgen.toml`` on the schematics. The block figures below come from the design benches,
-each run by ``signoff sim signoff/clockgen.toml BENCH --corner C`` on the schematics. These benches
-carry no rows yet.
+each run by ``signoff sim benches/design.toml BENCH --corner C`` on the schematics on 2026-12-20
+(the detector and pump after their mend for the crossings, doc/notes/pfd_cp.rst). These benches
+carry no rows and run outside the sign-off run.
 
 .. list-table::
    :header-rows: 1
@@ -100,29 +135,29 @@ carry no rows yet.
      - ff
    * - detector reset delay (ps)
      - pfd
-     - 217
-     - 284
-     - 162
+     - 212
+     - 282
+     - 159
    * - detector up to dn skew (ps)
      - pfd
-     - 4.0
-     - 3.5
+     - 5.9
      - 5.1
-   * - pump current at code 0 and 63 (uA)
+     - 5.1
+   * - pump current at code 0 and 63, fed by the bias cell (uA)
      - pump
-     - 11.5, 100.0
-     - 11.0, 94.6
-     - 13.0, 114.5
+     - 11.45, 99.85
+     - 9.85, 84.9
+     - 13.54, 119.6
    * - largest pump code step (%)
      - pump
-     - 6.4
-     - 6.4
-     - 6.4
+     - 6.39
+     - 6.37
+     - 6.42
    * - pump up to down mismatch over vctrl 0.45 to 1.25 V (%)
      - pump
-     - 0.59
-     - 1.17
-     - 0.50
+     - 0.68
+     - 1.52
+     - 0.44
    * - bias currents (uA)
      - bias
      - 10.0
@@ -140,33 +175,35 @@ carry no rows yet.
      - 160
    * - ring tuning per band, least (%)
      - vco
-     - 28.7
-     - 26.3
-     - 28.5
-   * - local against secant gain, worst (%)
+     - 59.6
+     - 51.6
+     - 61.2
+   * - local against secant gain, worst (%, plan 10)
      - vco
-     - 5.3
-     - 9.0
-     - 5.7
-   * - ring power near 800 MHz (mW)
+     - 14.6
+     - 27.9
+     - 14.3
+   * - band 0 and band 15 at vctrl 0.85 V (MHz)
      - vco
-     - 4.80
-     - 3.23
-     - 7.43
+     - 1628, 345
+     - 1290, 257
+     - 2040, 475
    * - I to Q skew at 400 MHz, nominal (ps)
      - outdiv
      - 0.51
      - 0.69
      - 0.28
-   * - feedback divider power at 800 MHz, N = 16 (mW)
+   * - feedback divider power at 800 MHz (mW)
      - fbdiv
-     - 0.31
-     - 0.29
-     - 0.34
+     - 0.41
+     - 0.38
+     - not measured
 
-The ring's gain near 800 MHz is 270 MHz/V at tt (loop bench, tuning probe), above the 200 MHz/V of
-the plan, so the reset pump code gives a wider loop than the nominal 1.6 MHz until the gain trim
-sets the pump current. The I to Q skew over eight mismatch samples at tt was 1.42 ps rms for the
+The ring, the detector and the pump figures are from the designs of this release (doc/notes/vco.rst,
+doc/notes/pfd_cp.rst); the bias, output divider and divider power figures are from earlier runs of
+their benches. The re-centred ring's gain near 800 MHz is 490 to 550 MHz/V at tt, more than twice
+the 200 MHz/V of the plan, so the reset pump code gives a wider loop than the nominal 1.6 MHz until
+the gain trim sets the pump current near its least code. The I to Q skew over eight mismatch samples at tt was 1.42 ps rms for the
 last divider alone, from a hand run of the outdiv deck that is not part of sign-off.
 
 Plots
@@ -174,4 +211,9 @@ Plots
 
 .. image:: plots/tuning_tt.png
 
+The ring's tuning at tt (``vco`` bench, schematic).
+
 .. image:: plots/lock_tt.png
+
+The settling run at tt from a 2 ns phase step (``loop`` bench, detector, pump, filter and bias on
+transistors, ring and divider behavioural), drawn by ``make typical`` from the first loop's run.
