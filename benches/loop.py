@@ -341,10 +341,10 @@ def ripple_spur_dbc(time_axis, vtune, t_from, t_to, kvco, f_ref=F_REF):
 def first_full_cycle(edges):
     """Index of the feedback edge after which every open-loop cycle is a whole reference period.
 
-    The divider starts with one or two short cycles whose number depends on the corner.
+    The divider starts with a short or a long cycle or two, depending on the corner.
     """
-    short = np.nonzero(np.diff(edges) < 0.75 / F_REF)[0]
-    start = int(short[-1]) + 1 if len(short) else 0
+    irregular = np.nonzero(np.abs(np.diff(edges) * F_REF - 1) > 0.25)[0]
+    start = int(irregular[-1]) + 1 if len(irregular) else 0
     if len(edges) - start < 3:
         raise LoopError(f"fewer than two whole cycles in the open loop's feedback edges: {edges}")
     return start

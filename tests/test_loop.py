@@ -155,6 +155,8 @@ def test_first_full_cycle_after_short_ones():
     # an extra early edge and a short cycle, as at ff
     assert loop.first_full_cycle(np.array([2.2, 18.3, 28.3, 48.3, 68.4]) * 1e-9) == 2
     assert loop.first_full_cycle(np.array([8.0, 28.0, 48.0]) * 1e-9) == 0
+    # a long first cycle, as at ff with the re-centred ring
+    assert loop.first_full_cycle(np.array([2.2, 40.4, 60.4, 80.4]) * 1e-9) == 1
 
 
 def test_first_full_cycle_too_few_edges_fails():

@@ -116,3 +116,16 @@ The settling run keeps the behavioural ring's edges digital up to the divider (`
 only fb is an analog clock, it runs 3.5 us (the loop is within 50 ps of its final phase after
 1.2 us at tt and 1.4 us at ss), and its time step is 50 ps. The ten-cycle and open-loop runs keep
 25 ps. The whole IP's power run is made at tt alone and lasts 0.2 us.
+
+Long first cycle at ff
+----------------------
+
+With the re-centred ring the divider's first cycle at ff is long, not short: in the open-loop run
+the feedback edges fall at 2.2, 40.4, 60.4 and 80.4 ns. The ten-cycle check skipped only short
+start-up cycles, so it counted the 38 ns cycle as one of the ten and read 30 ring edges there, and
+the sign-off run of 2026-12-20 gave locked = 0 at ff while every later window held 16. The check
+now starts after the last start-up cycle that is more than a quarter of a reference period away
+from 20 ns, long or short. A rerun of the loop bench alone at ff with that change (``signoff sim
+signoff/clockgen.toml loop --corner ff``, schematic, 2026-12-20) gave locked = 1, 16 ring edges in
+each of the ten cycles, a static phase error of 4.2 ps, a spur of -73.0 dBc and a model error of
+11.1 %, in 18.3 CPU minutes.
