@@ -16,6 +16,8 @@ import clockmeas as cm  # noqa: E402
 import fit  # noqa: E402
 import model as blocks  # noqa: E402
 
+bits = blocks.bits
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 F_REF = 50e6
@@ -57,11 +59,6 @@ class LoopError(RuntimeError):
     pass
 
 
-def bits(value, width, vdd_node="vdd", vss_node="0"):
-    """Control bits, least significant first, as supply nodes."""
-    return " ".join(vdd_node if value >> bit & 1 else vss_node for bit in range(width))
-
-
 def preamble(title):
     return "\n".join([
         f"* {title}",
@@ -100,17 +97,6 @@ def detector_reset(release):
 def release_time(*first_edges):
     """A nanosecond before the detector's first input edge, so neither flop starts set."""
     return max(min(first_edges) - 1e-9, 0.2e-9)
-
-
-def ring_lines(band_nodes, vtune_source):
-    # ring, buffer and its two loads: the feedback divider and the phase generator's first stage
-    return "\n".join([
-        vtune_source,
-        f"xvco vtune {band_nodes} ivco ring ringb vdd 0 vco",
-        "xbuf ring ringb ck ckb vdd 0 vcobuf",
-        f"xdiv ck {bits(N, 5)} fb vdd 0 fbdiv",
-        "xload ck ckb 0 loadq loadqb vdd 0 div2",
-    ])
 
 
 class Runner:
