@@ -53,7 +53,10 @@ $(VENV)/ready:
 
 test: netlists $(VENV)/ready
 	python3 -m pytest -q tests
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	status=0; for config in $(CONFIGS); do \
+		signoff run $$config || status=1; \
+		python3 benches/cpu_total.py build/signoff/$$(basename $$config .toml) || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build

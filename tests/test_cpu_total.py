@@ -1,0 +1,67 @@
+import pathlib
+import sys
+
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
+import cpu_total  # noqa: E402
+
+
+def write(folder, path, text):
+    log = folder / path / "run.log"
+    log.parent.mkdir(parents=True)
+    log.write_text(text)
+
+
+def test_known_total(tmp_path):
+    write(tmp_path, "spec/vco/tt", "f_low_mhz = 250\ncpu_s = 120\n")
+    write(tmp_path, "spec/vco/ss", "cpu_s = 60.0\n")
+    write(tmp_path, "spec/phase/tt_sample_1", "cpu_s = 30\n")
+    write(tmp_path, "faults/vco_long/spec/vco/tt", "settle_cpu_s = 999\ncpu_s = 90\n")
+    groups, total, missing = cpu_total.summary(cpu_total.collect(tmp_path))
+    assert groups == {"spec/vco": 3.0, "spec/phase": 0.5, "faults/vco_long": 1.5}
+    assert total == pytest.approx(5.0)
+    assert missing == []
+
+
+def test_last_line_is_the_bench_total(tmp_path):
+    write(tmp_path, "spec/loop/tt", "cpu_s = 10\ncpu_s = 600\n")
+    assert cpu_total.summary(cpu_total.collect(tmp_path))[1] == pytest.approx(10.0)
+
+
+def test_run_without_cpu_is_listed_not_zero(tmp_path):
+    write(tmp_path, "spec/vco/tt", "cpu_s = 60\n")
+    write(tmp_path, "spec/fbdiv/ff", "ERROR: divider power not measured\n")
+    groups, total, missing = cpu_total.summary(cpu_total.collect(tmp_path))
+    assert missing == ["spec/fbdiv/ff"]
+    assert total == pytest.approx(1.0)
+
+
+def test_main_says_at_least_when_a_run_is_unknown(tmp_path, capsys):
+    write(tmp_path, "spec/fbdiv/ff", "no figures\n")
+    write(tmp_path, "spec/vco/tt", "cpu_s = 60\n")
+    assert cpu_total.main([str(tmp_path)]) == 0
+    assert "at least, 1 runs printed no CPU time" in capsys.readouterr().out
+
+
+def test_over_budget_is_said(tmp_path, capsys):
+    write(tmp_path, "spec/phase/tt", "cpu_s = 9060\n")
+    cpu_total.main([str(tmp_path)])
+    assert "151.0 (over the 150" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("text", ["cpu_s = fast\n", "cpu_s = -3\n"])
+def test_garbled_cpu_fails(tmp_path, text):
+    write(tmp_path, "spec/vco/tt", text)
+    with pytest.raises(cpu_total.CpuTotalError):
+        cpu_total.collect(tmp_path)
+
+
+def test_missing_folder_fails(tmp_path):
+    with pytest.raises(cpu_total.CpuTotalError):
+        cpu_total.collect(tmp_path / "absent")
+
+
+def test_empty_folder_fails(tmp_path):
+    with pytest.raises(cpu_total.CpuTotalError):
+        cpu_total.collect(tmp_path)
