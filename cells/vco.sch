@@ -5,10 +5,21 @@ V {}
 S {}
 E {}
 T {vring decoupling, 0.8 pF} 1860 2720 0 0 0.2 0.2 {}
+T {timer current, about ivco / 16} 60 2980 0 0 0.2 0.2 {}
+T {timer mirror} 420 2980 0 0 0.2 0.2 {}
+T {timer source into CT} 780 2980 0 0 0.2 0.2 {}
+T {timer, 1.8 pF, about 3 us to the inverter's trip at tt} 1140 2980 0 0 0.2 0.2 {}
+T {en high until CT charges} 1500 2980 0 0 0.2 0.2 {}
+T {long L limits the crowbar current on the slow ramp} 1860 2980 0 0 0.2 0.2 {}
+T {RF bypass, about 1 k, so the mirror gate settles with the bias at power-up} 2220 2980 0 0 0.2 0.2 {}
+T {The 50 kHz low-pass takes about 26 us to bring the fixed part within 1 % at ss, far longer than the sequencer's start-up step.} 60 3160 0 0 0.2 0.2 {}
+T {MBY shorts RF from power-up until CT reaches the inverter's trip, and stays off after that, so restarts never disturb the filter.} 60 3185 0 0 0.2 0.2 {}
+T {mirror gate low-pass, about 320 k at tt} 2220 2720 0 0 0.2 0.2 {}
+T {8.2 pF plus about 2 pF of MBM gate, 50 kHz with RF} 2580 2720 0 0 0.2 0.2 {}
 T {ring supply, 11 x the reference, about 2.7 mA at vctrl 0.85} 1500 2720 0 0 0.2 0.2 {}
 T {mirror input, lvt for headroom at ss} 1140 2720 0 0 0.2 0.2 {}
-T {fixed part, 11 x ivco, sets how far a band tunes} 780 2720 0 0 0.2 0.2 {}
-T {ivco termination, L 1 for matching} 420 2720 0 0 0.2 0.2 {}
+T {fixed part, 11 x ivco, sets how far a band tunes; 8/4 for flicker, its own noise is not filtered} 780 2720 0 0 0.2 0.2 {}
+T {ivco termination, 8/4 for 16 x less flicker power than 2/1} 420 2720 0 0 0.2 0.2 {}
 T {degeneration, 2.3 k sets the tuning gain} 60 2720 0 0 0.2 0.2 {}
 T {V-to-I, wide lvt in weak inversion keeps gm R high at vctrl 0.5} 2580 2460 0 0 0.2 0.2 {}
 T {wire load estimate} 2220 2460 0 0 0.2 0.2 {}
@@ -518,7 +529,7 @@ C {sky130_fd_pr/res_high_po_1p41.sym} 0 2800 0 0 {name=RV L=10 model=res_high_po
 C {lab_pin.sym} 0 2770 0 1 {name=l259 lab=sv}
 C {lab_pin.sym} 0 2830 0 1 {name=l260 lab=vss}
 C {lab_pin.sym} -20 2800 0 0 {name=l261 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 360 2800 0 0 {name=MB L=1 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 360 2800 0 0 {name=MB L=4 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -526,14 +537,14 @@ C {lab_pin.sym} 380 2770 0 1 {name=l262 lab=ivco}
 C {lab_pin.sym} 380 2830 0 1 {name=l263 lab=vss}
 C {lab_pin.sym} 380 2800 0 1 {name=l264 lab=vss}
 C {lab_pin.sym} 340 2800 0 0 {name=l265 lab=ivco}
-C {sky130_fd_pr/nfet_01v8.sym} 720 2800 0 0 {name=MBM L=1 W=2 nf=1 mult=11
+C {sky130_fd_pr/nfet_01v8.sym} 720 2800 0 0 {name=MBM L=4 W=8 nf=1 mult=11
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 2770 0 1 {name=l266 lab=pd}
 C {lab_pin.sym} 740 2830 0 1 {name=l267 lab=vss}
 C {lab_pin.sym} 740 2800 0 1 {name=l268 lab=vss}
-C {lab_pin.sym} 700 2800 0 0 {name=l269 lab=ivco}
+C {lab_pin.sym} 700 2800 0 0 {name=l269 lab=ivf}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 2800 0 0 {name=MPD L=0.5 W=80 nf=16 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -553,6 +564,64 @@ C {lab_pin.sym} 1420 2800 0 0 {name=l277 lab=pd}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 2800 0 0 {name=CDEC model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1800 2770 0 1 {name=l278 lab=vring}
 C {lab_pin.sym} 1800 2830 0 1 {name=l279 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2160 2800 0 0 {name=RF L=300 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 2160 2770 0 1 {name=l280 lab=ivco}
+C {lab_pin.sym} 2160 2830 0 1 {name=l281 lab=ivf}
+C {lab_pin.sym} 2140 2800 0 0 {name=l282 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2520 2800 0 0 {name=CF model=cap_mim_m3_1 W=64 L=64 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2520 2770 0 1 {name=l283 lab=ivf}
+C {lab_pin.sym} 2520 2830 0 1 {name=l284 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 3060 0 0 {name=MSC L=4 W=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 3030 0 1 {name=l285 lab=sup}
+C {lab_pin.sym} 20 3090 0 1 {name=l286 lab=vss}
+C {lab_pin.sym} 20 3060 0 1 {name=l287 lab=vss}
+C {lab_pin.sym} -20 3060 0 0 {name=l288 lab=ivco}
+C {sky130_fd_pr/pfet_01v8.sym} 360 3060 0 0 {name=MSP L=4 W=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 380 3030 0 1 {name=l289 lab=vdd}
+C {lab_pin.sym} 380 3090 0 1 {name=l290 lab=sup}
+C {lab_pin.sym} 380 3060 0 1 {name=l291 lab=vdd}
+C {lab_pin.sym} 340 3060 0 0 {name=l292 lab=sup}
+C {sky130_fd_pr/pfet_01v8.sym} 720 3060 0 0 {name=MST L=4 W=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 740 3030 0 1 {name=l293 lab=vdd}
+C {lab_pin.sym} 740 3090 0 1 {name=l294 lab=tm}
+C {lab_pin.sym} 740 3060 0 1 {name=l295 lab=vdd}
+C {lab_pin.sym} 700 3060 0 0 {name=l296 lab=sup}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 3060 0 0 {name=CT model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1080 3030 0 1 {name=l297 lab=tm}
+C {lab_pin.sym} 1080 3090 0 1 {name=l298 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1440 3060 0 0 {name=MEP L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1460 3030 0 1 {name=l299 lab=vdd}
+C {lab_pin.sym} 1460 3090 0 1 {name=l300 lab=en}
+C {lab_pin.sym} 1460 3060 0 1 {name=l301 lab=vdd}
+C {lab_pin.sym} 1420 3060 0 0 {name=l302 lab=tm}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 3060 0 0 {name=MEN L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 3030 0 1 {name=l303 lab=en}
+C {lab_pin.sym} 1820 3090 0 1 {name=l304 lab=vss}
+C {lab_pin.sym} 1820 3060 0 1 {name=l305 lab=vss}
+C {lab_pin.sym} 1780 3060 0 0 {name=l306 lab=tm}
+C {sky130_fd_pr/nfet_01v8.sym} 2160 3060 0 0 {name=MBY L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2180 3030 0 1 {name=l307 lab=ivco}
+C {lab_pin.sym} 2180 3090 0 1 {name=l308 lab=ivf}
+C {lab_pin.sym} 2180 3060 0 1 {name=l309 lab=vss}
+C {lab_pin.sym} 2140 3060 0 0 {name=l310 lab=en}
 C {ipin.sym} -400 0 0 0 {name=p1 lab=vctrl}
 C {ipin.sym} -400 40 0 0 {name=p2 lab=band0}
 C {ipin.sym} -400 80 0 0 {name=p3 lab=band1}

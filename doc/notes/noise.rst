@@ -90,9 +90,10 @@ cycle, and its flicker part through the square of the mean:
 The factor 2 stands for the ring's other half (``ckb``, ``b1``, ``b2``), which
 repeats the same cycle half a period later.
 
-The ring's current comes from the bias block's ``ivco`` through a mirror of 15
-and a PMOS mirror of 12 into ``vring``, with the V-to-I stage in parallel. Noise
-in that chain changes the ring's frequency directly. A further ``.noise`` gives
+The ring's current comes from the bias block's ``ivco`` through an NMOS mirror
+of 11, whose gate is low-passed at about 50 kHz, and a PMOS mirror of 11 into
+``vring``, with the V-to-I stage in parallel. Noise in that chain changes the
+ring's frequency directly. A further ``.noise`` gives
 the current into ``vring`` from devices that drive no ring node (a weighted sum
 of all six ring node currents finds those that do), and refers it to vctrl
 through the chain's own gain, so it enters as S_v Kvco^2 / f^2. We checked this

@@ -5,8 +5,9 @@ The ring is three pseudo-differential stages of lvt inverters (N 16/0.3, P
 32/0.35) with cross-coupled inverters at 0.19 of their size between the two
 halves. The pull-ups sit on a supply node (vring) fed by a PMOS mirror at 11
 times a reference current, and vring carries 0.8 pF of MIM decoupling. The
-reference current is a fixed part (11 times ivco) plus a V-to-I, a wide
-nfet_01v8_lvt with 2.3 k of res_high_po in its source. About 45 % of the ring
+reference current is a fixed part (11 times ivco, through a mirror whose gate
+is low-passed at about 50 kHz) plus a V-to-I, a wide nfet_01v8_lvt with 2.3 k
+of res_high_po in its source. About 45 % of the ring
 current at vctrl 0.85 V is the fixed part, because a degenerated NMOS conducts
 almost nothing at 0.45 V and alone would tune a band by a factor of three or
 more. Every ring node carries a binary bank of cap_mim_m3_1 units (4.8 um
@@ -88,6 +89,57 @@ What is still wrong:
   current of about 12 uA at N = 16, at the bottom of the pump's range.
 - Each selectable band loses 27 to 32 % of its gain from -40 to 125 C
   (``drift.rst``).
+
+Low-pass on the mirror gate
+---------------------------
+
+Almost all of the ring's phase noise came from the fixed part of its current
+(``noise.rst``). The ``ivco`` diode, the bias block's output devices and the
+11-times mirror reach vring through two mirrors with no filtering, so their
+flicker noise modulates the frequency directly. The mirror gate (``ivf``) is
+now fed from the ``ivco`` diode through RF (res_high_po_0p35, 300 um, about
+320 k at tt) and held by CF (cap_mim_m3_1, 64 by 64 um, 8.2 pF) plus about
+2 pF of mirror gate, which puts the corner near 50 kHz. The ``ivco`` diode MB
+and the mirror MBM grew from W/L 2/1 to 8/4 at the same ratio, which cuts their
+flicker power by 16, because MBM's own noise is not filtered. The V-to-I feeds
+the PMOS mirror directly, so the tuning path has no new pole and the loop is
+unchanged.
+
+The low-pass brings a start-up hazard. With the bias already up and ``ivf``
+at 0 V, RF and CF alone bring the fixed part to within 1 % of its value only
+after 26 us at ss (20 us at tt, 16 us at ff), while the sequencer gives the
+bias and ring 1 us before the band search starts. A short timer therefore
+shorts RF at power-up. MSC, MSP and MST copy about ivco / 16 into CT (1.8 pF),
+and while CT is below the trip of the MEP/MEN inverter, ``en`` holds MBY on
+(about 1 k). Once CT has charged, MBY stays off for as long as the supply
+stays up, so a restart of the sequence never disturbs the filter. The figures
+below come from a scratch deck holding the bias block and the ring's bias
+branch (MV, RV, MB, MBM, RF, CF, the timer and the PMOS mirror into a 400 ohm
+stand-in for the ring), with vdd ramped from 0 V:
+
+==========================  ========  ========  ========  ========
+event, time from vdd at 0   ss, 1 us  ss, 10 us ff, 1 us  ff, 10 us
+                            ramp      ramp      ramp      ramp
+==========================  ========  ========  ========  ========
+ivco reaches 0.5 V          3.9 us    11.0 us   3.0 us    10.3 us
+fixed part within 1 %       5.1 us    12.2 us   3.6 us    10.9 us
+fixed part within 0.2 %     5.4 us    12.5 us   3.7 us    11.0 us
+MBY opens (en at vdd / 2)   8.3 us    15.4 us   5.1 us    12.4 us
+==========================  ========  ========  ========  ========
+
+The fixed part follows ``ivco`` within about 1.5 us, and MBY opens 1.4 to 3 us
+after that, so the bias block's own start-up (about 3 to 4 us from a fast ramp)
+is still the longer wait. Note that a supply ramp slower than the timer
+(about 3 to 4 us after ``ivco`` appears) leaves the last part of the ramp to
+RF and CF, and the fixed part then lags ``ivco`` by RF CF times its slope.
+
+A band step leaves the filter alone, because ``pd`` and the mirror gate do not
+move with the load on vring. From band 7 to band 8 at ss and vctrl 0.85 V
+(scratch transient of the ``vco`` bench's slice, all four band bits switching
+at once) the period settled within 0.1 % in 6 ns, far inside the 8 reference
+cycles that the band search waits, and vring and ``pd`` moved by under 1 mV.
+When MBY opens, its charge moves the fixed part by 0.03 % (ss, 1 us ramp),
+which RF and CF then remove.
 
 Pull-up with no model at L = 0.3 um
 -----------------------------------
