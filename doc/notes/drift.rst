@@ -41,14 +41,18 @@ Schematic with wire load estimates, ``signoff sim signoff/clockgen.toml drift
 =======  ================  ================  ==============  ==========
 corner   drift_margin_pct  gain_drift_pct    selectable      CPU
 =======  ================  ================  ==============  ==========
-tt       5.48 (band 4)     -30.0             bands 2 to 9    96 s
-ss       5.89 (band 2)     -27.5             bands 1 to 6    89 s
-ff       2.64 (band 6)     -31.4             bands 4 to 14   109 s
+tt       5.51 (band 4)     -29.7             bands 2 to 9    108 s
+ss       5.10 (band 2)     -27.2             bands 1 to 6    93 s
+ff       2.76 (band 6)     -31.0             bands 4 to 14   123 s
 =======  ================  ================  ==============  ==========
 
+These runs are of the ring with the low-pass on its mirror gate (``vco.rst``).
+Before it, the same bench gave 5.48, 5.89 and 2.64 % and -30.0, -27.5 and
+-31.4 %. The larger mirror devices moved band 2 at ss by under 1 %.
+
 The row band_hold_drift is met at every corner, and at the four crossing
-corners of ``benches/crossings.toml`` (``vco.rst``, 1.37 % at the least, at
-ff_hot_low). The first ring gave -10.0,
+corners of ``benches/crossings.toml`` on the ring before the low-pass
+(``vco.rst``, 1.37 % at the least, at ff_hot_low). The first ring gave -10.0,
 -4.1 and -13.6 % on the older form of this bench, which judged a fixed set of
 bands (0, 1, 4, 7, 10 and 14) whether a target could pick them or not.
 
@@ -88,16 +92,88 @@ the same amount when hot and the margin did not improve. At ff it changed
 little, because the current rose only 7 % from -40 to 125 C. It is not in the
 ring.
 
-Gain drift is not met
+
+Gain over temperature
 ---------------------
 
-Every selectable band loses 27 to 32 % of its secant gain from -40 to 125 C,
-against about 15 % that the bandwidth over temperature needs. Two things add
-up. The V-to-I's slope is 1/R, and res_high_po rises by about 9 % over the
-range. The ring's frequency per unit of current falls by about 20 % from
-cold to hot at a fixed vring, more in the fast bands than in the slow ones,
-which we take to be the crossbar current of the lvt inverters growing as the
-thresholds fall. A current that rises with temperature fixes the frequency
-at 0.85 V but not the slope. Holding the gain needs a V-to-I whose slope
-rises by about 25 % from cold to hot, for example a transconductor biased by
-a PTAT current, and that is not built. The figure stands on the pending list.
+Every selectable band loses 27 to 31 % of its secant gain (0.50 to 1.20 V)
+from -40 to 125 C, against about 15 % that the bandwidth over temperature
+needs (project row ring_gain_drift). A scratch transient of band 3 at ss
+(the drift bench's slice, 30 ns a point) shows where it goes:
+
+=====================================  ========  ========  ======
+band 3 at ss, vctrl 0.50 to 1.20 V     -40 C     125 C     change
+=====================================  ========  ========  ======
+rise of the ring's supply current      1.66 mA   1.56 mA   -6 %
+rise of the frequency                  426 MHz   319 MHz   -25 %
+frequency per current                  256       205       -20 %
+(MHz/mA)
+=====================================  ========  ========  ======
+
+The current loses 6 % because the res_high_po degeneration rises with
+temperature (2514, 2581 and 2726 ohm at -40, 27 and 125 C at tt). The larger
+part is the ring itself, whose frequency per unit of current falls by 20 %.
+A current that rises with temperature moves the frequency at 0.85 V but not
+the slope, so holding the gain within 15 % needs a V-to-I whose slope rises by
+about 15 to 20 % from cold to hot.
+
+Attempts
+~~~~~~~~
+
+Each attempt swapped a scratch copy of the ``vco`` netlist into the decks of
+``signoff sim signoff/clockgen.toml drift --corner C`` (the runs with the
+low-pass above) and ran them again, once a corner. The last column compares
+each selectable band's secant gain at the corner's own temperature (125 C at
+ss, -40 C at ff) with the ring as it is.
+
+==============================  =====================  =====================  ===============
+change                          gain_drift_pct         drift_margin_pct       gain against
+                                tt / ss / ff           tt / ss / ff           now, ss / ff
+==============================  =====================  =====================  ===============
+none (the cell)                 -29.7 / -27.2 / -31.0  5.51 / 5.10 / 2.76
+1. degeneration in              -25.9 / -23.9 / -27.5  7.75 / 7.93 / 4.84     +2 / -1 %
+res_xhigh_po_5p73, L 7.27 um
+(2.59 k at tt)
+2. as 1 with the kit model's    -3.7 / +6.9 / -9.1     9.10 / 2.88 / 13.43    +15 to +19 /
+temperature coefficients                                                      -12 %
+entered by hand
+3. cross-coupling 2/4 um        -28.1 / -25.0 / -31.1  6.63 / 11.33 / 3.43    +6 to +9 /
+instead of 3/6 um                                                             +4 to +6 %
+4. 30 % res_high_po (L 2.15     -11.4 / -11.3 / -16.3  13.48 / 7.48 / 10.57   +10 to +14 /
+um), 70 % as 2                                                                -9 %
+==============================  =====================  =====================  ===============
+
+Attempt 1 came out nearly flat over temperature because ngspice ignores the
+temperature coefficients of res_xhigh_po's body. The kit writes that
+resistance as an expression of the voltage across it, which ngspice turns into
+a behavioural resistor, and the model's tc1 (-1.47e-3 less 5e-7 times the sheet
+resistance, about -2.5e-3 per K) and tc2 are lost. In a scratch deck at tt the
+kit device read 2592, 2594 and 2584 ohm at -40, 27 and 125 C. Its gain in
+attempt 1 only shows what a flat resistor does.
+
+Attempt 2 puts a plain resistor with the model's own coefficients in place of
+the kit device, to show what that device would do if the simulator kept them.
+It overshoots at ss and moves the gain at the corner's own temperature by up
+to 19 %, more than the loop now being fitted to the present Kvco allows.
+Attempt 4 keeps 30 % of the degeneration in res_high_po, which brings the
+gain change to 11 to 16 % with every gain within 14 % of now, and band 0 at
+ss still reaches 1341 MHz at 0.85 V and 125 C (band 15 at ff 468 MHz at 125
+C).
+
+Attempt 3 weakens the cross-coupled inverters, whose crowbar current we
+suspected for the ring's own 20 %. It gains 2 to 4 points at tt and ss and
+none at ff, and lifts every gain by 4 to 9 %, so the cross-coupling is not the
+main cause.
+
+What it would take
+~~~~~~~~~~~~~~~~~~
+
+A degeneration of about 70 % res_xhigh_po and 30 % res_high_po would bring the
+gain change to 11 to 16 % (attempt 4) if the kit device has the coefficients
+of its model.
+It can't be judged in our simulation, because the drift bench would see a
+flat resistor, so the cell keeps res_high_po. Either a simulation that keeps
+the body's coefficients (or a measured coefficient of the device entered into
+the netlist by the kit) or a transconductor biased from a PTAT current, whose
+slope rises by 15 to 20 % from -40 to 125 C, is needed. The figure stays on
+the pending list.

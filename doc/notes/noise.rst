@@ -129,78 +129,79 @@ Results at ss
 
 The figures below come from the model bench,
 ``signoff sim signoff/clockgen.toml model --corner ss``, with the project's
-Python packages on the path as ``make`` sets them. They are estimates from the
-model with ring sensitivities and noise from the schematic. The bench called
+Python packages on the path as ``make`` sets them, on the ring with the
+low-pass on its mirror gate (next section). They are estimates from the model
+with ring sensitivities and noise from the schematic. The bench called
 ``jitter_budget`` with the logic's own choice at N = 16: band 2, vctrl
-0.947 V, pump code 21 (22.7 uA) and the filter it measured at ss (18.7 k,
-37.0 pF, 2.06 pF, 11.6 k, 0.74 pF), and it passed its own reset pulse of
-337 ps. The plot ``doc/plots/phase_noise_ss.png`` is from the same run.
+0.708 V, a pump current of 11.7 uA (code 3) and the filter it measured at ss
+(18.7 k, 37.0 pF, 2.05 pF, 11.6 k, 0.75 pF), and it passed its own reset
+pulse of 283 ps. The plot ``doc/plots/phase_noise_ss.png`` is from the same
+run.
 
 ===============================  ==========  ===================================
 figure                           ss          budget in the architecture
 ===============================  ==========  ===================================
-jitter_ps                        42.4        7.7 (row: at most 14, stretch 10)
-jitter_ring_ps                   42.4        5.8
-jitter_pump_ps                   1.76        4
-jitter_filter_ps                 1.74        2
-jitter_divider_pfd_ps            0.15        2 (estimate, not simulated)
-jitter_reference_ps              0.21
-ring_pn_1mhz_dbc                 -80.7
-ring_fom_db                      132.6       at least 152
-ring_flicker_corner_hz           1.04 M      under 1 M
-ring_bias_share_1mhz_pct         99.8
-noise_ring_core_pn_1mhz_dbc      -108.3
-noise_ring_mhz                   796.4
-noise_ring_power_mw              4.11        5
-noise_isf_ck_rms_rad_per_pc      1.17
-noise_isf_ck_dc_rad_per_pc       0.61
-noise_cpu_s                      66          target 180
+jitter_ps                        9.73        7.7 (row: at most 14, stretch 10)
+jitter_ring_ps                   8.53        5.8
+jitter_pump_ps                   2.59        4
+jitter_filter_ps                 3.90        2
+jitter_divider_pfd_ps            0.16        2 (estimate, not simulated)
+jitter_reference_ps              0.23
+ring_pn_1mhz_dbc                 -94.6
+ring_fom_db                      147.4       at least 152
+ring_flicker_corner_hz           10.4 k      under 1 M
+ring_bias_share_1mhz_pct         94.6
+noise_ring_core_pn_1mhz_dbc      -107.3
+noise_ring_mhz                   797.4
+noise_ring_power_mw              3.39        5
+noise_isf_ck_rms_rad_per_pc      1.54
+noise_isf_ck_dc_rad_per_pc       0.78
+noise_cpu_s                      82          target 180
 ===============================  ==========  ===================================
 
-The ring's own devices would give -108.3 dBc/Hz at 1 MHz, a figure of merit
-of 160 dB. The same ring on the provisional loop of the next section (31 uA,
-the nominal filter) gave 36.6 ps. That loop's bandwidth is 1.94 MHz against
-1.66 MHz here (Kvco 245 MHz/V in the model's table), so it holds more of the
-ring's noise down. Doubling the kick charge to 4 fC changed the sensitivity by
-under 0.2 %, 36 phases on ``ck`` alone instead of 12 gave an rms 1.6 % higher,
-and 32 bias points instead of 16 moved the ring's own phase noise by under
-0.1 dB.
+The whole model bench took 396 CPU seconds. The jitter row and its stretch
+goal are met. The ring's own devices would give -107.3 dBc/Hz at 1 MHz, and
+its bias chain still gives 94.6 % of the ring's phase noise at 1 MHz, so the
+figure of merit stays under the 152 dB of the budget. The filter's share is
+above its 2 ps because the re-centred ring's Kvco is about 2.5 times the
+plan's, which turns the resistors' noise into more phase noise (the pending
+row on the loop gain).
 
-Ring bias noise sets the jitter
--------------------------------
+Doubling the kick charge to 4 fC changed the sensitivity by under 0.2 %, 36
+phases on ``ck`` alone instead of 12 gave an rms 1.6 % higher, and 32 bias
+points instead of 16 moved the ring's own phase noise by under 0.1 dB (first
+ring, earlier loop).
 
-The row is missed by the ring's bias, not by its core. At 1 MHz, 99.8 % of
-the free-running phase noise comes from the chain that sets the ring's current,
-referred to vctrl as 534 nV/sqrt(Hz) at 0.931 V. Most of it is the ``ivco`` diode in the
-ring (434 nV/sqrt(Hz), mostly flicker), the bias block's ``ivco`` output
-devices (170 nV/sqrt(Hz) each) and the 15-times mirror (114 nV/sqrt(Hz)). This
-fixed part carries three quarters of the ring's current with no filtering, and
-the mirrors of 15 and 12 multiply the reference's noise by 180, so it modulates
-the frequency directly. The loop removes it only below its 1.6 MHz bandwidth.
+Low-pass on the ring's bias
+---------------------------
 
-The ring is being reworked, so the attempts below were made on a scratch copy
-of the ``vco`` netlist, not on ``cells/vco.sch``. Each ran
+Before the low-pass, the row was missed by the ring's bias, not by its core.
+On the first ring, 99.8 % of the free-running phase noise at 1 MHz came from
+the chain that sets the ring's current, referred to vctrl as 534 nV/sqrt(Hz)
+at 0.931 V. Most of it was the ``ivco`` diode in the ring (434 nV/sqrt(Hz),
+mostly flicker), the bias block's ``ivco`` output devices (170 nV/sqrt(Hz)
+each) and the 15-times mirror (114 nV/sqrt(Hz)). That fixed part carried three
+quarters of the ring's current with no filtering, and the mirrors of 15 and 12
+multiplied the reference's noise by 180, so it modulated the frequency
+directly. The loop removes it only below its 1.6 MHz bandwidth. The sign-off
+run on the re-centred ring, before the low-pass, gave 36.0 ps.
+
+The first attempts were made on a scratch copy of the first ring's ``vco``
+netlist. Each ran
 ``python3 model/noise.py DIR --band 2 --vctrl 0.9307 --kvco 242.45e6`` with
 ``SIGNOFF_HEADER`` and ``SIGNOFF_NETLIST`` from ``signoff sim`` at ss, on a
-provisional loop: band 2 and vctrl 0.931 V, where the schematic ring reaches
-800 MHz at ss, Kvco 242 MHz/V from the loop bench's band search and tuning fit
-at ss, Icp 31 uA and the nominal filter (16 k, 33 pF, 1.8 pF, 10 k, 0.5 pF).
-The first row is the tree's ring. The other two used the ``cp`` and ``pfd`` of
-the tree at the time (a reset pulse of 289 ps, against 342 ps in the first
-row), which changes the pump's share by under 0.2 ps.
-
-The low-pass is a res_high_po_0p35 of 300 um (about 320 k at tt) into 70 by
-70 um of cap_mim_m3_1, about 50 kHz, between ``ivco`` and the gate of the
-15-times mirror. The larger mirror puts the ``ivco`` diode and the mirror at
-W/L 8/4 instead of 2/1, 16 times the area at the same ratio.
-
-The model bench's own loop at N = 16 (band 2, vctrl 0.948 V, Kvco 245 MHz/V,
+provisional loop: band 2 and vctrl 0.931 V, where that ring reaches 800 MHz
+at ss, Kvco 242 MHz/V from the loop bench's band search and tuning fit at ss,
+Icp 31 uA and the nominal filter (16 k, 33 pF, 1.8 pF, 10 k, 0.5 pF). The
+model bench's own loop at N = 16 (band 2, vctrl 0.948 V, Kvco 245 MHz/V,
 22.8 uA and the filter it measured at ss) was run the same way through the
 command line's options, except in the first row, which is the model bench's
-own run.
+own run. The scratch low-pass was a res_high_po_0p35 of 300 um into 70 by 70
+um of cap_mim_m3_1, and the larger mirror put the ``ivco`` diode and the
+mirror at W/L 8/4 instead of 2/1.
 
 ======================================  ===========  ===========  ===========  ========
-ring bias                               provisional  model loop   ring_fom_db  corner
+ring bias (first ring, scratch)         provisional  model loop   ring_fom_db  corner
                                         jitter_ps    jitter_ps
 ======================================  ===========  ===========  ===========  ========
 schematic as drawn                      36.6         42.4         132.7        1.04 MHz
@@ -208,13 +209,16 @@ low-pass on the 15-times mirror's gate  10.2         12.3         144.7        1
 low-pass and the larger mirror          7.5          8.8          147.5        10 kHz
 ======================================  ===========  ===========  ===========  ========
 
-The low-pass leaves the tuning path alone, because the V-to-I stage feeds the
-12-times mirror directly. Once the filter is in, the largest parts left are the
-15-times mirror's flicker, the 12-times PMOS mirror (52 nV/sqrt(Hz)) and the
-filter resistor's own noise, which the loop high-passes. The corner in the last
-row is low because that resistor's thermal noise, low-passed by its own
-capacitor, is counted as thermal noise. The larger diode also moved the ring to
-797.7 MHz at the same vctrl, which the provisional loop keeps.
+The cell now carries the low-pass and the larger mirror on the re-centred ring
+(``vco.rst``, Low-pass on the mirror gate), which gave the 9.73 ps above. The
+low-pass leaves the tuning path alone, because the V-to-I stage feeds the PMOS
+mirror directly. In that run the bias chain refers to vctrl as 44 nV/sqrt(Hz)
+at 1 MHz. The largest parts left are the 11-times NMOS mirror's own flicker
+(31 nV/sqrt(Hz)), the PMOS mirror's diode (25), the filter resistor RF (12,
+and 113 at 100 kHz, where its thermal noise is not yet rolled off) and the
+degeneration (9). The low corner comes from RF's thermal noise, low-passed by
+its own capacitor and counted as thermal noise. A lower RF with a larger CF at
+the same corner would cut RF's share, at the cost of MIM area.
 
 Failures and fixes
 ------------------

@@ -54,29 +54,35 @@ at ss when vctrl is near 1.25 V. The bench checks that ck and ckb stay in
 antiphase at every point, because the halves are now coupled more loosely.
 
 Schematic with wire load estimates, ``signoff sim signoff/clockgen.toml vco
---corner C``:
+--corner C``, with the low-pass on the mirror gate (see below):
 
 =========================  =======  =======  =======
 figure                     tt       ss       ff
 =========================  =======  =======  =======
-f_low_mhz                  250.3    190.7    343.7
-f_high_mhz                 1963.4   1509.8   2480.0
-overlap_min_pct            32.8     26.5     35.9
+f_low_mhz                  248.4    189.3    340.8
+f_high_mhz                 1960.5   1508.1   2475.8
+overlap_min_pct            33.4     27.1     36.6
 unreachable_steps          0        0        0
-tuning_min_pct             59.6     51.6     61.2
-gain_err_max_pct           14.6     27.9     14.3
-band 0 at 0.85 V (MHz)     1628     1290     2040
-band 15 at 0.85 V (MHz)    345      257      475
-ring_power_mw              6.69     2.49     3.72
+tuning_min_pct             60.4     52.4     62.1
+gain_err_max_pct           14.3     27.3     14.2
+band 0 at 0.85 V (MHz)     1623     1287     2033
+band 15 at 0.85 V (MHz)    344      256      473
+ring_power_mw              6.67     2.46     3.68
+ring_power_vmid_mw         4.82     3.94     6.05
 vcobuf_power_mw            0.23     0.21     0.26
-CPU                        94 s     99 s     134 s
+CPU                        143 s    136 s    127 s
 =========================  =======  =======  =======
 
-Band 0 at ss reaches 1435 MHz at -40 C and 1290 MHz at 125 C, and band 15 at
-ff 475 MHz at -40 C and 451 MHz at 125 C (bench ``drift`` at ss and ff), so the
-worse ends are 1290 and 475 MHz, with 3 % and 5 % in hand. ring_power_mw is
-taken at the table point nearest 800 MHz, which at tt is band 6 at 1.20 V. An
-800 MHz target locks in band 4 near 0.8 V, where the ring draws about 4.9 mW.
+Band 0 at ss reaches 1435 MHz at -40 C and 1286 MHz at 125 C, and band 15 at
+ff 473 MHz at -40 C and 448 MHz at 125 C (bench ``drift`` at ss and ff), so the
+worse ends are 1286 and 473 MHz, with 3 % and 5 % in hand. ring_power_mw is
+taken at the table point nearest 800 MHz, which at tt is band 6 at 1.20 V, and
+ring_power_vmid_mw at band 0 and 0.85 V. An 800 MHz target locks in band 4
+near 0.8 V, where the ring draws about 4.9 mW. Before the low-pass the same
+benches gave figures within 1.5 % of these (band 0 at 0.85 V 1628, 1290 and
+2040 MHz), and every band's Kvco moved by 0.6 to 0.9 % (tt, ss, ff). The CPU
+times are from a machine shared with other runs, where the same bench took 94
+to 134 s before.
 
 What is still wrong:
 
@@ -87,8 +93,8 @@ What is still wrong:
 - Kvco near 800 MHz at tt is 490 to 550 MHz/V (bands 4 and 5), so Kvco/N is
   31 to 34 MHz/V against 12.5 in the loop plan. The trim then wants a pump
   current of about 12 uA at N = 16, at the bottom of the pump's range.
-- Each selectable band loses 27 to 32 % of its gain from -40 to 125 C
-  (``drift.rst``).
+- Each selectable band loses 27 to 31 % of its gain from -40 to 125 C
+  (``drift.rst``, with four recorded attempts).
 
 Low-pass on the mirror gate
 ---------------------------
