@@ -18,7 +18,7 @@ T {mirror gate low-pass, about 320 k at tt} 2220 2720 0 0 0.2 0.2 {}
 T {8.2 pF plus about 2 pF of MBM gate, 50 kHz with RF} 2580 2720 0 0 0.2 0.2 {}
 T {ring supply, 11 x the reference, about 2.7 mA at vctrl 0.85} 1500 2720 0 0 0.2 0.2 {}
 T {mirror input, lvt for headroom at ss} 1140 2720 0 0 0.2 0.2 {}
-T {fixed part, 11 x ivco, sets how far a band tunes; 8/4 for flicker, its own noise is not filtered} 780 2720 0 0 0.2 0.2 {}
+T {fixed part, 11 x ivco, sets how far a band tunes, 8/4 because its own flicker is not filtered} 780 2720 0 0 0.2 0.2 {}
 T {ivco termination, 8/4 for 16 x less flicker power than 2/1} 420 2720 0 0 0.2 0.2 {}
 T {degeneration, 2.3 k sets the tuning gain} 60 2720 0 0 0.2 0.2 {}
 T {V-to-I, wide lvt in weak inversion keeps gm R high at vctrl 0.5} 2580 2460 0 0 0.2 0.2 {}

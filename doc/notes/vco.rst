@@ -109,7 +109,8 @@ now fed from the ``ivco`` diode through RF (res_high_po_0p35, 300 um, about
 and the mirror MBM grew from W/L 2/1 to 8/4 at the same ratio, which cuts their
 flicker power by 16, because MBM's own noise is not filtered. The V-to-I feeds
 the PMOS mirror directly, so the tuning path has no new pole and the loop is
-unchanged.
+unchanged. On the model bench at ss the jitter estimate fell from 36.0 to
+9.73 ps (``noise.rst``).
 
 The low-pass brings a start-up hazard. With the bias already up and ``ivf``
 at 0 V, RF and CF alone bring the fixed part to within 1 % of its value only
@@ -118,7 +119,8 @@ bias and ring 1 us before the band search starts. A short timer therefore
 shorts RF at power-up. MSC, MSP and MST copy about ivco / 16 into CT (1.8 pF),
 and while CT is below the trip of the MEP/MEN inverter, ``en`` holds MBY on
 (about 1 k). Once CT has charged, MBY stays off for as long as the supply
-stays up, so a restart of the sequence never disturbs the filter. The figures
+stays up, so a restart of the sequence never disturbs the filter. The timer's
+copy branch keeps drawing about ivco / 16 (0.6 uA at tt). The figures
 below come from a scratch deck holding the bias block and the ring's bias
 branch (MV, RV, MB, MBM, RF, CF, the timer and the PMOS mirror into a 400 ohm
 stand-in for the ring), with vdd ramped from 0 V:
@@ -136,8 +138,9 @@ MBY opens (en at vdd / 2)   8.3 us    15.4 us   5.1 us    12.4 us
 The fixed part follows ``ivco`` within about 1.5 us, and MBY opens 1.4 to 3 us
 after that, so the bias block's own start-up (about 3 to 4 us from a fast ramp)
 is still the longer wait. Note that a supply ramp slower than the timer
-(about 3 to 4 us after ``ivco`` appears) leaves the last part of the ramp to
-RF and CF, and the fixed part then lags ``ivco`` by RF CF times its slope.
+(2 to 4.5 us after ``ivco`` appears) leaves the last part of the ramp to RF
+and CF, and the fixed part then lags ``ivco`` by RF CF times its rate of
+change.
 
 A band step leaves the filter alone, because ``pd`` and the mirror gate do not
 move with the load on vring. From band 7 to band 8 at ss and vctrl 0.85 V
@@ -321,6 +324,11 @@ error is worst at low supply and 125 C (ff_hot_low, ss_low_rc), where vring
 runs closest to the mirror's headroom. The gain change over temperature
 (gain_drift_pct) is -27.5, -35.6, -35.5 and -28.3 %. The benches took 107 to
 133 CPU seconds (vco) and 65 to 106 (drift).
+
+With the low-pass on the mirror gate, ``drift`` was run again at the two
+tightest crossings. It gave 1.44 % at ff_hot_low (gain_drift_pct -35.2, 138
+CPU seconds) and 3.48 % at ss_low_rc (-35.2, 97 CPU seconds), so band_hold_drift
+still holds there. The other crossing runs were not repeated.
 
 Bench time
 ----------
