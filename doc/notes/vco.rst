@@ -5,8 +5,9 @@ The ring is three pseudo-differential stages of lvt inverters (N 16/0.3, P
 32/0.35) with cross-coupled inverters at 0.19 of their size between the two
 halves. The pull-ups sit on a supply node (vring) fed by a PMOS mirror at 11
 times a reference current, and vring carries 0.8 pF of MIM decoupling. The
-reference current is a fixed part (11 times ivco) plus a V-to-I, a wide
-nfet_01v8_lvt with 2.3 k of res_high_po in its source. About 45 % of the ring
+reference current is a fixed part (11 times ivco, through a mirror whose gate
+is low-passed at about 50 kHz) plus a V-to-I, a wide nfet_01v8_lvt with 2.3 k
+of res_high_po in its source. About 45 % of the ring
 current at vctrl 0.85 V is the fixed part, because a degenerated NMOS conducts
 almost nothing at 0.45 V and alone would tune a band by a factor of three or
 more. Every ring node carries a binary bank of cap_mim_m3_1 units (4.8 um
@@ -53,29 +54,35 @@ at ss when vctrl is near 1.25 V. The bench checks that ck and ckb stay in
 antiphase at every point, because the halves are now coupled more loosely.
 
 Schematic with wire load estimates, ``signoff sim signoff/clockgen.toml vco
---corner C``:
+--corner C``, with the low-pass on the mirror gate (see below):
 
 =========================  =======  =======  =======
 figure                     tt       ss       ff
 =========================  =======  =======  =======
-f_low_mhz                  250.3    190.7    343.7
-f_high_mhz                 1963.4   1509.8   2480.0
-overlap_min_pct            32.8     26.5     35.9
+f_low_mhz                  248.4    189.3    340.8
+f_high_mhz                 1960.5   1508.1   2475.8
+overlap_min_pct            33.4     27.1     36.6
 unreachable_steps          0        0        0
-tuning_min_pct             59.6     51.6     61.2
-gain_err_max_pct           14.6     27.9     14.3
-band 0 at 0.85 V (MHz)     1628     1290     2040
-band 15 at 0.85 V (MHz)    345      257      475
-ring_power_mw              6.69     2.49     3.72
+tuning_min_pct             60.4     52.4     62.1
+gain_err_max_pct           14.3     27.3     14.2
+band 0 at 0.85 V (MHz)     1623     1287     2033
+band 15 at 0.85 V (MHz)    344      256      473
+ring_power_mw              6.67     2.46     3.68
+ring_power_vmid_mw         4.82     3.94     6.05
 vcobuf_power_mw            0.23     0.21     0.26
-CPU                        94 s     99 s     134 s
+CPU                        143 s    136 s    127 s
 =========================  =======  =======  =======
 
-Band 0 at ss reaches 1435 MHz at -40 C and 1290 MHz at 125 C, and band 15 at
-ff 475 MHz at -40 C and 451 MHz at 125 C (bench ``drift`` at ss and ff), so the
-worse ends are 1290 and 475 MHz, with 3 % and 5 % in hand. ring_power_mw is
-taken at the table point nearest 800 MHz, which at tt is band 6 at 1.20 V. An
-800 MHz target locks in band 4 near 0.8 V, where the ring draws about 4.9 mW.
+Band 0 at ss reaches 1435 MHz at -40 C and 1286 MHz at 125 C, and band 15 at
+ff 473 MHz at -40 C and 448 MHz at 125 C (bench ``drift`` at ss and ff), so the
+worse ends are 1286 and 473 MHz, with 3 % and 5 % in hand. ring_power_mw is
+taken at the table point nearest 800 MHz, which at tt is band 6 at 1.20 V, and
+ring_power_vmid_mw at band 0 and 0.85 V. An 800 MHz target locks in band 4
+near 0.8 V, where the ring draws about 4.9 mW. Before the low-pass the same
+benches gave figures within 1.5 % of these (band 0 at 0.85 V 1628, 1290 and
+2040 MHz), and every band's Kvco moved by 0.6 to 0.9 % (tt, ss, ff). The CPU
+times are from a machine shared with other runs, where the same bench took 94
+to 134 s before.
 
 What is still wrong:
 
@@ -86,8 +93,62 @@ What is still wrong:
 - Kvco near 800 MHz at tt is 490 to 550 MHz/V (bands 4 and 5), so Kvco/N is
   31 to 34 MHz/V against 12.5 in the loop plan. The trim then wants a pump
   current of about 12 uA at N = 16, at the bottom of the pump's range.
-- Each selectable band loses 27 to 32 % of its gain from -40 to 125 C
-  (``drift.rst``).
+- Each selectable band loses 27 to 31 % of its gain from -40 to 125 C
+  (``drift.rst``, with four recorded attempts).
+
+Low-pass on the mirror gate
+---------------------------
+
+Almost all of the ring's phase noise came from the fixed part of its current
+(``noise.rst``). The ``ivco`` diode, the bias block's output devices and the
+11-times mirror reach vring through two mirrors with no filtering, so their
+flicker noise modulates the frequency directly. The mirror gate (``ivf``) is
+now fed from the ``ivco`` diode through RF (res_high_po_0p35, 300 um, about
+320 k at tt) and held by CF (cap_mim_m3_1, 64 by 64 um, 8.2 pF) plus about
+2 pF of mirror gate, which puts the corner near 50 kHz. The ``ivco`` diode MB
+and the mirror MBM grew from W/L 2/1 to 8/4 at the same ratio, which cuts their
+flicker power by 16, because MBM's own noise is not filtered. The V-to-I feeds
+the PMOS mirror directly, so the tuning path has no new pole and the loop is
+unchanged. On the model bench at ss the jitter estimate fell from 36.0 to
+9.73 ps (``noise.rst``).
+
+The low-pass brings a start-up hazard. With the bias already up and ``ivf``
+at 0 V, RF and CF alone bring the fixed part to within 1 % of its value only
+after 26 us at ss (20 us at tt, 16 us at ff), while the sequencer gives the
+bias and ring 1 us before the band search starts. A short timer therefore
+shorts RF at power-up. MSC, MSP and MST copy about ivco / 16 into CT (1.8 pF),
+and while CT is below the trip of the MEP/MEN inverter, ``en`` holds MBY on
+(about 1 k). Once CT has charged, MBY stays off for as long as the supply
+stays up, so a restart of the sequence never disturbs the filter. The timer's
+copy branch keeps drawing about ivco / 16 (0.6 uA at tt). The figures
+below come from a scratch deck holding the bias block and the ring's bias
+branch (MV, RV, MB, MBM, RF, CF, the timer and the PMOS mirror into a 400 ohm
+stand-in for the ring), with vdd ramped from 0 V:
+
+==========================  ========  ========  ========  ========
+event, time from vdd at 0   ss, 1 us  ss, 10 us ff, 1 us  ff, 10 us
+                            ramp      ramp      ramp      ramp
+==========================  ========  ========  ========  ========
+ivco reaches 0.5 V          3.9 us    11.0 us   3.0 us    10.3 us
+fixed part within 1 %       5.1 us    12.2 us   3.6 us    10.9 us
+fixed part within 0.2 %     5.4 us    12.5 us   3.7 us    11.0 us
+MBY opens (en at vdd / 2)   8.3 us    15.4 us   5.1 us    12.4 us
+==========================  ========  ========  ========  ========
+
+The fixed part follows ``ivco`` within about 1.5 us, and MBY opens 1.4 to 3 us
+after that, so the bias block's own start-up (about 3 to 4 us from a fast ramp)
+is still the longer wait. Note that a supply ramp slower than the timer
+(2 to 4.5 us after ``ivco`` appears) leaves the last part of the ramp to RF
+and CF, and the fixed part then lags ``ivco`` by RF CF times its rate of
+change.
+
+A band step leaves the filter alone, because ``pd`` and the mirror gate do not
+move with the load on vring. From band 7 to band 8 at ss and vctrl 0.85 V
+(scratch transient of the ``vco`` bench's slice, all four band bits switching
+at once) the period settled within 0.1 % in 6 ns, far inside the 8 reference
+cycles that the band search waits, and vring and ``pd`` moved by under 1 mV.
+When MBY opens, its charge moves the fixed part by 0.03 % (ss, 1 us ramp),
+which RF and CF then remove.
 
 Pull-up with no model at L = 0.3 um
 -----------------------------------
@@ -263,6 +324,11 @@ error is worst at low supply and 125 C (ff_hot_low, ss_low_rc), where vring
 runs closest to the mirror's headroom. The gain change over temperature
 (gain_drift_pct) is -27.5, -35.6, -35.5 and -28.3 %. The benches took 107 to
 133 CPU seconds (vco) and 65 to 106 (drift).
+
+With the low-pass on the mirror gate, ``drift`` was run again at the two
+tightest crossings. It gave 1.44 % at ff_hot_low (gain_drift_pct -35.2, 138
+CPU seconds) and 3.48 % at ss_low_rc (-35.2, 97 CPU seconds), so band_hold_drift
+still holds there. The other crossing runs were not repeated.
 
 Bench time
 ----------
