@@ -1,8 +1,9 @@
 // Pump code from the gain trim's two counts. The loop gain Icp Kvco R / N is
-// held at its nominal value (31 uA, 200 MHz/V at N = 16), so the pump needs
-// 117.6 N / d units of 0.73 uA, d being the count difference over 128 cycles
-// at divide by 8. A restoring divider gives four times that in 17 cycles, and
-// the units then map onto the mantissa, or onto the x3.17 range above 46 units.
+// held at its nominal value (31 uA and 500 MHz/V at N = 16 on the 6.4 k
+// filter), so the pump needs 294 N / d units of 0.73 uA, d being the count
+// difference over 128 cycles at divide by 8. A restoring divider gives four
+// times that in 18 cycles, and the units then map onto the mantissa, or onto
+// the x3.17 range above 46 units.
 
 module trim_calc #(
     parameter int CODE_MAX = 50
@@ -18,7 +19,7 @@ module trim_calc #(
     output logic [5:0]  code
 );
 
-    localparam int DIVIDEND_BITS = 17;
+    localparam int DIVIDEND_BITS = 18;
 
     logic [11:0] difference;
     logic        too_small;
@@ -50,7 +51,7 @@ module trim_calc #(
             if (start) begin
                 busy      <= 1'b1;
                 step      <= '0;
-                dividend  <= DIVIDEND_BITS'(n) * DIVIDEND_BITS'(3764);
+                dividend  <= DIVIDEND_BITS'(n) * DIVIDEND_BITS'(9410);
                 divisor   <= {1'b0, difference[10:0], 3'b000};
                 remainder <= '0;
                 quotient  <= '0;
