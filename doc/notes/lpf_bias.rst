@@ -5,17 +5,117 @@ Loop filter
 -----------
 
 The filter in ``cells/lpf.sch`` is the plain third-order network. The pump
-drives ``vctrl``, which carries C2 (1.8 pF) and the series R (16 k) to C1
-(33 pF). R3 (10 k) then feeds ``vtune`` with C3, which is 0.45 pF of MIM.
-The ring's own input and a 5 fF wire estimate make up the rest of 0.5 pF. The
-resistors are ``res_high_po_0p35``, the same width as the bias block's R_set,
-so that their corners move together.
+drives ``vctrl``, which carries C2 (4.5 pF) and the series R (6.4 k) to C1
+(82.5 pF). R3 (4 k) then feeds ``vtune`` with C3, which is 1.04 pF of MIM.
+The ring's V-to-I input (about 0.2 pF) and a 5 fF wire estimate bring C3 to
+about 1.25 pF. The resistors are ``res_high_po_0p35``, the same width as the
+bias block's R_set, so that their corners move together. C1 is 45 units of
+30 x 30.2 um, about 41 000 um2 of MIM, and C2 and C3 are single squares of
+47.1 and 22.6 um.
 
 Each force input closes two transmission gates, one onto ``vctrl`` and one
 onto the C1 plate, so both ends of R move together and no charge is left in
-R when the force is released. The plate switch is large (lvt, N 8/0.15 and
-P 32/0.35) because it charges 33 pF. The ``vctrl`` switch only sees C2 and
-C3 and is small (N 0.5/0.15, P 2/0.35). The cell draws no static current.
+R when the force is released. The plate switch is large (lvt, N 20/0.15 and
+P 80/0.35) because it charges 82.5 pF. The ``vctrl`` switch only sees C2 and
+C3 and is small (N 1.25/0.15, P 5/0.35). Both switches grew with the
+capacitors they drive, so the two nodes still reach the force level
+together. The cell draws no static current.
+
+Sizing for the ring's gain
+--------------------------
+
+The first filter (16 k, 33 pF, 1.8 pF, 10 k and 0.5 pF) was sized for the
+plan's ring, whose Kvco / N was about 12.5 MHz/V. The re-centred ring tunes
+about twice as far, for band hold over temperature (``drift.rst``). Its
+secant gain over N, taken between vlo and vhi as the trim takes it, lies
+between 26.7 and 37.1 MHz/V over every N and selectable band at tt, ss and ff,
+and between 22.7 and 47.6 MHz/V with the ring at -40 C and 125 C (ring tables
+of the model bench in the sign-off run of the first filter). With the first
+filter the trim asked for fewer units than the pump's least code, failed and
+kept the reset code for some N and bands, and the loop rows failed (first
+rows of the attempts table below).
+
+We kept the pump at 12 to 100 uA and divided the filter's impedance by 2.5,
+the ratio of the ring's middle Kvco / N (about 31 MHz/V) to the plan's
+12.5 MHz/V. R and R3 go down by 2.5 and every capacitor up by 2.5, so the
+zero, both poles and the C3 corner stay where they were against the
+crossover, and the loop at the reset code with the ring's middle gain is the
+plan's nominal loop. ``model/pll.py`` gives 0.95 MHz crossover, 1.59 MHz
+bandwidth and 55.7 degrees for 31 uA, 500 MHz/V, N = 16 and this filter,
+exactly as for the plan's loop. The trim's constant in ``rtl/trim_calc.sv``
+moves by the same factor (``doc/logic.rst``, Gain trim).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 30
+
+   * - element
+     - first filter
+     - now
+     - drawn as
+   * - R
+     - 16 k
+     - 6.4 k
+     - res_high_po_0p35, L = 5.462 um
+   * - C1
+     - 33 pF
+     - 82.5 pF
+     - 45 x 30 x 30.2 um
+   * - C2
+     - 1.8 pF
+     - 4.5 pF
+     - 47.1 x 47.1 um
+   * - R3
+     - 10 k
+     - 4 k
+     - res_high_po_0p35, L = 3.05 um
+   * - C3 with the ring's input
+     - 0.5 pF (measured 0.66)
+     - 1.25 pF (measured 1.26)
+     - 22.6 x 22.6 um
+   * - trim constant
+     - 3764
+     - 9410
+     - ``rtl/trim_calc.sv``
+
+The resistor lengths follow the kit's 965 + 995 L ohm for this width (see
+Design failures below), and the model bench fits R = 6.398 k, C1 = 82.49 pF
+and C2 = 4.498 pF at tt.
+
+The trim lands between codes 20 and 30 at tt, 20 and 26 at ff and 23 and
+33 at ss (model bench runs in ``model.rst``), that is 35 to 51 units of
+0.73 uA around the reset code's 42. The trim's own range is 15 to 105 units
+(codes 0 to 50), so in log terms the spread sits in its middle, 2.3 times
+above the least code and 2.1 times below the greatest. At the reset code the
+bandwidth is at most 2.39 MHz, well under the 4.6 MHz the plan allows.
+
+Other routes
+------------
+
+A pump unit 2.5 times smaller would have kept the filter. We did not take it,
+because the pump's unit and code map are shared with the logic and the model,
+and because the pump's switching charge and the leakage into the filter give
+a static phase error in proportion to 1 / Icp. A smaller C1 with the zero
+closer to the crossover costs phase margin. On the sign-off run's ring tables
+(offline, ``model/pll.py`` with the trim's arithmetic) C1 = 55 pF with
+C2 = 3 pF gave 47.0 degrees at ff, against 53.4 with the full C1.
+
+Force settling with the larger C1
+---------------------------------
+
+The forced vctrl settles through the ladder's tap resistance (about 0.9 k at
+vmid) into C1, so its time constant grew with C1, from 39 to 86 ns at tt and
+from 27 to 62 ns at ff (``force_tau`` of the model bench). At ss it is about
+121 ns (scratch run of the model bench's force deck with the ss header), so
+vctrl comes within 1 mV of the force level after about 0.8 us, inside the
+48 reference cycles (960 ns) that the logic waits. A 1 mV error moves the
+trim's count by about a quarter of a count at the ring's largest Kvco. The
+plate and ``vctrl`` switches are a small part of the time constant, so
+wider switches do not help, while a lower-impedance ladder in the bias block
+would. Note that the model bench holds each force level for 400 ns, and at
+ss its settling fit finds fewer than three time constants in that window
+and stops. The ss figures in ``model.rst`` come from a scratch copy of the
+bench with 800 ns levels.
 
 Bias
 ----
@@ -71,7 +171,7 @@ node carries two off pump devices, and ``vtune`` the gate of an NMOS 4/0.5.
    * - vlo_v, vmid_v, vhi_v
      - tap voltage at the end of its force
    * - icp_r_ratio
-     - icp times a copy of the filter R, over the tt value typed into the deck (icp_r_v, 0.160318 V)
+     - icp times a 16 k ``res_high_po_0p35`` of the filter's width (the first filter's R), over the tt value typed into the deck (icp_r_v, 0.160318 V)
    * - force_settle_ns
      - last time the worst of ``vctrl``, the C1 plate and ``vtune`` is more than 1 mV from the tap, from the control edge, worst of the four forces
    * - force_leak_na
