@@ -23,7 +23,10 @@ Findings on the plan
        degrees nominal, and the error stack then pushes it to 2.8 MHz and 39 degrees.
      - serious
      - Icp = 31 uA at N = 16 and 200 MHz/V, C2 = 1.8 pF, C3 = 0.5 pF, and local gain within 10 % of
-       the secant gain, so the stack is 0.69 to 1.40 of nominal.
+       the secant gain, so the stack is 0.69 to 1.40 of nominal. The re-centred ring has about 2.5
+       times the plan's Kvco / N, so the filter's impedance is divided by 2.5 (6.4 k, 82.5 pF,
+       4.5 pF, 4 k, 1.25 pF) and the trim's constant multiplied by it, which keeps the same loop
+       (doc/notes/lpf_bias.rst).
      - ``model``: rows bandwidth_min, bandwidth_max, phase_margin over every N and selectable band at tt, ss and ff, with the sampling delay
    * - 2
      - The binary search keeps the band just faster than the target, so at tt with N = 19 the lock
@@ -258,7 +261,8 @@ The changes made after that review were read once more by working cases through 
      - One trim could not hold the bandwidth across temperature.
      - serious
      - Judged by the model with the trim taken at the other extreme. The ring's gain still drifts by
-       about 30 %.
+       about 30 %, and its local gain at lock by a factor of 0.55 to 1.64, which alone takes both
+       drift rows out of reach at tt and ff (doc/notes/model.rst).
      - ``model``: bw_drift_min_mhz, bw_drift_max_mhz
    * - C4
      - The plan's bench times added to 169 CPU minutes before faults.

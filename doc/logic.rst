@@ -111,28 +111,32 @@ because the pull-in from vmid with the band chosen within half a step takes few 
 Gain trim
 ---------
 
-The trim holds Icp Kvco / N at its nominal value, 30.7 uA (the reset code) times 200 MHz/V over
-16. At divide by 8 a 128-cycle window counts f_ring x 320 ns, so the difference d between the two
-counts gives Kvco = d x 50 MHz x 8 / 128 / 0.70 V = d x 4.46 MHz/V. The pump needs
+The trim holds Icp Kvco R / N at its nominal value. With the 6.4 k filter that is 30.7 uA (the
+reset code) times 500 MHz/V over 16, the same loop gain as the plan's 31 uA, 200 MHz/V and 16 k
+(``doc/notes/lpf_bias.rst``, Sizing for the ring's gain). At divide by 8 a 128-cycle window counts
+f_ring x 320 ns, so the difference d between the two counts gives Kvco = d x 50 MHz x 8 / 128 /
+0.70 V = d x 4.46 MHz/V. The pump needs
 
-    units = 42 x (200 / 4.46) x (N / 16) / d = 117.6 N / d
+    units = 42 x (500 / 4.46) x (N / 16) / d = 294 N / d
 
-units of 0.73 uA. ``trim_calc`` divides 3764 N by 8 d in 17 cycles with a restoring divider, which
+units of 0.73 uA. ``trim_calc`` divides 9410 N by 8 d in 18 cycles with a restoring divider, which
 gives four times the units, and rounds to a code. Up to 46 units the code is units - 15. Above
-that, bit 5 (times 3.17) is set and the mantissa is units / 3.17 - 15.
+that, bit 5 (times 3.17) is set and the mantissa is units / 3.17 - 15. The divider finishes well
+inside the 48 cycles of the close step.
 
-For example, at tt with N = 16 the model picks band 6 and counts 224 at vlo and 278 at vhi. Then d
-is 54 and the trim reads Kvco as 241 MHz/V (the model ring's secant over the same span is
-237 MHz/V). The pump needs 117.6 x 16 / 54 = 34.8 units, which rounds to 35, code 20 (25.6 uA).
-With the ring's own Kvco the loop gain is 25.6 x 237 / 16 = 379 uA MHz/V against the nominal 384
+For example, at tt with N = 16 the model picks band 6 and counts 192 at vlo and 307 at vhi. Then d
+is 115 and the trim reads Kvco as 513 MHz/V (the model ring's secant over the same span is
+512 MHz/V). The pump needs 294 x 16 / 115 = 40.9 units, which rounds to 41, code 26 (29.9 uA).
+With the ring's own Kvco the loop gain is 29.9 x 512 / 16 = 957 uA MHz/V against the nominal 959
 (``sh model/run.sh DIR +params=tests/cases/model_tt.params +mode=coldstart +n=16``, model). Another
 start phase can read one count more or less at each end, as in the logic bench's own N = 16 case.
 
 The trim fails when d is below 16 counts, negative, or the code leaves 0 to 50. It then keeps the
 reset code 27 and sets ``trim_fail``, and the sequence goes on to close the loop at code 27. Code
 50 (3.17 x 33 units, 76.5 uA) is the top of the trim's own range. A trim override above it is a bad
-write. With the plan's filter at N = 10 and Kvco / N of 13 MHz/V, ``model/pll.py`` gives 4.0 MHz
-bandwidth and 46 degrees at code 50 (a calculation, not a bench run), under the 5 MHz that every
+write. With the 6.4 k filter at N = 10, ``model/pll.py`` gives 4.0 MHz bandwidth and 46 degrees at
+code 50 for a Kvco / N of 32.5 MHz/V, and 4.7 MHz and 41 degrees for 40 MHz/V, the largest local
+gain of the tt ring at lock (a calculation, not a bench run). Both are under the 5 MHz that every
 code must keep.
 
 Lock and loss of lock
@@ -468,10 +472,10 @@ models, which counts every output bit that is X or Z during reset and after it
 (``reset_unknowns``). The model parameters are the stand-in fits in ``tests/cases``, written by
 ``tb/make_params.py`` until the model bench writes measured ones.
 
-``signoff sim signoff/clockgen.toml logic`` gave 251 checks with ``failures = 0``,
-``reset_unknowns = 0`` and 93 CPU seconds, most of it the Verilator compile (82 to 103 over five
-runs on a shared machine, model with stand-in rings at tt, ss and ff). The trim's Kvco came within 2.5 % of the
-model ring's for every N at every corner, and the phase cases saw 0.467 of a period as the
-shortest pulse. The deliberate fault ``tests/faults/logic_sample_edge.patch`` (counter sampled on
+``sh tb/logic.sh`` gave 251 checks with ``failures = 0``, ``reset_unknowns = 0`` and 99 CPU
+seconds, most of it the Verilator compile (model with the stand-in rings of the re-centred ring's
+tuning and the 6.4 k filter at tt, ss and ff). The trim's Kvco came within 1.7 % of the model
+ring's for every N at every corner, the trim codes were 23 to 28, and the phase cases saw 0.467 of
+a period as the shortest pulse. The deliberate fault ``tests/faults/logic_sample_edge.patch`` (counter sampled on
 the rising reference edge) fails ``fb_aligned_no_false_counts``. The OpenROAD flow was not run
 with this logic, and the rings are stand-ins until the model bench writes measured files.

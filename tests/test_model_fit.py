@@ -12,6 +12,7 @@ import fit  # noqa: E402
 import pll  # noqa: E402
 
 NOMINAL = dict(n=16, kvco=200e6, icp=31e-6, r=16e3, c1=33e-12, c2=1.8e-12, r3=10e3, c3=0.5e-12)
+RECENTRED = dict(n=16, kvco=500e6, icp=31e-6, r=6.4e3, c1=82.5e-12, c2=4.5e-12, r3=4e3, c3=1.25e-12)
 POINTS = (0.45, 0.50, 0.85, 1.20, 1.25)
 
 
@@ -34,6 +35,18 @@ def test_nominal_loop():
     assert pll.crossover(NOMINAL) == pytest.approx(0.95e6, rel=0.01)
     assert pll.bandwidth(NOMINAL) == pytest.approx(1.59e6, rel=0.01)
     assert pll.phase_margin(NOMINAL) == pytest.approx(55.7, abs=0.3)
+
+
+def test_filter_scaled_with_the_ring_gain_keeps_the_loop():
+    assert pll.crossover(RECENTRED) == pytest.approx(0.95e6, rel=0.01)
+    assert pll.bandwidth(RECENTRED) == pytest.approx(1.59e6, rel=0.01)
+    assert pll.phase_margin(RECENTRED) == pytest.approx(55.7, abs=0.3)
+
+
+def test_plan_filter_on_the_recentred_ring_runs_wide():
+    wide = dict(NOMINAL, kvco=500e6)
+    assert pll.bandwidth(wide) == pytest.approx(3.91e6, rel=0.02)
+    assert pll.phase_margin(wide) < 50
 
 
 def test_loop_gain_doubles_bandwidth_about_twice():

@@ -117,6 +117,16 @@ ss its settling fit finds fewer than three time constants in that window
 and stops. The ss figures in ``model.rst`` come from a scratch copy of the
 bench with 800 ns levels.
 
+Fault on the zero resistor
+--------------------------
+
+The fault ``tests/faults/lpf_short_zero_resistor.patch`` draws R 0.5462 um
+long in place of 5.462 um. On a patched copy the model bench at tt measured
+R = 1.507 k and gave bw_min_mhz 0.829 (N = 19, band 4, code 30) and
+pm_min_deg 18.0, so the row bandwidth_min fails (``signoff sim
+signoff/clockgen.toml model --corner tt --out /tmp/gain/fault_tt`` in the
+copy). Only tt was run.
+
 Bias
 ----
 

@@ -34,7 +34,9 @@ code5         unit current times 3.17 (legs of 6 and 13 units)
 code4..code0  15 + code[4:0] units of mantissa
 ============  ==========================================================
 
-Code 27 gives 30.7 uA at tt, which is the reset code for N = 16.
+Code 27 gives 30.7 uA at tt, which is the reset code for N = 16. With the
+6.4 k filter the gain trim lands on codes 20 to 33 at tt, ss and ff
+(``model.rst``), near the middle of the trim's codes 0 to 50 in log terms.
 
 Results
 -------
