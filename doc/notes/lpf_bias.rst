@@ -104,18 +104,19 @@ Force settling with the larger C1
 ---------------------------------
 
 The forced vctrl settles through the ladder's tap resistance (about 0.9 k at
-vmid) into C1, so its time constant grew with C1, from 39 to 86 ns at tt and
-from 27 to 62 ns at ff (``force_tau`` of the model bench). At ss it is about
-121 ns (scratch run of the model bench's force deck with the ss header), so
-vctrl comes within 1 mV of the force level after about 0.8 us, inside the
-48 reference cycles (960 ns) that the logic waits. A 1 mV error moves the
-trim's count by about a quarter of a count at the ring's largest Kvco. The
-plate and ``vctrl`` switches are a small part of the time constant, so
-wider switches do not help, while a lower-impedance ladder in the bias block
-would. Note that the model bench holds each force level for 400 ns, and at
-ss its settling fit finds fewer than three time constants in that window
-and stops. The ss figures in ``model.rst`` come from a scratch copy of the
-bench with 800 ns levels.
+vmid) into C1, so its time constant grew with C1, from 39 to 86 ns at tt,
+from 57 to 119 ns at ss and from 27 to 62 ns at ff (``force_tau`` of the
+model bench). The bias bench reads 416, 570 and 301 ns to 1 mV at tt, ss and
+ff, and 533 ns at ss and -40 C (Results below), inside the 48 reference
+cycles (960 ns) that the logic waits. A 1 mV error would move the trim's count
+by about a quarter of a count at the ring's largest Kvco. The plate and
+``vctrl`` switches are a small part of the time constant, so wider switches
+do not help, while a lower-impedance ladder in the bias block would.
+
+Note that the model bench holds each force level for 400 ns. At ss its
+settling fit finds fewer than three time constants in that window and stops,
+so the ss figures in ``model.rst`` come from a scratch copy of the bench with
+800 ns levels.
 
 Fault on the zero resistor
 --------------------------
@@ -195,8 +196,8 @@ code 1, so no figure is printed.
 Results
 -------
 
-Schematic, ``signoff sim signoff/clockgen.toml bias --corner C --out
-build/work/lpf_bias/so`` with C set to tt, ss and ff.
+Schematic with the 6.4 k filter, ``signoff sim benches/design.toml bias
+--corner C --out /tmp/gain/bias_C`` with C set to tt, ss and ff.
 
 ====================  =====  =====  =====
 figure                tt     ss     ff
@@ -206,27 +207,28 @@ vlo_v                 0.501  0.478  0.523
 vmid_v                0.850  0.809  0.891
 vhi_v                 1.200  1.140  1.259
 icp_r_ratio           1.000  0.948  1.052
-force_settle_ns       226    314    160
-force_leak_na         0.005  0.15   0.006
+force_settle_ns       416    570    301
+force_leak_na         0.005  0.35   0.006
 bias_power_lock_mw    0.131  0.101  0.168
 bias_power_cal_mw     1.02   0.77   1.35
 ====================  =====  =====  =====
 
-The crossings were run once, outside CI. The first two used ``--at`` on the
-same command. The last two are the corner's deck with its R and C includes
-swapped by hand.
+The first filter (33 pF) gave 226, 314 and 160 ns of settling and 0.15 nA of
+leakage at ss. The crossings below used ``--at`` on the same command
+(ss at -40 C, ff at 125 C and 1.71 V). The two crossings with the R and C
+corners swapped were run with the first filter only (206 and 252 ns
+there).
 
 ============================  ===============  =============  ===========
 run                           force_settle_ns  force_leak_na  icp_r_ratio
 ============================  ===============  =============  ===========
-ss, -40 C                     308              0.005          0.950
-ff, 125 C, 1.71 V             186              0.58           0.949
-ss transistors, low R and C   206              0.15           0.949
-ff transistors, high R and C  252              0.006          1.051
+ss, -40 C                     533              0.005          0.950
+ff, 125 C, 1.71 V             340              1.19           0.949
 ============================  ===============  =============  ===========
 
-The worst leakage, 0.58 nA, against a 31 uA pump on a 20 ns reference gives
-a static phase error of about 0.4 ps.
+The worst leakage, 1.19 nA, against a 31 uA pump on a 20 ns reference gives
+a static phase error of about 0.8 ps. Every force settles to 1 mV well inside
+the 960 ns that the logic waits.
 
 A 1 uA step pulled from the R_set node settles without overshoot in about
 80 ns at tt and ss, with 0.6 % overshoot at ff (scratch run of the bench
