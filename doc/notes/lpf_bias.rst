@@ -32,8 +32,8 @@ between 26.7 and 37.1 MHz/V over every N and selectable band at tt, ss and ff,
 and between 22.7 and 47.6 MHz/V with the ring at -40 C and 125 C (ring tables
 of the model bench in the sign-off run of the first filter). With the first
 filter the trim asked for fewer units than the pump's least code, failed and
-kept the reset code for some N and bands, and the loop rows failed (first
-rows of the attempts table below).
+kept the reset code for some N and bands, and the loop rows failed
+(``model.rst``, Attempts on the loop gain).
 
 We kept the pump at 12 to 100 uA and divided the filter's impedance by 2.5,
 the ratio of the ring's middle Kvco / N (about 31 MHz/V) to the plan's
@@ -82,7 +82,7 @@ The resistor lengths follow the kit's 965 + 995 L ohm for this width (see
 Design failures below), and the model bench fits R = 6.398 k, C1 = 82.49 pF
 and C2 = 4.498 pF at tt.
 
-The trim lands between codes 20 and 30 at tt, 20 and 26 at ff and 23 and
+The trim lands between codes 20 and 30 at tt, 20 and 26 at ff and 24 and
 33 at ss (model bench runs in ``model.rst``), that is 35 to 51 units of
 0.73 uA around the reset code's 42. The trim's own range is 15 to 105 units
 (codes 0 to 50), so in log terms the spread sits in its middle, 2.3 times
@@ -117,6 +117,34 @@ Note that the model bench holds each force level for 400 ns. At ss its
 settling fit finds fewer than three time constants in that window and stops,
 so the ss figures in ``model.rst`` come from a scratch copy of the bench with
 800 ns levels.
+
+Transistor loop with the 6.4 k filter
+-------------------------------------
+
+``signoff sim signoff/clockgen.toml loop --corner tt --out /tmp/gain/loop_tt``
+ran once at tt, on the schematic, at the reset code and N = 16 (band 4, Kvco
+591 MHz/V at the preset vctrl of 0.778 V). Its two runs are the settling run
+(detector, pump, filter and bias on transistors, ring and divider
+behavioural) and ten cycles of pll_core on transistors.
+
+====================  ========  =======
+figure                value     limit
+====================  ========  =======
+locked                1         1
+static_phase_ps       9.2       100
+spur_dbc              -69.9     -35
+settle_time_us        1.30
+power_mw              8.70      16
+model_error_pct       60.7      20
+cpu_s                 1975
+====================  ========  =======
+
+The loop settles from the 2 ns step with 472 ps of overshoot at cycle 22,
+and the spur is 6 dB lower than with the first filter (-63.7 dBc in the
+sign-off run), because C2 is 2.5 times larger. model_error_pct is missed for
+a reason outside the filter (``model.rst``, Model step started before its own
+loop had settled). With the model's residual taken off, the same runs agree
+within 5.9 % of the step. The loop bench was not run at ss or ff.
 
 Fault on the zero resistor
 --------------------------

@@ -478,6 +478,21 @@ Force levels held too briefly
     fits 119 ns and reads 713 ns to 1 mV. The force run costs about 2 s, so
     longer levels cost little. The bench is unchanged here.
 
+Model step started before its own loop had settled
+    The loop bench with the 6.4 k filter at tt gave model_error_pct 60.7: the
+    model's first cycle after the 2 ns step read -787 ps against -2001 ps on
+    transistors. The model's step mode closes its loop 50 reference cycles
+    before the step. Run with a step of 0 ps on the same parameter file
+    (``sh model/run.sh DIR +params=.../loop_tt/spec/loop/tt/params.txt
+    +mode=step +n=16 +band=4 +code=27 +vctrl=0.778150 +step_ps=0.0
+    +cycles=175``), it still reads +1213 ps at cycle 0, falling by about 6 %
+    a cycle. With the first filter the loop at the reset code ran about 2.5
+    times faster on the re-centred ring, which hid most of this (23.2 % at ss
+    in the sign-off run). Taking the 0 ps response off the 2 ns one leaves
+    5.9 % against the transistor loop. The model's step mode needs a settled
+    start (a longer wait after closing, or the reference aligned to its fb
+    edge), and ``model/model_top.sv`` is unchanged here.
+
 Local gain from a monotone spline
     A monotone (PCHIP) curve through the points under-read the local gain of a
     curved band by 6 % at 0.85 V. A not-a-knot cubic spline is exact for a cubic
