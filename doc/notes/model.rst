@@ -416,22 +416,22 @@ and the bench runs that follow replace them.
      - result
    * - first filter (16 k, 33 pF, 1.8 pF, 10 k, 0.5 pF), trim constant 3764, first ring
      - model bench, runs tt2, ss2, ff1
-     - every loop row met except bw_drift at ss (0.993 and 2.580 MHz), trim codes 11 to 24
+     - Every loop row met except bw_drift at ss (0.993 and 2.580 MHz), with trim codes 11 to 24.
    * - the same filter and trim, re-centred ring
      - model bench in the sign-off run, tt, ss, ff
-     - trim fails in 2 cases at tt and 3 at ff and keeps code 27; bw_max 4.58 (tt), 4.82 (ff), pm_min 38.2 deg (tt), bw_max_untrimmed 5.47 MHz (ff), bw_drift 0.83 (ff) to 4.15 MHz (ss)
+     - The trim fails in 2 cases at tt and 4 at ff and keeps code 27, and lands on codes 0 to 6 at ss. bw_max 4.58 MHz (tt) and 4.82 (ff), pm_min 38.2 deg (tt), bw_max_untrimmed 5.47 MHz (ff), bw_drift 0.83 (ff) to 4.15 MHz (ss).
    * - filter divided by 2.3 to 2.75, constant 3764 times the same factor, R3 scaled or kept at 10 k
      - offline, tt, ss, ff
-     - every trim lands (codes 17 to 35), bw 1.37 to 1.93 MHz, pm 52.4 to 56.1 deg, untrimmed 1.87 to 2.64 MHz; drift 0.81 to 2.80 MHz at every factor
+     - Every trim lands (codes 17 to 35), with bw 1.37 to 1.93 MHz, pm 52.4 to 56.1 deg and untrimmed 1.87 to 2.64 MHz. Drift stays at 0.81 to 2.80 MHz at every factor.
    * - factor 2.5, R3 4 k, C3 MIM 1.44, 1.04 or 0.8 pF
      - offline, tt, ss, ff
-     - pm_min 52.4, 53.4 and 54.0 deg at ff; 1.04 pF keeps the plan's R3 C3 of 5 ns and was taken
+     - pm_min 52.4, 53.4 and 54.0 deg at ff. We took 1.04 pF, which keeps the plan's R3 C3 of 5 ns.
    * - factor 2.5 with C1 cut to 60 or 55 pF (C2 3 to 4.5 pF), for faster forcing
      - offline, tt, ss, ff
-     - drift min rises by about 0.1 MHz, but pm_min falls to 46.6 to 49.0 deg (60 pF) and 44.6 to 47.0 deg (55 pF) at ff; not taken
+     - Drift min rises by about 0.1 MHz, but pm_min falls to 46.6 to 49.0 deg (60 pF) and 44.6 to 47.0 deg (55 pF) at ff. Not taken.
    * - factor 2.5: R 6.4 k, C1 82.5 pF, C2 4.5 pF, R3 4 k, C3 1.04 pF, constant 9410
      - model bench, runs model_tt, model_ff, model_ss_slot800
-     - the results above; at ss the bench itself stops on the force fit, so ss ran with 800 ns force levels in a scratch copy
+     - The results above. At ss the bench itself stops on the force fit, so ss ran with 800 ns force levels in a scratch copy.
 
 Problems met
 ------------
