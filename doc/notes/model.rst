@@ -419,7 +419,7 @@ and the bench runs that follow replace them.
      - Every loop row met except bw_drift at ss (0.993 and 2.580 MHz), with trim codes 11 to 24.
    * - the same filter and trim, re-centred ring
      - model bench in the sign-off run, tt, ss, ff
-     - The trim fails in 2 cases at tt and 4 at ff and keeps code 27, and lands on codes 0 to 6 at ss. bw_max 4.58 MHz (tt) and 4.82 (ff), pm_min 38.2 deg (tt), bw_max_untrimmed 5.47 MHz (ff), bw_drift 0.83 (ff) to 4.15 MHz (ss).
+     - The trim fails in 2 cases at tt and 4 at ff and keeps code 27, and lands on codes 1 to 6 at ss. bw_max 4.58 MHz (tt) and 4.82 (ff), pm_min 38.2 deg (tt), bw_max_untrimmed 5.47 MHz (ff), bw_drift 0.83 (ff) to 4.15 MHz (ss).
    * - filter divided by 2.3 to 2.75, constant 3764 times the same factor, R3 scaled or kept at 10 k
      - offline, tt, ss, ff
      - Every trim lands (codes 17 to 35), with bw 1.37 to 1.93 MHz, pm 52.4 to 56.1 deg and untrimmed 1.87 to 2.64 MHz. Drift stays at 0.81 to 2.80 MHz at every factor.
