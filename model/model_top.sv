@@ -279,6 +279,10 @@ module model_top;
                 @(posedge fb);
                 offset = $realtime + ($realtime - fb_edge) - 20.0 * $ceil(($realtime + 5.0) / 20.0);
                 shift_ns = offset;
+
+                // The first reference edge after the shift can still fall on the old grid, so the
+                // detector is released half a period after the second, between aligned edges.
+                @(posedge ref_clk);
                 @(posedge ref_clk);
                 #10.0;
                 direct_pfd_rst = 1'b0;
