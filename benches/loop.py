@@ -27,6 +27,7 @@ RESET_CODE = 27
 PHASE_STEP = 2e-9
 SETTLE_TIME = 3.5e-6
 SETTLE_STEP = 50e-12
+SETTLE_MAX_STEP = 200e-12
 CORE_STEP = 25e-12
 POWER_TIME = 0.2e-6
 LAST_CYCLES = 20
@@ -39,20 +40,25 @@ CHECK_LEAD = 500e-12
 DRIVER_DELAY = 0.12e-9
 
 RUNS = """Runs behind the figures:
-  blocks: every block measured as the model bench measures it (benches/model.py); the band comes from
-    the sequencer's search on the ring's table at vmid and the preset vctrl from that band's curve
+  blocks: every block measured as the model bench measures it (benches/model.py), the ring at 0.45 V,
+    vmid and 1.25 V in every band; the band comes from the sequencer's search at vmid, then that band
+    gets the model bench's whole table (ring_band) and the preset vctrl comes from its curve
+  open: pll_core on transistors with the detector held in reset, for the feedback edges and the
+    divider delay (divider_delay_ps, which the model's parameter file takes)
   settle: detector, pump, filter and bias on transistors, ring and divider behavioural and fitted to
     this corner's transistor ring and divider, 3.5 us from a 2 ns phase step (settle_*, static_phase_*,
     spur_settle_dbc, settle_time_us, phase_wander_ps, ring_mhz)
   cycles: pll_core wholly on transistors for ten reference cycles, started at the preset vctrl, with
     the reference at the settled phase for five cycles and then 500 ps early (cycles_*; cycles_spur_dbc
     from the vtune ripple of the five locked cycles and the measured Kvco)
-  model: the real-number model, from the block measurements, on the settling run's step from the same band, pump code and vctrl (model_*; model_error_pct is the
-    largest difference of the two per-cycle phase errors over the settling run, as a share of the step)
+  model: the real-number model, from the block measurements, on the settling run's step from the same
+    band, pump code and vctrl (model_*; model_error_pct is the largest difference of the two per-cycle
+    phase errors over the settling run, as a share of the step)
   spur_dbc: the worse of spur_settle_dbc and cycles_spur_dbc
   locked: settle_locked and cycles_count_ok and cycles_correction_ok
   power (tt only): the whole IP on transistors for 0.2 us from lock, divide by two, interpolator on,
-    averaged over the last 0.1 us (power_mw)"""
+    averaged over the last 0.1 us (power_mw)
+  CPU of every ngspice run (*_cpu_s), the model's build and run, and of the whole bench (cpu_s)"""
 
 
 class LoopError(RuntimeError):
@@ -154,8 +160,9 @@ def core_deck(title, band, vtune, reference, release, stop, name, saves):
         "+ ck ckb fb vctrl vtune vdd 0 pll_core",
         "xload ck ckb 0 loadq loadqb vdd 0 div2",
         f".ic v(vctrl)={vtune:.6f} v(vtune)={vtune:.6f}",
+        ".option trtol=20",
         f".tran {CORE_STEP:.3e} {stop:.4e} 0 {CORE_STEP:.3e}",
-        ".control", "set num_threads=1", "run", f"write {name}.raw {saves}", ".endc", ".end", "",
+        ".control", "set num_threads=1", f"save {saves}", "run", f"write {name}.raw {saves}", ".endc", ".end", "",
     ])
 
 
@@ -190,7 +197,7 @@ def behavioural_lines(curve, divider_delay):
 def behavioural_edges(runner, vdd, vtune, curve, divider_delay):
     """Feedback edges of the behavioural ring and divider alone, so the settling run starts from the planned step."""
     lines = [preamble("behavioural ring and divider, open loop"), bias_lines(), behavioural_lines(curve, divider_delay),
-             f"vtune vtune 0 {vtune:.6f}", ".tran 25p 80n 0 25p", ".control", "set num_threads=1", "run",
+             f"vtune vtune 0 {vtune:.6f}", ".tran 25p 80n 0 25p", ".control", "set num_threads=1", "save v(fb)", "run",
              "write behavioural.raw v(fb)", ".endc", ".end"]
     runner.run("behavioural", "\n".join(lines) + "\n", 10)
     data = cm.read_raw(runner.folder / "behavioural.raw")
@@ -209,8 +216,8 @@ def settle(runner, vdd, vtune, curve, divider_delay, reference, release):
         f"xcp up upb dn dnb {bits(RESET_CODE, 6)} icp vctrl vdd 0 cp",
         "xlpf vctrl 0 0 0 vlo vhi vmid vtune vdd 0 lpf",
         f".ic v(vctrl)={vtune:.6f} v(vtune)={vtune:.6f}",
-        f".tran {SETTLE_STEP:.3e} {SETTLE_TIME:.3e} 0 {SETTLE_STEP:.3e}",
-        ".control", "set num_threads=1", "run",
+        f".tran {SETTLE_STEP:.3e} {SETTLE_TIME:.3e} 0 {SETTLE_MAX_STEP:.3e}",
+        ".control", "set num_threads=1", "save v(ref) v(fb) v(vctrl) v(vtune)", "run",
         "write settle.raw v(ref) v(fb) v(vctrl) v(vtune)", ".endc", ".end",
     ]
     runner.run("settle", "\n".join(lines) + "\n", 30)
@@ -258,18 +265,20 @@ def settling_errors(data, vdd):
     return cm.edge_delays(ref[(ref >= fb[0] - half) & (ref <= fb[-1] + half)], fb)
 
 
-def model_step(folder, measured, band, vtune, transistor):
+def model_step(folder, params, band, vtune, transistor):
     """The model on the settling run's step, from this corner's block measurements."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures, steps = blocks.run_model(folder, measured["files"]["here"], "step", n=N, band=band, code=RESET_CODE,
-                                      vctrl=f"{vtune:.6f}", step_ps=f"{PHASE_STEP * 1e12:.1f}",
-                                      cycles=len(transistor))
+    build = blocks.build_model(folder)
+    built = resource.getrusage(resource.RUSAGE_CHILDREN)
+    _, steps = blocks.Model(folder, build).run(params, "step", n=N, band=band, code=RESET_CODE, vctrl=f"{vtune:.6f}",
+                                               step_ps=f"{PHASE_STEP * 1e12:.1f}", cycles=len(transistor))
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     return {
         "model_error_pct": fit.model_error_pct(transistor, steps, PHASE_STEP),
         "model_first_error_ps": steps[0] * 1e12,
         "model_last_error_ps": steps[-1] * 1e12,
-        "model_cpu_s": after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime,
+        "model_build_cpu_s": built.ru_utime + built.ru_stime - before.ru_utime - before.ru_stime,
+        "model_cpu_s": after.ru_utime + after.ru_stime - built.ru_utime - built.ru_stime,
     }
 
 
@@ -405,8 +414,9 @@ def power_run(runner, vdd, band, vtune, edges, static, driver_delay):
         "cload_i clk_i 0 150f",
         "cload_p clk_p 0 150f",
         f".ic v(vctrl)={vtune:.6f} v(xip.vtune)={vtune:.6f}",
+        ".option trtol=20",
         f".tran 10p {POWER_TIME:.3e} 0 20p",
-        ".control", "set num_threads=1", "run",
+        ".control", "set num_threads=1", "save v(clk_i) v(clk_p) v(fb) v(ref) i(vdd)", "run",
         "write power.raw v(clk_i) v(clk_p) v(fb) v(ref) i(vdd)", ".endc", ".end",
     ]
     runner.run("power", "\n".join(lines) + "\n", 40)
@@ -418,24 +428,27 @@ def power_run(runner, vdd, band, vtune, edges, static, driver_delay):
 
 
 def main(argv):
-    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
+    env = blocks.environment()
+    folder, vdd = env["folder"], env["vdd"]
+    start = resource.getrusage(resource.RUSAGE_CHILDREN)
     runner = Runner(folder)
     figures = {}
 
-    # every block measured as the model bench does; band and vctrl from the ring's table at this corner
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    measured = blocks.measure_blocks(folder)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    blocks_cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-    ring, vmid = measured["params"]["ring"], measured["params"]["force"]["mid"]
-    band = search_band(lambda one: fit.frequency_at(ring[one], vmid))
+    # blocks as the model bench measures them, with three tuning points a band
+    measured = blocks.measure_blocks(folder, env, bands=(), delay=False)
+    ring, levels = measured["params"]["ring"], measured["params"]["force"]
+    band = search_band(lambda one: fit.frequency_at(ring[one], levels["mid"]))
+
+    # the whole tuning table of the band in use
+    blocks.add_ring_points(measured, band, blocks.ring_points(levels))
     vtune, gain, curve = preset(ring, band)
-    figures |= {"band": band, "preset_vctrl_v": vtune, "kvco_mhz_per_v": gain / 1e6, "blocks_cpu_s": blocks_cpu}
+    figures |= {"band": band, "preset_vctrl_v": vtune, "kvco_mhz_per_v": gain / 1e6}
 
     # reference a phase step after the open loop's feedback edge
     edges, divider_delay = open_loop(runner, vdd, band, vtune)
     figures["divider_delay_ps"] = divider_delay * 1e12
+    measured["params"]["divider_delay"] = divider_delay
+    files = blocks.write_files(measured, folder, env)
 
     # settling run, then ten cycles on transistors alone
     # the reference trails every behavioural feedback edge by the step from power-up on
@@ -444,7 +457,7 @@ def main(argv):
     release = release_time(behavioural[0], starts[0])
     settled = settle(runner, vdd, vtune, curve, divider_delay, reference, release)
     figures |= judge_settling(settled, vdd, starts, gain)
-    figures |= model_step(folder, measured, band, vtune, settling_errors(settled, vdd))
+    figures |= model_step(folder, files["here"], band, vtune, settling_errors(settled, vdd))
     driver_delay = figures["driver_delay_ps"] * 1e-12
     static = figures["static_phase_signed_ps"] * 1e-12
     figures |= transistor_cycles(runner, vdd, band, vtune, edges, static, divider_delay, driver_delay, gain)
@@ -453,13 +466,16 @@ def main(argv):
     figures["locked"] = int(figures["settle_locked"] and figures["cycles_count_ok"] and figures["cycles_correction_ok"])
 
     # power is bound at tt alone, and the whole IP's run is the longest of the bench
-    if os.environ.get("SIGNOFF_CORNER") == "tt":
+    if env["corner"] == "tt":
         figures |= power_run(runner, vdd, band, vtune, edges, static, driver_delay)
 
+    for name, (cpu, _) in measured["runner"].cpu.items():
+        figures[f"{name}_cpu_s"] = cpu
     for name, (cpu, wall) in runner.cpu.items():
         figures[f"{name}_cpu_s"] = cpu
         figures[f"{name}_wall_s"] = wall
-    figures["cpu_s"] = sum(cpu for cpu, _ in runner.cpu.values()) + blocks_cpu + figures["model_cpu_s"]
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["cpu_s"] = used.ru_utime + used.ru_stime - start.ru_utime - start.ru_stime
     print(RUNS)
     for name, value in figures.items():
         cm.print_figure(name, value)

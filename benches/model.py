@@ -25,6 +25,7 @@ RING_POINTS = (0.45, 0.65, 1.05, 1.25)
 EXTREME_POINTS = (0.45, 1.25)
 FORCE_CLEARANCE = 0.05
 RING_SETTLE = 2e-9
+RING_PERIODS = 5.5
 EXTREMES = {"cold": -40, "hot": 125}
 DELAY_RATIO = 8
 FORCE_START = 50e-9
@@ -35,6 +36,9 @@ NOISE_CORNERS = ("ss",)
 NOISE_RATIO = 16
 TRACE_RATIO = 16
 COLDSTART_LIMIT_US = 60.0
+
+# KLU took 1.5 times as long as the sparse solver on the ring and pump decks, with the same figures
+SOLVER = "sparse"
 
 RUNS = """Runs behind the figures, all from the model with block measurements on the schematic at this corner:
   force: bias ladder and force switches, vmid to vlo to vhi to vmid, the ring's V-to-I stage on vtune (force_*)
@@ -247,22 +251,24 @@ def ring_kick(netlist):
     return "* the ring has no nodes a1 and b1 to kick; it starts from the solver's noise"
 
 
-def ring_deck(env, name, plan, temp=None):
+def ring_deck(env, name, plan, temp=None, period=1e-9):
     """One transient a point, each sized from the period of the last, with two longer retries."""
     vh = env["vdd"] / 2
     lines = [preamble(env, f"ring tuning, every band, {name}", temp), bias_lines(unused=("itail", "iedge", "icp")),
              ring_core(), "\n".join(f"vb{bit} b{bit} 0 0" for bit in range(4)), ring_load_lines(),
-             ring_kick(env["netlist"]), ".option method=trap trtol=20", ".control", "set num_threads=1",
-             "let per = 1e-9", "let first = 1e-9", "let ta = 0", "let tb = 0", "let tstep = 0", "let tstop = 0",
+             ring_kick(env["netlist"]), f".option method=trap trtol=20 {SOLVER}", ".control", "set num_threads=1",
+             "save v(ring) v(ck)",
+             f"let per = {period:.4e}", f"let first = {period:.4e}", "let ta = 0", "let tb = 0", "let tstep = 0", "let tstop = 0",
              "let tries = 0"]
     for band, points in plan:
         lines += [f"alter vb{bit} dc={env['vdd'] if band >> bit & 1 else 0}" for bit in range(4)]
-        lines.append("let per = first")
+        # a band is up to 15 % slower than the one before, so its first point gets room for that
+        lines.append("let per = first * 1.2")
         for index, volts in enumerate(points):
             lines += [
                 f"alter vsrc dc={volts:.6f}",
                 "let tstep = per / 50",
-                f"let tstop = {RING_SETTLE:.1e} + 6.5 * per",
+                f"let tstop = {RING_SETTLE:.1e} + {RING_PERIODS} * per",
                 "let tries = 0",
                 "while tries < 3",
                 "  tran $&tstep $&tstop",
@@ -327,9 +333,9 @@ def ring_frequency(path, vdd, settle=None):
     return (len(rises) - 1) / (rises[-1] - rises[0])
 
 
-def measure_ring(runner, name, plan, temp=None):
+def measure_ring(runner, name, plan, temp=None, period=1e-9):
     env = runner.env
-    runner.run(name, ring_deck(env, name, plan, temp), minutes=15, expected=("measure",))
+    runner.run(name, ring_deck(env, name, plan, temp, period), minutes=15, expected=("measure",))
     table = {}
     for band, points in plan:
         table[band] = []
@@ -355,8 +361,8 @@ def measure_delay(runner, band, volts):
              bias_lines(unused=("itail", "iedge", "icp")), ring_core(bits(band, 4), volts),
              f"xdiv ck {bits(DELAY_RATIO, 5)} fb vdd 0 fbdiv",
              "xload ck ckb 0 loadq loadqb vdd 0 div2", ring_kick(env["netlist"]),
-             ".option method=trap",
-             f".tran {period / 50:.3e} 30n", ".control", "set num_threads=1", "run",
+             f".option method=trap {SOLVER}",
+             f".tran {period / 50:.3e} 30n", ".control", "set num_threads=1", "save v(ck) v(fb) v(ring)", "run",
              "write delay.raw v(ck) v(fb) v(ring)", ".endc", ".end"]
     runner.run("delay", "\n".join(lines) + "\n")
     data = cm.read_raw(runner.folder / "delay.raw")
@@ -404,7 +410,7 @@ def measure_pump(runner, vmid):
              "vmeter_dn hold out_dn 0",
              f"xcp_up vdd 0 0 vdd {code_nodes} icp_up out_up vdd 0 cp",
              f"xcp_dn 0 vdd vdd 0 {code_nodes} icp_dn out_dn vdd 0 cp",
-             ".control", "set num_threads=1"]
+             f".option {SOLVER}", ".control", "set num_threads=1"]
     for code in range(fit.CODES):
         lines += [f"alter vcode{bit} dc={env['vdd'] if code >> bit & 1 else 0}" for bit in range(6)]
         lines += ["op", f"echo pump_point {code} $&i(vmeter_up) $&i(vmeter_dn)", "destroy all"]
@@ -451,7 +457,8 @@ def measure_pfd(runner, vmid):
              f"xcp up upb dn dnb {bits(RESET_CODE, 6)} icp vctrl vdd 0 cp",
              "xlpf vctrl 0 0 0 vlo vhi vmid vtune vdd 0 lpf",
              f".ic v(vctrl)={vmid:.4f} v(vtune)={vmid:.4f} v(xlpf.plate)={vmid:.4f}",
-             f".tran 5p {stop:.4e} 0 100p", ".control", "set num_threads=1", "run",
+             f".option {SOLVER}", f".tran 5p {stop:.4e} 0 100p", ".control", "set num_threads=1",
+             "save v(up) v(dn) v(ref) v(fb)", "run",
              "write pfd.raw v(up) v(dn) v(ref) v(fb)", ".endc", ".end"]
     runner.run("pfd", "\n".join(lines) + "\n")
     return reset_width(cm.read_raw(runner.folder / "pfd.raw"), env["vdd"], 2e-9 + 1 / F_REF)
@@ -489,7 +496,7 @@ def measure_filter(runner, vmid, band):
              # vctrl floats in the loop; 1 G from vmid sets its bias and is 1e-4 of C2's admittance at 1 MHz
              f"vbias vb 0 {vmid:.4f}", "rbias vb vctrl 1g",
              "iinj_c 0 vctrl dc 0 ac 1", "iinj_t 0 vtune dc 0 ac 0",
-             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+             f".option {SOLVER}", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
              "ac dec 5 200k 5meg", "wrdata filter_c.txt v(vctrl) v(xlpf.plate) v(vtune)", "destroy all",
              "alter iinj_c ac=0", "alter iinj_t ac=1",
              "ac dec 5 200k 5meg", "wrdata filter_t.txt v(vctrl) v(xlpf.plate) v(vtune)",
@@ -546,7 +553,8 @@ def measure_force(runner):
             levels.append((start, int(name == level)))
         lines.append(driven(f"force_{level}", f"force_{level}", levels))
     stop = slots[-1][2]
-    lines += [".option method=trap", f".tran 1n {stop:.4e} 0 2n", ".control", "set num_threads=1", "run",
+    lines += [f".option method=trap {SOLVER}", f".tran 1n {stop:.4e} 0 2n", ".control", "set num_threads=1",
+              "save v(vtune) v(vctrl)", "run",
               "write force.raw v(vtune) v(vctrl)", ".endc", ".end"]
     runner.run("force", "\n".join(lines) + "\n", minutes=15)
     return force_figures(cm.read_raw(runner.folder / "force.raw"), slots)
@@ -659,10 +667,11 @@ def run_model(folder, params, mode, build=None, **settings):
 
 # block measurements for a corner
 
-def measure_blocks(folder, env=None, bands=None, extremes=False, runner=None):
+def measure_blocks(folder, env=None, bands=None, extremes=False, runner=None, delay=True):
     """Measure every block, write params.txt (and params_cold.txt, params_hot.txt) and return the data.
 
-    bands limits the full tuning table to those bands; the others get three points.
+    bands limits the full tuning table to those bands; the others get three points. Without the
+    delay run the caller supplies divider_delay and calls write_files itself.
     """
     env = env or environment()
     folder = pathlib.Path(folder)
@@ -671,48 +680,104 @@ def measure_blocks(folder, env=None, bands=None, extremes=False, runner=None):
 
     levels, tau, settle = measure_force(runner)
     vmid = levels["mid"]
-    full, short = ring_points(levels), ring_points({"mid": vmid}, base=EXTREME_POINTS)
+    full, short = ring_points(levels), short_points(levels)
     plan = [(band, full if bands is None or band in bands else short) for band in range(fit.BANDS)]
     rings = {"here": measure_ring(runner, "ring", plan)}
     if extremes:
-        for name, temp in EXTREMES.items():
-            # the slow and fast corners sit at one extreme, whose table is then the corner's own
-            if env.get("temp") == temp:
-                rings[name] = rings["here"]
-            else:
-                rings[name] = measure_ring(runner, f"ring_{name}",
-                                           [(band, ring_points(levels, EXTREME_POINTS)) for band in range(fit.BANDS)],
-                                           temp)
+        rings |= extreme_rings(runner, levels, rings["here"])
 
-    # the delay run also checks the ring's stand-in load at one point
     band = min(range(fit.BANDS), key=lambda one: abs(fit.frequency_at(rings["here"][one], vmid) - 800e6))
-    delay, loaded = measure_delay(runner, band, vmid)
-    table_frequency = fit.frequency_at(rings["here"][band], vmid)
-
     params = {
         "corner": env["corner"], "vdd": env["vdd"], "ring": rings["here"],
         "pump": measure_pump(runner, vmid),
         "filter": measure_filter(runner, vmid, band),
-        "divider_delay": delay,
         "pfd_reset": measure_pfd(runner, vmid),
         "force": levels, "force_tau": tau,
     }
-    measured = {"params": params, "rings": rings, "force_settle": settle, "delay_band": band,
-                "ring_load_shift_pct": (loaded / table_frequency - 1) * 100, "runner": runner}
+    measured = {"params": params, "rings": rings, "force_settle": settle, "delay_band": band, "runner": runner}
+    if not delay:
+        return measured
+
+    # the delay run also checks the ring's stand-in load at one point
+    params["divider_delay"], loaded = measure_delay(runner, band, vmid)
+    measured["ring_load_shift_pct"] = (loaded / fit.frequency_at(rings["here"][band], vmid) - 1) * 100
     if abs(measured["ring_load_shift_pct"]) > LOAD_SHIFT_LIMIT:
         raise BenchError(f"band {band} at vmid runs {measured['ring_load_shift_pct']:.2f} % off its table with the "
                          f"real divider load; the ring's stand-in load no longer holds")
+    write_files(measured, folder, env)
+    return measured
 
+
+def short_points(levels):
+    """The window's ends, stretched to a force level beyond them, and vmid."""
+    full = ring_points(levels, EXTREME_POINTS)
+    return (full[0], levels["mid"], full[-1])
+
+
+def selectable_anywhere(ring, vmid):
+    return {band for n in RATIOS for band in fit.selectable_bands(ring, n * F_REF, vmid)}
+
+
+def extreme_rings(runner, levels, here):
+    """Ring tables at both temperature extremes.
+
+    Every band gets the window's ends and vmid, and the bands that a trim can select at either
+    extreme also get vlo and vhi, where the trim counts. The slow and fast corners sit at one
+    extreme, whose table is then the corner's own.
+    """
+    temp, vmid = runner.env.get("temp"), levels["mid"]
+    short = short_points(levels)
+    rings = {}
+    for name, degrees in EXTREMES.items():
+        if temp == degrees:
+            rings[name] = here
+        else:
+            rings[name] = measure_ring(runner, f"ring_{name}", [(band, short) for band in range(fit.BANDS)], degrees)
+
+    wanted = sorted(set.union(*(selectable_anywhere(rings[name], vmid) for name in EXTREMES)))
+    extra = tuple(volts for volts in ring_points(levels, EXTREME_POINTS) if volts not in short)
+    for name, degrees in EXTREMES.items():
+        if rings[name] is here or not wanted or not extra:
+            continue
+        period = 1 / rings[name][wanted[0]][0][1]
+        more = measure_ring(runner, f"ring_{name}_trim", [(band, extra) for band in wanted], degrees, period)
+        for band in wanted:
+            rings[name][band] = sorted(rings[name][band] + more[band])
+            frequencies = [frequency for _, frequency in rings[name][band]]
+            if any(later <= earlier for earlier, later in zip(frequencies, frequencies[1:])):
+                raise BenchError(f"ring_{name}: band {band} does not speed up with vctrl: {frequencies}")
+    return rings
+
+
+def add_ring_points(measured, band, points, name="ring_band"):
+    """Measure more vctrl points of one band and merge them into the corner's table."""
+    runner = measured["runner"]
+    known = {volts for volts, _ in measured["params"]["ring"][band]}
+    fresh = tuple(volts for volts in points if all(abs(volts - old) > 1e-6 for old in known))
+    if fresh:
+        slowest = 1 / min(frequency for _, frequency in measured["params"]["ring"][band])
+        table = measure_ring(runner, name, [(band, fresh)], period=slowest)[band] + measured["params"]["ring"][band]
+        table.sort()
+        frequencies = [frequency for _, frequency in table]
+        if any(later <= earlier for earlier, later in zip(frequencies, frequencies[1:])):
+            raise BenchError(f"{name}: band {band} does not speed up with vctrl: {frequencies}")
+        measured["params"]["ring"][band] = table
+    return measured["params"]["ring"][band]
+
+
+def write_files(measured, folder, env):
+    """params.txt, and a file for each temperature extreme whose ring was measured."""
+    params, rings = measured["params"], measured["rings"]
     heading = [f"generated by benches/model.py: block measurements at corner {env['corner']}, schematic"]
-    measured["files"] = {"here": folder / "params.txt"}
+    measured["files"] = {"here": pathlib.Path(folder) / "params.txt"}
     fit.write_params(measured["files"]["here"], params, heading)
     for name in rings:
         if name != "here":
-            path = folder / f"params_{name}.txt"
+            path = pathlib.Path(folder) / f"params_{name}.txt"
             fit.write_params(path, dict(params, ring=rings[name]),
                              heading + [f"ring at {EXTREMES[name]} C, every other block at the corner's temperature"])
             measured["files"][name] = path
-    return measured
+    return measured["files"]
 
 
 # loop figures

@@ -11,6 +11,7 @@ import clockmeas as cm  # noqa: E402
 import loop  # noqa: E402
 
 VDD = 1.8
+MODEL = loop.blocks.Model
 
 
 def square(edges, high, time_axis, ramp=40e-12):
@@ -162,3 +163,32 @@ def test_first_full_cycle_after_short_ones():
 def test_first_full_cycle_too_few_edges_fails():
     with pytest.raises(loop.LoopError):
         loop.first_full_cycle(np.array([2.2, 18.3, 28.3, 48.3]) * 1e-9)
+
+
+def test_model_step_known_error_and_cpu(tmp_path, monkeypatch):
+    transistor = -2e-9 * np.exp(-np.arange(12) / 4.0)
+    model = transistor.copy()
+    model[3] += 100e-12
+    script = tmp_path / "run.sh"
+    script.write_text("#!/bin/sh\n" + "".join(f"echo 'step {k} {value:.6e}'\n" for k, value in enumerate(model)))
+    script.chmod(0o755)
+    monkeypatch.setattr(loop.blocks, "build_model", lambda folder: tmp_path)
+    monkeypatch.setattr(loop.blocks, "Model", lambda folder, build: blocks_model(folder, build, script))
+    figures = loop.model_step(tmp_path, tmp_path / "params.txt", 4, 0.85, transistor)
+    assert figures["model_error_pct"] == pytest.approx(5.0, rel=1e-3)
+    assert figures["model_first_error_ps"] == pytest.approx(-2000, abs=0.01)
+    assert figures["model_build_cpu_s"] >= 0 and figures["model_cpu_s"] >= 0
+
+
+def test_model_step_short_answer_fails(tmp_path, monkeypatch):
+    script = tmp_path / "run.sh"
+    script.write_text("#!/bin/sh\necho 'step 0 -2e-9'\n")
+    script.chmod(0o755)
+    monkeypatch.setattr(loop.blocks, "build_model", lambda folder: tmp_path)
+    monkeypatch.setattr(loop.blocks, "Model", lambda folder, build: blocks_model(folder, build, script))
+    with pytest.raises(loop.blocks.BenchError):
+        loop.model_step(tmp_path, tmp_path / "params.txt", 4, 0.85, np.full(12, -1e-9))
+
+
+def blocks_model(folder, build, script):
+    return MODEL(folder, build, script=script)
