@@ -25,7 +25,7 @@ RING_POINTS = (0.45, 0.65, 1.05, 1.25)
 EXTREME_POINTS = (0.45, 1.25)
 FORCE_CLEARANCE = 0.05
 RING_SETTLE = 2e-9
-RING_PERIODS = 5.5
+RING_PERIODS = 6.5
 EXTREMES = {"cold": -40, "hot": 125}
 DELAY_RATIO = 8
 FORCE_START = 50e-9
@@ -262,8 +262,7 @@ def ring_deck(env, name, plan, temp=None, period=1e-9):
              "let tries = 0"]
     for band, points in plan:
         lines += [f"alter vb{bit} dc={env['vdd'] if band >> bit & 1 else 0}" for bit in range(4)]
-        # a band is up to 15 % slower than the one before, so its first point gets room for that
-        lines.append("let per = first * 1.2")
+        lines.append("let per = first")
         for index, volts in enumerate(points):
             lines += [
                 f"alter vsrc dc={volts:.6f}",
