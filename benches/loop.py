@@ -350,7 +350,8 @@ def transistor_cycles(runner, vdd, band, vtune, edges, static, divider_delay, dr
     then CHECK_LEAD earlier at every feedback edge."""
     # the checked cycles start after the divider's short start-up cycles
     start = first_full_cycle(edges)
-    stop = edges[start] + (CHECK_CYCLES + 1.5) / F_REF
+    # the last window ends a quarter period after the eleventh feedback edge
+    stop = edges[start] + (CHECK_CYCLES + 0.5) / F_REF
     reference, starts = following_reference(edges, static, stop, driver_delay, start + LOCKED_CYCLES, CHECK_LEAD)
     deck = core_deck("pll_core on transistors, ten cycles from lock", band, vtune, reference,
                      release_time(edges[0], starts[0]), stop, "cycles",

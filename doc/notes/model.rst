@@ -164,16 +164,19 @@ in ``drift_unreachable_cases``. Lock is lost there, which the project row
 Use from the loop bench
 -----------------------
 
-The loop bench imports three functions. ``measure_blocks(folder, bands={b})``
-makes the same block runs with the full tuning table for band b alone (three
-points for every other band, so the file stays whole) and writes
-``params.txt``. ``run_model(folder, params, "step", n=..., band=..., code=...,
-vctrl=..., step_ps=..., cycles=...)`` builds and runs the model and returns its
-figures and the phase error (fb edge minus reference edge) of every reference
-cycle from the step on. ``fit.model_error_pct(transistor, model, step,
-offsets)`` gives the model's agreement: the largest difference of the two phase
-errors over the cycles both runs hold, as a share of the step, each taken from
-its own static phase error when offsets are given.
+The loop bench makes the same block runs through ``measure_blocks(folder, env,
+bands=(), delay=False)``, which gives every band three points (the window's ends
+and vmid) and leaves out the ``delay`` run. Once the band is chosen,
+``add_ring_points`` measures the rest of that band's points in a short deck
+(``ring_band``) and merges them into the table. The divider delay comes from the
+loop bench's own open-loop run of pll_core at N = 16, which the settling run's
+behavioural divider uses too, and ``write_files`` then writes ``params.txt``.
+The model is built with ``build_model`` and run once in step mode (``Model.run``
+with ``n``, ``band``, ``code``, ``vctrl``, ``step_ps`` and ``cycles``), which returns
+the phase error (fb edge minus reference edge) of every reference cycle from the
+step on. ``fit.model_error_pct(transistor, model, step)`` gives the model's
+agreement: the largest difference of the two phase errors over the cycles both
+runs hold, as a share of the step.
 
 Results
 -------
