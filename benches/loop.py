@@ -353,8 +353,10 @@ def transistor_cycles(runner, vdd, band, vtune, edges, static, divider_delay, dr
     # the last window ends a quarter period after the eleventh feedback edge
     stop = edges[start] + (CHECK_CYCLES + 0.5) / F_REF
     reference, starts = following_reference(edges, static, stop, driver_delay, start + LOCKED_CYCLES, CHECK_LEAD)
+    # The detector stays in reset through the divider's start-up, whose first pulse at ff is a runt
+    # that the dn flop can miss.
     deck = core_deck("pll_core on transistors, ten cycles from lock", band, vtune, reference,
-                     release_time(edges[0], starts[0]), stop, "cycles",
+                     release_time(edges[start], starts[start]), stop, "cycles",
                      "v(ref) v(fb) v(ck) v(vctrl) v(vtune) v(xcore.up) v(xcore.dn)")
     runner.run("cycles", deck, 30)
     data = cm.read_raw(runner.folder / "cycles.raw")
@@ -408,8 +410,9 @@ def power_run(runner, vdd, band, vtune, edges, static, driver_delay):
              f".include {ROOT}/spice/phase_gen.spice", f".include {ROOT}/spice/clockgen.spice"]
     weights_i, weights_q = bits(31, 6), bits(0, 6)
     reference, starts = following_reference(edges, static, POWER_TIME, driver_delay)
+    start = first_full_cycle(edges)
     lines += [
-        reference, detector_reset(release_time(edges[0], starts[0])),
+        reference, detector_reset(release_time(edges[start], starts[start])),
         f"xip ref pfd_rst 0 {bits(band, 4)} {bits(RESET_CODE, 6)} {bits(N, 5)} 0 0 0",
         f"+ vdd 0 0 0 vdd 0 {weights_i} {weights_q} vdd vdd clk_i clk_p fb vctrl vdd 0 clockgen",
         "cload_i clk_i 0 150f",

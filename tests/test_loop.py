@@ -192,3 +192,9 @@ def test_model_step_short_answer_fails(tmp_path, monkeypatch):
 
 def blocks_model(folder, build, script):
     return MODEL(folder, build, script=script)
+
+
+def test_release_time_before_the_earlier_edge():
+    assert loop.release_time(40.4e-9, 39.8e-9) == pytest.approx(38.8e-9)
+    assert loop.release_time(39.8e-9, 40.4e-9) == pytest.approx(38.8e-9)
+    assert loop.release_time(0.5e-9, 0.7e-9) == pytest.approx(0.2e-9)

@@ -445,3 +445,67 @@ The crossings (slow and cold, fast and hot at low supply, passives against
 transistors) were not run with this bench. The ring's temperature tables move
 the ring alone: the pump, filter and bias stay at the corner's temperature in
 the drift figures. Mismatch is not applied to any block measurement.
+
+Agreement with the transistor loop
+----------------------------------
+
+The loop bench runs the model in step mode from the settling run's band, pump
+code and preset vctrl, and row ``model_match`` takes the largest difference of
+the two per-cycle phase errors over the settling run as a share of the 2 ns step
+(the architecture, section Verification). Every figure below is from ``signoff
+sim signoff/clockgen.toml loop --corner C``, the model with its blocks measured on
+the schematic against the settling run with its detector, pump, filter and bias
+on transistors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 24
+
+   * - attempt
+     - tt
+     - ss
+     - ff
+     - first cycle, model against transistors (ps)
+   * - sign-off run of 2026-12-20
+     - 17.3
+     - 23.2
+     - 11.1
+     - -1552 against -2017 at ss
+   * - detector released between aligned edges, divider delay from the loop
+       bench's open loop (runs ``loop_tt1``, ``loop_ss1``, ``loop_ff1``)
+     - 6.4
+     - 7.3
+     - 6.9
+     - -1990 against -2017 at ss
+
+We started from the two per-cycle lists at ss. They differed most in the first
+cycle after the step, by 465 ps, and the model's response stayed 230 to 465 ps
+above the transistors' over the first ten cycles. The step itself was
+placed alike in both (fb leads the reference by 2 ns from the first edge on), the
+pump current and reset pulse in the parameter file were the ones the block runs
+measured, and the model's ring at the preset vctrl ran only 0.06 % off 800 MHz
+(0.10 % for the settling run's behavioural ring), which moves the phase by about
+20 ps a cycle before the loop acts. The model with a step of 0 ps gave the
+answer: its phase error at the moment of the step was +448 ps, decaying by a
+32-cycle time constant, so the model was not yet locked when it was stepped.
+
+Step mode lines the reference up with fb by moving the reference's grid, then
+releases the detector and waits 50 cycles before the step. It used to release
+the detector 10 ns after the next reference edge, but that edge can still be on
+the old grid. At ss the grid moved by 10.3 ns, so the detector came out of reset
+0.3 ns before a feedback edge whose reference edge was 20 ns away. dn stayed on
+for those 20 ns and pulled vctrl from 0.70 V to 0.38 V, and 50 cycles were not
+enough for the R C1 tail to die out. The detector is now released half a period
+after the second reference edge that follows the shift, which is always on the
+new grid. With the ss run's parameter file and no step, the model then reads
+8.9 ps at the moment of the step, against 448 ps before.
+
+The loop bench now also hands the model the divider delay of its own open-loop
+run of pll_core at N = 16 (266.8 ps at tt, 349.9 ps at ss), which is what the
+settling run's behavioural divider uses, in place of the ``delay`` run's figure
+at ratio 8 (254 and 341 ps).
+
+What is left is a slower correction in the model. Around the fourth cycle after
+the step the model still reads -489 ps at tt where the transistors read -360 ps,
+and the difference is 130 to 145 ps at all three corners. We have not found its
+cause.
