@@ -43,7 +43,8 @@ SOLVER = "sparse"
 RUNS = """Runs behind the figures, all from the model with block measurements on the schematic at this corner:
   force: bias ladder and force switches, vmid to vlo to vhi to vmid, the ring's V-to-I stage on vtune (force_*)
   ring, ring_cold, ring_hot: vco and vcobuf loaded by the divider's and divide-by-two stage's input gates, vctrl
-    through the filter, ivco from the bias block, at the corner's temperature, -40 C and 125 C (ring_*)
+    through the filter, ivco from the bias block, at the corner's temperature, -40 C and 125 C (ring_*);
+    ring_cold_trim and ring_hot_trim add vlo and vhi to the bands a trim can select at either extreme
   delay: the ring at vmid driving the real feedback divider (ratio 8) and divide-by-two stage (divider_delay_ps,
     ring_load_shift_pct)
   pump: up and down current of every code at vmid, icp from the bias block, one operating point a code (pump_*)

@@ -113,9 +113,148 @@ Run time
 --------
 
 The settling run keeps the behavioural ring's edges digital up to the divider (``ringdiv_b``), so
-only fb is an analog clock, it runs 3.5 us (the loop is within 50 ps of its final phase after
-1.2 us at tt and 1.4 us at ss), and its time step is 50 ps. The ten-cycle and open-loop runs keep
-25 ps. The whole IP's power run is made at tt alone and lasts 0.2 us.
+only fb is an analog clock, and it runs 3.5 us (the loop is within 50 ps of its final phase after
+0.9 us at tt and 1.1 us at ss). The whole IP's power run is made at tt alone and lasts 0.2 us.
+Every run saves only the vectors it writes.
+
+We cut the bench's CPU time in these ways, each checked against the figures below:
+
+- The block runs give every band three tuning points (the window's ends and vmid), which is all
+  the band search needs. The chosen band then gets the model bench's whole table in a short deck
+  (``ring_band``). This is 52 ring points at tt in place of 112.
+- The ``delay`` run is left out. The open-loop run already measures the divider delay at N = 16
+  with the real loads, and the model's parameter file takes that figure.
+- The settling run's largest step is 200 ps in place of 50 ps. Its time points are set by the
+  detector's and pump's edges, so it took 53026 points at tt in place of 100123, and the per-cycle
+  phase error moved by 1.1 ps at most at ss.
+- The open-loop, ten-cycle and power runs use trtol = 20, as the ring and divider decks already
+  do. The open loop at ss took 2524 points for 60 ns in place of 2982, and its ring edges moved by
+  10 ps over 45 cycles.
+- The ten-cycle run stops 10 ns after its last window in place of 30 ns.
+
+CPU seconds of each run, from ``cpu_s`` and the ``*_cpu_s`` figures. Before is the sign-off run of
+2026-12-20 at tt (eight simulations at a time) and a rerun at ss of the same commit
+(``signoff sim signoff/clockgen.toml loop --corner ss``, run ``loop_ss0``). After is runs
+``loop_tt2`` and ``loop_ss2`` of the present bench. The machine was shared with other simulations
+throughout, and two runs of one deck differed by up to 15 % (``cycles`` took 252 s in run
+``loop_ss1`` and 278 s in ``loop_ss2``, which simulates 8 % less).
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - tt before
+     - tt after
+     - ss before
+     - ss after
+   * - block runs (ring, ring_band, pump, pfd, force, filter, delay)
+     - 205
+     - TT_BLOCKS
+     - 190
+     - 79
+   * - model build and step run
+     - 36
+     - TT_MODEL
+     - 41
+     - 48
+   * - open
+     - 154
+     - TT_OPEN
+     - 112
+     - 78
+   * - behavioural
+     - 1
+     - TT_BEH
+     - 1
+     - 1
+   * - settle
+     - 270
+     - TT_SETTLE
+     - 267
+     - 165
+   * - cycles
+     - 500
+     - TT_CYCLES
+     - 338
+     - 278
+   * - power
+     - 1007
+     - TT_POWER
+     -
+     -
+   * - whole bench (``cpu_s``)
+     - 2173
+     - TT_TOTAL
+     - 948
+     - 649
+
+The bench is still over its target of 9 CPU minutes a corner, at TT_MINUTES minutes at tt and 10.8 at ss.
+The power run of the whole IP and the ten-cycle run of pll_core are most of it, and both are set
+by the transistor ring's edges (about 45 time points a nanosecond at 20 to 30 ms a point).
+
+Figures of the same runs, schematic, with the model row from the model and the schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt before
+     - tt after
+     - ss before
+     - ss after
+FIGURE_ROWS
+
+The figures move by a few picoseconds and a few tenths of a dB, which is how far trtol = 20
+shifts the transistor runs' edges, except ``model_error_pct``, which the model's own fix moved
+(doc/notes/model.rst, Agreement with the transistor loop). ``cycles_vtune_change_mv`` is read at
+the end of the ten-cycle run, which is now 20 ns earlier.
+
+We did not shorten the power run, but its data would allow it. Power of the whole IP at tt in
+each reference period of run ``loop_tt1`` (mW):
+
+.. list-table::
+   :header-rows: 1
+
+   * - from (ns)
+     - 0
+     - 20
+     - 40
+     - 60
+     - 80
+     - 100
+     - 120
+     - 140
+     - 160
+     - 180
+   * - power (mW)
+     - 7.86
+     - 8.19
+     - 8.50
+     - 8.67
+     - 8.74
+     - 8.76
+     - 8.75
+     - 8.73
+     - 8.72
+     - 8.71
+
+The row's figure, the mean over 100 to 200 ns, is 8.73 mW. The mean over 80 to 140 ns is 8.75 mW,
+so a 0.14 us run would move the figure by 0.02 mW against a limit of 16 mW and save about 30 % of
+the power run. The power still falls by about 0.15 % a period at 200 ns, so neither run is fully
+settled.
+
+Start-up runt at ff
+-------------------
+
+With trtol = 20, the ten-cycle run at ff (run ``loop_ff1``) read a spur of -26.8 dBc and a ring
+15 % fast over its locked cycles, while the count and the sign of the correction still passed.
+At ff the divider's first output pulse at 2.2 ns is a runt that reaches 1.2 V for under 250 ps.
+The reference followed it, as it follows every open-loop edge, and the detector, released at
+1.2 ns, set up on the reference edge but its dn flop missed the runt. Up stayed on for 35 ns
+until the next feedback edge, and vctrl rose from 0.94 V to 1.24 V. The ten-cycle and power runs
+now hold the detector in reset until 1 ns before the first whole cycle, as the sequencer holds it
+until the loop closes, so no start-up pulse reaches it. At tt and ss the first open-loop cycle is
+already whole, and nothing changes there.
 
 Long first cycle at ff
 ----------------------

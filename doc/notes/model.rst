@@ -41,8 +41,10 @@ block drives the input of its next stage.
    * - ``ring_cold``, ``ring_hot``
      - the same at -40 C and 125 C (``.temp`` in the deck), corner process and
        supply
-     - every band at the force levels, 0.45 and 1.25 V (at ss and ff, whose
-       temperature is an extreme, the corner's own table serves for it)
+     - every band at 0.45 V, vmid and 1.25 V, and the bands a trim can select
+       at either extreme also at vlo and vhi (``ring_cold_trim``,
+       ``ring_hot_trim``); at ss and ff, whose temperature is an extreme, the
+       corner's own table serves for it
    * - ``delay``
      - the ring at vmid in the band nearest 800 MHz, driving the real feedback
        divider (ratio 8) and divide-by-two stage
@@ -509,3 +511,97 @@ What is left is a slower correction in the model. Around the fourth cycle after
 the step the model still reads -489 ps at tt where the transistors read -360 ps,
 and the difference is 130 to 145 ps at all three corners. We have not found its
 cause.
+
+Bench CPU time
+--------------
+
+Every ngspice run prints its own CPU time (``force_cpu_s``, ``ring_cpu_s`` and so
+on), besides the model's build (``build_cpu_s``), its runs (``model_cpu_s``), the
+noise budget (``noise_cpu_s``, slow corner only) and the whole bench (``cpu_s``).
+Before is run ``model_tt0`` at tt (a rerun of the sign-off commit) and the sign-off
+run of 2026-12-20 at ss. After is runs ``model_tt2`` and ``model_ss2`` of the present
+bench (``signoff sim signoff/clockgen.toml model --corner C``). The machine was
+shared with other simulations, and a deck's CPU time moved by up to 15 % from one
+run to the next.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - tt before
+     - tt after
+     - ss before
+     - ss after
+   * - ring
+     - 145
+     - MT_RING
+     - 148
+     - 128
+   * - ring_cold and ring_cold_trim
+     - 98
+     - MT_COLD
+     - 89
+     - 86
+   * - ring_hot and ring_hot_trim
+     - 100
+     - MT_HOT
+     -
+     -
+   * - delay
+     - 35
+     - MT_DELAY
+     - 37
+     - 34
+   * - pump
+     - 22
+     - MT_PUMP
+     - 19
+     - 19
+   * - pfd, force, filter
+     - 9
+     - MT_SMALL
+     - 8
+     - 9
+   * - build
+     - 45
+     - MT_BUILD
+     - 40
+     - 45
+   * - model runs
+     - 6
+     - MT_MODEL
+     - 4
+     - 5
+   * - noise budget
+     -
+     -
+     - 65
+     - 83
+   * - whole bench
+     - 460
+     - MT_TOTAL
+     - 410
+     - 408
+
+Two changes went in. The tables at the temperature extremes give every band the
+window's ends and vmid, and only the bands that a trim can select at either
+extreme get vlo and vhi as well (``ring_cold_trim``, ``ring_hot_trim``), which is all
+the drift rows take from them. This is 66 points a table at ss in place of 80.
+Every deck now saves only the vectors it writes and uses the sparse solver, which
+left every figure of the tt run unchanged. Together they did not bring the bench
+near its target of 4 CPU minutes. The ring tables are still most of it, at about
+1.1 s a point (an operating point of about 0.3 s and some 400 time points), and the
+noise budget of ``model/noise.py`` takes 65 to 83 s at ss on its own.
+
+We also tried 5.5 periods a ring point in place of 6.5 (run ``model_ss1``). It
+saved about 12 % of the ring's time points but moved the ring's frequencies by up
+to 0.04 %, which flipped trim codes: ``lock_time_us`` at ss went from 18.52 to
+18.90 us. We kept 6.5 periods. A step of a fortieth of a period moved the
+frequencies by 0.08 % in a trial deck of three bands, and a settling time of 1 ns
+left band 0's periods spread by 1.25 %, so neither went in.
+
+Every figure of run ``model_ss2`` equals the sign-off run's except
+``bw_drift_min_mhz``, which went from 1.068 to 1.136 MHz. Its worst case (N = 20,
+band 2, trimmed at -40 C and judged at 125 C) now has pump code 1 in place of 0,
+because the cold table's points moved by about 0.02 % when they were measured in
+a deck of three points a band.
