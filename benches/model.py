@@ -655,16 +655,6 @@ class Model:
         return figures
 
 
-def run_model(folder, params, mode, build=None, **settings):
-    """Build the model into folder unless build names a built one, and run it once in mode.
-
-    Returns its figures, and for step mode also the per-cycle phase error (fb edge minus reference
-    edge, seconds) from the step on.
-    """
-    model = Model(folder, build or build_model(folder))
-    return model.run(params, mode, **settings)
-
-
 # block measurements for a corner
 
 def measure_blocks(folder, env=None, bands=None, extremes=False, runner=None, delay=True):
