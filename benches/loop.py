@@ -105,6 +105,11 @@ def release_time(*first_edges):
     return max(min(first_edges) - 1e-9, 0.2e-9)
 
 
+def cpu_between(before, after):
+    """User and system CPU of the children reaped between two getrusage readings."""
+    return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+
 class Runner:
     def __init__(self, folder):
         self.folder = pathlib.Path(folder)
@@ -123,7 +128,7 @@ class Runner:
             raise LoopError(f"{name}: ngspice ran out of its {minutes} minutes") from None
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         log.write_text(done.stdout + done.stderr)
-        self.cpu[name] = (after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime, time.monotonic() - wall)
+        self.cpu[name] = (cpu_between(before, after), time.monotonic() - wall)
         errors = [line for line in (done.stdout + done.stderr).splitlines()
                   if line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line.lower()
                   or "timestep too small" in line.lower()]
@@ -277,8 +282,8 @@ def model_step(folder, params, band, vtune, transistor):
         "model_error_pct": fit.model_error_pct(transistor, steps, PHASE_STEP),
         "model_first_error_ps": steps[0] * 1e12,
         "model_last_error_ps": steps[-1] * 1e12,
-        "model_build_cpu_s": built.ru_utime + built.ru_stime - before.ru_utime - before.ru_stime,
-        "model_cpu_s": after.ru_utime + after.ru_stime - built.ru_utime - built.ru_stime,
+        "model_build_cpu_s": cpu_between(before, built),
+        "model_cpu_s": cpu_between(built, after),
     }
 
 
@@ -479,7 +484,7 @@ def main(argv):
         figures[f"{name}_cpu_s"] = cpu
         figures[f"{name}_wall_s"] = wall
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["cpu_s"] = used.ru_utime + used.ru_stime - start.ru_utime - start.ru_stime
+    figures["cpu_s"] = cpu_between(start, used)
     print(RUNS)
     for name, value in figures.items():
         cm.print_figure(name, value)

@@ -198,3 +198,12 @@ def test_release_time_before_the_earlier_edge():
     assert loop.release_time(40.4e-9, 39.8e-9) == pytest.approx(38.8e-9)
     assert loop.release_time(39.8e-9, 40.4e-9) == pytest.approx(38.8e-9)
     assert loop.release_time(0.5e-9, 0.7e-9) == pytest.approx(0.2e-9)
+
+
+def test_cpu_between_adds_user_and_system_time():
+    class Usage:
+        def __init__(self, user, system):
+            self.ru_utime, self.ru_stime = user, system
+
+    assert loop.cpu_between(Usage(1.5, 0.25), Usage(4.0, 0.75)) == pytest.approx(3.0)
+    assert loop.cpu_between(Usage(0.1, 0.2), Usage(0.1, 0.2)) == 0.0

@@ -125,19 +125,20 @@ We cut the bench's CPU time in these ways, each checked against the figures belo
 - The ``delay`` run is left out. The open-loop run already measures the divider delay at N = 16
   with the real loads, and the model's parameter file takes that figure.
 - The settling run's largest step is 200 ps in place of 50 ps. Its time points are set by the
-  detector's and pump's edges, so it took 53026 points at tt in place of 100123, and the per-cycle
-  phase error moved by 1.1 ps at most at ss.
+  detector's and pump's edges, so it took 52822 points at ss in place of 100123, and the per-cycle
+  phase error moved by 1.1 ps at most.
 - The open-loop, ten-cycle and power runs use trtol = 20, as the ring and divider decks already
-  do. The open loop at ss took 2524 points for 60 ns in place of 2982, and its ring edges moved by
-  10 ps over 45 cycles.
+  do. At ss the open loop took 3788 points in place of 4492 and the ten-cycle run 10742 in place
+  of 13966, and a trial of the open loop moved the ring's edges by 10 ps over 45 cycles.
 - The ten-cycle run stops 10 ns after its last window in place of 30 ns.
 
 CPU seconds of each run, from ``cpu_s`` and the ``*_cpu_s`` figures. Before is the sign-off run of
 2026-12-20 at tt (eight simulations at a time) and a rerun at ss of the same commit
 (``signoff sim signoff/clockgen.toml loop --corner ss``, run ``loop_ss0``). After is runs
 ``loop_tt2`` and ``loop_ss2`` of the present bench. The machine was shared with other simulations
-throughout, and two runs of one deck differed by up to 15 % (``cycles`` took 252 s in run
-``loop_ss1`` and 278 s in ``loop_ss2``, which simulates 8 % less).
+throughout, so the same deck's CPU time moved from run to run. The block runs took 71 s in run
+``loop_tt1`` and 111 s in ``loop_tt2``, and ``cycles`` took 252 s in run ``loop_ss1`` and 278 s in
+``loop_ss2``, which simulates 8 % less. The time points above are the firmer measure.
 
 .. list-table::
    :header-rows: 1
@@ -149,46 +150,47 @@ throughout, and two runs of one deck differed by up to 15 % (``cycles`` took 252
      - ss after
    * - block runs (ring, ring_band, pump, pfd, force, filter, delay)
      - 205
-     - TT_BLOCKS
+     - 111
      - 190
      - 79
    * - model build and step run
      - 36
-     - TT_MODEL
+     - 44
      - 41
      - 48
    * - open
      - 154
-     - TT_OPEN
+     - 119
      - 112
      - 78
    * - behavioural
      - 1
-     - TT_BEH
+     - 1
      - 1
      - 1
    * - settle
      - 270
-     - TT_SETTLE
+     - 175
      - 267
      - 165
    * - cycles
      - 500
-     - TT_CYCLES
+     - 293
      - 338
      - 278
    * - power
      - 1007
-     - TT_POWER
+     - 638
      -
      -
    * - whole bench (``cpu_s``)
      - 2173
-     - TT_TOTAL
+     - 1382
      - 948
      - 649
 
-The bench is still over its target of 9 CPU minutes a corner, at TT_MINUTES minutes at tt and 10.8 at ss.
+The bench is still over its target of 9 CPU minutes a corner, at 23.0 minutes at tt, 10.8 at ss
+and 13.9 at ff (run ``loop_ff2``, against 19.4 in the sign-off run).
 The power run of the whole IP and the ten-cycle run of pll_core are most of it, and both are set
 by the transistor ring's edges (about 45 time points a nanosecond at 20 to 30 ms a point).
 
@@ -202,15 +204,114 @@ Figures of the same runs, schematic, with the model row from the model and the s
      - tt after
      - ss before
      - ss after
-FIGURE_ROWS
+   * - ``band``
+     - 4
+     - 4
+     - 2
+     - 2
+   * - ``preset_vctrl_v``
+     - 0.7782
+     - 0.7787
+     - 0.7023
+     - 0.7026
+   * - ``divider_delay_ps``
+     - 263.6
+     - 266.8
+     - 350.4
+     - 349.9
+   * - ``settle_locked``
+     - 1
+     - 1
+     - 1
+     - 1
+   * - ``static_phase_ps``
+     - 9.70
+     - 9.74
+     - 26.53
+     - 26.53
+   * - ``phase_wander_ps``
+     - 0.35
+     - 0.29
+     - 0.81
+     - 0.96
+   * - ``settle_time_us``
+     - 0.86
+     - 0.86
+     - 1.02
+     - 1.06
+   * - ``ring_mhz``
+     - 800.00
+     - 800.00
+     - 800.00
+     - 800.00
+   * - ``spur_settle_dbc``
+     - -87.0
+     - -87.1
+     - -86.4
+     - -86.4
+   * - ``cycles_spur_dbc``
+     - -63.7
+     - -64.6
+     - -62.0
+     - -62.3
+   * - ``spur_dbc``
+     - -63.7
+     - -64.6
+     - -62.0
+     - -62.3
+   * - ``cycles_count_min``
+     - 16
+     - 16
+     - 16
+     - 16
+   * - ``cycles_count_max``
+     - 16
+     - 16
+     - 16
+     - 16
+   * - ``cycles_correction_ok``
+     - 1
+     - 1
+     - 1
+     - 1
+   * - ``cycles_mean_error_ps``
+     - 457
+     - 451
+     - 734
+     - 733
+   * - ``cycles_locked_offset_pct``
+     - -0.26
+     - -0.26
+     - -0.58
+     - -0.57
+   * - ``cycles_vtune_change_mv``
+     - 7.9
+     - 9.6
+     - 15.0
+     - 16.2
+   * - ``locked``
+     - 1
+     - 1
+     - 1
+     - 1
+   * - ``power_mw``
+     - 8.72
+     - 8.73
+     -
+     -
+   * - ``model_error_pct``
+     - 17.3
+     - 6.4
+     - 23.2
+     - 7.3
 
-The figures move by a few picoseconds and a few tenths of a dB, which is how far trtol = 20
+The figures move by a few picoseconds and under 1 dB, which is how far trtol = 20
 shifts the transistor runs' edges, except ``model_error_pct``, which the model's own fix moved
 (doc/notes/model.rst, Agreement with the transistor loop). ``cycles_vtune_change_mv`` is read at
 the end of the ten-cycle run, which is now 20 ns earlier.
 
-We did not shorten the power run, but its data would allow it. Power of the whole IP at tt in
-each reference period of run ``loop_tt1`` (mW):
+We kept the power run at 0.2 us. Power of the whole IP at tt in each reference period of run
+``loop_tt1`` (mW):
 
 .. list-table::
    :header-rows: 1
@@ -243,19 +344,6 @@ so a 0.14 us run would move the figure by 0.02 mW against a limit of 16 mW and s
 the power run. The power still falls by about 0.15 % a period at 200 ns, so neither run is fully
 settled.
 
-Start-up runt at ff
--------------------
-
-With trtol = 20, the ten-cycle run at ff (run ``loop_ff1``) read a spur of -26.8 dBc and a ring
-15 % fast over its locked cycles, while the count and the sign of the correction still passed.
-At ff the divider's first output pulse at 2.2 ns is a runt that reaches 1.2 V for under 250 ps.
-The reference followed it, as it follows every open-loop edge, and the detector, released at
-1.2 ns, set up on the reference edge but its dn flop missed the runt. Up stayed on for 35 ns
-until the next feedback edge, and vctrl rose from 0.94 V to 1.24 V. The ten-cycle and power runs
-now hold the detector in reset until 1 ns before the first whole cycle, as the sequencer holds it
-until the loop closes, so no start-up pulse reaches it. At tt and ss the first open-loop cycle is
-already whole, and nothing changes there.
-
 Long first cycle at ff
 ----------------------
 
@@ -268,3 +356,19 @@ from 20 ns, long or short. A rerun of the loop bench alone at ff with that chang
 signoff/clockgen.toml loop --corner ff``, schematic, 2026-12-20) gave locked = 1, 16 ring edges in
 each of the ten cycles, a static phase error of 4.2 ps, a spur of -73.0 dBc and a model error of
 11.1 %, in 18.3 CPU minutes.
+
+Start-up runt at ff
+-------------------
+
+With trtol = 20, the ten-cycle run at ff (run ``loop_ff1``) read a spur of -26.8 dBc and a ring
+15 % fast over its locked cycles, while the count and the sign of the correction still passed.
+At ff the divider's first output pulse at 2.2 ns is a runt that reaches 1.2 V for under 250 ps.
+The reference followed it, as it follows every open-loop edge, and the detector, released at
+1.2 ns, set up on the reference edge but its dn flop missed the runt. Up stayed on for 35 ns
+until the next feedback edge, and vctrl rose from 0.94 V to 1.24 V. The ten-cycle and power runs
+now hold the detector in reset until 1 ns before the first whole cycle, as the sequencer holds it
+until the loop closes, so no start-up pulse reaches it. At tt and ss the first open-loop cycle is
+already whole, and nothing changes there.
+A rerun at ff with this change (``signoff sim signoff/clockgen.toml loop --corner ff``, run
+``loop_ff2``, schematic) locked with 16 ring edges in each of the ten cycles, a static phase error
+of 4.2 ps, a spur of -82.5 dBc and a ring 0.04 % below 800 MHz over the locked cycles.
