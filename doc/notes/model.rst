@@ -521,8 +521,8 @@ noise budget (``noise_cpu_s``, slow corner only) and the whole bench (``cpu_s``)
 Before is run ``model_tt0`` at tt (a rerun of the sign-off commit) and the sign-off
 run of 2026-12-20 at ss. After is runs ``model_tt2`` and ``model_ss2`` of the present
 bench (``signoff sim signoff/clockgen.toml model --corner C``). The machine was
-shared with other simulations, and a deck's CPU time moved by up to 15 % from one
-run to the next.
+shared with other simulations, and a deck's CPU time moved by 15 % or more from
+one run to the next.
 
 .. list-table::
    :header-rows: 1
@@ -534,42 +534,42 @@ run to the next.
      - ss after
    * - ring
      - 145
-     - MT_RING
+     - 146
      - 148
      - 128
    * - ring_cold and ring_cold_trim
      - 98
-     - MT_COLD
+     - 97
      - 89
      - 86
    * - ring_hot and ring_hot_trim
      - 100
-     - MT_HOT
+     - 86
      -
      -
    * - delay
      - 35
-     - MT_DELAY
+     - 26
      - 37
      - 34
    * - pump
      - 22
-     - MT_PUMP
+     - 19
      - 19
      - 19
    * - pfd, force, filter
      - 9
-     - MT_SMALL
+     - 7
      - 8
      - 9
    * - build
      - 45
-     - MT_BUILD
+     - 46
      - 40
      - 45
    * - model runs
      - 6
-     - MT_MODEL
+     - 5
      - 4
      - 5
    * - noise budget
@@ -579,16 +579,17 @@ run to the next.
      - 83
    * - whole bench
      - 460
-     - MT_TOTAL
+     - 431
      - 410
      - 408
 
 Two changes went in. The tables at the temperature extremes give every band the
 window's ends and vmid, and only the bands that a trim can select at either
 extreme get vlo and vhi as well (``ring_cold_trim``, ``ring_hot_trim``), which is all
-the drift rows take from them. This is 66 points a table at ss in place of 80.
-Every deck now saves only the vectors it writes and uses the sparse solver, which
-left every figure of the tt run unchanged. Together they did not bring the bench
+the drift rows take from them. This is 60 points for the cold table at ss and
+66 a table at tt, in place of 80. Every deck also saves only the vectors it
+writes and uses the sparse solver, and with that alone every figure of run
+``model_tt1`` equalled run ``model_tt0``'s. Together they did not bring the bench
 near its target of 4 CPU minutes. The ring tables are still most of it, at about
 1.1 s a point (an operating point of about 0.3 s and some 400 time points), and the
 noise budget of ``model/noise.py`` takes 65 to 83 s at ss on its own.
@@ -600,8 +601,10 @@ to 0.04 %, which flipped trim codes: ``lock_time_us`` at ss went from 18.52 to
 frequencies by 0.08 % in a trial deck of three bands, and a settling time of 1 ns
 left band 0's periods spread by 1.25 %, so neither went in.
 
-Every figure of run ``model_ss2`` equals the sign-off run's except
+Every row's figure in run ``model_ss2`` equals the sign-off run's except
 ``bw_drift_min_mhz``, which went from 1.068 to 1.136 MHz. Its worst case (N = 20,
 band 2, trimmed at -40 C and judged at 125 C) now has pump code 1 in place of 0,
 because the cold table's points moved by about 0.02 % when they were measured in
-a deck of three points a band.
+a deck of three points a band. At tt every row's figure in run ``model_tt2``
+equals run ``model_tt0``'s except the drift rows, for the same reason: ``bw_drift_min_mhz``
+went from 0.970 to 0.975 MHz and ``bw_drift_max_mhz`` from 3.978 to 3.957 MHz.
