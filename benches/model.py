@@ -37,7 +37,7 @@ NOISE_RATIO = 16
 TRACE_RATIO = 16
 COLDSTART_LIMIT_US = 60.0
 
-# KLU took 1.5 times as long as the sparse solver on the ring and pump decks, with the same figures
+# sparse gives the same figures as KLU on these decks, and took 18 s against 23 s on the pump deck at tt
 SOLVER = "sparse"
 
 RUNS = """Runs behind the figures, all from the model with block measurements on the schematic at this corner:
