@@ -474,13 +474,14 @@ on transistors.
      - 11.1
      - -1552 against -2017 at ss
    * - detector released between aligned edges, divider delay from the loop
-       bench's open loop (runs ``loop_tt1``, ``loop_ss1``, ``loop_ff1``)
+       bench's open loop (runs ``loop_tt2``, ``loop_ss2``, ``loop_ff2``)
      - 6.4
      - 7.3
      - 6.9
      - -1990 against -2017 at ss
 
-We started from the two per-cycle lists at ss. They differed most in the first
+We started from the two per-cycle lists at ss (run ``loop_ss0``, the sign-off
+commit). They differed most in the first
 cycle after the step, by 465 ps, and the model's response stayed 230 to 465 ps
 above the transistors' over the first ten cycles. The step itself was
 placed alike in both (fb leads the reference by 2 ns from the first edge on), the
@@ -499,8 +500,8 @@ the old grid. At ss the grid moved by 10.3 ns, so the detector came out of reset
 for those 20 ns and pulled vctrl from 0.70 V to 0.38 V, and 50 cycles were not
 enough for the R C1 tail to die out. The detector is now released half a period
 after the second reference edge that follows the shift, which is always on the
-new grid. With the ss run's parameter file and no step, the model then reads
-8.9 ps at the moment of the step, against 448 ps before.
+new grid. With the parameter file of run ``loop_ss0`` and no step, the model then
+reads 8.9 ps at the moment of the step, against 448 ps before.
 
 The loop bench now also hands the model the divider delay of its own open-loop
 run of pll_core at N = 16 (266.8 ps at tt, 349.9 ps at ss), which is what the
