@@ -41,8 +41,10 @@ block drives the input of its next stage.
    * - ``ring_cold``, ``ring_hot``
      - the same at -40 C and 125 C (``.temp`` in the deck), corner process and
        supply
-     - every band at the force levels, 0.45 and 1.25 V (at ss and ff, whose
-       temperature is an extreme, the corner's own table serves for it)
+     - every band at 0.45 V, vmid and 1.25 V, and the bands a trim can select
+       at either extreme also at vlo and vhi (``ring_cold_trim``,
+       ``ring_hot_trim``); at ss and ff, whose temperature is an extreme, the
+       corner's own table serves for it
    * - ``delay``
      - the ring at vmid in the band nearest 800 MHz, driving the real feedback
        divider (ratio 8) and divide-by-two stage
@@ -164,16 +166,19 @@ in ``drift_unreachable_cases``. Lock is lost there, which the project row
 Use from the loop bench
 -----------------------
 
-The loop bench imports three functions. ``measure_blocks(folder, bands={b})``
-makes the same block runs with the full tuning table for band b alone (three
-points for every other band, so the file stays whole) and writes
-``params.txt``. ``run_model(folder, params, "step", n=..., band=..., code=...,
-vctrl=..., step_ps=..., cycles=...)`` builds and runs the model and returns its
-figures and the phase error (fb edge minus reference edge) of every reference
-cycle from the step on. ``fit.model_error_pct(transistor, model, step,
-offsets)`` gives the model's agreement: the largest difference of the two phase
-errors over the cycles both runs hold, as a share of the step, each taken from
-its own static phase error when offsets are given.
+The loop bench makes the same block runs through ``measure_blocks(folder, env,
+bands=(), delay=False)``, which gives every band three points (the window's ends
+and vmid) and leaves out the ``delay`` run. Once the band is chosen,
+``add_ring_points`` measures the rest of that band's points in a short deck
+(``ring_band``) and merges them into the table. The divider delay comes from the
+loop bench's own open-loop run of pll_core at N = 16, which the settling run's
+behavioural divider uses too, and ``write_files`` then writes ``params.txt``.
+The model is built with ``build_model`` and run once in step mode (``Model.run``
+with ``n``, ``band``, ``code``, ``vctrl``, ``step_ps`` and ``cycles``), which returns
+the phase error (fb edge minus reference edge) of every reference cycle from the
+step on. ``fit.model_error_pct(transistor, model, step)`` gives the model's
+agreement: the largest difference of the two phase errors over the cycles both
+runs hold, as a share of the step.
 
 Results
 -------
@@ -518,3 +523,165 @@ The crossings (slow and cold, fast and hot at low supply, passives against
 transistors) were not run with this bench. The ring's temperature tables move
 the ring alone: the pump, filter and bias stay at the corner's temperature in
 the drift figures. Mismatch is not applied to any block measurement.
+
+Agreement with the transistor loop
+----------------------------------
+
+The loop bench runs the model in step mode from the settling run's band, pump
+code and preset vctrl, and row ``model_match`` takes the largest difference of
+the two per-cycle phase errors over the settling run as a share of the 2 ns step
+(the architecture, section Verification). Every figure below is from ``signoff
+sim signoff/clockgen.toml loop --corner C``, the model with its blocks measured on
+the schematic against the settling run with its detector, pump, filter and bias
+on transistors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 24
+
+   * - attempt
+     - tt
+     - ss
+     - ff
+     - first cycle, model against transistors (ps)
+   * - sign-off run of 2026-12-20
+     - 17.3
+     - 23.2
+     - 11.1
+     - -1552 against -2017 at ss
+   * - detector released between aligned edges, divider delay from the loop
+       bench's open loop (runs ``loop_tt2``, ``loop_ss2``, ``loop_ff2``)
+     - 6.4
+     - 7.3
+     - 6.9
+     - -1990 against -2017 at ss
+
+We started from the two per-cycle lists at ss (run ``loop_ss0``, the sign-off
+commit). They differed most in the first
+cycle after the step, by 465 ps, and the model's response stayed 230 to 465 ps
+above the transistors' over the first ten cycles. The step itself was
+placed alike in both (fb leads the reference by 2 ns from the first edge on), the
+pump current and reset pulse in the parameter file were the ones the block runs
+measured, and the model's ring at the preset vctrl ran only 0.06 % off 800 MHz
+(0.10 % for the settling run's behavioural ring), which moves the phase by about
+20 ps a cycle before the loop acts. The model with a step of 0 ps gave the
+answer: its phase error at the moment of the step was +448 ps, decaying by a
+32-cycle time constant, so the model was not yet locked when it was stepped.
+
+Step mode lines the reference up with fb by moving the reference's grid, then
+releases the detector and waits 50 cycles before the step. It used to release
+the detector 10 ns after the next reference edge, but that edge can still be on
+the old grid. At ss the grid moved by 10.3 ns, so the detector came out of reset
+0.3 ns before a feedback edge whose reference edge was 20 ns away. dn stayed on
+for those 20 ns and pulled vctrl from 0.70 V to 0.38 V, and 50 cycles were not
+enough for the R C1 tail to die out. The detector is now released half a period
+after the second reference edge that follows the shift, which is always on the
+new grid. With the parameter file of run ``loop_ss0`` and no step, the model then
+reads 8.9 ps at the moment of the step, against 448 ps before.
+
+The loop bench now also hands the model the divider delay of its own open-loop
+run of pll_core at N = 16 (266.8 ps at tt, 349.9 ps at ss), which is what the
+settling run's behavioural divider uses, in place of the ``delay`` run's figure
+at ratio 8 (254 and 341 ps).
+
+What is left is a slower correction in the model. Around the fourth cycle after
+the step the model still reads -489 ps at tt where the transistors read -360 ps,
+and the difference is 130 to 145 ps at all three corners. We have not found its
+cause.
+
+Bench CPU time
+--------------
+
+Every ngspice run prints its own CPU time (``force_cpu_s``, ``ring_cpu_s`` and so
+on), besides the model's build (``build_cpu_s``), its runs (``model_cpu_s``), the
+noise budget (``noise_cpu_s``, slow corner only) and the whole bench (``cpu_s``).
+Before is run ``model_tt0`` at tt (a rerun of the sign-off commit) and the sign-off
+run of 2026-12-20 at ss. After is runs ``model_tt2`` and ``model_ss2`` of the present
+bench (``signoff sim signoff/clockgen.toml model --corner C``). The machine was
+shared with other simulations, and a deck's CPU time moved by 15 % or more from
+one run to the next.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - tt before
+     - tt after
+     - ss before
+     - ss after
+   * - ring
+     - 145
+     - 146
+     - 148
+     - 128
+   * - ring_cold and ring_cold_trim
+     - 98
+     - 97
+     - 89
+     - 86
+   * - ring_hot and ring_hot_trim
+     - 100
+     - 86
+     -
+     -
+   * - delay
+     - 35
+     - 26
+     - 37
+     - 34
+   * - pump
+     - 22
+     - 19
+     - 19
+     - 19
+   * - pfd, force, filter
+     - 9
+     - 7
+     - 8
+     - 9
+   * - build
+     - 45
+     - 46
+     - 40
+     - 45
+   * - model runs
+     - 6
+     - 5
+     - 4
+     - 5
+   * - noise budget
+     -
+     -
+     - 65
+     - 83
+   * - whole bench
+     - 460
+     - 431
+     - 410
+     - 408
+
+Two changes went in. The tables at the temperature extremes give every band the
+window's ends and vmid, and only the bands that a trim can select at either
+extreme get vlo and vhi as well (``ring_cold_trim``, ``ring_hot_trim``), which is all
+the drift rows take from them. This is 60 points for the cold table at ss and
+66 a table at tt, in place of 80. Every deck also saves only the vectors it
+writes and uses the sparse solver, and with that alone every figure of run
+``model_tt1`` equalled run ``model_tt0``'s. Together they did not bring the bench
+near its target of 4 CPU minutes. The ring tables are still most of it, at about
+1.1 s a point (an operating point of about 0.3 s and some 400 time points), and the
+noise budget of ``model/noise.py`` takes 65 to 83 s at ss on its own.
+
+We also tried 5.5 periods a ring point in place of 6.5 (run ``model_ss1``). It
+saved about 12 % of the ring's time points but moved the ring's frequencies by up
+to 0.04 %, which flipped trim codes: ``lock_time_us`` at ss went from 18.52 to
+18.90 us. We kept 6.5 periods. A step of a fortieth of a period moved the
+frequencies by 0.08 % in a trial deck of three bands, and a settling time of 1 ns
+left band 0's periods spread by 1.25 %, so neither went in.
+
+Every row's figure in run ``model_ss2`` equals the sign-off run's except
+``bw_drift_min_mhz``, which went from 1.068 to 1.136 MHz. Its worst case (N = 20,
+band 2, trimmed at -40 C and judged at 125 C) now has pump code 1 in place of 0,
+because the cold table's points moved by about 0.02 % when they were measured in
+a deck of three points a band. At tt every row's figure in run ``model_tt2``
+equals run ``model_tt0``'s except the drift rows, for the same reason: ``bw_drift_min_mhz``
+went from 0.970 to 0.975 MHz and ``bw_drift_max_mhz`` from 3.978 to 3.957 MHz.
