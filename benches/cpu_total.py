@@ -7,6 +7,7 @@ import re
 import sys
 
 BUDGET_MIN = 150.0
+LOGS = ("run.log", "command.log")
 CPU_LINE = re.compile(r"^\s*cpu_s\s*=\s*(\S+)\s*$", re.MULTILINE)
 
 
@@ -33,16 +34,19 @@ def collect(folder):
     folder = pathlib.Path(folder)
     if not folder.is_dir():
         raise CpuTotalError(f"no sign-off output folder {folder}")
+    # deck benches log to run.log, command benches to command.log
     runs = []
-    for log in sorted(folder.rglob("run.log")):
-        parts = log.relative_to(folder).parts[:-1]
+    places = sorted({log.parent for name in LOGS for log in folder.rglob(name)})
+    for place in places:
+        parts = place.relative_to(folder).parts
         if len(parts) < 2:
             continue
         group = "/".join(parts[:2])
         run = "/".join(parts[2:]) or "-"
-        runs.append((group, run, run_cpu_s(log.read_text(errors="replace"))))
+        text = "\n".join((place / name).read_text(errors="replace") for name in LOGS if (place / name).is_file())
+        runs.append((group, run, run_cpu_s(text)))
     if not runs:
-        raise CpuTotalError(f"no run.log below {folder}")
+        raise CpuTotalError(f"no run.log or command.log below {folder}")
     return runs
 
 

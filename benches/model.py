@@ -29,7 +29,8 @@ RING_PERIODS = 6.5
 EXTREMES = {"cold": -40, "hot": 125}
 DELAY_RATIO = 8
 FORCE_START = 50e-9
-FORCE_SLOT = 400e-9
+# each level holds about seven time constants of the 82.5 pF filter at ss (119 ns)
+FORCE_SLOT = 800e-9
 PFD_CYCLES = 5
 LOAD_SHIFT_LIMIT = 1.0
 NOISE_CORNERS = ("ss",)

@@ -750,7 +750,7 @@ def main(argv=None):
     parser.add_argument("--vctrl", type=float, required=True)
     parser.add_argument("--kvco", type=float, required=True, help="Hz/V")
     parser.add_argument("--icp", type=float, default=31e-6)
-    parser.add_argument("--filter", type=float, nargs=5, default=[16e3, 33e-12, 1.8e-12, 10e3, 0.5e-12],
+    parser.add_argument("--filter", type=float, nargs=5, default=[6.4e3, 82.5e-12, 4.5e-12, 4e3, 1.25e-12],
                         metavar=("R", "C1", "C2", "R3", "C3"))
     args = parser.parse_args(argv)
     try:

@@ -27,11 +27,11 @@ rterm icp vss 50k
 
 * filter with ideal elements, no force switches
 .subckt lpf_b vctrl force_lo force_hi force_mid vlo vhi vmid vtune vdd vss
-rz vctrl zero 16k
-c1 zero vss 33p
-c2 vctrl vss 1.8p
-r3 vctrl vtune 10k
-c3 vtune vss 0.5p
+rz vctrl zero 6.4k
+c1 zero vss 82.5p
+c2 vctrl vss 4.5p
+r3 vctrl vtune 4k
+c3 vtune vss 1.25p
 .ends
 
 * ring as a controlled oscillator, tuning curve through five points

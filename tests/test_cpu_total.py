@@ -7,8 +7,8 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches
 import cpu_total  # noqa: E402
 
 
-def write(folder, path, text):
-    log = folder / path / "run.log"
+def write(folder, path, text, name="run.log"):
+    log = folder / path / name
     log.parent.mkdir(parents=True)
     log.write_text(text)
 
@@ -17,7 +17,7 @@ def test_known_total(tmp_path):
     write(tmp_path, "spec/vco/tt", "f_low_mhz = 250\ncpu_s = 120\n")
     write(tmp_path, "spec/vco/ss", "cpu_s = 60.0\n")
     write(tmp_path, "spec/phase/tt_sample_1", "cpu_s = 30\n")
-    write(tmp_path, "faults/vco_long/spec/vco/tt", "settle_cpu_s = 999\ncpu_s = 90\n")
+    write(tmp_path, "faults/vco_long/spec/vco/tt", "settle_cpu_s = 999\ncpu_s = 90\n", "command.log")
     groups, total, missing = cpu_total.summary(cpu_total.collect(tmp_path))
     assert groups == {"spec/vco": 3.0, "spec/phase": 0.5, "faults/vco_long": 1.5}
     assert total == pytest.approx(5.0)

@@ -154,7 +154,11 @@ long in place of 5.462 um. On a patched copy the model bench at tt measured
 R = 1.507 k and gave bw_min_mhz 0.829 (N = 19, band 4, code 30) and
 pm_min_deg 18.0, so the row bandwidth_min fails (``signoff sim
 signoff/clockgen.toml model --corner tt --out /tmp/gain/fault_tt`` in the
-copy). Only tt was run.
+copy). At ss the same copy gave bw_min_mhz 0.70, pm_min_deg 19.6 and a jitter
+of 17.8 ps against 9.2 ps without the fault, because the loop's peaking lifts
+the ring's and the pump's noise around the bandwidth. The sign-off's fault
+entry is aimed at the jitter row, which is judged at ss alone, so the fault
+costs one model run instead of three.
 
 Bias
 ----

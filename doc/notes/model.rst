@@ -29,7 +29,7 @@ block drives the input of its next stage.
    * - ``force``
      - bias block with ``cal`` high, filter with its force switches, the ring's
        V-to-I stage on ``vtune``, forced to vmid, then vlo, vhi and vmid for
-       400 ns each
+       800 ns each
      - force levels, ``force_tau`` (slowest single-pole fit of ``vtune``),
        ``force_settle_ns`` (last time 1 mV off)
    * - ``ring``
@@ -338,10 +338,10 @@ Block figures of the same runs:
 
 C3 holds 1.04 pF of MIM, 5 fF of wire and the ring's V-to-I input. The forced
 vctrl settles to 1 mV in 713 ns at ss with 800 ns levels, inside the 48
-reference cycles (960 ns) that the logic waits. At tt vctrl is still 1.2 to
-4.9 mV from its level when the 400 ns level ends, so the settling figure there
-is the level's whole length. With the fitted time constants it is far under
-1 mV by 960 ns.
+reference cycles (960 ns) that the logic waits. With 400 ns levels vctrl was
+still 1.2 to 4.9 mV from its level at tt when the level ended, so the bench now
+holds each level 800 ns. With the fitted time constants vctrl is far under
+1 mV off by 960 ns.
 
 ``doc/plots/lock_reset_tt.png`` was drawn from the first filter's tt run and
 has not been redrawn (``benches/plot_reset.py`` on
@@ -481,7 +481,7 @@ Force levels held too briefly
     2.9, 2.4 and 2.1 of them and stopped the bench (``signoff sim ... model
     --corner ss --out /tmp/gain/model_ss``). A scratch copy with 800 ns levels
     fits 119 ns and reads 713 ns to 1 mV. The force run costs about 2 s, so
-    longer levels cost little. The bench is unchanged here.
+    longer levels cost little, and the bench now holds each level 800 ns.
 
 Model step started before its own loop had settled
     The loop bench with the 6.4 k filter at tt gave model_error_pct 60.7: the
