@@ -29,7 +29,8 @@ SETTLE_TIME = 3.5e-6
 SETTLE_STEP = 50e-12
 SETTLE_MAX_STEP = 200e-12
 CORE_STEP = 25e-12
-POWER_TIME = 0.2e-6
+POWER_TIME = 0.14e-6
+POWER_FROM = 80e-9
 LAST_CYCLES = 20
 BANDS = 16
 TUNING_POINTS = [0.45, 0.65, 0.85, 1.05, 1.25]
@@ -56,8 +57,8 @@ RUNS = """Runs behind the figures:
     phase errors over the settling run, as a share of the step)
   spur_dbc: the worse of spur_settle_dbc and cycles_spur_dbc
   locked: settle_locked and cycles_count_ok and cycles_correction_ok
-  power (tt only): the whole IP on transistors for 0.2 us from lock, divide by two, interpolator on,
-    averaged over the last 0.1 us (power_mw)
+  power (tt only): the whole IP on transistors for 0.14 us from lock, divide by two, interpolator on,
+    averaged over the last three reference periods (power_mw)
   CPU of every ngspice run (*_cpu_s), the model's build and run, and of the whole bench (cpu_s)"""
 
 
@@ -430,7 +431,7 @@ def power_run(runner, vdd, band, vtune, edges, static, driver_delay):
     ]
     runner.run("power", "\n".join(lines) + "\n", 40)
     data = cm.read_raw(runner.folder / "power.raw")
-    start = POWER_TIME / 2
+    start = POWER_FROM
     power = cm.average_power(data["time"], data["i(vdd)"], vdd, start, POWER_TIME)
     output = cm.frequency(data["time"], data["v(clk_i)"], vdd / 2, t_from=start)
     return {"power_mw": power * 1e3, "clk_i_mhz": output / 1e6}

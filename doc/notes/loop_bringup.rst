@@ -114,7 +114,7 @@ Run time
 
 The settling run keeps the behavioural ring's edges digital up to the divider (``ringdiv_b``), so
 only fb is an analog clock, and it runs 3.5 us (the loop is within 50 ps of its final phase after
-0.9 us at tt and 1.1 us at ss). The whole IP's power run is made at tt alone and lasts 0.2 us.
+0.9 us at tt and 1.1 us at ss). The whole IP's power run is made at tt alone and lasts 0.14 us.
 Every run saves only the vectors it writes.
 
 We cut the bench's CPU time in these ways, each checked against the figures below:
@@ -310,7 +310,7 @@ shifts the transistor runs' edges, except ``model_error_pct``, which the model's
 (doc/notes/model.rst, Agreement with the transistor loop). ``cycles_vtune_change_mv`` is read at
 the end of the ten-cycle run, which is now 20 ns earlier.
 
-We kept the power run at 0.2 us. Power of the whole IP at tt in each reference period of run
+Power of the whole IP at tt in each reference period of run
 ``loop_tt1`` (mW):
 
 .. list-table::
@@ -340,9 +340,9 @@ We kept the power run at 0.2 us. Power of the whole IP at tt in each reference p
      - 8.71
 
 The row's figure, the mean over 100 to 200 ns, is 8.73 mW. The mean over 80 to 140 ns is 8.75 mW,
-so a 0.14 us run would move the figure by 0.02 mW against a limit of 16 mW and save about 30 % of
-the power run. The power still falls by about 0.15 % a period at 200 ns, so neither run is fully
-settled.
+so a 0.14 us run moves the figure by 0.02 mW against a limit of 16 mW and saves about 30 % of
+the power run. The bench now runs 0.14 us and averages the last three reference periods. The
+power still falls by about 0.15 % a period at 200 ns, so neither length is fully settled.
 
 Long first cycle at ff
 ----------------------
