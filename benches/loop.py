@@ -38,6 +38,7 @@ CHECK_CYCLES = 10
 LOCKED_CYCLES = 5
 OPEN_TIME = 90e-9
 CHECK_LEAD = 500e-12
+LOCKED_OFFSET_PCT = 1.0
 DRIVER_DELAY = 0.12e-9
 
 RUNS = """Runs behind the figures:
@@ -56,7 +57,8 @@ RUNS = """Runs behind the figures:
     band, pump code and vctrl (model_*; model_error_pct is the largest difference of the two per-cycle
     phase errors over the settling run, as a share of the step)
   spur_dbc: the worse of spur_settle_dbc and cycles_spur_dbc
-  locked: settle_locked and cycles_count_ok and cycles_correction_ok
+  locked: settle_locked, cycles_count_ok and cycles_correction_ok, with the ring within
+    LOCKED_OFFSET_PCT of its target over the locked cycles
   power (tt only): the whole IP on transistors for 0.14 us from lock, divide by two, interpolator on,
     averaged over the last three reference periods (power_mw)
   CPU of every ngspice run (*_cpu_s), the model's build and run, and of the whole bench (cpu_s)"""
@@ -473,7 +475,11 @@ def main(argv):
     figures |= transistor_cycles(runner, vdd, band, vtune, edges, static, divider_delay, driver_delay, gain)
     figures["spur_settle_dbc"] = figures.pop("spur_dbc")
     figures["spur_dbc"] = max(figures["spur_settle_dbc"], figures["cycles_spur_dbc"])
-    figures["locked"] = int(figures["settle_locked"] and figures["cycles_count_ok"] and figures["cycles_correction_ok"])
+    # a count window from fb edge to fb edge holds N ring edges even with the ring well off, so
+    # the locked cycles' own frequency is judged too
+    on_target = abs(figures["cycles_locked_offset_pct"]) <= LOCKED_OFFSET_PCT
+    figures["locked"] = int(figures["settle_locked"] and figures["cycles_count_ok"]
+                            and figures["cycles_correction_ok"] and on_target)
 
     # power is bound at tt alone, and the whole IP's run is the longest of the bench
     if env["corner"] == "tt":

@@ -372,3 +372,9 @@ already whole, and nothing changes there.
 A rerun at ff with this change (``signoff sim signoff/clockgen.toml loop --corner ff``, run
 ``loop_ff2``, schematic) locked with 16 ring edges in each of the ten cycles, a static phase error
 of 4.2 ps, a spur of -82.5 dBc and a ring 0.04 % below 800 MHz over the locked cycles.
+
+That run showed the lock figure was too weak, because a window from one feedback edge to the
+next holds N ring edges even with the ring far off. ``locked`` now also needs the ring within
+1 % of its target over the locked cycles (``cycles_locked_offset_pct``, -0.60 % at ss in run
+``/tmp/lead2/loop_ss`` with the 6.4 k filter, whose ten-cycle run starts at the preset vctrl
+rather than the settled one).
