@@ -6,20 +6,20 @@ S {}
 E {}
 T {TSPC 2/3 cell, all flops on the rising edge of in} -420 -260 0 0 0.3 0.3 {}
 T {prescaler flop a} -40 -120 0 0 0.35 0.35 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MA1 L=0.15 W=1.26 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MA1 L=0.15 W=1.68 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {1.26, three pmos in series} 90 -20 0 0 0.2 0.2 {}
+T {1.68, three pmos in series charge xa within a low phase at 2.8 GHz} 90 -20 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 20 30 0 1 {name=l2 lab=a1}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=a}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 0 170 0 0 {name=MA2 L=0.15 W=1.26 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 0 170 0 0 {name=MA2 L=0.15 W=1.68 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {1.26, in series with a and in} 90 150 0 0 0.2 0.2 {}
+T {1.68, b falls last of the swallow inputs} 90 150 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 140 0 1 {name=l5 lab=a1}
 C {lab_pin.sym} 20 200 0 1 {name=l6 lab=a2}
 C {lab_pin.sym} -20 170 0 0 {name=l7 lab=b}
@@ -42,7 +42,7 @@ C {lab_pin.sym} 20 480 0 1 {name=l13 lab=a1}
 C {lab_pin.sym} 20 540 0 1 {name=l14 lab=a2}
 C {lab_pin.sym} -20 510 0 0 {name=l15 lab=mod_in}
 C {lab_pin.sym} 20 510 0 1 {name=l16 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 0 680 0 0 {name=MA5 L=0.15 W=1.26 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 0 680 0 0 {name=MA5 L=0.15 W=1.68 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -196,11 +196,11 @@ C {lab_pin.sym} 440 820 0 1 {name=l81 lab=b2}
 C {lab_pin.sym} 440 880 0 1 {name=l82 lab=vss}
 C {lab_pin.sym} 400 850 0 0 {name=l83 lab=in}
 C {lab_pin.sym} 440 850 0 1 {name=l84 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 420 1020 0 0 {name=MB7 L=0.15 W=0.84 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 420 1020 0 0 {name=MB7 L=0.15 W=1.26 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {one inverter load} 510 1000 0 0 0.2 0.2 {}
+T {1.26, bb must rise early in the high phase} 510 1000 0 0 0.2 0.2 {}
 C {lab_pin.sym} 440 990 0 1 {name=l85 lab=vdd}
 C {lab_pin.sym} 440 1050 0 1 {name=l86 lab=bb}
 C {lab_pin.sym} 400 1020 0 0 {name=l87 lab=yb}
@@ -223,20 +223,20 @@ C {lab_pin.sym} 440 1330 0 1 {name=l93 lab=b3}
 C {lab_pin.sym} 440 1390 0 1 {name=l94 lab=vss}
 C {lab_pin.sym} 400 1360 0 0 {name=l95 lab=yb}
 C {lab_pin.sym} 440 1360 0 1 {name=l96 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 420 1530 0 0 {name=MB10 L=0.15 W=0.84 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 420 1530 0 0 {name=MB10 L=0.15 W=1.26 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {min size, static b for flops a and m} 510 1510 0 0 0.2 0.2 {}
+T {1.26, static b for flops a and m} 510 1510 0 0 0.2 0.2 {}
 C {lab_pin.sym} 440 1500 0 1 {name=l97 lab=vdd}
 C {lab_pin.sym} 440 1560 0 1 {name=l98 lab=b}
 C {lab_pin.sym} 400 1530 0 0 {name=l99 lab=bb}
 C {lab_pin.sym} 440 1530 0 1 {name=l100 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 1700 0 0 {name=MB11 L=0.15 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 1700 0 0 {name=MB11 L=0.15 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-T {min size} 510 1680 0 0 0.2 0.2 {}
+T {0.84, b falls before in does} 510 1680 0 0 0.2 0.2 {}
 C {lab_pin.sym} 440 1670 0 1 {name=l101 lab=b}
 C {lab_pin.sym} 440 1730 0 1 {name=l102 lab=vss}
 C {lab_pin.sym} 400 1700 0 0 {name=l103 lab=bb}
@@ -432,16 +432,16 @@ C {iopin.sym} -250 360 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -250 420 0 0 {name=p8 lab=vss}
 T {keepers} 2100 -120 0 0 0.35 0.35 {}
 T {At ff and 125 C a pfet_01v8 leaks about 175 nA/um, which lifts a floating low node by 0.5 V in a few ns. The slow cells hold one phase for up to 30 ns, so every dynamic node that can float low gets a weak keeper, and the stage 2 devices that hold a node high use regular Vt.} 1700 -200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 0 0 0 {name=KA1 L=0.5 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 2100 0 0 0 {name=KA1 L=1.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {weak, holds a while in is low} 2190 -20 0 0 0.2 0.2 {}
+T {L = 1.5, weak enough not to slow a toggling a} 2190 -20 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2120 -30 0 1 {name=l185 lab=vdd}
 C {lab_pin.sym} 2120 30 0 1 {name=l186 lab=a}
 C {lab_pin.sym} 2080 0 0 0 {name=l187 lab=ab}
 C {lab_pin.sym} 2120 0 0 1 {name=l188 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 170 0 0 {name=KA2 L=0.5 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2100 170 0 0 {name=KA2 L=1.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -449,16 +449,16 @@ C {lab_pin.sym} 2120 140 0 1 {name=l189 lab=a}
 C {lab_pin.sym} 2120 200 0 1 {name=l190 lab=vss}
 C {lab_pin.sym} 2080 170 0 0 {name=l191 lab=ab}
 C {lab_pin.sym} 2120 170 0 1 {name=l192 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 340 0 0 {name=KB1 L=0.5 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 2100 340 0 0 {name=KB1 L=1.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {weak, holds bb while in is low} 2190 320 0 0 0.2 0.2 {}
+T {L = 1.5, holds bb while in is low} 2190 320 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2120 310 0 1 {name=l193 lab=vdd}
 C {lab_pin.sym} 2120 370 0 1 {name=l194 lab=bb}
 C {lab_pin.sym} 2080 340 0 0 {name=l195 lab=b}
 C {lab_pin.sym} 2120 340 0 1 {name=l196 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 510 0 0 {name=KB2 L=0.5 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2100 510 0 0 {name=KB2 L=1.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -483,16 +483,16 @@ C {lab_pin.sym} 2120 820 0 1 {name=l205 lab=vdd}
 C {lab_pin.sym} 2120 880 0 1 {name=l206 lab=mk}
 C {lab_pin.sym} 2080 850 0 0 {name=l207 lab=mb}
 C {lab_pin.sym} 2120 850 0 1 {name=l208 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 1020 0 0 {name=KM1 L=0.5 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 2100 1020 0 0 {name=KM1 L=1.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {weak, holds mb while in is low} 2190 1000 0 0 0.2 0.2 {}
+T {L = 1.5, holds mb while in is low} 2190 1000 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2120 990 0 1 {name=l209 lab=vdd}
 C {lab_pin.sym} 2120 1050 0 1 {name=l210 lab=mb}
 C {lab_pin.sym} 2080 1020 0 0 {name=l211 lab=mk}
 C {lab_pin.sym} 2120 1020 0 1 {name=l212 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 1190 0 0 {name=KM2 L=0.5 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1190 0 0 {name=KM2 L=1.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
