@@ -2,21 +2,13 @@
 
 .include ../spice/fbdiv.spice
 
-.param band=0 vtune=1.25 fclk=1e9 tstart=5n
+.param band=0 vtune=1.25
 .param k0='band-2*floor(band/2)' k1='floor(band/2)-2*floor(band/4)' k2='floor(band/4)-2*floor(band/8)'
 .param k3='floor(band/8)-2*floor(band/16)'
 
-* One run a band steps the ratio through 8 and 10 to 20. Each ratio holds for 3 N + 6 clock
-* cycles: at most N to the first fb edge, one fb period that the change may still reach
-* through the retimer, then one whole fb period that is counted.
-.param c1='30/fclk+tstart' c2='c1+36/fclk' c3='c2+39/fclk' c4='c3+42/fclk' c5='c4+45/fclk'
-.param c6='c5+48/fclk' c7='c6+51/fclk' c8='c7+54/fclk' c9='c8+57/fclk' c10='c9+60/fclk'
-.param c11='c10+63/fclk' c12='c11+66/fclk' te=20p
-.option method=trap klu
-
-* Loose truncation control, so the step is set by the fiftieth-of-a-cycle limit and not by
-* every internal edge of the chain. The bench counts edges and times nothing finer.
-.option trtol=20
+* Loose truncation control saves points at every internal edge of the chain. The bench counts
+* edges and times nothing finer.
+.option method=trap klu trtol=20
 
 * supplies, the divider on its own for power
 vsup vdd 0 {vdd}
@@ -45,18 +37,19 @@ xd2 d1 clk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.
 xd3 d2 clkb 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 xd4 d2 clkb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
 
-* ratio bits, as the register would write them: 8, 10, 11 ... 20
-vn0 n0 0 pwl(0 0 c1 0 {c1+te} 0 c2 0 {c2+te} {vdd} c3 {vdd} {c3+te} 0 c4 0 {c4+te} {vdd}
-+ c5 {vdd} {c5+te} 0 c6 0 {c6+te} {vdd} c7 {vdd} {c7+te} 0 c8 0 {c8+te} {vdd} c9 {vdd} {c9+te} 0
-+ c10 0 {c10+te} {vdd} c11 {vdd} {c11+te} 0)
-vn1 n1 0 pwl(0 0 c1 0 {c1+te} {vdd} c2 {vdd} {c2+te} {vdd} c3 {vdd} {c3+te} 0 c4 0 {c4+te} 0
-+ c5 0 {c5+te} {vdd} c6 {vdd} {c6+te} {vdd} c7 {vdd} {c7+te} 0 c8 0 {c8+te} 0 c9 0 {c9+te} {vdd}
-+ c10 {vdd} {c10+te} {vdd} c11 {vdd} {c11+te} 0)
-vn2 n2 0 pwl(0 0 c3 0 {c3+te} {vdd} c7 {vdd} {c7+te} 0 c11 0 {c11+te} {vdd})
-vn3 n3 0 pwl(0 {vdd} c7 {vdd} {c7+te} 0)
-vn4 n4 0 pwl(0 0 c7 0 {c7+te} {vdd})
-
 xdut clk n0 n1 n2 n3 n4 fb vdiv 0 fbdiv
+
+* ratio bits through 2 k, as the register drives them, set to 8 at power-up
+vn0 r0 0 0
+vn1 r1 0 0
+vn2 r2 0 0
+vn3 r3 0 {vdd}
+vn4 r4 0 0
+rn0 r0 n0 2k
+rn1 r1 n1 2k
+rn2 r2 n2 2k
+rn3 r3 n3 2k
+rn4 r4 n4 2k
 
 * fb load: detector flip-flop and lock counter inputs, about 20 fF of route
 xl1 f1 fb 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88 nrd=0.45 nrs=0.45 sa=0 sb=0 sd=0 mult=1 m=1
@@ -72,8 +65,11 @@ cfb fb 0 20f
 set num_threads=1
 save v(vdd) v(clk) v(fb) i(vdiv)
 
-* Vectors that outlive a run are made here, ahead of the first plot.
-let settle = 5n
+* One fb period a ratio. The control loop pauses at every rising fb edge and writes the next
+* ratio, as the logic does in lock. Ratio 8 runs three periods from power-up, and 15 and 16 run
+* twice around the change of n4.
+compose sched values 8 8 8 10 11 12 13 14 15 15 16 16 17 18 19 20
+let nsched = 16
 let ratios = vector(12)
 let ratios[0] = 8
 let k = 1
@@ -81,19 +77,42 @@ while k < 12
   let ratios[k] = k + 9
   let k = k + 1
 end
-let start = vector(13)
 let errors = 0
 let cases = 0
-let thr = 0
+let power = -1
 let fclk = 0
 let fmhz = 0
-let bad = 0
-let power = -1
-let pstep = 0
-let pstop = 0
-let si = 0
+let tmax = 0
+let tstop = 0
+let supply = @vsup[dc]
+let thr = supply/2
+set th = "$&thr"
+
+* Vectors that outlive a run are made here, ahead of the first plot.
+let edge = 0
+let n = 0
+let m = 0
+let b0 = 0
+let b1 = 0
+let b2 = 0
+let b3 = 0
+let b4 = 0
+let level0 = 0
+let level1 = 0
+let level2 = 0
+let level3 = 0
+let level4 = 0
+let tnow = 0
+let tedge = vector(20)
+let t1 = 0
+let t2 = 0
+let counts = vector(12)
 let q = 0
+let counted = 0
+let idx = 0
 let nq = 0
+let si = 0
+let idiv = 1
 
 foreach band 0 15
   if $band = 0
@@ -101,113 +120,138 @@ foreach band 0 15
     alterparam vtune = 1.25
     set tag = b00_n
     set ftag = fin_b00_mhz
-    let pstep = 5p
-    let pstop = 12n
+    let tmax = 10p
+    let tstop = 300n
   else
     alterparam band = 15
     alterparam vtune = 0.45
     set tag = b15_n
     set ftag = fin_b15_mhz
-    let pstep = 20p
-    let pstop = 45n
+    let tmax = 50p
+    let tstop = 2u
   end
-
-  * ring frequency after start-up, over at least six cycles of the slowest ring (166 MHz at ss, -40 C)
-  alterparam fclk = 1e9
   reset
-  tran $&pstep $&pstop 0 $&pstep
+  alter vn0 dc = 0
+  alter vn1 dc = 0
+  alter vn2 dc = 0
+  alter vn3 dc = $&supply
+  alter vn4 dc = 0
+
+  * ratio register, stepped at each rising fb edge
+  delete all
+  stop when v(fb) > $th
+  tran $&tmax $&tstop 0 $&tmax
+  let edge = 0
+  while edge <= nsched
+    let tnow = vecmax(time)
+    if tnow > tstop - 2*tmax
+      break
+    end
+    let tedge[edge] = tnow
+    let edge = edge + 1
+    if edge > nsched
+      break
+    end
+    if edge < nsched
+      let n = sched[edge]
+      let m = n - 8 - 8*(n gt 15)
+      let b0 = m - 2*floor(m/2)
+      let b1 = floor(m/2) - 2*floor(m/4)
+      let b2 = floor(m/4) - 2*floor(m/8)
+      let b3 = floor(m/8) + (n lt 16)
+      let b4 = n gt 15
+      let level0 = supply*b0
+      let level1 = supply*b1
+      let level2 = supply*b2
+      let level3 = supply*b3
+      let level4 = supply*b4
+      alter vn0 dc = $&level0
+      alter vn1 dc = $&level1
+      alter vn2 dc = $&level2
+      alter vn3 dc = $&level3
+      alter vn4 dc = $&level4
+    end
+    delete all
+    stop when v(fb) < $th
+    resume
+    if vecmax(time) > tstop - 2*tmax
+      break
+    end
+    delete all
+    stop when v(fb) > $th
+    resume
+  end
+  delete all
+
+  * rising clock edges, sample by sample
   let len = length(time)
-  let thr = mean(v(vdd))/2
   let high = v(clk) gt thr
-  let rise = high[1,len-1] * (1 - high[0,len-2]) * (time[1,len-1] gt settle)
-  let nclk = floor(mean(rise)*(len-1) + 0.5)
+  let rise = high[1,len-1] * (1 - high[0,len-2])
+
+  * ring frequency over the clock edges after start-up
+  let settle = 5n
+  let late = rise * (time[1,len-1] gt settle)
+  let nclk = floor(mean(late)*(len-1) + 0.5)
   let fclk = 0
   if nclk >= 4
-    let order = sortorder(vector(len-1) + (1 - rise)*1e12)
-    let fclk = (nclk - 1)/(time[order[nclk-1]+1] - time[order[0]+1])
+    let corder = sortorder(vector(len-1) + (1 - late)*1e12)
+    let fclk = (nclk - 1)/(time[corder[nclk-1]+1] - time[corder[0]+1])
   end
   let fmhz = fclk/1e6
   echo "$ftag = $&fmhz"
-  destroy
 
-  if fclk > 0
-    alterparam fclk = $&fclk
-    reset
-    let tstep = 1/(50*fclk)
-    let start[0] = settle
-    let si = 1
-    while si < 13
-      let start[si] = start[si-1] + (3*ratios[si-1] + 6)/fclk
-      let si = si + 1
+  * Bits written at edge q - 1 set the length of the period that starts at edge q, so period q
+  * holds sched[q]. A change of n4 acts at once, on the period in which it is written and on the
+  * next, so neither is counted. Nor is the first period, which may start at the power-up glitch.
+  let counts = vector(12)*0 - 1
+  let q = 2
+  while q < edge - 1 and q < nsched
+    let n = sched[q]
+    let counted = (sched[q-1] gt 15) eq (n gt 15)
+    if q < nsched - 1
+      let counted = counted * ((sched[q+1] gt 15) eq (n gt 15))
     end
-    let tstop = start[12]
-    tran $&tstep $&tstop 0 $&tstep
-
-    * rising edges of the clock and of fb, sample by sample
-    let len = length(time)
-    let high = v(clk) gt thr
-    let rise = high[1,len-1] * (1 - high[0,len-2])
-    let fbhigh = v(fb) gt thr
-    let fbrise = fbhigh[1,len-1] * (1 - fbhigh[0,len-2]) * (time[1,len-1] gt settle)
-    let nfb = floor(mean(fbrise)*(len-1) + 0.5)
-    let order = sortorder(vector(len-1) + (1 - fbrise)*1e12)
-
-    * per ratio: skip the first fb edge after the change and the period after it, then count
-    * the clock edges of one period
-    let q = 0
-    let si = 0
-    while si < 12
-      let bad = 1
-      let nq = 0
-      while q < nfb
-        let j = order[q]
-        if time[j+1] > start[si]
-          break
-        end
-        let q = q + 1
+    if counted
+      let t1 = tedge[q]
+      let t2 = tedge[q+1]
+      let nq = floor(mean(rise * (time[1,len-1] gt t1) * (time[1,len-1] le t2))*(len-1) + 0.5)
+      let idx = n - 9
+      if n = 8
+        let idx = 0
       end
-      if q + 2 < nfb
-        let j = order[q+2]
-        if time[j+1] < start[si+1]
-          let bad = 0
-          let q = q + 1
-          let j = order[q]
-          let before = floor(mean(rise[0,j])*(j+1) + 0.5)
-          let first = before
-          let j = order[q+1]
-          let upto = floor(mean(rise[0,j])*(j+1) + 0.5)
-          if abs(upto - before - ratios[si]) > 0.5
-            let bad = 1
-          end
-          let nq = upto - first
+      let counts[idx] = nq
 
-          * divider power at N = 16 on the fast band, scaled to 800 MHz
-          if ratios[si] = 16 and $band = 0
-            let j = order[q]
-            let tfrom = time[j+1]
-            let j = order[q+1]
-            let tto = time[j+1]
-            meas tran idiv avg i(vdiv) from=$&tfrom to=$&tto
-            let power = -idiv*mean(v(vdd))*1e3*800e6/fclk
-          end
+      * divider power at N = 16 on the fast band, scaled to 800 MHz
+      if n = 16 and $band = 0
+        let idiv = 1
+        meas tran idiv avg i(vdiv) from=$&t1 to=$&t2
+        if idiv < 0
+          let power = -idiv*mean(v(vdd))*1e3*800e6*(t2 - t1)/nq
         end
       end
-      let errors = errors + bad
-      let cases = cases + 1
-      let n = ratios[si]
-      if n < 10
-        echo "ratio_{$tag}0$&n = $&nq"
-      else
-        echo "ratio_$tag$&n = $&nq"
-      end
-      let si = si + 1
     end
-    destroy
-  else
-    let errors = errors + 12
-    let cases = cases + 12
+    let q = q + 1
+  end
+
+  let si = 0
+  while si < 12
+    let n = ratios[si]
+    let nq = counts[si]
+    if abs(nq - n) > 0.5
+      let errors = errors + 1
+    end
+    let cases = cases + 1
+    if n < 10
+      echo "ratio_{$tag}0$&n = $&nq"
+    else
+      echo "ratio_$tag$&n = $&nq"
+    end
+    let si = si + 1
+  end
+  if fclk = 0
     echo "ERROR: band $band ring did not start"
   end
+  destroy
 end
 echo "ratio_cases = $&cases"
 echo "ratio_errors = $&errors"
