@@ -103,6 +103,9 @@ let level2 = 0
 let level3 = 0
 let level4 = 0
 let tnow = 0
+let fbnow = 0
+let twait = 0
+let tlimit = 0
 let tedge = vector(20)
 let t1 = 0
 let t2 = 0
@@ -122,6 +125,7 @@ foreach band 0 15
     set ftag = fin_b00_mhz
     let tmax = 10p
     let tstop = 300n
+    let twait = 60n
   else
     alterparam band = 15
     alterparam vtune = 0.45
@@ -129,6 +133,7 @@ foreach band 0 15
     set ftag = fin_b15_mhz
     let tmax = 50p
     let tstop = 2u
+    let twait = 600n
   end
   reset
   alter vn0 dc = 0
@@ -138,13 +143,19 @@ foreach band 0 15
   alter vn4 dc = 0
 
   * ratio register, stepped at each rising fb edge
+  * Each wait for an fb edge gives up after twait, longer than any fb period, so a divider
+  * that stops ends its run early instead of running on to tstop.
+  let tlimit = twait
+  set tl = "$&tlimit"
   delete all
   stop when v(fb) > $th
+  stop when time > $tl
   tran $&tmax $&tstop 0 $&tmax
   let edge = 0
   while edge <= nsched
     let tnow = vecmax(time)
-    if tnow > tstop - 2*tmax
+    let fbnow = vecmax(v(fb)*(time ge tnow))
+    if tnow > tstop - 2*tmax or fbnow < thr
       break
     end
     let tedge[edge] = tnow
@@ -171,14 +182,20 @@ foreach band 0 15
       alter vn3 dc = $&level3
       alter vn4 dc = $&level4
     end
+    let tlimit = tnow + twait
+    set tl = "$&tlimit"
     delete all
     stop when v(fb) < $th
+    stop when time > $tl
     resume
-    if vecmax(time) > tstop - 2*tmax
+    let tnow = vecmax(time)
+    let fbnow = vecmax(v(fb)*(time ge tnow))
+    if tnow > tstop - 2*tmax or fbnow > thr
       break
     end
     delete all
     stop when v(fb) > $th
+    stop when time > $tl
     resume
   end
   delete all

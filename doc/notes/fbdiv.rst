@@ -13,28 +13,40 @@ a toggle flop ``a`` whose output is the next cell's clock, a flop ``b`` that
 delays ``a`` by one input cycle, and the end-of-cycle flop ``m``. In state
 a = 0, b = 1 the cell swallows one input cycle when ``p`` and ``mod_in`` are
 both high, and ``m`` goes high for exactly one input cycle at that same edge.
-``mod_in`` and ``p`` therefore have two input cycles of setup, and the only
-one-cycle path is the toggle loop through ``a`` itself.
+``mod_in`` and ``p`` therefore have two input cycles of setup. The tight path
+is the swallow itself. After a swallow, ``b`` must fall and the three series
+PMOS of the ``a`` flop's first stage must charge ``xa`` within the next low
+phase of the input, or the cell swallows twice.
 
 The first cell's ``m`` is already clocked by the input, so ``retime`` samples
 it once more and stretches it with a second flop. The fb pulse is two input
-cycles wide (1.2 ns at 1.7 GHz), and its rising edge is one flop and two gates
-after an input edge, whatever the chain's own delay.
+cycles wide, and its rising edge is one flop and two gates after an input
+edge, whatever the chain's own delay.
+
+Each cell inserts its swallowed cycle after its own end-of-cycle pulse, so the
+bits read during one output cycle set the length of the next. The last cell
+decides first. Its ``mod_out`` rises about 12.4 input cycles before the first
+cell's, the third cell's about 4.9 and the second cell's about 1.4, and fb
+follows the first cell's ``mod_out`` by about 1.1 input cycles (ff, 2 GHz).
+A ratio written just after an fb edge therefore sets the period that starts
+at the next fb edge. n4 is different, because it forces ``mod3`` at once. It
+changes the period in which it is written, and the period after a rising n4
+still carries the phase in which the fourth cell ran free.
 
 NMOS devices are ``nfet_01v8_lvt`` at L = 0.15 um. PMOS devices are
 ``pfet_01v8`` at L = 0.15 um, because ``pfet_01v8_lvt`` has no model below
 L = 0.35 um and is slower at that length.
 
-Every dynamic node that can float low has a weak keeper (W = 0.42 um,
-L = 0.5 um). The third stage of each flop (``a``, ``bb``, ``mb``) floats while
-``in`` is low, and is held both ways by a weak inverter pair fed back from the
-next static node (``ab``, ``b``, and a minimum inverter for ``mb``, because
-``mod_out`` is forced high in the last cell). The first and second stages
-float while ``in`` is high, and are held low by a keeper gated by the next
-stage and by ``in``, so it never fights the precharge. A second stage that
-floats high leaks only through its pull-down gated by the first stage, and
-that device is a regular-Vt ``nfet_01v8``. The reason is in Keepers against
-leakage below.
+Every dynamic node that can float has a weak keeper. The third stage of each
+flop (``a``, ``bb``, ``mb``) floats while ``in`` is low, and is held both
+ways by a weak inverter pair at L = 1.5 um fed back from the next static node
+(``ab``, ``b``, and a minimum inverter for ``mb``, because ``mod_out`` is
+forced high in the last cell). The first and second stages float while ``in``
+is high, and are held low by a keeper (W = 0.42 um, L = 0.5 um) gated by the
+next stage and by ``in``, so it never fights the precharge. A second stage
+that floats high leaks only through its pull-down gated by the first stage,
+and that device is a regular-Vt ``nfet_01v8``. The reasons are in Keepers
+against leakage and Speed with the re-centred ring below.
 
 Ports
 -----
@@ -62,55 +74,156 @@ Bench
 ``benches/fbdiv.sp`` feeds the divider from ``vco`` and ``vcobuf`` at band 0
 with vctrl 1.25 V and at band 15 with vctrl 0.45 V, through the filter's 10 k
 R3 and with ivco from the bias block. The buffer outputs also carry the
-divide-by-two clock load. A short run first measures the ring frequency. A
-single run for each band then steps the ratio bits, as the register would
-write them, through 8 and 10 to 20, holding each ratio for 3 N + 6 clock
-cycles. The step is a fiftieth of a clock cycle. For each ratio we skip the
-first fb edge after the change and the fb period that follows it, then count
-the clock edges of the next fb period, which must hold exactly N. Power is
-taken over the N = 16 period of the fast band and scaled to 800 MHz, since
-the divider's power is dynamic.
+divide-by-two clock load, and fb carries the detector and lock counter inputs.
+The ratio bits come from DC sources through 2 k.
+
+One transient a band covers every ratio, one fb period each. The control
+section stops the run at each rising fb edge, writes the next ratio with
+``alter`` and resumes, as the logic writes N in lock. The schedule is 8 three
+times from power-up (the first fb edge may be the power-up glitch), 10 to 14,
+15 and 16 twice each around the change of n4, then 17 to 20. Period q, from
+the q-th recorded fb edge to the next, holds the ratio written one edge
+earlier. It is counted from the clock edges between those two fb edges and
+must hold exactly N. The first period, and the two periods next to a change
+of n4, are not counted, so every ratio has exactly one counted period. The ring
+frequency is taken from the clock edges after 5 ns. Power is the mean divider
+current over the counted N = 16 period of the fast band, scaled to 800 MHz,
+since the divider's power is dynamic. The step limit is 10 ps on the fast
+band and 50 ps on the slow band, with trap and ``trtol=20``.
+
+Each wait for an fb edge gives up after 60 ns on the fast band and 600 ns on
+the slow band, longer than any fb period there. A run that ends before the
+schedule does (no fb edge, say) leaves the remaining ratios at -1, and they
+count as errors. ngspice prints "Too many
+iterations without convergence" at the first pause of each run. It is the
+pause's return code, not a failed time point, and the run continues.
 
 Results
 -------
 
-Run with ``signoff sim signoff/clockgen.toml fbdiv --corner CORNER`` on the
-schematics of ``div23``, ``retime``, ``vco``, ``vcobuf`` and ``bias``, with the
-keepers and the re-centred ring.
+Run on the schematics of ``div23``, ``retime``, ``vco``, ``vcobuf`` and
+``bias``. The tt row is ``signoff sim signoff/clockgen.toml fbdiv --corner
+tt``. That command also starts the row divider_hot_low alongside, so the
+other rows ran the same deck from a copy of the configuration that names it as
+a bench of its own, with ``--corner ss``, ``--corner ff``, ``--corner ff --at
+temp=125 --at vdd=1.71``, and the corners of ``benches/crossings.toml``. CPU
+is the bench's own ``cpu_s``. Only the ff row ran the final deck. The others
+ran it before the wait limit was added, which changes a run only where it gives
+up, and the same ff run then took 396 s.
 
-======================  ===========  ===========  ============  ================  ========
-corner                  band 0 MHz   band 15 MHz  ratio_errors  power at 800 MHz  CPU
-======================  ===========  ===========  ============  ================  ========
-tt                      1977         251          0             0.41 mW           918 s
-ss                      1521         191          0             0.38 mW           901 s
-ff                      2494         345          12            not measured      1030 s
-ff, 125 C, 1.71 V       1842         328          0             0.39 mW           898 s
-ss, -40 C, 1.71 V       1833         none         24            not measured      255 s
-======================  ===========  ===========  ============  ================  ========
+=======================================  ==========  ===========  ============  ================  =====
+corner                                   band 0 MHz  band 15 MHz  ratio_errors  power at 800 MHz  CPU
+=======================================  ==========  ===========  ============  ================  =====
+tt                                       1980        251          0             0.42 mW           438 s
+tt, 125 C, 1.71 V                        1679        250          0             0.40 mW           417 s
+ss                                       1526        192          0             0.39 mW           408 s
+ff                                       2494        345          0             0.46 mW           303 s
+ff, 125 C, 1.71 V                        1844        328          0             0.41 mW           339 s
+ss_cold (ss, -40 C, 1.71 V, high RC)     1838        166          0             0.36 mW           515 s
+ff_hot_low (ff, 125 C, 1.71 V, low RC)   1844        328          0             0.41 mW           363 s
+ss_low_rc (ss, 125 C, 1.71 V, low RC)    1638        282          0             0.39 mW           406 s
+ff_high_rc (ff, -40 C, 1.89 V, high RC)  2208        230          0             0.46 mW           482 s
+=======================================  ==========  ===========  ============  ================  =====
 
 The ring frequencies are those of the ``vco`` schematic, measured by the bench
-itself. The crossing rows are ``benches/crossings.toml`` at ``ff_hot_low`` and
-``ss_cold``. In the ``ss_cold`` run the fast band gave no fb edge at 1833 MHz,
-and the slow band (166 MHz at 0.45 V) was judged not started because its probe
-held only 20 ns. The probe now runs 40 ns after start-up, and that run has not
-been repeated.
+itself. The tt, 125 C, 1.71 V row is the row divider_hot_low, which ``signoff
+sim`` ran alongside the tt run. Every ratio of both bands divides at every
+corner and crossing that was run, the ring's fastest band at ff (2494 MHz)
+included. The power sits well under the 1.4 mW
+planned for the chain and retime together, because only the first cell and
+the retime flops run at the input rate.
 
-At ff and at ss, -40 C the fast band fails. The re-centred ring's band 0 runs at 2494 MHz at
-1.25 V, where the first ring ran at 1865 MHz, and the chain gives no fb edge
-for most ratios (the counts read 0, with 12 and 18 for N = 11 and 17). The
-slow band divides every ratio. A scratch deck of the divider alone, clocked
-through two inverters, divided N = 10 correctly at 2.5 GHz at ff with these
-keepers, so the clock that ``vcobuf`` and the retimer's input buffer deliver
-at that rate is the first suspect. This is open. Band 0 at 0.85 V, where the
-band search counts, runs at 2040 MHz at ff.
+Each corner run takes 5.0 to 8.6 CPU minutes, against 13.6 to 15.7 for the
+first form of the bench and the 2.5 minutes it must come down to. That target
+is not met (Bench CPU below).
 
-The power sits well under the 1.4 mW planned for the chain and retime
-together, because only the first cell and the retime flops run at the input
-rate, and it is taken at the fast band's N = 16 period, scaled to 800 MHz.
+Speed with the re-centred ring
+------------------------------
 
-The first chain, before the keepers and with the first ring, gave no error at
-tt, ss and ff in about 10 CPU minutes a corner (band 0 at 1477, 1161 and 1865
-MHz, band 15 at 322, 244 and 445 MHz, 0.31, 0.29 and 0.34 mW).
+The re-centred ring runs band 0 at 2494 MHz at ff and 1.25 V, where the first
+ring ran at 1865 MHz, and the chain gave no fb edge there. A transient of the
+ring-fed divider at N = 10 showed why. The first cell's ``m`` flop stuck
+high, so ``mod0`` stayed high and fb had no edge. Its third stage ``mb`` is pulled
+low for a moment at every rising edge, until ``ym`` has discharged, and it then
+had too little of the high phase left to rise against its keeper, which holds
+whatever state the minimum inverter saw last. Driven from a pulse through two
+inverters at 2.5 GHz the same cells also failed (N = 8 gave no fb edge and
+every odd ratio read N + 1). With the ``mb`` keeper removed N = 8 divided, but
+the odd ratios still read N + 1. After a swallow the first cell's ``b`` fell
+245 ps after the rising edge, when the input had already fallen, so the
+swallow condition still held in the next low phase and the cell swallowed
+twice.
+The 2.5 GHz column of the keeper table below was taken at N = 10, where the
+first cell never swallows.
+
+Attempts, each in a scratch deck with renamed copies of the cells, at ff unless
+noted. The pulse drive is a 30 ps source through 1 k and the two inverters of
+``benches/drivers.spice``, into the divider and the divide-by-two load.
+
+============================================  ======================  ============  ==================  ========
+cells                                         drive, ratios           ratio errors  highest that works  CPU
+============================================  ======================  ============  ==================  ========
+as before (third-stage keepers L = 0.5)       ring 2494 MHz, N = 10   no fb edge    below 2494 MHz      43 s
+as before                                     pulse 2.5 GHz, six      5             below 2.5 GHz       145 s
+mb keeper removed                             pulse 2.5 GHz, six      4             below 2.5 GHz       140 s
+third-stage keepers at L = 1.5                pulse 2.5 GHz, 8 11 17  0             2.5 GHz             53 s
+same                                          pulse 2.8 GHz, 8 11 17  2 (11, 17)    below 2.8 GHz       55 s
+and b path and xa stack widened (kept)        pulse 2.8 GHz, N = 11   0                                 23 s
+same                                          pulse 3.0 GHz, six      0             3.0 GHz, top tried  142 s
+same, ff, 125 C, 1.71 V                       ring 328 MHz, 8 17-20   0                                 330 s
+same, ss (1.71 V, 125 C, high RC)             pulse 1.8 GHz, six      0             1.8 GHz (only run)  158 s
+============================================  ======================  ============  ==================  ========
+
+"six" is 8, 11, 15, 17, 19 and 20. The present bench, run on renamed copies
+of the cells as before at ff, found the fast band's 12 errors again (no fb
+edge, 373 s for the fast band alone, before the wait limit was added). In the kept cell ``bb`` rises through a
+1.26 um PMOS and ``b`` is driven by a 1.26/0.84 um inverter, so ``b`` falls
+135 ps after the rising edge at 2.8 GHz. The ``a`` flop's first-stage PMOS
+that see ``a``, ``b`` and ``in`` are 1.68 um, so ``xa`` charges within the low
+phase. Lengthening the third-stage keepers from 0.5 um to 1.5 um lets ``a``,
+``bb`` and ``mb`` swing before the keeper turns. The keepers still hold the
+slow cells at ff, 125 C and 1.71 V, where the bench divides every ratio
+(Results).
+
+Bench CPU
+---------
+
+The first form of this bench took 13.6 to 15.7 CPU minutes a corner. It
+measured the ring in a probe run and then held each ratio for 3 N + 6 clock
+cycles of a stepped PWL, at a step of a fiftieth of a cycle, which is about
+1180 clock cycles a corner. The transistor chain costs about 0.6 s of CPU a
+clock cycle on the fast band and about 1.2 s on the slow band at ff, where
+every clock edge sets off about 20 internal edges and the truncation control
+adds points at each of them, so the time goes with the number of clock
+cycles.
+
+We tried these, at ff:
+
+=================================================================  ===========================================
+change                                                             effect
+=================================================================  ===========================================
+``trtol=200`` (pulse drive, 345 MHz, N = 8 and 17)                 41 % fewer points, 10 iterations a point,
+                                                                   CPU 11 % up, counts wrong (4, 12, 4 for 8)
+``reltol=1e-3`` on top of ``trtol=20``                             counts wrong in the same way
+Gear, ``trtol=50`` (same pulse case)                               counts right, CPU 7 % down
+Gear, ``trtol=50``, ``bypass=1``, ring-fed band 0                  the ring ran at 2131 MHz instead of 2497 MHz
+trap, ``trtol=20``, ``bypass=1``, ring-fed band 0                  CPU 35 % down, but the ring ran at 2108 MHz
+                                                                   instead of 2493 MHz
+step limit of a twentieth of a cycle, ring-fed band 15, 345 MHz    209 s against 163 s at a fiftieth (15700
+                                                                   points at 6.8 iterations against 14400 at 5.4)
+a register of XSPICE flip-flops clocked by fb                      every step held near 2.7 ps while digital
+                                                                   instances were present, 8200 points against
+                                                                   2150 in 15 ns
+a control loop that stops at each fb edge (kept)                   one period a ratio, about 450 clock cycles
+                                                                   a corner against 1180
+=================================================================  ===========================================
+
+So the bench keeps trap with ``trtol=20`` and the signoff reltol, and cuts
+the clock cycles instead. At about 450 clock cycles and 0.6 to 1.2 s a cycle
+it still needs 5.0 to 8.6 minutes a corner. One period a ratio is the least
+that counts every ratio, so a bench of 2.5 minutes needs a cheaper clock cycle
+(fewer devices evaluated at each point, or fewer points on the slow band) and
+we have not found one that keeps the count right.
 
 Keepers against leakage
 -----------------------
@@ -164,19 +277,6 @@ ss, and the divider took 0.29 mW at 800 MHz.
 Problems met
 ------------
 
-The bench was too slow for its budget. The first form ran 24 separate
-transients and took about 10 CPU minutes a corner. The present form steps the
-ratio within one run a band. We first counted two periods right after the
-first fb edge that followed a change, and at tt that read 11 for N = 12 and 23
-for N = 16, because the retimer's latency lets a change reach the period after
-that edge too. Skipping that period costs N cycles a ratio. A looser reltol
-(1e-3) cut the time points by 2.5 times, but then the edge counts were
-nonsense at every corner, so the bench keeps the sign-off's reltol with
-trtol = 20. The transistor chain needs about five Newton iterations a time
-point at any step we tried (a fiftieth or a twentieth of a cycle gave the same
-73757 points at tt, 300 MHz), so the bench stays far over the 1.5 CPU minutes
-we aimed for.
-
 Charge sharing in the swallow stack broke the slow band at ff. The first
 ring-fed ff run (band 15, 445 MHz, -40 C) divided N = 14, 15, 18 and 19 wrongly
 (14 gave 12). In the second cell the swallow stack under ``xa`` was ordered
@@ -189,28 +289,18 @@ had moved far. The stack is now p, mod_in, b from ``xa`` down. Its inner nodes
 only charge while b is low and are discharged as b rises, and the case then
 divided by 14.
 
-Counting edges in a control loop was too slow. A ``while`` loop over every
-sample took 11 s of a 34 s case. The bench now finds edges with vector
-operations and gets the fb edge positions from ``sortorder``, which takes well
-under a second.
-
-A correct case was counted as an error. The number of fb edges, computed as
-the mean of a 0/1 vector times its length, came out just under 4 for N = 15 at
-ss and 400 MHz, so the case failed the ``nfb >= 4`` test. Every count is now
-rounded to the nearest integer.
-
 Vectors made after one ``tran`` vanish with the next plot. The first
 ring-fed run lost its threshold and frequency after the probe run and judged
 nothing. Vectors that must outlive a run are now made before the first
 analysis.
 
-The slow band's probe window was too short. A 10 ns window holds only three
-edges at 350 MHz, so the probe reported no clock. It now runs for 30 ns after
-start-up.
+A period was counted against the wrong ratio. The control loop first assumed
+that bits written at an fb edge set the period that starts there, and at the
+slow band N = 15 read 31. Bits set the period after that, and the 31 was the
+15 period into which n4 had been written. The schedule now runs 15 twice as
+well as 16, and the periods next to a change of n4 are not counted.
 
-The bench is slow. At a fiftieth of a cycle the step control still added
-points on every internal edge of the chain, about 69 points a cycle with 12 %
-rejected. With ``trtol=20`` the step is set by the fiftieth-of-a-cycle limit
-(about 62 points a cycle) and a case runs about 20 % faster. Even so, the 24
-ratio runs on about 330 transistors take about 10 minutes a corner, against the
-5 minutes we aimed for.
+A vector named like a saved node hides it. In the control loop ``vdd`` meant
+the saved supply waveform once the run had started, and ``alter`` failed with
+"too many args". The loop's own vectors now have names that no saved vector
+has.
