@@ -52,15 +52,17 @@ overlap_min_pct     37.5     26.2        24.4       30.1
 unreachable_steps   0        0           0          0
 drift_margin_pct    5.89     1.37        3.57       3.69
 gain_drift_pct      -27.5    -35.6       -35.5      -28.3
-fbdiv ratio_errors  24       0           0          not run
+fbdiv ratio_errors  0        0           0          0
 ==================  =======  ==========  =========  ==========
 
 The ring holds its rows at every crossing. The divider divided 18 and 19 wrongly at ff_hot_low with
 the first 2/3 cell, because leakage lifted the nodes that the cell leaves floating low. Weak
 keepers mended it, and the case is kept as the project row divider_hot_low. At ss_cold the
-divider's run is not clean: band 0 at 1833 MHz gave no feedback edge, and band 15 was judged not
-started because the bench's probe was too short. The probe is longer now, and that corner has not
-been run again. The fast band's failure matches the one at ff (doc/notes/fbdiv.rst) and is listed.
+first run gave no feedback edge on band 0 at 1833 MHz, the same failure as the fast band at ff.
+The 2/3 cell was made faster for the re-centred ring (doc/notes/fbdiv.rst), and the divider's row
+above comes from the mended cell: every ratio divides at all four crossings, with the fast band at
+1838, 1844, 1638 and 2208 MHz (fbdiv bench, schematic, the ring figures of the other rows are from
+the earlier ring without its bias low-pass).
 
 Phase generator
 ---------------
