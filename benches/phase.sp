@@ -18,13 +18,15 @@ if sample > 0.5
   let runs = 2
 end
 
-* divide 2 sweeps the codes in order and divide 8 in pairs half a period apart (chop),
-* both at the 800 MHz ring; divide 4 holds code 5. Corner runs then hold the last code
-* for 2.5 periods, for the duty cycle, and step the ring to 500, 750 and 1000 MHz for
-* 6.5 output periods each, so the coupling capacitors recover from each step.
+* divide 2 sweeps the codes in order and divide 8 in strides of nine codes, both at the
+* 800 MHz ring; divide 4 holds code 5. Corner runs then hold the last code for 2.5 periods,
+* for the duty cycle, and step the ring to 500, 750 and 1000 MHz for 6.5 output periods
+* each, so the coupling capacitors recover from each step.
+* At ss the divide-by-8 output takes about 130 ns from the operating point to come within
+* a degree of its final phase (the offset decays with about 20 ns), so that run settles longest.
 compose run_div values 2 8 4
-compose run_settle values 90e-9 100e-9 60e-9
-compose run_chop values 0 1 0
+compose run_settle values 50e-9 130e-9 60e-9
+compose run_stride values 0 1 0
 let run = 0
 while run < runs
   setplot const
@@ -52,8 +54,8 @@ while run < runs
   end
 
   let ts = run_settle[run]
-  let tq = 0.25 * tout
-  let ch = run_chop[run]
+  let td = 0.25 * tout
+  let sd = run_stride[run]
   if div = 4
     let kf = 5
     let t_a = ts
@@ -61,8 +63,11 @@ while run < runs
   else
     let kf = 0
     let t_a = ts + 33 * tout * (1 + 1 / 32)
-    if ch > 0.5
-      let t_a = ts + 17 * tout * (1 + 1 / 32)
+    if sd > 0.5
+      * The count's RC does not settle between crossings 0.28 period apart, so its constant
+      * is shorter than the change it gives (about 0.11 period after each crossing).
+      let td = 0.097 * tout
+      let t_a = ts + 10 * tout
     end
     let t_sweep = t_a
     let t_a = t_a + 2.5 * tout
@@ -86,8 +91,8 @@ while run < runs
   alterparam load0 = $&l0
   alterparam load1 = $&l1
   alterparam tstart = $&ts
-  alterparam tquarter = $&tq
-  alterparam chop = $&ch
+  alterparam tdelay = $&td
+  alterparam stride = $&sd
   alterparam kfix = $&kf
   alterparam ta = $&t_a
   alterparam tb = $&t_b

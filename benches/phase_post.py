@@ -172,7 +172,7 @@ def measure(folder):
             period = divide / ring
             phases, swings, levels = sweep(data, period, end, vdd)
             figures[SWEEP_DIVIDE[divide]] = cm.inl_deg(phases, STEP_DEG)
-            # A chopped window holds two codes, so swing and level come from the ordered sweep.
+            # A strided window is shorter than a period, so swing and level come from the ordered sweep.
             if divide == ORDERED_SWEEP:
                 swing_db.append(spread_db(swings))
                 level_mv.append(1e3 * (levels.max() - levels.min()))

@@ -12,10 +12,8 @@ bck cksrc 0 v = {vdd} * (0.5 + 0.5 * tanh(8 * sin(2 * pi * v(ring_phase))))
 bckb ckbsrc 0 v = {vdd} * (0.5 - 0.5 * tanh(8 * sin(2 * pi * v(ring_phase))))
 rck cksrc ckin 1k
 rckb ckbsrc ckbin 1k
-xck ckin ckmid vdd 0 clkdrv
-xckb ckbin ckbmid vdd 0 clkdrv
-xck2 ckmid ck vdd 0 clkdrv
-xckb2 ckbmid ckb vdd 0 clkdrv
+xck ckin ck vdd 0 clkdrv
+xckb ckbin ckb vdd 0 clkdrv
 
 * itail and iedge from a PMOS mirror on a poly resistor
 xpref pref pref vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -38,11 +36,12 @@ xn out in vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.12 as=0.12 pd=
 xp out in vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 .ends
 
-* code sequence: a count of the interpolator output's rising zero crossings steps the code a
-* quarter output period after each, where the logic loads a new code, so every code holds one
-* rising edge of clk_p. With chop = 1 the sequence is 0, 16, 1, 17 and so on, two codes an
-* output period.
-.param tstart=90n tquarter=0.625n chop=0 kfix=0
+* code sequence: a count of the interpolator output's rising zero crossings steps the code
+* tdelay after each, where the logic loads a new code, so every code holds one rising edge of
+* clk_p. In order (stride = 0) the code moves on a quarter period after the crossing. With
+* stride = 1 it leaps nine codes (0, 9, 18, 27, 4 and so on, every code once), so the next
+* crossing comes 0.28 period later and the change falls a ninth of a period after the crossing.
+.param tstart=50n tdelay=0.625n stride=0 kfix=0
 * The clipped output charges a capacitor, and only the charge of each rise is kept; the
 * resistor damps the trapezoidal rule's ringing, which would otherwise add to the count.
 bclip clip 0 v = min(max(0.9 + 20 * (v(xdut.ip) - v(xdut.ipb)), 0.3), 1.5)
@@ -53,9 +52,9 @@ bsteps 0 steps i = (time > {tstart}) * max(i(vsense), 0) / 1.2
 csteps steps 0 1p
 rsteps steps 0 1e15
 bcopy steps_copy 0 v = floor(v(steps) + 0.5)
-rdelay steps_copy steps_late {tquarter / 0.693 / 1p}
+rdelay steps_copy steps_late {tdelay / 0.693 / 1p}
 cdelay steps_late 0 1p
-bcode code 0 v = {chop} > 0.5 ? pwl(v(steps_late) + 0.53, -100, 0, 0, 0, 0.999, 0, 1, 16, 1.999, 16, 2, 1, 2.999, 1, 3, 17, 3.999, 17, 4, 2, 4.999, 2, 5, 18, 5.999, 18, 6, 3, 6.999, 3, 7, 19, 7.999, 19, 8, 4, 8.999, 4, 9, 20, 9.999, 20, 10, 5, 10.999, 5, 11, 21, 11.999, 21, 12, 6, 12.999, 6, 13, 22, 13.999, 22, 14, 7, 14.999, 7, 15, 23, 15.999, 23, 16, 8, 16.999, 8, 17, 24, 17.999, 24, 18, 9, 18.999, 9, 19, 25, 19.999, 25, 20, 10, 20.999, 10, 21, 26, 21.999, 26, 22, 11, 22.999, 11, 23, 27, 23.999, 27, 24, 12, 24.999, 12, 25, 28, 25.999, 28, 26, 13, 26.999, 13, 27, 29, 27.999, 29, 28, 14, 28.999, 14, 29, 30, 29.999, 30, 30, 15, 30.999, 15, 31, 31, 100, 31) : v(steps_late) + 0.53 + {kfix}
+bcode code 0 v = {stride} > 0.5 ? pwl(v(steps_late) + 0.53, -100, 0, 0, 0, 0.999, 0, 1, 9, 1.999, 9, 2, 18, 2.999, 18, 3, 27, 3.999, 27, 4, 4, 4.999, 4, 5, 13, 5.999, 13, 6, 22, 6.999, 22, 7, 31, 7.999, 31, 8, 8, 8.999, 8, 9, 17, 9.999, 17, 10, 26, 10.999, 26, 11, 3, 11.999, 3, 12, 12, 12.999, 12, 13, 21, 13.999, 21, 14, 30, 14.999, 30, 15, 7, 15.999, 7, 16, 16, 16.999, 16, 17, 25, 17.999, 25, 18, 2, 18.999, 2, 19, 11, 19.999, 11, 20, 20, 20.999, 20, 21, 29, 21.999, 29, 22, 6, 22.999, 6, 23, 15, 23.999, 15, 24, 24, 24.999, 24, 25, 1, 25.999, 1, 26, 10, 26.999, 10, 27, 19, 27.999, 19, 28, 28, 28.999, 28, 29, 5, 29.999, 5, 30, 14, 30.999, 14, 31, 23, 31.999, 23, 100, 23) : v(steps_late) + 0.53 + {kfix}
 bwi0 wi0_src 0 v = {vdd} * (1 - pwl(v(code), -100, 1, 0, 1, 0.97, 1, 1, 0, 1.97, 0, 2, 1, 2.97, 1, 3, 0, 4.97, 0, 5, 1, 5.97, 1, 6, 0, 10.97, 0, 11, 1, 11.97, 1, 12, 0, 13.97, 0, 14, 1, 14.97, 1, 15, 0, 15.97, 0, 16, 1, 16.97, 1, 17, 0, 17.97, 0, 18, 1, 18.97, 1, 19, 0, 20.97, 0, 21, 1, 21.97, 1, 22, 0, 26.97, 0, 27, 1, 27.97, 1, 28, 0, 29.97, 0, 30, 1, 30.97, 1, 31, 0, 100, 0))
 bwi1 wi1_src 0 v = {vdd} * (1 - pwl(v(code), -100, 1, 0, 1, 1.97, 1, 2, 0, 2.97, 0, 3, 1, 4.97, 1, 5, 0, 6.97, 0, 7, 1, 7.97, 1, 8, 0, 8.97, 0, 9, 1, 9.97, 1, 10, 0, 11.97, 0, 12, 1, 13.97, 1, 14, 0, 14.97, 0, 15, 1, 17.97, 1, 18, 0, 18.97, 0, 19, 1, 20.97, 1, 21, 0, 22.97, 0, 23, 1, 23.97, 1, 24, 0, 24.97, 0, 25, 1, 25.97, 1, 26, 0, 27.97, 0, 28, 1, 29.97, 1, 30, 0, 30.97, 0, 31, 1, 100, 1))
 bwi2 wi2_src 0 v = {vdd} * (1 - pwl(v(code), -100, 1, 0, 1, 2.97, 1, 3, 0, 3.97, 0, 4, 1, 4.97, 1, 5, 0, 5.97, 0, 6, 1, 7.97, 1, 8, 0, 8.97, 0, 9, 1, 10.97, 1, 11, 0, 11.97, 0, 12, 1, 12.97, 1, 13, 0, 13.97, 0, 14, 1, 18.97, 1, 19, 0, 19.97, 0, 20, 1, 20.97, 1, 21, 0, 21.97, 0, 22, 1, 23.97, 1, 24, 0, 24.97, 0, 25, 1, 26.97, 1, 27, 0, 27.97, 0, 28, 1, 28.97, 1, 29, 0, 29.97, 0, 30, 1, 100, 1))

@@ -49,6 +49,47 @@ def sweep_data(errors_deg=None, swings=None, levels=None, offset_deg=40.0):
     return data, start + 32 * hold
 
 
+def strided_data(errors_deg, period=10e-9, offset_deg=40.0):
+    """A sweep in strides of nine codes: each code is loaded 0.11 period after the previous code's rising crossing."""
+    table = post.cosine_table()
+    order = [(9 * n) % 32 for n in range(32)]
+    delays = {code: (offset_deg + 11.25 * code + errors_deg[code]) / 360 * period for code in range(32)}
+    loads = [0.0]
+    for code in order[:-1]:
+        # first rising crossing of this code's sine after it is loaded
+        crossing = delays[code] + period * math.ceil((loads[-1] + 10e-9 - delays[code]) / period)
+        loads.append(crossing - 10e-9 + 0.11 * period)
+    t = np.arange(0, loads[-1] + 10e-9 + 2 * period, STEP)
+    index = np.searchsorted(np.array(loads) + 10e-9, t, side="right") - 1
+    code = np.array(order)[np.clip(index, 0, 31)]
+    delay = np.array([delays[c] for c in code])
+
+    data = {"time": t, "v(vdd)": np.full_like(t, VDD), "v(clk_i)": square(t, 0.0, period)}
+    wave = np.sin(2 * np.pi * (t - delay) / period)
+    data["v(clk_p)"] = VDD * np.clip(0.5 + np.interp(t - LAG, t, wave) / 0.02, 0, 1)
+    data["v(xdut.ip)"] = 0.9 + 0.075 * wave
+    data["v(xdut.ipb)"] = 0.9 - 0.075 * wave
+    for channel, column in (("i", 0), ("q", 1)):
+        weight = np.array([table[k][column] for k in code])
+        for bit in range(5):
+            data[f"v(w{channel}{bit})"] = VDD * ((np.abs(weight) >> bit) & 1)
+        data[f"v(w{channel}5)"] = VDD * (weight < 0)
+    return data, t[-1]
+
+
+def test_strided_sweep_finds_every_code():
+    # one late code, early and late in the stride order, so a code picked from the wrong window shows
+    for late in (9, 23):
+        errors = np.zeros(32)
+        errors[late] = 3.0
+        data, end = strided_data(errors)
+        phases, _, _ = post.sweep(data, 10e-9, end, VDD)
+        assert cm.inl_deg(phases) == pytest.approx(3.0 - 3.0 / 32, abs=0.05)
+        steps = np.diff(phases) % 360
+        assert steps[late - 1] == pytest.approx(11.25 + 3.0, abs=0.05)
+        assert np.delete(steps, [late - 1, late]) == pytest.approx(11.25, abs=0.05)
+
+
 def test_cosine_table():
     table = post.cosine_table()
     assert table[0] == (31, 0)
