@@ -25,7 +25,7 @@ end
 * At ss the divide-by-8 output takes about 130 ns from the operating point to come within
 * a degree of its final phase (the offset decays with about 20 ns), so that run settles longest.
 compose run_div values 2 8 4
-compose run_settle values 50e-9 130e-9 60e-9
+compose run_settle values 80e-9 130e-9 60e-9
 compose run_stride values 0 1 0
 let run = 0
 while run < runs

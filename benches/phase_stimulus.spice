@@ -41,7 +41,7 @@ xp out in vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.24 as=0.24 pd=
 * clk_p. In order (stride = 0) the code moves on a quarter period after the crossing. With
 * stride = 1 it leaps nine codes (0, 9, 18, 27, 4 and so on, every code once), so the next
 * crossing comes 0.28 period later and the change falls a ninth of a period after the crossing.
-.param tstart=50n tdelay=0.625n stride=0 kfix=0
+.param tstart=80n tdelay=0.625n stride=0 kfix=0
 * The clipped output charges a capacitor, and only the charge of each rise is kept; the
 * resistor damps the trapezoidal rule's ringing, which would otherwise add to the count.
 bclip clip 0 v = min(max(0.9 + 20 * (v(xdut.ip) - v(xdut.ipb)), 0.3), 1.5)

@@ -113,6 +113,15 @@ an octave's lowest frequency and to give well over 400 mV peak to peak at the
 top of the octave. Their delay depends on the amplitude, which is the same for
 every code at one frequency, and on nothing that changes with the code.
 
+The 62 unit tails and the two gain-stage tails share one gate line of about
+4 pF. Fed from the pin's 10 uA diode it took about 25 ns to recover from the
+kick that the tails' drains give it when the edges start. The pin now feeds
+only a small input diode and the bias chain, and the shared gate has its own
+diode at four units, fed with 40 uA by a PMOS mirror on the bias chain. The
+gate then recovers in a few nanoseconds (a scratch transient at tt holding
+code 0, in which the gate was within 1 mV of its final value 15 ns after the
+edges started), and it charges from power-up four times faster.
+
 .. list-table:: Ports of ``interp``
    :header-rows: 1
 
@@ -146,13 +155,15 @@ At tt, with I and Q held balanced, ``edgeload`` draws 0.48 mW and ``interp``
 cell, so the switching of the dividers and buffers is not in it). The edge load runs two 70 uA tails and eight 20 uA followers, the
 interpolator 62 units of 10 uA, the two gain stages (100 and 200 uA) and a
 40 uA bias chain. The second gain stage takes the interpolator above the
-1.5 mW that the architecture (section Blocks) gives it.
+1.5 mW that the architecture (section Blocks) gives it. That run was made
+before the tail reference was added, whose 40 uA adds about 0.07 mW at
+1.8 V (computed, not simulated).
 
 Phase bench
 -----------
 
 ``benches/phase.sp`` drives ``phase_gen`` from an 800 MHz ring-like clock (a
-phase-driven source through 1 k into four kit inverters each side). The
+phase-driven source through 1 k into two kit inverters each side). The
 stimulus, the code sequence and the instance are in
 ``benches/phase_stimulus.spice``, which the error-by-source bench shares.
 There is one transient for each divide, and each starts from the operating
@@ -163,15 +174,24 @@ mode with no differential charge, so nothing has to charge from zero.
 A sample run (signoff sets ``MC_MM_SWITCH`` to 1, which the deck reads from
 the source ``vmm`` after an operating point) makes only the two code sweeps:
 
-#. Divide by 2 (400 MHz): 90 ns of settling with code 0, then the 32 codes in
+#. Divide by 2 (400 MHz): 80 ns of settling with code 0, then the 32 codes in
    order.
-#. Divide by 8 (100 MHz): 100 ns of settling, then the codes in pairs half a
-   period apart (0, 16, 1, 17 and so on).
+#. Divide by 8 (100 MHz): 130 ns of settling, then the codes in strides of
+   nine (0, 9, 18, 27, 4 and so on).
 
 A corner run adds 2.5 output periods with the last code held, where the duty
 cycle of both outputs is measured, and steps the ring to 500, 750 and
-1000 MHz for 4.5 output periods each. It also makes a third run, divide by 4
-with code 5, for its duty and octave points.
+1000 MHz for 6.5 output periods each. It also makes a third run, divide by 4
+with code 5 after 60 ns of settling, for its duty and octave points.
+
+The settling times come from scratch copies of the deck. At divide by 2 and
+tt, a sweep after 40 ns gave 1.13 degrees against 1.04 after 90 ns. At ss the
+swing spread was 1.05 dB after 40 ns and 1.02 dB after 50 ns, with the swing
+still falling by 2 % through the sweep, so that run settles 80 ns. At divide by 8 and
+ss, with code 0 held from the operating point, the duty cycle of ``clk_p``
+was 67 % and the phase 36 degrees off 45 ns after the start. Both decayed with about
+20 ns, and the phase came within a degree only after about 130 ns. The old
+100 ns left that run drifting by about 3 degrees through its sweep.
 
 The code steps a quarter output period after every rising zero crossing of
 the interpolator's output, as the logic loads a new code in the shifted
@@ -179,18 +199,25 @@ clock's own domain. A count of those crossings (a clipped copy of the output
 charging a capacitor, with only the charge of each rise kept, rounded and
 delayed by an RC) indexes the code table. Every code therefore holds exactly
 one rising edge, 0.75 period after the change, and the sweep needs 33 output
-periods instead of the 48 a fixed 1.5-period hold took. At divide by 8 the
-pairs cut it to 17 periods. A change from code k to k + 16 flips the sum from
-its positive peak to its negative one, and the output then rises a quarter
-period later at the new code's crossing. The 2.5 ns that this leaves at
-100 MHz is ten sum-node time constants. At 400 MHz a quarter period is too
-short, so that sweep stays in order.
+periods instead of the 48 a fixed 1.5-period hold took.
+
+At divide by 8 the code leaps nine codes (101.25 degrees) at every step, which
+visits all 32 codes once because 9 and 32 have no common factor. The new
+code's rising crossing comes 0.28 period after the old one, so the sweep takes
+10 output periods instead of the 17 of the earlier pairs (0, 16, 1, 17). The
+code changes about 0.11 period after each crossing, once ``clk_p`` has risen,
+and leaves 1.7 ns (about six sum-node time constants at 100 MHz) before the
+next crossing. Every step is the same leap, so whatever is left of it shifts
+every code alike and drops out with the mean. The count's RC does not settle
+between crossings this close, so its constant is set to 0.097 period, which
+gives the 0.11 period once the count runs steadily. At 400 MHz a step of this
+kind leaves under three sum-node time constants, so that sweep stays in order.
 
 ``benches/phase_post.py`` decodes the weight bits from the raw file, so it
 needs no timing from the deck. For every code it takes the last rising zero
 crossing of the interpolator output in the code's window and the clk_p edge
 that follows it. Swing and level come from the divide-by-2 sweep only, over
-the last period of each code, because a chopped window holds two codes. An
+the last period of each code, because a strided window is shorter than a period. An
 octave point counts as covered when both outputs swing from below 10 % to
 above 90 % of vdd and every period of the last three is within 20 % of the
 expected one.
@@ -304,29 +331,128 @@ the eight-sample rows inl_100 and inl_400 were not run in full. With 4.97
 degrees in one sample the 400 MHz row fails, and the 100 MHz row is within
 0.05 degrees of its limit in that sample.
 
-The error of sample 1 at 400 MHz is mostly one cycle over the 32 codes
-(2.5 degrees peak), which is what a DC offset at the interpolator's pairs
-does after the coupling capacitors: the offsets of the I and Q units add to
-the sum in proportion to the weights, so the offset turns with the code. The
-edge at the pairs is about 0.1 V differential at 1.6 times the octave's
-lowest frequency, so 4 mV of offset is 2.5 degrees. A larger edge at the
-gates, larger unit pairs (the 1 by 0.5 um LVT pairs), or the later
-calibration would reduce it.
+Phase error with mismatch
+-------------------------
+
+The error with mismatch comes from DC offsets behind the coupling capacitors,
+so an operating point shows it without a transient. We ran the phase bench's
+netlist with the sample's seed and took the DC difference of ``sum`` and
+``sumb`` for each code with the edges at rest. For seed 1 on the design of
+attempt 5 this offset, less its mean, follows the per-code error of that
+sample's 400 MHz sweep with a correlation of 0.95 and 781 degrees a volt (634
+at 100 MHz), and the estimate misses the measured error by at most
+1.5 degrees at 400 MHz and 1.7 at 100 MHz. Such an estimate costs about a
+minute a sample, so we used it to compare designs. It leaves out the nominal
+error, which adds to it.
+
+Two parts of the offset turn with the code:
+
+#. The unit pairs' offsets add to the sum in proportion to the weights, so
+   they give one cycle over the 32 codes. The LVT pairs of 1 by 0.5 um have
+   7.7 mV of threshold spread each (the kit's mismatch model), against an
+   edge of about 0.1 V at the gates.
+#. The split devices (4 by 0.15 um) carry the idle units' current, 180 to
+   310 uA depending on the code, so their mismatch gives four cycles over the
+   32 codes. In the first three seeds of the present bench this part was 2.2,
+   2.7 and 4.1 mV at the sum, against 4.6, 1.9 and 6.6 mV for the pairs.
+
+Larger unit pairs load the edge load's third pole and the coupling divider.
+Pairs of regular NMOS, 4 by 0.5 um, cut the pairs' spread by 2.6 times, but an
+AC run of the two cells at balance gave 0.36 times the gate amplitude at
+400 MHz with the edge load unchanged. Scaling the third pole's resistor down,
+its capacitors and switches up, the followers' current up and the coupling
+capacitors to 0.8 pF brought the gate amplitude back to 0.69 times at
+400 MHz and 1.26 times at 100 MHz. The estimates for these designs are in the
+attempts below.
 
 CPU
 ---
 
-The CPU times above are from ``cpu_s`` of the same runs, on a machine shared
-with other simulations. A corner run takes 20 to 29 CPU minutes and a sample
-run 13, against targets of 5 and 1.5, and the ff run comes within a minute of
-signoff's 30-minute limit for one run. A time point costs about 16 ms with
-about 450 transistors, and the 800 MHz ring's edges set the step (about
-80 accepted points a nanosecond under ``reltol=1e-4``). The sample run holds
-450 ns of simulation: 90 and 100 ns of settling, 85 ns for the ordered sweep
-and 175 ns for the chopped one. The targets need both a stiffer tail mirror
-in ``interp`` (halving the settling) and a run that simulates fewer time
-points per nanosecond; we found no way to the second that keeps the bench's
-clock chain.
+A time point of the phase bench costs about 16 ms at tt. It takes 5.8 Newton
+iterations of about 2.8 ms, and three quarters of that is the evaluation of
+the 340 transistors (ngspice's ``rusage`` on a 30 ns scratch run at divide
+by 2). The step is set by the truncation error at the many fast edges of the
+dividers, the mux and the buffers, not by the 25 ps largest step. The median
+step was 13 ps, with 85 accepted points a nanosecond and 30 % of the tried
+points rejected. The cost of a nanosecond is therefore nearly fixed, and what
+we could cut was the simulated time.
+
+We tried the solver's options on scratch copies of the deck at tt, divide
+by 2, against 1.04 degrees for the same deck unchanged:
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - effect on the run
+     - inl_400_deg
+   * - ``.option klu``
+     - the same 2558 points in 30 ns, no faster (factoring and solving are
+       a fifth of the time)
+     - not run
+   * - largest step 50 ps
+     - 2545 points in 30 ns
+     - not run
+   * - ``trtol=10``
+     - about 10 % less CPU
+     - 1.09
+   * - ``trtol=20``
+     - 37 % fewer points
+     - 1.54
+   * - ``trtol=50``
+     - 48 % fewer points
+     - 1.47
+   * - ``trtol=20`` and ``bypass=1``
+     - a quarter less device evaluation an iteration
+     - 2.11
+   * - one clock driver a side instead of two
+     - 8 % fewer points
+     - 1.04 (0.94 with two), and 1.70 at divide by 8 (1.69 with two)
+
+The looser tolerances scatter the codes by about half a degree, a sixth of the
+margin, so the deck keeps ngspice's defaults under signoff's
+``reltol=1e-4``. What went in is one clock driver a side, the stiffer tail
+gate, settling of 80, 130 and 60 ns at divide by 2, 8 and 4, and the strided
+sweep at divide by 8. A sample run now holds 395 ns instead of 450 and a
+corner run about 880 ns instead of 935.
+
+.. list-table:: CPU of ``signoff sim signoff/clockgen.toml phase`` (minutes)
+   :header-rows: 1
+
+   * - run
+     - before
+     - after
+     - target
+   * - tt corner
+     - 20.9
+     - {TT}
+     - 6
+   * - ss corner
+     - 17.3
+     - {SS}
+     - 6
+   * - ff corner
+     - 22.3
+     - {FF}
+     - 6
+   * - one sample at tt
+     - 12.1
+     - {SMP}
+     - 2
+
+The before column is from the sign-off run in the README (tt also from our own
+run of the committed deck, 1256 s). Both are on an 8-core machine shared with
+other simulations, so a figure can move by a fifth from run to run. The
+targets are not met. A corner run would need its 880 ns at about 25 accepted
+points a nanosecond with the transistor count it has, and a sample run its
+395 ns at about 19, while the edges hold it near 80 at the tolerances that
+keep the phase figures. The remaining ways are a cheaper device evaluation
+(fewer transistors in the cells that idle during a run, such as the disabled
+pre-dividers and the spare buffer, which are part of ``phase_gen``) or
+shorter octave points at divide by 8, whose 225 ns are a quarter of a corner
+run. A first try with 40 ns of settling at divide by 8 gave 5.57 degrees at
+tt and 22.4 at ss (``signoff sim`` on this deck, the first codes of the
+strided sweep not yet settled), which is how the 130 ns was found.
 
 Design attempts on the phase rows
 ---------------------------------
@@ -380,10 +506,37 @@ form of its time (dev copies of the deck in a scratch folder for one divide).
        frequency step, while the octave points lasted 4.5 periods
    * - 5
      - octave points 6.5 periods long (the design of attempt 4)
-     - tt, ss, ff
-     - see Results
-     - see Results
-     - see Results
+     - tt, ss, ff; 8 samples at tt
+     - 1.15 / 1.70, 1.92 / 2.90, 0.94 / 1.27 nominal; worst of 8 samples
+       7.83 / 5.11 (the sign-off run in the README)
+     - tt 0.47, 15.2, 3.82; ss 0.92, 16.7, 3.05; ff 0.33, 22.8, 4.35
+     - none
+   * - 6
+     - tail reference of its own at four units; bench with one clock driver a
+       side, settling 80, 130 and 60 ns, divide 8 in strides of nine
+     - tt, ss, ff; 8 samples at tt
+     - {A6}
+     - {A6B}
+     - {A6C}
+   * - 7
+     - split devices 16 by 0.5 um instead of 4 by 0.15 um (operating-point
+       estimate, design of attempt 6)
+     - tt, seeds 1 and 3
+     - 400 MHz, offset part only: 5.5 and 7.3 against 5.9 and 8.7 without;
+       the split's four-cycle part fell from 2.2 and 4.1 mV to 0.7 and
+       1.3 mV at the sum
+     - not run
+     - not run
+   * - 8
+     - unit pairs of regular NMOS 4 by 0.5 um, coupling capacitors 0.8 pF,
+       third-pole resistor 1.1 k with its capacitors and switches scaled,
+       followers at three times the current (AC run and operating-point
+       estimate)
+     - tt, seeds 1 to 3
+     - 400 MHz, offset part only: 4.9, 6.4 and 8.9 (gate amplitude 0.69
+       times that of attempt 6); with the split of attempt 7, 4.7 for seed 3
+     - not run
+     - not run
 
 Design failures
 ---------------
@@ -417,13 +570,23 @@ The interpolator input loads the third pole
 A slow coupling constant hides a start-up kick
    The first loop's coupling took 44 ns, and the bench spent 250 to 300 ns
    charging it before each sweep. With the coupling at 8 ns and the edges
-   starting balanced, the edges settle in a few periods. What then sets the
-   settling is the interpolator's tail mirror: the 62 unit tails and the gain
-   stages put about 4 pF on the mirror's gate, which its 10 uA diode drives
-   with a time constant of about 25 ns. The running bias differs slightly from
-   the operating point, the output level drifts by up to 100 mV at ss, and the
-   buffer's delay follows it. The bench waits 90 ns (100 ns at divide by 8).
-   A stiffer mirror gate would halve that time.
+   starting balanced, the edges settle in a few periods. The settling was
+   then set by the tails' shared gate, about 4 pF on the pin's 10 uA diode
+   (about 25 ns): the tails' drains kick it when the edges start, the tail
+   currents fall and the output level drifts by up to 100 mV at ss. The gate
+   now has its own reference at four units. What is left at divide by 2 is a
+   slower common-mode mode: the edge load's output level drops by about
+   100 mV when the edges start (its followers rectify the large swing), the
+   gates follow through the coupling capacitors and come back through the
+   19 k resistors from ``vb``, whose replica has about 8.7 k of source
+   resistance. That mode takes about 30 ns. With the tail gate held it moves
+   the output's phase by only a picosecond or two at tt (a scratch run with a
+   looser step, trtol=50), but at ss the swing still fell by 2 % through a
+   sweep that started after 50 ns, so the divide-by-2 run settles 80 ns. A
+   replica at a higher current and lower resistance would shorten it. At
+   divide by 8 an
+   offset in the output decays with about 20 ns (67 % duty cycle 45 ns after
+   the start at ss), which sets the 130 ns of that run.
 
 A ring frequency step loses a crossing
    The bench steps the ring frequency between octave points. The half period
