@@ -118,9 +118,10 @@ The 62 unit tails and the two gain-stage tails share one gate line of about
 kick that the tails' drains give it when the edges start. The pin now feeds
 only a small input diode and the bias chain, and the shared gate has its own
 diode at four units, fed with 40 uA by a PMOS mirror on the bias chain. The
-gate then recovers in a few nanoseconds (a scratch transient at tt holding
-code 0, in which the gate was within 1 mV of its final value 15 ns after the
-edges started), and it charges from power-up four times faster.
+gate then recovers in a few nanoseconds (a scratch transient at tt with
+``trtol=50``, holding code 0, in which the gate was within 1 mV of its final
+value 15 ns after the edges started), and it charges from power-up four
+times faster.
 
 .. list-table:: Ports of ``interp``
    :header-rows: 1
@@ -268,8 +269,8 @@ Results
 -------
 
 Figures of ``signoff sim signoff/clockgen.toml phase --corner CORNER --samples 0``
-on the schematics (nominal, no mismatch), and of one mismatch sample
-(``--samples 1``, seed 1) at tt.
+on the schematics (nominal, no mismatch), and the worst of the eight mismatch
+samples of ``signoff sim signoff/clockgen.toml phase --corner tt --samples 8 -j 2``.
 
 .. list-table::
    :header-rows: 1
@@ -279,30 +280,30 @@ on the schematics (nominal, no mismatch), and of one mismatch sample
      - tt
      - ss
      - ff
-     - tt, sample 1
+     - tt, worst of 8 samples
    * - inl_400_deg
      - 4
-     - 1.15
-     - 1.92
-     - 0.94
-     - 4.97
+     - 1.00
+     - 1.22
+     - 0.89
+     - 12.43
    * - inl_100_deg
      - 4
-     - 1.70
-     - 2.90
-     - 1.27
-     - 3.96
+     - 1.71
+     - 2.43
+     - 1.20
+     - 7.05
    * - swing_var_db
      - 1.0
-     - 0.47
-     - 0.92
-     - 0.33
+     - 0.42
+     - 0.95
+     - 0.28
      -
    * - dc_shift_mv
      - 30
-     - 15.2
-     - 16.7
-     - 22.8
+     - 15.1
+     - 10.9
+     - 23.4
      -
    * - octave_gaps
      - 0
@@ -312,24 +313,24 @@ on the schematics (nominal, no mismatch), and of one mismatch sample
      -
    * - duty_err_pct
      - 5
-     - 3.82
-     - 3.05
-     - 4.35
+     - 3.47
+     - 3.18
+     - 4.03
      -
    * - cpu_s
      -
-     - 1484
-     - 1202
-     - 1742
-     - 767
+     - 1132
+     - 976
+     - 1249
+     - 585 a sample
 
-The worst duty cycle is that of ``clk_p`` (45.9 % at 400 MHz at ff), and
-``clk_i`` stays within 51.3 %. The sample run was the first of
-``signoff sim signoff/clockgen.toml phase --corner tt --samples 2 -j 1``, whose
-second sample was stopped to free the machine for the crossing corners, so
-the eight-sample rows inl_100 and inl_400 were not run in full. With 4.97
-degrees in one sample the 400 MHz row fails, and the 100 MHz row is within
-0.05 degrees of its limit in that sample.
+The worst duty cycle is that of ``clk_p`` at 400 MHz (46.0 % at ff), and
+``clk_i`` stays within 51.7 %. The eight samples gave 3.03 to 12.43 degrees
+at 400 MHz and 1.92 to 7.05 at 100 MHz, so both mismatch rows fail. Sample 1
+is the worst at both frequencies, with the largest offset of the split
+devices (below). These draws are not those of the earlier sign-off run
+(7.83 and 5.11 at worst), because the bench now has fewer devices ahead of
+the phase generator. A sample run took 557 to 598 CPU seconds.
 
 Phase error with mismatch
 -------------------------
@@ -337,13 +338,14 @@ Phase error with mismatch
 The error with mismatch comes from DC offsets behind the coupling capacitors,
 so an operating point shows it without a transient. We ran the phase bench's
 netlist with the sample's seed and took the DC difference of ``sum`` and
-``sumb`` for each code with the edges at rest. For seed 1 on the design of
-attempt 5 this offset, less its mean, follows the per-code error of that
-sample's 400 MHz sweep with a correlation of 0.95 and 781 degrees a volt (634
-at 100 MHz), and the estimate misses the measured error by at most
-1.5 degrees at 400 MHz and 1.7 at 100 MHz. Such an estimate costs about a
-minute a sample, so we used it to compare designs. It leaves out the nominal
-error, which adds to it.
+``sumb`` for each code with the edges at rest. In samples 1 to 6 of the
+present design this offset, less its mean, follows the per-code error of the
+400 MHz sweep with correlations of 0.92 to 0.99 at 786 to 1112 degrees a volt
+(0.78 to 0.96 at 602 to 810 degrees a volt at 100 MHz). What it leaves,
+which includes the nominal error, is at most 2.1 degrees at 400 MHz and 2.7
+at 100 MHz.
+Such an estimate costs about a minute a sample, so we used it to compare
+designs, at 1050 degrees a volt where no transient of the sample was made.
 
 Two parts of the offset turn with the code:
 
@@ -353,8 +355,8 @@ Two parts of the offset turn with the code:
    edge of about 0.1 V at the gates.
 #. The split devices (4 by 0.15 um) carry the idle units' current, 180 to
    310 uA depending on the code, so their mismatch gives four cycles over the
-   32 codes. In the first three seeds of the present bench this part was 2.2,
-   2.7 and 4.1 mV at the sum, against 4.6, 1.9 and 6.6 mV for the pairs.
+   32 codes. In samples 1 and 2 of the present design this part was 4.3
+   and 4.5 mV at the sum, against 3.9 and 1.7 mV for the pairs.
 
 Larger unit pairs load the edge load's third pole and the coupling divider.
 Pairs of regular NMOS, 4 by 0.5 um, cut the pairs' spread by 2.6 times, but an
@@ -425,19 +427,19 @@ corner run about 880 ns instead of 935.
      - target
    * - tt corner
      - 20.9
-     - {TT}
+     - 18.9
      - 6
    * - ss corner
      - 17.3
-     - {SS}
+     - 16.3
      - 6
    * - ff corner
      - 22.3
-     - {FF}
+     - 20.8
      - 6
    * - one sample at tt
      - 12.1
-     - {SMP}
+     - 9.7
      - 2
 
 The before column is from the sign-off run in the README (tt also from our own
@@ -450,9 +452,11 @@ keep the phase figures. The remaining ways are a cheaper device evaluation
 (fewer transistors in the cells that idle during a run, such as the disabled
 pre-dividers and the spare buffer, which are part of ``phase_gen``) or
 shorter octave points at divide by 8, whose 225 ns are a quarter of a corner
-run. A first try with 40 ns of settling at divide by 8 gave 5.57 degrees at
-tt and 22.4 at ss (``signoff sim`` on this deck, the first codes of the
-strided sweep not yet settled), which is how the 130 ns was found.
+run. A first try with 40 ns of settling at every divide gave an inl_100 of
+5.57 degrees at tt and 22.4 at ss, with a duty error of 7.4 % and a swing
+spread of 1.05 dB at ss (``signoff sim`` on the deck of that time, the first
+codes of the strided sweep not yet settled), which is how the settling times
+above were found.
 
 Design attempts on the phase rows
 ---------------------------------
@@ -515,16 +519,18 @@ form of its time (dev copies of the deck in a scratch folder for one divide).
      - tail reference of its own at four units; bench with one clock driver a
        side, settling 80, 130 and 60 ns, divide 8 in strides of nine
      - tt, ss, ff; 8 samples at tt
-     - {A6}
-     - {A6B}
-     - {A6C}
+     - 1.00 / 1.71, 1.22 / 2.43, 0.89 / 1.20 nominal; worst of 8 samples
+       12.43 / 7.05
+     - tt 0.42, 15.1, 3.47; ss 0.95, 10.9, 3.18; ff 0.28, 23.4, 4.03
+     - none
    * - 7
      - split devices 16 by 0.5 um instead of 4 by 0.15 um (operating-point
-       estimate, design of attempt 6)
-     - tt, seeds 1 and 3
-     - 400 MHz, offset part only: 5.5 and 7.3 against 5.9 and 8.7 without;
-       the split's four-cycle part fell from 2.2 and 4.1 mV to 0.7 and
-       1.3 mV at the sum
+       estimate on the design of attempt 6: each sample's change in offset,
+       at its own fitted slope, added to its measured errors)
+     - tt, samples 1 to 6 of attempt 6
+     - 9.0, 3.8, 5.7, 5.3, 5.2 and 3.8 / 5.0, 3.1, 5.9, 4.2, 4.4 and 3.9
+       (measured without the change 12.4, 7.5, 5.4, 6.1, 4.7 and 3.6 /
+       7.1, 5.1, 5.9, 4.4, 4.0 and 3.6)
      - not run
      - not run
    * - 8
@@ -533,10 +539,30 @@ form of its time (dev copies of the deck in a scratch folder for one divide).
        followers at three times the current (AC run and operating-point
        estimate)
      - tt, seeds 1 to 3
-     - 400 MHz, offset part only: 4.9, 6.4 and 8.9 (gate amplitude 0.69
-       times that of attempt 6); with the split of attempt 7, 4.7 for seed 3
+     - 400 MHz, offset part only, on three seeds of a scratch netlist whose
+       draws differ from the sign-off samples: 6.6, 8.6 and 12.0 against
+       7.9, 5.9 and 11.7 for attempt 6 (gate amplitude 0.69 times); with the
+       split devices of attempt 7 as well, 4.5, 5.5 and 6.3
      - not run
      - not run
+
+Attempts 7 and 8 were not built into the cells, because neither brings the
+worst of eight samples under 4 degrees once the nominal error is added, and
+attempt 8 moves the edge load's third pole to 1.6 to 3.3 times each
+octave's lowest frequency, whose effect on the nominal error was not run.
+Reaching the rows needs the offset part at 400 MHz cut by about a further
+2.5 times from attempt 8 with the split of attempt 7. Two ways are open:
+
+#. Six times the pair area with the drive scaled along (about 1 mW more in
+   the followers, coupling capacitors near 2 pF, and a ``vb`` replica of
+   lower resistance so the common-mode mode does not slow the settling).
+#. An amplifying third stage in the edge load ahead of the coupling
+   capacitors, which remove its own offset, with the unit tails raised about
+   threefold (about 1.1 mW) so the pairs stay linear over the larger edge.
+
+Both fit within the 16 mW power row. The split devices of attempt 7 are cheap
+and local, and they take out the four-cycle part, which was the larger one in
+samples 1 and 2, so they belong in either.
 
 Design failures
 ---------------
