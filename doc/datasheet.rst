@@ -19,13 +19,15 @@ dead zone. Its ``rst`` input, driven by the sequencer, holds both flip-flops cle
 closes. The pump (``cp``) steers its up and down currents between vctrl and a dump node that a
 follower holds at vctrl, and a replica sets the down current equal to the up current. Its 6-bit
 code spans 11.5 to 100 uA at tt in steps under 6.4 %, and code 27 gives 31 uA, the reset value. The
-filter (``lpf``) is R = 16 k, C1 = 33 pF, C2 = 1.8 pF, R3 = 10 k and C3 = 0.45 pF of MIM plus the
-ring's input. Its force switches drive the pump node and the C1 plate together to 0.50, 0.85 or
+filter (``lpf``) is R = 6.4 k, C1 = 82.5 pF, C2 = 4.5 pF, R3 = 4 k and C3 = 1.04 pF of MIM plus the
+ring's input, scaled from the plan's values by the ring's measured gain so that the trim lands near
+the middle of the pump's codes. Its force switches drive the pump node and the C1 plate together to 0.50, 0.85 or
 1.20 V while the sequencer calibrates.
 
 The ring (``vco``) has three pseudo-differential stages of lvt inverters on a supply node fed by a
-PMOS mirror. Part of its current is fixed, from the bias block, and the rest comes from a
-degenerated V-to-I on vtune, so every band tunes by a similar fraction of its frequency, 40 to 60 %
+PMOS mirror. Part of its current is fixed, from the bias block through an RC low-pass of about
+50 kHz on the mirror gate (a power-up timer shorts its resistor until the bias has settled), and the
+rest comes from a degenerated V-to-I on vtune, so every band tunes by a similar fraction of its frequency, 40 to 60 %
 over 0.45 to 1.25 V, enough to hold a band chosen at one temperature extreme at the other. A
 binary bank of MIM capacitors on every stage sets 16 bands, band 0 fastest. The buffer
 (``vcobuf``) turns the ring's swing into full-swing complementary clocks for the feedback divider
@@ -63,9 +65,9 @@ Phase noise
 
 Phase noise at the oscillator by source at ss, 800 MHz (model bench at ss, an estimate from
 ``.noise`` at the ring's bias points through its impulse sensitivity function, with the pump,
-filter, divider and reference sources shaped by the loop). It was drawn from the first ring's
-model bench run. The ring's own current bias dominates, and the jitter row is not met
-(doc/notes/noise.rst).
+filter, divider and reference sources shaped by the loop), drawn from a model bench run at ss of
+the ring with its bias low-pass (doc/notes/noise.rst). The integrated jitter from 10 kHz to 25 MHz is
+in the results table of the README.
 
 Ports
 -----
@@ -170,9 +172,9 @@ carry no rows and run outside the sign-off run.
      - 0.523, 0.891, 1.259
    * - forced filter settling to 1 mV (ns, limit 960)
      - bias
-     - 226
-     - 314
-     - 160
+     - 416
+     - 570
+     - 301
    * - ring tuning per band, least (%)
      - vco
      - 59.6
@@ -180,9 +182,9 @@ carry no rows and run outside the sign-off run.
      - 61.2
    * - local against secant gain, worst (%, plan 10)
      - vco
-     - 14.6
-     - 27.9
      - 14.3
+     - 27.3
+     - 14.2
    * - band 0 and band 15 at vctrl 0.85 V (MHz)
      - vco
      - 1628, 345
@@ -195,15 +197,16 @@ carry no rows and run outside the sign-off run.
      - 0.28
    * - feedback divider power at 800 MHz (mW)
      - fbdiv
-     - 0.41
-     - 0.38
-     - not measured
+     - 0.42
+     - 0.39
+     - 0.46
 
-The ring, the detector and the pump figures are from the designs of this release (doc/notes/vco.rst,
-doc/notes/pfd_cp.rst); the bias, output divider and divider power figures are from earlier runs of
+The ring, divider, detector, pump and force settling figures are from the designs of this release
+(doc/notes/vco.rst, doc/notes/fbdiv.rst, doc/notes/pfd_cp.rst, doc/notes/lpf_bias.rst, schematic
+runs of each block's bench); the other bias and the output divider figures are from earlier runs of
 their benches. The re-centred ring's gain near 800 MHz is 490 to 550 MHz/V at tt, more than twice
-the 200 MHz/V of the plan, so the reset pump code gives a wider loop than the nominal 1.6 MHz until
-the gain trim sets the pump current near its least code. The I to Q skew over eight mismatch samples at tt was 1.42 ps rms for the
+the 200 MHz/V of the plan, so the filter was scaled by 2.5 (R down, the capacitors up) and the trim
+now lands near the middle of the pump's codes. The I to Q skew over eight mismatch samples at tt was 1.42 ps rms for the
 last divider alone, from a hand run of the outdiv deck that is not part of sign-off.
 
 Plots
