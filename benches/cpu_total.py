@@ -30,7 +30,7 @@ def run_cpu_s(text):
 
 
 def collect(folder):
-    """(group, run, seconds or None) for every run.log below a sign-off output folder."""
+    """(group, run, seconds or None) for every bench run below a sign-off output folder."""
     folder = pathlib.Path(folder)
     if not folder.is_dir():
         raise CpuTotalError(f"no sign-off output folder {folder}")
@@ -38,8 +38,9 @@ def collect(folder):
     runs = []
     places = sorted({log.parent for name in LOGS for log in folder.rglob(name)})
     for place in places:
+        # a bench run's folder is spec/BENCH/CORNER, also inside a fault's copy; others are tools' own
         parts = place.relative_to(folder).parts
-        if len(parts) < 2:
+        if len(parts) < 3 or parts[-3] != "spec":
             continue
         group = "/".join(parts[:2])
         run = "/".join(parts[2:]) or "-"

@@ -177,9 +177,9 @@ carry no rows and run outside the sign-off run.
      - 301
    * - ring tuning per band, least (%)
      - vco
-     - 59.6
-     - 51.6
-     - 61.2
+     - 60.4
+     - 52.4
+     - 62.1
    * - local against secant gain, worst (%, plan 10)
      - vco
      - 14.3
@@ -187,9 +187,9 @@ carry no rows and run outside the sign-off run.
      - 14.2
    * - band 0 and band 15 at vctrl 0.85 V (MHz)
      - vco
-     - 1628, 345
-     - 1290, 257
-     - 2040, 475
+     - 1623, 344
+     - 1287, 256
+     - 2033, 473
    * - I to Q skew at 400 MHz, nominal (ps)
      - outdiv
      - 0.51
@@ -201,10 +201,10 @@ carry no rows and run outside the sign-off run.
      - 0.39
      - 0.46
 
-The ring, divider, detector, pump and force settling figures are from the designs of this release
-(doc/notes/vco.rst, doc/notes/fbdiv.rst, doc/notes/pfd_cp.rst, doc/notes/lpf_bias.rst, schematic
-runs of each block's bench); the other bias and the output divider figures are from earlier runs of
-their benches. The re-centred ring's gain near 800 MHz is 490 to 550 MHz/V at tt, more than twice
+The ring and divider figures are from the sign-off run of 2026-12-21 (``vco`` and ``fbdiv``
+benches), the detector, pump and force settling figures from runs of their design benches on the
+designs of this release (doc/notes/pfd_cp.rst, doc/notes/lpf_bias.rst), and the other bias and the
+output divider figures from earlier runs of their benches. The re-centred ring's gain near 800 MHz is 490 to 550 MHz/V at tt, more than twice
 the 200 MHz/V of the plan, so the filter was scaled by 2.5 (R down, the capacitors up) and the trim
 now lands near the middle of the pump's codes. The I to Q skew over eight mismatch samples at tt was 1.42 ps rms for the
 last divider alone, from a hand run of the outdiv deck that is not part of sign-off.

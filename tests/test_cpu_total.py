@@ -17,7 +17,7 @@ def test_known_total(tmp_path):
     write(tmp_path, "spec/vco/tt", "f_low_mhz = 250\ncpu_s = 120\n")
     write(tmp_path, "spec/vco/ss", "cpu_s = 60.0\n")
     write(tmp_path, "spec/phase/tt_sample_1", "cpu_s = 30\n")
-    write(tmp_path, "faults/vco_long/spec/vco/tt", "settle_cpu_s = 999\ncpu_s = 90\n", "command.log")
+    write(tmp_path, "faults/vco_long/run/spec/vco/tt", "settle_cpu_s = 999\ncpu_s = 90\n", "command.log")
     groups, total, missing = cpu_total.summary(cpu_total.collect(tmp_path))
     assert groups == {"spec/vco": 3.0, "spec/phase": 0.5, "faults/vco_long": 1.5}
     assert total == pytest.approx(5.0)
@@ -65,3 +65,12 @@ def test_missing_folder_fails(tmp_path):
 def test_empty_folder_fails(tmp_path):
     with pytest.raises(cpu_total.CpuTotalError):
         cpu_total.collect(tmp_path)
+
+
+def test_other_logs_are_not_runs(tmp_path):
+    write(tmp_path, "spec/logic/tt", "cpu_s = 60\n", "command.log")
+    write(tmp_path, "spec/logic/tt/tb", "iverilog output\n")
+    write(tmp_path, "faults/logic_edge", "patching file rtl/x.sv\n")
+    groups, total, missing = cpu_total.summary(cpu_total.collect(tmp_path))
+    assert groups == {"spec/logic": 1.0}
+    assert missing == []

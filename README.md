@@ -33,74 +33,79 @@ through the OpenROAD flow yet, and the ring is not drawn yet.
 ## Results
 
 Every figure below comes from `signoff run signoff/clockgen.toml` (the run that `make test` does),
-made on 2026-12-20 on a clean clone of this repository. The source column says whether a figure
-comes from the schematics (junction areas and estimated wire loads) or from the real-number model,
-whose blocks were measured on those schematics at the same corner. Nothing is drawn yet, so no
-figure is from an extracted layout. Rows that are not met stand on `signoff/pending` with their
-reason, and the rows of the OpenROAD flow (setup, hold, routing) have no source yet.
+made on 2026-12-21 on a clean clone of this repository (its last commit changed only the CI script;
+the README, datasheet, pending list, cold-start plot and the CPU total's script were edited after
+the run). The source column says whether a figure comes from the schematics (junction areas and
+estimated wire loads) or from the real-number model, whose blocks were measured on those schematics
+at the same corner. Nothing is drawn yet, so no figure is from an extracted layout. Rows that are not
+met stand on `signoff/pending` with their reason, and the rows of the OpenROAD flow (setup, hold,
+routing) have no source yet. The run ended in SIGNOFF OPEN with 25 of its 32 rows passed, and each of its
+three faults was caught.
 
 | row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
-| lowest band frequency in the tuning window (MHz) | at most 500 | 250.3 | 190.7 | 343.7 | schematic |
-| highest band frequency in the tuning window (MHz) | at least 1000 | 1963.4 | 1509.8 | 2480.0 | schematic |
-| least overlap of adjacent bands (%) | at least 5 | 32.8 | 26.5 | 35.9 | schematic |
+| lowest band frequency in the tuning window (MHz) | at most 500 | 248.4 | 189.3 | 340.8 | schematic |
+| highest band frequency in the tuning window (MHz) | at least 1000 | 1960.5 | 1508.1 | 2475.8 | schematic |
+| least overlap of adjacent bands (%) | at least 5 | 33.4 | 27.1 | 36.6 | schematic |
 | 50 MHz steps that no band covers | 0 | 0 | 0 | 0 | schematic |
-| tuning left to a band chosen at the other temperature extreme (%) | at least 0 | 5.48 | 5.89 | 2.64 | schematic |
-| feedback ratios that divide wrongly | 0 | 0 | 0 | 12 | schematic |
-| lock time from reset, worst N (us) | at most 25 | 18.74 | 18.52 | 18.32 | model |
-| least bandwidth after trim (MHz) | at least 1.0 | 1.54 | 1.48 | 1.56 | model |
-| greatest bandwidth after trim (MHz) | at most 2.5 | 4.58 | 1.96 | 4.82 | model |
-| least phase margin after trim (deg) | at least 45 | 38.2 | 52.4 | 42.7 | model |
-| greatest bandwidth at the reset code (MHz) | at most 5.0 | 4.85 | 4.19 | 5.47 | model |
-| least bandwidth, trim at the other temperature (MHz) | at least 1.0 | 0.97 | 1.07 | 0.83 | model |
-| greatest bandwidth, trim at the other temperature (MHz) | at most 2.5 | 3.98 | 4.15 | 3.39 | model |
-| jitter at 800 MHz, 10 kHz to 25 MHz (ps rms) | at most 14 (ss) |  | 36.0 |  | model, estimate |
-| loop locks from a 2 ns phase step (1 = yes) | 1 | 1 | 1 | 0 | schematic |
-| static phase error (ps) | at most 100 | 9.7 | 26.5 | 4.2 | schematic |
-| reference spur at 800 MHz (dBc) | at most -35 | -63.7 | -62.0 | -76.1 | schematic |
-| power, 800 MHz, divide by 2, interpolator on (mW) | at most 16 (tt) | 8.72 |  |  | schematic |
-| model against the transistor loop on the phase step (%) | at most 20 | 17.3 | 23.2 | 11.1 | model and schematic |
-| interpolator phase error, 100 MHz, nominal (deg) |  | 1.69 | 2.69 | 1.30 | schematic |
-| interpolator phase error, 400 MHz, nominal (deg) |  | 0.94 | 1.43 | 0.97 | schematic |
+| tuning left to a band chosen at the other temperature extreme (%) | at least 0 | 5.51 | 5.10 | 2.76 | schematic |
+| feedback ratios that divide wrongly | 0 | 0 | 0 | 0 | schematic |
+| lock time from reset, worst N (us) | at most 25 | 18.34 | 18.60 | 18.34 | model |
+| least bandwidth after trim (MHz) | at least 1.0 | 1.44 | 1.34 | 1.50 | model |
+| greatest bandwidth after trim (MHz) | at most 2.5 | 1.73 | 1.86 | 1.68 | model |
+| least phase margin after trim (deg) | at least 45 | 55.6 | 54.7 | 53.4 | model |
+| greatest bandwidth at the reset code (MHz) | at most 5.0 | 2.27 | 2.08 | 2.41 | model |
+| least bandwidth, trim at the other temperature (MHz) | at least 1.0 | 0.94 | 1.05 | 0.82 | model |
+| greatest bandwidth, trim at the other temperature (MHz) | at most 2.5 | 2.60 | 2.69 | 2.55 | model |
+| jitter at 800 MHz, 10 kHz to 25 MHz (ps rms) | at most 14 (ss) |  | 9.2 |  | model, estimate |
+| loop locks from a 2 ns phase step (1 = yes) | 1 | 1 | 1 | 1 | schematic |
+| static phase error (ps) | at most 100 | 9.4 | 27.3 | 4.1 | schematic |
+| reference spur at 800 MHz (dBc) | at most -35 | -70.1 | -67.3 | -82.2 | schematic |
+| power, 800 MHz, divide by 2, interpolator on (mW) | at most 16 (tt) | 8.74 |  |  | schematic |
+| model against the transistor loop on the phase step (%) | at most 20 | 5.5 | 6.9 | 9.2 | model and schematic |
+| interpolator phase error, 100 MHz, nominal (deg) |  | 1.71 | 2.43 | 1.20 | schematic |
+| interpolator phase error, 400 MHz, nominal (deg) |  | 1.00 | 1.22 | 0.89 | schematic |
 | output failures across each octave | 0 | 0 | 0 | 0 | schematic |
-| interpolator swing spread over 32 codes (dB) | at most 1.0 | 0.47 | 0.95 | 0.33 | schematic |
-| interpolator DC level spread over 32 codes (mV) | at most 30 | 15.4 | 16.7 | 23.6 | schematic |
-| output duty-cycle error (%) | at most 5 | 3.95 | 3.17 | 4.40 | schematic |
-| interpolator phase error, 100 MHz, worst of 8 mismatch samples at tt (deg) | at most 4 | 5.11 | | | schematic |
-| interpolator phase error, 400 MHz, worst of 8 mismatch samples at tt (deg) | at most 4 | 7.83 | | | schematic |
+| interpolator swing spread over 32 codes (dB) | at most 1.0 | 0.42 | 0.95 | 0.28 | schematic |
+| interpolator DC level spread over 32 codes (mV) | at most 30 | 15.1 | 10.9 | 23.4 | schematic |
+| output duty-cycle error (%) | at most 5 | 3.47 | 3.18 | 4.03 | schematic |
+| interpolator phase error, 100 MHz, worst of 8 mismatch samples at tt (deg) | at most 4 | 7.05 | | | schematic |
+| interpolator phase error, 400 MHz, worst of 8 mismatch samples at tt (deg) | at most 4 | 12.43 | | | schematic |
 
-The logic bench passes all 251 of its checks (`failures` 0) and the gate-level reset test finds no
-unknown output (`reset_unknowns` 0). The divider also holds every ratio at ff devices, 125 C and
-1.71 V (project row divider_hot_low), and each band keeps at least 2.6 % of tuning in hand when the
-part moves to the other temperature extreme (project row band_hold_drift). In the lock row, ff read
-0 in this run because the ten checked cycles took in the divider's long first cycle at that corner.
-The bench now starts its count after it, and the loop bench alone at ff then locked, with a static
-phase error of 4.2 ps and a spur of -73.0 dBc (doc/notes/loop_bringup.rst, Long first cycle at ff). The loop figures come from the two runs that the
-specification allows (doc/notes/loop_bringup.rst), and power from a 0.2 us run of the whole IP on
-transistors at tt. The model's cold start at tt is in `doc/plots/lock_reset_tt.png`, the phase noise
-by source at ss in `doc/plots/phase_noise_ss.png` and the ring's tuning at tt in
-`doc/plots/tuning_tt.png`. The crossing corners are in doc/crossings.rst.
+The logic bench passes every check (`failures` 0) and the gate-level reset test finds no unknown
+output (`reset_unknowns` 0). The divider also holds every ratio at ff devices, 125 C and 1.71 V
+(project row divider_hot_low), and each band keeps at least 2.7 % of tuning in hand when the part
+moves to the other temperature extreme (project row band_hold_drift). The two drift bandwidth rows
+fail because the ring's gain changes by 0.55 to 1.64 between -40 and 125 C, so no trim taken at one
+extreme holds the bandwidth inside 1.0 to 2.5 MHz at the other (doc/notes/model.rst). The jitter is
+also under the 10 ps stretch row. The loop figures come from the two runs that the specification
+allows (doc/notes/loop_bringup.rst), and power from a 0.14 us run of the whole IP on transistors at
+tt. The model's cold start at tt is in `doc/plots/lock_reset_tt.png`, the phase noise by source at ss
+in `doc/plots/phase_noise_ss.png` and the ring's tuning at tt in `doc/plots/tuning_tt.png`. The
+crossing corners are in doc/crossings.rst.
 
 ## Benches and their CPU time
 
-Each bench prints its own CPU time (`cpu_s`). The figures below are CPU minutes from the same
-sign-off run, on an 8-core machine that ran eight simulations at a time.
+Each bench prints its own CPU time (`cpu_s`), and `make test` prints the sum over every bench run
+of each `signoff run`, faults included (`cpu_min total`). The figures below are CPU minutes from the
+same sign-off run, on an 8-core machine that ran eight simulations at a time.
 
 | bench | tt | ss | ff | mismatch samples at tt |
 |---|---|---|---|---|
-| `vco` | 2.1 | 2.1 | 2.3 |  |
-| `drift` | 1.6 | 1.2 | 2.2 |  |
-| `fbdiv` | 14.7 | 13.6 | 15.7 |  |
-| `phase` | 20.8 | 17.3 | 22.3 | 96.7 for 8 |
-| `model` | 8.1 | 6.8 | 5.8 |  |
-| `loop` | 36.2 | 16.9 | 19.4 |  |
-| `logic` | 1.6 |  |  |  |
-| `fbdiv` at ff, 125 C, 1.71 V | | | 12.3 | |
+| `vco` | 2.7 | 2.6 | 3.0 |  |
+| `drift` | 1.4 | 1.3 | 2.1 |  |
+| `fbdiv` | 7.0 | 7.1 | 6.9 |  |
+| `phase` | 15.7 | 13.0 | 16.8 | 70.0 for 8 |
+| `model` | 8.4 | 7.4 | 6.0 |  |
+| `loop` | 18.8 | 11.4 | 14.1 |  |
+| `logic` | 1.4 |  |  |  |
+| `fbdiv` at ff, 125 C, 1.71 V | | | 4.6 | |
 
-The whole run without the faults took 319.8 CPU minutes; the three faults rerun `logic` once, `model` and
-`vco` at every corner, about 25 more. That is far over the 150 CPU minutes the run must fit, and
-a two-core machine could not finish it inside CI's two hours. The phase generator's corner runs and
-mismatch samples and the divider bench are most of it; this is on `signoff/pending` (cpu_budget).
+The whole run took 234.9 CPU minutes, of which the three faults took 13.2 (the logic bench once,
+the vco bench at every corner and the model bench at ss). That is over the 150 CPU minutes the run
+must fit; the run took 48 minutes on 8 cores. Half of it is the phase bench, whose time points cost
+about 16 ms each with about 80 of them a nanosecond at the 800 MHz clock's edges (doc/notes/interp.rst,
+CPU). This is on `signoff/pending` (cpu_budget).
 
 ## Building and testing
 
@@ -108,7 +113,7 @@ These commands do the work on a fresh machine, from the project's root:
 
 | command | what it does |
 |---|---|
-| `make` | netlists every cell from its xschem schematic, measures the blocks at tt, runs the model's cold start from reset to lock at N = 16 and writes `doc/plots/lock_reset_tt.png` (about 4 CPU minutes) |
+| `make` | netlists every cell from its xschem schematic, measures the blocks at tt, runs the model's cold start from reset to lock at N = 16 and writes `doc/plots/lock_reset_tt.png` (about 5 CPU minutes) |
 | `make test` | netlists the cells, runs the Python tests, then `signoff run` on every configuration in `signoff/` over every bench at tt, ss and ff, with the mismatch samples and the faults |
 | `make typical` | the transistor loop and the ring at tt, with `doc/plots/lock_tt.png` and `doc/plots/tuning_tt.png` |
 | `make design-benches` | the single-block design benches at tt (`benches/design.toml`) |
