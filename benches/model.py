@@ -733,11 +733,17 @@ def extreme_rings(runner, levels, here):
         period = 1 / rings[name][wanted[0]][0][1]
         more = measure_ring(runner, f"ring_{name}_trim", [(band, extra) for band in wanted], degrees, period)
         for band in wanted:
-            rings[name][band] = sorted(rings[name][band] + more[band])
-            frequencies = [frequency for _, frequency in rings[name][band]]
-            if any(later <= earlier for earlier, later in zip(frequencies, frequencies[1:])):
-                raise BenchError(f"ring_{name}: band {band} does not speed up with vctrl: {frequencies}")
+            rings[name][band] = rising_table(f"ring_{name}", band, rings[name][band] + more[band])
     return rings
+
+
+def rising_table(name, band, points):
+    """A band's (vctrl, frequency) points in order, which must speed up with vctrl."""
+    table = sorted(points)
+    frequencies = [frequency for _, frequency in table]
+    if any(later <= earlier for earlier, later in zip(frequencies, frequencies[1:])):
+        raise BenchError(f"{name}: band {band} does not speed up with vctrl: {frequencies}")
+    return table
 
 
 def add_ring_points(measured, band, points, name="ring_band"):
@@ -748,11 +754,7 @@ def add_ring_points(measured, band, points, name="ring_band"):
     if fresh:
         slowest = 1 / min(frequency for _, frequency in measured["params"]["ring"][band])
         table = measure_ring(runner, name, [(band, fresh)], period=slowest)[band] + measured["params"]["ring"][band]
-        table.sort()
-        frequencies = [frequency for _, frequency in table]
-        if any(later <= earlier for earlier, later in zip(frequencies, frequencies[1:])):
-            raise BenchError(f"{name}: band {band} does not speed up with vctrl: {frequencies}")
-        measured["params"]["ring"][band] = table
+        measured["params"]["ring"][band] = rising_table(name, band, table)
     return measured["params"]["ring"][band]
 
 

@@ -469,3 +469,14 @@ def test_extreme_rings_that_break_the_order_fail(monkeypatch):
     here = {band: [(volts, 700e6 + 200e6 * volts) for volts in (0.45, 0.5, 0.85, 1.2, 1.25)] for band in range(fit.BANDS)}
     with pytest.raises(bench.BenchError):
         bench.extreme_rings(FakeRunner(125), {"lo": 0.5, "mid": 0.85, "hi": 1.2}, here)
+
+
+def test_rising_table_sorts_by_vctrl():
+    points = [(1.25, 900e6), (0.45, 500e6), (0.85, 700e6)]
+    assert bench.rising_table("ring", 3, points) == [(0.45, 500e6), (0.85, 700e6), (1.25, 900e6)]
+
+
+@pytest.mark.parametrize("points", [[(0.45, 700e6), (0.85, 500e6)], [(0.45, 500e6), (0.85, 500e6)]])
+def test_rising_table_refuses_a_band_that_does_not_speed_up(points):
+    with pytest.raises(bench.BenchError):
+        bench.rising_table("ring", 3, points)

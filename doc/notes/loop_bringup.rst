@@ -375,6 +375,6 @@ of 4.2 ps, a spur of -82.5 dBc and a ring 0.04 % below 800 MHz over the locked c
 
 That run showed the lock figure was too weak, because a window from one feedback edge to the
 next holds N ring edges even with the ring far off. ``locked`` now also needs the ring within
-1 % of its target over the locked cycles (``cycles_locked_offset_pct``, -0.60 % at ss in run
-``/tmp/lead2/loop_ss`` with the 6.4 k filter, whose ten-cycle run starts at the preset vctrl
-rather than the settled one).
+1 % of its target over the locked cycles (``cycles_locked_offset_pct``). In the sign-off run of
+2026-12-21 (schematic, 6.4 k filter) it read -0.27, -0.60 and -0.03 % at tt, ss and ff. The
+ten-cycle run starts at the preset vctrl rather than the settled one, which is what moves it at ss.

@@ -127,45 +127,47 @@ the row.
 Results at ss
 -------------
 
-The figures below come from the model bench,
-``signoff sim signoff/clockgen.toml model --corner ss``, with the project's
-Python packages on the path as ``make`` sets them, on the ring with the
-low-pass on its mirror gate (next section). They are estimates from the model
-with ring sensitivities and noise from the schematic. The bench called
-``jitter_budget`` with the logic's own choice at N = 16: band 2, vctrl
-0.708 V, a pump current of 11.7 uA (code 3) and the filter it measured at ss
-(18.7 k, 37.0 pF, 2.05 pF, 11.6 k, 0.75 pF), and it passed its own reset
-pulse of 283 ps. The plot ``doc/plots/phase_noise_ss.png`` is from the same
-run.
+The figures below come from the model bench at ss in the sign-off run of
+2026-12-21 (``signoff run signoff/clockgen.toml``, its run folder
+``spec/model/ss``), with the ring's low-pass on its mirror gate (next section)
+and the filter scaled for the ring's gain (doc/notes/lpf_bias.rst). They are
+estimates from the model with ring sensitivities and noise from the schematic.
+The bench called ``jitter_budget`` with the logic's own choice at N = 16, a
+pump current of 25.7 uA (code 26), the filter it measured at ss (7.43 k,
+92.5 pF, 5.04 pF, 4.62 k, 1.46 pF) and its own reset pulse of 283 ps. The plot
+``doc/plots/phase_noise_ss.png`` is drawn from the same run's
+``phase_noise.txt``.
 
 ===============================  ==========  ===================================
 figure                           ss          budget in the architecture
 ===============================  ==========  ===================================
-jitter_ps                        9.73        7.7 (row: at most 14, stretch 10)
-jitter_ring_ps                   8.53        5.8
-jitter_pump_ps                   2.59        4
-jitter_filter_ps                 3.90        2
-jitter_divider_pfd_ps            0.16        2 (estimate, not simulated)
-jitter_reference_ps              0.23
+jitter_ps                        9.20        7.7 (row: at most 14, stretch 10)
+jitter_ring_ps                   8.70        5.8
+jitter_pump_ps                   1.55        4
+jitter_filter_ps                 2.53        2
+jitter_divider_pfd_ps            0.15        2 (estimate, not simulated)
+jitter_reference_ps              0.22
 ring_pn_1mhz_dbc                 -94.6
 ring_fom_db                      147.4       at least 152
 ring_flicker_corner_hz           10.4 k      under 1 M
 ring_bias_share_1mhz_pct         94.6
 noise_ring_core_pn_1mhz_dbc      -107.3
-noise_ring_mhz                   797.4
+noise_ring_mhz                   797.5
 noise_ring_power_mw              3.39        5
 noise_isf_ck_rms_rad_per_pc      1.54
 noise_isf_ck_dc_rad_per_pc       0.78
-noise_cpu_s                      82          target 180
+noise_cpu_s                      66          target 180
 ===============================  ==========  ===================================
 
-The whole model bench took 396 CPU seconds. The jitter row and its stretch
-goal are met. The ring's own devices would give -107.3 dBc/Hz at 1 MHz, and
-its bias chain still gives 94.6 % of the ring's phase noise at 1 MHz, so the
-figure of merit stays under the 152 dB of the budget. The filter's share is
-above its 2 ps because the re-centred ring's Kvco is about 2.5 times the
-plan's, which turns the resistors' noise into more phase noise (the pending
-row on the loop gain).
+The whole model bench took 443 CPU seconds in that run. The jitter row and its
+stretch goal are met. The ring's own devices would give -107.3 dBc/Hz at
+1 MHz, and its bias chain still gives 94.6 % of the ring's phase noise at
+1 MHz, so the figure of merit stays under the 152 dB of the budget. The
+filter's share is above its 2 ps because the re-centred ring's Kvco is about
+2.5 times the plan's, which turns the resistors' noise into more phase noise.
+The development run on the same ring with the first filter (18.7 k, 37.0 pF at
+ss, pump code 3) gave 9.73 ps, of which 3.90 ps from the filter and 2.59 ps
+from the pump.
 
 Doubling the kick charge to 4 fC changed the sensitivity by under 0.2 %, 36
 phases on ``ck`` alone instead of 12 gave an rms 1.6 % higher, and 32 bias
@@ -210,7 +212,7 @@ low-pass and the larger mirror          7.5          8.8          147.5        1
 ======================================  ===========  ===========  ===========  ========
 
 The cell now carries the low-pass and the larger mirror on the re-centred ring
-(``vco.rst``, Low-pass on the mirror gate), which gave the 9.73 ps above. The
+(``vco.rst``, Low-pass on the mirror gate), which gave 9.73 ps with the first filter. The
 low-pass leaves the tuning path alone, because the V-to-I stage feeds the PMOS
 mirror directly. In that run the bias chain refers to vctrl as 44 nV/sqrt(Hz)
 at 1 MHz. The largest parts left are the 11-times NMOS mirror's own flicker
