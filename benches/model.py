@@ -38,7 +38,7 @@ NOISE_RATIO = 16
 TRACE_RATIO = 16
 COLDSTART_LIMIT_US = 60.0
 
-# sparse gives the same figures as KLU on these decks, and took 18 s against 23 s on the pump deck at tt
+# sparse gives the same figures as KLU on these decks, and took 17.5 s against 24.7 s on twelve ring points at tt
 SOLVER = "sparse"
 
 RUNS = """Runs behind the figures, all from the model with block measurements on the schematic at this corner:
@@ -398,24 +398,30 @@ def divider_delay(data, vdd, settle=8e-9):
 # pump
 
 def measure_pump(runner, vmid):
-    """Up and down current of every code, each pump fed by its own bias block, one operating point a code."""
+    """Up and down current of every code, each pump fed by its own bias block, in one DC sweep of the code."""
     env = runner.env
     code_nodes = " ".join(f"c{bit}" for bit in range(6))
     lines = [preamble(env, "pump current of every code at vmid"),
              "xbias_up 0 vlo vmid vhi icp_up ivco_up itail_up iedge_up vdd 0 bias",
              "xbias_dn 0 vlo2 vmid2 vhi2 icp_dn ivco_dn itail_dn iedge_dn vdd 0 bias",
              sinks("ivco_up", "itail_up", "iedge_up", "ivco_dn", "itail_dn", "iedge_dn"),
-             "\n".join(f"vcode{bit} c{bit} 0 0" for bit in range(6)),
+             # the bits follow one swept source, so each code starts from the last code's solution
+             "vcode code 0 0",
+             "\n".join(f"bcode{bit} c{bit} 0 v={{vdd}} * (floor((v(code) + 0.5) / {2 ** bit}) "
+                       f"- 2 * floor((v(code) + 0.5) / {2 ** (bit + 1)}))" for bit in range(6)),
              f"vhold hold 0 {vmid:.4f}",
              "vmeter_up hold out_up 0",
              "vmeter_dn hold out_dn 0",
              f"xcp_up vdd 0 0 vdd {code_nodes} icp_up out_up vdd 0 cp",
              f"xcp_dn 0 vdd vdd 0 {code_nodes} icp_dn out_dn vdd 0 cp",
-             f".option {SOLVER}", ".control", "set num_threads=1"]
-    for code in range(fit.CODES):
-        lines += [f"alter vcode{bit} dc={env['vdd'] if code >> bit & 1 else 0}" for bit in range(6)]
-        lines += ["op", f"echo pump_point {code} $&i(vmeter_up) $&i(vmeter_dn)", "destroy all"]
-    lines += [".endc", ".end"]
+             f".option {SOLVER}", ".control", "set num_threads=1",
+             f"dc vcode 0 {fit.CODES - 1} 1",
+             "let up = i(vmeter_up)", "let down = i(vmeter_dn)", "let code = 0",
+             f"while code < {fit.CODES}",
+             "  let up_now = up[code]", "  let down_now = down[code]",
+             "  echo pump_point $&code $&up_now $&down_now",
+             "  let code = code + 1",
+             "end", ".endc", ".end"]
     return pump_table(runner.run("pump", "\n".join(lines) + "\n"))
 
 
@@ -661,8 +667,9 @@ class Model:
 def measure_blocks(folder, env=None, bands=None, extremes=False, runner=None, delay=True):
     """Measure every block, write params.txt (and params_cold.txt, params_hot.txt) and return the data.
 
-    bands limits the full tuning table to those bands; the others get three points. Without the
-    delay run the caller supplies divider_delay and calls write_files itself.
+    Every band gets three points first. The full tuning table then goes to the given bands, or by
+    default to every band that a trim or an untrimmed lock can use at this corner. Without the delay
+    run the caller supplies divider_delay and calls write_files itself.
     """
     env = env or environment()
     folder = pathlib.Path(folder)
@@ -671,9 +678,10 @@ def measure_blocks(folder, env=None, bands=None, extremes=False, runner=None, de
 
     levels, tau, settle = measure_force(runner)
     vmid = levels["mid"]
-    full, short = ring_points(levels), short_points(levels)
-    plan = [(band, full if bands is None or band in bands else short) for band in range(fit.BANDS)]
-    rings = {"here": measure_ring(runner, "ring", plan)}
+    rings = {"here": measure_ring(runner, "ring", [(band, short_points(levels)) for band in range(fit.BANDS)])}
+    wanted = needed_bands(rings["here"], vmid) if bands is None else sorted(bands)
+    if wanted:
+        add_points(runner, rings["here"], wanted, ring_points(levels), "ring_more")
     if extremes:
         rings |= extreme_rings(runner, levels, rings["here"])
 
@@ -728,6 +736,8 @@ def extreme_rings(runner, levels, here):
     wanted = sorted(set.union(*(selectable_anywhere(rings[name], vmid) for name in EXTREMES)))
     extra = tuple(volts for volts in ring_points(levels, EXTREME_POINTS) if volts not in short)
     for name, degrees in EXTREMES.items():
+        if rings[name] is here and wanted:
+            add_points(runner, here, wanted, ring_points(levels), "ring_drift")
         if rings[name] is here or not wanted or not extra:
             continue
         period = 1 / rings[name][wanted[0]][0][1]
@@ -744,6 +754,26 @@ def rising_table(name, band, points):
     if any(later <= earlier for earlier, later in zip(frequencies, frequencies[1:])):
         raise BenchError(f"{name}: band {band} does not speed up with vctrl: {frequencies}")
     return table
+
+
+def needed_bands(ring, vmid):
+    """Bands whose whole curve enters a figure: every band the search can select, or that reaches a target."""
+    return sorted(selectable_anywhere(ring, vmid)
+                  | {band for n in RATIOS for band in fit.reachable_bands(ring, n * F_REF)})
+
+
+def add_points(runner, ring, bands, points, name):
+    """Measure the points of these bands that the table lacks, and merge them in."""
+    fresh = {band: tuple(volts for volts in points if all(abs(volts - old) > 1e-6 for old, _ in ring[band]))
+             for band in bands}
+    plan = [(band, fresh[band]) for band in bands if fresh[band]]
+    if not plan:
+        return ring
+    slowest = 1 / min(frequency for _, frequency in ring[plan[0][0]])
+    more = measure_ring(runner, name, plan, period=slowest)
+    for band, _ in plan:
+        ring[band] = rising_table(name, band, ring[band] + more[band])
+    return ring
 
 
 def add_ring_points(measured, band, points, name="ring_band"):

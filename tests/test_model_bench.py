@@ -453,11 +453,69 @@ def test_extreme_rings_add_trim_points_to_selectable_bands_only(monkeypatch):
 def test_extreme_rings_reuse_the_corner_table_at_its_own_extreme(monkeypatch):
     calls = []
     monkeypatch.setattr(bench, "measure_ring", fake_band_ring(calls, 1.0))
-    here = {band: [(volts, 1400e6 * 0.92 ** band + 250e6 * (volts - 0.85)) for volts in (0.45, 0.5, 0.85, 1.2, 1.25)]
-            for band in range(fit.BANDS)}
+    here = {band: [(volts, 1400e6 * 0.92 ** band + 250e6 * (volts - 0.85))
+                   for volts in (0.45, 0.5, 0.65, 0.85, 1.05, 1.2, 1.25)] for band in range(fit.BANDS)}
     rings = bench.extreme_rings(FakeRunner(125), {"lo": 0.5, "mid": 0.85, "hi": 1.2}, here)
     assert rings["hot"] is here
     assert [call[0] for call in calls] == ["ring_cold", "ring_cold_trim"]
+
+
+def test_extreme_rings_fill_the_corner_table_where_the_other_extreme_trims(monkeypatch):
+    calls = []
+    monkeypatch.setattr(bench, "measure_ring", fake_band_ring(calls, 1.0))
+    short = (0.45, 0.85, 1.25)
+    here = {band: [(volts, 1400e6 * 0.92 ** band + 250e6 * (volts - 0.85)) for volts in short]
+            for band in range(fit.BANDS)}
+    rings = bench.extreme_rings(FakeRunner(125), {"lo": 0.5, "mid": 0.85, "hi": 1.2}, here)
+    names = [call[0] for call in calls]
+    assert names == ["ring_cold", "ring_cold_trim", "ring_drift"]
+    drift = calls[2]
+    assert drift[2] == (0.5, 0.65, 1.05, 1.2)
+    for band in drift[1]:
+        assert [volts for volts, _ in rings["hot"][band]] == [0.45, 0.5, 0.65, 0.85, 1.05, 1.2, 1.25]
+    untouched = set(range(fit.BANDS)) - set(drift[1])
+    assert untouched and all(len(rings["hot"][band]) == 3 for band in untouched)
+
+
+def test_needed_bands_are_the_selectable_and_reachable_ones():
+    # bands 8 % apart at vmid, each tuning 0.45 to 1.25 V by 250 MHz/V
+    ring = {band: [(volts, 1400e6 * 0.92 ** band + 250e6 * (volts - 0.85)) for volts in (0.45, 0.85, 1.25)]
+            for band in range(fit.BANDS)}
+    needed = bench.needed_bands(ring, 0.85)
+    reach = set()
+    for n in bench.RATIOS:
+        reach |= {band for band in range(fit.BANDS)
+                  if ring[band][0][1] <= n * bench.F_REF <= ring[band][-1][1]}
+    assert set(needed) == reach | bench.selectable_anywhere(ring, 0.85)
+    # band 3 spans 990 to 1190 MHz and is the fastest to reach 1000 MHz; band 15 spans 300 to 500 MHz
+    assert needed == list(range(3, 16))
+
+
+def test_add_points_measures_only_what_each_band_lacks(monkeypatch):
+    calls = []
+    monkeypatch.setattr(bench, "measure_ring", fake_band_ring(calls, 1.0))
+    def curve(band, volts):
+        return 1400e6 * 0.92 ** band + 250e6 * (volts - 0.85)
+
+    ring = {band: [(volts, curve(band, volts)) for volts in (0.45, 0.85, 1.25)] for band in range(fit.BANDS)}
+    ring[5] = sorted(ring[5] + [(0.65, curve(5, 0.65))])
+    bench.add_points(None, ring, [4, 5], (0.45, 0.65, 0.85, 1.05, 1.25), "ring_more")
+    assert len(calls) == 1
+    assert calls[0][1] == [4, 5]
+    assert calls[0][2] == (0.65, 1.05)
+    assert [volts for volts, _ in ring[5]] == [0.45, 0.65, 0.85, 1.05, 1.25]
+    assert len(ring[3]) == 3
+    calls.clear()
+    bench.add_points(None, ring, [4, 5], (0.45, 0.65, 0.85, 1.05, 1.25), "ring_more")
+    assert calls == []
+
+
+def test_add_points_that_break_the_order_fail(monkeypatch):
+    monkeypatch.setattr(bench, "measure_ring", lambda runner, name, plan, temp=None, period=1e-9:
+                        {band: [(volts, 1.0e9) for volts in points] for band, points in plan})
+    ring = {band: [(volts, 1e9 + volts * 1e8) for volts in (0.45, 0.85, 1.25)] for band in range(fit.BANDS)}
+    with pytest.raises(bench.BenchError):
+        bench.add_points(None, ring, [2], (0.65,), "ring_more")
 
 
 def test_extreme_rings_that_break_the_order_fail(monkeypatch):
