@@ -38,7 +38,7 @@ NOISE_RATIO = 16
 TRACE_RATIO = 16
 COLDSTART_LIMIT_US = 60.0
 
-# sparse gives the same figures as KLU on these decks, and took 17.5 s against 24.7 s on twelve ring points at tt
+# sparse gives the same figures as KLU on these decks, and took 18 s against 23 s on the pump deck at tt
 SOLVER = "sparse"
 
 RUNS = """Runs behind the figures, all from the model with block measurements on the schematic at this corner:
@@ -398,30 +398,24 @@ def divider_delay(data, vdd, settle=8e-9):
 # pump
 
 def measure_pump(runner, vmid):
-    """Up and down current of every code, each pump fed by its own bias block, in one DC sweep of the code."""
+    """Up and down current of every code, each pump fed by its own bias block, one operating point a code."""
     env = runner.env
     code_nodes = " ".join(f"c{bit}" for bit in range(6))
     lines = [preamble(env, "pump current of every code at vmid"),
              "xbias_up 0 vlo vmid vhi icp_up ivco_up itail_up iedge_up vdd 0 bias",
              "xbias_dn 0 vlo2 vmid2 vhi2 icp_dn ivco_dn itail_dn iedge_dn vdd 0 bias",
              sinks("ivco_up", "itail_up", "iedge_up", "ivco_dn", "itail_dn", "iedge_dn"),
-             # the bits follow one swept source, so each code starts from the last code's solution
-             "vcode code 0 0",
-             "\n".join(f"bcode{bit} c{bit} 0 v={{vdd}} * (floor((v(code) + 0.5) / {2 ** bit}) "
-                       f"- 2 * floor((v(code) + 0.5) / {2 ** (bit + 1)}))" for bit in range(6)),
+             "\n".join(f"vcode{bit} c{bit} 0 0" for bit in range(6)),
              f"vhold hold 0 {vmid:.4f}",
              "vmeter_up hold out_up 0",
              "vmeter_dn hold out_dn 0",
              f"xcp_up vdd 0 0 vdd {code_nodes} icp_up out_up vdd 0 cp",
              f"xcp_dn 0 vdd vdd 0 {code_nodes} icp_dn out_dn vdd 0 cp",
-             f".option {SOLVER}", ".control", "set num_threads=1",
-             f"dc vcode 0 {fit.CODES - 1} 1",
-             "let up = i(vmeter_up)", "let down = i(vmeter_dn)", "let code = 0",
-             f"while code < {fit.CODES}",
-             "  let up_now = up[code]", "  let down_now = down[code]",
-             "  echo pump_point $&code $&up_now $&down_now",
-             "  let code = code + 1",
-             "end", ".endc", ".end"]
+             f".option {SOLVER}", ".control", "set num_threads=1"]
+    for code in range(fit.CODES):
+        lines += [f"alter vcode{bit} dc={env['vdd'] if code >> bit & 1 else 0}" for bit in range(6)]
+        lines += ["op", f"echo pump_point {code} $&i(vmeter_up) $&i(vmeter_dn)", "destroy all"]
+    lines += [".endc", ".end"]
     return pump_table(runner.run("pump", "\n".join(lines) + "\n"))
 
 
