@@ -27,10 +27,14 @@ RESET_CODE = 27
 PHASE_STEP = 2e-9
 SETTLE_TIME = 3.5e-6
 SETTLE_STEP = 50e-12
-SETTLE_MAX_STEP = 200e-12
+# Between the detector's edges the filter moves slowly. 500 ps there moves no cycle's phase error by
+# more than 1 ps against 200 ps at tt, while 1 ns moves one by 2.5 ps.
+SETTLE_MAX_STEP = 500e-12
 CORE_STEP = 25e-12
-POWER_TIME = 0.14e-6
+# power is averaged over the run's last reference cycle, which must agree with the cycle before
+POWER_TIME = 0.10e-6
 POWER_FROM = 80e-9
+POWER_SETTLED_PCT = 0.5
 LAST_CYCLES = 20
 BANDS = 16
 TUNING_POINTS = [0.45, 0.65, 0.85, 1.05, 1.25]
@@ -38,6 +42,7 @@ CHECK_CYCLES = 10
 LOCKED_CYCLES = 5
 OPEN_TIME = 90e-9
 CHECK_LEAD = 500e-12
+STATE_LEAD = 0.5e-9
 LOCKED_OFFSET_PCT = 1.0
 DRIVER_DELAY = 0.12e-9
 
@@ -52,15 +57,17 @@ RUNS = """Runs behind the figures:
     spur_settle_dbc, settle_time_us, phase_wander_ps, ring_mhz)
   cycles: pll_core wholly on transistors for ten reference cycles, started at the preset vctrl, with
     the reference at the settled phase for five cycles and then 500 ps early (cycles_*; cycles_spur_dbc
-    from the vtune ripple of the five locked cycles and the measured Kvco)
+    from the vtune ripple of the five locked cycles and the measured Kvco); up to half a nanosecond
+    before the detector's release it is the open run, so it starts from the open run's nodes there
   model: the real-number model, from the block measurements, on the settling run's step from the same
     band, pump code and vctrl (model_*; model_error_pct is the largest difference of the two per-cycle
     phase errors over the settling run, as a share of the step)
   spur_dbc: the worse of spur_settle_dbc and cycles_spur_dbc
   locked: settle_locked, cycles_count_ok and cycles_correction_ok, with the ring within
     LOCKED_OFFSET_PCT of its target over the locked cycles
-  power (tt only): the whole IP on transistors for 0.14 us from lock, divide by two, interpolator on,
-    averaged over the last three reference periods (power_mw)
+  power (tt only): the whole IP on transistors for 0.10 us from lock, divide by two, interpolator on,
+    averaged over the last reference period (power_mw), which must lie within 0.5 % of the period
+    before (power_cycle_before_mw)
   CPU of every ngspice run (*_cpu_s), the model's build and run, and of the whole bench (cpu_s)"""
 
 
@@ -159,26 +166,57 @@ def preset(ring, band):
     return vtune, fit.local_gain(ring[band], vtune), curve
 
 
-def core_deck(title, band, vtune, reference, release, stop, name, saves):
+def core_deck(title, band, vtune, reference, release, stop, name, saves, state=None, state_file=None):
     """pll_core on transistors with the ring's load, the same in every run but for the reference and the
-    detector's release, so the ring starts up alike and the open loop's edges hold for the closed one."""
+    detector's release, so the ring starts up alike and the open loop's edges hold for the closed one.
+
+    With a state (node voltages), the run starts from it instead of from the preset vctrl. With a
+    state_file, the run also writes every node to that file for a later run to start from.
+    """
+    if state is None:
+        start = [f".ic v(vctrl)={vtune:.6f} v(vtune)={vtune:.6f}"]
+    else:
+        start = [f".ic v({node})={volts:.9g}" for node, volts in sorted(state.items())]
+    writes = [f"write {name}.raw {saves}"] + ([f"write {state_file}"] if state_file else [])
     return "\n".join([
         preamble(title), bias_lines(), reference, detector_reset(release),
         f"xcore ref pfd_rst {bits(band, 4)} {bits(RESET_CODE, 6)} {bits(N, 5)} 0 0 0 vlo vhi vmid icp ivco",
         "+ ck ckb fb vctrl vtune vdd 0 pll_core",
         "xload ck ckb 0 loadq loadqb vdd 0 div2",
-        f".ic v(vctrl)={vtune:.6f} v(vtune)={vtune:.6f}",
+        *start,
         ".option trtol=20",
         f".tran {CORE_STEP:.3e} {stop:.4e} 0 {CORE_STEP:.3e}",
-        ".control", "set num_threads=1", f"save {saves}", "run", f"write {name}.raw {saves}", ".endc", ".end", "",
+        ".control", "set num_threads=1", "save all" if state_file else f"save {saves}", "run", *writes,
+        ".endc", ".end", "",
     ])
 
 
+# nodes that a source sets, and the devices' own body nodes, which .ic cannot name
+SOURCE_NODES = {"vdd", "refsrc", "rstsrc"}
+
+
+def node_state(data, when):
+    """Every circuit node's voltage at the last time point at or before when."""
+    index = int(np.searchsorted(data["time"], when, side="right")) - 1
+    if index < 1:
+        raise LoopError(f"no time point before {when * 1e9:.2f} ns to start from")
+    state = {}
+    for name, values in data.items():
+        if name.startswith("v(") and name.endswith(")") and "#" not in name:
+            node = name[2:-1]
+            if node not in SOURCE_NODES:
+                state[node] = float(values[index])
+    if not state:
+        raise LoopError("the open loop's run holds no node voltages")
+    return float(data["time"][index]), state
+
+
 def open_loop(runner, vdd, band, vtune):
-    """Feedback edges with the detector held in reset at the preset vctrl, and the divider's delay from its input edge."""
+    """Feedback edges with the detector held in reset at the preset vctrl, the divider's delay from its input
+    edge, and the raw file of every node, from which the cycles run starts."""
     reference = "\n".join(["vref refsrc 0 0", "rref refsrc refin 1k", "xref refin ref vdd 0 clkdrv"])
     deck = core_deck("pll_core on transistors, detector held in reset", band, vtune, reference,
-                     OPEN_TIME + 1e-9, OPEN_TIME, "open", "v(fb) v(ck)")
+                     OPEN_TIME + 1e-9, OPEN_TIME, "open", "v(fb) v(ck)", state_file="open_nodes.raw")
     runner.run("open", deck, 10)
     data = cm.read_raw(runner.folder / "open.raw")
     fb = cm.crossings(data["time"], data["v(fb)"], vdd / 2, "rise")
@@ -290,10 +328,11 @@ def model_step(folder, params, band, vtune, transistor):
     }
 
 
-def following_reference(edges, lead, stop, driver_delay, step_from=None, step=0.0):
+def following_reference(edges, lead, stop, driver_delay, step_from=None, step=0.0, origin=0.0):
     """A reference that leads each open-loop feedback edge by lead, then runs on at 50 MHz.
 
-    From edge index step_from on, the reference leads by lead + step.
+    From edge index step_from on, the reference leads by lead + step. A run that starts from a state
+    taken at origin runs its sources origin behind the edges' time; starts stay in the edges' time.
     """
     times = list(edges[edges < stop])
     while times[-1] + 1 / F_REF < stop:
@@ -303,7 +342,12 @@ def following_reference(edges, lead, stop, driver_delay, step_from=None, step=0.
         shift = lead + (step if step_from is not None and index >= step_from else 0.0)
         start = max(edge - shift - driver_delay, 0.2e-9)
         width = min(0.5 / F_REF, 0.5 * (times[index + 1] - edge)) if index + 1 < len(times) else 0.5 / F_REF
-        points += [f"{start:.5e} 0", f"{start + 100e-12:.5e} {{vdd}}", f"{start + width:.5e} {{vdd}}", f"{start + width + 100e-12:.5e} 0"]
+        if start < origin < start + width + 100e-12:
+            raise LoopError(f"a reference pulse at {start * 1e9:.2f} ns spans the run's start at {origin * 1e9:.2f} ns")
+        if start > origin:
+            local = start - origin
+            points += [f"{local:.5e} 0", f"{local + 100e-12:.5e} {{vdd}}", f"{local + width:.5e} {{vdd}}",
+                       f"{local + width + 100e-12:.5e} 0"]
         starts.append(start)
     lines = "\n".join([f"vref refsrc 0 pwl({' '.join(points)})", "rref refsrc refin 1k", "xref refin ref vdd 0 clkdrv"])
     return lines, np.array(starts)
@@ -360,14 +404,23 @@ def transistor_cycles(runner, vdd, band, vtune, edges, static, divider_delay, dr
     start = first_full_cycle(edges)
     # the last window ends a quarter period after the eleventh feedback edge
     stop = edges[start] + (CHECK_CYCLES + 0.5) / F_REF
-    reference, starts = following_reference(edges, static, stop, driver_delay, start + LOCKED_CYCLES, CHECK_LEAD)
+    _, starts = following_reference(edges, static, stop, driver_delay, start + LOCKED_CYCLES, CHECK_LEAD)
     # The detector stays in reset through the divider's start-up, whose first pulse at ff is a runt
     # that the dn flop can miss.
+    release = release_time(edges[start], starts[start])
+
+    # Until the release this run is the open loop's, so it starts from the open loop's nodes there.
+    nodes_file = runner.folder / "open_nodes.raw"
+    origin, state = node_state(cm.read_raw(nodes_file), release - STATE_LEAD)
+    nodes_file.unlink()
+    reference, _ = following_reference(edges, static, stop, driver_delay, start + LOCKED_CYCLES, CHECK_LEAD,
+                                       origin=origin)
     deck = core_deck("pll_core on transistors, ten cycles from lock", band, vtune, reference,
-                     release_time(edges[start], starts[start]), stop, "cycles",
-                     "v(ref) v(fb) v(ck) v(vctrl) v(vtune) v(xcore.up) v(xcore.dn)")
+                     release - origin, stop - origin, "cycles",
+                     "v(ref) v(fb) v(ck) v(vctrl) v(vtune) v(xcore.up) v(xcore.dn)", state=state)
     runner.run("cycles", deck, 30)
     data = cm.read_raw(runner.folder / "cycles.raw")
+    data["time"] = data["time"] + origin
     time_axis = data["time"]
     ref = cm.crossings(time_axis, data["v(ref)"], vdd / 2, "rise")
     fb = cm.crossings(time_axis, data["v(fb)"], vdd / 2, "rise")
@@ -433,10 +486,21 @@ def power_run(runner, vdd, band, vtune, edges, static, driver_delay):
     ]
     runner.run("power", "\n".join(lines) + "\n", 40)
     data = cm.read_raw(runner.folder / "power.raw")
-    start = POWER_FROM
-    power = cm.average_power(data["time"], data["i(vdd)"], vdd, start, POWER_TIME)
+    return power_figures(data, vdd)
+
+
+def power_figures(data, vdd, start=POWER_FROM, stop=POWER_TIME):
+    """Mean supply power over whole reference cycles from start to stop, once the cycle before agrees."""
+    cycles = (stop - start) * F_REF
+    if abs(cycles - round(cycles)) > 1e-6 or round(cycles) < 1:
+        raise LoopError(f"the power window {start * 1e9:.1f} to {stop * 1e9:.1f} ns is not a whole number of cycles")
+    power = cm.average_power(data["time"], data["i(vdd)"], vdd, start, stop)
+    before = cm.average_power(data["time"], data["i(vdd)"], vdd, start - 1 / F_REF, start)
+    change = (power / before - 1) * 100
+    if not abs(change) <= POWER_SETTLED_PCT:
+        raise LoopError(f"supply power moves by {change:.2f} % from the cycle before the window, not settled")
     output = cm.frequency(data["time"], data["v(clk_i)"], vdd / 2, t_from=start)
-    return {"power_mw": power * 1e3, "clk_i_mhz": output / 1e6}
+    return {"power_mw": power * 1e3, "power_cycle_before_mw": before * 1e3, "clk_i_mhz": output / 1e6}
 
 
 def main(argv):

@@ -207,3 +207,84 @@ def test_cpu_between_adds_user_and_system_time():
 
     assert loop.cpu_between(Usage(1.5, 0.25), Usage(4.0, 0.75)) == pytest.approx(3.0)
     assert loop.cpu_between(Usage(0.1, 0.2), Usage(0.1, 0.2)) == 0.0
+
+
+def pwl_points(lines):
+    text = lines.split("pwl(")[1].split(")")[0].split()
+    return [(float(when), value) for when, value in zip(text[::2], text[1::2])]
+
+
+def test_following_reference_from_an_origin_runs_behind_the_edges():
+    edges = np.array([2e-9, 41e-9, 61e-9, 81e-9])
+    whole, starts = loop.following_reference(edges, 50e-12, 120e-9, 100e-12)
+    late, late_starts = loop.following_reference(edges, 50e-12, 120e-9, 100e-12, origin=30e-9)
+    assert late_starts == pytest.approx(starts)
+    # the pulse at 2 ns lies before the origin and is left out; every other point moves 30 ns earlier
+    shifted = [(when - 30e-9, value) for when, value in pwl_points(whole)[5:]]
+    kept = pwl_points(late)[1:]
+    assert [value for _, value in kept] == [value for _, value in shifted]
+    assert [when for when, _ in kept] == pytest.approx([when for when, _ in shifted], abs=1e-14)
+
+
+def test_following_reference_refuses_an_origin_inside_a_pulse():
+    edges = np.array([21e-9, 41e-9, 61e-9])
+    with pytest.raises(loop.LoopError):
+        loop.following_reference(edges, 50e-12, 80e-9, 100e-12, origin=25e-9)
+
+
+def test_node_state_takes_the_last_point_before_and_skips_sources_and_bodies():
+    data = {"time": np.array([0.0, 1e-9, 2e-9, 3e-9]),
+            "v(ck)": np.array([0.0, 0.4, 1.2, 1.8]),
+            "v(xcore.vctrl)": np.array([0.8, 0.81, 0.82, 0.83]),
+            "v(vdd)": np.full(4, 1.8),
+            "v(m.xcore.xm1.msky130_fd_pr__nfet_01v8#body)": np.zeros(4),
+            "i(vdd)": np.full(4, -1e-3)}
+    when, state = loop.node_state(data, 2.5e-9)
+    assert when == 2e-9
+    assert state == {"ck": 1.2, "xcore.vctrl": 0.82}
+    assert loop.node_state(data, 2e-9)[0] == 2e-9
+
+
+def test_node_state_needs_a_point_before_and_some_nodes():
+    data = {"time": np.array([0.0, 1e-9]), "v(ck)": np.array([0.0, 1.0])}
+    with pytest.raises(loop.LoopError):
+        loop.node_state(data, 0.5e-9)
+    with pytest.raises(loop.LoopError):
+        loop.node_state({"time": data["time"], "i(vdd)": data["v(ck)"]}, 1e-9)
+
+
+def test_core_deck_starts_from_a_state_or_the_preset(monkeypatch):
+    monkeypatch.setattr(loop, "preamble", lambda title: f"* {title}")
+    preset = loop.core_deck("t", 4, 0.78, "vref refsrc 0 0", 1e-9, 10e-9, "open", "v(fb)", state_file="nodes.raw")
+    assert ".ic v(vctrl)=0.780000 v(vtune)=0.780000" in preset
+    assert "save all" in preset and "write nodes.raw" in preset
+    started = loop.core_deck("t", 4, 0.78, "vref refsrc 0 0", 1e-9, 10e-9, "cycles", "v(fb)",
+                             state={"xcore.vctrl": 0.79, "ck": 1.8})
+    assert ".ic v(ck)=1.8" in started and ".ic v(xcore.vctrl)=0.79" in started
+    assert "v(vtune)=0.78" not in started and "save v(fb)" in started
+
+
+def power_data(levels, vdd=VDD):
+    """Supply current that holds each level (mW) for one reference cycle in turn."""
+    time_axis = np.arange(0, len(levels) / loop.F_REF + 1e-12, 10e-12)
+    cycle = np.minimum((time_axis * loop.F_REF).astype(int), len(levels) - 1)
+    return {"time": time_axis, "i(vdd)": -np.array(levels)[cycle] * 1e-3 / vdd,
+            "v(clk_i)": square(np.arange(0, time_axis[-1], 2.5e-9), 1.25e-9, time_axis)}
+
+
+def test_power_known_answer_over_the_last_cycle():
+    figures = loop.power_figures(power_data([7.0, 8.0, 8.70, 8.74, 8.75]), VDD)
+    assert figures["power_mw"] == pytest.approx(8.75, rel=1e-3)
+    assert figures["power_cycle_before_mw"] == pytest.approx(8.74, rel=1e-3)
+    assert figures["clk_i_mhz"] == pytest.approx(400, rel=1e-3)
+
+
+@pytest.mark.parametrize("levels", [[7.0, 8.0, 8.70, 8.00, 8.75], [7.0, 8.0, 8.70, 8.75, 8.00]])
+def test_power_not_settled_fails_either_way(levels):
+    with pytest.raises(loop.LoopError):
+        loop.power_figures(power_data(levels), VDD)
+
+
+def test_power_window_must_be_whole_cycles():
+    with pytest.raises(loop.LoopError):
+        loop.power_figures(power_data([8.0] * 5), VDD, start=75e-9, stop=100e-9)
