@@ -40,6 +40,10 @@ COLDSTART_LIMIT_US = 60.0
 
 # sparse gives the same figures as KLU on these decks, and took 18 s against 23 s on the pump deck at tt
 SOLVER = "sparse"
+# Under the project's ngspice settings the direct Newton attempt fails at every operating point of
+# the ring and pump decks, so these decks go straight to gmin stepping. That gave the same ring
+# frequencies to 1e-12 and the same pump currents in a fifth less time.
+MANY_POINTS = "noopiter"
 
 RUNS = """Runs behind the figures, all from the model with block measurements on the schematic at this corner:
   force: bias ladder and force switches, vmid to vlo to vhi to vmid, the ring's V-to-I stage on vtune (force_*)
@@ -258,7 +262,7 @@ def ring_deck(env, name, plan, temp=None, period=1e-9):
     vh = env["vdd"] / 2
     lines = [preamble(env, f"ring tuning, every band, {name}", temp), bias_lines(unused=("itail", "iedge", "icp")),
              ring_core(), "\n".join(f"vb{bit} b{bit} 0 0" for bit in range(4)), ring_load_lines(),
-             ring_kick(env["netlist"]), f".option method=trap trtol=20 {SOLVER}", ".control", "set num_threads=1",
+             ring_kick(env["netlist"]), f".option method=trap trtol=20 {SOLVER} {MANY_POINTS}", ".control", "set num_threads=1",
              "save v(ring) v(ck)",
              f"let per = {period:.4e}", f"let first = {period:.4e}", "let ta = 0", "let tb = 0", "let tstep = 0", "let tstop = 0",
              "let tries = 0"]
@@ -411,7 +415,7 @@ def measure_pump(runner, vmid):
              "vmeter_dn hold out_dn 0",
              f"xcp_up vdd 0 0 vdd {code_nodes} icp_up out_up vdd 0 cp",
              f"xcp_dn 0 vdd vdd 0 {code_nodes} icp_dn out_dn vdd 0 cp",
-             f".option {SOLVER}", ".control", "set num_threads=1"]
+             f".option {SOLVER} {MANY_POINTS}", ".control", "set num_threads=1"]
     for code in range(fit.CODES):
         lines += [f"alter vcode{bit} dc={env['vdd'] if code >> bit & 1 else 0}" for bit in range(6)]
         lines += ["op", f"echo pump_point {code} $&i(vmeter_up) $&i(vmeter_dn)", "destroy all"]
