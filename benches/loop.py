@@ -27,9 +27,7 @@ RESET_CODE = 27
 PHASE_STEP = 2e-9
 SETTLE_TIME = 3.5e-6
 SETTLE_STEP = 50e-12
-# Between the detector's edges the filter moves slowly. 500 ps there moves no cycle's phase error by
-# more than 1 ps against 200 ps at tt, while 1 ns moves one by 2.5 ps.
-SETTLE_MAX_STEP = 500e-12
+SETTLE_MAX_STEP = 200e-12
 CORE_STEP = 25e-12
 # power is averaged over the run's last reference cycle, which must agree with the cycle before
 POWER_TIME = 0.10e-6
