@@ -49,7 +49,9 @@ RUNS = """Runs behind the figures, all from the model with block measurements on
   force: bias ladder and force switches, vmid to vlo to vhi to vmid, the ring's V-to-I stage on vtune (force_*)
   ring, ring_cold, ring_hot: vco and vcobuf loaded by the divider's and divide-by-two stage's input gates, vctrl
     through the filter, ivco from the bias block, at the corner's temperature, -40 C and 125 C (ring_*);
-    ring_cold_trim and ring_hot_trim add vlo and vhi to the bands a trim can select at either extreme
+    every band at the window's ends and vmid; ring_more adds the force levels, 0.65 and 1.05 V to the bands
+    a trim or an untrimmed lock can use at the corner, ring_drift the same to a band the other extreme can
+    select; ring_cold_trim and ring_hot_trim add vlo and vhi to the bands a trim can select at either extreme
   delay: the ring at vmid driving the real feedback divider (ratio 8) and divide-by-two stage (divider_delay_ps,
     ring_load_shift_pct)
   pump: up and down current of every code at vmid, icp from the bias block, one operating point a code (pump_*)

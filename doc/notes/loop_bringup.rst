@@ -114,7 +114,7 @@ Run time
 
 The settling run keeps the behavioural ring's edges digital up to the divider (``ringdiv_b``), so
 only fb is an analog clock, and it runs 3.5 us (the loop is within 50 ps of its final phase after
-0.9 us at tt and 1.1 us at ss). The whole IP's power run is made at tt alone and lasts 0.14 us.
+0.9 us at tt and 1.1 us at ss). The whole IP's power run is made at tt alone and lasts 0.10 us.
 Every run saves only the vectors it writes.
 
 We cut the bench's CPU time in these ways, each checked against the figures below:
@@ -131,6 +131,17 @@ We cut the bench's CPU time in these ways, each checked against the figures belo
   do. At ss the open loop took 3788 points in place of 4492 and the ten-cycle run 10742 in place
   of 13966, and a trial of the open loop moved the ring's edges by 10 ps over 45 cycles.
 - The ten-cycle run stops 10 ns after its last window in place of 30 ns.
+- Up to the detector's release the ten-cycle run is the open-loop run, with the same circuit,
+  supplies and quiet reference. It now starts from the open run's node voltages at the last time
+  point half a nanosecond before the release (every node but the supplies' and the devices' own
+  body nodes, through ``.ic``), so it simulates 212 ns in place of 252 ns. At tt its eleven
+  feedback edges fell within 1.8 ps of those of the run from power-up (run ``loop_tt2`` against a
+  rerun of the former bench).
+- A largest step of 500 ps in the settling run was tried and left out. It took 45206 points at tt
+  in place of 54571 and moved the static phase error by 0.04 ps, but the points it saved were the
+  cheap ones between edges: the same deck took 190 CPU seconds against 187 and 190 s at 200 ps at
+  tt, and 193 s against 202 s at ff, run back to back.
+- The power run stops at 0.10 us (see the power table below).
 
 CPU seconds of each run, from ``cpu_s`` and the ``*_cpu_s`` figures. Before is the sign-off run of
 2026-12-20 at tt (eight simulations at a time) and a rerun at ss of the same commit
@@ -341,8 +352,14 @@ Power of the whole IP at tt in each reference period of run
 
 The row's figure, the mean over 100 to 200 ns, is 8.73 mW. The mean over 80 to 140 ns is 8.75 mW,
 so a 0.14 us run moves the figure by 0.02 mW against a limit of 16 mW and saves about 30 % of
-the power run. The bench now runs 0.14 us and averages the last three reference periods. The
+the power run. The bench then ran 0.14 us and averaged the last three reference periods. The
 power still falls by about 0.15 % a period at 200 ns, so neither length is fully settled.
+
+The bench now runs 0.10 us and averages the last reference period, 80 to 100 ns, which is the
+first period that lies within 0.5 % of the period before it. The bench fails when the two differ
+by more. In the sign-off run's waveform the periods from 60 ns read 8.724 and 8.741 mW, against
+8.744 mW for 80 to 140 ns. Run ``loop_tt2`` of the present bench gave 8.741 mW in 316 CPU seconds,
+against 8.744 mW in 429 s for a rerun of the former bench on the same machine.
 
 Long first cycle at ff
 ----------------------

@@ -36,8 +36,9 @@ block drives the input of its next stage.
      - ``vco`` and ``vcobuf``, ``vctrl`` through the filter from a source,
        ``ivco`` from the bias block, band on tie-offs, the buffer loaded by the
        input gates of the retime flop and the divide-by-two stage
-     - frequency of every band at the three force levels, where the logic
-       counts, and at 0.45, 0.65, 1.05 and 1.25 V
+     - frequency of every band at 0.45 V, vmid and 1.25 V, and of every band
+       that a trim or an untrimmed lock can use at this corner also at vlo,
+       vhi, 0.65 and 1.05 V (``ring_more``)
    * - ``ring_cold``, ``ring_hot``
      - the same at -40 C and 125 C (``.temp`` in the deck), corner process and
        supply
@@ -685,3 +686,502 @@ because the cold table's points moved by about 0.02 % when they were measured in
 a deck of three points a band. At tt every row's figure in run ``model_tt2``
 equals run ``model_tt0``'s except the drift rows, for the same reason: ``bw_drift_min_mhz``
 went from 0.970 to 0.975 MHz and ``bw_drift_max_mhz`` from 3.978 to 3.957 MHz.
+
+Bench CPU, second cut
+---------------------
+
+Both command benches were cut again after the sign-off run of 2026-12-21. Every deck still
+holds the same circuit and every row reads the same measurement, so most of the
+cut comes from work the benches no longer repeat.
+
+- ``model/build.sh`` builds the model as one translation unit, without
+  precompiled headers, with one compiler job. The build took 22 to 34 CPU seconds
+  in the runs below, against 40 to 46 s before, and a cold start at N = 20 ran in
+  0.14 s against 0.18 s.
+- The model bench gives every band the window's ends and vmid first (``ring``)
+  and the rest of the table (vlo, vhi, 0.65 and 1.05 V) only to the bands
+  that a figure reads (``ring_more``): every band that the search can select and
+  every band that reaches a target from 500 to 1000 MHz. Where the corner is one
+  of the temperature extremes, a band that the other extreme can select also gets
+  its whole table (``ring_drift``), because the drift rows judge it there. This is
+  96 points at tt in place of 112, and 84 at ss.
+- The ring and pump decks skip the direct Newton attempt at each operating point
+  (``.option noopiter``). With the settings that signoff gives ngspice
+  (``ngbehavior=hsa`` in its ``.spiceinit``) that attempt failed at every point
+  before gmin stepping took over. On the first 21 points of the tt ring deck it
+  cut the run from 23.6 to 18.9 CPU seconds with every frequency equal to 2e-13,
+  and the ss pump deck went from 23.9 to 18.7 s with equal currents.
+- The loop bench's ten-cycle run starts from the open run's nodes and its power
+  run stops at 0.10 us (``loop_bringup.rst``, Run time).
+
+The runs are ``signoff sim signoff/clockgen.toml BENCH --corner C`` on the
+schematic. Before is the sign-off run of 2026-12-21, except the loop at tt, which
+is a rerun of that commit on the same machine (run ``base_loop_tt``, whose figures
+all equal the sign-off run's). After is runs ``model_tt3``, ``model_ss3``,
+``loop_tt2`` and ``loop_ss2``. Other simulations shared the eight cores throughout
+(a load of 4 to 7), and a deck that did not change took from a third less to half
+as much again CPU as in the sign-off run (``ring_hot`` at tt went from 64 to 83 s),
+so the counts of ring points and time points are the firmer measure.
+
+CPU seconds of the model bench, with the ring points of each deck in
+parentheses:
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - tt before
+     - tt after
+     - ss before
+     - ss after
+   * - build
+     - 43.5
+     - 22.5
+     - 40.8
+     - 33.9
+   * - ``ring`` and ``ring_more``
+     - 182.9 (112)
+     - 80.7 + 78.9 (48 + 48)
+     - 176.8 (112)
+     - 75.4 + 39.7 (48 + 36)
+   * - ``ring_cold`` and ``ring_cold_trim``
+     - 81.2 + 25.7 (48 + 18)
+     - 88.2 + 38.1 (48 + 18)
+     - 75.1 + 17.6 (48 + 12)
+     - 58.0 + 22.1 (48 + 12)
+   * - ``ring_hot`` and ``ring_hot_trim``
+     - 64.5 + 30.5 (48 + 18)
+     - 82.6 + 33.5 (48 + 18)
+     -
+     -
+   * - ``pump``
+     - 17.3
+     - 17.1
+     - 18.2
+     - 18.3
+   * - ``delay``
+     - 44.6
+     - 31.8
+     - 33.4
+     - 37.4
+   * - ``force``, ``filter``, ``pfd``
+     - 9.2
+     - 9.4
+     - 10.5
+     - 12.4
+   * - model runs
+     - 5.8
+     - 5.9
+     - 4.7
+     - 5.7
+   * - noise budget
+     -
+     -
+     - 65.8
+     - 100.9
+   * - whole bench (``cpu_s``)
+     - 505.3
+     - 488.7
+     - 442.9
+     - 403.9
+
+The noise budget's decks did not change and took half as long again, which is
+the size of the load's effect. Scaled to the sign-off run's load, the ring decks
+do 7 % (tt) and 16 % (ss) fewer points at a fifth less CPU a point, which would
+put the bench at about 6.4 CPU minutes at tt, 5.6 at ss and 4.5 at ff. That is
+still over its target of 4 minutes a corner, and the lpf fault's run at ss is the
+same bench.
+
+Every figure of the model bench that moved is below. All the others, the pump,
+filter, detector, force and delay figures among them, are equal.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt before
+     - tt after
+     - ss before
+     - ss after
+   * - ``lock_time_us``
+     - 18.34
+     - 18.40
+     - 18.60
+     - 18.64
+   * - ``lock_time_worst_n``
+     - 11.00
+     - 16.00
+     - 19.00
+     - 19.00
+   * - ``bw_min_mhz``
+     - 1.44
+     - 1.452
+     - 1.335
+     - 1.358
+   * - ``bw_max_mhz``
+     - 1.726
+     - 1.713
+     - 1.864
+     - 1.829
+   * - ``pm_min_deg``
+     - 55.55
+     - 55.57
+     - 54.65
+     - 54.82
+   * - ``bw_max_untrimmed_mhz``
+     - 2.27
+     - 2.26
+     - 2.079
+     - 2.079
+   * - ``bw_drift_min_mhz``
+     - 0.9389
+     - 0.9389
+     - 1.051
+     - 1.069
+   * - ``bw_max_n``
+     - 20.00
+     - 20.00
+     - 18.00
+     - 19.00
+   * - ``bw_max_code``
+     - 21.00
+     - 21.00
+     - 25.00
+     - 28.00
+   * - ``pm_min_n``
+     - 19.00
+     - 19.00
+     - 18.00
+     - 19.00
+   * - ``pm_min_code``
+     - 29.00
+     - 29.00
+     - 25.00
+     - 28.00
+   * - ``bw_untrimmed_n``
+     - 10.00
+     - 10.00
+     - 12.00
+     - 10.00
+   * - ``bw_untrimmed_band``
+     - 7
+     - 7
+     - 3
+     - 4
+   * - ``kvco_min_mhz_per_v``
+     - 318.8
+     - 318.7
+     - 295.1
+     - 296.1
+   * - ``kvco_max_mhz_per_v``
+     - 792.5
+     - 786.8
+     - 700.5
+     - 682.1
+   * - ``vctrl_lock_min_v``
+     - 0.6857
+     - 0.6859
+     - 0.6108
+     - 0.6097
+   * - ``vctrl_lock_max_v``
+     - 1.052
+     - 1.052
+     - 1.086
+     - 1.087
+   * - ``ring_b00_mid_mhz``
+     - 1636.0
+     - 1635.0
+     - 1270.8
+     - 1269.8
+   * - ``ring_b15_mid_mhz``
+     - 347.4
+     - 347.2
+     - 251.6
+     - 251.4
+   * - ``ring_load_shift_pct``
+     - -0.02355
+     - 0.03497
+     - -0.1905
+     - -0.1085
+   * - ``ring_hot_b00_mid_mhz``
+     - 1485.0
+     - 1485.0
+     - 1270.8
+     - 1269.8
+   * - ``ring_hot_b15_mid_mhz``
+     - 342.5
+     - 342.5
+     - 251.6
+     - 251.4
+   * - ``trim_gain_error_max_pct``
+     - 1.05
+     - 1.012
+     - 0.962
+     - 0.9877
+   * - ``gain_local_secant_max_pct``
+     - 8.881
+     - 8.288
+     - 15.17
+     - 13.59
+   * - ``jitter_ps``
+     -
+     -
+     - 9.201
+     - 9.16
+   * - ``jitter_ring_ps``
+     -
+     -
+     - 8.704
+     - 8.667
+   * - ``jitter_pump_ps``
+     -
+     -
+     - 1.553
+     - 1.547
+   * - ``jitter_filter_ps``
+     -
+     -
+     - 2.53
+     - 2.517
+   * - ``jitter_divider_pfd_ps``
+     -
+     -
+     - 0.1548
+     - 0.1542
+   * - ``jitter_reference_ps``
+     -
+     -
+     - 0.2204
+     - 0.2195
+   * - ``ring_pn_1mhz_dbc``
+     -
+     -
+     - -94.63
+     - -94.70
+   * - ``ring_fom_db``
+     -
+     -
+     - 147.4
+     - 147.5
+   * - ``ring_flicker_corner_hz``
+     -
+     -
+     - 10375.0
+     - 10369.8
+   * - ``ring_bias_share_1mhz_pct``
+     -
+     -
+     - 94.64
+     - 94.64
+   * - ``noise_ring_core_pn_1mhz_dbc``
+     -
+     -
+     - -107.3
+     - -107.4
+   * - ``noise_ring_mhz``
+     -
+     -
+     - 797.5
+     - 798.4
+   * - ``noise_ring_power_mw``
+     -
+     -
+     - 3.389
+     - 3.374
+   * - ``noise_isf_ck_rms_rad_per_pc``
+     -
+     -
+     - 1.539
+     - 1.538
+   * - ``noise_isf_ck_dc_rad_per_pc``
+     -
+     -
+     - 0.7787
+     - 0.7789
+   * - ``noise_isf_a1_rms_rad_per_pc``
+     -
+     -
+     - 1.55
+     - 1.532
+   * - ``noise_isf_a1_dc_rad_per_pc``
+     -
+     -
+     - 0.7895
+     - 0.7863
+   * - ``noise_isf_a2_rms_rad_per_pc``
+     -
+     -
+     - 1.553
+     - 1.545
+   * - ``noise_isf_a2_dc_rad_per_pc``
+     -
+     -
+     - 0.8053
+     - 0.8125
+
+The rows moved by a small share of their margins: ``bw_min_mhz`` by 0.012 MHz at
+tt and 0.023 MHz at ss (margins 0.44 and 0.34 MHz), ``bw_max_mhz`` by 0.013 and
+0.036 MHz and ``jitter_ps`` by 0.04 ps, each in the row's favour, and
+``lock_time_us`` grew by 0.06 and 0.04 us. The drift rows did not move at tt. The cause is the
+order of the ring points, not their number. Each point's step is a fiftieth of the
+period of the point measured before it in the deck, and vmid now follows 0.45 V
+in place of 0.65 V, which moved band 0 at vmid by 0.06 % at tt
+(``ring_b00_mid_mhz``). The local gain through the spline follows such moves, so
+``kvco_max_mhz_per_v`` moved by up to 2.6 %, and at ss the bandwidth's worst case
+went to another N and pump code. The earlier trial of a deck of three points a
+band (Bench CPU time, above) moved the points by about 0.02 % and flipped a trim
+code in the same way.
+
+Two further cuts were measured and left out:
+
+- All 64 pump codes in one DC sweep, the bits made from one swept source. Under
+  signoff's ngspice settings every code still needed gmin stepping, and the deck
+  took 24 CPU seconds against 19 s for one operating point a code, with currents
+  equal to 2e-6. Scratch runs without those settings had shown 4 s, because
+  without ``ngbehavior=hsa`` the models take another path (the same pll_core deck
+  ran its ring 2 % faster at tt). Scratch runs of a bench's deck must therefore
+  set ``SPICE_USERINIT_DIR`` to the folder of signoff's ``.spiceinit``.
+- Five periods a ring point in place of 6.5, the first point of each band kept at
+  6.5 because its step comes from the faster band before it (run ``model_ss``).
+  It saves about a fifth of each ring deck's time points, but it moved the ss
+  figures further than the point order alone: ``bw_min_mhz`` by 0.034 MHz,
+  ``bw_max_mhz`` by 0.041 MHz and ``gain_local_secant_max_pct`` from 15.2 to
+  13.2 %. A ring point is not settled after 2 ns and 6.5 periods either: in a
+  scratch deck at tt band 0's period was still up to 0.3 % short of its final value,
+  and the frequency read over fewer periods carries more of that.
+
+CPU seconds of the loop bench, with the time points of the transistor runs in
+parentheses. Before at tt is run ``base_loop_tt``, after is runs ``loop_tt2`` and
+``loop_ss2`` (the settling run at 200 ps steps, as before):
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - tt before
+     - tt after
+     - ss before
+     - ss after
+   * - model build
+     - 44.0
+     - 24.0
+     - 44.7
+     - 29.2
+   * - block runs (``force``, ``ring``, ``ring_band``, ``pump``, ``filter``, ``pfd``)
+     - 112.8
+     - 71.8
+     - 116.6
+     - 72.7
+   * - ``open``
+     - 91.0 (3955)
+     - 71.5 (3955)
+     - 94.4 (3789)
+     - 61.0 (3789)
+   * - ``settle``
+     - 193.0 (54571)
+     - 155.9 (54571)
+     - 178.6 (54304)
+     - 139.6 (54304)
+   * - ``cycles``
+     - 295.0 (11279)
+     - 234.2 (9531)
+     - 247.2 (10749)
+     - 202.5 (9059)
+   * - ``power``
+     - 429.1 (7516)
+     - 315.7 (5358)
+     -
+     -
+   * - whole bench (``cpu_s``)
+     - 1166.2
+     - 873.6
+     - 682.3
+     - 505.5
+
+The open and settling decks did not change, and took a fifth (tt) to a third (ss)
+less CPU in the later runs, so the machine's load moved every figure in this
+table by about as much as the changes did. The time points give the changes
+themselves: the ten-cycle run does 16 % fewer and the power run 29 % fewer, and
+the ring and pump decks of the block runs take about a fifth less time when run
+back to back with the former decks.
+At the sign-off run's load that would be about 15.5 CPU minutes at tt, 10 at ss
+and 12.5 at ff, over the targets of 12 and 9.
+
+Every figure of the loop bench that moved:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt before
+     - tt after
+     - ss before
+     - ss after
+   * - ``cycles_spur_dbc``
+     - -70.09
+     - -70.07
+     - -67.26
+     - -67.27
+   * - ``cycles_locked_ring_mhz``
+     - 797.9
+     - 797.9
+     - 795.2
+     - 795.2
+   * - ``cycles_locked_offset_pct``
+     - -0.268
+     - -0.2682
+     - -0.5975
+     - -0.5975
+   * - ``cycles_up_minus_dn_ps``
+     - 763.0
+     - 761.9
+     - 1158.8
+     - 1158.5
+   * - ``cycles_mean_error_ps``
+     - 630.3
+     - 629.3
+     - 959.8
+     - 959.6
+   * - ``cycles_vtune_change_mv``
+     - 6.608
+     - 6.6
+     - 9.638
+     - 9.637
+   * - ``cycles_first_error_ps``
+     - 664.0
+     - 663.4
+     - 872.8
+     - 872.1
+   * - ``cycles_last_error_ps``
+     - 547.8
+     - 547.1
+     - 967.5
+     - 967.4
+   * - ``spur_dbc``
+     - -70.09
+     - -70.07
+     - -67.26
+     - -67.27
+   * - ``power_mw``
+     - 8.744
+     - 8.741
+     -
+     -
+   * - ``clk_i_mhz``
+     - 399.9
+     - 399.7
+     -
+     -
+
+The settling run is unchanged, so its figures are equal. The ten-cycle run's
+figures moved by at most 1.1 ps and 0.03 dB, and ``power_mw`` by 0.003 mW. The
+new figure ``power_cycle_before_mw`` (the period from 60 to 80 ns) read 8.724 mW
+at tt. At ff (run ``loop_ff``, with the settling run at 500 ps steps)
+``spur_dbc`` went from -82.15 to -83.18 dBc, ``static_phase_ps`` from 4.06 to
+4.05 ps and ``model_error_pct`` from 9.19 to 9.22 %, and the loop locked.
+
+The lpf fault at ss (the patch applied to a copy of this tree, ``make
+netlists``, run ``fault_ss``, made one commit before the ring and pump decks took
+``noopiter``, which leaves every figure equal) gave
+``jitter_ps`` 18.0 ps against the row's 14 ps, so the fault is still caught. Its
+run took 418 CPU seconds.
