@@ -189,12 +189,16 @@ def core_deck(title, band, vtune, reference, release, stop, name, saves, state=N
     ])
 
 
-# nodes that a source sets, and the devices' own body nodes, which .ic cannot name
+# nodes that a source sets
 SOURCE_NODES = {"vdd", "refsrc", "rstsrc"}
 
 
 def node_state(data, when):
-    """Every circuit node's voltage at the last time point at or before when."""
+    """Every circuit node's voltage at the last time point at or before when.
+
+    The devices' body nodes (names with #) are left out, because .ic cannot name them; the
+    operating point under the .ic settles them.
+    """
     index = int(np.searchsorted(data["time"], when, side="right")) - 1
     if index < 1:
         raise LoopError(f"no time point before {when * 1e9:.2f} ns to start from")
@@ -340,7 +344,7 @@ def following_reference(edges, lead, stop, driver_delay, step_from=None, step=0.
         shift = lead + (step if step_from is not None and index >= step_from else 0.0)
         start = max(edge - shift - driver_delay, 0.2e-9)
         width = min(0.5 / F_REF, 0.5 * (times[index + 1] - edge)) if index + 1 < len(times) else 0.5 / F_REF
-        if start < origin < start + width + 100e-12:
+        if start <= origin < start + width + 100e-12:
             raise LoopError(f"a reference pulse at {start * 1e9:.2f} ns spans the run's start at {origin * 1e9:.2f} ns")
         if start > origin:
             local = start - origin
