@@ -1173,6 +1173,13 @@ Every figure of the loop bench that moved:
      -
      -
 
+At ff (run ``model_ff``) the here table took 87 ring points in place of 96.
+``bw_max_mhz`` went from 1.678 to 1.674 MHz, ``bw_max_untrimmed_mhz`` from 2.415
+to 2.407 MHz and ``bw_drift_max_mhz`` from 2.551 to 2.538 MHz, and
+``lock_time_us``, ``bw_drift_min_mhz`` and the margin row did not move by more
+than 0.002. The drift rows therefore stand as before: ``bw_drift_min_mhz`` is
+worst at ff (0.82 MHz) and ``bw_drift_max_mhz`` at ss (2.69 MHz).
+
 The settling run is unchanged, so its figures are equal. The ten-cycle run's
 figures moved by at most 1.1 ps and 0.03 dB, and ``power_mw`` by 0.003 mW. The
 new figure ``power_cycle_before_mw`` (the period from 60 to 80 ns) read 8.724 mW
