@@ -793,7 +793,7 @@ still over its target of 4 minutes a corner, and the lpf fault's run at ss is th
 same bench.
 
 Every figure of the model bench that moved is below. All the others, the pump,
-filter, detector, force and delay figures among them, are equal.
+filter, detector, force and divider delay figures among them, are equal.
 
 .. list-table::
    :header-rows: 1
@@ -809,12 +809,12 @@ filter, detector, force and delay figures among them, are equal.
      - 18.60
      - 18.64
    * - ``lock_time_worst_n``
-     - 11.00
-     - 16.00
-     - 19.00
-     - 19.00
+     - 11
+     - 16
+     - 19
+     - 19
    * - ``bw_min_mhz``
-     - 1.44
+     - 1.440
      - 1.452
      - 1.335
      - 1.358
@@ -829,8 +829,8 @@ filter, detector, force and delay figures among them, are equal.
      - 54.65
      - 54.82
    * - ``bw_max_untrimmed_mhz``
-     - 2.27
-     - 2.26
+     - 2.270
+     - 2.260
      - 2.079
      - 2.079
    * - ``bw_drift_min_mhz``
@@ -839,30 +839,30 @@ filter, detector, force and delay figures among them, are equal.
      - 1.051
      - 1.069
    * - ``bw_max_n``
-     - 20.00
-     - 20.00
-     - 18.00
-     - 19.00
+     - 20
+     - 20
+     - 18
+     - 19
    * - ``bw_max_code``
-     - 21.00
-     - 21.00
-     - 25.00
-     - 28.00
+     - 21
+     - 21
+     - 25
+     - 28
    * - ``pm_min_n``
-     - 19.00
-     - 19.00
-     - 18.00
-     - 19.00
+     - 19
+     - 19
+     - 18
+     - 19
    * - ``pm_min_code``
-     - 29.00
-     - 29.00
-     - 25.00
-     - 28.00
+     - 29
+     - 29
+     - 25
+     - 28
    * - ``bw_untrimmed_n``
-     - 10.00
-     - 10.00
-     - 12.00
-     - 10.00
+     - 10
+     - 10
+     - 12
+     - 10
    * - ``bw_untrimmed_band``
      - 7
      - 7
@@ -889,10 +889,10 @@ filter, detector, force and delay figures among them, are equal.
      - 1.086
      - 1.087
    * - ``ring_b00_mid_mhz``
-     - 1636.0
-     - 1635.0
-     - 1270.8
-     - 1269.8
+     - 1636
+     - 1635
+     - 1271
+     - 1270
    * - ``ring_b15_mid_mhz``
      - 347.4
      - 347.2
@@ -904,19 +904,19 @@ filter, detector, force and delay figures among them, are equal.
      - -0.1905
      - -0.1085
    * - ``ring_hot_b00_mid_mhz``
-     - 1485.0
-     - 1485.0
-     - 1270.8
-     - 1269.8
+     - 1485
+     - 1485
+     - 1271
+     - 1270
    * - ``ring_hot_b15_mid_mhz``
      - 342.5
      - 342.5
      - 251.6
      - 251.4
    * - ``trim_gain_error_max_pct``
-     - 1.05
+     - 1.050
      - 1.012
-     - 0.962
+     - 0.9620
      - 0.9877
    * - ``gain_local_secant_max_pct``
      - 8.881
@@ -927,7 +927,7 @@ filter, detector, force and delay figures among them, are equal.
      -
      -
      - 9.201
-     - 9.16
+     - 9.160
    * - ``jitter_ring_ps``
      -
      -
@@ -941,7 +941,7 @@ filter, detector, force and delay figures among them, are equal.
    * - ``jitter_filter_ps``
      -
      -
-     - 2.53
+     - 2.530
      - 2.517
    * - ``jitter_divider_pfd_ps``
      -
@@ -966,8 +966,8 @@ filter, detector, force and delay figures among them, are equal.
    * - ``ring_flicker_corner_hz``
      -
      -
-     - 10375.0
-     - 10369.8
+     - 10375
+     - 10370
    * - ``ring_bias_share_1mhz_pct``
      -
      -
@@ -1001,7 +1001,7 @@ filter, detector, force and delay figures among them, are equal.
    * - ``noise_isf_a1_rms_rad_per_pc``
      -
      -
-     - 1.55
+     - 1.550
      - 1.532
    * - ``noise_isf_a1_dc_rad_per_pc``
      -
@@ -1128,15 +1128,15 @@ Every figure of the loop bench that moved:
      - 795.2
      - 795.2
    * - ``cycles_locked_offset_pct``
-     - -0.268
+     - -0.2680
      - -0.2682
      - -0.5975
      - -0.5975
    * - ``cycles_up_minus_dn_ps``
      - 763.0
      - 761.9
-     - 1158.8
-     - 1158.5
+     - 1159
+     - 1159
    * - ``cycles_mean_error_ps``
      - 630.3
      - 629.3
@@ -1144,7 +1144,7 @@ Every figure of the loop bench that moved:
      - 959.6
    * - ``cycles_vtune_change_mv``
      - 6.608
-     - 6.6
+     - 6.600
      - 9.638
      - 9.637
    * - ``cycles_first_error_ps``
