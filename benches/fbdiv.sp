@@ -66,10 +66,10 @@ set num_threads=1
 save v(vdd) v(clk) v(fb) i(vdiv)
 
 * One fb period a ratio. The control loop pauses at every rising fb edge and writes the next
-* ratio, as the logic does in lock. Ratio 8 runs three periods from power-up, and 15 and 16 run
-* twice around the change of n4.
-compose sched values 8 8 8 10 11 12 13 14 15 15 16 16 17 18 19 20
-let nsched = 16
+* ratio, as the logic does in lock. Ratio 8 runs two periods from the chain's first fb edge, and
+* once more, with 16 twice, around the change of n4.
+compose sched values 8 8 10 11 12 13 14 15 8 16 16 17 18 19 20
+let nsched = 15
 let ratios = vector(12)
 let ratios[0] = 8
 let k = 1
@@ -104,6 +104,12 @@ let level3 = 0
 let level4 = 0
 let tnow = 0
 let fbnow = 0
+let tprobe = 0
+let steps = 0
+let rises = 0
+let trise = vector(4)
+let tring = 0
+let tguard = 0
 let twait = 0
 let tlimit = 0
 let tedge = vector(20)
@@ -126,6 +132,8 @@ foreach band 0 15
     let tmax = 10p
     let tstop = 300n
     let twait = 60n
+    let tprobe = 10n
+    let steps = 40
   else
     alterparam band = 15
     alterparam vtune = 0.45
@@ -134,7 +142,51 @@ foreach band 0 15
     let tmax = 50p
     let tstop = 2u
     let twait = 600n
+    let tprobe = 40n
+    let steps = 56
   end
+
+  * step limit from the ring period
+  * A fortieth of the period on band 0 and a 56th on band 15 is 10 and 50 ps at ff. The slower
+  * corners get the same steps a cycle, not more.
+  reset
+  let tring = 0
+  delete all
+  stop when v(clk) > $th
+  tran $&tmax $&tprobe 0 $&tmax
+  let rises = 0
+  while rises < 4
+    let tnow = vecmax(time)
+    if tnow > tprobe - 2*tmax
+      break
+    end
+    let trise[rises] = tnow
+    let rises = rises + 1
+    if rises = 4
+      break
+    end
+    delete all
+    stop when v(clk) < $th
+    resume
+    if vecmax(time) > tprobe - 2*tmax
+      break
+    end
+    delete all
+    stop when v(clk) > $th
+    resume
+  end
+  delete all
+  if rises = 4
+    let tring = trise[2] - trise[1]
+    if trise[3] - trise[2] < tring
+      let tring = trise[3] - trise[2]
+    end
+    let tmax = tring/steps
+  else
+    echo "ERROR: band $band ring did not start in the step probe"
+  end
+  destroy
+
   reset
   alter vn0 dc = 0
   alter vn1 dc = 0
@@ -143,6 +195,8 @@ foreach band 0 15
   alter vn4 dc = 0
 
   * ratio register, stepped at each rising fb edge
+  * An fb edge within four ring periods of power-up is the retime flop's own glitch from its DC
+  * state, not a chain cycle, and is skipped.
   * Each wait for an fb edge gives up after twait, longer than any fb period, so a divider
   * that stops ends its run early instead of running on to tstop.
   let tlimit = twait
@@ -150,6 +204,7 @@ foreach band 0 15
   delete all
   stop when v(fb) > $th
   stop when time > $tl
+  let tguard = 4*tring
   tran $&tmax $&tstop 0 $&tmax
   let edge = 0
   while edge <= nsched
@@ -158,12 +213,14 @@ foreach band 0 15
     if tnow > tstop - 2*tmax or fbnow < thr
       break
     end
-    let tedge[edge] = tnow
-    let edge = edge + 1
+    if tnow > tguard
+      let tedge[edge] = tnow
+      let edge = edge + 1
+    end
     if edge > nsched
       break
     end
-    if edge < nsched
+    if edge < nsched and edge > 0
       let n = sched[edge]
       let m = n - 8 - 8*(n gt 15)
       let b0 = m - 2*floor(m/2)
@@ -219,9 +276,10 @@ foreach band 0 15
 
   * Bits written at edge q - 1 set the length of the period that starts at edge q, so period q
   * holds sched[q]. A change of n4 acts at once, on the period in which it is written and on the
-  * next, so neither is counted. Nor is the first period, which may start at the power-up glitch.
+  * next, so neither is counted. Nor is the first period, while the chain settles from its DC
+  * state.
   let counts = vector(12)*0 - 1
-  let q = 2
+  let q = 1
   while q < edge - 1 and q < nsched
     let n = sched[q]
     let counted = (sched[q-1] gt 15) eq (n gt 15)

@@ -79,17 +79,28 @@ The ratio bits come from DC sources through 2 k.
 
 One transient a band covers every ratio, one fb period each. The control
 section stops the run at each rising fb edge, writes the next ratio with
-``alter`` and resumes, as the logic writes N in lock. The schedule is 8 three
-times from power-up (the first fb edge may be the power-up glitch), 10 to 14,
-15 and 16 twice each around the change of n4, then 17 to 20. Period q, from
-the q-th recorded fb edge to the next, holds the ratio written one edge
-earlier. It is counted from the clock edges between those two fb edges and
-must hold exactly N. The first period, and the two periods next to a change
-of n4, are not counted, so every ratio has exactly one counted period. The ring
-frequency is taken from the clock edges after 5 ns. Power is the mean divider
-current over the counted N = 16 period of the fast band, scaled to 800 MHz,
-since the divider's power is dynamic. The step limit is 10 ps on the fast
-band and 50 ps on the slow band, with trap and ``trtol=20``.
+``alter`` and resumes, as the logic writes N in lock. The schedule is 8
+twice from the chain's first fb edge, 10 to 15, then 8 and 16 around the
+change of n4, 16 again and 17 to 20. Period q, from the q-th recorded fb edge
+to the next, holds the ratio written one edge earlier. It is counted from the
+clock edges between those two fb edges and must hold exactly N. The first
+period, and the two periods next to a change of n4, are not counted, so every
+ratio has exactly one counted period. The ring frequency is taken from the
+clock edges after 5 ns. Power is the mean divider current over the counted
+N = 16 period of the fast band, scaled to 800 MHz, since the divider's power
+is dynamic.
+
+At some corners the retime flop gives an fb pulse of its own at the first
+clock edge after power-up, from its DC state (0.3 ns into the run at ff). It
+is not a chain cycle, so an fb edge within four ring periods of the start is
+skipped and the first recorded edge is the chain's own.
+
+Each band starts with a short run up to the fourth rising clock edge, which
+gives the ring period (the shorter of the last two) and sets the step limit
+of the band's run to a fortieth of that period on the fast band and a 56th
+on the slow band. At ff (2490 and 345 MHz) that is the 10 ps and 50 ps that ff
+ran with before, and the slower corners get the same steps a
+cycle instead of more. The run uses trap with ``trtol=20``.
 
 Each wait for an fb edge gives up after 60 ns on the fast band and 600 ns on
 the slow band, longer than any fb period there. A run that ends before the
@@ -133,9 +144,11 @@ included. The power sits well under the 1.4 mW
 planned for the chain and retime together, because only the first cell and
 the retime flops run at the input rate.
 
-Each corner run takes 5.0 to 8.6 CPU minutes, against 13.6 to 15.7 for the
-first form of the bench and the 2.5 minutes it must come down to. That target
-is not met (Bench CPU below).
+Each corner run took 5.0 to 8.6 CPU minutes, against 13.6 to 15.7 for the
+first form of the bench and the 2.5 minutes it must come down to. The present
+bench needs about 2 to 17 % fewer Newton iterations (Bench CPU below), so that
+target is still not met. The present deck divided every ratio of both bands
+at tt, ss, ff, ff at 125 C and 1.71 V, and tt at 125 C and 1.71 V.
 
 Speed with the re-centred ring
 ------------------------------
@@ -219,11 +232,113 @@ a control loop that stops at each fb edge (kept)                   one period a 
 =================================================================  ===========================================
 
 So the bench keeps trap with ``trtol=20`` and the signoff reltol, and cuts
-the clock cycles instead. At about 450 clock cycles and 0.6 to 1.2 s a cycle
-it still needs 5.0 to 8.6 minutes a corner. One period a ratio is the least
-that counts every ratio, so a bench of 2.5 minutes needs a cheaper clock cycle
-(fewer devices evaluated at each point, or fewer points on the slow band) and
-we have not found one that keeps the count right.
+the clock cycles instead. One period a ratio is the least that counts every
+ratio, 173 clock cycles a band.
+
+Where a cycle's time goes
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+We ran the bench's circuit for 60 ns on band 15 and 20 ns on band 0 at ff,
+once as it is and once with a 5 fF capacitor in place of the divider (scratch
+decks with signoff's ngspice settings, N = 8):
+
+==========================  ==========================  =================
+run                         time points (rejected)      Newton iterations
+==========================  ==========================  =================
+band 15 (342 MHz)           1681 (397)                  10706
+band 15, no divider         1475 (228)                  7427
+band 0 (2489 MHz)           2198 (464)                  11592
+band 0, no divider          2159 (388)                  10389
+==========================  ==========================  =================
+
+The ring sets the time points and the divider sets the cost of each. Without
+the divider there are only 12 % fewer points on band 15 and 2 % fewer on band
+0, but the load time of an iteration falls to a fifth (0.35 against 1.69 ms on
+band 15), because the chain's 294 transistors are three quarters of those in
+the deck. On band 0 the 10 ps limit sets nearly every step (44 points in
+a 402 ps cycle). On band 15 about 45 % of the steps sit at the 50 ps limit, in
+the long phases where only the ring moves, and the rest gather at the clock
+edges, where the buffer and the chain's internal edges need steps of a few ps.
+Each time point takes 4.4 to 5.2 Newton iterations.
+
+Step limit from the ring period
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The fixed limits of 10 and 50 ps were chosen at ff. At ss the rings run at
+1524 and 190 MHz, so the same limits allowed 66 and 105 steps a cycle against
+40 and 58 at ff. These scratch runs at ss show what a limit in proportion to the
+period saves (Newton iterations, N = 8):
+
+==============================  ============  ============  ======
+run                             old limit     new limit     change
+==============================  ============  ============  ======
+band 0, 30 ns                   10 ps: 12265  16.5 ps: 8813  -28 %
+band 15, 100 ns                 50 ps: 9745   95 ps: 8722    -10 %
+==============================  ============  ============  ======
+
+A longer limit still on band 15 (150 ps) gave only 5 % more, because the
+truncation error at the edges then sets most steps. At ff a longer limit does
+not pay on band 15 either (N = 8, 60 ns: 10706 iterations at 50 ps, 10836
+at 57 ps, 11604 at 70 ps), which agrees with the twentieth of a cycle tried
+before. The bench therefore keeps the ff steps a cycle at every corner,
+a fortieth of the period on band 0 and a 56th on band 15, and finds the period
+with a short run of four clock edges (about 1500 iterations a band).
+
+Start of the run
+~~~~~~~~~~~~~~~~
+
+The first schedule did not count the first two periods, because the first fb
+edge could be the retime flop's power-up pulse. With that pulse skipped by
+time, only the period after the chain's first edge is left uncounted. Where
+there is no such pulse that saves one period of 8. In the runs below the pulse
+came only on one band at ff, and on band 0 at ss the run now ends at 157.3 ns
+instead of 161.7 ns.
+
+We also put an 8 in place of the second 15 at the change of n4, to shorten
+that uncounted period. It saves nothing, because the period in which n4 rises
+is set by the fourth cell's free-running phase. On band 0 at ss it ran 24
+clock cycles with the 8 and 23 with the 15.
+
+Before and after
+~~~~~~~~~~~~~~~~
+
+The before column is the bench as it was at the sign-off run of 2026-12-21,
+the after column the present one, both on the same schematics. Figures and
+CPU after are from ``signoff sim signoff/clockgen.toml fbdiv --corner tt``
+and ``--corner ss``, ``--corner ff``, each with ``-j 1``. The ff command also
+ran the ff, 125 C, 1.71 V point (divider_hot_low). The ss command ran the ss
+deck twice, once under the name of that point (ss is already at 125 C and
+1.71 V), and the second run was stopped. CPU before is from that sign-off
+run. The Newton iterations of both forms, probe runs included, are from
+scratch copies of the same decks with ``rusage`` added, which reproduced every
+figure of the table.
+
+=========================  ===============  ===============  ===============  ===============
+figure                     tt               ss               ff               ff, 125 C, 1.71 V
+=========================  ===============  ===============  ===============  ===============
+ratio_errors               0 / 0            0 / 0            0 / 0            0 / 0
+fin_b00_mhz                1976.9 / 1975.1  1524.4 / 1522.3  2489.9 / 2489.4  1841.7 / 1840.3
+fin_b15_mhz                249.38 / 249.31  190.25 / 190.18  342.03 / 342.01  325.18 / 325.14
+fbdiv_power_mw             0.4231 / 0.4227  0.3937 / 0.3947  0.4611 / 0.4606  0.4109 / 0.4118
+iterations (thousands)     181.5 / 166.3    191.4 / 158.6    184.0 / 179.3    158.2 / 154.7
+change of iterations       -8.4 %           -17.1 %          -2.6 %           -2.2 %
+cpu_s                      418 / 342        426 / 372        415 / 454        274 / 397
+=========================  ===============  ===============  ===============  ===============
+
+The CPU seconds do not compare well. The machine ran five to seven other
+simulations at the same time, and the same deck took 274 and 337 s at the
+hot point in two runs before the change, so the iterations are the better
+measure. The ring frequencies move by 0.14 % at most, from the longer steps
+at ss and tt, and the divider power by 0.3 %. Every ratio still divides at
+every corner run, and also at tt, 125 C and 1.71 V (405 s).
+
+Together the four runs need 8 % fewer iterations, which would be about 23.5
+CPU minutes against 25.6 at the load of the sign-off run. That is still far
+from the 2 minutes a corner in the architecture, section Verification. Most of
+the time is the slow band at every corner (two thirds of the iterations),
+where each clock cycle takes some 500 iterations of a deck whose divider can't
+be left out. A bench that meets the target needs a chain with fewer devices
+evaluated at each point, or a different way to show every ratio on both bands.
 
 Keepers against leakage
 -----------------------
