@@ -6,6 +6,8 @@ S {}
 E {}
 T {bias} 0 -120 0 0 0.3 0.3 {}
 T {takes iedge, L=1 for matching} 40 -70 0 0 0.2 0.2 {}
+T {The pin only feeds two mirrors. The tails and followers hang on pbias and nbias,
+whose diodes at four units recover in about 2 ns from the kicks of the switching tails.} 40 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=1 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -15,8 +17,8 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=iedge}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=iedge}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {feeds the PMOS follower bias} 300 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 260 0 0 0 {name=M2 L=1 W=4 nf=1 mult=1
+T {40 uA into the PMOS follower bias} 300 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 260 0 0 0 {name=M2 L=1 W=4 nf=1 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -25,7 +27,7 @@ C {lab_pin.sym} 280 -30 0 1 {name=l5 lab=pbias}
 C {lab_pin.sym} 240 0 0 0 {name=l6 lab=iedge}
 C {lab_pin.sym} 280 30 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 280 0 0 1 {name=l8 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 520 0 0 0 {name=M3 L=1 W=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 520 0 0 0 {name=M3 L=1 W=4 nf=1 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -34,6 +36,25 @@ C {lab_pin.sym} 540 -30 0 1 {name=l9 lab=vdd}
 C {lab_pin.sym} 500 0 0 0 {name=l10 lab=pbias}
 C {lab_pin.sym} 540 30 0 1 {name=l11 lab=pbias}
 C {lab_pin.sym} 540 0 0 1 {name=l12 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 780 0 0 0 {name=M60 L=1 W=4 nf=1 mult=4
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 800 -30 0 1 {name=l369 lab=vdd}
+C {lab_pin.sym} 760 0 0 0 {name=l370 lab=pbias}
+C {lab_pin.sym} 800 30 0 1 {name=l371 lab=nbias}
+C {lab_pin.sym} 800 0 0 1 {name=l372 lab=vdd}
+T {tail and follower reference at four units} 1080 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 0 0 0 {name=M61 L=1 W=4 nf=1 mult=4
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 -30 0 1 {name=l373 lab=nbias}
+C {lab_pin.sym} 1020 0 0 0 {name=l374 lab=nbias}
+C {lab_pin.sym} 1060 30 0 1 {name=l375 lab=vss}
+C {lab_pin.sym} 1060 0 0 1 {name=l376 lab=vss}
 T {I driver} 0 100 0 0 0.3 0.3 {}
 T {70 uA, sets the edge swing} 40 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 220 0 0 {name=M4 L=1 W=4 nf=1 mult=7
@@ -42,7 +63,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 190 0 1 {name=l13 lab=tail_i}
-C {lab_pin.sym} -20 220 0 0 {name=l14 lab=iedge}
+C {lab_pin.sym} -20 220 0 0 {name=l14 lab=nbias}
 C {lab_pin.sym} 20 250 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 20 220 0 1 {name=l16 lab=vss}
 T {steering, hard switched} 300 150 0 0 0.2 0.2 {}
@@ -120,7 +141,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1840 410 0 1 {name=l46 lab=f1_i}
-C {lab_pin.sym} 1800 440 0 0 {name=l47 lab=iedge}
+C {lab_pin.sym} 1800 440 0 0 {name=l47 lab=nbias}
 C {lab_pin.sym} 1840 470 0 1 {name=l48 lab=vss}
 C {lab_pin.sym} 1840 440 0 1 {name=l49 lab=vss}
 T {second pole} 2120 370 0 0 0.2 0.2 {}
@@ -294,7 +315,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1840 1070 0 1 {name=l119 lab=f1_ib}
-C {lab_pin.sym} 1800 1100 0 0 {name=l120 lab=iedge}
+C {lab_pin.sym} 1800 1100 0 0 {name=l120 lab=nbias}
 C {lab_pin.sym} 1840 1130 0 1 {name=l121 lab=vss}
 C {lab_pin.sym} 1840 1100 0 1 {name=l122 lab=vss}
 T {second pole} 2120 1030 0 0 0.2 0.2 {}
@@ -420,7 +441,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1730 0 1 {name=l171 lab=tail_q}
-C {lab_pin.sym} -20 1760 0 0 {name=l172 lab=iedge}
+C {lab_pin.sym} -20 1760 0 0 {name=l172 lab=nbias}
 C {lab_pin.sym} 20 1790 0 1 {name=l173 lab=vss}
 C {lab_pin.sym} 20 1760 0 1 {name=l174 lab=vss}
 T {steering, hard switched} 300 1690 0 0 0.2 0.2 {}
@@ -498,7 +519,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1840 1950 0 1 {name=l204 lab=f1_q}
-C {lab_pin.sym} 1800 1980 0 0 {name=l205 lab=iedge}
+C {lab_pin.sym} 1800 1980 0 0 {name=l205 lab=nbias}
 C {lab_pin.sym} 1840 2010 0 1 {name=l206 lab=vss}
 C {lab_pin.sym} 1840 1980 0 1 {name=l207 lab=vss}
 T {second pole} 2120 1910 0 0 0.2 0.2 {}
@@ -672,7 +693,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1840 2610 0 1 {name=l277 lab=f1_qb}
-C {lab_pin.sym} 1800 2640 0 0 {name=l278 lab=iedge}
+C {lab_pin.sym} 1800 2640 0 0 {name=l278 lab=nbias}
 C {lab_pin.sym} 1840 2670 0 1 {name=l279 lab=vss}
 C {lab_pin.sym} 1840 2640 0 1 {name=l280 lab=vss}
 T {second pole} 2120 2570 0 0 0.2 0.2 {}
