@@ -4,6 +4,20 @@
 
 .include phase_stimulus.spice
 
+* settled start
+* Every divider latch starts at a definite level, so the I and Q squares run from the first
+* ring edge. The coupling capacitors start with the charge they hold in steady running: the
+* gates sit above vb by the drop of the edges' common mode once they switch, and each pair
+* of gates is offset by the area that the first half period leaves behind. The deck sets
+* these values for each run from its own operating point.
+.param vstart=1 gstart_i=1 gstart_ib=1 gstart_q=1 gstart_qb=1
+.ic v(xdut.xiq.master)={vdd} v(xdut.xiq.master_b)=0 v(xdut.xiq.slave)={vdd} v(xdut.xiq.slave_b)=0
+.ic v(xdut.xpre1.master)={vdd} v(xdut.xpre1.master_b)=0 v(xdut.xpre1.slave)={vdd} v(xdut.xpre1.slave_b)=0
+.ic v(xdut.xpre2.master)={vdd} v(xdut.xpre2.master_b)=0 v(xdut.xpre2.slave)={vdd} v(xdut.xpre2.slave_b)=0
+.ic v(xdut.xinterp.vb)={vstart}
+.ic v(xdut.xinterp.g_i)={gstart_i} v(xdut.xinterp.g_ib)={gstart_ib}
+.ic v(xdut.xinterp.g_q)={gstart_q} v(xdut.xinterp.g_qb)={gstart_qb}
+
 .control
 set num_threads=1
 option method=trap
@@ -11,22 +25,60 @@ option method=trap
 * sample runs make only the two code sweeps
 op
 let flag = v(mm)
+let bias = v(xdut.xinterp.vb)
 setplot const
 let sample = op1.flag
+let vb_start = op1.bias
 let runs = 3
 if sample > 0.5
   let runs = 2
 end
 
-* divide 2 sweeps the codes in order and divide 8 in strides of nine codes, both at the
+* The edges' common mode drops once they switch, by 0.1 V at tt and 0.17 V at ss. A
+* 12.5 ns pilot at divide 2 measures the drop from its start to its last output period.
+let rectified = 0.1
+let g_mid = vb_start + rectified
+alterparam tstart = 1
+alterparam p0 = 0.25
+alterparam vstart = $&vb_start
+alterparam gstart_i = $&g_mid
+alterparam gstart_ib = $&g_mid
+alterparam gstart_q = $&g_mid
+alterparam gstart_qb = $&g_mid
+reset
+tran 25p 12.5n 0 25p
+let edge_mid = (v(xdut.tri_i) + v(xdut.tri_ib) + v(xdut.tri_q) + v(xdut.tri_qb)) / 4
+let edge_run = -1
+meas tran edge_run avg edge_mid from=10n to=12.5n
+if edge_run < 0
+  echo ERROR the pilot's edge common mode was not measured
+  quit 1
+end
+let drop = edge_mid[0] - edge_run
+set drop_text = "$&drop"
+setplot const
+let rectified = $drop_text
+print rectified
+
+* Divide 2 sweeps the codes in order and divide 8 in strides of nine codes, both at the
 * 800 MHz ring; divide 4 holds code 5. Corner runs then hold the last code for 2.5 periods,
-* for the duty cycle, and step the ring to 500, 750 and 1000 MHz for 6.5 output periods
-* each, so the coupling capacitors recover from each step.
-* At ss the divide-by-8 output takes about 130 ns from the operating point to come within
-* a degree of its final phase (the offset decays with about 20 ns), so that run settles longest.
+* for the duty cycle, and step the ring to 500, 750 and 1000 MHz for four output periods
+* each.
 compose run_div values 2 8 4
-compose run_settle values 80e-9 130e-9 60e-9
 compose run_stride values 0 1 0
+
+* start offsets of the I and Q gate pairs (V)
+compose run_offset_i values (-0.0213) (-0.1055) (-0.055)
+compose run_offset_q values 0.0162 (-0.081) 0
+
+* The offsets were fitted at tt, where the drop is 0.1025 V, and there the short settling
+* holds every code within 0.1 degree of a run that settles 150 ns. Away from that drop
+* (ss gives 0.163 V) the offsets leave a slow error, and the run settles long.
+compose run_settle values 25e-9 50e-9 30e-9
+if abs(rectified - 0.1025) > 0.015
+  compose run_settle values 90e-9 130e-9 90e-9
+end
+
 let run = 0
 while run < runs
   setplot const
@@ -72,17 +124,26 @@ while run < runs
     let t_sweep = t_a
     let t_a = t_a + 2.5 * tout
   end
-  let t_b = t_a + 6.5 * div / 500e6
-  let t_c = t_b + 6.5 * div / 750e6
-  let t_end = t_c + 6.5 * div / 1000e6
+
+  * octave points, each entered through half an output period at the mean frequency
+  let half = div / 2
+  let t_b = t_a + half * (1 / 800e6 + 1 / 500e6) / 2 + 4 * div / 500e6
+  let t_c = t_b + half * (1 / 500e6 + 1 / 750e6) / 2 + 4 * div / 750e6
+  let t_end = t_c + half * (1 / 750e6 + 1 / 1e9) / 2 + 4 * div / 1e9
+  let t_last = t_end + 20e-9
   if sample > 0.5
-    let t_a = t_sweep
-    let t_end = t_a
-    let t_b = t_a + 1e-9
-    let t_c = t_a + 2e-9
-    let t_a = t_a + 0.5e-9
+    let t_end = t_sweep
+    let t_a = t_sweep + 10e-9
+    let t_b = t_a + 20e-9
+    let t_c = t_b + 20e-9
+    let t_last = t_c + 20e-9
   end
-  let t_last = t_c + 1e-9
+
+  let g_mid = vb_start + rectified
+  let g_i = g_mid + run_offset_i[run] / 2
+  let g_ib = g_mid - run_offset_i[run] / 2
+  let g_q = g_mid + run_offset_q[run] / 2
+  let g_qb = g_mid - run_offset_q[run] / 2
 
   alterparam sel0 = $&s0
   alterparam sel1 = $&s1
@@ -94,10 +155,17 @@ while run < runs
   alterparam tdelay = $&td
   alterparam stride = $&sd
   alterparam kfix = $&kf
+  alterparam half = $&half
+  alterparam p0 = 0.25
   alterparam ta = $&t_a
   alterparam tb = $&t_b
   alterparam tc = $&t_c
   alterparam tend = $&t_last
+  alterparam vstart = $&vb_start
+  alterparam gstart_i = $&g_i
+  alterparam gstart_ib = $&g_ib
+  alterparam gstart_q = $&g_q
+  alterparam gstart_qb = $&g_qb
   reset
   tran $&tstep $&t_end 0 $&tstep
   if div = 2

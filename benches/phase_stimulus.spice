@@ -5,9 +5,16 @@
 vdd vdd 0 {vdd}
 
 * ring-like differential clock, frequency stepped by a piecewise-linear phase in cycles
-.param ta=185n fa=500e6 tb=199n fb=750e6 tc=208.33n fc=1e9 tend=215.33n
-.param pa={fring*ta} pb={pa+fa*(tb-ta)} pc={pb+fb*(tc-tb)} pe={pc+fc*(tend-tc)}
-bphase ring_phase 0 v = pwl(time, 0, 0, {ta}, {pa}, {tb}, {pb}, {tc}, {pc}, {tend}, {pe})
+* Each step goes through the harmonic mean of the two frequencies for half an output period
+* (half ring cycles), so the square drive keeps no net area and the coupling capacitors see
+* no offset. A lone step at a random point left one of up to a quarter period.
+.param ta=185n fa=500e6 tb=215n fb=750e6 tc=235n fc=1e9 tend=250n half=1 p0=0
+.param pa={fring*ta} tam={ta+half*(1/fring+1/fa)/2} pam={pa+half}
+.param pb={pam+fa*(tb-tam)} tbm={tb+half*(1/fa+1/fb)/2} pbm={pb+half}
+.param pc={pbm+fb*(tc-tbm)} tcm={tc+half*(1/fb+1/fc)/2} pcm={pc+half}
+.param pe={pcm+fc*(tend-tcm)}
+bphase ring_phase 0 v = {p0} + pwl(time, 0, 0, {ta}, {pa}, {tam}, {pam}, {tb}, {pb}, {tbm}, {pbm},
++ {tc}, {pc}, {tcm}, {pcm}, {tend}, {pe})
 bck cksrc 0 v = {vdd} * (0.5 + 0.5 * tanh(8 * sin(2 * pi * v(ring_phase))))
 bckb ckbsrc 0 v = {vdd} * (0.5 - 0.5 * tanh(8 * sin(2 * pi * v(ring_phase))))
 rck cksrc ckin 1k
