@@ -9,7 +9,7 @@
 * ring edge. The coupling capacitors start with the charge they hold in steady running: the
 * gates sit above vb by the drop of the edges' common mode once they switch, and each pair
 * of gates is offset by the area that the first half period leaves behind. The deck sets
-* these values for each run from its own operating point.
+* these values from its operating point and a pilot run.
 .param vstart=1 gstart_i=1 gstart_ib=1 gstart_q=1 gstart_qb=1
 .ic v(xdut.xiq.master)={vdd} v(xdut.xiq.master_b)=0 v(xdut.xiq.slave)={vdd} v(xdut.xiq.slave_b)=0
 .ic v(xdut.xpre1.master)={vdd} v(xdut.xpre1.master_b)=0 v(xdut.xpre1.slave)={vdd} v(xdut.xpre1.slave_b)=0
@@ -34,8 +34,8 @@ if sample > 0.5
   let runs = 2
 end
 
-* The edges' common mode drops once they switch, by 0.1 V at tt and 0.17 V at ss. A
-* 12.5 ns pilot at divide 2 measures the drop from its start to its last output period.
+* The edges' common mode drops once they switch, by 0.10 V at tt, 0.16 V at ss and 0.07 V
+* at ff. A 12.5 ns pilot at divide 2 measures the drop from its start to its last period.
 let rectified = 0.1
 let g_mid = vb_start + rectified
 alterparam tstart = 1
@@ -56,9 +56,37 @@ if edge_run < 0
 end
 let drop = edge_mid[0] - edge_run
 set drop_text = "$&drop"
+let balanced_i = v(xdut.tri_i)[0] - v(xdut.tri_ib)[0]
+let balanced_q = v(xdut.tri_q)[0] - v(xdut.tri_qb)[0]
+set balanced_text = "($&balanced_i) ($&balanced_q)"
 setplot const
 let rectified = $drop_text
+compose balanced values $balanced_text
 print rectified
+
+* With mismatch the balanced edge-load pairs split their tails unevenly, and the edges
+* start with an offset that the running squares do not have. Their running mean is that
+* of the two static states, which a single step of each gives.
+let static_i = 0
+let static_q = 0
+let side = 0
+while side < 2
+  alterparam hold = $&side
+  reset
+  tran 25p 25p 0 25p
+  let step_i = v(xdut.tri_i)[0] - v(xdut.tri_ib)[0]
+  let step_q = v(xdut.tri_q)[0] - v(xdut.tri_qb)[0]
+  set step_text = "($&step_i) ($&step_q)"
+  setplot const
+  compose step values $step_text
+  let static_i = static_i + step[0] / 2
+  let static_q = static_q + step[1] / 2
+  let side = side + 1
+end
+alterparam hold = 0.5
+let skew_i = balanced[0] - static_i
+let skew_q = balanced[1] - static_q
+print skew_i skew_q
 
 * Divide 2 sweeps the codes in order and divide 8 in strides of nine codes, both at the
 * 800 MHz ring; divide 4 holds code 5. Corner runs then hold the last code for 2.5 periods,
@@ -72,8 +100,8 @@ compose run_offset_i values (-0.0213) (-0.1055) (-0.055)
 compose run_offset_q values 0.0162 (-0.081) 0
 
 * The offsets were fitted at tt, where the drop is 0.1025 V, and there the short settling
-* holds every code within 0.1 degree of a run that settles 150 ns. Away from that drop
-* (ss gives 0.163 V) the offsets leave a slow error, and the run settles long.
+* leaves no trend through the sweeps against a run that settles 150 ns. Away from that
+* drop the offsets leave a slow error, and the runs settle long.
 compose run_settle values 25e-9 50e-9 30e-9
 if abs(rectified - 0.1025) > 0.015
   compose run_settle values 90e-9 130e-9 90e-9
@@ -140,10 +168,10 @@ while run < runs
   end
 
   let g_mid = vb_start + rectified
-  let g_i = g_mid + run_offset_i[run] / 2
-  let g_ib = g_mid - run_offset_i[run] / 2
-  let g_q = g_mid + run_offset_q[run] / 2
-  let g_qb = g_mid - run_offset_q[run] / 2
+  let g_i = g_mid + (run_offset_i[run] + skew_i) / 2
+  let g_ib = g_mid - (run_offset_i[run] + skew_i) / 2
+  let g_q = g_mid + (run_offset_q[run] + skew_q) / 2
+  let g_qb = g_mid - (run_offset_q[run] + skew_q) / 2
 
   alterparam sel0 = $&s0
   alterparam sel1 = $&s1

@@ -5,9 +5,9 @@
 vdd vdd 0 {vdd}
 
 * ring-like differential clock, frequency stepped by a piecewise-linear phase in cycles
-* Each step goes through the harmonic mean of the two frequencies for half an output period
-* (half ring cycles), so the square drive keeps no net area and the coupling capacitors see
-* no offset. A lone step at a random point left one of up to a quarter period.
+* Each step dwells half an output period (half ring cycles) at the harmonic mean of the two
+* frequencies. The two half steps leave the square drive no net area, where a single step
+* left the coupling capacitors an offset of up to a quarter period's area.
 .param ta=185n fa=500e6 tb=215n fb=750e6 tc=235n fc=1e9 tend=250n half=1 p0=0
 .param pa={fring*ta} tam={ta+half*(1/fring+1/fa)/2} pam={pa+half}
 .param pb={pam+fa*(tb-tam)} tbm={tb+half*(1/fa+1/fb)/2} pbm={pb+half}
@@ -104,7 +104,9 @@ xdut ck ckb sel0 sel1 en1 en2 load0 load1 wi0 wi1 wi2 wi3 wi4 wi5 wq0 wq1 wq2 wq
 cload_i clk_i 0 150f
 cload_p clk_p 0 150f
 
-.ic v(xdut.i)={vdd/2} v(xdut.ib)={vdd/2} v(xdut.q)={vdd/2} v(xdut.qb)={vdd/2}
+* I and Q start balanced (hold = 0.5) or held at either static level (1 or 0)
+.param hold=0.5
+.ic v(xdut.i)={hold*vdd} v(xdut.ib)={(1-hold)*vdd} v(xdut.q)={hold*vdd} v(xdut.qb)={(1-hold)*vdd}
 
 * mismatch flag: signoff sets MC_MM_SWITCH in every sample run
 vmm mm 0 {MC_MM_SWITCH}
