@@ -102,7 +102,7 @@ compose run_offset_q values 0.0162 (-0.081) 0
 * The offsets were fitted at tt, where the drop is 0.1025 V, and there the short settling
 * leaves no trend through the sweeps against a run that settles 150 ns. Away from that
 * drop the offsets leave a slow error, and the runs settle long.
-compose run_settle values 40e-9 50e-9 30e-9
+compose run_settle values 40e-9 80e-9 30e-9
 if abs(rectified - 0.1025) > 0.015
   compose run_settle values 90e-9 130e-9 90e-9
 end
