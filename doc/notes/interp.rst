@@ -32,6 +32,15 @@ code for the octave of the output divide. The first two poles sit at about 0.8
 of the lowest frequency of the octave and the third, which carries the
 interpolator's input, at about 0.55 (an AC run of the two cells at balance, tt).
 
+The ``iedge`` pin's 10 uA feeds only a diode and one mirror of four units,
+which sets 40 uA into the PMOS diode ``pbias``. A PMOS mirror on ``pbias``
+sets 40 uA into the NMOS diode ``nbias``, also of four units. The tails hang
+on ``nbias`` and the PMOS followers' loads on ``pbias``, at 10 uA a unit as
+before. The tails' drains kick their shared gate line every time the pairs
+switch, and on the pin's own diode that line took about 7 ns to recover, so
+the edges' common mode kept drifting for about 30 ns after a start. On the
+four-unit diodes it is back within a few nanoseconds.
+
 .. list-table::
    :header-rows: 1
 
@@ -158,7 +167,9 @@ interpolator 62 units of 10 uA, the two gain stages (100 and 200 uA) and a
 40 uA bias chain. The second gain stage takes the interpolator above the
 1.5 mW that the architecture (section Blocks) gives it. That run was made
 before the tail reference was added, whose 40 uA adds about 0.07 mW at
-1.8 V (computed, not simulated).
+1.8 V (computed, not simulated). The edge load's bias diodes at four units
+add 70 uA, about 0.13 mW (computed), which takes the edge load to about
+0.61 mW against the architecture's 0.5 mW.
 
 Phase bench
 -----------
@@ -167,32 +178,106 @@ Phase bench
 phase-driven source through 1 k into two kit inverters each side). The
 stimulus, the code sequence and the instance are in
 ``benches/phase_stimulus.spice``, which the error-by-source bench shares.
-There is one transient for each divide, and each starts from the operating
-point with ``i``, ``ib``, ``q`` and ``qb`` held at half the supply. The edge
-load's nodes and the coupling capacitors then start at their running common
-mode with no differential charge, so nothing has to charge from zero.
+There is one transient for each divide. A sample run (signoff sets
+``MC_MM_SWITCH`` to 1, which the deck reads from the source ``vmm`` after an
+operating point) makes only the two code sweeps:
 
-A sample run (signoff sets ``MC_MM_SWITCH`` to 1, which the deck reads from
-the source ``vmm`` after an operating point) makes only the two code sweeps:
-
-#. Divide by 2 (400 MHz): 80 ns of settling with code 0, then the 32 codes in
-   order.
-#. Divide by 8 (100 MHz): 130 ns of settling, then the codes in strides of
-   nine (0, 9, 18, 27, 4 and so on).
+#. Divide by 2 (400 MHz): settling with code 0, then the 32 codes in order.
+#. Divide by 8 (100 MHz): settling, then the codes in strides of nine (0, 9,
+   18, 27, 4 and so on).
 
 A corner run adds 2.5 output periods with the last code held, where the duty
 cycle of both outputs is measured, and steps the ring to 500, 750 and
-1000 MHz for 6.5 output periods each. It also makes a third run, divide by 4
-with code 5 after 60 ns of settling, for its duty and octave points.
+1000 MHz for four output periods each. It also makes a third run, divide by 4
+with code 5 after settling, for its duty and octave points.
 
-The settling times come from scratch copies of the deck. At divide by 2 and
-tt, a sweep after 40 ns gave 1.13 degrees against 1.04 after 90 ns. At ss the
-swing spread was 1.05 dB after 40 ns and 1.02 dB after 50 ns, with the swing
-still falling by 2 % through the sweep, so that run settles 80 ns. At divide by 8 and
-ss, with code 0 held from the operating point, the duty cycle of ``clk_p``
-was 67 % and the phase 36 degrees off 45 ns after the start. Both decayed with about
-20 ns, and the phase came within a degree only after about 130 ns. The old
-100 ns left that run drifting by about 3 degrees through its sweep.
+.. list-table:: Settling before the sweep or the duty window (ns)
+   :header-rows: 1
+
+   * - run
+     - divide 2
+     - divide 8
+     - divide 4
+   * - drop within 15 mV of 0.1025 V (tt, and the samples at tt)
+     - 40
+     - 80
+     - 30
+   * - any other drop (0.163 V at ss, 0.070 V at ff)
+     - 90
+     - 130
+     - 90
+
+Each run starts from a state close to steady running, because the settling
+otherwise costs more than the sweeps. The start has four parts:
+
+#. The latches of ``iqdiv`` and both pre-dividers start at definite levels
+   (``.ic``), and the ring source starts a quarter cycle in, where ``ck`` is
+   high and ``ckb`` low. From the operating point alone the latches sat at
+   their metastable midpoint and resolved in the first few nanoseconds with
+   runt pulses, so the first output period carried an extra 2 to 3 ns of high
+   time in I and Q.
+#. ``i``, ``ib``, ``q`` and ``qb`` are held at half the supply for the
+   operating point, as before, so the edge load starts balanced.
+#. ``vb`` and the four interpolator gates are set (``.ic``) so that each
+   coupling capacitor starts with the charge it holds in steady running. The
+   gates start above ``vb`` by the drop of the edges' common mode once they
+   switch, which is 0.10 V at tt, 0.16 V at ss and 0.07 V at ff. A 12.5 ns pilot transient
+   at divide by 2 measures this drop at the start of every run of the deck,
+   so samples and corners get their own. Each pair of gates also starts
+   offset by the area that the square drive leaves behind when it starts
+   from balance (about an eighth of a period for each channel): 21 mV on I
+   and 16 mV on Q at divide by 2, 106 and 81 mV at divide by 8 and 55 mV on I
+   at divide by 4. These offsets were fitted at tt on scratch copies of the
+   deck, where the gates' differential settled within a millivolt two output
+   periods after the start.
+#. With mismatch, the edge load's pairs split their tails unevenly while
+   they are held balanced, and the edges start with an offset that the
+   running squares do not have (17 mV on I and 29 mV on Q in one draw at tt,
+   against nothing at nominal). The squares' running mean is that of the two
+   static states, so the deck takes one time step with I and Q held at each
+   static level and adds the balanced state's difference from their mean to
+   the gate offsets.
+
+The offsets scale with the edge load's gain and the coupling time constant,
+so they only fit near tt. At ss (with the drop at 0.163 V) the short settling
+left the divide-by-8 sweep drifting: 3.72 degrees against 2.43 before, and a
+duty cycle of 44.9 % at divide by 4 (``signoff sim`` at ss on a form of the
+deck that settled 25, 50 and 30 ns at every corner). The deck
+therefore takes the short settling only where the pilot's drop is within
+15 mV of its value at tt, and otherwise settles as long as the table gives.
+At ss with code 0 held, the phase came within 0.1 degree of its final value
+after about 90 ns at divide by 2 and 100 ns at divide by 8, and the
+divide-by-4 duty cycle came within 0.1 % after about 80 ns (long scratch
+runs). The old bench's
+60 ns at divide by 4 had not settled at ss either: its ``clk_p`` duty cycle
+was still falling by 0.6 % every 5 ns when it was measured.
+
+With mismatch the balanced start is the larger error. Sample 1 at tt starts
+with 100 mV on the I gates, and without item 4 its 400 MHz sweep after 25 ns
+gave 11.3 degrees against 3.96 with it. With item 4 and 25 ns, the first six
+codes of sample 2 at divide by 2 still sat 0.3 to 0.5 degree off the copy
+that settles 150 ns, so that sweep settles 40 ns at tt. After 50 ns the
+divide-by-8 sweep of sample 2 was within 0.18 degree of the copy at every
+code, but that of sample 1 was up to 1.0 degree off on its first six codes
+(inl_100_deg 3.91 against 3.89), so that sweep settles 80 ns at tt.
+
+Without the offsets the coupling network's differential mode (about 15 ns, the
+0.4 pF capacitors against the 19 k bias resistors and the edge load's output
+resistance) took about 100 ns to bring the divide-by-8 phase within 0.1
+degree. With them, a scratch run at tt holding code 0 came within about 0.1
+degree of its final phase 30 ns after the start at divide by 8 and 11 ns
+after the start at divide by 2. The ff corner also settles long, because its
+drop is outside the window, though it was not checked whether the short
+settling would hold there.
+
+The ring changes frequency through half an output period at the harmonic
+mean of the old and the new frequency. A square wave whose period steps at
+one point gains or loses net area, which the coupling capacitors turn into an
+offset, and two half steps half a period apart cancel it for I and Q alike.
+With a single step at a random point the octave points needed 6.5 periods, of
+which the last three are judged. With the split steps four periods pass at
+ss for every divide (a scratch run with code 0, in which every judged period
+of ``clk_p`` was within 6 % of its nominal value).
 
 The code steps a quarter output period after every rising zero crossing of
 the interpolator's output, as the logic loads a new code in the shifted
@@ -270,7 +355,8 @@ Results
 
 Figures of ``signoff sim signoff/clockgen.toml phase --corner CORNER --samples 0``
 on the schematics (nominal, no mismatch), and the worst of the eight mismatch
-samples of ``signoff sim signoff/clockgen.toml phase --corner tt --samples 8 -j 2``.
+samples of ``signoff sim signoff/clockgen.toml phase --corner tt --samples 8 -j 2``,
+all with the edge load's four-unit bias diodes and the bench of the CPU section.
 
 .. list-table::
    :header-rows: 1
@@ -283,27 +369,27 @@ samples of ``signoff sim signoff/clockgen.toml phase --corner tt --samples 8 -j 
      - tt, worst of 8 samples
    * - inl_400_deg
      - 4
-     - 1.00
-     - 1.22
-     - 0.89
-     - 12.43
+     - 1.09
+     - 1.11
+     - 0.86
+     - 8.44
    * - inl_100_deg
      - 4
-     - 1.71
-     - 2.43
-     - 1.20
-     - 7.05
+     - 1.66
+     - 2.06
+     - 1.22
+     - 7.90
    * - swing_var_db
      - 1.0
      - 0.42
-     - 0.95
-     - 0.28
+     - 0.91
+     - 0.30
      -
    * - dc_shift_mv
      - 30
-     - 15.1
-     - 10.9
-     - 23.4
+     - 14.0
+     - 8.9
+     - 20.6
      -
    * - octave_gaps
      - 0
@@ -313,24 +399,19 @@ samples of ``signoff sim signoff/clockgen.toml phase --corner tt --samples 8 -j 
      -
    * - duty_err_pct
      - 5
-     - 3.47
-     - 3.18
-     - 4.03
+     - 3.40
+     - 3.13
+     - 3.99
      -
    * - cpu_s
      -
-     - 1132
-     - 976
-     - 1249
-     - 585 a sample
+     - 847
+     - 969
+     - 1238
+     - 456 to 584 a sample
 
 The worst duty cycle is that of ``clk_p`` at 400 MHz (46.0 % at ff), and
-``clk_i`` stays within 51.7 %. The eight samples gave 3.03 to 12.43 degrees
-at 400 MHz and 1.92 to 7.05 at 100 MHz, so both mismatch rows fail. Sample 1
-is the worst at both frequencies, with the largest offset of the split
-devices (below). These draws are not those of the earlier sign-off run
-(7.83 and 5.11 at worst), because the bench now has fewer devices ahead of
-the phase generator. A sample run took 557 to 598 CPU seconds.
+``clk_i`` stays within 51.7 %. The eight samples gave 3.91 to 8.44 degrees at 400 MHz and 3.78 to 7.90 at 100 MHz, so both mismatch rows still fail. Sample 2 is the worst at both frequencies. These draws are not those of the sign-off run (12.43 and 7.05 at worst), because the edge load's two new bias devices take their own mismatch and shift every later draw. A sample run took 456 to 584 CPU seconds.
 
 Phase error with mismatch
 -------------------------
@@ -413,50 +494,308 @@ by 2, against 1.04 degrees for the same deck unchanged:
 
 The looser tolerances scatter the codes by about half a degree, a sixth of the
 margin, so the deck keeps ngspice's defaults under signoff's
-``reltol=1e-4``. What went in is one clock driver a side, the stiffer tail
-gate, settling of 80, 130 and 60 ns at divide by 2, 8 and 4, and the strided
-sweep at divide by 8. A sample run now holds 395 ns instead of 450 and a
-corner run about 880 ns instead of 935.
+``reltol=1e-4``. An earlier round put in one clock driver a side, the stiffer
+tail gate and the strided sweep at divide by 8, which took a sample run to
+395 ns and a corner run to about 880 ns.
 
-.. list-table:: CPU of ``signoff sim signoff/clockgen.toml phase`` (minutes)
+The cuts since then are in the simulated time. Each run now starts near
+steady running (see Phase bench), the octave points last four periods
+instead of 6.5, and the edge load's bias lines recover in a few nanoseconds.
+The short settling applies at tt, which covers the tt corner run and all
+eight mismatch samples.
+
+.. list-table:: Simulated time of one run of the deck (ns)
    :header-rows: 1
 
    * - run
      - before
      - after
-     - target
    * - tt corner
-     - 20.9
-     - 18.9
-     - 6
-   * - ss corner
-     - 17.3
-     - 16.3
-     - 6
-   * - ff corner
-     - 22.3
-     - 20.8
-     - 6
-   * - one sample at tt
-     - 12.1
-     - 9.7
-     - 2
+     - 880
+     - 653 (pilot 12.5, divide 2 170, divide 8 362, divide 4 108)
+   * - ss or ff corner
+     - 880
+     - 813 (pilot 12.5, divide 2 220, divide 8 412, divide 4 168)
+   * - sample at tt
+     - 395
+     - 318 (pilot 12.5, divide 2 125, divide 8 180)
 
-The before column is from the sign-off run in the README (tt also from our own
-run of the committed deck, 1256 s). Both are on an 8-core machine shared with
-other simulations, so a figure can move by a fifth from run to run. The
-targets are not met. A corner run would need its 880 ns at about 25 accepted
-points a nanosecond with the transistor count it has, and a sample run its
-395 ns at about 19, while the edges hold it near 80 at the tolerances that
-keep the phase figures. The remaining ways are a cheaper device evaluation
-(fewer transistors in the cells that idle during a run, such as the disabled
-pre-dividers and the spare buffer, which are part of ``phase_gen``) or
-shorter octave points at divide by 8, whose 225 ns are a quarter of a corner
-run. A first try with 40 ns of settling at every divide gave an inl_100 of
-5.57 degrees at tt and 22.4 at ss, with a duty error of 7.4 % and a swing
-spread of 1.05 dB at ss (``signoff sim`` on the deck of that time, the first
-codes of the strided sweep not yet settled), which is how the settling times
-above were found.
+.. list-table:: CPU and accepted time points of ``signoff sim signoff/clockgen.toml phase``
+   :header-rows: 1
+
+   * - run
+     - CPU before (s)
+     - CPU after (s)
+     - points before
+     - points after
+     - target (s)
+   * - tt corner
+     - 945
+     - 847
+     - 57487
+     - 40045
+     - 420
+   * - ss corner
+     - 780
+     - 969
+     - 49079
+     - 45905
+     - 420
+   * - ff corner
+     - 1006
+     - 1238
+     - 64279
+     - 60461
+     - 420
+   * - one sample at tt
+     - 461 to 554
+     - 456 to 584
+     - 27394 (sample 1)
+     - 22267 (sample 1)
+     - 180
+
+The before columns are the sign-off run of 2026-12-21. The after columns are
+our runs (tt, ss and ff with ``--samples 0``, the samples from ``--samples 8
+-j 2``), made while two other benches shared the machine. The tt corner run
+was made before the deck chose its settling by the pilot's drop and before it
+added the edges' mismatch offset (item 4 of the start), and with 25 and 50 ns
+before the sweeps instead of the 40 and 80 that the samples later showed to
+be needed. The ss and ff runs were made before the mismatch offset, which is
+zero without mismatch. The tt corner run inside the sample run, on the committed deck, had not finished when this note was written. The whole phase bench
+(three corners and eight samples) took 116.3 CPU minutes against 115.5 in
+the sign-off run and the 45 it should take, so the targets are not met. It
+simulated about a quarter fewer points, and each point cost about a third more
+CPU time on the loaded machine.
+
+The CPU time of a point moved with the machine's load: the tt corner run took
+21 ms a point after against 16 ms in the sign-off run, on the same 8-core
+machine shared with two other benches. The accepted points are the steadier
+measure of the cut.
+
+Figures before and after the cut, each from ``signoff sim
+signoff/clockgen.toml phase --corner CORNER --samples 0`` on the schematics.
+The before column is the sign-off run of 2026-12-21 (the README), and the
+after column includes the edge load's new bias diodes.
+
+.. list-table:: Figures before and after, tt, ss and ff
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - tt before
+     - tt after
+     - ss before
+     - ss after
+     - ff before
+     - ff after
+   * - inl_400_deg
+     - 4
+     - 1.00
+     - 1.09
+     - 1.22
+     - 1.11
+     - 0.89
+     - 0.86
+   * - inl_100_deg
+     - 4
+     - 1.71
+     - 1.66
+     - 2.43
+     - 2.06
+     - 1.20
+     - 1.22
+   * - swing_var_db
+     - 1.0
+     - 0.42
+     - 0.42
+     - 0.95
+     - 0.91
+     - 0.28
+     - 0.30
+   * - dc_shift_mv
+     - 30
+     - 15.1
+     - 14.0
+     - 10.9
+     - 8.9
+     - 23.4
+     - 20.6
+   * - octave_gaps
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - duty_err_pct
+     - 5
+     - 3.47
+     - 3.40
+     - 3.18
+     - 3.13
+     - 4.03
+     - 3.99
+
+Every row stays met. Three figures grew, each by at most 3 % of its margin
+(inl_400_deg at tt by 0.09 degree, inl_100_deg at ff by 0.02 degree and the
+swing spread at ff by 0.015 dB). The others fell, most of all inl_100_deg at
+ss (by 0.37 degree), the swing spread at ss (0.95 to 0.91 dB) and the level
+spread at ff (by 2.8 mV). The copy that settles 150 ns gives 2.11 degrees for
+inl_100_deg at ss, so that fall comes with the edge load's bias diodes and
+not from the shorter settling.
+
+The settling was checked against a copy of the deck that settles 150 ns at
+every divide, run in the form of a sample run (the two sweeps only): at tt and
+ss without mismatch, and for samples 1 and 2 at tt. The tt row is from the
+deck's run with 25 and 50 ns, before the samples showed that they need 40 and
+80 ns. The difference of each code's error from the deck's own
+run is scattered with little trend through the sweep. It is of the size of
+the measurement's own scatter: with code 0 held for 100 ns at tt, the phase
+of ``clk_p`` moved by up to 0.17 degree from one edge to the next once it had
+settled (a scratch run at divide by 2). The ss row at divide by 2 keeps a
+trend of 0.19 degree, so that run is the least settled.
+
+.. list-table:: Deck against the 150 ns copy, each code's error once the mean is removed (degrees)
+   :header-rows: 1
+
+   * - sweep and run
+     - settling of the deck (ns)
+     - largest difference
+     - rms difference
+     - trend through the sweep
+     - error of the deck, copy
+   * - divide 2, tt
+     - 25
+     - 0.24
+     - 0.12
+     - -0.08
+     - 1.09, 1.04
+   * - divide 8, tt
+     - 50
+     - 0.21
+     - 0.06
+     - 0.03
+     - 1.66, 1.71
+   * - divide 2, ss
+     - 90
+     - 0.57
+     - 0.19
+     - -0.19
+     - 1.11, 1.12
+   * - divide 8, ss
+     - 130
+     - 0.16
+     - 0.07
+     - 0.01
+     - 2.06, 2.11
+   * - divide 2, sample 1 at tt
+     - 40
+     - 0.45
+     - 0.12
+     - -0.12
+     - 4.01, 4.00
+   * - divide 8, sample 1 at tt
+     - 80
+     - 0.13
+     - 0.05
+     - 0.03
+     - 3.84, 3.89
+   * - divide 2, sample 2 at tt
+     - 40
+     - 0.25
+     - 0.11
+     - -0.12
+     - 8.44, 8.49
+   * - divide 8, sample 2 at tt
+     - 80
+     - 0.07
+     - 0.03
+     - 0.00
+     - 7.90, 7.85
+
+The last code of the strided sweep (code 23) is measured after the 2.5-period
+hold in a corner run and right after its step in a sample run, which at ss
+differs by 1.4 degrees; it is left out of the tt and ss divide-by-8 rows
+above, whose copies ran in the form of a sample run. The
+old bench measured it the same way.
+
+Each code's error once the mean offset is removed, before and after, at tt
+and ss (the same runs as the figures above).
+
+.. csv-table:: Error of each code for inl_400_deg, divide by 2 (degrees)
+   :header: "code", "tt before", "tt after", "ss before", "ss after"
+
+   0, -0.55, -0.47, 0.58, 0.88
+   1, -0.50, -0.42, -1.04, -1.11
+   2, -0.01, -0.14, -1.22, -0.90
+   3, -0.84, -0.70, 0.29, 0.15
+   4, -0.15, -0.15, -0.35, 0.24
+   5, 0.74, 0.73, 0.02, 0.63
+   6, 0.91, 0.93, 0.04, 0.75
+   7, 0.17, 0.32, -0.57, -0.23
+   8, -0.28, -0.31, 0.51, 0.62
+   9, -0.42, -0.47, -0.35, -0.13
+   10, -0.43, -0.41, -0.51, -0.05
+   11, -0.81, -0.73, 0.49, 0.57
+   12, 0.07, 0.04, -0.09, 0.07
+   13, 0.93, 1.09, 0.52, 0.54
+   14, 1.00, 1.04, 0.83, 0.70
+   15, 0.28, 0.09, -0.20, -0.46
+   16, -0.42, -0.53, 0.50, 0.27
+   17, -0.28, -0.36, -0.26, -0.25
+   18, -0.35, -0.10, -0.46, -0.30
+   19, -0.86, -1.02, 0.46, 0.16
+   20, -0.08, -0.14, -0.29, -0.59
+   21, 0.85, 0.81, -0.06, -0.01
+   22, 0.80, 0.87, 0.26, 0.25
+   23, 0.20, 0.39, -0.21, -0.57
+   24, -0.23, -0.22, 0.96, 0.41
+   25, -0.37, -0.55, -0.76, -0.89
+   26, -0.12, -0.27, -0.45, -0.62
+   27, -0.73, -0.66, 0.56, 0.08
+   28, -0.12, -0.10, -0.18, -0.64
+   29, 0.62, 0.49, 0.29, 0.18
+   30, 0.84, 0.84, 0.81, 0.45
+   31, 0.14, 0.11, -0.09, -0.20
+   largest, 1.00, 1.09, 1.22, 1.11
+
+.. csv-table:: Error of each code for inl_100_deg, divide by 8 (degrees)
+   :header: "code", "tt before", "tt after", "ss before", "ss after"
+
+   0, 1.31, 1.26, 2.43, 2.06
+   1, 0.28, 0.21, -0.82, -0.64
+   2, -0.70, -0.76, -1.90, -1.62
+   3, -1.66, -1.66, -1.99, -1.80
+   4, -1.05, -1.20, -0.80, -0.45
+   5, 0.29, 0.32, 1.04, 0.89
+   6, 0.30, 0.26, -0.13, 0.02
+   7, 0.80, 0.83, -0.13, -0.11
+   8, 1.02, 1.03, 0.26, 0.66
+   9, 0.34, 0.18, -0.17, 0.44
+   10, -0.61, -0.58, -1.31, -1.28
+   11, -1.60, -1.59, -1.26, -1.15
+   12, -0.76, -0.79, 0.48, 0.44
+   13, 0.50, 0.50, 1.75, 1.93
+   14, 0.46, 0.44, 1.03, 0.83
+   15, 0.84, 0.89, 0.48, 0.36
+   16, 1.21, 1.23, 0.65, 0.77
+   17, 0.28, 0.27, -0.46, -0.41
+   18, -0.58, -0.43, -0.72, -0.95
+   19, -1.50, -1.52, -1.06, -1.15
+   20, -0.77, -0.78, 0.54, 0.40
+   21, 0.59, 0.61, 1.92, 1.82
+   22, 0.43, 0.54, 1.01, 0.65
+   23, 1.09, 1.09, 2.21, 1.73
+   24, 1.11, 1.17, 0.69, 0.56
+   25, 0.35, 0.36, -0.46, -0.44
+   26, -0.61, -0.64, -1.80, -1.61
+   27, -1.71, -1.63, -1.56, -1.93
+   28, -0.99, -0.96, -0.29, -0.50
+   29, 0.33, 0.33, 0.97, 0.95
+   30, 0.25, 0.26, -0.21, -0.18
+   31, 0.74, 0.74, -0.40, -0.30
+   largest, 1.71, 1.66, 2.43, 2.06
 
 Design attempts on the phase rows
 ---------------------------------
@@ -545,6 +884,15 @@ form of its time (dev copies of the deck in a scratch folder for one divide).
        split devices of attempt 7 as well, 4.5, 5.5 and 6.3
      - not run
      - not run
+   * - 9
+     - edge load's tails and followers on their own four-unit bias diodes
+       (made for the bench's settling, not for the mismatch rows); bench
+       with a settled start, settling 40, 80 and 30 ns at tt
+     - tt, ss, ff; 8 samples at tt
+     - 1.09 / 1.66, 1.11 / 2.06, 0.86 / 1.22 nominal; worst of 8 samples
+       8.44 / 7.90
+     - tt 0.42, 14.0, 3.40; ss 0.91, 8.9, 3.13; ff 0.30, 20.6, 3.99
+     - none
 
 Attempts 7 and 8 were not built into the cells, because neither brings the
 worst of eight samples under 4 degrees once the nominal error is added, and
@@ -619,8 +967,10 @@ A ring frequency step loses a crossing
    in which the step falls leaves a net area in the square drive, the coupling
    capacitors turn it into an offset of about a fifth of the top-of-octave
    amplitude, and one or two crossings are lost before it decays. Each octave
-   point now lasts 6.5 output periods and is judged on its last three. A ring
-   in the loop changes frequency over microseconds and never steps.
+   point lasted 6.5 output periods and was judged on its last three. A ring
+   in the loop changes frequency over microseconds and never steps. The bench
+   now splits each step in two, half an output period apart, which leaves no
+   net area, and four periods are enough.
 
 The code count must follow the interpolator, not the buffer
    The first sequencer counted clk_p and changed the code a quarter period
@@ -645,3 +995,20 @@ Mismatch switch in the deck
    A deck line ``.param mc_mm_switch=1`` makes signoff refuse every run
    without samples. The deck reads ``MC_MM_SWITCH`` through a source and never
    sets it.
+
+The edge load's tail gate recovered slowly
+   All eight tails and followers of the edge load hung on the pin's 10 uA
+   diode. The switching tails kicked that gate line at every edge, it took
+   about 7 ns to recover, and the edges' common mode crept by about 20 mV over
+   the first 30 ns of every run, which moved the divide-by-2 phase by about
+   half a degree. The line now has its own diodes at four units.
+
+The operating point is not the transient's start
+   ngspice's ``op`` ignores ``.ic``, so the edges' common mode read from it
+   (with the dividers in whatever state the solver found) was 0.1 V away from
+   the transient's first point, and the first pilot measured a drop of zero at
+   tt and 0.5 V at ss. The drop is now taken from the pilot's own first point.
+
+Negative values in ``compose``
+   ``compose x values -0.02 -0.1`` evaluates one expression and gives a
+   scalar. Negative list values go in parentheses.
