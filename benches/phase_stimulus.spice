@@ -5,9 +5,16 @@
 vdd vdd 0 {vdd}
 
 * ring-like differential clock, frequency stepped by a piecewise-linear phase in cycles
-.param ta=185n fa=500e6 tb=199n fb=750e6 tc=208.33n fc=1e9 tend=215.33n
-.param pa={fring*ta} pb={pa+fa*(tb-ta)} pc={pb+fb*(tc-tb)} pe={pc+fc*(tend-tc)}
-bphase ring_phase 0 v = pwl(time, 0, 0, {ta}, {pa}, {tb}, {pb}, {tc}, {pc}, {tend}, {pe})
+* Each step dwells half an output period (half ring cycles) at the harmonic mean of the two
+* frequencies. The two half steps leave the square drive no net area, where a single step
+* left the coupling capacitors an offset of up to a quarter period's area.
+.param ta=185n fa=500e6 tb=215n fb=750e6 tc=235n fc=1e9 tend=250n half=1 p0=0
+.param pa={fring*ta} tam={ta+half*(1/fring+1/fa)/2} pam={pa+half}
+.param pb={pam+fa*(tb-tam)} tbm={tb+half*(1/fa+1/fb)/2} pbm={pb+half}
+.param pc={pbm+fb*(tc-tbm)} tcm={tc+half*(1/fb+1/fc)/2} pcm={pc+half}
+.param pe={pcm+fc*(tend-tcm)}
+bphase ring_phase 0 v = {p0} + pwl(time, 0, 0, {ta}, {pa}, {tam}, {pam}, {tb}, {pb}, {tbm}, {pbm},
++ {tc}, {pc}, {tcm}, {pcm}, {tend}, {pe})
 bck cksrc 0 v = {vdd} * (0.5 + 0.5 * tanh(8 * sin(2 * pi * v(ring_phase))))
 bckb ckbsrc 0 v = {vdd} * (0.5 - 0.5 * tanh(8 * sin(2 * pi * v(ring_phase))))
 rck cksrc ckin 1k
@@ -97,7 +104,9 @@ xdut ck ckb sel0 sel1 en1 en2 load0 load1 wi0 wi1 wi2 wi3 wi4 wi5 wq0 wq1 wq2 wq
 cload_i clk_i 0 150f
 cload_p clk_p 0 150f
 
-.ic v(xdut.i)={vdd/2} v(xdut.ib)={vdd/2} v(xdut.q)={vdd/2} v(xdut.qb)={vdd/2}
+* I and Q start balanced (hold = 0.5) or held at either static level (1 or 0)
+.param hold=0.5
+.ic v(xdut.i)={hold*vdd} v(xdut.ib)={(1-hold)*vdd} v(xdut.q)={hold*vdd} v(xdut.qb)={(1-hold)*vdd}
 
 * mismatch flag: signoff sets MC_MM_SWITCH in every sample run
 vmm mm 0 {MC_MM_SWITCH}
