@@ -572,6 +572,15 @@ The CPU time of a point moved with the machine's load: the tt corner run took
 machine shared with two other benches. The accepted points are the steadier
 measure of the cut.
 
+The sign-off run of 2026-12-21 on this design (``signoff run`` from a clean
+clone, eight benches at a time) gave 955, 968 and 1304 CPU seconds for the tt,
+ss and ff corner runs and 443 to 626 seconds a sample, 65.3 minutes for the
+eight, so the bench took 119.1 CPU minutes. The figures were those of our runs:
+inl_400_deg 1.13, 1.11 and 0.86, inl_100_deg 1.73, 2.06 and 1.22, and 8.44 and
+7.90 in the worst sample. The ff run costs more than before because its
+pilot's drop (0.070 V) lies outside the window of the short settling, so it
+settles 90, 130 and 90 ns and also pays for the pilot.
+
 Figures before and after the cut, each from ``signoff sim
 signoff/clockgen.toml phase --corner CORNER --samples 0`` on the schematics.
 The before column is the sign-off run of 2026-12-21 (the README), and the

@@ -33,10 +33,9 @@ through the OpenROAD flow yet, and the ring is not drawn yet.
 ## Results
 
 Every figure below comes from `signoff run signoff/clockgen.toml` (the run that `make test` does),
-made on 2026-12-21 on a clean clone of this repository (its last commit changed only the CI script;
-the README, datasheet, pending list, cold-start plot and the CPU total's script were edited after
-the run). The source column says whether a figure comes from the schematics (junction areas and
-estimated wire loads) or from the real-number model, whose blocks were measured on those schematics
+made on 2026-12-21 on a clean clone of this repository at the merge of the CPU cuts (only the
+README, the datasheet and the pending list were edited after the run). The source column says
+whether a figure comes from the schematics (junction areas and estimated wire loads) or from the real-number model, whose blocks were measured on those schematics
 at the same corner. Nothing is drawn yet, so no figure is from an extracted layout. Rows that are not
 met stand on `signoff/pending` with their reason, and the rows of the OpenROAD flow (setup, hold,
 routing) have no source yet. The run ended in SIGNOFF OPEN with 25 of its 32 rows passed, and each of its
@@ -50,27 +49,27 @@ three faults was caught.
 | 50 MHz steps that no band covers | 0 | 0 | 0 | 0 | schematic |
 | tuning left to a band chosen at the other temperature extreme (%) | at least 0 | 5.51 | 5.10 | 2.76 | schematic |
 | feedback ratios that divide wrongly | 0 | 0 | 0 | 0 | schematic |
-| lock time from reset, worst N (us) | at most 25 | 18.34 | 18.60 | 18.34 | model |
-| least bandwidth after trim (MHz) | at least 1.0 | 1.44 | 1.34 | 1.50 | model |
-| greatest bandwidth after trim (MHz) | at most 2.5 | 1.73 | 1.86 | 1.68 | model |
-| least phase margin after trim (deg) | at least 45 | 55.6 | 54.7 | 53.4 | model |
-| greatest bandwidth at the reset code (MHz) | at most 5.0 | 2.27 | 2.08 | 2.41 | model |
-| least bandwidth, trim at the other temperature (MHz) | at least 1.0 | 0.94 | 1.05 | 0.82 | model |
-| greatest bandwidth, trim at the other temperature (MHz) | at most 2.5 | 2.60 | 2.69 | 2.55 | model |
+| lock time from reset, worst N (us) | at most 25 | 18.40 | 18.64 | 18.34 | model |
+| least bandwidth after trim (MHz) | at least 1.0 | 1.45 | 1.36 | 1.50 | model |
+| greatest bandwidth after trim (MHz) | at most 2.5 | 1.71 | 1.83 | 1.67 | model |
+| least phase margin after trim (deg) | at least 45 | 55.6 | 54.8 | 53.4 | model |
+| greatest bandwidth at the reset code (MHz) | at most 5.0 | 2.26 | 2.08 | 2.41 | model |
+| least bandwidth, trim at the other temperature (MHz) | at least 1.0 | 0.94 | 1.07 | 0.82 | model |
+| greatest bandwidth, trim at the other temperature (MHz) | at most 2.5 | 2.60 | 2.69 | 2.54 | model |
 | jitter at 800 MHz, 10 kHz to 25 MHz (ps rms) | at most 14 (ss) |  | 9.2 |  | model, estimate |
 | loop locks from a 2 ns phase step (1 = yes) | 1 | 1 | 1 | 1 | schematic |
 | static phase error (ps) | at most 100 | 9.4 | 27.3 | 4.1 | schematic |
-| reference spur at 800 MHz (dBc) | at most -35 | -70.1 | -67.3 | -82.2 | schematic |
-| power, 800 MHz, divide by 2, interpolator on (mW) | at most 16 (tt) | 8.74 |  |  | schematic |
+| reference spur at 800 MHz (dBc) | at most -35 | -70.1 | -67.3 | -83.2 | schematic |
+| power, 800 MHz, divide by 2, interpolator on (mW) | at most 16 (tt) | 8.81 |  |  | schematic |
 | model against the transistor loop on the phase step (%) | at most 20 | 5.5 | 6.9 | 9.2 | model and schematic |
-| interpolator phase error, 100 MHz, nominal (deg) |  | 1.71 | 2.43 | 1.20 | schematic |
-| interpolator phase error, 400 MHz, nominal (deg) |  | 1.00 | 1.22 | 0.89 | schematic |
+| interpolator phase error, 100 MHz, nominal (deg) |  | 1.73 | 2.06 | 1.22 | schematic |
+| interpolator phase error, 400 MHz, nominal (deg) |  | 1.13 | 1.11 | 0.86 | schematic |
 | output failures across each octave | 0 | 0 | 0 | 0 | schematic |
-| interpolator swing spread over 32 codes (dB) | at most 1.0 | 0.42 | 0.95 | 0.28 | schematic |
-| interpolator DC level spread over 32 codes (mV) | at most 30 | 15.1 | 10.9 | 23.4 | schematic |
-| output duty-cycle error (%) | at most 5 | 3.47 | 3.18 | 4.03 | schematic |
-| interpolator phase error, 100 MHz, worst of 8 mismatch samples at tt (deg) | at most 4 | 7.05 | | | schematic |
-| interpolator phase error, 400 MHz, worst of 8 mismatch samples at tt (deg) | at most 4 | 12.43 | | | schematic |
+| interpolator swing spread over 32 codes (dB) | at most 1.0 | 0.42 | 0.91 | 0.30 | schematic |
+| interpolator DC level spread over 32 codes (mV) | at most 30 | 16.0 | 8.9 | 20.6 | schematic |
+| output duty-cycle error (%) | at most 5 | 3.40 | 3.13 | 3.99 | schematic |
+| interpolator phase error, 100 MHz, worst of 8 mismatch samples at tt (deg) | at most 4 | 7.90 | | | schematic |
+| interpolator phase error, 400 MHz, worst of 8 mismatch samples at tt (deg) | at most 4 | 8.44 | | | schematic |
 
 The logic bench passes every check (`failures` 0) and the gate-level reset test finds no unknown
 output (`reset_unknowns` 0). The divider also holds every ratio at ff devices, 125 C and 1.71 V
@@ -79,7 +78,7 @@ moves to the other temperature extreme (project row band_hold_drift). The two dr
 fail because the ring's gain changes by 0.55 to 1.64 between -40 and 125 C, so no trim taken at one
 extreme holds the bandwidth inside 1.0 to 2.5 MHz at the other (doc/notes/model.rst). The jitter is
 also under the 10 ps stretch row. The loop figures come from the two runs that the specification
-allows (doc/notes/loop_bringup.rst), and power from a 0.14 us run of the whole IP on transistors at
+allows (doc/notes/loop_bringup.rst), and power from a 0.10 us run of the whole IP on transistors at
 tt. The model's cold start at tt is in `doc/plots/lock_reset_tt.png`, the phase noise by source at ss
 in `doc/plots/phase_noise_ss.png` and the ring's tuning at tt in `doc/plots/tuning_tt.png`. The
 crossing corners are in doc/crossings.rst.
@@ -92,20 +91,24 @@ same sign-off run, on an 8-core machine that ran eight simulations at a time.
 
 | bench | tt | ss | ff | mismatch samples at tt |
 |---|---|---|---|---|
-| `vco` | 2.7 | 2.6 | 3.0 |  |
-| `drift` | 1.4 | 1.3 | 2.1 |  |
-| `fbdiv` | 7.0 | 7.1 | 6.9 |  |
-| `phase` | 15.7 | 13.0 | 16.8 | 70.0 for 8 |
-| `model` | 8.4 | 7.4 | 6.0 |  |
-| `loop` | 18.8 | 11.4 | 14.1 |  |
-| `logic` | 1.4 |  |  |  |
-| `fbdiv` at ff, 125 C, 1.71 V | | | 4.6 | |
+| `vco` | 2.8 | 2.6 | 3.0 |  |
+| `drift` | 1.8 | 1.2 | 3.1 |  |
+| `fbdiv` | 6.4 | 6.5 | 6.5 |  |
+| `phase` | 15.9 | 16.1 | 21.7 | 65.3 for 8 |
+| `model` | 7.6 | 6.7 | 5.5 |  |
+| `loop` | 16.2 | 9.8 | 12.5 |  |
+| `logic` | 1.7 |  |  |  |
+| `fbdiv` at ff, 125 C, 1.71 V | | | 6.7 | |
 
-The whole run took 234.9 CPU minutes, of which the three faults took 13.2 (the logic bench once,
+The whole run took 233.5 CPU minutes, of which the three faults took 13.6 (the logic bench once,
 the vco bench at every corner and the model bench at ss). That is over the 150 CPU minutes the run
-must fit; the run took 48 minutes on 8 cores. Half of it is the phase bench, whose time points cost
-about 16 ms each with about 80 of them a nanosecond at the 800 MHz clock's edges (doc/notes/interp.rst,
-CPU). This is on `signoff/pending` (cpu_budget).
+must fit; the run took 47 minutes on 8 cores. Half of it is the phase bench, whose time points cost
+16 to 20 ms each with about 80 of them a nanosecond at the 800 MHz clock's edges (doc/notes/interp.rst,
+CPU). The cuts of this release (a settled start of the phase bench's sweeps, a ten-cycle loop run
+that starts from the open run's state, a shorter power run, a model built as one unit, full ring
+tables only for the bands a figure uses, a divider bench whose step follows the ring's period) cut the time points
+or Newton iterations of the runs they touch by 2 to 29 %, but the total moved little, because the
+phase bench's ss and ff runs keep the long settling and a time point cost more than in the run before. This is on `signoff/pending` (cpu_budget).
 
 ## Building and testing
 
