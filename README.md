@@ -103,12 +103,14 @@ same sign-off run, on an 8-core machine that ran eight simulations at a time.
 The whole run took 233.5 CPU minutes, of which the three faults took 13.6 (the logic bench once,
 the vco bench at every corner and the model bench at ss). That is over the 150 CPU minutes the run
 must fit; the run took 47 minutes on 8 cores. Half of it is the phase bench, whose time points cost
-16 to 20 ms each with about 80 of them a nanosecond at the 800 MHz clock's edges (doc/notes/interp.rst,
-CPU). The cuts of this release (a settled start of the phase bench's sweeps, a ten-cycle loop run
+16 to 21 ms each with about 80 of them a nanosecond at the 800 MHz clock's edges (development runs
+with `signoff sim` at tt, schematic, in doc/notes/interp.rst, CPU). The cuts of this release (a settled start of the phase bench's sweeps, a ten-cycle loop run
 that starts from the open run's state, a shorter power run, a model built as one unit, full ring
 tables only for the bands a figure uses, a divider bench whose step follows the ring's period) cut the time points
-or Newton iterations of the runs they touch by 2 to 29 %, but the total moved little, because the
-phase bench's ss and ff runs keep the long settling and a time point cost more than in the run before. This is on `signoff/pending` (cpu_budget).
+or Newton iterations of the runs they touch by 2 to 29 % in the development runs before and after
+each cut (`signoff sim`, schematic, tables in doc/notes/interp.rst, model.rst and fbdiv.rst). The
+total of the sign-off run moved little, because the phase bench's ss and ff runs keep the long
+settling and its ff run also pays for the pilot run. This is on `signoff/pending` (cpu_budget).
 
 ## Building and testing
 
