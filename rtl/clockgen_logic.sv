@@ -39,6 +39,9 @@ module clockgen_logic (
     localparam logic [5:0] RESET_CODE    = 6'd27;
     localparam int         TRIM_CODE_MAX = 50;
 
+    // Overrides stop at the code that keeps 5 MHz and 45 degrees at the largest untrimmed gain
+    localparam int         TRIM_OVR_MAX  = 31;
+
     // registers
     logic       enable;
     logic       restart_bit;
@@ -64,7 +67,7 @@ module clockgen_logic (
     logic       unreachable;
     logic       trim_fail;
 
-    register_block #(.TRIM_CODE_MAX(TRIM_CODE_MAX)) registers (
+    register_block #(.TRIM_OVR_MAX(TRIM_OVR_MAX)) registers (
         .clk            (ref_clk),
         .rst_n          (rst_n),
         .reg_we         (reg_we),

@@ -4,7 +4,7 @@
 // and 7 open the interpolator's code table (entry, wi, wq) instead.
 
 module register_block #(
-    parameter int TRIM_CODE_MAX = 50
+    parameter int TRIM_OVR_MAX = 31
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -66,7 +66,7 @@ module register_block #(
             ADDR_OUTDIV:   legal = reg_wdata >= 8'd1 && reg_wdata <= 8'd3;
             ADDR_PHASE:    legal = reg_wdata <= 8'd31;
             ADDR_BAND_OVR: legal = table_mode ? reg_wdata <= 8'd31 : reg_wdata <= 8'd15;
-            ADDR_TRIM_OVR: legal = table_mode ? reg_wdata <= 8'd63 : reg_wdata <= 8'(TRIM_CODE_MAX);
+            ADDR_TRIM_OVR: legal = table_mode ? reg_wdata <= 8'd63 : reg_wdata <= 8'(TRIM_OVR_MAX);
             ADDR_STATUS:   legal = reg_wdata[7:5] == 3'b000;
             ADDR_RESULT:   legal = table_mode && reg_wdata <= 8'd63;
             default:       legal = 1'b0;

@@ -470,17 +470,23 @@ module logic_tb;
         check(visited[TRIM] == 0 && visited[SEARCH] > 0, "override_trim_skips",
               "trim ran, or search did not, under the trim override");
 
-        // a trim override above the trim's own range
+        // trim overrides above the cap and above the trim's own range
         write_register(TRIM_OVR, 8'd51);
         read_register(TRIM_OVR, value);
         read_register(STATUS, status);
         check(value == 8'd22 && status[4], "override_trim_above_range",
               $sformatf("trim_ovr %0d, bad_write %0d", value, status[4]));
         write_register(STATUS, 8'h10);
-        write_register(TRIM_OVR, 8'd50);
+        write_register(TRIM_OVR, 8'd32);
         read_register(TRIM_OVR, value);
         read_register(STATUS, status);
-        check(value == 8'd50 && !status[4], "override_trim_top_of_range",
+        check(value == 8'd22 && status[4], "override_trim_above_cap",
+              $sformatf("trim_ovr %0d, bad_write %0d", value, status[4]));
+        write_register(STATUS, 8'h10);
+        write_register(TRIM_OVR, 8'd31);
+        read_register(TRIM_OVR, value);
+        read_register(STATUS, status);
+        check(value == 8'd31 && !status[4], "override_trim_top_of_range",
               $sformatf("trim_ovr %0d, bad_write %0d", value, status[4]));
         write_register(CTRL, 8'h21);
         read_register(RESULT, result);
