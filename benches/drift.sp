@@ -7,7 +7,9 @@ drift bench: does a band picked at one temperature extreme still lock at the oth
 
 .include vco_slice.spice
 
-.option method=trap klu
+* The direct Newton attempt fails at every operating point of this ring, so noopiter goes
+* straight to gmin stepping, which gives the same frequencies in less time.
+.option method=trap klu noopiter
 
 .control
 set num_threads=1
@@ -63,6 +65,12 @@ foreach pass 1 2
   let ti = 0
   foreach t -40 125
     option temp=$t
+
+    * Band 0 when hot starts from 0.9 of its cold frequency, not from the slowest band's,
+    * so its step stays at a fiftieth of its own period.
+    if $pass = 1 and ti = 1
+      let fguess = fmid[0]*0.9e6
+    end
     let bi = 0
     while bi < 16
       let np = 0
@@ -89,9 +97,10 @@ foreach pass 1 2
         end
         alter vc dc = $&vn
 
-        * 50 steps a cycle of a ring up to 1.15 times the guess, 2.5 ns start-up, two periods
+        * 50 steps a cycle of a ring up to 1.15 times the guess, 2.5 ns start-up and the
+        * three periods that hold two rising edges after it
         let tstep = 1/(50*1.15*fguess)
-        let span = 2.5n + 3.5*1.15/fguess
+        let span = 2.5n + 3*1.15/fguess
         let tries = 0
         while tries < 3
           tran $&tstep $&span

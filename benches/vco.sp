@@ -4,11 +4,13 @@ vco bench: 16 bands of vco + vcobuf over vctrl 0.45 to 1.25 V
 
 .include vco_slice.spice
 
-.option method=trap klu
+* The direct Newton attempt fails at every operating point of this ring, so noopiter goes
+* straight to gmin stepping, which gives the same frequencies in less time.
+.option method=trap klu noopiter
 
 .control
 set num_threads=1
-save v(vdd) v(o) v(ob) i(vr) i(vb)
+save v(vdd) v(o) v(ob) i(vr) i(vb) v(xs.xvco.vring) v(xs.xvco.sck3)
 let nv = 7
 let ftab = vector(112)*0
 let ptab = vector(112)*0
@@ -31,6 +33,8 @@ let tries = 0
 let good = 0
 let t1 = -1
 let t3 = -1
+let plate = 9
+let vrmax = 0
 op
 let vddv = v(vdd)
 let vh = vddv/2
@@ -57,9 +61,10 @@ foreach b 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
     alter vc dc = $&vn
 
     * Step and length follow the expected frequency: 50 steps a cycle of a ring up to
-    * 1.15 times faster, 2.5 ns of start-up and two periods, with two longer retries.
+    * 1.15 times faster, 2.5 ns of start-up and the three periods that hold two rising
+    * edges after it, with two longer retries.
     let tstep = 1/(50*1.15*fguess)
-    let span = 2.5n + 3.5*1.15/fguess
+    let span = 2.5n + 3*1.15/fguess
     let tries = 0
     let t1 = -1
     let t3 = -1
@@ -97,6 +102,29 @@ foreach b 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
     meas tran lo min v(o) from=$&t1 to=$&t3
     meas tran hib max v(ob) from=$&t1 to=$&t3
     meas tran lob min v(ob) from=$&t1 to=$&t3
+    let vrn = -1
+    meas tran vrn avg v(xs.xvco.vring) from=$&t1 to=$&t3
+    if vrn <= 0
+      echo "ERROR: band $b vctrl $&vn vring not measured"
+      let fails = fails + 1
+    end
+    if vrn > vrmax
+      let vrmax = vrn
+    end
+
+    * The MSB plate on ck is off in bands 0 to 7, and its node starts low, so the plate
+    * starts where its hold keeps it.
+    if bit3 = 0
+      let pl = 99
+      meas tran pl min v(xs.xvco.sck3) from=$&t1 to=$&t3
+      if pl > 98
+        echo "ERROR: band $b vctrl $&vn off plate not measured"
+        let fails = fails + 1
+      end
+      if pl < plate
+        let plate = pl
+      end
+    end
     if ir <= 0 or ib <= 0
       echo "ERROR: band $b vctrl $&vn supply current not measured"
       let fails = fails + 1
@@ -214,7 +242,10 @@ else
   echo "overlap_min_pct = $&omin"
   echo "unreachable_steps = $&miss"
   echo "tuning_min_pct = $&tmin"
-  echo "gain_err_max_pct = $&gerr"
+  let headroom = vddv - vrmax
+  echo "gain_linearity_pct = $&gerr"
+  echo "mirror_headroom_v = $&headroom"
+  echo "off_plate_min_v = $&plate"
   echo "ring_power_mw = $&pring"
   echo "vcobuf_power_mw = $&pbuf"
   echo "ring_power_vmid_mw = $&pmid"
