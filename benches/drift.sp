@@ -66,10 +66,10 @@ foreach pass 1 2
   foreach t -40 125
     option temp=$t
 
-    * Band 0 when hot starts from 0.9 of its cold frequency, not from the slowest band's,
-    * so its step stays at a fiftieth of its own period.
+    * Band 0 when hot starts from 0.85 of its cold frequency (0.82 to 0.88 at tt, ss and
+    * ff), not from the slowest band's, so its step stays near a fiftieth of its period.
     if $pass = 1 and ti = 1
-      let fguess = fmid[0]*0.9e6
+      let fguess = fmid[0]*0.85e6
     end
     let bi = 0
     while bi < 16

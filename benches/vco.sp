@@ -65,6 +65,13 @@ foreach b 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
     * edges after it, with two longer retries.
     let tstep = 1/(50*1.15*fguess)
     let span = 2.5n + 3*1.15/fguess
+
+    * The very first point has no measured neighbour: its step suits a ring of up to
+    * 1.84 GHz and its span one of down to 830 MHz (band 0 at 0.45 V runs near 1.05 GHz
+    * at ss and -40 C).
+    if bi = 0 and k = 0
+      let span = 2.5n + 3*1.15/(0.6*fguess)
+    end
     let tries = 0
     let t1 = -1
     let t3 = -1
