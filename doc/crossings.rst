@@ -43,26 +43,38 @@ offset_ps           22       35          40         21
 Ring and divider
 ----------------
 
+The ring rows come from the ring with the off-plate holds and the 400/1 supply mirror, run on
+2026-12-21 with ``signoff sim benches/crossings.toml vco drift --corner CORNER --samples 0``. The
+ring was not run again at ss_low_rc and ff_high_rc. The ring before its bias low-pass held every
+ring row there (least overlap 24.4 %, drift margin 3.57 % at ss_low_rc).
+
 ==================  =======  ==========  =========  ==========
 figure              ss_cold  ff_hot_low  ss_low_rc  ff_high_rc
 ==================  =======  ==========  =========  ==========
-f_low_mhz           166.0    326.3       281.2      228.3
-f_high_mhz          1803.8   1830.2      1623.8     2190.4
-overlap_min_pct     37.5     26.2        24.4       30.1
-unreachable_steps   0        0           0          0
-drift_margin_pct    5.89     1.37        3.57       3.69
-gain_drift_pct      -27.5    -35.6       -35.5      -28.3
+f_low_mhz           168.4    311.4       not run    not run
+f_high_mhz          1867.7   1898.5      not run    not run
+overlap_min_pct     44.1     37.7        not run    not run
+unreachable_steps   0        0           not run    not run
+gain_linearity_pct  16.5     23.3        not run    not run
+band 0 at 0.85 V    1481     1601        not run    not run
+band 15 at 0.85 V   254      426         not run    not run
+off_plate_min_v     0.220    0.209       not run    not run
+drift_margin_pct    10.60    4.28        not run    not run
+gain_drift_pct      -27.4    -30.9       not run    not run
 fbdiv ratio_errors  0        0           0          0
 ==================  =======  ==========  =========  ==========
 
-The ring holds its rows at every crossing. The divider divided 18 and 19 wrongly at ff_hot_low with
+The ring holds its rows at both crossings it was run at. Its gain linearity is worst at ff_hot_low,
+where the low supply leaves the mirror least room (mirror_headroom_v 0.265 V) at the hot end.
+Bench ``drift`` sets -40 and 125 C itself, so its ss_cold run repeats the ss corner.
+
+The divider divided 18 and 19 wrongly at ff_hot_low with
 the first 2/3 cell, because leakage lifted the nodes that the cell leaves floating low. Weak
 keepers mended it, and the case is kept as the project row divider_hot_low. At ss_cold the
 first run gave no feedback edge on band 0 at 1833 MHz, the same failure as the fast band at ff.
 The 2/3 cell was made faster for the re-centred ring (doc/notes/fbdiv.rst), and the divider's row
 above comes from the mended cell: every ratio divides at all four crossings, with the fast band at
-1838, 1844, 1638 and 2208 MHz (fbdiv bench, schematic, the ring figures of the other rows are from
-the earlier ring without its bias low-pass).
+1838, 1844, 1638 and 2208 MHz (fbdiv bench, schematic).
 
 Phase generator
 ---------------

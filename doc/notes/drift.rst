@@ -36,25 +36,48 @@ Results
 -------
 
 Schematic with wire load estimates, ``signoff sim signoff/clockgen.toml drift
---corner C``.
+--corner C --out build/ring-drift-C``, run on 2026-12-21 on the ring with the
+off-plate holds and the 400/1 supply mirror (``vco.rst``), on a machine shared
+with other simulations.
 
 =======  ================  ================  ==============  ==========
 corner   drift_margin_pct  gain_drift_pct    selectable      CPU
 =======  ================  ================  ==============  ==========
-tt       5.51 (band 4)     -29.7             bands 2 to 9    108 s
-ss       5.10 (band 2)     -27.2             bands 1 to 6    93 s
-ff       2.76 (band 6)     -31.0             bands 4 to 14   123 s
+tt       6.34 (band 4)     -27.7             bands 2 to 9    137 s
+ss       10.60 (band 3)    -27.5             bands 1 to 6    102 s
+ff       4.15 (band 6)     -28.3             bands 4 to 14   152 s
 =======  ================  ================  ==============  ==========
 
-These runs are of the ring with the low-pass on its mirror gate (``vco.rst``).
-Before it, the same bench gave 5.48, 5.89 and 2.64 % and -30.0, -27.5 and
--31.4 %. The larger mirror devices moved band 2 at ss by under 1 %.
+The row band_hold_drift is met at every corner. Before the holds and the new
+mirror the same bench gave 5.51, 5.10 and 2.76 % and -29.7, -27.2 and -31.0 %.
+The mirror keeps its current at the top of the window, so every band reaches
+further up, which is where a band chosen hot runs out when cold at ss. The
+crossing corners are in ``doc/crossings.rst``. The first ring gave -10.0, -4.1
+and -13.6 % on the older form of this bench, which judged a fixed set of bands
+(0, 1, 4, 7, 10 and 14) whether a target could pick them or not.
 
-The row band_hold_drift is met at every corner, and at the four crossing
-corners of ``benches/crossings.toml`` on the ring before the low-pass
-(``vco.rst``, 1.37 % at the least, at ff_hot_low). The first ring gave -10.0,
--4.1 and -13.6 % on the older form of this bench, which judged a fixed set of
-bands (0, 1, 4, 7, 10 and 14) whether a target could pick them or not.
+Bench time
+~~~~~~~~~~
+
+Each point runs 2.5 ns of start-up and then the three periods that hold its two
+measured rising edges, and the bench skips the direct Newton attempt at each
+operating point (``noopiter``), which fails there every time. Band 0 at 125 C
+used to take its first guess from band 15 at -40 C, which gave it a step of a
+tenth to a fifteenth of its period and a span of 20 to 26 periods. It now starts
+from 0.9 of its own cold frequency. On the same ring at ss the bench before
+these cuts (``build/ring-long-drift-ss``) gave the same drift_margin_pct and
+gain_drift_pct to four digits, and every frequency within 0.04 %.
+
+=========================================  =======  =======  =======
+drift bench, CPU seconds                   tt       ss       ff
+=========================================  =======  =======  =======
+ring before the holds, sign-off run        108      72       186
+new ring, bench before the cuts                     114
+new ring, bench after the cuts             137      102      152
+=========================================  =======  =======  =======
+
+All ran on a loaded machine, and the holds make every time point about 30 %
+dearer (``vco.rst``, Bench time). The bench is within 120 s at ss only.
 
 How the ring was changed
 ------------------------
@@ -96,9 +119,11 @@ ring.
 Gain over temperature
 ---------------------
 
-Every selectable band loses 27 to 31 % of its secant gain (0.50 to 1.20 V)
-from -40 to 125 C, against about 15 % that the bandwidth over temperature
-needs (project row ring_gain_drift). A scratch transient of band 3 at ss
+Every selectable band loses 22 to 28 % of its secant gain (0.50 to 1.20 V)
+from -40 to 125 C on the present ring (27 to 31 % before the new supply
+mirror), against about 15 % that the bandwidth over temperature needs (project
+row ring_gain_drift). The table and the attempts below are of the ring before
+the holds and the new mirror. A scratch transient of band 3 at ss
 (the drift bench's slice, 30 ns a point) shows where it goes:
 
 =====================================  ========  ========  ======
