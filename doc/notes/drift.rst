@@ -43,15 +43,15 @@ with other simulations.
 =======  ================  ================  ==============  ==========
 corner   drift_margin_pct  gain_drift_pct    selectable      CPU
 =======  ================  ================  ==============  ==========
-tt       6.34 (band 4)     -27.7             bands 2 to 9    137 s
-ss       10.60 (band 3)    -27.5             bands 1 to 6    102 s
-ff       4.15 (band 6)     -28.3             bands 4 to 14   152 s
+tt       6.34 (band 4)     -27.7             bands 2 to 9    113 s
+ss       10.60 (band 3)    -27.4             bands 1 to 6    106 s
+ff       4.15 (band 6)     -28.3             bands 4 to 14   170 s
 =======  ================  ================  ==============  ==========
 
 The row band_hold_drift is met at every corner. Before the holds and the new
 mirror the same bench gave 5.51, 5.10 and 2.76 % and -29.7, -27.2 and -31.0 %.
 The mirror keeps its current at the top of the window, so every band reaches
-further up, which is where a band chosen hot runs out when cold at ss. The
+further up, the end that a band chosen cold needs once it is hot and slower. The
 crossing corners are in ``doc/crossings.rst``. The first ring gave -10.0, -4.1
 and -13.6 % on the older form of this bench, which judged a fixed set of bands
 (0, 1, 4, 7, 10 and 14) whether a target could pick them or not.
@@ -64,20 +64,21 @@ measured rising edges, and the bench skips the direct Newton attempt at each
 operating point (``noopiter``), which fails there every time. Band 0 at 125 C
 used to take its first guess from band 15 at -40 C, which gave it a step of a
 tenth to a fifteenth of its period and a span of 20 to 26 periods. It now starts
-from 0.9 of its own cold frequency. On the same ring at ss the bench before
-these cuts (``build/ring-long-drift-ss``) gave the same drift_margin_pct and
-gain_drift_pct to four digits, and every frequency within 0.04 %.
+from 0.85 of its own cold frequency. On the same ring at ss the bench before
+these cuts gave the same drift_margin_pct (10.60 %), gain_drift_pct -27.46
+against -27.42 %, and every one of its 80 frequencies within 0.04 %.
 
 =========================================  =======  =======  =======
 drift bench, CPU seconds                   tt       ss       ff
 =========================================  =======  =======  =======
 ring before the holds, sign-off run        108      72       186
 new ring, bench before the cuts                     114
-new ring, bench after the cuts             137      102      152
+new ring, bench after the cuts             113      106      170
 =========================================  =======  =======  =======
 
 All ran on a loaded machine, and the holds make every time point about 30 %
-dearer (``vco.rst``, Bench time). The bench is within 120 s at ss only.
+dearer (``vco.rst``, Bench time). The bench is within 120 s at tt and ss, and
+not at ff, where two runs of the same ring took 152 and 170 s.
 
 How the ring was changed
 ------------------------
@@ -101,7 +102,7 @@ degeneration 2.5 k, fixed part 12 x      drift ff 2.9 %; vco tt ring power 6.3 m
                                          12.5 %
 smaller ring (16/32 um), 10 x mirror,    drift ss 2.6 %, ff -0.4 %; band 0 at ss, 125 C only
 unit 4.6 um, degeneration 2.8 k          1188 MHz at 0.85 V
-as above, degeneration 2.3 k, fixed 11 x drift ss 4.8 %, ff 2.3 %; band 0 at ss only 1203 MHz
+as above, 2.3 k, fixed part 11 x         drift ss 4.8 %, ff 2.3 %; band 0 at ss only 1203 MHz
 ring 13/26 um                            drift ff -2.8 %; band 0 at ss 1215 MHz, gain error 35 %
 ring mirror twice as wide (80 um)        band 0 at ss 1238 MHz, gain error 31 % (vco ss)
 mirror 11 x, unit 4.8 um (kept)          tt 5.5 %, ss 5.9 %, ff 2.6 %
