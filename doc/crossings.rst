@@ -66,7 +66,8 @@ fbdiv ratio_errors  0        0           0          0
 
 The ring holds its rows at both crossings it was run at. Its gain linearity is worst at ff_hot_low,
 where the low supply leaves the mirror least room (mirror_headroom_v 0.265 V) at the hot end.
-Bench ``drift`` sets -40 and 125 C itself, so its ss_cold run repeats the ss corner.
+Bench ``drift`` sets -40 and 125 C itself, so its ss_cold run repeats the ss corner. The vco bench
+took 141 and 143 CPU seconds and the drift bench 95 and 157, on a loaded machine.
 
 The divider divided 18 and 19 wrongly at ff_hot_low with
 the first 2/3 cell, because leakage lifted the nodes that the cell leaves floating low. Weak
