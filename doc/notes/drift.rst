@@ -84,9 +84,9 @@ How the ring was changed
 ------------------------
 
 We widened the tuning rather than compensating the current. A band now tunes
-by 52 to 61 % (tuning_min_pct at ss and ff) over 0.45 to 1.25 V, where the
+by 61 to 70 % (tuning_min_pct at ss and ff) over 0.45 to 1.25 V, where the
 first ring tuned by 26 to 29 %.
-At ff the selectable bands still slow down by 6 to 10 % from -40 to 125 C, and
+At ff the selectable bands still slow down by 7 to 11 % from -40 to 125 C, and
 the widened range covers that drift plus half a band step on each side. See
 ``vco.rst`` for the sizes.
 

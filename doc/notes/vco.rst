@@ -12,15 +12,12 @@ vctrl 0.85 V is the fixed part, because a degenerated NMOS conducts almost
 nothing at 0.45 V and alone would tune a band by a factor of three or more.
 
 Every ring node carries a binary bank of cap_mim_m3_1 units (4.8 um square)
-switched to vss by nfet_01v8 switches of 1.6 um per unit, and 5 fF of
-estimated wire load. Each switch's drain (the plate) has a weak hold that keeps
-it above vss while the switch is off. The ring's ivco comes from the bias block
-in the benches, so its temperature and corner behaviour is that of the IP.
-
-The vcobuf couples each ring output through 32 fF into a small self-biased
-inverter (100 k of res_high_po from output to input), so the trip point follows
-the ring swing instead of a fixed threshold. Two more inverters bring the
-signal to full swing, with weak cross-coupling at the middle stage.
+switched to vss by nfet_01v8 switches of 1.6 um per unit, each switch's drain
+(the plate) with a weak hold, and 5 fF of estimated wire load. The benches take
+ivco from the bias block, so its temperature and corner behaviour is the IP's.
+The vcobuf couples each ring output through 32 fF into a self-biased inverter
+(100 k from output to input), so its trip point follows the ring swing, and two
+more inverters, weakly cross-coupled in the middle, bring it to full swing.
 
 Results
 -------
@@ -49,23 +46,20 @@ cpu_s                          143      125      153
 =============================  =======  =======  =======
 
 The rows osc_low, osc_high, band_overlap and steps_reachable are met at every
-corner. The extraction margins are kept. At ss, band 0 at 0.85 V runs at 1481
-MHz at -40 C and 1297 MHz at 125 C, so the worse end is 3.8 % above 1250 MHz.
-At ff, band 15 runs at 475 MHz at -40 C and 443 MHz at 125 C, 5 % under
-500 MHz at the worse end. The new mirror adds about 8 % of current at the top
+corner, and so are the extraction margins: at ss band 0 at 0.85 V runs at 1481
+MHz at -40 C and 1297 MHz at 125 C (3.8 % above 1250 MHz), and at ff band 15
+at 475 and 443 MHz (5 % under 500 MHz). The new mirror adds about 8 % of current at the top
 of the window, so tuning and overlap grew (tuning_min_pct was 60.4, 52.4 and
 62.1).
 
 Off-plate hold
 --------------
 
-An off switch leaves its plate with no DC path. Its level is set by history:
-at power-up the plate starts at vss, and after a band change it keeps whatever
-charge the switch left, while the MIM couples the full ring swing (about 1.1 to
-1.45 V peak to peak) onto it. A plate turned off while its node was high swings
-0.7 V below vss, where the switch's drain junction and its channel (gate at
-0 V, plate acting as source) conduct, and it only creeps back through that
-conduction.
+An off switch leaves its plate with no DC path, so its level is set by
+history, while the MIM couples the full ring swing (1.1 to 1.45 V peak to peak)
+onto it. A plate turned off while its node was high swings 0.7 V below vss,
+where the switch's drain junction and its channel (gate at 0 V, plate acting
+as source) conduct, and it only creeps back through that conduction.
 
 Each plate now has a hold (MH\ *node bit*, nfet_01v8 0.42/1) from vdd with its
 gate on vhold. It conducts only when the plate falls to about 0.3 V, so it sets
@@ -79,8 +73,9 @@ plate by 0.6 %. An on switch sinks 26 to 62 nA from its hold at ss.
 
 Scratch transients of the bench's slice at ss (125 C, 1.71 V), band 0 (every
 plate off), vctrl 1.25 V, 200 ns from the bench's start, give the plates' lowest
-voltage over the last periods. The plate on ck starts at its settled level,
-and the plate of the MSB on b1 starts 0.7 V below vss, as after a band change:
+voltage over the last periods. The plate on ck starts where the operating
+point puts it, and the MSB plate on b1 starts 0.7 V below vss, as after a band
+change:
 
 =======================================  ==========  ==========
 plate                                    before      after
@@ -124,16 +119,17 @@ Gain linearity
 
 gain_linearity_pct is the largest gap, over all 16 bands, between the gain of
 one of the four segments from 0.50 to 1.20 V and the secant over that span,
-which the trim measures. The mirror removed a third of it at ss (27.3 to
-19.1 %). The rest is the ring itself. At ss the frequency per unit of current falls by a
-third across the window (band 0 goes from 359 to 246 MHz per mA between the
-0.50 to 0.65 V and the 1.05 to 1.20 V segments), because vring, and with it
-the swing, rises from 1.09 to 1.42 V. Meeting 10 % needs a V-to-I whose gain
-rises by about a third across the window. A smaller MV in strong inversion
-gives that, but it also lowers the current at vmid, so band 0 misses 1250
-MHz at ss, and with a fifth of the gate area its flicker is about five times
-larger. The cell keeps MV, and
-ring_gain_linearity stays on the pending list with 19.1 % at ss.
+which the trim measures. The mirror removed a third of it at ss (27.3 to 19.1
+%). The rest is the ring itself. At ss the frequency per unit of current falls
+by a third across the window (band 0 goes from 359 to 246 MHz per mA between
+the 0.50 to 0.65 V and the 1.05 to 1.20 V segments), because vring, and with
+it the swing, rises from 1.09 to 1.42 V. Meeting 10 % needs a V-to-I whose
+gain rises by about a third across the window. A smaller MV in strong
+inversion gives that, but it also lowers the current at vmid, so band 0 misses
+1250 MHz at ss, and with a fifth of the gate area its flicker is about five
+times larger. Adding current only at the top does not help either, because
+vring then climbs into the mirror's headroom (attempts below). The cell keeps
+MV, and ring_gain_linearity stays on the pending list with 19.1 % at ss.
 
 Attempts
 --------
@@ -152,6 +148,9 @@ MV 20/1, degeneration 1.85 k          8.5 % band 0,           band 0 at vmid 119
                                       10.8 % band 15
 MV 20/1, degeneration 1.5 k           9.4 % band 0,           band 0 at vmid 1223 MHz,
                                       10.4 % band 15          Kvco up by a quarter
+second V-to-I, nfet_01v8 4/1          42.5 % band 0,          the current at the top
+beside MV                             28.9 % band 15          drives vring into the
+                                                              mirror's headroom
 holds on ivco, no hold bias           not measured            plate 0.42 to 1.96 V
 one hold per capacitor unit           not measured            band 0 slower by 2.9 %
 ====================================  ======================  ==========================
@@ -166,12 +165,10 @@ diode through RF (res_high_po_0p35, 300 um, about 320 k at tt) and held by CF
 because MBM's own noise is not filtered. The V-to-I feeds the PMOS mirror
 directly, so the filter adds no pole to the tuning path.
 
-RF and CF alone would take 26 us at ss to bring the fixed part within 1 %, so
-a timer shorts RF at power-up. MSC, MSP and MST copy about ivco / 16 into CT
-(1.8 pF), and while CT is below the trip of the MEP/MEN inverter, ``en`` holds
-MBY on (about 1 k). MBY then stays off while the supply stays up, so a restart
-never disturbs the filter. From a scratch deck of the bias block and the
-ring's bias branch with vdd ramped from 0 V:
+RF and CF alone would take 26 us at ss to settle within 1 %, so MBY shorts RF
+until CT (1.8 pF, charged by about ivco / 16 through MSC, MSP and MST) reaches
+the MEP/MEN trip, and stays off after that, so a restart never disturbs the
+filter. A scratch deck of the bias branch with vdd ramped from 0 V gave:
 
 ==========================  =========  =========  =========  =========
 event, time from vdd at 0   ss, 1 us   ss, 10 us  ff, 1 us   ff, 10 us
@@ -183,10 +180,9 @@ fixed part within 0.2 %     5.4 us     12.5 us    3.7 us     11.0 us
 MBY opens (en at vdd / 2)   8.3 us     15.4 us    5.1 us     12.4 us
 ==========================  =========  =========  =========  =========
 
-The bias block's own start-up (3 to 4 us from a fast ramp) is the longer wait,
-and it is longer than the sequencer's 1 us start-up step (pending row
-power_up_wait). A band step leaves the filter alone: from band 7 to band 8 at
-ss the period settled within 0.1 % in 6 ns. These runs are of the ring before
+The bias block's own start-up (3 to 4 us) is the longer wait, longer than the
+sequencer's 1 us start-up step (pending row power_up_wait). A band step from 7
+to 8 at ss settled within 0.1 % in 6 ns. These runs are of the ring before
 the new mirror, whose larger gate settles with a time constant of about 8 ns.
 
 Failures and their fixes
@@ -211,13 +207,13 @@ Failures and their fixes
 Bench time
 ----------
 
-Each point runs 2.5 ns of start-up and then the three periods that hold the two
-rising edges it measures (three and a half before), with a step of a fiftieth
-of a period of a ring 1.15 times faster than the previous point. The very
-first point, which has no neighbour to guess from, gets a span for a ring down
-to 830 MHz. The bench no longer tries the direct Newton step at each operating
-point (``noopiter``), which fails there every time. These cuts leave every
-printed figure unchanged to the last digit at ss. The holds raise the slice from 97 to 123 transistors, and a
+Each point runs 2.5 ns of start-up and then the three periods that hold its
+two measured rising edges (three and a half before), with a step of a fiftieth
+of a period of a ring 1.15 times faster than the previous point. The first
+point, with no neighbour to guess from, gets a span for a ring down to 830 MHz.
+The bench skips the direct Newton step at each operating point
+(``noopiter``), which fails there every time. Every printed figure at ss is
+unchanged to the last digit. The holds raise the slice from 97 to 123 transistors, and a
 scratch run of band 7 at tt took about 30 % longer with them for the same
 number of time points and iterations.
 
