@@ -18,19 +18,21 @@ is synthesisable SystemVerilog, one a file:
    * - ``fb_gray_counter``, ``fb_sampler``
      - fb edges per reference cycle
    * - ``lock_detector``
-     - accumulated count error, lock and loss
+     - accumulated count error and phase error, lock and loss
    * - ``trim_calc``
      - pump code from the two trim counts
    * - ``output_control``
      - output gates, pre-dividers, mux and edge load
-   * - ``code_table``, ``phase_stepper``, ``weight_loader``, ``sync_bit``
+   * - ``code_table``, ``phase_stepper``, ``weight_loader``
      - interpolator code table and the weight crossing
+   * - ``sync_bit``
+     - two-flop synchroniser of the acknowledge and of the phase-error samples
 
 Sequence
 --------
 
 A sequence starts when ``enable`` rises, when ``restart`` is written with 1, when N is written
-while enabled, and after a loss of lock with ``relock_en`` set. From that cycle both outputs are
+while enabled, and with ``relock_en`` set after a loss of lock or a lock time-out. From that cycle both outputs are
 gated and ``pfd_rst`` holds the detector clear until the loop closes. The state can be read in
 ``result[7:4]`` with ``page`` at 0.
 
@@ -48,7 +50,7 @@ gated and ``pfd_rst`` holds the detector clear until the loop closes. The state 
    * - 1
      - start-up
      - ``cal`` high, vctrl forced to vmid, divider at 8, band 8 (or the override)
-     - 48
+     - 48, and until 300 after reset
    * - 2
      - search
      - four binary steps from band 8, each 8 to settle and 32 to count
@@ -72,8 +74,8 @@ gated and ``pfd_rst`` holds the detector clear until the loop closes. The state 
      - 51
    * - 7
      - locking
-     - pull-in, then 128 cycles of zero accumulated count error
-     - about 140
+     - pull-in, then 128 cycles of zero count error with the phase error low, time-out after 1024
+     - about 170
    * - 8
      - locked
      - outputs open, loss watched
@@ -82,11 +84,23 @@ gated and ``pfd_rst`` holds the detector clear until the loop closes. The state 
      - unreachable
      - no band reaches the target, stopped with the outputs gated
      -
+   * - 10
+     - lost
+     - lock lost without ``relock_en``, outputs open, waits for a restart
+     -
 
 During the search and the trim the loop is open and the divider runs at 8, so fb runs at up to
 about 210 MHz and a 32-cycle window near the target reads about 4N counts. A window with more than 4N counts means the
 ring is too fast, so that band bit stays set (more capacitance). The search never tries band 0,
 which is why it is counted on its own when the search ends at band 1 with too few counts.
+
+A window with no fb edge at all also reads as too fast. The 2/3 chain stops when the ring is too
+fast for it, and if an empty window read as too slow the search would move to a faster band still
+and end on band 0 or at ``unreachable``. In the recount an empty band is never the nearer one, so
+the other band is kept, and a band 0 whose own window is empty is not taken as short. For example,
+with a divider that stops above 1.1 GHz at tt and N = 20, band 2 reads empty, the search keeps its
+capacitance and goes on to band 3, and the loop locks on band 3 (logic bench case
+``stopped_divider_tt``).
 
 The recount removes the search's 2.5 % quantisation at N = 10. The last band b and b + 1 are
 counted over 80 cycles (target 10N) and the nearer is kept, so a target sits at most half a band
@@ -103,10 +117,22 @@ locked rate when the detector wakes. ``cal`` and the force then drop together, `
 one cycle later and the pump code follows one cycle after that. The detector so starts from a
 clear state with fb already near the reference, and the trimmed code only acts in the closed loop.
 
-With the stand-in tt ring of ``tests/cases/model_tt.params`` the model locks 18.2 to 18.4 us after
-N is written for every N from 10 to 20 (``sh model/run.sh DIR +params=tests/cases/model_tt.params
-+mode=coldstart +n=N``, model, not the transistor ring). That is shorter than the plan's 21.1 us,
-because the pull-in from vmid with the band chosen within half a step takes few cycles.
+Power-up wait
+-------------
+
+The first start-up after reset holds until 300 reference cycles (6.0 us) have passed since
+``rst_n`` rose, and every later restart keeps its 48 cycles. The band search must not count a ring
+whose bias is still moving. From a 1 us supply ramp the bias block's ``ivco`` takes 3.0 to 3.9 us
+from vdd at 0 V (ff and ss), and the ring's filtered bias is within 0.2 % of its value 5.4 us after
+vdd left 0 V at ss and 3.7 us at ff (``doc/notes/vco.rst``, scratch runs on the schematic). So even
+a reset released as the ramp begins leaves 0.6 us in hand at ss. The wait counts from the reset,
+not from ``enable``, so a part enabled late does not wait again. A supply that ramps more slowly
+than 1 us needs ``rst_n`` held until the supply is up.
+
+The logic bench's cold starts lock 23.4 to 25.7 us after the reset with the stand-in rings of
+``tests/cases`` (``signoff sim signoff/clockgen.toml logic``, 2026-12-21, model), of which 23.7 to
+24.3 us at tt. The longest, 25.7 us at ss with N = 19, has the bench's narrowest phase window
+(0.6 ns sampling against a 284 ps detector reset), which is harder than any corner's own pairing.
 
 Gain trim
 ---------
@@ -133,21 +159,59 @@ start phase can read one count more or less at each end, as in the logic bench's
 
 The trim fails when d is below 16 counts, negative, or the code leaves 0 to 50. It then keeps the
 reset code 27 and sets ``trim_fail``, and the sequence goes on to close the loop at code 27. Code
-50 (3.17 x 33 units, 76.5 uA) is the top of the trim's own range. A trim override above it is a bad
-write. With the 6.4 k filter at N = 10, ``model/pll.py`` gives 4.0 MHz bandwidth and 46 degrees at
-code 50 for a Kvco / N of 32.5 MHz/V, and 4.7 MHz and 41 degrees for 40 MHz/V, the largest local
-gain of the tt ring at lock (a calculation, not a bench run). Both are under the 5 MHz that every
-code must keep.
+50 (3.17 x 33 units, 76.5 uA) is the top of the trim's own range, which the trim only reaches for
+bands of low gain.
+
+A trim override is not matched to the band, so it is capped lower, at ``TRIM_OVR_MAX`` in
+``rtl/clockgen_logic.sv`` (31 for now). The cap is the highest code that keeps 5 MHz and 45 degrees
+at the largest untrimmed loop gain of any corner, which the model bench measures. At the plan's
+allowance of 4.6 MHz at the reset code that is about code 31. Code 50 on such a band would give
+about 8 MHz and 17 degrees. A trim override above the cap is a bad write (cases
+``override_trim_above_cap`` and ``override_trim_top_of_range``). The model bench reads the cap from
+its ``localparam`` line, so the line keeps its form.
 
 Lock and loss of lock
 ---------------------
 
 ``fb_sampler`` gives the number of fb edges in each reference cycle, and the lock detector adds
-the signed error (count minus one) of every cycle. Before lock, the error must stay exactly zero
-for 128 cycles, which no ring more than 0.8 % off passes. Once locked, the accumulator is never
-cleared. A loss is an accumulated error of two counts either way. It clears ``lock``, sets the
-sticky ``lost`` and, with ``relock_en``, restarts the sequence. Without ``relock_en`` the detector
-starts looking for lock again and the outputs stay open.
+the signed error (count minus one) of every cycle. A count alone can't qualify lock, though. Any
+ring within 0.78 % passes 128 slip-free cycles, so a ring held 0.5 % off (a band that tops out
+short of its target, or vctrl at a rail) would be declared locked, lost about 300 cycles later and
+declared again. Lock therefore also needs the phase error to stay low.
+
+The phase error comes from ``pesample`` in ``pll_core``. One flop samples the detector's up a delay
+d after each reference edge (``pe_up``), and another samples dn the same delay after each fb edge
+(``pe_dn``). Each holds its last sample as a level. Each sample is taken after its own leading edge.
+With fb leading, dn rises at the fb edge and clears only at the reference edge, so a sample taken
+after the reference edge alone never sees a fast ring until just before it slips. Both levels pass
+through two reference flops, because ``pe_dn`` changes at fb's timing, and a cycle has a phase
+error when either is set.
+
+In lock both up and dn pulse for the detector's reset delay (159 to 282 ps). A sample reads high
+once the phase error plus that pulse passes d, so the good window is a little narrower than 2d.
+The cell's d is 0.6 to 1.3 ns over corners, which is above the in-lock pulse and below 1.28 ns. A
+ring held 0.1 % off walks 20 ps a cycle, so it crosses a window narrower than 2.56 ns in fewer than
+128 cycles and is never qualified. At d = 1.3 ns and a 159 ps reset the window is 2.28 ns, which a
+0.1 % ring crosses in 114 cycles.
+
+Lock
+    128 cycles in a row that each read exactly one fb edge with the phase error low.
+
+Loss
+    an accumulated error of two counts either way, or the phase error high on four cycles running.
+    The accumulator is never cleared while locked. A loss clears ``lock`` and sets the sticky
+    ``lost``. With ``relock_en`` the sequence starts again. Without it the state goes to lost, the
+    outputs stay open and lock is not declared again until a restart.
+
+Time-out
+    no lock 1024 reference cycles after close sets the sticky ``lock_timeout``. With ``relock_en``
+    the sequence starts again, and the time-out is counted again after the next close. Without it
+    the detector keeps looking for lock.
+
+So a steady error changes the lock flag at most once. Held 0.5 % fast with the loop frozen at tt,
+the phase leaves a 0.78 ns window after about 8 cycles and the loss comes 16 cycles after the pull
+(case ``pull_0p5_open_loss_time``), where the count rule alone took 341. With the loop closed the
+same pull is tracked and lock holds (``pull_0p5_closed_held``).
 
 A single 32-cycle window can't see a ring 2 % off (it reads 31 or 32), and two exact windows can
 pass a ring 1 % off, so a per-window test is never used.
@@ -201,7 +265,7 @@ step's twelve bits across as one word. A rewritten entry of the current code is 
 Clock crossings
 ---------------
 
-Three clocks meet in the logic.
+Three clocks meet in the logic, and the phase-error samples arrive at fb's timing.
 
 fb to the reference.
     fb clocks only the 4-bit Gray counter. The reference samples it on its falling edge. In lock fb
@@ -225,6 +289,12 @@ Reference to the shifted clock.
     weight flops take ``rst_n`` directly, since request and acknowledge stay equal until that
     release and the weights don't move across it.
 
+Phase-error samples to the reference.
+    ``pe_up`` changes about 1 ns after a reference edge and ``pe_dn`` about 1 ns after an fb edge,
+    which during a slip can fall anywhere in the reference period. Each passes through its own two
+    flops (``sync_bit``). A sample caught mid-change only moves one cycle's phase error by a cycle,
+    which the 128-cycle rule and the four-cycle loss absorb.
+
 Reference to the output clocks.
     ``en_i`` and ``en_p`` leave the reference domain as levels. Each outbuf latches its own enable
     while its clock is low, which is the gate in the output's own domain.
@@ -233,9 +303,13 @@ The static controls (``band``, ``code``, ``n``, the forces, ``cal``, ``pfd_rst``
 ``load`` and the pre-divider enables) change only while the detector is held or the outputs are
 gated, so they need no synchroniser.
 
-Note that ``load_clk`` has no source in the analog ``clockgen`` subcircuit yet. The model makes it
-from the interpolator's output. The phase generator must give a clock a quarter period after the
-shifted clock's rising edge before the logic can be joined to the transistors.
+Note that ``load_clk``, ``pe_up`` and ``pe_dn`` have no source in the analog ``clockgen``
+subcircuit yet, and the port table below has none of them. The model makes ``load_clk`` from the
+interpolator's output. The phase generator must give a clock a quarter period after the shifted
+clock's rising edge before the logic can be joined to the transistors. The model's phase samples
+come from a behavioural sampler (``model/phase_sampler.sv``) whose d is a model parameter
+(``model_params::sample_delay``, 1.0 ns unless a bench sets it, ``+sample_delay_ns`` for
+``model/run.sh``).
 
 Rules
 -----
@@ -253,12 +327,33 @@ Band choice and reach check.
     ``unreachable_*``.
 
 Lock and loss of lock.
-    Lock needs zero accumulated error over 128 cycles, and the accumulator is never cleared while
-    locked. Cases ``pull_0p5_*`` and ``pull_2_*`` pull the ring after lock. With vctrl held, a
-    0.5 % pull was seen as a loss after 342 cycles and a 2 % pull after 80 (the bench accepts 200
-    to 500 and 40 to 150), and the 2 % case relocks with ``relock_en`` and keeps ``lost``. With the
-    loop closed a 0.5 % pull is tracked and lock holds. Case ``fb_aligned_*`` holds fb within 100 ps of the
-    reference for 2000 cycles and checks that every cycle reads exactly one edge.
+    Lock needs 128 cycles of exactly one fb edge with the phase error low, and the accumulator is
+    never cleared while locked. Cases ``pull_0p5_*`` and ``pull_2_*`` pull the ring after lock.
+    With vctrl held, the phase check sees a 0.5 % pull as a loss after 16 cycles and a 2 % pull
+    after 10 (the bench accepts 6 to 20 and 3 to 12, from the window and the five cycles of
+    synchroniser and loss run), and the 2 % case relocks with ``relock_en`` and keeps ``lost``.
+    With the loop closed a 0.5 % pull is tracked and lock holds. Case ``fb_aligned_*`` holds fb
+    within 100 ps of the reference for 2000 cycles and checks that every cycle reads exactly one
+    edge.
+
+Held rings.
+    Cases ``held_*`` hold the ring 0.1, 0.2, 0.3, 0.5, 0.7 and 1.0 % fast and slow of 800 MHz
+    (N = 16, band and trim overrides), after lock and 16 cycles into locking, with relock off and
+    on. They run at the widest window the cell can give (d = 1.3 ns, 159 ps reset). After lock the
+    loss must come within the window's width over the walk plus 10 cycles, lock must change exactly
+    once, and with relock the restarted loop must time out. While locking lock must never be
+    declared. The start phase matters most for the two smallest errors, so those start from fb 1.2
+    and 0.4 ns late and early. Every other case starts 1.2 ns on the side from which the phase
+    walks into the window, where it stays in the window longest. Cases ``short_band_*`` cap band 6
+    0.5 % under 800 MHz and check that lock never comes and that ``lock_timeout`` sets 1023 to
+    1027 cycles after close.
+
+Stopped divider.
+    Cases ``stopped_divider_tt`` (N = 20, divider stops above 1.1 GHz, so band 2 reads empty) and
+    ``stopped_divider_ss`` (N = 19, stops above 0.98 GHz, so band 0 reads empty in its own count
+    and in the recount) check that no band faster than an empty one is tried afterwards and that
+    the loop locks on band 3 and band 1. Both of these bands fail their trim, because the divider
+    also stops at vhi, so they lock at code 27.
 
 Phase code steps.
     Stepping one code a reference cycle doesn't by itself stop a runt pulse. With N = 10 and divide
@@ -313,12 +408,12 @@ is set.
    * - 5
      - trim_ovr
      - [5:0] pump code (the entry's wi with ctrl.table set)
-     - 0 to 50 (0 to 63)
+     - 0 to ``TRIM_OVR_MAX`` (0 to 63)
      - 27
    * - 6
      - status
-     - 0 lock, 1 lost, 2 unreachable, 3 trim_fail, 4 bad_write
-     - bits 7 to 5 clear
+     - 0 lock, 1 lost, 2 unreachable, 3 trim_fail, 4 bad_write, 5 lock_timeout
+     - bits 7 and 6 clear
      - 0
    * - 7
      - result
@@ -327,8 +422,8 @@ is set.
      - only with ctrl.table set, 0 to 63
      -
 
-``lost`` and ``bad_write`` are sticky and clear when written with 1. The other status bits ignore
-writes.
+``lost``, ``bad_write`` and ``lock_timeout`` are sticky and clear when written with 1. The other
+status bits ignore writes.
 
 The code table is reached through the same eight addresses. With ``ctrl.table`` set, address 4
 selects the entry, and addresses 5 and 7 read and write that entry's ``wi`` and ``wq``. A new
@@ -364,6 +459,11 @@ Ports
      - in
      - 1
      - feedback divider output
+   * - pe_up, pe_dn
+     - in
+     - 1 each
+     - phase-error samples from ``pesample``, up after the reference edge and dn after the fb edge,
+       held as levels
    * - load_clk
      - in
      - 1

@@ -1,6 +1,7 @@
-// The analog clockgen in real numbers: detector, pump, filter with its force
-// switches, ring, feedback divider, output divide, interpolator and the two
-// gated output buffers. The inputs after pfd_rst are testbench controls.
+// The analog clockgen in real numbers: detector with its phase-error sampler,
+// pump, filter with its force switches, ring, feedback divider, output divide,
+// interpolator and the two gated output buffers. The inputs after
+// ring_frequency are testbench controls.
 
 `timescale 1ns/1fs
 
@@ -25,6 +26,8 @@ module clockgen_model (
     output logic       clk_i,
     output logic       clk_p,
     output logic       fb,
+    output logic       pe_up,
+    output logic       pe_dn,
     output logic       load_clk,
     output real        vctrl,
     output real        ring_frequency,
@@ -34,7 +37,10 @@ module clockgen_model (
     input  logic       loop_hold,
     input  real        ring_blend,
     input  real        ring_scale,
-    input  real        ring_pull
+    input  real        ring_pull,
+    input  real        ring_hold_hz,
+    input  real        ring_top_hz,
+    input  real        divider_limit_hz
 );
 
     logic up;
@@ -57,6 +63,15 @@ module clockgen_model (
         .rst     (pfd_rst),
         .up      (up),
         .dn      (dn)
+    );
+
+    phase_sampler pesample (
+        .ref_clk (ref_clk),
+        .fb      (fb),
+        .up      (up),
+        .dn      (dn),
+        .pe_up   (pe_up),
+        .pe_dn   (pe_dn)
     );
 
     pump cp (
@@ -97,14 +112,18 @@ module clockgen_model (
         .blend     (ring_blend),
         .scale     (ring_scale),
         .pull      (ring_pull),
+        .hold_hz   (ring_hold_hz),
+        .top_hz    (ring_top_hz),
         .ck        (ck),
         .frequency (ring_frequency)
     );
 
     feedback_divider fbdiv (
-        .ck (ck),
-        .n  (n),
-        .fb (fb)
+        .ck        (ck),
+        .n         (n),
+        .frequency (ring_frequency),
+        .limit_hz  (divider_limit_hz),
+        .fb        (fb)
     );
 
     output_divider outdiv (

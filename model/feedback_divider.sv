@@ -1,12 +1,16 @@
 // Feedback divider, N = 16 + n[3:0] with n4 high, 8 + n[2:0] with n4 low.
 // The ratio is taken at the end of each cycle, and fb rises the measured
 // divider delay after the ring edge that ends the cycle, for two ring cycles.
+// Above limit_hz (a testbench case, off at 0) the divider stops and fb stays
+// low, as a 2/3 chain does on a ring too fast for it.
 
 `timescale 1ns/1fs
 
 module feedback_divider (
     input  logic       ck,
     input  logic [4:0] n,
+    input  real        frequency,
+    input  real        limit_hz,
     output logic       fb
 );
 
@@ -20,7 +24,7 @@ module feedback_divider (
     always @(posedge ck) begin
         period    = $realtime - last_edge;
         last_edge = $realtime;
-        count++;
+        if (limit_hz <= 0.0 || frequency <= limit_hz) count++;
         if (count >= ratio) begin
             count = 0;
             ratio = n[4] ? 16 + int'(n[3:0]) : 8 + int'(n[2:0]);

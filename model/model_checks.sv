@@ -1,6 +1,6 @@
-// Assertions on the model around the logic. Each failure is printed once
-// with its time (the first ten of each kind) and counted. Nothing is judged
-// while the logic is held in reset, which cuts the outputs asynchronously.
+// Assertions on the model around the logic. Each failure is printed with its
+// time (the first ten of each kind) and counted. Nothing is judged while the
+// logic is held in reset, which cuts the outputs asynchronously.
 
 `timescale 1ns/1fs
 
@@ -23,19 +23,48 @@ module model_checks #(
     int  early_edges = 0;
     int  short_pulses = 0;
     int  code_failures = 0;
+    int  silent_locks = 0;
     logic armed = 1'b0;
     real shortest_fraction = 1.0;
 
-    assign failures = vctrl_failures + early_edges + short_pulses + code_failures;
+    assign failures = vctrl_failures + early_edges + short_pulses + code_failures + silent_locks;
 
     function automatic real output_period();
         real divide = sel[1] ? (sel[0] ? 8.0 : 4.0) : 2.0;
         return divide / ring_frequency * 1.0e9;
     endfunction
 
-    // restart until lock
+    // restart until lock, again at every restart and relock
     always @(posedge cal or negedge rst_n) armed = 1'b0;
     always @(posedge lock) armed = 1'b1;
+
+    // both outputs within 2 us of every lock
+    int resets = 0;
+    int rises_i = 0;
+    int rises_p = 0;
+
+    always @(negedge rst_n) resets++;
+    always @(posedge clk_i) rises_i++;
+    always @(posedge clk_p) rises_p++;
+
+    task automatic watch_outputs();
+        int  resets_then = resets;
+        int  rises_i_then = rises_i;
+        int  rises_p_then = rises_p;
+        real locked_at = $realtime;
+        #2000.0;
+        if (resets == resets_then && (rises_i == rises_i_then || rises_p == rises_p_then)) begin
+            if (silent_locks < 10)
+                $display("ASSERTION silent_lock at %0.3f us: lock with %0d clk_i and %0d clk_p edges in 2 us",
+                         locked_at / 1000.0, rises_i - rises_i_then, rises_p - rises_p_then);
+            silent_locks++;
+        end
+    endtask
+
+    always @(posedge lock)
+        fork
+            watch_outputs();
+        join_none
 
     // vctrl in the tuning window while locked, sampled every 10 ns
     initial forever begin

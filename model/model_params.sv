@@ -28,6 +28,10 @@ package model_params;
     real   force_tau;
     int    version = 0;
 
+    // delay of the pesample cell's flops after their clock edges, 0.6 to 1.3 ns over corners;
+    // it is not in the parameter file, and benches set it themselves
+    real   sample_delay = 1.0e-9;
+
     function automatic int words(string line);
         int  count = 0;
         bit  in_word = 0;

@@ -24,7 +24,7 @@ module model_top;
     logic [1:0] sel, load;
     logic       en_pre1, en_pre2, en_i, en_p;
     logic [5:0] wi, wq;
-    logic       fb, load_clk, clk_i, clk_p;
+    logic       fb, pe_up, pe_dn, load_clk, clk_i, clk_p;
     real        vctrl, ring_frequency;
 
     // direct drive for the step mode
@@ -55,6 +55,8 @@ module model_top;
         .reg_wdata (reg_wdata),
         .reg_rdata (reg_rdata),
         .fb        (fb),
+        .pe_up     (pe_up),
+        .pe_dn     (pe_dn),
         .load_clk  (load_clk),
         .cal       (cal),
         .force_lo  (force_lo),
@@ -96,6 +98,8 @@ module model_top;
         .clk_i          (clk_i),
         .clk_p          (clk_p),
         .fb             (fb),
+        .pe_up          (pe_up),
+        .pe_dn          (pe_dn),
         .load_clk       (load_clk),
         .vctrl          (vctrl),
         .ring_frequency (ring_frequency),
@@ -104,7 +108,10 @@ module model_top;
         .loop_hold      (1'b0),
         .ring_blend     (ring_blend),
         .ring_scale     (ring_scale),
-        .ring_pull      (0.0)
+        .ring_pull      (0.0),
+        .ring_hold_hz   (0.0),
+        .ring_top_hz    (0.0),
+        .divider_limit_hz (0.0)
     );
 
     model_checks checks (
@@ -182,6 +189,7 @@ module model_top;
     real   vctrl_arg = 0.85;
     real   step_ps = 0.0;
     real   ramp_us = 10.0;
+    real   sample_delay_ns = 1.0;
     string problem;
 
     // cold start trace for benches/plot_reset.py, one line a reference cycle (+trace=1)
@@ -208,6 +216,10 @@ module model_top;
         end
         if (mode == "ramp" && !$value$plusargs("ramp_us=%f", ramp_us)) fail("no +ramp_us=T");
         void'($value$plusargs("ring_scale=%f", ring_scale));
+        if ($value$plusargs("sample_delay_ns=%f", sample_delay_ns)
+            && (sample_delay_ns < 0.1 || sample_delay_ns > 5.0))
+            fail($sformatf("+sample_delay_ns=%0.3f outside 0.1 to 5", sample_delay_ns));
+        model_params::sample_delay = sample_delay_ns * 1.0e-9;
         if (target_n < 10 || target_n > 20) fail($sformatf("+n=%0d outside 10 to 20", target_n));
         if (band_arg < 0 || band_arg > 15) fail($sformatf("+band=%0d outside 0 to 15", band_arg));
         if (code_arg < 0 || code_arg > 63) fail($sformatf("+code=%0d outside 0 to 63", code_arg));

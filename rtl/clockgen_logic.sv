@@ -2,8 +2,8 @@
 // reference. It joins the register block, the start-up sequencer with its fb
 // counter, the output gates and divide control, and the interpolator's code
 // table with the phase stepper. Three clocks meet here: the reference, fb
-// (the Gray counter alone) and the shifted clock a quarter period late (the
-// weight register alone).
+// (the Gray counter and the dn phase sample) and the shifted clock a quarter
+// period late (the weight register alone).
 
 module clockgen_logic (
     input  logic       ref_clk,
@@ -15,6 +15,8 @@ module clockgen_logic (
     output logic [7:0] reg_rdata,
 
     input  logic       fb,
+    input  logic       pe_up,
+    input  logic       pe_dn,
     input  logic       load_clk,
 
     output logic       cal,
@@ -64,6 +66,7 @@ module clockgen_logic (
 
     logic [3:0] state;
     logic       lost_event;
+    logic       timeout_event;
     logic       unreachable;
     logic       trim_fail;
 
@@ -76,6 +79,7 @@ module clockgen_logic (
         .reg_rdata      (reg_rdata),
         .locked         (lock),
         .lost_event     (lost_event),
+        .timeout_event  (timeout_event),
         .unreachable    (unreachable),
         .trim_fail      (trim_fail),
         .state          (state),
@@ -118,6 +122,24 @@ module clockgen_logic (
         .delta (delta)
     );
 
+    // phase error samples, pe_dn at fb's timing
+    logic pe_up_sync;
+    logic pe_dn_sync;
+
+    sync_bit pe_up_synchroniser (
+        .clk   (ref_clk),
+        .rst_n (rst_n),
+        .d     (pe_up),
+        .q     (pe_up_sync)
+    );
+
+    sync_bit pe_dn_synchroniser (
+        .clk   (ref_clk),
+        .rst_n (rst_n),
+        .d     (pe_dn),
+        .q     (pe_dn_sync)
+    );
+
     // sequence
     logic [4:0]  ratio;
     logic        gate_open;
@@ -134,6 +156,7 @@ module clockgen_logic (
         .trim_ovr    (trim_ovr),
         .relock_en   (relock_en),
         .delta       (delta),
+        .phase_error (pe_up_sync || pe_dn_sync),
         .state       (state),
         .band        (band),
         .code        (code),
@@ -146,6 +169,7 @@ module clockgen_logic (
         .gate_open   (gate_open),
         .locked      (lock),
         .lost        (lost_event),
+        .timed_out   (timeout_event),
         .unreachable (unreachable),
         .trim_fail   (trim_fail)
     );

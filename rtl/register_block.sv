@@ -16,6 +16,7 @@ module register_block #(
 
     input  logic       locked,
     input  logic       lost_event,
+    input  logic       timeout_event,
     input  logic       unreachable,
     input  logic       trim_fail,
     input  logic [3:0] state,
@@ -55,6 +56,7 @@ module register_block #(
     logic table_mode;
     logic lost;
     logic bad_write;
+    logic lock_timeout;
 
     // legality of the write on the bus
     logic legal;
@@ -67,7 +69,7 @@ module register_block #(
             ADDR_PHASE:    legal = reg_wdata <= 8'd31;
             ADDR_BAND_OVR: legal = table_mode ? reg_wdata <= 8'd31 : reg_wdata <= 8'd15;
             ADDR_TRIM_OVR: legal = table_mode ? reg_wdata <= 8'd63 : reg_wdata <= 8'(TRIM_OVR_MAX);
-            ADDR_STATUS:   legal = reg_wdata[7:5] == 3'b000;
+            ADDR_STATUS:   legal = reg_wdata[7:6] == 2'b00;
             ADDR_RESULT:   legal = table_mode && reg_wdata <= 8'd63;
             default:       legal = 1'b0;
         endcase
@@ -99,12 +101,14 @@ module register_block #(
             table_entry    <= '0;
             lost           <= 1'b0;
             bad_write      <= 1'b0;
+            lock_timeout   <= 1'b0;
         end else begin
             restart        <= 1'b0;
             n_written      <= 1'b0;
             outdiv_written <= 1'b0;
 
             if (lost_event) lost <= 1'b1;
+            if (timeout_event) lock_timeout <= 1'b1;
 
             if (reg_we && !legal) bad_write <= 1'b1;
 
@@ -136,6 +140,7 @@ module register_block #(
                     ADDR_STATUS: begin
                         if (reg_wdata[1] && !lost_event) lost <= 1'b0;
                         if (reg_wdata[4]) bad_write <= 1'b0;
+                        if (reg_wdata[5] && !timeout_event) lock_timeout <= 1'b0;
                     end
                     default: ;
                 endcase
@@ -151,7 +156,8 @@ module register_block #(
             ADDR_PHASE:    reg_rdata = {3'b000, phase};
             ADDR_BAND_OVR: reg_rdata = table_mode ? {3'b000, table_entry} : {4'b0000, band_ovr};
             ADDR_TRIM_OVR: reg_rdata = table_mode ? {2'b00, table_wi} : {2'b00, trim_ovr};
-            ADDR_STATUS:   reg_rdata = {3'b000, bad_write, trim_fail, unreachable, lost, locked};
+            ADDR_STATUS:   reg_rdata = {2'b00, lock_timeout, bad_write, trim_fail, unreachable, lost,
+                                        locked};
             ADDR_RESULT:   reg_rdata = table_mode ? {2'b00, table_wq}
                                      : page     ? {2'b00, code} : {state, band};
             default:       reg_rdata = '0;

@@ -1,8 +1,9 @@
 // Start-up sequencer. From a restart it holds the detector in reset and vctrl
 // at vmid, finds the band by a binary search and a recount of the two nearest
 // bands, trims the pump from counts at the two forced voltages, closes the
-// loop and waits for lock. Counts come from fb_sampler one reference cycle at
-// a time; every settle time below includes the sampler's two-cycle lag.
+// loop and waits for lock, restarting on a time-out or a loss when relock is
+// enabled. Counts come from fb_sampler one reference cycle at a time; every
+// settle time below includes the sampler's two-cycle lag.
 
 module sequencer #(
     parameter logic [5:0] RESET_CODE = 6'd27,
@@ -20,6 +21,7 @@ module sequencer #(
     input  logic [5:0]  trim_ovr,
     input  logic        relock_en,
     input  logic [3:0]  delta,
+    input  logic        phase_error,
 
     output logic [3:0]  state,
     output logic [3:0]  band,
@@ -33,6 +35,7 @@ module sequencer #(
     output logic        gate_open,
     output logic        locked,
     output logic        lost,
+    output logic        timed_out,
     output logic        unreachable,
     output logic        trim_fail
 );
@@ -47,9 +50,25 @@ module sequencer #(
     localparam logic [3:0] LOCKING     = 4'd7;
     localparam logic [3:0] LOCKED      = 4'd8;
     localparam logic [3:0] UNREACHABLE = 4'd9;
+    localparam logic [3:0] LOST        = 4'd10;
 
     localparam int STARTUP_CYCLES = 48;
     localparam int FORCE_CYCLES   = 48;
+    localparam int LOCK_CYCLES    = 1024;
+
+    // The first start-up after reset holds until 300 cycles (6.0 us) after rst_n rises. The
+    // ring's bias settles within 0.2 % 5.4 us after the start of a 1 us supply ramp at ss
+    // (3.7 us at ff), so even a reset released as the ramp begins leaves 0.6 us in hand.
+    localparam int POWER_UP_CYCLES = 300;
+
+    logic [8:0] power_up_count;
+    logic       bias_settled;
+
+    assign bias_settled = power_up_count == 9'(POWER_UP_CYCLES - 1);
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)            power_up_count <= '0;
+        else if (!bias_settled) power_up_count <= power_up_count + 9'd1;
 
     logic [7:0]  timer;
     logic [1:0]  step;
@@ -86,9 +105,14 @@ module sequencer #(
     // targets at divide by 8
     logic [10:0] target_search;
     logic [10:0] target_recount;
+    logic        search_fast;
 
     assign target_search  = 11'(n_target) << 2;
     assign target_recount = 11'(n_target) * 11'd10;
+
+    // A window with no fb edge reads as too fast, because a divider stops on a
+    // ring too fast for it and must not drive the search to faster bands still.
+    assign search_fast = count_sum == 0 || count_sum > target_search;
 
     // recount choice and reach check
     // The reach limit is half the least tuning range of a band: each band tunes by 40 to 60 %
@@ -101,15 +125,17 @@ module sequencer #(
     logic        take_b;
     logic        out_of_reach;
 
-    function automatic logic [10:0] distance(input logic [10:0] a, input logic [10:0] b);
-        return (a > b) ? a - b : b - a;
+    // an empty recount is never the nearer band
+    function automatic logic [10:0] distance(input logic [10:0] count_value, input logic [10:0] target);
+        if (count_value == 0) return 11'h7ff;
+        return (count_value > target) ? count_value - target : target - count_value;
     endfunction
 
     assign error_b      = distance(count_b, target_recount);
     assign error_b1     = distance(count_sum, target_recount);
     // band 15 has no b + 1, and a band 0 that already counts short of 4N is nearer than band 1
     assign single       = (result == 4'd15) || band0_short;
-    assign take_b       = single || (error_b <= error_b1);
+    assign take_b       = single || (count_b != 0 && error_b <= error_b1);
     assign error_chosen = take_b ? error_b : error_b1;
     assign out_of_reach = 15'(error_chosen) * 15'd10 > 15'(n_target) * 15'(REACH_PCT);
 
@@ -122,13 +148,17 @@ module sequencer #(
     logic lock_loss;
 
     lock_detector lock_detect (
-        .clk    (clk),
-        .rst_n  (rst_n),
-        .active (state == LOCKING || state == LOCKED),
-        .delta  (delta),
-        .found  (lock_found),
-        .loss   (lock_loss)
+        .clk         (clk),
+        .rst_n       (rst_n),
+        .active      (state == LOCKING || state == LOCKED),
+        .delta       (delta),
+        .phase_error (phase_error),
+        .found       (lock_found),
+        .loss        (lock_loss)
     );
+
+    logic [9:0] lock_wait;
+    logic       lock_wait_done;
 
     // pump code from the trim counts
     logic trim_done;
@@ -169,8 +199,11 @@ module sequencer #(
             gate_open   <= 1'b0;
             locked      <= 1'b0;
             lost        <= 1'b0;
+            timed_out   <= 1'b0;
             unreachable <= 1'b0;
             trim_fail   <= 1'b0;
+            lock_wait   <= '0;
+            lock_wait_done <= 1'b0;
             count       <= '0;
             count_b     <= '0;
             band0_short <= 1'b0;
@@ -180,6 +213,7 @@ module sequencer #(
         end else begin
             enable_last <= enable;
             lost        <= 1'b0;
+            timed_out   <= 1'b0;
             trim_start  <= 1'b0;
             timer       <= timer + 8'd1;
 
@@ -223,7 +257,9 @@ module sequencer #(
                             force_mid   <= 1'b1;
                             force_hi    <= 1'b0;
                         end
-                        if (timer == 8'(STARTUP_CYCLES - 1)) begin
+                        if (timer == 8'(STARTUP_CYCLES - 1) && !bias_settled) begin
+                            timer <= timer;
+                        end else if (timer == 8'(STARTUP_CYCLES - 1)) begin
                             timer <= '0;
                             if (band_ovr_en) begin
                                 state <= trim_ovr_en ? CLOSE : TRIM;
@@ -238,23 +274,22 @@ module sequencer #(
                         end
                     end
 
-                    // more counts than 4N: ring too fast, keep the capacitance
+                    // ring too fast: keep the capacitance
                     SEARCH:
                         if (window_end) begin
                             timer <= '0;
-                            if (count_sum > target_search) result <= band;
+                            if (search_fast) result <= band;
                             if (step == 2'd0) begin
-                                if (count_sum <= target_search && band == 4'd1) begin
+                                if (!search_fast && band == 4'd1) begin
                                     state <= BAND0;
                                     band  <= 4'd0;
                                 end else begin
                                     state <= RECOUNT;
-                                    band  <= (count_sum > target_search) ? band : result;
+                                    band  <= search_fast ? band : result;
                                 end
                             end else begin
                                 step <= step - 2'd1;
-                                band <= ((count_sum > target_search) ? band : result)
-                                        | (4'd1 << (step - 2'd1));
+                                band <= (search_fast ? band : result) | (4'd1 << (step - 2'd1));
                             end
                         end
 
@@ -265,7 +300,7 @@ module sequencer #(
                             result      <= 4'd0;
                             state       <= RECOUNT;
                             step        <= 2'd0;
-                            band0_short <= (count_sum <= target_search);
+                            band0_short <= !search_fast;
                         end
 
                     // b over 80 cycles, then b + 1, and the nearer to 10N
@@ -323,18 +358,32 @@ module sequencer #(
                         if (timer == 8'(FORCE_CYCLES + 2)) begin
                             if (trim_ovr_en)    code <= trim_ovr;
                             else if (!trim_fail) code <= code_trim;
-                            state <= LOCKING;
-                            timer <= '0;
+                            state          <= LOCKING;
+                            timer          <= '0;
+                            lock_wait      <= '0;
+                            lock_wait_done <= 1'b0;
                         end
                     end
 
-                    LOCKING:
+                    // time-out 1024 cycles after close, once, or again after each relock
+                    LOCKING: begin
+                        if (!lock_wait_done) lock_wait <= lock_wait + 10'd1;
                         if (lock_found) begin
                             state     <= LOCKED;
                             locked    <= 1'b1;
                             gate_open <= 1'b1;
+                        end else if (lock_wait == 10'(LOCK_CYCLES - 1) && !lock_wait_done) begin
+                            lock_wait_done <= 1'b1;
+                            timed_out      <= 1'b1;
+                            if (relock_en) begin
+                                state   <= STARTUP;
+                                timer   <= '0;
+                                pfd_rst <= 1'b1;
+                            end
                         end
+                    end
 
+                    // without relock the outputs stay open and lock waits for a restart
                     LOCKED:
                         if (lock_loss) begin
                             locked <= 1'b0;
@@ -345,7 +394,7 @@ module sequencer #(
                                 pfd_rst   <= 1'b1;
                                 gate_open <= 1'b0;
                             end else begin
-                                state <= LOCKING;
+                                state <= LOST;
                             end
                         end
 

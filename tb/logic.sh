@@ -25,20 +25,25 @@ for tool in verilator yosys iverilog vvp; do
     command -v $tool > /dev/null || fail "$tool not found"
 done
 
-# testbench around the model
+# testbench around the model, one translation unit, which costs less compiler time than a split build
 models=$(ls "$root"/model/*.sv | grep -v -e '/model_params.sv$' -e '/model_top.sv$')
 verilator --binary --timing --sched-zero-delay -O3 --x-assign fast --x-initial fast \
     -Wno-fatal -Wno-lint -Wno-style -Wno-UNOPTFLAT \
-    --top-module logic_tb -Mdir "$work/tb/obj" -o "$work/tb/logic_tb" -CFLAGS -O1 -j 2 \
+    --top-module logic_tb -Mdir "$work/tb/obj" -o "$work/tb/logic_tb" \
+    -CFLAGS -O1 -MAKEFLAGS VM_PARALLEL_BUILDS=0 -j 1 \
     "$root/model/model_params.sv" "$root"/rtl/*.sv $models "$root/tb/logic_tb.sv" \
     > "$work/tb/build.log" 2>&1 || fail "testbench build failed, see $work/tb/build.log"
 
-"$work/tb/logic_tb" +verilator+quiet +cases="$root/tests/cases" > "$work/tb/run.log" 2>&1
+[ -f "$root/tb/misses" ] || fail "no list of misses at $root/tb/misses"
+"$work/tb/logic_tb" +verilator+quiet +cases="$root/tests/cases" +misses="$root/tb/misses" \
+    > "$work/tb/run.log" 2>&1
 status=$?
-grep -v -e 'Verilog \$finish' -e '^failures = ' "$work/tb/run.log"
+grep -v -e 'Verilog \$finish' -e '^failures = ' -e '^listed_misses = ' "$work/tb/run.log"
 [ $status -eq 0 ] || fail "testbench stopped with status $status, see $work/tb/run.log"
 failures=$(sed -n 's/^failures = \([0-9][0-9]*\)$/\1/p' "$work/tb/run.log")
 [ -n "$failures" ] || fail "testbench printed no failure count"
+misses=$(sed -n 's/^listed_misses = \([0-9][0-9]*\)$/\1/p' "$work/tb/run.log")
+[ -n "$misses" ] || fail "testbench printed no count of listed misses"
 
 # gate-level reset test, without the power-gating cells that the flow keeps out too
 cat > "$work/syn/synth.ys" <<YOSYS
@@ -66,6 +71,7 @@ unknowns=$(sed -n 's/^reset_unknowns = \([0-9][0-9]*\)$/\1/p' "$work/syn/reset.l
 [ -n "$unknowns" ] || fail "reset test printed no count"
 
 echo "failures = $failures"
+echo "listed_misses = $misses"
 echo "reset_unknowns = $unknowns"
 
 # CPU of every child: the second line of times holds their user and system time

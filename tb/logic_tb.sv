@@ -1,6 +1,6 @@
 // Self-checking testbench of clockgen_logic closed around the real-number
-// model. Every check prints a FAIL line with its name when it fails, and the
-// run ends with the number of failed checks.
+// model. A failing check prints a FAIL line, or a MISS line when tb/misses
+// lists it with its reason, and the run ends with both counts.
 
 `timescale 1ns/1fs
 
@@ -24,7 +24,7 @@ module logic_tb;
     logic [1:0] sel, load;
     logic       en_pre1, en_pre2, en_i, en_p;
     logic [5:0] wi, wq;
-    logic       fb, load_clk, clk_i, clk_p;
+    logic       fb, pe_up, pe_dn, load_clk, clk_i, clk_p;
     real        vctrl, ring_frequency;
 
     logic       model_reset = 1'b0;
@@ -32,6 +32,9 @@ module logic_tb;
     real        ring_blend = 0.0;
     real        ring_scale = 1.0;
     real        ring_pull = 0.0;
+    real        ring_hold_hz = 0.0;
+    real        ring_top_hz = 0.0;
+    real        divider_limit_hz = 0.0;
     int         assertion_failures;
 
     reference reference_clock (
@@ -49,6 +52,8 @@ module logic_tb;
         .reg_wdata (reg_wdata),
         .reg_rdata (reg_rdata),
         .fb        (fb),
+        .pe_up     (pe_up),
+        .pe_dn     (pe_dn),
         .load_clk  (load_clk),
         .cal       (cal),
         .force_lo  (force_lo),
@@ -90,6 +95,8 @@ module logic_tb;
         .clk_i          (clk_i),
         .clk_p          (clk_p),
         .fb             (fb),
+        .pe_up          (pe_up),
+        .pe_dn          (pe_dn),
         .load_clk       (load_clk),
         .vctrl          (vctrl),
         .ring_frequency (ring_frequency),
@@ -98,7 +105,10 @@ module logic_tb;
         .loop_hold      (loop_hold),
         .ring_blend     (ring_blend),
         .ring_scale     (ring_scale),
-        .ring_pull      (ring_pull)
+        .ring_pull      (ring_pull),
+        .ring_hold_hz   (ring_hold_hz),
+        .ring_top_hz    (ring_top_hz),
+        .divider_limit_hz (divider_limit_hz)
     );
 
     model_checks checks (
@@ -122,6 +132,7 @@ module logic_tb;
     localparam logic [3:0] LOCKING = 4'd7;
     localparam logic [3:0] LOCKED  = 4'd8;
     localparam logic [3:0] STOPPED = 4'd9;
+    localparam logic [3:0] LOST    = 4'd10;
 
     localparam logic [2:0] CTRL     = 3'd0;
     localparam logic [2:0] N_REG    = 3'd1;
@@ -134,16 +145,67 @@ module logic_tb;
 
     wire [3:0] state = dut.sequence_control.state;
 
-    // checks
-    int failures = 0;
-    int check_count = 0;
+    // Checks are judged at the end against the listed misses. The simulator inlines every call
+    // site, so the check itself only records.
+    string only = "";
+    int    failures = 0;
+    int    listed_misses = 0;
+    string misses [string];
+    string check_names [$];
+    string check_details [$];
+    bit    check_results [$];
 
     task automatic check(bit ok, string name, string detail);
-        check_count++;
-        if (!ok) begin
-            failures++;
-            $display("FAIL %s: %s", name, detail);
+        check_names.push_back(name);
+        check_results.push_back(ok);
+        check_details.push_back(detail);
+    endtask
+
+    task automatic judge_checks();
+        bit checked [string];
+        foreach (check_names[k]) begin
+            checked[check_names[k]] = 1'b1;
+            if (!check_results[k] && misses.exists(check_names[k])) begin
+                listed_misses++;
+                $display("MISS %s: %s (listed: %s)", check_names[k], check_details[k], misses[check_names[k]]);
+            end else if (!check_results[k]) begin
+                failures++;
+                $display("FAIL %s: %s", check_names[k], check_details[k]);
+            end else if (misses.exists(check_names[k])) begin
+                failures++;
+                $display("FAIL %s: passes but is listed as a miss", check_names[k]);
+            end
         end
+        if (only == "")
+            foreach (misses[name])
+                if (!checked.exists(name)) begin
+                    failures++;
+                    $display("FAIL %s: listed as a miss but never run", name);
+                end
+        $display("checks run: %0d", check_names.size());
+    endtask
+
+    // one check name and its reason a line, # for comments
+    task automatic read_misses(string file);
+        int    fd;
+        int    offset;
+        string line;
+        string name;
+        fd = $fopen(file, "r");
+        if (fd == 0) $fatal(1, "cannot open the list of misses %s", file);
+        while ($fgets(line, fd) != 0) begin
+            while (line.len() > 0 && (line.getc(line.len() - 1) == "\n" || line.getc(line.len() - 1) == "\r"))
+                line = line.substr(0, line.len() - 2);
+            name = "";
+            if ($sscanf(line, "%s", name) < 1 || name.len() == 0 || name.getc(0) == "#") continue;
+            offset = 0;
+            while (offset < line.len() && (line.getc(offset) == " " || line.getc(offset) == "\t")) offset++;
+            offset += name.len();
+            while (offset < line.len() && (line.getc(offset) == " " || line.getc(offset) == "\t")) offset++;
+            if (offset >= line.len()) $fatal(1, "%s: %s is listed with no reason", file, name);
+            misses[name] = line.substr(offset, line.len() - 1);
+        end
+        $fclose(fd);
     endtask
 
     // monitors
@@ -172,6 +234,27 @@ module logic_tb;
     end
 
     always @(posedge clk_i or posedge clk_p) output_edges++;
+
+    int lock_changes = 0;
+    int lock_rises = 0;
+    always @(lock)
+        if (rst_n) begin
+            lock_changes++;
+            if (lock) lock_rises++;
+        end
+
+    // empty count windows, and any band tried faster than the fastest one that read empty
+    int zero_windows = 0;
+    int faster_after_stop = 0;
+    int fastest_stopped = 16;
+    always @(posedge ref_clk)
+        if (state >= SEARCH && state <= RECOUNT) begin
+            if (fastest_stopped < 16 && int'(band) < fastest_stopped) faster_after_stop++;
+            if (dut.sequence_control.window_end && dut.sequence_control.count_sum == 0) begin
+                zero_windows++;
+                if (int'(band) < fastest_stopped) fastest_stopped = int'(band);
+            end
+        end
 
     // close: divider at N and every force off before the detector wakes, the pump code after
     int close_order_errors = 0;
@@ -209,6 +292,7 @@ module logic_tb;
             $display("ERROR: %s", problem);
             $fatal(1, "parameters not read");
         end
+        model_params::sample_delay = 1.0e-9;
     endtask
 
     // reset, then enable and N
@@ -220,7 +304,13 @@ module logic_tb;
         loop_hold   = 1'b0;
         ring_scale  = 1.0;
         ring_pull   = 0.0;
+        ring_hold_hz = 0.0;
+        ring_top_hz = 0.0;
+        divider_limit_hz = 0.0;
         jitter_ns   = 0.0;
+        fastest_stopped = 16;
+        zero_windows = 0;
+        faster_after_stop = 0;
         model_reset = 1'b1;
         #50.0;
         model_reset = 1'b0;
@@ -281,7 +371,11 @@ module logic_tb;
         real  error;
         int   difference;
 
+        // The narrowest phase window (0.6 ns sampling against the longest detector reset) goes
+        // with ss and the widest with ff, which is harder than either corner's own pairing.
         load_corner({cases_dir, "/model_", corner, ".params"});
+        if (corner == "ss") model_params::sample_delay = 0.6e-9;
+        if (corner == "ff") model_params::sample_delay = 1.3e-9;
         span = model_params::force_hi - model_params::force_lo;
         for (int target = 10; target <= 20; target++) begin
             start(target, 8'h01);
@@ -375,7 +469,7 @@ module logic_tb;
         check(found && lock && !status[1], "pull_0p5_closed_held",
               $sformatf("lock %0d, lost %0d after a 0.5 %% pull the loop can follow", lock, status[1]));
 
-        // 0.5 % with the loop held: two counts after about 300 cycles
+        // 0.5 % with the loop held: the phase leaves the 0.78 ns window after 8 cycles
         start(16, 8'h01);
         wait_lock(40.0, found);
         loop_hold = 1'b1;
@@ -387,14 +481,14 @@ module logic_tb;
         end
         read_register(STATUS, status);
         $display("pull 0.5 %% with the loop held: loss after %0d cycles", waited);
-        check(waited >= 200 && waited <= 500, "pull_0p5_open_loss_time",
-              $sformatf("loss after %0d cycles, expected 200 to 500", waited));
+        check(waited >= 6 && waited <= 20, "pull_0p5_open_loss_time",
+              $sformatf("loss after %0d cycles, expected 6 to 20", waited));
         check(status[1] && !status[0], "pull_0p5_open_sticky", $sformatf("status %02h", status));
         cycles(20);
-        check(state == LOCKING && !cal, "pull_0p5_open_no_restart",
-              $sformatf("state %0d without relock_en", state));
+        check(state == LOST && !cal && en_i && en_p, "pull_0p5_open_no_restart",
+              $sformatf("state %0d, en_i %0d without relock_en", state, en_i));
 
-        // 2 % with the loop held: loss within a few windows, restart, relock
+        // 2 % with the loop held: loss within a few cycles, restart, relock
         start(16, 8'h11);
         wait_lock(40.0, found);
         loop_hold = 1'b1;
@@ -405,8 +499,8 @@ module logic_tb;
             waited++;
         end
         $display("pull 2 %% with the loop held: loss after %0d cycles", waited);
-        check(waited >= 40 && waited <= 150, "pull_2_loss_time",
-              $sformatf("loss after %0d cycles, expected 40 to 150", waited));
+        check(waited >= 3 && waited <= 12, "pull_2_loss_time",
+              $sformatf("loss after %0d cycles, expected 3 to 12", waited));
         cycles(3);
         check(state == STARTUP && cal, "pull_2_restart", $sformatf("state %0d after loss", state));
         loop_hold = 1'b0;
@@ -440,6 +534,7 @@ module logic_tb;
         check(false_counts == 0, "fb_aligned_no_false_counts",
               $sformatf("%0d cycles read other than one fb edge", false_counts));
         check(lock && !status[1], "fb_aligned_lock_held", $sformatf("lock %0d, lost %0d", lock, status[1]));
+        check(!status[5], "fb_aligned_no_timeout", "lock_timeout set although locked");
         jitter_ns = 0.0;
     endtask
 
@@ -587,9 +682,9 @@ module logic_tb;
         logic [2:0] address [13] = '{N_REG, N_REG, OUTDIV, OUTDIV, PHASE, BAND_OVR, TRIM_OVR,
                                      STATUS, RESULT, CTRL, BAND_OVR, TRIM_OVR, RESULT};
         logic [7:0] data [13]    = '{8'd9, 8'd21, 8'd0, 8'd4, 8'd32, 8'd16, 8'd51,
-                                     8'h20, 8'h00, 8'h81, 8'd32, 8'd64, 8'd64};
+                                     8'h40, 8'h00, 8'h81, 8'd32, 8'd64, 8'd64};
         string      label [13]   = '{"n_low", "n_high", "outdiv_0", "outdiv_4", "phase_32",
-                                     "band_ovr_16", "trim_ovr_51", "status_bit5", "result",
+                                     "band_ovr_16", "trim_ovr_51", "status_bit6", "result",
                                      "ctrl_bit7", "table_entry_32", "table_wi_64", "table_wq_64"};
         int         restarts;
 
@@ -651,7 +746,194 @@ module logic_tb;
         write_register(CTRL, 8'h01);
     endtask
 
-    string only = "";
+    // Shifts the reference so that fb sits phase_ns behind it (ahead when negative). The
+    // shift can take effect a cycle late, which moves a held ring of 0.2 % by 40 ps.
+    task automatic set_phase(real phase_ns);
+        real phase;
+        @(negedge ref_clk);
+        phase = last_fb - ref_rise;
+        if (phase > 10.0) phase -= 20.0;
+        if (phase < -10.0) phase += 20.0;
+        shift_ns += phase - phase_ns;
+    endtask
+
+    function automatic string decimal(real value);
+        string text = $sformatf("%0.1f", value < 0.0 ? -value : value);
+        foreach (text[k]) if (text[k] == ".") text[k] = "p";
+        if (value < 0.0) text = {"m", text};
+        return text;
+    endfunction
+
+    // A ring held off its N = 16 target, set after lock or 16 cycles into locking, at the widest
+    // phase window: 1.3 ns sampling and the shortest detector reset, 159 ps.
+    task automatic held_case(real error, bit relock, bit while_locking, real phase_ns);
+        logic [7:0] status;
+        logic       found;
+        string      name;
+        int         changes;
+        int         rises;
+        int         restarts;
+        int         edges;
+        int         waited;
+        int         loss_limit;
+        real        window_ns;
+
+        name = "held_";
+        if (error > 0.0) name = {name, "fast", decimal(100.0 * error)};
+        else             name = {name, "slow", decimal(-100.0 * error)};
+        if (while_locking) name = {name, "_locking"};
+        else               name = {name, "_locked"};
+        if (relock) name = {name, "_relockon"};
+        else        name = {name, "_relockoff"};
+        if (while_locking) name = {name, "_at", decimal(phase_ns)};
+
+        start(16, relock ? 8'h1d : 8'h0d, 6, 26);
+        model_params::pfd_reset = 159.0e-12;
+        model_params::sample_delay = 1.3e-9;
+        window_ns = 1.3 - 0.159;
+
+        if (!while_locking) begin
+            wait_lock(40.0, found);
+            check(found, {name, "_first_lock"}, "no lock before the error");
+            cycles(20);
+            ring_hold_hz = 800.0e6 * (1.0 + error);
+            changes = lock_changes;
+            rises = lock_rises;
+            restarts = visited[STARTUP];
+            waited = 0;
+            while (lock && waited < 2000) begin
+                @(posedge ref_clk);
+                waited++;
+            end
+
+            // out of the window, two synchroniser flops and four cycles running
+            loss_limit = int'(window_ns / (20.0 * (error > 0.0 ? error : -error))) + 10;
+            check(!lock && waited <= loss_limit, {name, "_loss"},
+                  $sformatf("lock %0d after %0d cycles, loss expected within %0d", lock, waited, loss_limit));
+            cycles(relock ? 1300 : 300);
+            read_register(STATUS, status);
+            check(lock_rises == rises && lock_changes - changes == 1, {name, "_one_change"},
+                  $sformatf("lock changed %0d times and rose %0d times", lock_changes - changes,
+                            lock_rises - rises));
+            check(status[1], {name, "_lost_flag"}, "lost not set");
+            if (relock)
+                check(visited[STARTUP] > restarts && status[5] && !en_i && !en_p, {name, "_relock_times_out"},
+                      $sformatf("restarts %0d, lock_timeout %0d, en_i %0d", visited[STARTUP] - restarts,
+                                status[5], en_i));
+            else
+                check(state == LOST && en_i && en_p, {name, "_outputs_stay_open"},
+                      $sformatf("state %0d, en_i %0d, en_p %0d", state, en_i, en_p));
+        end else begin
+            while (state != LOCKING && $realtime < start_time + 40000.0) @(posedge ref_clk);
+            cycles(16);
+            ring_hold_hz = 800.0e6 * (1.0 + error);
+            set_phase(phase_ns);
+            rises = lock_rises;
+            edges = output_edges;
+            restarts = visited[STARTUP];
+            // without relock 300 cycles hold every window pass of a start at the window's edge
+            cycles(relock ? 1300 : 300);
+            read_register(STATUS, status);
+            check(lock_rises == rises && edges == output_edges, {name, "_never_locks"},
+                  $sformatf("lock rose %0d times, %0d output edges", lock_rises - rises,
+                            output_edges - edges));
+            if (relock)
+                check(status[5] && visited[STARTUP] > restarts, {name, "_times_out_and_restarts"},
+                      $sformatf("lock_timeout %0d, restarts %0d", status[5], visited[STARTUP] - restarts));
+            else
+                check(state == LOCKING, {name, "_waits"}, $sformatf("state %0d", state));
+        end
+    endtask
+
+    // Every error both ways, after lock and while locking, with relock off and on. While locking
+    // the two smallest errors start from four phases with relock off, and every other case from
+    // the phase that enters the window (fb late for a fast ring). One call site keeps the build short.
+    task automatic held_errors();
+        real errors [6] = '{0.001, 0.002, 0.003, 0.005, 0.007, 0.010};
+        real phases [4] = '{1.2, 0.4, -0.4, -1.2};
+        real error;
+        bit  relock;
+        int  count;
+
+        load_corner({cases_dir, "/model_tt.params"});
+        for (int k = 0; k < 24; k++) begin
+            error = errors[k / 4] * ((k % 2 == 0) ? 1.0 : -1.0);
+            relock = k % 4 >= 2;
+            count = (k < 8 && !relock) ? 4 : 1;
+            for (int p = 0; p <= count; p++)
+                held_case(error, relock, p > 0,
+                          count == 4 ? phases[(p + 3) % 4] : (error > 0.0 ? 1.2 : -1.2));
+        end
+        load_corner({cases_dir, "/model_tt.params"});
+    endtask
+
+    // band 6 capped 0.5 % under 800 MHz: no lock, and the time-out 1024 cycles after close
+    task automatic short_band();
+        logic [7:0] status;
+        string      name;
+        int         waited;
+        int         restarts;
+        int         rises;
+
+        load_corner({cases_dir, "/model_tt.params"});
+        for (int relock = 0; relock < 2; relock++) begin
+            name = "short_band_relockoff";
+            if (relock) name = "short_band_relockon";
+            start(16, relock ? 8'h15 : 8'h05, 6);
+            ring_top_hz = 800.0e6 * 0.995;
+            rises = lock_rises;
+            while (state != LOCKING && $realtime < start_time + 40000.0) @(posedge ref_clk);
+            restarts = visited[STARTUP];
+            waited = 0;
+            while (!dut.registers.lock_timeout && waited < 1200) begin
+                @(posedge ref_clk);
+                waited++;
+            end
+            check(waited >= 1023 && waited <= 1027, {name, "_timeout_time"},
+                  $sformatf("lock_timeout %0d cycles after close", waited));
+            cycles(relock ? 600 : 200);
+            read_register(STATUS, status);
+            check(lock_rises == rises && output_edges == 0 && status[5], {name, "_never_locks"},
+                  $sformatf("lock rose %0d times, %0d output edges, lock_timeout %0d",
+                            lock_rises - rises, output_edges, status[5]));
+            if (relock)
+                check(visited[STARTUP] > restarts, {name, "_restarts"}, "no restart after the time-out");
+            else
+                check(state == LOCKING, {name, "_waits"}, $sformatf("state %0d", state));
+            write_register(STATUS, 8'h20);
+            read_register(STATUS, status);
+            check(!status[5] || relock, {name, "_timeout_clears"}, "lock_timeout still set after writing 1");
+        end
+    endtask
+
+    // A divider that stops above a set ring frequency. At tt band 2 and faster stop during the
+    // search for N = 20; at ss band 0 stops in its own count for N = 19.
+    task automatic stopped_divider();
+        string corner [2]   = '{"tt", "ss"};
+        int    target [2]   = '{20, 19};
+        real   limit [2]    = '{1.1e9, 0.98e9};
+        int    expected [2] = '{3, 1};
+        logic  found;
+        string name;
+
+        for (int k = 0; k < 2; k++) begin
+            name = {"stopped_divider_", corner[k]};
+            load_corner({cases_dir, "/model_", corner[k], ".params"});
+            start(target[k], 8'h01);
+            divider_limit_hz = limit[k];
+            wait_lock(40.0, found);
+            check(zero_windows > 0, {name, "_empty_windows"}, "no empty window, so the case tests nothing");
+            check(faster_after_stop == 0, {name, "_never_faster"},
+                  $sformatf("%0d cycles on a band faster than band %0d, which read empty",
+                            faster_after_stop, fastest_stopped));
+            check(found && band == 4'(expected[k]) && !dut.sequence_control.unreachable, {name, "_lands"},
+                  $sformatf("lock %0d on band %0d (expected %0d), unreachable %0d", found, band,
+                            expected[k], dut.sequence_control.unreachable));
+            $display("stopped divider %s N %0d: %0d empty windows, fastest empty band %0d, lock on band %0d",
+                     corner[k], target[k], zero_windows, fastest_stopped, band);
+        end
+    endtask
+
 
     // +only=NAME or a comma-separated list of names
     function automatic bit selected(string name);
@@ -668,8 +950,12 @@ module logic_tb;
     int    divide_codes [2] = '{3, 1};
 
     initial begin
+        string misses_file;
+
         if (!$value$plusargs("cases=%s", cases_dir)) cases_dir = "tests/cases";
+        if (!$value$plusargs("misses=%s", misses_file)) misses_file = "tb/misses";
         void'($value$plusargs("only=%s", only));
+        read_misses(misses_file);
 
         // one call site each, which keeps the Verilator build short
         foreach (corners[k])
@@ -685,6 +971,9 @@ module logic_tb;
             if (selected({"phase_", divides[k]})) phase_steps(divide_codes[k], divides[k]);
         if (selected("bad_writes")) bad_writes();
         if (selected("table_access")) table_access();
+        if (selected("held_errors")) held_errors();
+        if (selected("short_band")) short_band();
+        if (selected("stopped_divider")) stopped_divider();
 
         check(pfd_rst_violations == 0, "pfd_rst_held_until_close",
               $sformatf("%0d cycles with the detector free ahead of the loop closing", pfd_rst_violations));
@@ -692,7 +981,8 @@ module logic_tb;
               $sformatf("%0d closes out of order", close_order_errors));
         check(assertion_failures == 0, "model_assertions",
               $sformatf("%0d model assertions failed", assertion_failures));
-        $display("checks run: %0d", check_count);
+        judge_checks();
+        $display("listed_misses = %0d", listed_misses);
         $display("failures = %0d", failures);
         $finish(0);
     end

@@ -1,7 +1,7 @@
 // Gate-level reset test: the synthesised logic on sky130_fd_sc_hd cells,
 // every input known, the reference running and no fb or load clock (the
-// ring is still off at power-up). Counts output bits that are X or Z
-// during reset and after its release.
+// ring is still off at power-up, and the phase samples hold low). Counts
+// output bits that are X or Z during reset and after its release.
 
 `timescale 1ns/1ps
 
@@ -13,6 +13,8 @@ module reset_tb;
     reg  [2:0] reg_addr = 3'd0;
     reg  [7:0] reg_wdata = 8'd0;
     reg        fb = 1'b0;
+    reg        pe_up = 1'b0;
+    reg        pe_dn = 1'b0;
     reg        load_clk = 1'b0;
 
     wire [7:0] reg_rdata;
@@ -32,6 +34,8 @@ module reset_tb;
         .reg_wdata (reg_wdata),
         .reg_rdata (reg_rdata),
         .fb        (fb),
+        .pe_up     (pe_up),
+        .pe_dn     (pe_dn),
         .load_clk  (load_clk),
         .cal       (cal),
         .force_lo  (force_lo),
