@@ -340,8 +340,8 @@ Held rings.
     Cases ``held_*`` hold the ring 0.1, 0.2, 0.3, 0.5, 0.7 and 1.0 % fast and slow of 800 MHz
     (N = 16, band and trim overrides), after lock and 16 cycles into locking, with relock off and
     on. They run at the widest window the cell can give (d = 1.3 ns, 159 ps reset). After lock the
-    loss must come within the window's width over the walk plus 10 cycles, lock must change exactly
-    once, and with relock the restarted loop must time out. While locking lock must never be
+    loss must come within (d less the reset) over the walk per cycle plus 10 cycles, lock must
+    change exactly once, and with relock the restarted loop must time out. While locking lock must never be
     declared. The start phase matters most for the two smallest errors, so those start from fb 1.2
     and 0.4 ns late and early. Every other case starts 1.2 ns on the side from which the phase
     walks into the window, where it stays in the window longest. Cases ``short_band_*`` cap band 6
@@ -565,17 +565,24 @@ Ports
 Verification
 ------------
 
-``sh tb/logic.sh`` builds the logic with the model in Verilator and runs ``tb/logic_tb.sv``, which
-prints a ``FAIL`` line for every failed check and ends with ``failures = N``. It then synthesises
-the logic with Yosys onto sky130_fd_sc_hd and runs ``tb/reset_tb.v`` in Icarus on the kit's cell
-models, which counts every output bit that is X or Z during reset and after it
-(``reset_unknowns``). The model parameters are the stand-in fits in ``tests/cases``, written by
-``tb/make_params.py`` until the model bench writes measured ones.
+``sh tb/logic.sh`` builds the logic with the model in Verilator and runs ``tb/logic_tb.sv``. A
+failed check prints a ``FAIL`` line, unless ``tb/misses`` lists it with its reason, in which case it
+prints a ``MISS`` line. The run ends with ``failures`` (failed checks not on the list) and
+``listed_misses``. A listed check that passes, or that a whole run never reaches, counts as a
+failure, so the list stays true. The script then synthesises the logic with Yosys onto
+sky130_fd_sc_hd and runs ``tb/reset_tb.v`` in Icarus on the kit's cell models, which counts every
+output bit that is X or Z during reset and after it (``reset_unknowns``). The model parameters are
+the stand-in fits in ``tests/cases``, written by ``tb/make_params.py`` until the model bench writes
+measured ones. The testbench is built as one translation unit, which costs less compiler time
+than the split build.
 
-``sh tb/logic.sh`` gave 251 checks with ``failures = 0``, ``reset_unknowns = 0`` and 99 CPU
-seconds, most of it the Verilator compile (model with the stand-in rings of the re-centred ring's
-tuning and the 6.4 k filter at tt, ss and ff). The trim's Kvco came within 1.7 % of the model
+``signoff sim signoff/clockgen.toml logic --out build/logic-run`` (2026-12-21, model with the
+stand-in rings of the re-centred ring's tuning and the 6.4 k filter at tt, ss and ff) gave 459
+checks with ``failures = 0``, ``listed_misses = 0``, ``reset_unknowns = 0`` and 95.4 CPU seconds on
+a loaded machine, most of it the Verilator compile. The trim's Kvco came within 0.9 % of the model
 ring's for every N at every corner, the trim codes were 23 to 28, and the phase cases saw 0.467 of
-a period as the shortest pulse. The deliberate fault ``tests/faults/logic_sample_edge.patch`` (counter sampled on
-the rising reference edge) fails ``fb_aligned_no_false_counts``. The OpenROAD flow was not run
-with this logic, and the rings are stand-ins until the model bench writes measured files.
+a period as the shortest pulse. With the deliberate fault ``tests/faults/logic_sample_edge.patch``
+(counter sampled on the rising reference edge) applied to a copy, ``sh tb/logic.sh`` gave
+``failures = 1``, the check ``fb_aligned_no_false_counts`` with 995 cycles that read other than one
+fb edge. The OpenROAD flow was not run with this logic, and the rings are stand-ins until the model
+bench writes measured files.
