@@ -75,7 +75,7 @@ gated and ``pfd_rst`` holds the detector clear until the loop closes. The state 
    * - 7
      - locking
      - pull-in, then 128 cycles of zero count error with the phase error low, time-out after 1024
-     - about 170
+     - 140 to 210
    * - 8
      - locked
      - outputs open, loss watched
@@ -129,10 +129,15 @@ a reset released as the ramp begins leaves 0.6 us in hand at ss. The wait counts
 not from ``enable``, so a part enabled late does not wait again. A supply that ramps more slowly
 than 1 us needs ``rst_n`` held until the supply is up.
 
-The logic bench's cold starts lock 23.4 to 25.7 us after the reset with the stand-in rings of
-``tests/cases`` (``signoff sim signoff/clockgen.toml logic``, 2026-12-21, model), of which 23.7 to
-24.3 us at tt. The longest, 25.7 us at ss with N = 19, has the bench's narrowest phase window
-(0.6 ns sampling against a 284 ps detector reset), which is harder than any corner's own pairing.
+With the wait, the model bench gives a worst lock time from reset of 24.46 us at tt (N = 14),
+24.82 us at ss (N = 18) and 24.24 us at ff (N = 17), against 25 us (``signoff sim
+signoff/clockgen.toml model --corner tt``, ``ss`` and ``ff``, 2026-12-21, model with the blocks
+measured on the schematics, 1.0 ns sampling delay). The wait adds about 4.9 us and the phase check
+1.0 to 1.3 us of settling to the count-only figures of 18.40, 18.64 and 18.34 us, so the margin at ss
+is 0.18 us. With the stand-in ss ring of ``tests/cases`` at N = 19 the model takes 25.36 us
+(``sh model/run.sh DIR +params=tests/cases/model_ss.params +mode=coldstart +n=19``). In that run
+fb lags by up to 5.7 ns while the loop pulls in from vmid and stays outside the 0.72 ns window
+until 1.47 us after close, so the 128 qualifying cycles end 4.0 us after close.
 
 Gain trim
 ---------

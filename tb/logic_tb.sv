@@ -235,6 +235,11 @@ module logic_tb;
 
     always @(posedge clk_i or posedge clk_p) output_edges++;
 
+    // first search cycle, and the start-up cycles of every sequence
+    real search_start = -1.0;
+    always @(posedge ref_clk)
+        if (state == SEARCH && search_start < 0.0) search_start = $realtime;
+
     int lock_changes = 0;
     int lock_rises = 0;
     always @(lock)
@@ -310,6 +315,7 @@ module logic_tb;
         jitter_ns   = 0.0;
         fastest_stopped = 16;
         zero_windows = 0;
+        search_start = -1.0;
         faster_after_stop = 0;
         model_reset = 1'b1;
         #50.0;
@@ -369,6 +375,8 @@ module logic_tb;
         real  kvco_model;
         real  kvco_estimate;
         real  error;
+        real  wait_min = 1.0e9;
+        real  wait_max = 0.0;
         int   difference;
 
         // The narrowest phase window (0.6 ns sampling against the longest detector reset) goes
@@ -381,6 +389,8 @@ module logic_tb;
             start(target, 8'h01);
             wait_lock(40.0, found);
             lock_time = $realtime;
+            if (search_start - start_time < wait_min) wait_min = search_start - start_time;
+            if (search_start - start_time > wait_max) wait_max = search_start - start_time;
             check(found, $sformatf("coldstart_%s_n%0d_lock", corner, target), "no lock within 40 us");
             mean_vctrl(100, vmean);
             check(vmean >= 0.50 && vmean <= 1.20,
@@ -398,6 +408,10 @@ module logic_tb;
             $display("coldstart %s N %0d: lock %0.2f us, band %0d, code %0d, vctrl %0.3f V, Kvco error %0.1f %%",
                      corner, target, (lock_time - start_time) / 1000.0, band, code, vmean, error);
         end
+
+        // 300 cycles from reset to the end of the first start-up, the search a cycle later
+        check(wait_min >= 6000.0 && wait_max <= 6040.0, {"coldstart_", corner, "_power_up_wait"},
+              $sformatf("search %0.3f to %0.3f us after reset", wait_min / 1000.0, wait_max / 1000.0));
     endtask
 
     task automatic unreachable_target();
@@ -457,6 +471,7 @@ module logic_tb;
         logic       found;
         logic [7:0] status;
         int         waited;
+        int         restarts;
 
         load_corner({cases_dir, "/model_tt.params"});
 
@@ -504,7 +519,10 @@ module logic_tb;
         cycles(3);
         check(state == STARTUP && cal, "pull_2_restart", $sformatf("state %0d after loss", state));
         loop_hold = 1'b0;
+        restarts = visited[STARTUP];
         wait_lock(40.0, found);
+        check(visited[STARTUP] - restarts == 45, "pull_2_restart_keeps_48",
+              $sformatf("%0d start-up cycles after the first 3", visited[STARTUP] - restarts));
         read_register(STATUS, status);
         check(found, "pull_2_relock", "no relock with relock_en");
         check(status[1], "pull_2_sticky", "lost not kept after relock");
