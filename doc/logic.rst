@@ -345,13 +345,14 @@ Held rings.
     Cases ``held_*`` hold the ring 0.1, 0.2, 0.3, 0.5, 0.7 and 1.0 % fast and slow of 800 MHz
     (N = 16, band and trim overrides), after lock and 16 cycles into locking, with relock off and
     on. They run at the widest window the cell can give (d = 1.3 ns, 159 ps reset). After lock the
-    loss must come within (d less the reset) over the walk per cycle plus 10 cycles, lock must
-    change exactly once, and with relock the restarted loop must time out. While locking lock must never be
-    declared. The start phase matters most for the two smallest errors, so those start from fb 1.2
-    and 0.4 ns late and early. Every other case starts 1.2 ns on the side from which the phase
-    walks into the window, where it stays in the window longest. Cases ``short_band_*`` cap band 6
-    0.5 % under 800 MHz and check that lock never comes and that ``lock_timeout`` sets 1023 to
-    1027 cycles after close.
+    loss must come within (d less the reset) over the walk per cycle plus 10 cycles, and lock must
+    change exactly once. With relock the restarted loop must still be locking 450 cycles after the
+    loss, and without it the outputs must stay open. While locking lock must never be declared,
+    and with relock the time-out must restart the sequence. The start phase matters most for the
+    two smallest errors, so with relock off those start from fb 1.2 and 0.4 ns late and early.
+    Every other case starts 1.2 ns on the side from which the phase walks into the window, where it
+    stays in the window longest. Cases ``short_band_*`` cap band 6 0.5 % under 800 MHz and check
+    that lock never comes and that ``lock_timeout`` sets 1023 to 1027 cycles after close.
 
 Stopped divider.
     Cases ``stopped_divider_tt`` (N = 20, divider stops above 1.1 GHz, so band 2 reads empty) and

@@ -28,8 +28,8 @@ package model_params;
     real   force_tau;
     int    version = 0;
 
-    // delay of the pesample cell's flops after their clock edges, 0.6 to 1.3 ns over corners;
-    // it is not in the parameter file, and benches set it themselves
+    // pesample's delay after its clock edges (0.6 to 1.3 ns over corners), set by the benches
+    // and not read from the parameter file
     real   sample_delay = 1.0e-9;
 
     function automatic int words(string line);

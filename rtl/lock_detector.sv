@@ -2,8 +2,8 @@
 // (fb edges seen minus one) and the sampled phase error. Lock is declared
 // after 128 cycles that each read exactly one fb edge with the phase error
 // low. Once locked the accumulator is never cleared, so a steady frequency
-// error walks it off however small the error of one window; two counts
-// either way, or four phase-error cycles running, is a loss.
+// error walks it off however small the error of one window. Two counts either
+// way, or four phase-error cycles running, is a loss.
 
 module lock_detector (
     input  logic       clk,

@@ -2,8 +2,8 @@
 // at vmid, finds the band by a binary search and a recount of the two nearest
 // bands, trims the pump from counts at the two forced voltages, closes the
 // loop and waits for lock, restarting on a time-out or a loss when relock is
-// enabled. Counts come from fb_sampler one reference cycle at a time; every
-// settle time below includes the sampler's two-cycle lag.
+// enabled. Counts come from fb_sampler one reference cycle at a time, and
+// every settle time below includes the sampler's two-cycle lag.
 
 module sequencer #(
     parameter logic [5:0] RESET_CODE = 6'd27,

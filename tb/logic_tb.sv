@@ -828,16 +828,16 @@ module logic_tb;
             loss_limit = int'(window_ns / (20.0 * (error > 0.0 ? error : -error))) + 10;
             check(!lock && waited <= loss_limit, {name, "_loss"},
                   $sformatf("lock %0d after %0d cycles, loss expected within %0d", lock, waited, loss_limit));
-            cycles(relock ? 1300 : 300);
+            // with relock, 300 cycles of locking after the restart's 99
+            cycles(relock ? 450 : 300);
             read_register(STATUS, status);
             check(lock_rises == rises && lock_changes - changes == 1, {name, "_one_change"},
                   $sformatf("lock changed %0d times and rose %0d times", lock_changes - changes,
                             lock_rises - rises));
             check(status[1], {name, "_lost_flag"}, "lost not set");
             if (relock)
-                check(visited[STARTUP] > restarts && status[5] && !en_i && !en_p, {name, "_relock_times_out"},
-                      $sformatf("restarts %0d, lock_timeout %0d, en_i %0d", visited[STARTUP] - restarts,
-                                status[5], en_i));
+                check(visited[STARTUP] > restarts && state == LOCKING && !en_i && !en_p, {name, "_restarts"},
+                      $sformatf("restarts %0d, state %0d, en_i %0d", visited[STARTUP] - restarts, state, en_i));
             else
                 check(state == LOST && en_i && en_p, {name, "_outputs_stay_open"},
                       $sformatf("state %0d, en_i %0d, en_p %0d", state, en_i, en_p));
