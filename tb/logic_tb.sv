@@ -290,11 +290,25 @@ module logic_tb;
         repeat (count) @(posedge ref_clk);
     endtask
 
+    // One process reads every parameter file. The simulator builds a called function in full at
+    // each call site, and the reader at sixteen sites was most of the testbench's compile time.
+    string load_file;
+    string load_problem;
+    int    load_requests = 0;
+    int    load_done = 0;
+
+    initial forever begin
+        wait (load_requests != load_done);
+        load_problem = model_params::load(load_file, 0);
+        load_done++;
+    end
+
     task automatic load_corner(string file);
-        string problem;
-        problem = model_params::load(file, 0);
-        if (problem != "") begin
-            $display("ERROR: %s", problem);
+        load_file = file;
+        load_requests++;
+        wait (load_done == load_requests);
+        if (load_problem != "") begin
+            $display("ERROR: %s", load_problem);
             $fatal(1, "parameters not read");
         end
         model_params::sample_delay = 1.0e-9;
