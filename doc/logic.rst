@@ -580,15 +580,18 @@ sky130_fd_sc_hd and runs ``tb/reset_tb.v`` in Icarus on the kit's cell models, w
 output bit that is X or Z during reset and after it (``reset_unknowns``). The model parameters are
 the stand-in fits in ``tests/cases``, written by ``tb/make_params.py`` until the model bench writes
 measured ones. The testbench is built as one translation unit, which costs less compiler time
-than the split build.
+than the split build. Verilator builds a called task or function in full at every call site, so
+the parameter reader runs in one process of its own, which cut the generated C++ from 3.8 to
+1.3 MB and the build from about 75 to 38 CPU seconds.
 
 ``signoff sim signoff/clockgen.toml logic --out build/logic-run`` (2026-12-21, model with the
-stand-in rings of the re-centred ring's tuning and the 6.4 k filter at tt, ss and ff) gave 459
-checks with ``failures = 0``, ``listed_misses = 0``, ``reset_unknowns = 0`` and 95.4 CPU seconds on
-a loaded machine, most of it the Verilator compile. The trim's Kvco came within 0.9 % of the model
-ring's for every N at every corner, the trim codes were 23 to 28, and the phase cases saw 0.467 of
-a period as the shortest pulse. With the deliberate fault ``tests/faults/logic_sample_edge.patch``
+stand-in rings of the re-centred ring's tuning and the 6.4 k filter at tt, ss and ff) gave 463
+checks with ``failures = 0``, ``listed_misses = 0``, ``reset_unknowns = 0`` and 59.6 CPU seconds on
+a loaded machine. The cold starts locked 23.7 to 24.3 us after reset at tt, 23.4 to 25.7 us at ss
+with the narrowest window and 23.8 to 24.2 us at ff with the widest. The trim's Kvco came within
+1.0 % of the model ring's for every N at every corner, the trim codes were 23 to 28, and the phase
+cases saw 0.467 of a period as the shortest pulse. With the deliberate fault ``tests/faults/logic_sample_edge.patch``
 (counter sampled on the rising reference edge) applied to a copy, ``sh tb/logic.sh`` gave
-``failures = 1``, the check ``fb_aligned_no_false_counts`` with 995 cycles that read other than one
+``failures = 1``, the check ``fb_aligned_no_false_counts`` with 992 cycles that read other than one
 fb edge. The OpenROAD flow was not run with this logic, and the rings are stand-ins until the model
 bench writes measured files.
