@@ -203,20 +203,20 @@ Lock
     128 cycles in a row that each read exactly one fb edge with the phase error low.
 
 Loss
-    an accumulated error of two counts either way, or the phase error high on four cycles running.
+    An accumulated error of two counts either way, or the phase error high on four cycles running.
     The accumulator is never cleared while locked. A loss clears ``lock`` and sets the sticky
     ``lost``. With ``relock_en`` the sequence starts again. Without it the state goes to lost, the
     outputs stay open and lock is not declared again until a restart.
 
 Time-out
-    no lock 1024 reference cycles after close sets the sticky ``lock_timeout``. With ``relock_en``
+    No lock 1024 reference cycles after close sets the sticky ``lock_timeout``. With ``relock_en``
     the sequence starts again, and the time-out is counted again after the next close. Without it
     the detector keeps looking for lock.
 
 So a steady error changes the lock flag at most once. Held 0.5 % fast with the loop frozen at tt,
-the phase leaves a 0.78 ns window after about 8 cycles and the loss comes 16 cycles after the pull
-(case ``pull_0p5_open_loss_time``), where the count rule alone took 341. With the loop closed the
-same pull is tracked and lock holds (``pull_0p5_closed_held``).
+the phase passes the window's edge at 0.78 ns after about 8 cycles and the loss comes 16 cycles
+after the pull (case ``pull_0p5_open_loss_time``), where the count rule alone took 341. With the
+loop closed the same pull is tracked and lock holds (``pull_0p5_closed_held``).
 
 A single 32-cycle window can't see a ring 2 % off (it reads 31 or 32), and two exact windows can
 pass a ring 1 % off, so a per-window test is never used.
