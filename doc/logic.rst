@@ -337,9 +337,10 @@ Lock and loss of lock.
     With vctrl held, the phase check sees a 0.5 % pull as a loss after 16 cycles and a 2 % pull
     after 10 (the bench accepts 6 to 20 and 3 to 12, from the window and the five cycles of
     synchroniser and loss run), and the 2 % case relocks with ``relock_en`` and keeps ``lost``.
-    With the loop closed a 0.5 % pull is tracked and lock holds. Case ``fb_aligned_*`` holds fb
-    within 100 ps of the reference for 2000 cycles and checks that every cycle reads exactly one
-    edge.
+    With the loop closed a 0.5 % pull is tracked and lock holds. After the 0.5 % loss without
+    ``relock_en`` a restart must lock again. Case ``fb_aligned_*`` holds fb within 100 ps of the
+    reference for 2000 cycles at the narrowest window (d = 0.6 ns, 282 ps reset) and checks that
+    every cycle reads exactly one edge and that lock holds.
 
 Held rings.
     Cases ``held_*`` hold the ring 0.1, 0.2, 0.3, 0.5, 0.7 and 1.0 % fast and slow of 800 MHz

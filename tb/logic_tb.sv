@@ -516,6 +516,11 @@ module logic_tb;
         cycles(20);
         check(state == LOST && !cal && en_i && en_p, "pull_0p5_open_no_restart",
               $sformatf("state %0d, en_i %0d without relock_en", state, en_i));
+        loop_hold = 1'b0;
+        ring_pull = 0.0;
+        write_register(CTRL, 8'h03);
+        wait_lock(40.0, found);
+        check(found, "pull_0p5_open_restart_relocks", "no lock after a restart from the lost state");
 
         // 2 % with the loop held: loss within a few cycles, restart, relock
         start(16, 8'h11);
@@ -546,11 +551,15 @@ module logic_tb;
         ring_pull = 0.0;
     endtask
 
+    // at the narrowest phase window, 0.6 ns sampling against a 282 ps reset, where jitter is
+    // likeliest to raise a false phase error
     task automatic aligned_edges();
         logic       found;
         logic [7:0] status;
 
         load_corner({cases_dir, "/model_tt.params"});
+        model_params::sample_delay = 0.6e-9;
+        model_params::pfd_reset = 282.0e-12;
         start(16, 8'h01);
         wait_lock(40.0, found);
         cycles(200);
