@@ -586,13 +586,15 @@ the parameter reader runs in one process of its own, which cut the generated C++
 1.3 MB and the build from about 75 to 38 CPU seconds.
 
 ``signoff sim signoff/clockgen.toml logic --out build/logic-run`` (2026-12-21, model with the
-stand-in rings of the re-centred ring's tuning and the 6.4 k filter at tt, ss and ff) gave 463
-checks with ``failures = 0``, ``listed_misses = 0``, ``reset_unknowns = 0`` and 59.6 CPU seconds on
-a loaded machine. The cold starts locked 23.7 to 24.3 us after reset at tt, 23.4 to 25.7 us at ss
-with the narrowest window and 23.8 to 24.2 us at ff with the widest. The trim's Kvco came within
-1.0 % of the model ring's for every N at every corner, the trim codes were 23 to 28, and the phase
-cases saw 0.467 of a period as the shortest pulse. With the deliberate fault ``tests/faults/logic_sample_edge.patch``
-(counter sampled on the rising reference edge) applied to a copy, ``sh tb/logic.sh`` gave
-``failures = 1``, the check ``fb_aligned_no_false_counts`` with 992 cycles that read other than one
-fb edge. The OpenROAD flow was not run with this logic, and the rings are stand-ins until the model
-bench writes measured files.
+stand-in rings of the re-centred ring's tuning and the 6.4 k filter at tt, ss and ff) gave 464
+checks with ``failures = 0``, ``listed_misses = 0``, ``reset_unknowns = 0`` and 69 CPU seconds on a
+loaded machine (load average about 10 on 8 cores). The cold starts locked 23.7 to 24.3 us after
+reset at tt, 23.4 to 25.7 us at ss with the narrowest window and 23.8 to 24.2 us at ff with the
+widest. The trim's Kvco came within 1.0 % of the model ring's for every N at every corner, the trim
+codes were 23 to 28, and the phase cases saw 0.467 of a period as the shortest pulse.
+
+With the deliberate fault ``tests/faults/logic_sample_edge.patch`` (counter sampled on the rising
+reference edge) applied to a copy, ``sh tb/logic.sh`` gave ``failures = 1``, the check
+``fb_aligned_no_false_counts`` with 1018 cycles that read other than one fb edge. The OpenROAD
+flow was not run with this logic, and the rings are stand-ins until the model bench writes
+measured files.
