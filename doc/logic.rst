@@ -434,7 +434,10 @@ status bits ignore writes.
 
 The code table is reached through the same eight addresses. With ``ctrl.table`` set, address 4
 selects the entry, and addresses 5 and 7 read and write that entry's ``wi`` and ``wq``. A new
-entry reaches the interpolator when the stepper next sends it, at once for the current code.
+entry reaches the interpolator when the stepper next sends it, at once for the current code. A
+write that would leave an entry with both magnitudes under 16 is a bad write, because ``load_clk``
+comes from the interpolator's own sum and such an entry would not swing it (cases
+``bad_write_table_weak_*``, on entry 0 with ``wq`` at 0).
 
 Ports
 -----

@@ -60,6 +60,11 @@ module register_block #(
 
     // legality of the write on the bus
     logic legal;
+    logic table_swings;
+
+    // A table entry must keep one weight at 16 or more, because load_clk comes from the
+    // interpolator's own sum and an entry too small to swing it would stop the weight loads.
+    assign table_swings = reg_wdata[4] || (reg_addr == ADDR_TRIM_OVR ? table_wq[4] : table_wi[4]);
 
     always_comb begin
         case (reg_addr)
@@ -68,9 +73,10 @@ module register_block #(
             ADDR_OUTDIV:   legal = reg_wdata >= 8'd1 && reg_wdata <= 8'd3;
             ADDR_PHASE:    legal = reg_wdata <= 8'd31;
             ADDR_BAND_OVR: legal = table_mode ? reg_wdata <= 8'd31 : reg_wdata <= 8'd15;
-            ADDR_TRIM_OVR: legal = table_mode ? reg_wdata <= 8'd63 : reg_wdata <= 8'(TRIM_OVR_MAX);
+            ADDR_TRIM_OVR: legal = table_mode ? reg_wdata <= 8'd63 && table_swings
+                                              : reg_wdata <= 8'(TRIM_OVR_MAX);
             ADDR_STATUS:   legal = reg_wdata[7:6] == 2'b00;
-            ADDR_RESULT:   legal = table_mode && reg_wdata <= 8'd63;
+            ADDR_RESULT:   legal = table_mode && reg_wdata <= 8'd63 && table_swings;
             default:       legal = 1'b0;
         endcase
     end

@@ -720,20 +720,23 @@ module logic_tb;
         logic [7:0] previous;
         logic [7:0] readback;
         logic [7:0] status;
-        logic [2:0] address [13] = '{N_REG, N_REG, OUTDIV, OUTDIV, PHASE, BAND_OVR, TRIM_OVR,
-                                     STATUS, RESULT, CTRL, BAND_OVR, TRIM_OVR, RESULT};
-        logic [7:0] data [13]    = '{8'd9, 8'd21, 8'd0, 8'd4, 8'd32, 8'd16, 8'd51,
-                                     8'h40, 8'h00, 8'h81, 8'd32, 8'd64, 8'd64};
-        string      label [13]   = '{"n_low", "n_high", "outdiv_0", "outdiv_4", "phase_32",
+        logic [2:0] address [15] = '{N_REG, N_REG, OUTDIV, OUTDIV, PHASE, BAND_OVR, TRIM_OVR,
+                                     STATUS, RESULT, CTRL, BAND_OVR, TRIM_OVR, RESULT, TRIM_OVR,
+                                     TRIM_OVR};
+        logic [7:0] data [15]    = '{8'd9, 8'd21, 8'd0, 8'd4, 8'd32, 8'd16, 8'd51,
+                                     8'h40, 8'h00, 8'h81, 8'd32, 8'd64, 8'd64, 8'h0f, 8'h2f};
+        string      label [15]   = '{"n_low", "n_high", "outdiv_0", "outdiv_4", "phase_32",
                                      "band_ovr_16", "trim_ovr_51", "status_bit6", "result",
-                                     "ctrl_bit7", "table_entry_32", "table_wi_64", "table_wq_64"};
+                                     "ctrl_bit7", "table_entry_32", "table_wi_64", "table_wq_64",
+                                     "table_weak_wi", "table_weak_negative_wi"};
         int         restarts;
 
         load_corner({cases_dir, "/model_tt.params"});
         start(16, 8'h01);
         wait_lock(40.0, found);
         restarts = visited[STARTUP];
-        for (int k = 0; k < 13; k++) begin
+        // entry 0 holds wi 31 and wq 0, so a wi under 16 either way would leave no weight to swing
+        for (int k = 0; k < 15; k++) begin
             if (k == 10) write_register(CTRL, 8'h41);
             read_register(address[k], previous);
             write_register(address[k], data[k]);
