@@ -589,8 +589,8 @@ the parameter reader runs in one process of its own, which cut the generated C++
 1.3 MB and the build from about 75 to 38 CPU seconds.
 
 ``signoff sim signoff/clockgen.toml logic --out build/logic-run`` (2026-12-21, model with the
-stand-in rings of the re-centred ring's tuning and the 6.4 k filter at tt, ss and ff) gave 464
-checks with ``failures = 0``, ``listed_misses = 0``, ``reset_unknowns = 0`` and 69 CPU seconds on a
+stand-in rings of the re-centred ring's tuning and the 6.4 k filter at tt, ss and ff) gave 472
+checks with ``failures = 0``, ``listed_misses = 0``, ``reset_unknowns = 0`` and 71.6 CPU seconds on a
 loaded machine (load average about 10 on 8 cores). The cold starts locked 23.7 to 24.3 us after
 reset at tt, 23.4 to 25.7 us at ss with the narrowest window and 23.8 to 24.2 us at ff with the
 widest. The trim's Kvco came within 1.0 % of the model ring's for every N at every corner, the trim
