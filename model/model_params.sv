@@ -28,6 +28,10 @@ package model_params;
     real   force_tau;
     int    version = 0;
 
+    // pesample's delay after its clock edges (0.6 to 1.3 ns over corners), set by the benches
+    // and not read from the parameter file
+    real   sample_delay = 1.0e-9;
+
     function automatic int words(string line);
         int  count = 0;
         bit  in_word = 0;
