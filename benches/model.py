@@ -4,6 +4,7 @@
 import math
 import os
 import pathlib
+import re
 import resource
 import subprocess
 import sys
@@ -16,6 +17,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 import clockmeas as cm  # noqa: E402
 import fit  # noqa: E402
+import noise  # noqa: E402
 import pll  # noqa: E402
 
 F_REF = 50e6
@@ -37,13 +39,18 @@ NOISE_CORNERS = ("ss",)
 NOISE_RATIO = 16
 TRACE_RATIO = 16
 COLDSTART_LIMIT_US = 60.0
+LOGIC_TOP = ROOT / "rtl" / "clockgen_logic.sv"
+BW_LIMIT_MHZ = 5.0
+PM_LIMIT_DEG = 45.0
+# loop gain Icp Kvco R / N that the trim aims at: 31 uA and 500 MHz/V at N = 16 on 6.4 k
+NOMINAL_GAIN = 31e-6 * 500e6 * 6.4e3 / 16
 
 # sparse gives the same figures as KLU on these decks, and took 18 s against 23 s on the pump deck at tt
 SOLVER = "sparse"
 # Under the project's ngspice settings the direct Newton attempt fails at every operating point of
-# the ring and pump decks, so these decks go straight to gmin stepping. That gave the same ring
-# frequencies to 1e-12 and the same pump currents in a fifth less time.
-MANY_POINTS = "noopiter"
+# the ring and pump decks, so these decks go straight to gmin stepping, and in three steps, which
+# reaches the same points with about half the iterations (ring frequencies equal to 3e-9).
+MANY_POINTS = "noopiter gminsteps=3"
 
 RUNS = """Runs behind the figures, all from the model with block measurements on the schematic at this corner:
   force: bias ladder and force switches, vmid to vlo to vhi to vmid, the ring's V-to-I stage on vtune (force_*)
@@ -60,6 +67,8 @@ RUNS = """Runs behind the figures, all from the model with block measurements on
   model cold start from reset at every N (lock_time_*)
   model trim at every N and selectable band, at this temperature and at both extremes, then the linear loop of
     model/pll.py on the measured blocks (bw_*, pm_*, trim_*, kvco_*, vctrl_lock_*, drift_*)
+  the linear loop at the trim override TRIM_OVR_MAX of rtl/clockgen_logic.sv on the N and band of largest loop
+    gain at the reset code, and the highest code that keeps 5 MHz and 45 degrees there (*override*, gain_*)
   noise budget of model/noise.py, slow corner only (jitter_* and the figures it adds)
   CPU of each run (*_cpu_s), the model's build and runs, and of the whole bench (cpu_s)"""
 
@@ -254,9 +263,9 @@ def ring_kick(netlist):
     nodes = set()
     for line in subckt_lines(netlist, "vco"):
         nodes |= set(element_nodes(line))
-    if {"a1", "b1"} <= nodes:
-        return ".ic v(xvco.a1)=0 v(xvco.b1)={vdd}"
-    return "* the ring has no nodes a1 and b1 to kick; it starts from the solver's noise"
+    if not {"a1", "b1"} <= nodes:
+        raise BenchError(f"{netlist}: the vco has no nodes a1 and b1 to start the ring from")
+    return ".ic v(xvco.a1)=0 v(xvco.b1)={vdd}"
 
 
 def ring_deck(env, name, plan, temp=None, period=1e-9):
@@ -833,8 +842,21 @@ def trim_codes(model, path, ring, vmid):
             code = int(round(figures["pump_code"]))
             if not 0 <= code < fit.CODES:
                 raise BenchError(f"the model's trim gave code {code} at N = {n}, band {band}")
+            check_trim(n, band, figures, code)
             trims[(n, band)] = dict(figures, code=code)
     return trims
+
+
+def check_trim(n, band, figures, code):
+    """A trim must fail where its two counts differ by fewer than 16, and a failed trim keeps the reset code."""
+    failed = int(figures["trim_fail"])
+    if failed not in (0, 1):
+        raise BenchError(f"the model's trim at N = {n}, band {band} printed trim_fail = {figures['trim_fail']}")
+    if figures["count_hi"] - figures["count_lo"] < 16 and not failed:
+        raise BenchError(f"the model's trim at N = {n}, band {band} passed with counts {figures['count_lo']:.0f} "
+                         f"and {figures['count_hi']:.0f}, fewer than 16 apart")
+    if failed and code != RESET_CODE:
+        raise BenchError(f"the model's trim at N = {n}, band {band} failed but left code {code}, not {RESET_CODE}")
 
 
 def loop_figures(params, trims, ring_judge=None):
@@ -857,15 +879,61 @@ def untrimmed_cases(params):
     cases = []
     for n in RATIOS:
         for band in fit.reachable_bands(params["ring"], n * F_REF):
-            cases.append(loop_case(params, params["ring"], n, band, RESET_CODE))
+            case = loop_case(params, params["ring"], n, band, RESET_CODE)
+            cases.append(dict(case, gain=loop_gain(case)))
     return cases
 
 
-def coldstart(model, path):
-    """Cold start at every N. One that never locks counts as the model's whole wait, so lock_time_us fails."""
+def override_limit(path=LOGIC_TOP):
+    """The largest trim override that the register block accepts, TRIM_OVR_MAX of the logic's top."""
+    try:
+        text = pathlib.Path(path).read_text()
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error}") from None
+    found = re.findall(r"^\s*localparam\s+int\s+TRIM_OVR_MAX\s*=\s*([^;]*);", text, re.M)
+    if len(found) != 1:
+        raise BenchError(f"{path}: {len(found)} lines 'localparam int TRIM_OVR_MAX = <code>;', need exactly one")
+    value = found[0].strip()
+    if not value.isdigit() or not 0 <= int(value) < fit.CODES:
+        raise BenchError(f"{path}: TRIM_OVR_MAX = {value!r} is not a pump code from 0 to {fit.CODES - 1}")
+    return int(value)
+
+
+def loop_gain(case):
+    """Icp Kvco R / N of a loop case, in Hz."""
+    return case["icp"] * case["kvco"] * case["loop"]["r"] / case["n"]
+
+
+def override_figures(params, untrimmed, code):
+    """The loop at a trim override on the case of largest untrimmed gain, and the highest code it can take."""
+    _, strongest = fit.worst(untrimmed, "gain", max)
+    n, band = strongest["n"], strongest["band"]
+    case = loop_case(params, params["ring"], n, band, code)
+    safe = -1
+    for trial in reversed(range(fit.CODES)):
+        try:
+            trial_case = loop_case(params, params["ring"], n, band, trial)
+        except ValueError:
+            # a loop with no -3 dB point below 50 MHz is past both limits
+            continue
+        if trial_case["bw_mhz"] <= BW_LIMIT_MHZ and trial_case["pm_deg"] >= PM_LIMIT_DEG:
+            safe = trial
+            break
+    return {
+        "bw_max_override_mhz": case["bw_mhz"], "pm_override_deg": case["pm_deg"], "override_code": code,
+        "override_n": n, "override_band": band, "override_code_safe_max": safe,
+        "gain_untrimmed_max_mhz": strongest["gain"] / 1e6, "gain_untrimmed_max_rel": strongest["gain"] / NOMINAL_GAIN,
+    }
+
+
+def coldstart(model, path, traced=None):
+    """Cold start at every N. One that never locks counts as the model's whole wait, so lock_time_us fails.
+
+    The run at N = traced also prints its trace for benches/plot_reset.py, which leaves its figures alone.
+    """
     results = {}
     for n in RATIOS:
-        figures = model.run(path, "coldstart", n=n)
+        figures = model.run(path, "coldstart", n=n, **({"trace": 1} if n == traced else {}))
         if not figures["locked"]:
             figures["lock_time_us"] = COLDSTART_LIMIT_US
         results[n] = figures
@@ -936,16 +1004,16 @@ def print_figures(figures):
 
 
 def noise_budget(env, params, cold, folder):
-    """jitter_budget of model/noise.py at N = 16 on the logic's own band and code."""
-    try:
-        import noise
-    except ImportError as error:
-        raise BenchError(f"model/noise.py cannot be imported: {error}") from None
+    """jitter_budget of model/noise.py at N = 16 on the logic's own band, code and locked vctrl."""
     start = cold[NOISE_RATIO]
+    if not start["locked"]:
+        raise BenchError(f"the cold start at N = {NOISE_RATIO} did not lock, so the noise budget has no loop")
     band, code = int(start["band"]), int(start["pump_code"])
     case = loop_case(params, params["ring"], NOISE_RATIO, band, code)
+    if case["clipped"]:
+        raise BenchError(f"band {band} cannot reach N = {NOISE_RATIO} in its table, so the noise budget has no loop")
     loop = dict(case["loop"], band=band, vctrl=case["vctrl"], f_out=NOISE_RATIO * F_REF, pfd_reset=params["pfd_reset"],
-                header=env["header"], netlist=env["netlist"])
+                pump_code=code, pump_vctrl=float(start["vctrl_lock_v"]), header=env["header"], netlist=env["netlist"])
     return noise.jitter_budget(str(folder), loop)
 
 
@@ -957,9 +1025,7 @@ def model_figures(folder, measured, build=None):
     built = resource.getrusage(resource.RUSAGE_CHILDREN)
     vmid = params["force"]["mid"]
 
-    cold = coldstart(model, files["here"])
-    # one cold start traced cycle by cycle for benches/plot_reset.py; nothing is judged from it
-    model.run(files["here"], "coldstart", n=TRACE_RATIO, trace=1)
+    cold = coldstart(model, files["here"], traced=TRACE_RATIO)
     trims = trim_codes(model, files["here"], params["ring"], vmid)
     for n, figures in cold.items():
         if figures["locked"] and (n, int(figures["band"])) not in trims:
@@ -976,6 +1042,7 @@ def model_figures(folder, measured, build=None):
         failed += sum(int(trim["trim_fail"]) for trim in drift_trims.values())
 
     figures = summarise(measured, cold, trimmed, untrimmed, drift)
+    figures |= override_figures(params, untrimmed, override_limit())
     figures["trim_fail_cases"] = sum(int(trim["trim_fail"]) for trim in trims.values())
     figures["drift_trim_fail_cases"] = failed
     figures["trim_gain_error_max_pct"] = trim_accuracy(params, trims)
@@ -1017,12 +1084,7 @@ def main(argv):
         figures[f"{name}_cpu_s"] = cpu
 
     if env["corner"] in NOISE_CORNERS:
-        try:
-            budget = noise_budget(env, measured["params"], cold, folder)
-        except Exception as error:
-            if type(error).__name__ != "NoiseError":
-                raise
-            raise BenchError(f"noise budget: {error}") from None
+        budget = noise_budget(env, measured["params"], cold, folder)
         if "jitter_ps" not in budget:
             raise BenchError("the noise budget returned no jitter_ps")
         figures |= budget
@@ -1034,9 +1096,18 @@ def main(argv):
     return 0
 
 
-if __name__ == "__main__":
+# the linear loop raises ValueError when it finds no bandwidth or crossover
+FAILURES = (BenchError, fit.FitError, cm.MeasureError, noise.NoiseError, ValueError)
+
+
+def run(argv):
+    """main, with every failed measurement turned into one line on stderr and exit status 1."""
     try:
-        sys.exit(main(sys.argv[1:]))
-    except (BenchError, fit.FitError, cm.MeasureError) as error:
-        print(f"model bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+        return main(argv)
+    except FAILURES as error:
+        print(f"model bench failed: {type(error).__name__}: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(run(sys.argv[1:]))

@@ -20,7 +20,6 @@ import pll  # noqa: E402
 BOLTZMANN = 1.380649e-23
 BAND = (10e3, 25e6)
 REFERENCE_FLOOR_DBC = -150.0
-VMID = 0.85
 
 # one side of the ring is kicked and sensed; the other side is its mirror half a period later
 RING_SIDE = ("ck", "a1", "a2")
@@ -32,7 +31,6 @@ PORTS = {
     "bias": "cal vlo vmid vhi icp ivco itail iedge vdd vss",
     "cp": "up upb dn dnb code0 code1 code2 code3 code4 code5 icp vctrl vdd vss",
 }
-PFD_PORTS = ("ref fb rst up upb dn dnb vdd vss", "ref fb up upb dn dnb vdd vss")
 
 # kicks
 KICKS_PER_NODE = 12
@@ -47,10 +45,9 @@ MAX_PHASE_GAP = 0.25
 # .noise at bias points through the cycle
 BIAS_POINTS = 16
 SWEEP = "dec 4 1k 1g"
-
-# pump code: code[4:0] gives 15 + code units, code5 multiplies by about 3.17
-PUMP_RESET_CODE = 27
-PUMP_RESET_UNITS = 42
+HOLD_INDUCTANCE = 1e12
+# vco elements on these nets belong to the supply path unless they also touch a ring node
+RAILS = ("vdd", "vss", RING_SUPPLY, "band0", "band1", "band2", "band3")
 
 # The divider and detector are not simulated for noise. A kit gate's thermal edge jitter,
 # sqrt(kT C gamma Vdd / Vov) / I with 10 fF, 200 uA and 0.6 V of overdrive, is about 0.06 ps at
@@ -183,6 +180,72 @@ def check_ports(netlist, cell, expected):
         raise NoiseError(f"{cell} has ports {' '.join(ports)}, the noise decks expect {expected}")
 
 
+def element_lines(body):
+    """Element lines of a subcircuit body, continuation lines joined, comments dropped."""
+    lines = []
+    for raw in body.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise NoiseError("a subcircuit body starts with a continuation line")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def element_nodes(line):
+    words = line.lower().split()
+    if words[0].startswith("x"):
+        for index, word in enumerate(words[1:], 1):
+            if "__" in word or "=" in word:
+                return words[0], words[1:index]
+        raise NoiseError(f"cannot find the model of {words[0]}")
+    return words[0], words[1:3]
+
+
+def ring_elements(netlist):
+    """vco elements on the ring's side: those joined to a ring node by a path that avoids the rails and vring.
+
+    The others (the V-to-I stage, the mirrors, the bias filter) reach the ring only through vring.
+    """
+    _, body = subckt_body(netlist, "vco")
+    elements = dict(element_nodes(line) for line in element_lines(body))
+    reached = set(RING_SIDE + RING_MIRROR)
+    grown = True
+    while grown:
+        grown = False
+        for nodes in elements.values():
+            inner = set(nodes) - set(RAILS)
+            if inner & reached and not inner <= reached:
+                reached |= inner
+                grown = True
+    inside = {name for name, nodes in elements.items() if set(nodes) & reached}
+    if not inside or inside == set(elements):
+        raise NoiseError(f"{netlist}: the vco's elements do not split into a ring and a supply path")
+    return inside
+
+
+def device_path(name):
+    """Instance path of a noise vector's device, without the onoise prefix and model name."""
+    name = name.lower()
+    for prefix in ("onoise_", "onoise."):
+        if name.startswith(prefix):
+            name = name[len(prefix):]
+    parts = name.split(".")
+    return [part for part in parts[1:] if part.startswith("x")] if len(parts) > 1 else parts
+
+
+def on_ring(device, inside):
+    """True for a device of the ring's own side: a vco element of `inside`, or a buffer device on the ring."""
+    path = device_path(device)
+    if path[:1] == ["xbuf"]:
+        return True
+    return path[:1] == ["xvco"] and len(path) > 1 and path[1] in inside
+
+
 def ring_nodes(netlist):
     """Deck names of the ring's nodes: ports by their nets in the deck, internal nodes by path."""
     ports, body = subckt_body(netlist, "vco")
@@ -301,32 +364,40 @@ def kick_deck(loop, names, period, sign):
 
 
 def noise_deck(loop, names, bias_points):
-    """Ring nodes forced to each bias point; the noise current into each kicked node, then into vring."""
+    """Ring nodes forced to each bias point, vring left to its mirror and decoupling.
+
+    At each point .noise gives the noise current into every kicked node and an AC run the ring's
+    response to a current into vring. The first point also gives the noise at vring itself, from
+    which the chain's own noise currents follow.
+    """
     lines = preamble("ring noise at bias points through its cycle", loop) + ring_lines(loop)
-    forced = RING_SIDE + RING_MIRROR + (RING_SUPPLY,)
-    for node in forced:
+    supply = names[RING_SUPPLY]
+    for node in RING_SIDE + RING_MIRROR:
         lines += [f"vf{node} {names[node]} 0 dc 0", f"hs{node} s{node} 0 vf{node} 1"]
-    # weighted sum of every ring node's current, so no ring device can cancel out of it
-    previous = "0"
-    for weight, node in enumerate(RING_SIDE + RING_MIRROR):
-        lines.append(f"hw{node} w{node} {previous} vf{node} {2 ** weight}")
-        previous = f"w{node}"
-    lines += [".options sparse", ".control", "set num_threads=1"]
+    # The inductor holds vring at the bias point for the operating point alone. It is 6e15 ohm at
+    # 1 kHz, so at every offset of the sweep vring is loaded only by its mirror, decoupling and ring.
+    lines += [f"vhold hold 0 dc {bias_points[0][RING_SUPPLY]:.6f}", f"lhold hold {supply} {HOLD_INDUCTANCE:.0e}",
+              f"iprobe 0 {supply} dc 0 ac 1"]
+    # Newton from scratch fails at every bias point, so gmin stepping starts at once, in three steps
+    lines += [".options sparse noopiter gminsteps=3", ".control", "set num_threads=1", "set wr_singlescale",
+              "set wr_vecnames"]
     count = 0
 
     def analysis(output, name):
         nonlocal count
         count += 1
         # every analysis adds a density and an integrated plot, so plots are never destroyed here
-        return [f"noise v({output}) vtune {SWEEP} 1", f"setplot noise{2 * count - 1}", f"write {name}.raw"]
+        return [f"noise v({output}) iprobe {SWEEP} 1", f"setplot noise{2 * count - 1}", f"write {name}.raw"]
 
+    probed = " ".join(f"v(s{node})" for node in RING_SIDE + RING_MIRROR) + f" v({supply})"
     for index, volts in enumerate(bias_points):
-        lines += [f"alter vf{node} dc={volts[node]:.6f}" for node in forced]
+        lines += [f"alter vf{node} dc={volts[node]:.6f}" for node in RING_SIDE + RING_MIRROR]
+        lines.append(f"alter vhold dc={volts[RING_SUPPLY]:.6f}")
         for node in RING_SIDE:
             lines += analysis(f"s{node}", f"noise_{index:02d}_{node}")
         if index == 0:
-            lines += analysis(f"s{RING_SUPPLY}", "noise_supply")
-            lines += analysis(previous, "noise_ringsum")
+            lines += analysis(supply, "noise_supply")
+        lines += [f"ac {SWEEP}", f"wrdata probe_{index:02d}.txt {probed}"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -339,7 +410,7 @@ def pump_deck(loop, code, up, down, noise):
         "vdn dn 0 {vdd}" if down else "vdn dn 0 0",
         "vdnb dnb 0 0" if down else "vdnb dnb 0 {vdd}",
         f"xcp up upb dn dnb {bits(code, 6)} icp vctrl vdd 0 cp",
-        f"vfc vctrl 0 dc {VMID} ac 1",
+        f"vfc vctrl 0 dc {loop['pump_vctrl']:.6f} ac 1",
         "hsc sc 0 vfc 1",
         "xivco ivco 0 sink",
         ".options sparse", ".control", "set num_threads=1", "op", "print i(vfc)",
@@ -347,20 +418,6 @@ def pump_deck(loop, code, up, down, noise):
     if noise:
         lines += [f"noise v(sc) vfc {SWEEP} 1", "setplot noise1", "write noise_pump.raw"]
     lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def pfd_deck(loop, ports):
-    lines = preamble("detector reset pulse with aligned inputs", loop)
-    lines += [
-        "xicp icp 0 sink", "xivco ivco 0 sink",
-        "vclk src 0 pulse(0 {vdd} 2n 100p 100p 9.9n 20n)",
-        "rref src refin 1k", "xref refin ref vdd 0 clkdrv",
-        "rfb src fbin 1k", "xfb fbin fb vdd 0 clkdrv",
-        "xpfd ref fb rst up upb dn dnb vdd 0 pfd" if "rst" in ports.split() else "xpfd ref fb up upb dn dnb vdd 0 pfd",
-        "vrst rst 0 0",
-        ".tran 5p 82n", ".control", "set num_threads=1", "run", "write pfd.raw v(up) v(dn)", ".endc", ".end",
-    ]
     return "\n".join(lines) + "\n"
 
 
@@ -446,25 +503,74 @@ def ring_phase_noise(frequency, isf, spectra):
     return 2 * white / omega ** 2, 2 * flicker / omega ** 2
 
 
-def bias_path(supply, ring_sum, kvco, threshold=1e-6):
-    """Phase noise of the ring from its bias chain (V-to-I, mirror, reference), white and flicker apart.
+def read_probe(path):
+    """wrdata text of an AC run: frequency, then the real and imaginary part of each vector, by name."""
+    try:
+        rows = pathlib.Path(path).read_text().splitlines()
+    except OSError as error:
+        raise NoiseError(f"cannot read {path}: {error}") from None
+    if not rows:
+        raise NoiseError(f"{path}: empty")
+    heading = rows[0].split()
+    try:
+        table = np.array([[float(field) for field in row.split()] for row in rows[1:] if row.strip()])
+    except ValueError:
+        raise NoiseError(f"{path}: unreadable number") from None
+    if table.ndim != 2 or len(table) < 2 or table.shape[1] != len(heading) or len(heading) % 2 != 1:
+        raise NoiseError(f"{path}: expected a frequency and pairs of columns under its heading")
+    if not np.all(np.isfinite(table)):
+        raise NoiseError(f"{path}: values not finite")
+    vectors = {heading[index].lower(): table[:, index] + 1j * table[:, index + 1]
+               for index in range(1, len(heading), 2)}
+    return table[:, 0], vectors
 
-    Devices that also drive a ring node belong to the sensitivity path; the rest reach the ring
-    only through the current into vring and are referred to vctrl by the chain's gain.
+
+def supply_path(frequency, probes, isf, devices, top=-1):
+    """Phase noise of the ring from noise currents into vring, white and flicker apart, rad^2/Hz.
+
+    probes holds, for each bias point, the complex current into each ring node and the voltage at
+    vring per ampere into vring (keys = RING_SIDE + RING_MIRROR and RING_SUPPLY). isf holds the
+    sensitivity of RING_SIDE in rad/C at the bias points; the other half repeats it half a cycle
+    later. devices maps each supply-path device to its (total, flicker) noise voltage at vring at the
+    first bias point. A slow current i into vring sets vring to i over the cycle's mean admittance,
+    and vring moves every node at once, so the nodes add in amplitude:
+    the phase rate is mean(Y S) / mean(Y) per ampere, with S the sensitivity-weighted node current per
+    volt at vring. White noise near the ring's harmonics folds down through the rest of S's power.
     """
-    frequency = supply["frequency"]
-    gain = supply["onoise_spectrum"] / supply["inoise_spectrum"]
-    devices = device_spectra(supply)
-    in_ring = device_spectra(ring_sum)
-    white = np.zeros_like(frequency)
-    flicker = np.zeros_like(frequency)
-    scale = max(float(np.max(total)) for total, _ in devices.values())
-    for name, (total, part) in devices.items():
-        if name in in_ring and np.max(in_ring[name][0]) > threshold * scale:
-            continue
-        flicker += (part / gain) ** 2
-        white += np.clip(total ** 2 - part ** 2, 0, None) / gain ** 2
-    return kvco ** 2 * white / frequency ** 2, kvco ** 2 * flicker / frequency ** 2
+    through, folded, admittance = supply_transfer(probes, isf, top)
+
+    # each device's own current noise, from its voltage at vring over the first point's impedance
+    impedance = np.abs(probes[0][RING_SUPPLY])
+    white_current = sum(np.clip(total ** 2 - part ** 2, 0, None) for total, part in devices.values()) / impedance ** 2
+    flicker_current = sum(part ** 2 for _, part in devices.values()) / impedance ** 2
+    omega = 2 * np.pi * np.asarray(frequency)
+    spread = folded / np.abs(admittance[top]) ** 2 * white_current[top]
+    return (np.abs(through) ** 2 * white_current + spread) / omega ** 2, np.abs(through) ** 2 * flicker_current / omega ** 2
+
+
+def supply_transfer(probes, isf, top=-1):
+    """Phase rate per ampere into vring (rad/C), the folded power of the node sensitivity at the top
+    frequency, and the mean admittance at vring, from the AC probes at the bias points."""
+    points = len(probes)
+    if points != len(next(iter(isf.values()))) or points % 2:
+        raise NoiseError(f"{points} probe points for {len(next(iter(isf.values())))} bias points")
+    half = points // 2
+    rates, admittances = [], []
+    for index, probe in enumerate(probes):
+        missing = [node for node in RING_SIDE + RING_MIRROR + (RING_SUPPLY,) if node not in probe]
+        if missing:
+            raise NoiseError(f"bias point {index}: no AC response at {', '.join(missing)}")
+        rate = sum(isf[node][index] * probe[node] for node in RING_SIDE)
+        rate = rate + sum(isf[side][(index - half) % points] * probe[mirror]
+                          for side, mirror in zip(RING_SIDE, RING_MIRROR))
+        if np.any(np.abs(probe[RING_SUPPLY]) == 0):
+            raise NoiseError(f"bias point {index}: no voltage at vring")
+        admittances.append(1 / probe[RING_SUPPLY])
+        rates.append(rate * admittances[-1])
+    rates, admittances = np.array(rates), np.array(admittances)
+    admittance = admittances.mean(axis=0)
+    folded = np.mean(np.abs(rates[:, top]) ** 2) - np.abs(rates[:, top].mean()) ** 2
+    return rates.mean(axis=0) / admittance, folded, admittance
 
 
 # the loop's other sources
@@ -548,7 +654,8 @@ def loop_sources(grid, loop, ring_free, pump_white, pump_flicker, on_time, kelvi
 # the budget
 
 def check_loop(loop):
-    needed = ("n", "kvco", "icp", "r", "c1", "c2", "r3", "c3", "band", "vctrl", "f_out", "header", "netlist")
+    needed = ("n", "kvco", "icp", "r", "c1", "c2", "r3", "c3", "band", "vctrl", "f_out", "pump_vctrl", "pump_code",
+              "pfd_reset", "header", "netlist")
     missing = [key for key in needed if key not in loop]
     if missing:
         raise NoiseError(f"loop lacks {', '.join(missing)}")
@@ -557,10 +664,12 @@ def check_loop(loop):
             value = float(loop[key])
         except (TypeError, ValueError):
             raise NoiseError(f"loop {key} = {loop[key]!r} is not a number") from None
-        if not math.isfinite(value) or (value <= 0 and key != "band"):
+        if not math.isfinite(value) or (value <= 0 and key not in ("band", "pump_code")):
             raise NoiseError(f"loop {key} = {value} is out of range")
     if int(loop["band"]) != loop["band"] or not 0 <= loop["band"] <= 15:
         raise NoiseError(f"loop band {loop['band']} is not 0 to 15")
+    if int(loop["pump_code"]) != loop["pump_code"] or not 0 <= loop["pump_code"] <= 63:
+        raise NoiseError(f"loop pump code {loop['pump_code']} is not 0 to 63")
     for key in ("header", "netlist"):
         if not pathlib.Path(loop[key]).is_file():
             raise NoiseError(f"loop {key} {loop[key]} is not a file")
@@ -616,22 +725,34 @@ def measure_ring(runner, loop, vdd):
 
 
 def ring_noise(runner, loop, names, bias_points, isf):
+    """The ring's own devices through the sensitivity, and the supply path through vring, white and flicker apart."""
     runner.run("noise", noise_deck(loop, names, bias_points))
-    spectra = {node: [device_spectra(read_spectra(runner.folder / f"noise_{index:02d}_{node}.raw"))
-                      for index in range(len(bias_points))] for node in RING_SIDE}
+    inside = ring_elements(loop["netlist"])
+    spectra = {}
+    for node in RING_SIDE:
+        spectra[node] = []
+        for index in range(len(bias_points)):
+            devices = device_spectra(read_spectra(runner.folder / f"noise_{index:02d}_{node}.raw"))
+            spectra[node].append({name: value for name, value in devices.items() if on_ring(name, inside)})
+    if not spectra[RING_SIDE[0]][0]:
+        raise NoiseError("no device of the ring's own side in the noise runs")
     frequency = read_spectra(runner.folder / f"noise_00_{RING_SIDE[0]}.raw")["frequency"]
     white, flicker = ring_phase_noise(frequency, isf, spectra)
-    bias_white, bias_flicker = bias_path(read_spectra(runner.folder / "noise_supply.raw"),
-                                         read_spectra(runner.folder / "noise_ringsum.raw"), loop["kvco"])
-    return frequency, white, flicker, bias_white, bias_flicker
 
-
-def pump_code(icp, reset_current):
-    unit = reset_current / PUMP_RESET_UNITS
-    units = icp / unit
-    if units <= 46.5:
-        return int(min(max(round(units) - 15, 0), 31))
-    return 32 + int(min(max(round(units / 3.17) - 15, 0), 31))
+    at_supply = device_spectra(read_spectra(runner.folder / "noise_supply.raw"))
+    chain = {name: value for name, value in at_supply.items() if not on_ring(name, inside)}
+    if not chain:
+        raise NoiseError("no device of the supply path in the noise run at vring")
+    probes = []
+    for index in range(len(bias_points)):
+        probe_frequency, vectors = read_probe(runner.folder / f"probe_{index:02d}.txt")
+        if len(probe_frequency) != len(frequency) or not np.allclose(probe_frequency, frequency, rtol=1e-6):
+            raise NoiseError(f"probe_{index:02d}.txt has other frequencies than the noise runs")
+        probe = {node: vectors.get(f"v(s{node})") for node in RING_SIDE + RING_MIRROR}
+        probe[RING_SUPPLY] = vectors.get(f"v({names[RING_SUPPLY]})")
+        probes.append({node: value for node, value in probe.items() if value is not None})
+    supply_white, supply_flicker = supply_path(frequency, probes, isf, chain)
+    return frequency, white, flicker, supply_white, supply_flicker, probes
 
 
 def printed_current(output, name="i(vfc)"):
@@ -642,14 +763,9 @@ def printed_current(output, name="i(vfc)"):
 
 
 def measure_pump(runner, loop):
+    """Noise of the pump at the loop's own code and locked vctrl, both currents on."""
     check_ports(loop["netlist"], "cp", PORTS["cp"])
-    if "pump_code" in loop:
-        code = int(loop["pump_code"])
-        if not 0 <= code < 64:
-            raise NoiseError(f"pump code {code} is not 0 to 63")
-    else:
-        reset_current = printed_current(runner.run("pump_reset", pump_deck(loop, PUMP_RESET_CODE, True, False, False)))
-        code = pump_code(loop["icp"], reset_current)
+    code = int(loop["pump_code"])
     up_current = printed_current(runner.run("pump_up", pump_deck(loop, code, True, False, False)))
     runner.run("pump", pump_deck(loop, code, True, True, True))
     vectors = read_spectra(runner.folder / "noise_pump.raw")
@@ -657,25 +773,6 @@ def measure_pump(runner, loop):
     white = sum(np.clip(total ** 2 - part ** 2, 0, None) for total, part in devices.values())
     flicker = sum(part ** 2 for _, part in devices.values())
     return vectors["frequency"], white, flicker, code, abs(up_current)
-
-
-def measure_pfd_reset(runner, loop, vdd):
-    ports = " ".join(subckt_body(loop["netlist"], "pfd")[0])
-    if ports not in PFD_PORTS:
-        raise NoiseError(f"pfd has ports {ports}, which the reset-pulse deck does not know")
-    runner.run("pfd", pfd_deck(loop, ports))
-    data = cm.read_raw(runner.folder / "pfd.raw")
-    widths = []
-    for name in ("v(up)", "v(dn)"):
-        rises = cm.crossings(data["time"], data[name], vdd / 2, "rise")
-        falls = cm.crossings(data["time"], data[name], vdd / 2, "fall")
-        for rise in rises[rises > 40e-9]:
-            later = falls[falls > rise]
-            if len(later):
-                widths.append(later[0] - rise)
-    if len(widths) < 4:
-        raise NoiseError("the detector gave fewer than four reset pulses with aligned inputs")
-    return float(np.mean(widths))
 
 
 def jitter_budget(folder, loop):
@@ -691,11 +788,11 @@ def jitter_budget(folder, loop):
 
     # ring: sensitivity from kicks, noise at bias points, bias chain through vctrl
     names, bias_points, isf, stats, f_ring, ring_power = measure_ring(runner, loop, vdd)
-    frequency, white, flicker, bias_white, bias_flicker = ring_noise(runner, loop, names, bias_points, isf)
-    ring_free = white + flicker + bias_white + bias_flicker
+    frequency, white, flicker, supply_white, supply_flicker, probes = ring_noise(runner, loop, names, bias_points, isf)
+    ring_free = white + flicker + supply_white + supply_flicker
 
     pump_frequency, pump_white, pump_flicker, code, pump_current = measure_pump(runner, loop)
-    on_time = loop["pfd_reset"] if "pfd_reset" in loop else measure_pfd_reset(runner, loop, vdd)
+    on_time = loop["pfd_reset"]
 
     grid = np.logspace(3, 9, GRID_POINTS)
     sources = loop_sources(grid, loop, loglog(frequency, ring_free, grid), loglog(pump_frequency, pump_white, grid),
@@ -708,33 +805,41 @@ def jitter_budget(folder, loop):
     ring_1mhz = float(loglog(frequency, ring_free, np.array([1e6]))[0])
     figures["ring_pn_1mhz_dbc"] = float(to_dbc(ring_1mhz))
     figures["ring_fom_db"] = -figures["ring_pn_1mhz_dbc"] + 20 * math.log10(f_ring / 1e6) - 10 * math.log10(ring_power / 1e-3)
-    figures["ring_flicker_corner_hz"] = corner_frequency(frequency, white + bias_white, flicker + bias_flicker)
+    figures["ring_flicker_corner_hz"] = corner_frequency(frequency, white + supply_white, flicker + supply_flicker)
     core_1mhz = float(loglog(frequency, white + flicker, np.array([1e6]))[0])
-    figures["ring_bias_share_1mhz_pct"] = 100 * (1 - core_1mhz / ring_1mhz)
+    figures["ring_supply_share_1mhz_pct"] = 100 * (1 - core_1mhz / ring_1mhz)
     figures["noise_ring_core_pn_1mhz_dbc"] = float(to_dbc(core_1mhz))
     figures["noise_ring_mhz"] = f_ring / 1e6
     figures["noise_ring_power_mw"] = ring_power * 1e3
     for node, (rms, mean) in stats.items():
         figures[f"noise_isf_{node}_rms_rad_per_pc"] = rms * 1e-12
         figures[f"noise_isf_{node}_dc_rad_per_pc"] = mean * 1e-12
+    through, _, admittance = supply_transfer(probes, isf)
+    figures["noise_supply_gain_mhz_per_ma"] = float(np.real(through[0])) / (2 * np.pi) * 1e-9
+    figures["noise_vring_ohm"] = float(np.abs(1 / admittance[0]))
     figures["noise_pump_code"] = code
+    figures["noise_pump_vctrl_v"] = loop["pump_vctrl"]
     figures["noise_pump_ua"] = pump_current * 1e6
     figures["noise_pump_on_ps"] = on_time * 1e12
     figures["noise_cpu_s"] = sum(runner.cpu.values())
     figures["noise_wall_s"] = time.monotonic() - started
 
     runs = {f"run_{name}_cpu_s": cpu for name, cpu in runner.cpu.items()}
-    write_table(pathlib.Path(folder) / "phase_noise.txt", grid, loglog(frequency, ring_free, grid), sources, total, figures | runs)
+    free = {"ring_free": loglog(frequency, ring_free, grid),
+            "ring_supply_free": loglog(frequency, supply_white + supply_flicker, grid)}
+    write_table(pathlib.Path(folder) / "phase_noise.txt", grid, free, sources, total, figures | runs)
     return figures
 
 
-def write_table(path, grid, ring_free, sources, total, figures):
+def write_table(path, grid, free, sources, total, figures):
+    """phase_noise.txt: the free-running ring and its supply path, each source in the loop, and the total."""
     lines = ["# generated by model/noise.py: phase noise at the oscillator by source, dBc/Hz, estimates from",
              "# .noise and the ring's impulse sensitivity function (ngspice has no periodic noise analysis)"]
     lines += [f"# {name} = {value:.6g}" for name, value in figures.items()]
-    columns = ["offset_hz", "ring_free"] + list(sources) + ["total"]
+    columns = ["offset_hz"] + list(free) + list(sources) + ["total"]
     lines.append(" ".join(columns))
-    table = np.column_stack([grid, to_dbc(ring_free)] + [to_dbc(sources[name]) for name in sources] + [to_dbc(total)])
+    table = np.column_stack([grid] + [to_dbc(free[name]) for name in free] + [to_dbc(sources[name]) for name in sources]
+                            + [to_dbc(total)])
     lines += [" ".join(f"{value:.6e}" if index == 0 else f"{value:.3f}" for index, value in enumerate(row)) for row in table]
     pathlib.Path(path).write_text("\n".join(lines) + "\n")
 
@@ -749,16 +854,19 @@ def main(argv=None):
     parser.add_argument("--band", type=int, required=True)
     parser.add_argument("--vctrl", type=float, required=True)
     parser.add_argument("--kvco", type=float, required=True, help="Hz/V")
-    parser.add_argument("--icp", type=float, default=31e-6)
-    parser.add_argument("--filter", type=float, nargs=5, default=[6.4e3, 82.5e-12, 4.5e-12, 4e3, 1.25e-12],
-                        metavar=("R", "C1", "C2", "R3", "C3"))
+    parser.add_argument("--icp", type=float, required=True, help="A, the mean of up and down at the code")
+    parser.add_argument("--code", type=int, required=True, help="the pump code of the loop")
+    parser.add_argument("--pump-vctrl", type=float, required=True, help="locked vctrl for the pump's run")
+    parser.add_argument("--pfd-reset", type=float, required=True, help="s, the detector's reset pulse")
+    parser.add_argument("--filter", type=float, nargs=5, required=True, metavar=("R", "C1", "C2", "R3", "C3"))
     args = parser.parse_args(argv)
     try:
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     except KeyError as error:
         raise NoiseError(f"{error} is not set") from None
     loop = dict(zip(("r", "c1", "c2", "r3", "c3"), args.filter), n=args.n, band=args.band, vctrl=args.vctrl,
-                kvco=args.kvco, icp=args.icp, f_out=args.n * pll.F_REF, header=header, netlist=netlist)
+                kvco=args.kvco, icp=args.icp, pump_code=args.code, pump_vctrl=args.pump_vctrl,
+                pfd_reset=args.pfd_reset, f_out=args.n * pll.F_REF, header=header, netlist=netlist)
     for name, value in jitter_budget(args.folder, loop).items():
         cm.print_figure(name, value)
     return 0

@@ -538,3 +538,178 @@ def test_rising_table_sorts_by_vctrl():
 def test_rising_table_refuses_a_band_that_does_not_speed_up(points):
     with pytest.raises(bench.BenchError):
         bench.rising_table("ring", 3, points)
+
+
+# trim override and the trim rule
+
+LOGIC_LINE = "    localparam int         TRIM_OVR_MAX  = 31;\n"
+
+
+def test_override_limit_read_from_the_logic(tmp_path):
+    top = tmp_path / "clockgen_logic.sv"
+    top.write_text("module clockgen_logic;\n    localparam int         TRIM_CODE_MAX = 50;\n" + LOGIC_LINE + "endmodule\n")
+    assert bench.override_limit(top) == 31
+    top.write_text(LOGIC_LINE.replace("31", "44"))
+    assert bench.override_limit(top) == 44
+
+
+@pytest.mark.parametrize("text", ["", "localparam int TRIM_CODE_MAX = 50;\n", LOGIC_LINE.replace("31", "31u"),
+                                  LOGIC_LINE.replace("31", "64"), LOGIC_LINE.replace("31", "-1"),
+                                  LOGIC_LINE.replace("31", "TRIM_CODE_MAX"), LOGIC_LINE + LOGIC_LINE])
+def test_override_limit_missing_or_garbled_fails(tmp_path, text):
+    top = tmp_path / "clockgen_logic.sv"
+    top.write_text(text)
+    with pytest.raises(bench.BenchError):
+        bench.override_limit(top)
+    with pytest.raises(bench.BenchError):
+        bench.override_limit(tmp_path / "absent.sv")
+
+
+def test_the_project_logic_has_its_override_limit():
+    assert 0 <= bench.override_limit() < fit.CODES
+
+
+def strong_params():
+    """Bands of 200 MHz/V at N = 16 and 250 MHz/V at N = 10, the nominal 16 k filter."""
+    params = linear_params()
+    params["ring"][9] = [(volts, 500e6 + 250e6 * (volts - 0.85)) for volts in (0.45, 0.5, 0.85, 1.2, 1.25)]
+    return params
+
+
+def untrimmed_pair(params, order):
+    cases = [bench.loop_case(params, params["ring"], 16, 4, bench.RESET_CODE),
+             bench.loop_case(params, params["ring"], 10, 9, bench.RESET_CODE)]
+    cases = [dict(case, gain=bench.loop_gain(case)) for case in cases]
+    return cases if order else cases[::-1]
+
+
+@pytest.mark.parametrize("order", [True, False])
+def test_override_taken_on_the_largest_untrimmed_gain(order):
+    params = strong_params()
+    cases = untrimmed_pair(params, order)
+    # 31 uA, 250 MHz/V and 16 k over 10 is 12.4 MHz of loop gain, twice the nominal
+    assert max(case["gain"] for case in cases) == pytest.approx(31e-6 * 250e6 * 16e3 / 10, rel=1e-6)
+    figures = bench.override_figures(params, cases, 30)
+    assert (figures["override_n"], figures["override_band"]) == (10, 9)
+    assert figures["gain_untrimmed_max_rel"] == pytest.approx(2.0, rel=1e-6)
+    # code 30 is 34.7 uA here: 3.56 MHz and 48.3 degrees
+    assert figures["bw_max_override_mhz"] == pytest.approx(3.56, abs=0.01)
+    assert figures["pm_override_deg"] == pytest.approx(48.3, abs=0.1)
+    assert figures["override_code_safe_max"] == 35
+    # the highest safe code keeps 5 MHz and 45 degrees, and the next one does not
+    safe = figures["override_code_safe_max"]
+    inside = bench.loop_case(params, params["ring"], 10, 9, safe)
+    outside = bench.loop_case(params, params["ring"], 10, 9, safe + 1)
+    assert inside["bw_mhz"] <= bench.BW_LIMIT_MHZ and inside["pm_deg"] >= bench.PM_LIMIT_DEG
+    assert outside["bw_mhz"] > bench.BW_LIMIT_MHZ or outside["pm_deg"] < bench.PM_LIMIT_DEG
+
+
+def test_override_bandwidth_rises_with_the_code():
+    params = strong_params()
+    cases = untrimmed_pair(params, True)
+    low = bench.override_figures(params, cases, 10)
+    high = bench.override_figures(params, cases, 50)
+    assert high["bw_max_override_mhz"] > 1.5 * low["bw_max_override_mhz"]
+    assert high["pm_override_deg"] < low["pm_override_deg"]
+
+
+def trim_figures(count_lo, count_hi, failed):
+    return {"count_lo": count_lo, "count_hi": count_hi, "trim_fail": failed, "pump_code": 27}
+
+
+def test_trim_rule_checked_against_the_counts():
+    bench.check_trim(16, 4, trim_figures(100, 150, 0), 22)
+    bench.check_trim(16, 4, trim_figures(100, 115, 1), bench.RESET_CODE)
+    bench.check_trim(16, 4, trim_figures(100, 140, 1), bench.RESET_CODE)
+    with pytest.raises(bench.BenchError):
+        bench.check_trim(16, 4, trim_figures(100, 115, 0), 22)
+    with pytest.raises(bench.BenchError):
+        bench.check_trim(16, 4, trim_figures(100, 150, 1), 22)
+    with pytest.raises(bench.BenchError):
+        bench.check_trim(16, 4, trim_figures(100, 150, 2), 22)
+
+
+def test_failed_trims_are_counted(tmp_path):
+    script = fake_runner(tmp_path, 'case "$*" in *n=12*band=*) echo "pump_code = 27"; echo "count_lo = 40"; '
+                                   'echo "count_hi = 50"; echo "trim_fail = 1";; '
+                                   '*) echo "pump_code = 22"; echo "count_lo = 40"; echo "count_hi = 90"; '
+                                   'echo "trim_fail = 0";; esac')
+    ring = {band: [(volts, 1400e6 * 0.92 ** band + 250e6 * (volts - 0.85)) for volts in (0.45, 0.85, 1.25)]
+            for band in range(fit.BANDS)}
+    trims = bench.trim_codes(bench.Model(tmp_path, tmp_path, script=script), tmp_path / "p.txt", ring, 0.85)
+    failed = [key for key, trim in trims.items() if trim["trim_fail"]]
+    assert failed and all(n == 12 for n, _ in failed)
+    assert all(trims[key]["code"] == bench.RESET_CODE for key in failed)
+
+
+# failed block measurements
+
+def fake_ngspice(tmp_path, monkeypatch, body):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    script = folder / "ngspice"
+    script.write_text("#!/bin/sh\n" + body + "\n")
+    script.chmod(script.stat().st_mode | stat.S_IEXEC)
+    monkeypatch.setenv("PATH", f"{folder}:{__import__('os').environ['PATH']}")
+
+
+def environment(tmp_path):
+    return {"header": "h.spice", "netlist": str(CASES / "model_bench_cells.spice"), "vdd": 1.8, "corner": "tt",
+            "temp": 27.0, "folder": tmp_path}
+
+
+@pytest.mark.parametrize("body", ["exit 1", "echo 'Error: no such vector'", "echo 'doAnalyses: TRAN:  Timestep too small'",
+                                  "kill -9 $$"])
+def test_a_crashed_deck_stops_the_bench(tmp_path, monkeypatch, body):
+    fake_ngspice(tmp_path, monkeypatch, body)
+    with pytest.raises(bench.BenchError):
+        bench.measure_pump(bench.Runner(tmp_path, environment(tmp_path)), 0.85)
+
+
+@pytest.mark.parametrize("body", ["echo 'pump run done'", "echo 'pump_point 0 -1e-5'",
+                                  "for code in $(seq 0 63); do echo \"pump_point $code -1e-5 nan\"; done"])
+def test_a_missing_or_garbled_measurement_stops_the_bench(tmp_path, monkeypatch, body):
+    fake_ngspice(tmp_path, monkeypatch, body)
+    with pytest.raises(cm.MeasureError):
+        bench.measure_pump(bench.Runner(tmp_path, environment(tmp_path)), 0.85)
+
+
+def test_a_ring_point_without_a_clock_stops_the_bench(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "echo 'ring run done'")
+    runner = bench.Runner(tmp_path, environment(tmp_path))
+    with pytest.raises(bench.BenchError, match="gave no clock"):
+        bench.measure_ring(runner, "ring", [(3, (0.45, 0.85, 1.25))])
+
+
+@pytest.mark.parametrize("error", [cm.MeasureError("no pump current for codes [5]"), bench.BenchError("deck failed"),
+                                   fit.FitError("filter fit gave non-positive c3"),
+                                   bench.noise.NoiseError("no device of the supply path"),
+                                   ValueError("closed loop has no -3 dB point")])
+def test_bench_exits_non_zero_with_the_reason(monkeypatch, capsys, error):
+    def failing(argv):
+        raise error
+
+    monkeypatch.setattr(bench, "main", failing)
+    assert bench.run([]) == 1
+    assert str(error) in capsys.readouterr().err
+
+
+def test_bench_without_its_environment_exits_non_zero(monkeypatch, capsys):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    assert bench.run([]) == 1
+    assert "signoff environment incomplete" in capsys.readouterr().err
+
+
+def test_ring_without_its_kick_nodes_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt vco vctrl band0 band1 band2 band3 ivco ck ckb vdd vss\nxm1 n1 ck vss vss n l=1\n.ends\n")
+    with pytest.raises(bench.BenchError):
+        bench.ring_kick(netlist)
+    assert bench.ring_kick(CASES / "model_bench_cells.spice").startswith(".ic v(xvco.a1)=0")
+
+
+def test_noise_budget_needs_a_locked_jitter_case(tmp_path):
+    cold = {bench.NOISE_RATIO: {"locked": 0.0, "band": 4, "pump_code": 27, "vctrl_lock_v": 0.85}}
+    with pytest.raises(bench.BenchError, match="did not lock"):
+        bench.noise_budget(environment(tmp_path), linear_params() | {"pfd_reset": 2.6e-10}, cold, tmp_path)
