@@ -8,7 +8,8 @@ import sys
 import numpy as np
 
 SOURCES = ("ring", "pump", "filter", "divider_pfd", "reference")
-LABELS = {"ring_free": "ring, free running", "ring": "ring in the loop", "pump": "pump and amplifier",
+LABELS = {"ring_free": "ring, free running", "ring_supply_free": "ring's supply path, free running",
+          "ring": "ring in the loop", "pump": "pump and amplifier",
           "filter": "filter R and R3", "divider_pfd": "divider and detector (estimate)",
           "reference": "reference floor", "total": "total"}
 
@@ -41,7 +42,7 @@ def read_table(path):
                 raise TableError(f"{path}: bad row {line!r}") from None
             if len(rows[-1]) != len(names):
                 raise TableError(f"{path}: row of {len(rows[-1])} fields under {len(names)} columns")
-    needed = ("offset_hz", "ring_free", "total") + SOURCES
+    needed = ("offset_hz", "ring_free", "ring_supply_free", "total") + SOURCES
     if names is None or any(name not in names for name in needed) or len(rows) < 2:
         raise TableError(f"{path}: needs columns {', '.join(needed)} and at least two rows")
     table = np.array(rows)
@@ -65,6 +66,8 @@ def main(argv=None):
     figure, axes = plt.subplots(figsize=(6, 4), dpi=80)
     axes.semilogx(offset[shown], columns["ring_free"][shown], "--", color="0.5", linewidth=0.8,
                   label=LABELS["ring_free"])
+    axes.semilogx(offset[shown], columns["ring_supply_free"][shown], ":", color="0.4", linewidth=0.8,
+                  label=LABELS["ring_supply_free"])
     for name in SOURCES:
         axes.semilogx(offset[shown], columns[name][shown], linewidth=1.0, label=LABELS[name])
     axes.semilogx(offset[shown], columns["total"][shown], color="k", linewidth=1.6, label=LABELS["total"])

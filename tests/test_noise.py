@@ -15,7 +15,7 @@ import noise  # noqa: E402
 import plot_noise  # noqa: E402
 
 LOOP = dict(n=16, kvco=200e6, icp=31e-6, r=16e3, c1=33e-12, c2=1.8e-12, r3=10e3, c3=0.5e-12,
-            band=2, vctrl=0.9, f_out=800e6)
+            band=2, vctrl=0.9, f_out=800e6, pump_code=22, pump_vctrl=0.7731, pfd_reset=280e-12)
 
 
 # integrated jitter
@@ -206,14 +206,6 @@ def test_edge_jitter_spreads_its_variance_up_to_half_the_reference():
     assert density * f_ref / 2 == pytest.approx((2 * np.pi * f_ref * sigma) ** 2)
 
 
-def test_pump_code_for_a_current():
-    assert noise.pump_code(30.7e-6, 30.7e-6) == 27
-    assert noise.pump_code(12e-6, 30.7e-6) == 1
-    assert noise.pump_code(100e-6, 30.7e-6) == 60
-
-
-# inputs
-
 def write_raw(path, names, rows, binary=True, plotname="Noise Spectral Density Curves"):
     header = ["Title: test", f"Plotname: {plotname}", "Flags: real", f"No. Variables: {len(names)}",
               f"No. Points: {len(rows)}", "Variables:"]
@@ -270,13 +262,15 @@ def test_loop_with_a_missing_or_garbled_entry_fails(tmp_path):
     header.write_text(".temp 125\n.param vdd=1.71\n")
     loop = LOOP | {"header": str(header), "netlist": str(header)}
     noise.check_loop(loop)
-    for broken in ({"kvco": "fast"}, {"icp": -1e-6}, {"band": 16}, {"band": 2.5}, {"netlist": str(tmp_path / "none")}):
+    for broken in ({"kvco": "fast"}, {"icp": -1e-6}, {"band": 16}, {"band": 2.5}, {"netlist": str(tmp_path / "none")},
+                   {"pump_code": 64}, {"pump_code": 2.5}, {"pump_vctrl": 0.0}):
         with pytest.raises(noise.NoiseError):
             noise.check_loop(loop | broken)
-    without = dict(loop)
-    del without["f_out"]
-    with pytest.raises(noise.NoiseError):
-        noise.check_loop(without)
+    for key in ("f_out", "pump_code", "pump_vctrl", "pfd_reset"):
+        without = dict(loop)
+        del without[key]
+        with pytest.raises(noise.NoiseError):
+            noise.check_loop(without)
     assert noise.header_temperature(header) == 125.0
     assert noise.header_vdd(header) == 1.71
     header.write_text(".param vdd=1.71\n")
@@ -304,34 +298,153 @@ def test_netlist_ports_and_ring_nodes_are_checked(tmp_path):
 
 def test_plot_table_reads_back_and_refuses_a_short_row(tmp_path):
     path = tmp_path / "phase_noise.txt"
-    columns = "offset_hz ring_free ring pump filter divider_pfd reference total"
-    path.write_text(f"# generated\n# jitter_ps = 9.5\n{columns}\n1e3 -50 -90 -100 -140 -130 -126 -89\n"
-                    "1e4 -80 -95 -105 -130 -130 -126 -94\n")
+    columns = "offset_hz ring_free ring_supply_free ring pump filter divider_pfd reference total"
+    path.write_text(f"# generated\n# jitter_ps = 9.5\n{columns}\n1e3 -50 -51 -90 -100 -140 -130 -126 -89\n"
+                    "1e4 -80 -81 -95 -105 -130 -130 -126 -94\n")
     table, figures = plot_noise.read_table(path)
     assert figures["jitter_ps"] == 9.5
     assert table["pump"][1] == -105
     path.write_text(path.read_text() + "1e5 -90 -100\n")
     with pytest.raises(plot_noise.TableError):
         plot_noise.read_table(path)
-    path.write_text(f"{columns.replace('pump ', '')}\n1e3 -50 -90 -140 -130 -126 -89\n")
+    path.write_text(f"{columns.replace('pump ', '')}\n1e3 -50 -51 -90 -140 -130 -126 -89\n1e4 -50 -51 -90 -140 -130 -126 -89\n")
     with pytest.raises(plot_noise.TableError):
         plot_noise.read_table(path)
 
 
-def test_bias_chain_refers_to_vctrl_and_leaves_ring_devices_out():
-    frequency = np.array([1e3, 1e6])
-    gain = 1e-3
-    supply = {"frequency": frequency, "onoise_spectrum": np.array([2e-12, 2e-12]),
-              "inoise_spectrum": np.array([2e-12, 2e-12]) / gain,
-              "onoise.m.xvco.xmb.mn": np.array([1e-12, 1e-12]), "onoise.m.xvco.xmb.mn.1overf": np.array([1e-12, 0.0]),
-              "onoise.m.xvco.xmpa0.mp": np.array([5e-12, 5e-12])}
-    ring_sum = {"frequency": frequency, "onoise.m.xvco.xmb.mn": np.zeros(2), "onoise.m.xvco.xmpa0.mp": np.ones(2)}
-    white, flicker = noise.bias_path(supply, ring_sum, 200e6)
-    # only xmb counts: 1 pA/sqrt(Hz) over 1 mA/V is 1 nV/sqrt(Hz) at vctrl
-    assert flicker[0] == pytest.approx((200e6 * 1e-9) ** 2 / 1e3 ** 2)
-    assert white[0] == pytest.approx(0.0, abs=1e-30)
-    assert white[1] == pytest.approx((200e6 * 1e-9) ** 2 / 1e6 ** 2)
-    assert flicker[1] == 0.0
+def test_plot_written_from_a_table(tmp_path):
+    path = tmp_path / "phase_noise.txt"
+    columns = "offset_hz ring_free ring_supply_free ring pump filter divider_pfd reference total"
+    rows = "\n".join(f"{10 ** decade:.1e} -50 -51 -90 -100 -140 -130 -126 -89" for decade in range(3, 10))
+    path.write_text(f"# jitter_ps = 9.5\n{columns}\n{rows}\n")
+    assert plot_noise.main([str(path), str(tmp_path / "plot.png")]) == 0
+    assert (tmp_path / "plot.png").read_bytes()[:4] == b"\x89PNG"
+
+
+# the supply path through vring
+
+VCO_BODY = """xmn0 a1 ck vss vss sky130_fd_pr__nfet_01v8 l=0.3 w=16
+xmp0 a1 ck vring vring sky130_fd_pr__pfet_01v8 l=0.35
++ w=32
+xmn1 a2 a1 vss vss sky130_fd_pr__nfet_01v8 l=0.3 w=16
+xmn2 ck a2 vss vss sky130_fd_pr__nfet_01v8 l=0.3 w=16
+xmn3 b1 ckb vss vss sky130_fd_pr__nfet_01v8 l=0.3 w=16
+xmn4 b2 b1 vss vss sky130_fd_pr__nfet_01v8 l=0.3 w=16
+xcb ck sck sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8
+xmsw sck band0 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1.6
+cw ck vss 5f
+xmv pd vctrl sv vss sky130_fd_pr__nfet_01v8_lvt l=0.5 w=200
+xmpd pd pd vdd vdd sky130_fd_pr__pfet_01v8_lvt l=0.5 w=80
+xmpr vring pd vdd vdd sky130_fd_pr__pfet_01v8_lvt l=0.5 w=80
+xrf ivf ivco vss sky130_fd_pr__res_high_po_0p35 l=300
+xmbm pd ivf vss vss sky130_fd_pr__nfet_01v8 l=4 w=8
+xcdec vring vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+"""
+
+
+def test_ring_elements_split_at_vring(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(f"* cells\n.subckt vco {noise.PORTS['vco']}\n{VCO_BODY}.ends\n")
+    inside = noise.ring_elements(netlist)
+    # the band switch reaches ck through its plate, the mirror and bias filter only through vring
+    assert inside == {"xmn0", "xmp0", "xmn1", "xmn2", "xmn3", "xmn4", "xcb", "xmsw", "cw"}
+    assert noise.on_ring("onoise_m.xvco.xmp0.msky130_fd_pr__pfet_01v8", inside)
+    assert noise.on_ring("onoise.m.xbuf.xm1.msky130_fd_pr__nfet_01v8", inside)
+    assert not noise.on_ring("onoise_m.xvco.xmpr.msky130_fd_pr__pfet_01v8_lvt", inside)
+    assert not noise.on_ring("onoise_r.xvco.xrf.r0", inside)
+    assert not noise.on_ring("onoise_m.xbias.xm3.msky130_fd_pr__nfet_01v8", inside)
+    ring_only = "".join(VCO_BODY.splitlines(keepends=True)[:10])
+    netlist.write_text(f".subckt vco {noise.PORTS['vco']}\n{ring_only}.ends\n")
+    with pytest.raises(noise.NoiseError):
+        noise.ring_elements(netlist)
+
+
+def probe_points(conductance, admittance, points=16, frequencies=2):
+    """AC probes of a vring whose every node takes conductance[k] times the vring voltage at point k."""
+    probes = []
+    for index in range(points):
+        volts = np.full(frequencies, 1 / admittance[index], dtype=complex)
+        probe = {node: conductance[index] * volts for node in noise.RING_SIDE + noise.RING_MIRROR}
+        probe[noise.RING_SUPPLY] = volts
+        probes.append(probe)
+    return probes
+
+
+def test_supply_transfer_adds_the_nodes_in_amplitude():
+    # a constant sensitivity h on all six nodes and a node conductance g give 6 h g per volt at vring
+    h, g, y = 1e12, 2e-3, 5e-3
+    isf = {node: np.full(16, h) for node in noise.RING_SIDE}
+    through, folded, admittance = noise.supply_transfer(probe_points(np.full(16, g), np.full(16, y)), isf)
+    assert np.allclose(through, 6 * h * g / y, rtol=1e-12)
+    assert folded == pytest.approx(0, abs=1e-6 * (6 * h * g) ** 2)
+    assert np.allclose(admittance, y)
+    isf = {node: np.full(16, -h) for node in noise.RING_SIDE}
+    assert np.allclose(noise.supply_transfer(probe_points(np.full(16, g), np.full(16, y)), isf)[0], -6 * h * g / y)
+
+
+def test_supply_transfer_averages_over_the_cycle_admittance_not_impedance():
+    h = 1e12
+    phase = np.arange(16) / 16
+    g = 2e-3 * (1 + 0.5 * np.cos(2 * np.pi * phase))
+    y = 5e-3 * (1 + 0.5 * np.cos(2 * np.pi * phase))
+    isf = {node: np.full(16, h) for node in noise.RING_SIDE}
+    through, folded, _ = noise.supply_transfer(probe_points(g, y), isf)
+    # mean(6 h g) over mean(y), and the cosine of 6 h g folds half its amplitude squared
+    assert np.allclose(through, 6 * h * 2e-3 / 5e-3, rtol=1e-12)
+    assert folded == pytest.approx(0.5 * (6 * h * 1e-3) ** 2, rel=1e-9)
+
+
+def test_supply_transfer_puts_the_other_half_half_a_cycle_later():
+    # only ckb conducts, at the first half of the cycle; ck's sensitivity is positive in the second half only
+    points = 16
+    isf = {node: np.zeros(points) for node in noise.RING_SIDE}
+    isf["ck"][8:] = 1e12
+    probes = probe_points(np.zeros(points), np.full(points, 5e-3))
+    for index in range(8):
+        probes[index]["ckb"] = probes[index]["ckb"] + 2e-3 * probes[index][noise.RING_SUPPLY]
+    through = noise.supply_transfer(probes, isf)[0]
+    assert np.allclose(through, 0.5 * 1e12 * 2e-3 / 5e-3, rtol=1e-12)
+    with pytest.raises(noise.NoiseError):
+        noise.supply_transfer(probes[:15], isf)
+    del probes[3]["b2"]
+    with pytest.raises(noise.NoiseError):
+        noise.supply_transfer(probes, isf)
+
+
+def test_supply_path_refers_each_device_through_vring():
+    frequency = np.array([1e3, 1e6, 1e9])
+    h, g, y = 1e12, 2e-3, 5e-3
+    isf = {node: np.full(16, h) for node in noise.RING_SIDE}
+    probes = probe_points(np.full(16, g), np.full(16, y), frequencies=3)
+    # 1 pA/sqrt(Hz) of flicker at 1 kHz and 2 pA/sqrt(Hz) white, seen as voltage at vring
+    flicker_current = np.array([1e-12, 0.0, 0.0])
+    white_current = 2e-12
+    total = np.sqrt(flicker_current ** 2 + white_current ** 2) / y
+    white, flicker = noise.supply_path(frequency, probes, isf, {"mpr": (total, flicker_current / y)})
+    omega = 2 * np.pi * frequency
+    assert np.allclose(flicker, (6 * h * g / y) ** 2 * flicker_current ** 2 / omega ** 2, rtol=1e-9)
+    assert np.allclose(white, (6 * h * g / y) ** 2 * white_current ** 2 / omega ** 2, rtol=1e-9)
+
+
+def test_probe_text_reads_back_and_refuses_garbled(tmp_path):
+    path = tmp_path / "probe_00.txt"
+    path.write_text(" frequency v(sck) v(sck) v(xvco.vring) v(xvco.vring)\n 1e3 1 -2 3 4\n 1e6 5 6 7 -8\n")
+    frequency, vectors = noise.read_probe(path)
+    assert frequency[1] == 1e6
+    assert vectors["v(sck)"][0] == 1 - 2j and vectors["v(xvco.vring)"][1] == 7 - 8j
+    for text in (" frequency v(sck) v(sck)\n 1e3 1 -2\n", " frequency v(sck) v(sck)\n 1e3 1 x\n 1e6 1 2\n",
+                 " frequency v(sck) v(sck)\n 1e3 1 2 3\n 1e6 1 2 3\n", ""):
+        path.write_text(text)
+        with pytest.raises(noise.NoiseError):
+            noise.read_probe(path)
+    with pytest.raises(noise.NoiseError):
+        noise.read_probe(tmp_path / "absent.txt")
+
+
+def test_pump_deck_holds_the_locked_vctrl_at_the_given_code():
+    deck = noise.pump_deck(LOOP | {"header": "h.spice", "netlist": "c.spice"}, 22, True, True, True)
+    assert "vfc vctrl 0 dc 0.773100 ac 1" in deck
+    assert "xcp up upb dn dnb 0 vdd vdd 0 vdd 0 icp vctrl vdd 0 cp" in deck
 
 
 def test_decks_kick_every_node_and_force_every_ring_node():
@@ -347,6 +460,11 @@ def test_decks_kick_every_node_and_force_every_ring_node():
     assert minus.count(" -4.000000e-04") == len(kicks)
     points = [{node: 0.5 for node in names} for _ in range(3)]
     deck = noise.noise_deck(loop, names, points)
-    assert all(f"vf{node} {names[node]} 0" in deck for node in names)
-    assert deck.count("noise v(") == 3 * len(noise.RING_SIDE) + 2
-    assert ".options sparse" in deck
+    assert all(f"vf{node} {names[node]} 0" in deck for node in noise.RING_SIDE + noise.RING_MIRROR)
+    # vring is held by nothing but an inductor for the operating point, and probed by a current
+    assert "vfvring" not in deck and not any(line.startswith("v") and " xvco.vring " in f"{line} "
+                                             for line in deck.splitlines())
+    assert "lhold hold xvco.vring 1e+12" in deck and "iprobe 0 xvco.vring dc 0 ac 1" in deck
+    assert deck.count("noise v(") == 3 * len(noise.RING_SIDE) + 1
+    assert deck.count("\nac dec") == 3 and "noise v(xvco.vring) iprobe" in deck
+    assert ".options sparse noopiter gminsteps=3" in deck
