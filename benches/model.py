@@ -70,7 +70,8 @@ RUNS = """Runs behind the figures, all from the model with block measurements on
   the linear loop at the trim override TRIM_OVR_MAX of rtl/clockgen_logic.sv on the N and band of largest loop
     gain at the reset code, and the highest code that keeps 5 MHz and 45 degrees there (*override*, gain_*)
   noise budget of model/noise.py, slow corner only (jitter_* and the figures it adds)
-  CPU of each run (*_cpu_s), the model's build and runs, and of the whole bench (cpu_s)"""
+  CPU of each run (*_cpu_s), the model's build and runs, this script's own (python_cpu_s), and the whole bench
+    with it (cpu_s)"""
 
 
 class BenchError(RuntimeError):
@@ -1090,7 +1091,9 @@ def main(argv):
         figures |= budget
 
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["cpu_s"] = used.ru_utime + used.ru_stime - start.ru_utime - start.ru_stime
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    figures["python_cpu_s"] = own.ru_utime + own.ru_stime
+    figures["cpu_s"] = used.ru_utime + used.ru_stime - start.ru_utime - start.ru_stime + figures["python_cpu_s"]
     print(RUNS)
     print_figures(figures)
     return 0
