@@ -48,9 +48,12 @@ NOMINAL_GAIN = 31e-6 * 500e6 * 6.4e3 / 16
 # sparse gives the same figures as KLU on these decks, and took 18 s against 23 s on the pump deck at tt
 SOLVER = "sparse"
 # Under the project's ngspice settings the direct Newton attempt fails at every operating point of
-# the ring and pump decks, so these decks go straight to gmin stepping, and in three steps, which
-# reaches the same points with about half the iterations (ring frequencies equal to 3e-9).
-MANY_POINTS = "noopiter gminsteps=3"
+# the ring and pump decks, so these decks go straight to gmin stepping. That gave the same ring
+# frequencies to 1e-12 and the same pump currents in a fifth less time.
+MANY_POINTS = "noopiter"
+# The ring's points also settle in three gmin steps, which reached the same frequencies to 3e-9 in
+# 4 to 19 % less CPU in paired runs. The pump deck took a third more that way, so it keeps the default.
+RING_POINTS_SOLVER = "noopiter gminsteps=3"
 
 RUNS = """Runs behind the figures, all from the model with block measurements on the schematic at this corner:
   force: bias ladder and force switches, vmid to vlo to vhi to vmid, the ring's V-to-I stage on vtune (force_*)
@@ -274,7 +277,7 @@ def ring_deck(env, name, plan, temp=None, period=1e-9):
     vh = env["vdd"] / 2
     lines = [preamble(env, f"ring tuning, every band, {name}", temp), bias_lines(unused=("itail", "iedge", "icp")),
              ring_core(), "\n".join(f"vb{bit} b{bit} 0 0" for bit in range(4)), ring_load_lines(),
-             ring_kick(env["netlist"]), f".option method=trap trtol=20 {SOLVER} {MANY_POINTS}", ".control", "set num_threads=1",
+             ring_kick(env["netlist"]), f".option method=trap trtol=20 {SOLVER} {RING_POINTS_SOLVER}", ".control", "set num_threads=1",
              "save v(ring) v(ck)",
              f"let per = {period:.4e}", f"let first = {period:.4e}", "let ta = 0", "let tb = 0", "let tstep = 0", "let tstop = 0",
              "let tries = 0"]

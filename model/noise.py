@@ -378,9 +378,7 @@ def noise_deck(loop, names, bias_points):
     # 1 kHz, so at every offset of the sweep vring is loaded only by its mirror, decoupling and ring.
     lines += [f"vhold hold 0 dc {bias_points[0][RING_SUPPLY]:.6f}", f"lhold hold {supply} {HOLD_INDUCTANCE:.0e}",
               f"iprobe 0 {supply} dc 0 ac 1"]
-    # Newton from scratch fails at every bias point, so gmin stepping starts at once, in three steps
-    lines += [".options sparse noopiter gminsteps=3", ".control", "set num_threads=1", "set wr_singlescale",
-              "set wr_vecnames"]
+    lines += [".options sparse", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     count = 0
 
     def analysis(output, name):

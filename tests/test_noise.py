@@ -467,4 +467,4 @@ def test_decks_kick_every_node_and_force_every_ring_node():
     assert "lhold hold xvco.vring 1e+12" in deck and "iprobe 0 xvco.vring dc 0 ac 1" in deck
     assert deck.count("noise v(") == 3 * len(noise.RING_SIDE) + 1
     assert deck.count("\nac dec") == 3 and "noise v(xvco.vring) iprobe" in deck
-    assert ".options sparse noopiter gminsteps=3" in deck
+    assert ".options sparse" in deck
