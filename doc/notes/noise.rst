@@ -7,242 +7,224 @@ periodic noise analysis and its devices are silent in transient, so every
 figure here is an estimate. It combines small-signal ``.noise`` of the blocks,
 the ring's impulse sensitivity function measured with charge kicks in a
 transient, and the linear loop of ``model/pll.py``. No transient jitter enters
-it. The code is ``jitter_budget`` in ``model/noise.py``, which the model bench
-calls at ss with its own band, vctrl, Kvco, pump current and filter. It writes
+it.
+
+The code is ``jitter_budget`` in ``model/noise.py``. The model bench calls it at
+ss on the loop that the model's own cold start at N = 16 ends in: its band, the
+pump code that the logic's trim chose, the locked vctrl of that run for the
+pump, the vctrl where the band's table reaches 800 MHz for the ring, the local
+Kvco there, the measured filter and the measured reset pulse. The budget writes
 the phase noise by source into ``phase_noise.txt`` in the bench's run folder,
-and ``benches/plot_noise.py`` draws it into ``doc/plots/phase_noise_ss.png``.
+and the plot is drawn from it with::
+
+    python3 benches/plot_noise.py build/model-ss2/spec/model/ss/phase_noise.txt doc/plots/phase_noise_ss.png
 
 Sources and how they reach the oscillator
 -----------------------------------------
 
 Every source is taken as uncorrelated with the others, and the total is the sum
-of the phase noise densities. L(f) is half the one-sided phase noise density,
-and L(s) below is the open loop of ``model/pll.py`` with the detector's
-sampling delay.
+of the phase noise densities. L(f) is half the one-sided density, and L(s) is
+the open loop with the detector's sampling delay.
 
 =====================  ==========================================  ==============================
 source                 how it is obtained                          shaping at the oscillator
 =====================  ==========================================  ==============================
-ring                   ``.noise`` at 16 bias points through the    1 / (1 + L)
-                       cycle, weighted by the sensitivity from
-                       36 charge kicks, and the bias chain by
-                       Kvco
-pump and amplifier     ``.noise`` of the ``cp`` cell into vctrl    (2 pi N / Icp) L / (1 + L)
-                       at vmid, both currents on, gated by the
-                       detector's reset pulse
+ring, own devices      ``.noise`` into the kicked nodes at 16      1 / (1 + L)
+                       bias points, weighted by the sensitivity
+ring, supply path      ``.noise`` at ``vring`` and an AC probe of  1 / (1 + L)
+                       the ring's response to a current there
+pump and amplifier     ``.noise`` of ``cp`` into vctrl at the      (2 pi N / Icp) L / (1 + L)
+                       loop's code and locked vctrl, both
+                       currents on, gated by the reset pulse
 filter R and R3        thermal noise at the corner's temperature   Kvco / f, 1 / (1 + L)
-                       through the third-order filter
-divider and detector   estimate, 0.5 ps rms at every reference     N L / (1 + L)
-                       edge (see below)
+divider and detector   0.5 ps rms at every reference edge          N L / (1 + L)
+                       (estimate, see below)
 reference              -150 dBc/Hz floor                           N L / (1 + L)
 =====================  ==========================================  ==============================
 
-Ring
-----
+The ring's own devices
+----------------------
 
 The ring runs in its own deck (``vco`` and ``vcobuf`` with the bias block) at
-the band and vctrl of the loop. The feedback divider and the phase generator's
-first stage, which load the buffer outputs, are replaced by 15 fF each. With
-them in the deck the ring's run took three times as long, and the ring moved by
-0.05 % at ss (802.7 against 802.3 MHz at band 2 and 0.931 V), because the
-buffer couples to the ring through 32 fF only.
-
-A first short run measures the ring's period. The kick runs then put 10 ps
-triangles of 2 fC into ``ck``, ``a1`` and ``a2``, twelve phases each and every
-kick three periods after the last. A ring's phase settles within one and a half
-periods of a kick, so the phase shift of a kick is the change in the rising
-edges of ``ck`` from before the kick to after that. The ring's period still
-drifts by tens of femtoseconds a cycle long after start-up at ss, which is as
-large as the kicks' effect. The likely cause is the drains of the band
-switches that are off, which float and charge from 0.11 V at 20 ns to 0.23 V
-at 200 ns over the same time (band 2, 0.931 V). So the kicks run twice, with charges of opposite sign, and the
-shift is half the difference of the two runs' edges, which cancels the drift
-and the kicks' second-order effect. Both runs use 200 steps a period. The
-sensitivity, in rad/C, is the impulse sensitivity function divided by the
-node's largest charge swing, so the node's capacitance is never needed. At ss
-all three nodes gave an rms of 1.21 rad/pC and a dc of 0.62 to 0.64 rad/pC.
-With a dc of half the rms, flicker noise in the ring's own devices converts to
-phase noise almost as well as thermal noise does.
-
-We checked the sensitivity against a transient that carries a known noise
-current, in a scratch copy of the period deck. A seeded piecewise-constant white current (53 uA rms, a new value every
-5 ps) went into ``ck`` for 120 ns, and the phase predicted from the measured
-sensitivity and that current was compared with the edges against the same run
-without the current. Over 4 to 16 cycles the prediction follows the simulated
-edges with a correlation of 0.97 to 0.99 and a gain of 1.01 to 1.02. Over a
-single cycle the gain is 1.28, because current injected just before an edge
-moves that edge more than the lasting phase. A DC current of 10 uA into ``ck``
-moved the ring by 0.998 MHz against 1.02 MHz from the sensitivity's dc. This
-run checks the method only, and its jitter is not a figure of the ring.
+the loop's band and vctrl, with 15 fF on each buffer output in place of the
+divider and the phase generator. A short run measures the period. Two kick runs
+then put 10 ps triangles of 2 fC into ``ck``, ``a1`` and ``a2``, twelve phases
+each, three periods apart, with charges of opposite sign. The ring's period
+drifts by tens of femtoseconds a cycle long after start-up at ss, as large as
+the kicks' effect, and half the difference of the two runs cancels it. The
+sensitivity in rad/C needs no node capacitance. At ss the three nodes give an
+rms of 1.53 to 1.54 rad/pC and a dc of 0.78 to 0.81 rad/pC.
 
 The bias points are 16 instants of the last cycle before the first kick. At
-each, a source holds every ring node and ``vring`` at its transient voltage,
-and ``.noise`` (with a summary point, so it reports each device) gives the
-noise current into ``ck``, ``a1`` and ``a2`` through a current-controlled
-source of 1 ohm. KLU breaks ``.noise``, so these decks select the sparse
-solver. Each device is one noise source that its bias point modulates, so its
-thermal part converts through the rms of sensitivity times noise over the
-cycle, and its flicker part through the square of the mean:
+each, a source holds every ring node at its transient voltage, and ``.noise``
+with a summary point gives each device's noise current into ``ck``, ``a1`` and
+``a2``. A device is one source that its bias point modulates, so its thermal
+part converts through the rms of sensitivity times noise and its flicker part
+through the square of the mean::
 
     S_phi(f) (2 pi f)^2 = 2 sum over nodes and devices of
     [ mean(h^2 S_white) + mean(h sqrt(S_flicker(f)))^2 ]
 
-The factor 2 stands for the ring's other half (``ckb``, ``b1``, ``b2``), which
-repeats the same cycle half a period later.
+The factor 2 stands for the other half (``ckb``, ``b1``, ``b2``). Only devices
+on the ring's side count here: the ``vco`` elements joined to a ring node by a
+path that avoids the rails, the band lines and ``vring`` (the stages, the band
+bank and its switches), and the buffer. ``ring_elements`` finds them in the
+netlist.
+
+The supply path through vring
+-----------------------------
 
 The ring's current comes from the bias block's ``ivco`` through an NMOS mirror
-of 11, whose gate is low-passed at about 50 kHz, and a PMOS mirror of 11 into
-``vring``, with the V-to-I stage in parallel. Noise in that chain changes the
-ring's frequency directly. A further ``.noise`` gives
-the current into ``vring`` from devices that drive no ring node (a weighted sum
-of all six ring node currents finds those that do), and refers it to vctrl
-through the chain's own gain, so it enters as S_v Kvco^2 / f^2. We checked this
-path with 24 uA of DC current put into ``vring``: the ring moved 4.63 MHz in
-transient against 4.50 MHz predicted from Kvco and the chain's gain.
+of 11 whose gate is low-passed by RF and CF, and a PMOS mirror of 11 into
+``vring``, with the V-to-I stage in parallel. None of these devices drives a ring
+node, so they reach the ring only as a current into ``vring``. In the noise deck
+``vring`` is left to its mirror, its decoupling and the ring. It gets no source
+and no AC ground. An inductor of 1e12 H from a source at the bias point's
+voltage holds it for the operating point alone, and is 6e15 ohm at 1 kHz.
 
-The ring's free-running phase noise at 1 MHz gives its figure of merit,
--L + 20 log(f0 / 1 MHz) - 10 log(P / 1 mW), with P the ``vco`` cell's own
-supply power. The flicker corner is where the phase noise from flicker noise
-equals that from thermal noise.
+At every bias point an AC run drives 1 A into ``vring`` and reads the voltage
+there and the current into all six forced ring nodes. With the sensitivity h
+(the other half taken half a cycle later), the phase rate per volt at
+``vring`` is S = sum of h i / v. A slow noise current sets ``vring`` to
+i / mean(Y) over the cycle's admittance Y, and moves every node at once, so the
+nodes add in amplitude::
+
+    S_phi(f) (2 pi f)^2 = |mean(Y S) / mean(Y)|^2 S_i(f)
+                          + (mean(|S|^2) - |mean(S)|^2) S_i,white / |mean(Y)|^2
+
+The second term is the thermal noise near the ring's harmonics that folds down,
+taken at 1 GHz. S_i is the sum of each supply device's noise current, its
+noise voltage at ``vring`` from one ``.noise`` over the impedance there.
+
+We checked the path's gain against a transient of the period deck with
+20 uA put into ``vring`` either way: the ring moved by 241.9 MHz/mA, against
+247.1 MHz/mA from the probes (``noise_supply_gain_mhz_per_ma``).
 
 Pump, filter, divider and detector
 ----------------------------------
 
-The pump deck holds vctrl at vmid (0.85 V) and sets up, upb, dn and dnb so that
-both currents flow into vctrl, with icp from the bias block. The code is the
-caller's, or the one whose current is nearest the loop's Icp. In lock both
-currents flow for the detector's reset pulse at every reference edge, so the
-gated noise keeps d of its thermal density and d^2 of its flicker density, with
-d the reset pulse over the reference period. The reset pulse is the caller's,
-or is measured with aligned inputs through the kit drivers.
+The pump deck holds vctrl at the cold start's locked vctrl (0.7095 V at ss)
+with the trim's own code, and sets both currents into vctrl. In lock both flow
+for the reset pulse at every reference edge, so the gated noise keeps d of its
+thermal density and d^2 of its flicker density, with d the reset pulse over
+the reference period.
 
 The divider and detector are not simulated for noise. A kit gate's thermal
 edge jitter is about sqrt(kT C gamma Vdd / Vov) / I, 0.06 ps with 10 fF, 200 uA
 and 0.6 V of overdrive at 125 C. The retimer and the detector put about six
-gates in each of the two paths, and twice that allows for flicker, so we take
-0.5 ps rms at every reference edge. It gives about 0.2 ps at the oscillator,
-well inside the architecture's 2 ps, so a simulated figure is not needed for
-the row.
+gates in each path, and twice that allows for flicker, so we take 0.5 ps rms at
+every reference edge. It gives 0.15 ps at the oscillator.
 
 Results at ss
 -------------
 
-The figures below come from the model bench at ss in the sign-off run of
-2026-12-21 (``signoff run signoff/clockgen.toml``, its run folder
-``spec/model/ss``), with the ring's low-pass on its mirror gate (next section)
-and the filter scaled for the ring's gain (doc/notes/lpf_bias.rst). They are
-estimates from the model with ring sensitivities and noise from the schematic.
-The bench called ``jitter_budget`` with the logic's own choice at N = 16, a
-pump current of 25.7 uA (code 26), the filter it measured at ss (7.43 k,
-92.5 pF, 5.04 pF, 4.62 k, 1.46 pF) and its own reset pulse of 283 ps. The plot
-``doc/plots/phase_noise_ss.png`` is drawn from the same run's
-``phase_noise.txt``.
+Model bench at ss, ``signoff sim signoff/clockgen.toml model --corner ss --out
+build/model-ss2`` on 2026-12-21, block measurements and ring noise on the
+schematic. The loop is band 2, code 26 (25.8 uA), vctrl 0.709 V, Kvco
+580 MHz/V, the filter measured at ss (7.43 k, 92.5 pF, 5.04 pF, 4.62 k,
+1.46 pF) and a 283 ps reset pulse.
 
 ===============================  ==========  ===================================
 figure                           ss          budget in the architecture
 ===============================  ==========  ===================================
-jitter_ps                        9.20        7.7 (row: at most 14, stretch 10)
-jitter_ring_ps                   8.70        5.8
+jitter_ps                        9.25        7.7 (row: at most 14, stretch 10)
+jitter_ring_ps                   8.76        5.8
 jitter_pump_ps                   1.55        4
-jitter_filter_ps                 2.53        2
+jitter_filter_ps                 2.52        2
 jitter_divider_pfd_ps            0.15        2 (estimate, not simulated)
 jitter_reference_ps              0.22
 ring_pn_1mhz_dbc                 -94.6
 ring_fom_db                      147.4       at least 152
-ring_flicker_corner_hz           10.4 k      under 1 M
-ring_bias_share_1mhz_pct         94.6
-noise_ring_core_pn_1mhz_dbc      -107.3
-noise_ring_mhz                   797.5
-noise_ring_power_mw              3.39        5
-noise_isf_ck_rms_rad_per_pc      1.54
-noise_isf_ck_dc_rad_per_pc       0.78
-noise_cpu_s                      66          target 180
+ring_flicker_corner_hz           10.3 k      under 1 M
+ring_supply_share_1mhz_pct       95.6
+noise_ring_core_pn_1mhz_dbc      -108.2
+noise_ring_mhz                   798.4
+noise_ring_power_mw              3.37        5
+noise_supply_gain_mhz_per_ma     247.1
+noise_vring_ohm                  90.5
 ===============================  ==========  ===================================
 
-The whole model bench took 443 CPU seconds in that run. The jitter row and its
-stretch goal are met. The ring's own devices would give -107.3 dBc/Hz at
-1 MHz, and its bias chain still gives 94.6 % of the ring's phase noise at
-1 MHz, so the figure of merit stays under the 152 dB of the budget. The
+The jitter row and its stretch goal are met. The lpf fault of the sign-off run
+(``tests/faults/lpf_short_zero_resistor.patch`` on a scratch copy, ``make
+netlists``, the same command) gives 18.19 ps, so the row still catches it. The ring's own devices alone
+would give 1.73 ps in the loop, so 95.6 % of the ring's phase noise at 1 MHz is
+its supply path, and the figure of merit stays under the budget's 152 dB. The
 filter's share is above its 2 ps because the re-centred ring's Kvco is about
-2.5 times the plan's, which turns the resistors' noise into more phase noise.
-The development run on the same ring with the first filter (18.7 k, 37.0 pF at
-ss, pump code 3) gave 9.73 ps, of which 3.90 ps from the filter and 2.59 ps
-from the pump.
+2.5 times the plan's.
 
-Doubling the kick charge to 4 fC changed the sensitivity by under 0.2 %, 36
-phases on ``ck`` alone instead of 12 gave an rms 1.6 % higher, and 32 bias
-points instead of 16 moved the ring's own phase noise by under 0.1 dB (first
-ring, earlier loop).
+With the supply devices taken one at a time through the same path (a scratch
+computation on the spectra of a noise run of the same loop), the 11-times NMOS
+mirror XMBM gives 5.8 ps, the PMOS mirror's diode XMPD 4.8 ps, RF 4.0 ps and the
+PMOS mirror XMPR 2.2 ps. Everything ahead of RF and CF (the ``ivco`` diode, RF,
+the bias block) gives 4.4 ps together, and the devices after it 7.7 ps. RF
+(res_high_po_0p35, 300 um, about 280 k) into CF (64 by 64 um, about 8.2 pF) sets
+a corner of about 70 kHz. The same computation with that part low-passed
+harder gives:
 
-Low-pass on the ring's bias
----------------------------
+========================================  ===============  ==============
+RF and CF                                 jitter_ring_ps   jitter_ps
+========================================  ===============  ==============
+as drawn, 70 kHz                          8.76             9.25
+twice CF, 35 kHz                          8.06             8.59
+four times CF (128 by 128 um), 17 kHz     7.83             8.37
+no noise ahead of CF                      7.74             8.29
+========================================  ===============  ==============
 
-Before the low-pass, the row was missed by the ring's bias, not by its core.
-On the first ring, 99.8 % of the free-running phase noise at 1 MHz came from
-the chain that sets the ring's current, referred to vctrl as 534 nV/sqrt(Hz)
-at 0.931 V. Most of it was the ``ivco`` diode in the ring (434 nV/sqrt(Hz),
-mostly flicker), the bias block's ``ivco`` output devices (170 nV/sqrt(Hz)
-each) and the 15-times mirror (114 nV/sqrt(Hz)). That fixed part carried three
-quarters of the ring's current with no filtering, and the mirrors of 15 and 12
-multiplied the reference's noise by 180, so it modulated the frequency
-directly. The loop removes it only below its 1.6 MHz bandwidth. The sign-off
-run on the re-centred ring, before the low-pass, gave 36.0 ps.
-
-The first attempts were made on a scratch copy of the first ring's ``vco``
-netlist. Each ran
-``python3 model/noise.py DIR --band 2 --vctrl 0.9307 --kvco 242.45e6`` with
-``SIGNOFF_HEADER`` and ``SIGNOFF_NETLIST`` from ``signoff sim`` at ss, on a
-provisional loop: band 2 and vctrl 0.931 V, where that ring reaches 800 MHz
-at ss, Kvco 242 MHz/V from the loop bench's band search and tuning fit at ss,
-Icp 31 uA and the nominal filter (16 k, 33 pF, 1.8 pF, 10 k, 0.5 pF). The
-model bench's own loop at N = 16 (band 2, vctrl 0.948 V, Kvco 245 MHz/V,
-22.8 uA and the filter it measured at ss) was run the same way through the
-command line's options, except in the first row, which is the model bench's
-own run. The scratch low-pass was a res_high_po_0p35 of 300 um into 70 by 70
-um of cap_mim_m3_1, and the larger mirror put the ``ivco`` diode and the
-mirror at W/L 8/4 instead of 2/1.
-
-======================================  ===========  ===========  ===========  ========
-ring bias (first ring, scratch)         provisional  model loop   ring_fom_db  corner
-                                        jitter_ps    jitter_ps
-======================================  ===========  ===========  ===========  ========
-schematic as drawn                      36.6         42.4         132.7        1.04 MHz
-low-pass on the 15-times mirror's gate  10.2         12.3         144.7        1.6 MHz
-low-pass and the larger mirror          7.5          8.8          147.5        10 kHz
-======================================  ===========  ===========  ===========  ========
-
-The cell now carries the low-pass and the larger mirror on the re-centred ring
-(``vco.rst``, Low-pass on the mirror gate), which gave 9.73 ps with the first filter. The
-low-pass leaves the tuning path alone, because the V-to-I stage feeds the PMOS
-mirror directly. In that run the bias chain refers to vctrl as 44 nV/sqrt(Hz)
-at 1 MHz. The largest parts left are the 11-times NMOS mirror's own flicker
-(31 nV/sqrt(Hz)), the PMOS mirror's diode (25), the filter resistor RF (12,
-and 113 at 100 kHz, where its thermal noise is not yet rolled off) and the
-degeneration (9). The low corner comes from RF's thermal noise, low-passed by
-its own capacitor and counted as thermal noise. A lower RF with a larger CF at
-the same corner would cut RF's share, at the cost of MIM area.
+So harder filtering can take at most 1 ps off the ring. The rest is XMBM and
+XMPD, which sit after the filter and carry the tuning path's node, so a filter
+there would slow the ring's tuning as well.
 
 Failures and fixes
 ------------------
 
+vring held as an AC ground
+    The first noise deck held ``vring`` with a source, like the ring nodes. The
+    supply devices then counted only through the tuning gain at DC (Kvco over
+    the V-to-I stage's gain into the held ``vring``), with no decoupling, no
+    folding and no share of the ring's own devices through ``vring``.
+    ``vring`` now floats at AC and the supply path goes through the probes. The
+    jitter moved from 9.16 to 9.25 ps and the supply share from 94.6 to 95.6 %.
+
+Pump at a fixed vctrl
+    The pump's run held vctrl at 0.85 V and took the code nearest the loop's
+    current. It now runs at the trim's own code and the locked vctrl, 0.71 V at
+    ss, which moved jitter_pump_ps from 1.547 to 1.550 ps.
+
 Kick into a port node went nowhere
-    The first kick source named ``xvco.ck``. ``ck`` is a port of ``vco``, so
-    that name made a new, unconnected node, and the kicks moved the ring by a
-    few femtoseconds. Internal nodes take the ``xvco.`` path, and ports take the
-    deck's net (``ring``). The code now checks every ring node against the
-    ``vco`` subcircuit and stops when one is missing.
+    A kick source that named ``xvco.ck`` made a new, unconnected node, because
+    ``ck`` is a port of ``vco``. Internal nodes take the ``xvco.`` path and
+    ports the deck's net, and every ring node is checked against the netlist.
 
 Kick response hidden in the ring's drift
-    A polynomial fit of one run's edges left residuals of about 100 fs, as
-    large as the smaller kicks' steps (60 fs and up), because the period
-    drifts for hundreds of nanoseconds at ss. Two runs with opposite kicks
-    cancel it.
+    A polynomial fit of one run's edges left residuals of about 100 fs, as large
+    as the smaller kicks' steps. Two runs with opposite kicks cancel the drift.
 
 Kick phases bunched up
-    A ring at 797.7 MHz kicked on an 800 MHz schedule drifted a whole cycle
-    over 36 kicks and left a quarter of the cycle unsampled, which the code
-    refuses. The kicks now follow the period measured in a short first run.
+    A ring at 797.7 MHz kicked on an 800 MHz schedule drifted a whole cycle over
+    36 kicks and left a quarter of the cycle unsampled. The kicks now follow the
+    period of a short first run.
 
 Noise plots renumbered
     ``destroy`` of a noise run's plots made the next run reuse their names, so
-    ``setplot noise3`` failed. Every analysis now keeps its plots.
+    every analysis keeps its plots.
+
+Attempts
+--------
+
+Rows 1 to 3 ran ``model/noise.py`` from the command line on a scratch copy of
+the first ring's ``vco`` netlist at ss (band 2, 0.931 V, Kvco 242 MHz/V), once on
+a provisional loop (31 uA and the first filter) and once on the model bench's
+own loop. The other rows are model bench runs at ss on the re-centred ring, the
+last two on 2026-12-21 (``signoff sim``, schematic).
+
+=========================================================  ===========  =========  ===========  ======================
+attempt                                                    provisional  bench      ring_fom_db  note
+                                                           jitter_ps    jitter_ps
+=========================================================  ===========  =========  ===========  ======================
+first ring, bias as drawn                                  36.6         42.4       132.7        bias chain 99.8 %
+low-pass on the 15-times mirror's gate                     10.2         12.3       144.7
+low-pass and the larger mirror (8/4)                       7.5          8.8        147.5        taken into the cell
+re-centred ring, first filter, vring held                               9.73                    filter 3.90 ps
+scaled filter, vring held (the bench before this change)                9.16       147.5        ring 8.67 ps
+scaled filter, vring free, pump at its code and vctrl                   9.25       147.4        ring 8.76 ps
+=========================================================  ===========  =========  ===========  ======================
