@@ -52,7 +52,7 @@ SOLVER = "sparse"
 # frequencies to 1e-12 and the same pump currents in a fifth less time.
 MANY_POINTS = "noopiter"
 # The ring's points also settle in three gmin steps, which reached the same frequencies to 3e-9 in
-# 4 to 19 % less CPU in paired runs. The pump deck took a third more that way, so it keeps the default.
+# 3 to 19 % less CPU in paired runs. The pump deck took a third more that way, so it keeps the default.
 RING_POINTS_SOLVER = "noopiter gminsteps=3"
 
 RUNS = """Runs behind the figures, all from the model with block measurements on the schematic at this corner:
