@@ -46,7 +46,7 @@ MAX_PHASE_GAP = 0.25
 BIAS_POINTS = 16
 SWEEP = "dec 4 1k 1g"
 HOLD_INDUCTANCE = 1e12
-# vco elements on these nets belong to the supply path unless they also touch a ring node
+# nets that bound the ring's side, so an element reached only through them is on the supply path
 RAILS = ("vdd", "vss", RING_SUPPLY, "band0", "band1", "band2", "band3")
 
 # The divider and detector are not simulated for noise. A kit gate's thermal edge jitter,
@@ -784,7 +784,7 @@ def jitter_budget(folder, loop):
     kelvin = header_temperature(loop["header"]) + 273.15
     started = time.monotonic()
 
-    # ring: sensitivity from kicks, noise at bias points, bias chain through vctrl
+    # ring: sensitivity from kicks, noise at bias points, supply path through vring
     names, bias_points, isf, stats, f_ring, ring_power = measure_ring(runner, loop, vdd)
     frequency, white, flicker, supply_white, supply_flicker, probes = ring_noise(runner, loop, names, bias_points, isf)
     ring_free = white + flicker + supply_white + supply_flicker
