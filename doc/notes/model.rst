@@ -44,11 +44,9 @@ window's end (vhi is 1.26 V at ff), so the model's trim counts measured frequenc
 Parameter file
 --------------
 
-The bench writes ``params.txt`` in its run folder, and ``params_cold.txt`` and
-``params_hot.txt`` with the ring tables of the two extremes and every other entry from
-the corner's own temperature. It is plain text, one entry a line, and ``#`` starts a
-comment. The model's reader and ``fit.read_params`` both refuse a file with a missing,
-repeated or garbled entry.
+The bench writes ``params.txt``, and ``params_cold.txt`` and ``params_hot.txt`` with the
+ring tables of the two extremes. One entry a line, ``#`` starts a comment, and both
+readers refuse a file with a missing, repeated or garbled entry.
 
 =============================================  ====================================================
 entry                                          meaning
@@ -121,9 +119,8 @@ figure                              tt          ss          ff          limit
 ==================================  ==========  ==========  ==========  ================================
 
 Every loop row except the drift rows is met at the three corners, and no trim fails.
-The drift rows are set by the ring: between -40 and 125 C the local gain at the lock
-point of a selectable band changes by 0.55 to 1.64 at ff, so even an exact trim at one
-extreme gives 0.95 to 2.70 MHz at the other (``drift.rst``).
+At ff the ring's local gain at lock changes by 0.55 to 1.64 between -40 and 125 C, so
+even an exact trim at one extreme gives 0.95 to 2.70 MHz at the other (``drift.rst``).
 
 The override rows are taken at ``TRIM_OVR_MAX`` = 31 on the case of largest loop gain
 at the reset code, which is N = 10 on band 7 at tt, band 4 at ss and band 11 at ff, at
