@@ -713,3 +713,20 @@ def test_noise_budget_needs_a_locked_jitter_case(tmp_path):
     cold = {bench.NOISE_RATIO: {"locked": 0.0, "band": 4, "pump_code": 27, "vctrl_lock_v": 0.85}}
     with pytest.raises(bench.BenchError, match="did not lock"):
         bench.noise_budget(environment(tmp_path), linear_params() | {"pfd_reset": 2.6e-10}, cold, tmp_path)
+
+
+def test_noise_budget_takes_the_logic_code_and_the_locked_vctrl(tmp_path, monkeypatch):
+    seen = {}
+
+    def budget(folder, loop):
+        seen.update(loop)
+        return {"jitter_ps": 9.0}
+
+    monkeypatch.setattr(bench.noise, "jitter_budget", budget)
+    cold = {bench.NOISE_RATIO: {"locked": 1.0, "band": 4, "pump_code": 22, "vctrl_lock_v": 0.7731}}
+    params = linear_params() | {"pfd_reset": 2.6e-10}
+    assert bench.noise_budget(environment(tmp_path), params, cold, tmp_path) == {"jitter_ps": 9.0}
+    assert seen["pump_code"] == 22 and seen["pump_vctrl"] == pytest.approx(0.7731)
+    # the ring runs where its table reaches 800 MHz, 0.85 V on this band, with the code's own current
+    assert seen["vctrl"] == pytest.approx(0.85, abs=1e-6) and seen["band"] == 4
+    assert seen["icp"] == pytest.approx(31e-6 * (1 + (22 - 27) * 0.04))
