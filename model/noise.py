@@ -197,19 +197,24 @@ def element_lines(body):
 
 
 def element_nodes(line):
+    """An element's name and the nodes its current flows through: a transistor's drain and source only."""
     words = line.lower().split()
     if words[0].startswith("x"):
         for index, word in enumerate(words[1:], 1):
             if "__" in word or "=" in word:
-                return words[0], words[1:index]
+                nodes = words[1:index]
+                return words[0], [nodes[0], nodes[2]] if "fet" in word and len(nodes) == 4 else nodes
         raise NoiseError(f"cannot find the model of {words[0]}")
     return words[0], words[1:3]
 
 
 def ring_elements(netlist):
-    """vco elements on the ring's side: those joined to a ring node by a path that avoids the rails and vring.
+    """vco elements on the ring's side: those whose current reaches a ring node other than through the rails
+    and vring.
 
-    The others (the V-to-I stage, the mirrors, the bias filter) reach the ring only through vring.
+    The others (the V-to-I stage, the mirrors, the bias filter) reach the ring only through vring. Gates
+    are no path, so a device biased from the chain, such as a hold on the band bank's plates, does not
+    pull the chain onto the ring's side.
     """
     _, body = subckt_body(netlist, "vco")
     elements = dict(element_nodes(line) for line in element_lines(body))

@@ -353,6 +353,10 @@ def test_ring_elements_split_at_vring(tmp_path):
     assert not noise.on_ring("onoise_m.xvco.xmpr.msky130_fd_pr__pfet_01v8_lvt", inside)
     assert not noise.on_ring("onoise_r.xvco.xrf.r0", inside)
     assert not noise.on_ring("onoise_m.xbias.xm3.msky130_fd_pr__nfet_01v8", inside)
+    # a hold on a band plate, biased from the mirror's filtered gate, stays on the ring's side alone
+    netlist.write_text(f".subckt vco {noise.PORTS['vco']}\n{VCO_BODY}xmh sck ivf vss vss "
+                       "sky130_fd_pr__nfet_01v8 l=4 w=0.42\n.ends\n")
+    assert noise.ring_elements(netlist) == inside | {"xmh"}
     ring_only = "".join(VCO_BODY.splitlines(keepends=True)[:10])
     netlist.write_text(f".subckt vco {noise.PORTS['vco']}\n{ring_only}.ends\n")
     with pytest.raises(noise.NoiseError):

@@ -69,7 +69,10 @@ The factor 2 stands for the other half (``ckb``, ``b1``, ``b2``). Only devices
 on the ring's side count here: the ``vco`` elements joined to a ring node by a
 path that avoids the rails, the band lines and ``vring`` (the stages, the band
 bank and its switches), and the buffer. ``ring_elements`` finds them in the
-netlist.
+netlist, following drains and sources but not gates, so a weak hold on the band
+bank's plates biased from the mirror does not pull the mirror onto the ring's
+side. The hold's own bias devices then count through ``vring`` alone, where they
+give almost nothing, and their path through the hold's gates is left out.
 
 The supply path through vring
 -----------------------------
