@@ -170,8 +170,9 @@ noise budget                                               58.9        81.6
 =================================  ==========  ==========  ==========  ==========  ==========
 
 The sign-off run of 2026-12-21 printed 7.6, 6.7 and 5.5 CPU minutes at tt, ss and ff,
-and the runs above 7.1, 5.9 and 5.4, so the bench is not within its 6 minutes at tt.
-Every loop figure is equal before and after. Two larger cuts lie outside this bench. The
+and the runs above 7.1, 5.9 and 5.4, so the bench is not within its 6 minutes at tt. A
+repeat at ss (``model-ss3``) took 6.3 minutes with every figure equal. Every loop figure
+is equal before and after. Two larger cuts lie outside this bench. The
 model's parameter reader wants every band across the whole window, so each extreme at
 tt measures 0.45 and 1.25 V of seven bands that no figure reads (28 points, about
 35 s). A ring point runs 2 ns and 6.5 periods because the off band switches' floating
