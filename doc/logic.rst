@@ -50,7 +50,7 @@ gated and ``pfd_rst`` holds the detector clear until the loop closes. The state 
    * - 1
      - start-up
      - ``cal`` high, vctrl forced to vmid, divider at 8, band 8 (or the override)
-     - 48, and until 300 after reset
+     - 48, and until 250 after reset
    * - 2
      - search
      - four binary steps from band 8, each 8 to settle and 32 to count
@@ -120,24 +120,25 @@ clear state with fb already near the reference, and the trimmed code only acts i
 Power-up wait
 -------------
 
-The first start-up after reset holds until 300 reference cycles (6.0 us) have passed since
+The first start-up after reset holds until 250 reference cycles (5.0 us) have passed since
 ``rst_n`` rose, and every later restart keeps its 48 cycles. The band search must not count a ring
 whose bias is still moving. From a 1 us supply ramp the bias block's ``ivco`` takes 3.0 to 3.9 us
 from vdd at 0 V (ff and ss), and the ring's filtered bias is within 0.2 % of its value 5.4 us after
-vdd left 0 V at ss and 3.7 us at ff (``doc/notes/vco.rst``, scratch runs on the schematic). So even
-a reset released as the ramp begins leaves 0.6 us in hand at ss. The wait counts from the reset,
+vdd left 0 V at ss and 3.7 us at ff (``doc/notes/vco.rst``, scratch runs on the schematic), which is
+4.4 us after the end of the ramp at ss. ``rst_n`` must be held until the supply is within its range,
+as a power-on reset does, so the wait leaves 0.6 us in hand at ss. The wait counts from the reset,
 not from ``enable``, so a part enabled late does not wait again. A supply that ramps more slowly
 than 1 us needs ``rst_n`` held until the supply is up.
 
-With the wait, the model bench gives a worst lock time from reset of 24.46 us at tt (N = 14),
-24.82 us at ss (N = 18) and 24.24 us at ff (N = 17), against 25 us (``signoff sim
-signoff/clockgen.toml model --corner tt``, ``ss`` and ``ff``, 2026-12-21, model with the blocks
-measured on the schematics, 1.0 ns sampling delay). The wait adds about 4.9 us and the phase check
-1.0 to 1.3 us of settling to the count-only figures of 18.40, 18.64 and 18.34 us, so the margin at ss
-is 0.18 us. With the stand-in ss ring of ``tests/cases`` at N = 19 the model takes 25.36 us
-(``sh model/run.sh DIR +params=tests/cases/model_ss.params +mode=coldstart +n=19``). In that run
-fb lags by up to 5.7 ns while the loop pulls in from vmid and stays outside the 0.72 ns window
-until 1.47 us after close, so the 128 qualifying cycles end 4.0 us after close.
+A first wait of 300 cycles, which would also cover a reset released as the ramp begins, gave a worst
+lock time from reset of 24.82 us at ss against 25 us, which left too little margin, so the wait
+counts from the end of the ramp. The lock time with the wait is the model bench's
+``lock_time_us``, printed in the README's table of results. The wait and the phase check add about
+4 us and 1.0 to 1.3 us of settling to the count-only figures of 18.40, 18.64 and 18.34 us. In the
+slowest case seen (the stand-in ss ring of ``tests/cases`` at N = 19, ``sh model/run.sh DIR
++params=tests/cases/model_ss.params +mode=coldstart +n=19``), fb lags by up to 5.7 ns while the
+loop pulls in from vmid and stays outside the phase window until 1.47 us after close, so the 128
+qualifying cycles end 4.0 us after close.
 
 Gain trim
 ---------
@@ -168,10 +169,14 @@ reset code 27 and sets ``trim_fail``, and the sequence goes on to close the loop
 bands of low gain.
 
 A trim override is not matched to the band, so it is capped lower, at ``TRIM_OVR_MAX`` in
-``rtl/clockgen_logic.sv`` (31 for now). The cap is the highest code that keeps 5 MHz and 45 degrees
-at the largest untrimmed loop gain of any corner, which the model bench measures. At the plan's
-allowance of 4.6 MHz at the reset code that is about code 31. Code 50 on such a band would give
-about 8 MHz and 17 degrees. A trim override above the cap is a bad write (cases
+``rtl/clockgen_logic.sv``, code 40. The cap is the highest code that keeps 5 MHz and 45 degrees
+at the largest untrimmed loop gain of any corner, which the model bench measures and prints
+(``bw_max_override_mhz``, ``pm_override_deg``). The largest untrimmed gains were 1.40, 1.31 and 1.47
+times nominal at tt, ss and ff, which allow codes 43, 40 and 45; phase margin sets the limit, and
+code 41 at ss gives 3.38 MHz and 44.3 degrees (``signoff sim signoff/clockgen.toml model``, each
+corner, 2026-12-21, model fitted to the schematics). At the plan's allowance of 4.6 MHz at the reset
+code the cap would have been about code 31. Code 50 on such a band would give about 8 MHz and 17
+degrees. A trim override above the cap is a bad write (cases
 ``override_trim_above_cap`` and ``override_trim_top_of_range``). The model bench reads the cap from
 its ``localparam`` line, so the line keeps its form.
 

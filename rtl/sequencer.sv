@@ -56,10 +56,10 @@ module sequencer #(
     localparam int FORCE_CYCLES   = 48;
     localparam int LOCK_CYCLES    = 1024;
 
-    // The first start-up after reset holds until 300 cycles (6.0 us) after rst_n rises. The
-    // ring's bias settles within 0.2 % 5.4 us after the start of a 1 us supply ramp at ss
-    // (3.7 us at ff), so even a reset released as the ramp begins leaves 0.6 us in hand.
-    localparam int POWER_UP_CYCLES = 300;
+    // The first start-up after reset holds until 250 cycles (5.0 us) after rst_n rises. The
+    // ring's bias settles within 0.2 % 4.4 us after the end of a 1 us supply ramp at ss
+    // (2.7 us at ff), and rst_n is held until the supply is up, so 0.6 us is left in hand.
+    localparam int POWER_UP_CYCLES = 250;
 
     logic [8:0] power_up_count;
     logic       bias_settled;

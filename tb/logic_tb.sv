@@ -423,8 +423,8 @@ module logic_tb;
                      corner, target, (lock_time - start_time) / 1000.0, band, code, vmean, error);
         end
 
-        // 300 cycles from reset to the end of the first start-up, the search a cycle later
-        check(wait_min >= 6000.0 && wait_max <= 6040.0, {"coldstart_", corner, "_power_up_wait"},
+        // 250 cycles from reset to the end of the first start-up, the search a cycle later
+        check(wait_min >= 5000.0 && wait_max <= 5040.0, {"coldstart_", corner, "_power_up_wait"},
               $sformatf("search %0.3f to %0.3f us after reset", wait_min / 1000.0, wait_max / 1000.0));
     endtask
 
@@ -613,16 +613,16 @@ module logic_tb;
         check(value == 8'd22 && status[4], "override_trim_above_range",
               $sformatf("trim_ovr %0d, bad_write %0d", value, status[4]));
         write_register(STATUS, 8'h10);
-        write_register(TRIM_OVR, 8'd32);
+        write_register(TRIM_OVR, 8'd41);
         read_register(TRIM_OVR, value);
         read_register(STATUS, status);
         check(value == 8'd22 && status[4], "override_trim_above_cap",
               $sformatf("trim_ovr %0d, bad_write %0d", value, status[4]));
         write_register(STATUS, 8'h10);
-        write_register(TRIM_OVR, 8'd31);
+        write_register(TRIM_OVR, 8'd40);
         read_register(TRIM_OVR, value);
         read_register(STATUS, status);
-        check(value == 8'd31 && !status[4], "override_trim_top_of_range",
+        check(value == 8'd40 && !status[4], "override_trim_top_of_range",
               $sformatf("trim_ovr %0d, bad_write %0d", value, status[4]));
         write_register(CTRL, 8'h21);
         read_register(RESULT, result);
