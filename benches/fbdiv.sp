@@ -39,12 +39,12 @@ xd4 d2 clkb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8
 
 xdut clk n0 n1 n2 n3 n4 fb vdiv 0 fbdiv
 
-* ratio bits through 2 k, as the register drives them, set to 8 at power-up
+* ratio bits through 2 k, as the register drives them, set to 16 at power-up
 vn0 r0 0 0
 vn1 r1 0 0
 vn2 r2 0 0
-vn3 r3 0 {vdd}
-vn4 r4 0 0
+vn3 r3 0 0
+vn4 r4 0 {vdd}
 rn0 r0 n0 2k
 rn1 r1 n1 2k
 rn2 r2 n2 2k
@@ -66,10 +66,14 @@ set num_threads=1
 save v(vdd) v(clk) v(fb) i(vdiv)
 
 * One fb period a ratio. The control loop pauses at every rising fb edge and writes the next
-* ratio, as the logic does in lock. Ratio 8 runs two periods from the chain's first fb edge, and
-* once more, with 16 twice, around the change of n4.
-compose sched values 8 8 10 11 12 13 14 15 8 16 16 17 18 19 20
-let nsched = 15
+* ratio, as the logic does in lock. Period q runs sched[q], written at the edge that starts
+* period q - 1, and period 0 runs the ratio set at power-up.
+* The 4-cell ratios come first, because a falling n4 costs one short period (period 5, of 8
+* input cycles) while a rising n4 upsets two, which wait for the fourth cell's free-running
+* phase.
+compose sched values 16 17 18 19 20 16 8 10 11 12 13 14 15
+compose counted values 1 1 1 1 1 0 1 1 1 1 1 1 1
+let nsched = length(sched)
 let ratios = vector(12)
 let ratios[0] = 8
 let k = 1
@@ -117,11 +121,12 @@ let t1 = 0
 let t2 = 0
 let counts = vector(12)
 let q = 0
-let counted = 0
+let flag = 0
 let idx = 0
 let nq = 0
 let si = 0
 let idiv = 1
+let simns = 0
 
 foreach band 0 15
   if $band = 0
@@ -129,6 +134,7 @@ foreach band 0 15
     alterparam vtune = 1.25
     set tag = b00_n
     set ftag = fin_b00_mhz
+    set stag = sim_b00_ns
     let tmax = 10p
     let tstop = 300n
     let twait = 60n
@@ -139,6 +145,7 @@ foreach band 0 15
     alterparam vtune = 0.45
     set tag = b15_n
     set ftag = fin_b15_mhz
+    set stag = sim_b15_ns
     let tmax = 50p
     let tstop = 2u
     let twait = 600n
@@ -191,12 +198,13 @@ foreach band 0 15
   alter vn0 dc = 0
   alter vn1 dc = 0
   alter vn2 dc = 0
-  alter vn3 dc = $&supply
-  alter vn4 dc = 0
+  alter vn3 dc = 0
+  alter vn4 dc = $&supply
 
   * ratio register, stepped at each rising fb edge
-  * An fb edge within four ring periods of power-up is the retime flop's own glitch from its DC
-  * state, not a chain cycle, and is skipped.
+  * An fb edge within eight ring periods of power-up is the retime flop's own glitch from its DC
+  * state at the first clock edge, not a chain cycle, and is skipped. The chain's first edge
+  * comes about 30 input cycles after power-up.
   * Each wait for an fb edge gives up after twait, longer than any fb period, so a divider
   * that stops ends its run early instead of running on to tstop.
   let tlimit = twait
@@ -204,7 +212,7 @@ foreach band 0 15
   delete all
   stop when v(fb) > $th
   stop when time > $tl
-  let tguard = 4*tring
+  let tguard = 8*tring
   tran $&tmax $&tstop 0 $&tmax
   let edge = 0
   while edge <= nsched
@@ -274,19 +282,18 @@ foreach band 0 15
   let fmhz = fclk/1e6
   echo "$ftag = $&fmhz"
 
-  * Bits written at edge q - 1 set the length of the period that starts at edge q, so period q
-  * holds sched[q]. A change of n4 acts at once, on the period in which it is written and on the
-  * next, so neither is counted. Nor is the first period, while the chain settles from its DC
-  * state.
+  * simulated time of the ratio run, for the bench's CPU
+  let simns = vecmax(time)*1e9
+  echo "$stag = $&simns"
+
+  * Every period that counts must hold exactly its ratio. Period 5 is the one in which n4
+  * falls, and ends at the third cell's next end of cycle.
   let counts = vector(12)*0 - 1
-  let q = 1
+  let q = 0
   while q < edge - 1 and q < nsched
     let n = sched[q]
-    let counted = (sched[q-1] gt 15) eq (n gt 15)
-    if q < nsched - 1
-      let counted = counted * ((sched[q+1] gt 15) eq (n gt 15))
-    end
-    if counted
+    let flag = counted[q]
+    if flag
       let t1 = tedge[q]
       let t2 = tedge[q+1]
       let nq = floor(mean(rise * (time[1,len-1] gt t1) * (time[1,len-1] le t2))*(len-1) + 0.5)
