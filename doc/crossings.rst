@@ -59,10 +59,13 @@ The ring holds its rows at every crossing. The divider divided 18 and 19 wrongly
 the first 2/3 cell, because leakage lifted the nodes that the cell leaves floating low. Weak
 keepers mended it, and the case is kept as the project row divider_hot_low. At ss_cold the
 first run gave no feedback edge on band 0 at 1833 MHz, the same failure as the fast band at ff.
-The 2/3 cell was made faster for the re-centred ring (doc/notes/fbdiv.rst), and the divider's row
-above comes from the mended cell: every ratio divides at all four crossings, with the fast band at
-1838, 1844, 1638 and 2208 MHz (fbdiv bench, schematic, the ring figures of the other rows are from
-the earlier ring without its bias low-pass).
+The 2/3 cell was made faster for the re-centred ring (Feedback divider, section Failures and
+fixes). The divider's row above comes from the mended cell and the bench that counts each ratio
+once on both bands, run on 2026-12-21 with ``signoff sim benches/crossings.toml fbdiv --corner
+CORNER --samples 0`` on the schematics. Every ratio divides at all four crossings, with the fast
+band at 1836.9, 1840.2, 1635.2 and 2201.8 MHz and the slow band at 165.93, 325.14, 280.13 and
+227.47 MHz. The ring figures of the other rows are from the earlier ring without its bias
+low-pass.
 
 Phase generator
 ---------------
