@@ -67,7 +67,8 @@ Each band starts with a short run up to the fourth rising clock edge. The shorte
 periods sets the step limit of the band's run, a 40th of the period on band 0 and a 56th on band
 15, so every corner gets the steps a cycle that ff had with 10 and 50 ps. Then one transient runs
 every ratio for one fb period. The control section stops the run at each rising fb edge, writes
-the next ratio with ``alter`` and resumes, as the logic writes N in lock.
+the next ratio with ``alter`` and resumes, as the logic writes N in lock. The 4-cell ratios come
+first, because a falling n4 costs only the short period 5.
 
 =======  ===========================  ======================================================
 period   ratio                        note
@@ -78,18 +79,16 @@ period   ratio                        note
 6 to 12  8, 10, 11, 12, 13, 14, 15
 =======  ===========================  ======================================================
 
-A counted period, from one recorded fb edge to the next, must hold exactly its ratio in rising
-clock edges, and a ratio whose period never came counts as an error. The 4-cell ratios come first
-because a falling n4 costs one short period where a rising one upsets a long one. An fb edge
-within eight ring periods of power-up is the retime flop's own pulse from its DC state at the
-first clock edge (0.3 ns into the run at ff), so it is skipped. The chain's own first edge comes
-about 30 input cycles after power-up. Each wait for an fb edge gives up after 60 ns on band 0 and
-600 ns on band 15, several times the longest wait that can occur, so a divider that stops ends
-the run early and its missing ratios count as errors. The ring frequency is taken from the clock
-edges after 5 ns. Power is the mean divider current over the N = 16 period of band 0, scaled to
-800 MHz, since the divider's power is dynamic. ngspice prints "Too many iterations without
-convergence" at the first pause of each run. It is the pause's return code, not a failed time
-point.
+A counted period, from one recorded fb edge to the next, must hold exactly its ratio in rising clock
+edges, and a ratio whose period never came counts as an error. An fb edge within eight ring periods
+of power-up is the retime flop's own pulse from its DC state at the first clock edge (0.3 ns into
+the run at ff), so it is skipped. The chain's own first edge comes about 30 input cycles after
+power-up. Each wait for an fb edge gives up after 60 ns on band 0 and 600 ns on band 15, several
+times the longest wait that can occur, so a divider that stops ends the run early with its missing
+ratios as errors. The ring frequency is taken from the clock edges after 5 ns. Power is the mean
+divider current over the N = 16 period of band 0, scaled to 800 MHz, since the divider's power is
+dynamic. The "Too many iterations without convergence" that ngspice prints at the first pause of
+each run is the pause's return code, not a failed time point.
 
 Results and CPU
 ---------------
@@ -111,13 +110,13 @@ ring's period, swing and slope through 1 k) took 12314.
 
 At tt the schedule above runs 215 clock cycles on band 0 and 211 on band 15, where the former bench
 ran 239 and 235. The first period now counts, so the settling period of 8 is gone, and the n4 change
-costs one period of 8 cycles where the rising n4 cost two (24 and 16 cycles). The 4-cell power-up
-costs about 16 cycles more than the 3-cell one did. In the table the before column is the former
-bench and the after column the present one, both run with ``signoff sim signoff/clockgen.toml
-fbdiv`` on the schematics. The tt runs, and the after runs at ss and ff, were made on 2026-12-21 on
-a loaded machine (five to ten other simulations at once). The other before figures are the former
-bench's own development runs of the same day. The iterations come from scratch copies of both
-benches with ``rusage`` added, which gave the same figures.
+costs one period of 8 cycles where the rising n4 cost two (24 and 16). The 4-cell power-up costs
+about 16 cycles more than the 3-cell one did. The table gives the former bench before the slash and
+the present one after it, both run with ``signoff sim signoff/clockgen.toml fbdiv`` on the
+schematics on 2026-12-21. The tt runs and the present bench's runs were made on a loaded machine
+(five to ten other simulations at once), and the other figures of the former bench are its own
+development runs. The iterations come from scratch copies of both benches with ``rusage`` added,
+which gave the same figures.
 
 =====================  ===============  ================  ===============  =================
 figure                 tt               ss                ff               ff, 125 C, 1.71 V
@@ -132,16 +131,17 @@ iterations, thousands  166.3 / 149.6    158.6 / not run   179.3 / not run  154.7
 cpu_s                  378 / 352        372 / 312, 335    454 / 364        397 / 315
 =====================  ===============  ================  ===============  =================
 
-The ss run ran its deck twice (ss is already at 125 C and 1.71 V), and the two took 312 and 335 s
-side by side, so CPU moves by about 10 % with the load and the iterations are the better measure.
-The sign-off run of 2026-12-21 gave the former bench 6.4, 6.5, 6.5 and 6.7 CPU minutes.
+The present deck took 312 and 335 s at ss in two runs side by side (ss is already at 125 C and 1.71
+V, so ``signoff sim`` ran it twice), so CPU moves by about 10 % with the load and the iterations are
+the better measure. The sign-off run of 2026-12-21 gave the former bench 6.4, 6.5, 6.5 and 6.7 CPU
+minutes.
 
 The bench does not meet the 3 CPU minutes a run that the architecture (section Verification) sets.
 Every ratio counted once on both bands is 173 clock cycles a band, which at the costs above is about
 122k iterations with the step probes, before any power-up. An iteration took 2.0 to 2.4 ms of CPU in
 the full runs on this machine under load, so that floor alone is 240 to 290 s. Below it a bench must
-count fewer ratios or bands, or loosen the tolerances or the step limit, and the attempts show that
-a looser step costs more iterations while looser tolerances change the counts or the ring.
+count fewer ratios or bands, or loosen the tolerances or the step limit. In the attempts a looser
+step cost more iterations, and looser tolerances changed the counts or the ring or saved under 10 %.
 
 The shortened bench can still fail. A copy of the deck with n0 held low through its 2 k
 (``rn0 0 n0 2k``), run with ``signoff sim`` at tt on 2026-12-21, gave ratio_errors = 10. Every
@@ -179,22 +179,20 @@ PMOS and ``b`` is driven by a 1.26/0.84 um inverter (``b`` falls 135 ps after th
 2.8 GHz), and the ``a`` flop's first-stage PMOS that see ``a``, ``b`` and ``in`` are 1.68 um, so
 ``xa`` charges within the low phase.
 
-The bench had faults of its own. Vectors made after one ``tran`` vanish with the next plot, so
-the first ring-fed run lost its threshold after the probe and judged nothing. Vectors that must
-outlive a run are now made before the first analysis. A period was counted against the wrong
-ratio (N = 15 read 31 on band 15), because the loop assumed that bits written at an fb edge set
-the period that starts there, and each period is now held against the ratio written one edge
-earlier. A vector named like a saved node hides it (``vdd`` meant the supply
-waveform once the run had started, and ``alter`` failed with "too many args"), so the loop's own
-vectors have names that no saved vector has.
+The bench had faults of its own. Vectors made after one ``tran`` vanish with the next plot, so the
+first ring-fed run judged nothing, and such vectors are now made before the first analysis. A period
+was held against the wrong ratio (N = 15 read 31 on band 15) until the loop held each period against
+the ratio written one edge earlier. A vector named like a saved node hides it (``alter`` failed with
+"too many args" once ``vdd`` meant the saved supply), so the loop's own vectors have names that no
+saved vector has.
 
 Attempts
 --------
 
 Each attempt ran in a scratch deck with renamed copies of the cells or of the bench, at ff unless
 noted. A pulse drive is a 30 ps source through 1 k and the two inverters of
-``benches/drivers.spice``, and "six" ratios are 8, 11, 15, 17, 19 and 20. The last rows count the
-iterations of the ratio runs alone, without the probes.
+``benches/drivers.spice``, "six" ratios are 8, 11, 15, 17, 19 and 20, and the last rows count the
+ratio runs without the probes.
 
 =============================================  ===============================  ========================================
 attempt                                        run                              result
