@@ -104,9 +104,9 @@ The bench's CPU goes with the clock cycles it runs through the transistor chain.
 transistors are three quarters of the deck, and they set both the time points and the cost of each.
 On band 0 the step limit sets nearly every point, and on band 15 the chain's internal edges need 35
 to 50 points after each clock edge, so at tt a clock cycle costs about 206 Newton iterations on band
-0 and 483 on band 15. The ring itself adds little. In 25 cycles of band 15 at tt the ring-fed deck
-took 11805 iterations, and the same divider and buffer fed by a stand-in (a trapezoid with the
-ring's period, swing and slope through 1 k) took 12314.
+0 and 483 on band 15. The ring itself adds little. We ran 25 cycles of band 15 at tt, and the ring-
+fed deck took 11805 iterations while the same divider and buffer fed by a stand-in (a trapezoid with
+the ring's period, swing and slope through 1 k) took 12314.
 
 At tt the schedule above runs 215 clock cycles on band 0 and 211 on band 15, where the former bench
 ran 239 and 235. The first period now counts, so the settling period of 8 is gone, and the n4 change
@@ -143,10 +143,10 @@ the full runs on this machine under load, so that floor alone is 240 to 290 s. B
 count fewer ratios or bands, or loosen the tolerances or the step limit. In the attempts a looser
 step cost more iterations, and looser tolerances changed the counts or the ring or saved under 10 %.
 
-The shortened bench can still fail. A copy of the deck with n0 held low through its 2 k
-(``rn0 0 n0 2k``), run with ``signoff sim`` at tt on 2026-12-21, gave ratio_errors = 10. Every
-odd ratio (11, 13, 15, 17 and 19) read N - 1 on both bands, and every even ratio read right,
-the first period (16) and the period after the falling n4 (8) included.
+The shortened bench can still fail. We ran a copy of the deck with n0 held low through its 2 k
+(``rn0 0 n0 2k``) with ``signoff sim`` at tt on 2026-12-21, and it gave ratio_errors = 10. Every odd
+ratio (11, 13, 15, 17 and 19) read N - 1 on both bands, and every even ratio read right, the first
+period (16) and the period after the falling n4 (8) included.
 
 Failures and fixes
 ------------------
@@ -189,8 +189,8 @@ saved vector has.
 Attempts
 --------
 
-Each attempt ran in a scratch deck with renamed copies of the cells or of the bench, at ff unless
-noted. A pulse drive is a 30 ps source through 1 k and the two inverters of
+We ran each attempt in a scratch deck with renamed copies of the cells or of the bench, at ff
+unless noted. A pulse drive is a 30 ps source through 1 k and the two inverters of
 ``benches/drivers.spice``, "six" ratios are 8, 11, 15, 17, 19 and 20, and the last rows count the
 ratio runs without the probes.
 
