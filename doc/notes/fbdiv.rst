@@ -128,13 +128,13 @@ fbdiv_power_mw         0.4227 / 0.4225  0.3947 / 0.3938   0.4606 / 0.4598  0.411
 sim_b00_ns             121.2 / 109.1    not run / 141.5   not run / 86.5   not run / 115.9
 sim_b15_ns             944.5 / 848.2    not run / 1112.0  not run / 618.3  not run / 650.5
 iterations, thousands  166.3 / 149.6    158.6 / not run   179.3 / not run  154.7 / not run
-cpu_s                  378 / 352        372 / 312, 335    454 / 364        397 / 315
+cpu_s                  378 / 352, 343   372 / 312, 335    454 / 364        397 / 315
 =====================  ===============  ================  ===============  =================
 
 The present deck took 312 and 335 s at ss in two runs side by side (ss is already at 125 C and 1.71
-V, so ``signoff sim`` ran it twice), so CPU moves by about 10 % with the load and the iterations are
-the better measure. The sign-off run of 2026-12-21 gave the former bench 6.4, 6.5, 6.5 and 6.7 CPU
-minutes.
+V, so ``signoff sim`` ran it twice), and 352 and 343 s in two tt runs, so CPU moves by about 10 %
+with the load and the iterations are the better measure. The sign-off run of 2026-12-21 gave the
+former bench 6.4, 6.5, 6.5 and 6.7 CPU minutes.
 
 The bench does not meet the 3 CPU minutes a run that the architecture (section Verification) sets.
 Every ratio counted once on both bands is 173 clock cycles a band, which at the costs above is about
