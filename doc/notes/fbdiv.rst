@@ -131,9 +131,9 @@ iterations, thousands  166.3 / 149.6    158.6 / not run   179.3 / not run  154.7
 cpu_s                  378 / 352, 343   372 / 312, 335    454 / 364        397 / 315
 =====================  ===============  ================  ===============  =================
 
-The present deck took 312 and 335 s at ss in two runs side by side (ss is already at 125 C and 1.71
-V, so ``signoff sim`` ran it twice), and 352 and 343 s in two tt runs, so CPU moves by about 10 %
-with the load and the iterations are the better measure. The sign-off run of 2026-12-21 gave the
+The present deck took 312 and 335 s at ss in two runs side by side (ss is already at 125 C and
+1.71 V, so ``signoff sim`` ran it twice), and 352 and 343 s in two tt runs, so CPU moves by about 10
+% with the load and the iterations are the better measure. The sign-off run of 2026-12-21 gave the
 former bench 6.4, 6.5, 6.5 and 6.7 CPU minutes.
 
 The bench does not meet the 3 CPU minutes a run that the architecture (section Verification) sets.
