@@ -104,9 +104,9 @@ The bench's CPU goes with the clock cycles it runs through the transistor chain.
 transistors are three quarters of the deck, and they set both the time points and the cost of each.
 On band 0 the step limit sets nearly every point, and on band 15 the chain's internal edges need 35
 to 50 points after each clock edge, so at tt a clock cycle costs about 206 Newton iterations on band
-0 and 483 on band 15. The ring itself adds little. We ran 25 cycles of band 15 at tt, and the ring-
-fed deck took 11805 iterations while the same divider and buffer fed by a stand-in (a trapezoid with
-the ring's period, swing and slope through 1 k) took 12314.
+0 and 483 on band 15. The ring itself adds little. We ran 25 cycles of band 15 at tt, and the
+ring-fed deck took 11805 iterations while the same divider and buffer fed by a stand-in (a trapezoid
+with the ring's period, swing and slope through 1 k) took 12314.
 
 At tt the schedule above runs 215 clock cycles on band 0 and 211 on band 15, where the former bench
 ran 239 and 235. The first period now counts, so the settling period of 8 is gone, and the n4 change
@@ -132,9 +132,9 @@ cpu_s                  378 / 352, 343   372 / 312, 335    454 / 364        397 /
 =====================  ===============  ================  ===============  =================
 
 The present deck took 312 and 335 s at ss in two runs side by side (ss is already at 125 C and
-1.71 V, so ``signoff sim`` ran it twice), and 352 and 343 s in two tt runs, so CPU moves by about 10
-% with the load and the iterations are the better measure. The sign-off run of 2026-12-21 gave the
-former bench 6.4, 6.5, 6.5 and 6.7 CPU minutes.
+1.71 V, so ``signoff sim`` ran it twice), and 352 and 343 s in two tt runs, so CPU moves by about
+10 % with the load and the iterations are the better measure. The sign-off run of 2026-12-21 gave
+the former bench 6.4, 6.5, 6.5 and 6.7 CPU minutes.
 
 The bench does not meet the 3 CPU minutes a run that the architecture (section Verification) sets.
 Every ratio counted once on both bands is 173 clock cycles a band, which at the costs above is about
