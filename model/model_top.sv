@@ -260,7 +260,10 @@ module model_top;
                 real fb_edge;
                 real best;
                 real offset;
+                real release_ps;
 
+                if (!$value$plusargs("release_ps=%f", release_ps)) fail("no +release_ps=P");
+                if (release_ps < 0.0 || release_ps > 5000.0) fail("+release_ps outside 0 to 5000");
                 if (cycles < 1 || cycles > 100000) fail("+cycles outside 1 to 100000");
                 direct      = 1'b1;
                 direct_band = 4'(band_arg);
@@ -272,25 +275,12 @@ module model_top;
                 #50.0;
                 model_reset = 1'b0;
 
-                // line the reference up with fb, then close the loop
+                // line the reference up with fb, step included, while the detector is held
                 @(posedge fb);
                 @(posedge fb);
                 fb_edge = $realtime;
                 @(posedge fb);
                 offset = $realtime + ($realtime - fb_edge) - 20.0 * $ceil(($realtime + 5.0) / 20.0);
-                shift_ns = offset;
-
-                // The first reference edge after the shift can still fall on the old grid, so the
-                // detector is released half a period after the second, between aligned edges.
-                @(posedge ref_clk);
-                @(posedge ref_clk);
-                #10.0;
-                direct_pfd_rst = 1'b0;
-                repeat (50) @(posedge ref_clk);
-
-                // before the reference works out its next edge
-                #5.0;
-
                 shift_ns = offset + step_ps / 1000.0;
                 fork
                     forever begin
@@ -298,7 +288,16 @@ module model_top;
                         fb_times.push_back($realtime);
                     end
                 join_none
-                repeat (cycles) begin
+
+                // The first reference edge after the shift can still fall on the old grid. The
+                // sequencer's flop releases rst its clock-to-output delay after the second one.
+                @(posedge ref_clk);
+                @(posedge ref_clk);
+                ref_times.push_back($realtime);
+                #(release_ps / 1000.0);
+                direct_pfd_rst = 1'b0;
+
+                repeat (cycles - 1) begin
                     @(posedge ref_clk);
                     ref_times.push_back($realtime);
                 end

@@ -61,13 +61,15 @@ adac [fbd] [fb] logic_out
 .model div_b d_fdiv(div_factor={ratio} high_cycles={ratio/2} i_count=0 rise_delay={delay} fall_delay={delay})
 .ends
 
-* ring and feedback divider as one digital path, so only fb is an analog node in the settling run
+* ring and feedback divider as one digital path, so only fb is an analog node in the settling run;
+* high is fb's high time in ring cycles
 .subckt ringdiv_b vctrl fb vdd vss
-+ params: v1=0.45 f1=650e6 v2=0.65 f2=725e6 v3=0.85 f3=800e6 v4=1.05 f4=875e6 v5=1.25 f5=950e6 ratio=16 delay=1p
++ params: v1=0.45 f1=650e6 v2=0.65 f2=725e6 v3=0.85 f3=800e6 v4=1.05 f4=875e6 v5=1.25 f5=950e6 ratio=16 high=8
++ delay=1p
 aosc vctrl ckd osc_b
 adiv ckd fbd div_b
 adac [fbd] [fb] logic_out
 .model osc_b d_osc(cntl_array=[{v1} {v2} {v3} {v4} {v5}] freq_array=[{f1} {f2} {f3} {f4} {f5}]
 + duty_cycle=0.5 init_phase=0 rise_delay=1p fall_delay=1p)
-.model div_b d_fdiv(div_factor={ratio} high_cycles={ratio/2} i_count=0 rise_delay={delay} fall_delay={delay})
+.model div_b d_fdiv(div_factor={ratio} high_cycles={high} i_count=0 rise_delay={delay} fall_delay={delay})
 .ends

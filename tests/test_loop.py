@@ -160,9 +160,13 @@ def test_first_full_cycle_after_short_ones():
     assert loop.first_full_cycle(np.array([2.2, 40.4, 60.4, 80.4]) * 1e-9) == 1
 
 
-def test_first_full_cycle_too_few_edges_fails():
+def test_first_full_cycle_needs_one_whole_cycle():
+    assert loop.first_full_cycle(np.array([2.2, 18.3, 28.3, 48.3]) * 1e-9) == 2
+    assert loop.first_full_cycle(np.array([41.6, 61.7]) * 1e-9) == 0
     with pytest.raises(loop.LoopError):
-        loop.first_full_cycle(np.array([2.2, 18.3, 28.3, 48.3]) * 1e-9)
+        loop.first_full_cycle(np.array([2.2, 18.3, 28.3]) * 1e-9)
+    with pytest.raises(loop.LoopError):
+        loop.first_full_cycle(np.array([2.2, 40.4]) * 1e-9)
 
 
 def test_model_step_known_error_and_cpu(tmp_path, monkeypatch):
@@ -174,7 +178,7 @@ def test_model_step_known_error_and_cpu(tmp_path, monkeypatch):
     script.chmod(0o755)
     monkeypatch.setattr(loop.blocks, "build_model", lambda folder: tmp_path)
     monkeypatch.setattr(loop.blocks, "Model", lambda folder, build: blocks_model(folder, build, script))
-    figures = loop.model_step(tmp_path, tmp_path / "params.txt", 4, 0.85, transistor)
+    figures = loop.model_step(tmp_path, tmp_path / "params.txt", 4, 0.85, transistor, 377e-12)
     assert figures["model_error_pct"] == pytest.approx(5.0, rel=1e-3)
     assert figures["model_first_error_ps"] == pytest.approx(-2000, abs=0.01)
     assert figures["model_build_cpu_s"] >= 0 and figures["model_cpu_s"] >= 0
@@ -187,17 +191,48 @@ def test_model_step_short_answer_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(loop.blocks, "build_model", lambda folder: tmp_path)
     monkeypatch.setattr(loop.blocks, "Model", lambda folder, build: blocks_model(folder, build, script))
     with pytest.raises(loop.blocks.BenchError):
-        loop.model_step(tmp_path, tmp_path / "params.txt", 4, 0.85, np.full(12, -1e-9))
+        loop.model_step(tmp_path, tmp_path / "params.txt", 4, 0.85, np.full(12, -1e-9), 377e-12)
 
 
 def blocks_model(folder, build, script):
     return MODEL(folder, build, script=script)
 
 
-def test_release_time_before_the_earlier_edge():
-    assert loop.release_time(40.4e-9, 39.8e-9) == pytest.approx(38.8e-9)
-    assert loop.release_time(39.8e-9, 40.4e-9) == pytest.approx(38.8e-9)
-    assert loop.release_time(0.5e-9, 0.7e-9) == pytest.approx(0.2e-9)
+def test_release_time_after_the_reference_edge():
+    assert loop.release_time(40e-9, "tt") == pytest.approx(40.377e-9)
+    assert loop.release_time(40e-9, "ss") == pytest.approx(40.734e-9)
+    assert loop.release_time(40e-9, "ff") == pytest.approx(40.241e-9)
+
+
+def test_release_time_of_an_unknown_corner_fails():
+    with pytest.raises(loop.LoopError):
+        loop.release_time(40e-9, "sf")
+
+
+def release_waves(ref_edges, rst_fall, time_axis):
+    ref = square(ref_edges, 10e-9, time_axis)
+    rst = VDD * np.clip((rst_fall - time_axis) / 40e-12 + 0.5, 0, 1)
+    return ref, rst
+
+
+def test_release_delay_known_answer():
+    time_axis = np.arange(0, 80e-9, 5e-12)
+    ref, rst = release_waves([10e-9, 30e-9, 50e-9], 30.4e-9, time_axis)
+    assert loop.release_delay(time_axis, ref, rst, VDD) == pytest.approx(0.4e-9, abs=2e-12)
+    ref, rst = release_waves([10e-9, 30e-9, 50e-9], 49.8e-9, time_axis)
+    assert loop.release_delay(time_axis, ref, rst, VDD) == pytest.approx(19.8e-9, abs=2e-12)
+
+
+def test_release_delay_needs_one_release_after_a_reference_edge():
+    time_axis = np.arange(0, 80e-9, 5e-12)
+    ref, rst = release_waves([10e-9, 30e-9], 5e-9, time_axis)
+    with pytest.raises(loop.LoopError):
+        loop.release_delay(time_axis, ref, rst, VDD)
+    with pytest.raises(loop.LoopError):
+        loop.release_delay(time_axis, ref, np.full_like(time_axis, VDD), VDD)
+    twice = np.where((time_axis > 40e-9) & (time_axis < 45e-9), VDD, rst)
+    with pytest.raises(loop.LoopError):
+        loop.release_delay(time_axis, ref, twice, VDD)
 
 
 def test_cpu_between_adds_user_and_system_time():
@@ -288,3 +323,120 @@ def test_power_not_settled_fails_either_way(levels):
 def test_power_window_must_be_whole_cycles():
     with pytest.raises(loop.LoopError):
         loop.power_figures(power_data([8.0] * 5), VDD, start=75e-9, stop=100e-9)
+
+
+def subckt_ports(path, name):
+    text = " ".join(line[1:] if line.startswith("+") else "\n" + line for line in path.read_text().splitlines())
+    for line in text.splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", name]:
+            return words[2:]
+    raise AssertionError(f"no .subckt {name} in {path}")
+
+
+@pytest.mark.parametrize("line, name", [(loop.pll_core_line(4), "pll_core"), (loop.clockgen_line(4), "clockgen")])
+def test_instance_lines_match_their_subcircuits(line, name):
+    words = " ".join(part.lstrip("+") for part in line.splitlines()).split()
+    assert words[-1] == name
+    ports = subckt_ports(pathlib.Path(loop.ROOT) / "spice" / f"{name}.spice", name)
+    assert len(words) - 2 == len(ports)
+    assert words[-3:-1] == ["vdd", "0"] and ports[-2:] == ["vdd", "vss"]
+
+
+# ring against the model's table
+
+BAND = [(0.45, 607.7e6), (0.65, 719.6e6), (0.85, 838.8e6), (1.05, 948.7e6), (1.25, 1046.5e6)]
+
+
+def test_table_frequency_is_straight_between_points():
+    assert loop.table_frequency(BAND, 0.75) == pytest.approx(779.2e6)
+    assert loop.table_frequency(BAND, 0.65) == pytest.approx(719.6e6)
+    assert loop.table_frequency(list(reversed(BAND)), 0.95) == pytest.approx(893.75e6)
+    # the end segments run on past the points, as in the model
+    assert loop.table_frequency(BAND, 0.40) == pytest.approx(607.7e6 - 0.05 * 559.5e6)
+    assert loop.table_frequency(BAND, 1.30) == pytest.approx(1046.5e6 + 0.05 * 489e6)
+
+
+@pytest.mark.parametrize("points", [[(0.85, 800e6)], [(0.45, 600e6), (0.45, 700e6)],
+                                    [(0.45, 600e6), (0.85, float("nan"))], [(0.45, 0.0), (0.85, 800e6)],
+                                    [(0.45, 600e6, 1.0), (0.85, 800e6, 1.0)]])
+def test_table_frequency_refuses_a_garbled_table(points):
+    with pytest.raises(loop.LoopError):
+        loop.table_frequency(points, 0.6)
+
+
+def test_ring_table_error_known_answer_and_sign():
+    assert loop.ring_table_error_pct(779.2e6 * 1.01, 0.75, BAND) == pytest.approx(1.0, abs=1e-6)
+    assert loop.ring_table_error_pct(779.2e6 * 0.99, 0.75, BAND) == pytest.approx(-1.0, abs=1e-6)
+    # half the frequency is 50 % off, not within a factor
+    assert loop.ring_table_error_pct(389.6e6, 0.75, BAND) == pytest.approx(-50.0)
+
+
+def test_ring_table_error_needs_a_frequency():
+    for frequency in (0.0, float("nan"), -800e6):
+        with pytest.raises(loop.LoopError):
+            loop.ring_table_error_pct(frequency, 0.75, BAND)
+
+
+def test_ring_gain_error_known_answer():
+    # table 596 MHz/V from 0.65 to 0.85 V; the runs read 5 % more
+    low, high = (0.70, 748.0e6), (0.80, 748.0e6 + 0.1 * 1.05 * 596.0e6)
+    measured, table, error = loop.ring_gain_error(low, high, BAND)
+    assert table == pytest.approx(596.0e6, rel=1e-9)
+    assert measured == pytest.approx(1.05 * 596.0e6, rel=1e-9)
+    assert error == pytest.approx(5.0, abs=1e-6)
+    # the table's secant across a point averages its two segments
+    _, straddling, _ = loop.ring_gain_error((0.80, 809e6), (0.90, 866e6), BAND)
+    assert straddling == pytest.approx((0.05 * 596.0e6 + 0.05 * 549.5e6) / 0.1, rel=1e-9)
+
+
+def test_ring_gain_error_catches_half_the_gain():
+    _, _, error = loop.ring_gain_error((0.70, 748.0e6), (0.80, 748.0e6 + 0.5 * 59.6e6), BAND)
+    assert error == pytest.approx(-50.0, abs=1e-6)
+
+
+def test_ring_gain_error_refuses_swapped_or_close_runs():
+    with pytest.raises(loop.LoopError):
+        loop.ring_gain_error((0.80, 808e6), (0.70, 748e6), BAND)
+    with pytest.raises(loop.LoopError):
+        loop.ring_gain_error((0.75, 770e6), (0.76, 776e6), BAND)
+    with pytest.raises(loop.LoopError):
+        loop.ring_gain_error((0.70, 808e6), (0.80, 748e6), BAND)
+
+
+def ring_wave(time_axis, frequency, drift=0.0):
+    """A ring node swinging 0 to 1.2 V whose frequency moves by drift (a share) over the run."""
+    rate = frequency * (1 + drift * time_axis / time_axis[-1])
+    return 0.6 + 0.6 * np.sin(2 * np.pi * np.cumsum(rate) * (time_axis[1] - time_axis[0]))
+
+
+def test_settled_frequency_known_answer():
+    time_axis = np.arange(0, 22e-9, 2e-12)
+    frequency, drift = loop.settled_frequency(time_axis, ring_wave(time_axis, 816.4e6), 12e-9, 22e-9)
+    assert frequency == pytest.approx(816.4e6, rel=1e-4)
+    assert abs(drift) < 0.01
+
+
+def test_settled_frequency_reports_a_drift_either_way():
+    time_axis = np.arange(0, 22e-9, 2e-12)
+    _, rising = loop.settled_frequency(time_axis, ring_wave(time_axis, 800e6, 0.01), 12e-9, 22e-9)
+    _, falling = loop.settled_frequency(time_axis, ring_wave(time_axis, 800e6, -0.01), 12e-9, 22e-9)
+    assert rising == pytest.approx(0.23, abs=0.05) and falling == pytest.approx(-0.23, abs=0.05)
+
+
+def test_settled_frequency_needs_enough_periods():
+    time_axis = np.arange(0, 22e-9, 2e-12)
+    with pytest.raises(loop.LoopError):
+        loop.settled_frequency(time_axis, ring_wave(time_axis, 800e6), 18e-9, 22e-9)
+    with pytest.raises(loop.LoopError):
+        loop.settled_frequency(time_axis, np.full_like(time_axis, 0.6), 12e-9, 22e-9)
+
+
+def test_window_mean_known_answer_and_bounds():
+    time_axis = np.array([0.0, 1e-9, 1.1e-9, 10e-9])
+    values = np.array([0.0, 1.0, 1.0, 1.0])
+    assert loop.window_mean(time_axis, values, 0.0, 2e-9) == pytest.approx(0.75, abs=1e-3)
+    with pytest.raises(loop.LoopError):
+        loop.window_mean(time_axis, values, 5e-9, 11e-9)
+    with pytest.raises(loop.LoopError):
+        loop.window_mean(time_axis, values, 5e-9, 5e-9)
