@@ -571,8 +571,8 @@ def transistor_cycles(runner, vdd, band, vtune, edges, nodes, static, divider_de
     locked_ring = ring[(ring > fb[1]) & (ring <= fb[LOCKED_CYCLES])]
     locked_mhz = (len(locked_ring) - 1) / (locked_ring[-1] - locked_ring[0]) / 1e6
 
-    # The ring's own frequency over the same cycles, from fb, at the mean vctrl there. The table's
-    # axis is the voltage ahead of R3, which the ring's kickback leaves a little under vtune.
+    # The ring's own frequency over the same cycles, from fb, at the mean vctrl there. vctrl is
+    # taken because the table's axis is the voltage ahead of R3.
     fb_frequency = N * (LOCKED_CYCLES - 1) / (fb[LOCKED_CYCLES] - fb[1])
     locked_vctrl = window_mean(time_axis, data["v(vctrl)"], fb[1], fb[LOCKED_CYCLES])
     locked_vtune = window_mean(time_axis, data["v(vtune)"], fb[1], fb[LOCKED_CYCLES])

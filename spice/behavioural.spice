@@ -61,8 +61,8 @@ adac [fbd] [fb] logic_out
 .model div_b d_fdiv(div_factor={ratio} high_cycles={ratio/2} i_count=0 rise_delay={delay} fall_delay={delay})
 .ends
 
-* ring and feedback divider as one digital path, so only fb is an analog node in the settling run;
-* high is fb's high time in ring cycles
+* ring and feedback divider as one digital path, so only fb is an analog node in the settling run
+* (high: fb's high time in ring cycles)
 .subckt ringdiv_b vctrl fb vdd vss
 + params: v1=0.45 f1=650e6 v2=0.65 f2=725e6 v3=0.85 f3=800e6 v4=1.05 f4=875e6 v5=1.25 f5=950e6 ratio=16 high=8
 + delay=1p

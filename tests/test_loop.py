@@ -440,3 +440,17 @@ def test_window_mean_known_answer_and_bounds():
         loop.window_mean(time_axis, values, 5e-9, 11e-9)
     with pytest.raises(loop.LoopError):
         loop.window_mean(time_axis, values, 5e-9, 5e-9)
+
+
+@pytest.mark.parametrize("drifts", [(0.01, -0.03), (-0.03, 0.01)])
+def test_ring_against_table_known_answer_and_worst_drift(monkeypatch, drifts):
+    runs = {"gain_low": (0.70, 748.0e6, drifts[0]), "gain_high": (0.80, 748.0e6 + 0.1 * 596.0e6, drifts[1])}
+    monkeypatch.setattr(loop, "gain_run", lambda runner, band, vctrl, name: runs[name])
+    cycles = {"ring_locked_vctrl_v": 0.75, "ring_fb_mhz": 779.2 * 0.995}
+    figures = loop.ring_against_table(None, 4, cycles, BAND)
+    assert figures["ring_table_error_signed_pct"] == pytest.approx(-0.5, abs=1e-6)
+    assert figures["ring_table_error_pct"] == pytest.approx(0.5, abs=1e-6)
+    assert figures["ring_gain_error_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["ring_gain_drift_pct"] == pytest.approx(0.03)
+    # the line through the gain runs reads 777.8 MHz at 0.75 V
+    assert figures["ring_gain_line_offset_pct"] == pytest.approx((779.2 * 0.995 / 777.8 - 1) * 100, abs=1e-6)
