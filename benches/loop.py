@@ -32,8 +32,8 @@ SETTLE_STEP = 50e-12
 SETTLE_MAX_STEP = 200e-12
 CORE_STEP = 25e-12
 # power is averaged over the run's last reference cycle, which must agree with the cycle before
-POWER_TIME = 80e-9
-POWER_FROM = 60e-9
+POWER_TIME = 0.10e-6
+POWER_FROM = 80e-9
 POWER_SETTLED_PCT = 0.5
 LAST_CYCLES = 20
 BANDS = 16
@@ -86,7 +86,7 @@ RUNS = """Runs behind the figures:
   spur_dbc: the worse of spur_settle_dbc and cycles_spur_dbc
   locked: settle_locked, cycles_count_ok and cycles_correction_ok, with the ring within
     LOCKED_OFFSET_PCT of its target over the locked cycles
-  power (tt only): the whole IP on transistors for 80 ns from lock, divide by two, interpolator on,
+  power (tt only): the whole IP on transistors for 0.10 us from lock, divide by two, interpolator on,
     averaged over the last reference period (power_mw), which must lie within 0.5 % of the period
     before (power_cycle_before_mw)
   CPU of every ngspice run (*_cpu_s), the model's build and run, and of the whole bench (cpu_s)"""

@@ -308,13 +308,13 @@ def power_data(levels, vdd=VDD):
 
 
 def test_power_known_answer_over_the_last_cycle():
-    figures = loop.power_figures(power_data([7.0, 8.0, 8.74, 8.75]), VDD)
+    figures = loop.power_figures(power_data([7.0, 8.0, 8.70, 8.74, 8.75]), VDD)
     assert figures["power_mw"] == pytest.approx(8.75, rel=1e-3)
     assert figures["power_cycle_before_mw"] == pytest.approx(8.74, rel=1e-3)
     assert figures["clk_i_mhz"] == pytest.approx(400, rel=1e-3)
 
 
-@pytest.mark.parametrize("levels", [[7.0, 8.0, 8.00, 8.75], [7.0, 8.0, 8.75, 8.00]])
+@pytest.mark.parametrize("levels", [[7.0, 8.0, 8.70, 8.00, 8.75], [7.0, 8.0, 8.70, 8.75, 8.00]])
 def test_power_not_settled_fails_either_way(levels):
     with pytest.raises(loop.LoopError):
         loop.power_figures(power_data(levels), VDD)
