@@ -1,397 +1,226 @@
-Loop bring-up notes
-===================
+Loop bench notes
+================
 
-We closed the loop on behavioural blocks first (``benches/loop_bringup.sp``, with the stand-ins in
-``spice/behavioural.spice``), at N = 16 and 800 MHz, and then put in the transistor cells one at a
-time. Every run below was at tt on the schematics, 5 us at a 25 ps step. Each swap ran a copy of
-``benches/loop_bringup.sp`` with the chosen instances renamed from the ``_b`` stand-ins to the cells,
-and with the bias cell added once the pump was on transistors (it feeds icp). Those copies were
-scratch files and are not committed, so the table records what they gave.
+The loop bench (``benches/loop.py``) closes pll_core at N = 16 and 800 MHz from a preset band
+and vctrl. Wholly on transistors a settling run needs about 50 CPU minutes a corner, so the bench
+uses the two runs that the specification allows, and every figure names the run that made it.
 
-.. list-table::
-   :header-rows: 1
+- The settling run keeps the detector, pump, filter and bias on transistors. The ring and divider
+  are one behavioural block (``ringdiv_b`` in ``spice/behavioural.spice``), fitted at the same
+  corner to the transistor ring's tuning at five vctrl points, to the divider's delay and to the
+  length of its fb pulse. It runs 3.0 us from a 2 ns phase step, and the static phase error is the
+  mean over its last 20 cycles.
+- The ten-cycle run holds pll_core wholly on transistors for ten reference cycles from lock, with
+  the reference at the settled phase for five cycles and then 500 ps early. It checks that every
+  cycle holds 16 ring edges and that the pump pushes the right way.
 
-   * - Transistor blocks
-     - Result
-   * - none
-     - locks, vtune settles at 0.85 V, phase error 0 ps
-   * - pfd
-     - locks, phase error -2 ps
-   * - pfd, cp, bias
-     - locks, static phase error 31 ps, 6 minutes of CPU
-   * - pfd, cp, lpf, bias
-     - locks, static phase error 19 ps, 8 minutes of CPU
-   * - pfd, cp, lpf, bias, vco, vcobuf
-     - did not finish within 30 minutes
-   * - all of pll_core
-     - did not finish within 40 minutes
+Four more runs serve these two. The open run is pll_core on transistors with the detector held in
+reset and the reference quiet. It gives the feedback edges that the later reference follows, the
+divider's delay, fb's high time, and the node voltages from which the ten-cycle run starts. Two
+gain runs measure the ring against the model's table (below), and at tt a 0.10 us run of the whole
+IP gives power. The real-number model then runs the settling run's step, and ``model_error_pct``
+is the largest difference of the two per-cycle phase errors, as a share of the step.
 
-Loop too slow on transistors
-----------------------------
+Before that, the bench measures every block as the model bench does and picks the band with the
+sequencer's search at vmid, so the model's parameter file and the preset come from this corner.
 
-With the ring on transistors the 5 us run did not finish. A 100 ns piece of the whole pll_core
-(about 470 devices with the feedback divider and the phase generator's first stage as load) took
-5938 time points and 63 s, so 5 us would take about 50 minutes a corner, beyond the 30 minutes
-that the loop bench may take. The ring with a behavioural divider was slower still, because the
-event bridges force extra points at every ring edge.
+Detector release
+----------------
 
-The loop bench therefore uses the two runs that the specification allows. The settling run keeps
-the detector, pump, filter and bias on transistors and replaces ring and divider by a controlled
-oscillator and a counter, fitted at the same corner to the transistor ring's tuning at five vctrl
-points and to the transistor divider's delay. A second run holds pll_core wholly on transistors for
-ten reference cycles from lock and checks the count and the sign of the correction. Each figure of
-the loop bench says which run made it.
+In the product the sequencer holds the detector's ``rst`` until the loop closes and releases it
+from one of its own flip-flops, clocked by the reference. Synthesis maps ``pfd_rst`` (set at
+reset) to ``sky130_fd_sc_hd__dfstp_1``, so ``rst`` falls that flop's clock-to-output delay after a
+reference edge. The bench takes the delay from the kit's Liberty for each corner, Q falling after
+CLK rising, at a clock slew of 0.1 ns and a load of 5 fF (the detector's gate and a short wire).
+The kit has no view at 1.71 V and 125 C, so ss uses the slowest one it has.
 
-Phase step taken against the wrong divider
-------------------------------------------
+======  ============================  =============  ==================================
+corner  Liberty                       delay (ns)     measured in the runs (ps)
+======  ============================  =============  ==================================
+tt      ``tt_025C_1v80``              0.377          381 (settling), 381 (ten cycles)
+ss      ``ss_100C_1v60``              0.734          733 (settling), 732 (ten cycles)
+ff      ``ff_n40C_1v95``              0.241          249 (settling), 249 (ten cycles)
+======  ============================  =============  ==================================
 
-The first settling run started 8.6 ns off instead of 2 ns, because the reference was placed
-against the transistor divider's edges while the behavioural counter starts at another phase. The
-step is now placed against the behavioural ring and divider's own open-loop edges.
+The bench's ``rst`` source passes through the same kit driver as the reference, so its fall is
+placed the delay after the reference source's edge, and both runs print what they got
+(``settle_release_delay_ps``, ``cycles_release_delay_ps``).
+
+The cell's arm latches keep a reference or fb edge that came during the hold as long as that input
+is still high. We therefore put the step with the reference leading fb by 2 ns. At the release the
+reference is high and fb is low at every corner (the delay is at most 0.73 ns, and fb's pulse of
+the cycle before ended over 15 ns earlier), so up sets at once and lasts until fb arrives. The first cycle
+then carries 2 ns less the release delay, and the loop reads the step with the right sign. The other
+way round (fb leading by 2 ns) both inputs can be high at the release and fb's pulse is only 2.6 ns
+long, so at ss the first cycle would depend on a few tens of picoseconds.
+
+The ten-cycle and power runs release ``rst`` after the reference edge of the first whole cycle,
+where fb lies within 25 ps of the reference. Both inputs are then high, both flops set and
+clear at once, and the loop carries on from lock. The model's step mode now holds its detector,
+lines the reference up with fb, step included, and releases it the measured delay after a
+reference edge. Its first error is taken at that edge, as in the settling run.
+
+The model's detector in this tree waits for a fresh edge after the release, so in the first cycle it
+sets dn on fb and holds it for 18 ns until the next reference edge. Its step response then slips a
+cycle, and ``model_error_pct`` reads 526, 607 and 519 % at tt, ss and ff. A scratch copy of the
+model whose detector sets a flop at the release when its input is still high (not committed) gives
+2.8, 5.1 and 4.3 % on the same transistor runs, against 5.5 and 6.9 % at tt and ss for the former
+bench, which released the detector before the first edge. The committed model must get that
+behaviour before ``model_match`` can be judged.
+
+Ring against the model's table
+------------------------------
+
+The settling run's ring is built from the same table as the model's, so the phase-step
+comparison cannot see an error in the table. Two figures hold the transistor ring to it, both
+against the table as the model reads it (straight between measured points).
+
+- ``ring_table_error_pct``: the ring's frequency from the ten-cycle run's fb period over its locked
+  cycles, times N, against the table at the mean vctrl of those cycles. The table's axis is the
+  voltage ahead of R3, which is why vctrl is used. In the loop vtune sits 0.01 to 0.17 mV under it.
+- ``ring_gain_error_pct``: pll_core on transistors, open, loaded as in the loop, at the locked vctrl
+  plus and minus 50 mV for 28 ns each. The ring's frequency over 16 to 28 ns in each, and the mean
+  vctrl there, give a secant gain, which is held to the table's secant over the same voltages. Each
+  run must hold its frequency within 0.05 % between the two halves of the window.
+
+The gain runs start from their own operating point without a kick, as the open run does. In a
+scratch run at tt a kick of two ring nodes left the band bank's off plates swinging between 0 and
+1.17 V instead of -0.52 and 0.75 V, and the ring ran 2.4 % faster at the same vctrl. These plates
+have no DC path, so their charge depends on how the run started. The bench also prints where the
+loop's own ring sits against the line through the two gain runs (``ring_gain_line_offset_pct``),
+which shows such a jump.
+
+Figures of runs ``signoff sim signoff/clockgen.toml loop --corner C`` (schematic, 2026-12-21):
+
+======  ====  ===========  ==========  ==========  ======  ==========  ==========  ======  ======
+corner  band  locked (V)   fb x N      table       error   gain runs   table       error   line
+                           (MHz)       (MHz)       (%)     (MHz/V)     (MHz/V)     (%)     (%)
+======  ====  ===========  ==========  ==========  ======  ==========  ==========  ======  ======
+tt      4     0.7844       797.94      799.54      -0.20   589.8       594.9       -0.86   0.09
+ss      2     0.7094       795.45      799.98      -0.57   577.7       575.2       0.45    0.13
+ff      8     0.9483       799.68      799.31      0.05    510.2       507.9       0.46    0.06
+======  ====  ===========  ==========  ==========  ======  ==========  ==========  ======  ======
+
+The last column is ``ring_gain_line_offset_pct``. The ring in the loop runs 0.2 to 0.6 % under the
+table at tt and ss, which is also how far the ten-cycle run's ring misses 800 MHz at the preset
+vctrl (``cycles_locked_offset_pct``).
+
+Bring-up
+--------
+
+We closed the loop on behavioural blocks first (``benches/loop_bringup.sp``), at N = 16 and
+800 MHz, and put in the transistor cells one at a time, 5 us at a 25 ps step at tt. The copies with
+the cells swapped in were scratch files.
+
+=======================================  =========================================================
+transistor blocks                        result
+=======================================  =========================================================
+none                                     locks, vtune 0.85 V, phase error 0 ps
+pfd                                      locks, -2 ps
+pfd, cp, bias                            locks, 31 ps, 6 CPU minutes
+pfd, cp, lpf, bias                       locks, 19 ps, 8 CPU minutes
+pfd, cp, lpf, bias, vco, vcobuf          not finished in 30 minutes
+all of pll_core                          not finished in 40 minutes
+=======================================  =========================================================
+
+Failures and fixes
+------------------
+
+Phase step against the wrong divider
+    The first settling run started 8.6 ns off, because the reference was placed against the
+    transistor divider's edges while the behavioural counter starts at another phase. The step is
+    now placed against the behavioural block's own open-loop edges.
 
 Divider start-up pulled vtune down
-----------------------------------
-
-In the first transistor cycles run the divider gave two feedback edges 10 ns apart at power-up,
-before the first reference edge. The detector held dn for 30 ns and vtune fell by 125 mV, so the
-loop was far from lock and only ten feedback edges came in the run. The reference now follows
-every open-loop feedback edge from power-up, including the short first cycle, and then runs on at
-50 MHz, so the detector sees a reference edge just ahead of every feedback edge.
+    The divider gives a short or long first cycle at power-up, and the detector held dn for 30 ns
+    on it. The reference now follows every open-loop feedback edge, and the detector stays in
+    reset until the first cycle after the last one that is more than a quarter period off 20 ns.
 
 Detector flop set at the operating point
-----------------------------------------
+    The operating point left a detector flop set, so every later fb edge paired with the next
+    reference edge. The detector got its ``rst`` input, and no run sets a detector node with
+    ``.ic``.
 
-The first transistor cycles run with the following reference still went the wrong way. The
-operating point left the detector's dn flop set, so the first reference edge only cleared it, every
-later feedback edge was paired with the next reference edge, and dn was held for about 18 ns a cycle
-while vtune fell. The settling run, with both flops set at its operating point, lost its first
-feedback edge in the same way. The first loop cleared both flops with ``.ic``. The detector now has
-a reset input (``rst``, joined to its own delayed reset in a NAND), which the sequencer holds high
-from any restart until the loop closes. Every loop run drives it from a source through a kit driver,
-high at the operating point and released 1 ns before the detector's first input edge, and no run
-sets a detector node with ``.ic`` any more. With it the settling run at tt gave a static phase error
-of 13.3 ps (``signoff sim signoff/clockgen.toml loop --corner tt``, schematic, 2026-12-20).
+Ring phase differs between decks
+    A ring started from its operating point grows out of numerical noise, and two decks that differ
+    anywhere start it at another phase (630 ps apart at tt). The ten-cycle run therefore starts from
+    the open run's nodes a nanosecond before its first checked reference edge, so both share the
+    ring's phase and the reference placed from the open run's edges holds.
 
-Transistor ring "faster" in the loop
-------------------------------------
+Lock figure too weak
+    A window from one fb edge to the next holds N ring edges even with the ring far off, so
+    ``locked`` also needs the ring within 1 % of 800 MHz over the locked cycles.
 
-The first loop reported that in the ten-cycle run the transistor ring ran about 0.75 % faster than
-in the open-loop run at the same vtune. We looked at it in three ways at tt and ss on the
-schematic:
-
-- A 300 ns run of the ring, its buffer and its loads with vtune held by a source drifts by only
-  0.09 % after the first 14 ns (578.46 to 578.97 MHz in band 8 at 0.85 V, tt).
-- The same run with vtune fed through the filter's R3 and C3 from a held vctrl, so that the ring's
-  kickback stays on vtune, gives the same frequency to 0.03 %.
-- In the first loop's ten-cycle run at tt the ring ran at 800.3 to 801.2 MHz, as in the open-loop
-  run (800.9 to 801.8 MHz). What differed was the phase: the first feedback edge came 630 ps
-  earlier than in the open-loop run, before any pump current flowed.
-
-So the ring was not faster. A ring started from its operating point grows out of numerical noise,
-and two decks that differ anywhere give it a different starting phase. The reference, placed
-against the open-loop run's edges, then sat 630 ps off at tt and, once the checked cycles began at
-the divider's short first cycle, several nanoseconds off at ss, where a trial run with the reference
-at the settled phase lost the count (cycles_count_min = 8). The open-loop run is now the same
-pll_core deck as the ten-cycle run, with the detector held in reset and the reference held low, so
-both start the ring alike. In the ten-cycle run at ss the first error is then 482 ps for a reference
-placed 500 ps early plus the 43 ps static error, and the ring runs 0.24 % above 800 MHz over the
-locked cycles, which is how far the preset vctrl from a 14 ns tuning run misses (``signoff sim
-signoff/clockgen.toml loop --corner ss``, schematic, 2026-12-20).
-
-Reference spur with the transistor ring
----------------------------------------
-
-The settling run's behavioural ring does not load vtune, so its spur leaves out the transistor
-ring's kickback. The ten-cycle run now holds the reference at the settled phase for its first five
-cycles and only then moves it 500 ps early for the correction check. The spur is taken from the
-fundamental of vtune's ripple over the four locked cycles after the first, with the measured local
-Kvco (beta = Kvco A / f_ref, spur = 20 log10(beta / 2)), and the settling run's spur is taken the same
-way from its last 20 cycles. The row takes the worse of the two. At ss they are -92.8 dBc (settling
-run) and -92.5 dBc (ten-cycle run).
+Spur without the ring's kickback
+    The settling run's behavioural ring does not load vtune. The spur is also taken from the
+    ten-cycle run's vtune ripple over its locked cycles with the measured Kvco
+    (beta = Kvco A / f_ref, spur = 20 log10(beta / 2)), and the row takes the worse of the two.
 
 Run time
 --------
 
-The settling run keeps the behavioural ring's edges digital up to the divider (``ringdiv_b``), so
-only fb is an analog clock, and it runs 3.5 us (the loop is within 50 ps of its final phase after
-0.9 us at tt and 1.1 us at ss). The whole IP's power run is made at tt alone and lasts 0.10 us.
-Every run saves only the vectors it writes.
+The bench prints each run's CPU time (``*_cpu_s``), and the ngspice logs give the time points. The
+machine was loaded with other simulations throughout, so one deck's CPU time moved by up to 30 %
+between runs (the power run took 262 s and 322 s for 5354 and 5358 points), and the time points
+are the firmer measure.
 
-We cut the bench's CPU time in these ways, each checked against the figures below:
+The cuts shorten simulated time only.
 
-- The block runs give every band three tuning points (the window's ends and vmid), which is all
-  the band search needs. The chosen band then gets the model bench's whole table in a short deck
-  (``ring_band``). This is 52 ring points at tt in place of 112.
-- The ``delay`` run is left out. The open-loop run already measures the divider delay at N = 16
-  with the real loads, and the model's parameter file takes that figure.
-- The settling run's largest step is 200 ps in place of 50 ps. Its time points are set by the
-  detector's and pump's edges, so it took 52822 points at ss in place of 100123, and the per-cycle
-  phase error moved by 1.1 ps at most.
-- The open-loop, ten-cycle and power runs use trtol = 20, as the ring and divider decks already
-  do. At ss the open loop took 3788 points in place of 4492 and the ten-cycle run 10742 in place
-  of 13966, and a trial of the open loop moved the ring's edges by 10 ps over 45 cycles.
-- The ten-cycle run stops 10 ns after its last window in place of 30 ns.
-- Up to the detector's release the ten-cycle run is the open-loop run, with the same circuit,
-  supplies and quiet reference. It now starts from the open run's node voltages at the last time
-  point half a nanosecond before the release (every node but the supplies' and the devices' own
-  body nodes, through ``.ic``), so it simulates 212 ns in place of 252 ns. At tt its eleven
-  feedback edges fell within 1.8 ps of those of the run from power-up (run ``loop_tt2`` against a
-  rerun of the former bench).
-- A largest step of 500 ps in the settling run was tried and left out. It took 45206 points at tt
-  in place of 54571 and moved the static phase error by 0.04 ps, but the points it saved were the
-  cheap ones between edges: the same deck took 190 CPU seconds against 187 and 190 s at 200 ps at
-  tt, and 193 s against 202 s at ff, run back to back.
-- The power run stops at 0.10 us (see the power table below).
+- The open run lasts 70 ns instead of 90 ns. The divider's first fb edge comes at 41.6, 42.0 and
+  40.4 ns at tt, ss and ff (at ff after a runt at 2.2 ns), and the start check now needs one whole
+  cycle after it, not two.
+- The settling run lasts 3.0 us instead of 3.5 us. With the reference leading, the phase error
+  approaches its static value from below, and at ss it still rises at the end (17.9 ps over the last
+  20 cycles up to 2.5 us, 22.3 ps up to 3.0 us). An exponential through the last three half
+  microseconds puts the 3.0 us figure about 2.5 ps low at ss, 0.5 ps at tt and 0.2 ps at ff.
+- The ten-cycle run ends 4 ns after its eleventh fb edge instead of 10 ns.
+- The power run stays at 0.10 us. An 80 ns run averaged over 60 to 80 ns read 8.814 mW with
+  8.772 mW in the cycle before, 0.48 % apart against the 0.5 % the bench holds it to, which is too
+  close to stand.
 
-CPU seconds of each run, from ``cpu_s`` and the ``*_cpu_s`` figures. Before is the sign-off run of
-2026-12-20 at tt (eight simulations at a time) and a rerun at ss of the same commit
-(``signoff sim signoff/clockgen.toml loop --corner ss``, run ``loop_ss0``). After is runs
-``loop_tt2`` and ``loop_ss2`` of the present bench. The machine was shared with other simulations
-throughout, so the same deck's CPU time moved from run to run. The block runs took 71 s in run
-``loop_tt1`` and 111 s in ``loop_tt2``, and ``cycles`` took 252 s in run ``loop_ss1`` and 278 s in
-``loop_ss2``, which simulates 8 % less. The time points above are the firmer measure.
+CPU seconds of each run, with ngspice's time points in brackets. Before is the bench of commit
+c94a5a7 and after the present one, each run once a corner with ``signoff sim signoff/clockgen.toml
+loop --corner C`` on 2026-12-21 (schematic).
 
-.. list-table::
-   :header-rows: 1
+====================  ============  ============  ============  ============  ============  ============
+run                   tt before     tt after      ss before     ss after      ff before     ff after
+====================  ============  ============  ============  ============  ============  ============
+block measurements    101           93            85            104           111           98
+model build and run   24            28            20            29            29            26
+open                  102 (3955)    88 (3076)     91 (3789)     84 (2947)     151 (4131)    111 (3212)
+settle                142 (54571)   169 (48898)   165 (54300)   162 (47862)   197 (55220)   173 (50155)
+cycles                234 (9531)    267 (9243)    214 (9059)    199 (8778)    310 (9986)    293 (9678)
+gain_low, gain_high   none          73 (2464)     none          64 (2352)     none          101 (2567)
+power                 262 (5354)    322 (5358)    none          none          none          none
+whole bench           866           1041          576           642           800           803
+====================  ============  ============  ============  ============  ============  ============
 
-   * - run
-     - tt before
-     - tt after
-     - ss before
-     - ss after
-   * - block runs (ring, ring_band, pump, pfd, force, filter, delay)
-     - 205
-     - 111
-     - 190
-     - 79
-   * - model build and step run
-     - 36
-     - 44
-     - 41
-     - 48
-   * - open
-     - 154
-     - 119
-     - 112
-     - 78
-   * - behavioural
-     - 1
-     - 1
-     - 1
-     - 1
-   * - settle
-     - 270
-     - 175
-     - 267
-     - 165
-   * - cycles
-     - 500
-     - 293
-     - 338
-     - 278
-   * - power
-     - 1007
-     - 638
-     -
-     -
-   * - whole bench (``cpu_s``)
-     - 2173
-     - 1382
-     - 948
-     - 649
+The two gain runs are new, and the cuts pay for them and little more. The bench therefore stays over
+its targets of 12 CPU minutes at tt with the power run and 8 at ss and ff. What remains is set by
+what the runs hold: about 100 s of block measurements, which the model bench makes too but cannot
+pass on because benches share no results, 200 to 290 s for the ten cycles at 25 ps steps (50 a ring
+period) with the divider's 294 transistors evaluated at every step, 140 to 170 s for the settling
+run, and 260 to 340 s for the power run.
 
-The bench is still over its target of 9 CPU minutes a corner, at 23.0 minutes at tt, 10.8 at ss
-and 13.9 at ff (run ``loop_ff2``, against 19.4 in the sign-off run).
-The power run of the whole IP and the ten-cycle run of pll_core are most of it, and both are set
-by the transistor ring's edges (about 45 time points a nanosecond at 20 to 30 ms a point).
+Figures of the same runs (``model_error_pct`` from the model and the schematic):
 
-Figures of the same runs, schematic, with the model row from the model and the schematic:
+============================  =========  =========  =========  =========  =========  =========
+figure                        tt before  tt after   ss before  ss after   ff before  ff after
+============================  =========  =========  =========  =========  =========  =========
+``locked``                    1          1          1          1          1          1
+``static_phase_ps``           9.37       8.66       27.28      22.28      4.06       4.10
+``settle_time_us``            1.30       1.22       1.60       1.30       1.14       1.16
+``spur_settle_dbc``           -94.5      -94.3      -92.7      -92.5      -96.1      -96.1
+``cycles_spur_dbc``           -70.1      -63.8      -67.3      -61.1      -83.2      -86.2
+``cycles_locked_offset_pct``  -0.27      -0.25      -0.60      -0.57      -0.03      -0.03
+``model_error_pct``           5.5        526        6.9        607        9.2        519
+``power_mw``                  8.81       8.82
+``ring_table_error_pct``                 0.20                  0.57                  0.05
+``ring_gain_error_pct``                  0.86                  0.45                  0.46
+============================  =========  =========  =========  =========  =========  =========
 
-.. list-table::
-   :header-rows: 1
-
-   * - figure
-     - tt before
-     - tt after
-     - ss before
-     - ss after
-   * - ``band``
-     - 4
-     - 4
-     - 2
-     - 2
-   * - ``preset_vctrl_v``
-     - 0.7782
-     - 0.7787
-     - 0.7023
-     - 0.7026
-   * - ``divider_delay_ps``
-     - 263.6
-     - 266.8
-     - 350.4
-     - 349.9
-   * - ``settle_locked``
-     - 1
-     - 1
-     - 1
-     - 1
-   * - ``static_phase_ps``
-     - 9.70
-     - 9.74
-     - 26.53
-     - 26.53
-   * - ``phase_wander_ps``
-     - 0.35
-     - 0.29
-     - 0.81
-     - 0.96
-   * - ``settle_time_us``
-     - 0.86
-     - 0.86
-     - 1.02
-     - 1.06
-   * - ``ring_mhz``
-     - 800.00
-     - 800.00
-     - 800.00
-     - 800.00
-   * - ``spur_settle_dbc``
-     - -87.0
-     - -87.1
-     - -86.4
-     - -86.4
-   * - ``cycles_spur_dbc``
-     - -63.7
-     - -64.6
-     - -62.0
-     - -62.3
-   * - ``spur_dbc``
-     - -63.7
-     - -64.6
-     - -62.0
-     - -62.3
-   * - ``cycles_count_min``
-     - 16
-     - 16
-     - 16
-     - 16
-   * - ``cycles_count_max``
-     - 16
-     - 16
-     - 16
-     - 16
-   * - ``cycles_correction_ok``
-     - 1
-     - 1
-     - 1
-     - 1
-   * - ``cycles_mean_error_ps``
-     - 457
-     - 451
-     - 734
-     - 733
-   * - ``cycles_locked_offset_pct``
-     - -0.26
-     - -0.26
-     - -0.58
-     - -0.57
-   * - ``cycles_vtune_change_mv``
-     - 7.9
-     - 9.6
-     - 15.0
-     - 16.2
-   * - ``locked``
-     - 1
-     - 1
-     - 1
-     - 1
-   * - ``power_mw``
-     - 8.72
-     - 8.73
-     -
-     -
-   * - ``model_error_pct``
-     - 17.3
-     - 6.4
-     - 23.2
-     - 7.3
-
-The figures move by a few picoseconds and under 1 dB, which is how far trtol = 20
-shifts the transistor runs' edges, except ``model_error_pct``, which the model's own fix moved
-(doc/notes/model.rst, Agreement with the transistor loop). ``cycles_vtune_change_mv`` is read at
-the end of the ten-cycle run, which is now 20 ns earlier.
-
-Power of the whole IP at tt in each reference period of run
-``loop_tt1`` (mW):
-
-.. list-table::
-   :header-rows: 1
-
-   * - from (ns)
-     - 0
-     - 20
-     - 40
-     - 60
-     - 80
-     - 100
-     - 120
-     - 140
-     - 160
-     - 180
-   * - power (mW)
-     - 7.86
-     - 8.19
-     - 8.50
-     - 8.67
-     - 8.74
-     - 8.76
-     - 8.75
-     - 8.73
-     - 8.72
-     - 8.71
-
-The row's figure, the mean over 100 to 200 ns, is 8.73 mW. The mean over 80 to 140 ns is 8.75 mW,
-so a 0.14 us run moves the figure by 0.02 mW against a limit of 16 mW and saves about 30 % of
-the power run. The bench then ran 0.14 us and averaged the last three reference periods. The
-power still falls by about 0.15 % a period at 200 ns, so neither length is fully settled.
-
-The bench now runs 0.10 us and averages the last reference period, 80 to 100 ns, which is the
-first period that lies within 0.5 % of the period before it. The bench fails when the two differ
-by more. In the sign-off run's waveform the periods from 60 ns read 8.724 and 8.741 mW, against
-8.744 mW for 80 to 140 ns. Run ``loop_tt2`` of the present bench gave 8.741 mW in 316 CPU seconds,
-against 8.744 mW in 429 s for a rerun of the former bench on the same machine.
-
-Long first cycle at ff
-----------------------
-
-With the re-centred ring the divider's first cycle at ff is long, not short: in the open-loop run
-the feedback edges fall at 2.2, 40.4, 60.4 and 80.4 ns. The ten-cycle check skipped only short
-start-up cycles, so it counted the 38 ns cycle as one of the ten and read 30 ring edges there, and
-the sign-off run of 2026-12-20 gave locked = 0 at ff while every later window held 16. The check
-now starts after the last start-up cycle that is more than a quarter of a reference period away
-from 20 ns, long or short. A rerun of the loop bench alone at ff with that change (``signoff sim
-signoff/clockgen.toml loop --corner ff``, schematic, 2026-12-20) gave locked = 1, 16 ring edges in
-each of the ten cycles, a static phase error of 4.2 ps, a spur of -73.0 dBc and a model error of
-11.1 %, in 18.3 CPU minutes.
-
-Start-up runt at ff
--------------------
-
-With trtol = 20, the ten-cycle run at ff (run ``loop_ff1``) read a spur of -26.8 dBc and a ring
-15 % fast over its locked cycles, while the count and the sign of the correction still passed.
-At ff the divider's first output pulse at 2.2 ns is a runt that reaches 1.2 V for under 250 ps.
-The reference followed it, as it follows every open-loop edge, and the detector, released at
-1.2 ns, set up on the reference edge but its dn flop missed the runt. Up stayed on for 35 ns
-until the next feedback edge, and vctrl rose from 0.94 V to 1.24 V. The ten-cycle and power runs
-now hold the detector in reset until 1 ns before the first whole cycle, as the sequencer holds it
-until the loop closes, so no start-up pulse reaches it. At tt and ss the first open-loop cycle is
-already whole, and nothing changes there.
-A rerun at ff with this change (``signoff sim signoff/clockgen.toml loop --corner ff``, run
-``loop_ff2``, schematic) locked with 16 ring edges in each of the ten cycles, a static phase error
-of 4.2 ps, a spur of -82.5 dBc and a ring 0.04 % below 800 MHz over the locked cycles.
-
-That run showed the lock figure was too weak, because a window from one feedback edge to the
-next holds N ring edges even with the ring far off. ``locked`` now also needs the ring within
-1 % of its target over the locked cycles (``cycles_locked_offset_pct``). In the sign-off run of
-2026-12-21 (schematic, 6.4 k filter) it read -0.27, -0.60 and -0.03 % at tt, ss and ff. The
-ten-cycle run starts at the preset vctrl rather than the settled one, which is what moves it at ss.
+``static_phase_ps`` moved with the step's direction and the shorter settling run (above), and
+``model_error_pct`` with the release (Detector release). ``cycles_spur_dbc`` is 6 dB worse at tt and
+ss because the reference now follows the open run's edges to 70 ns and then runs at 50 MHz one cycle
+earlier. The ring at the preset vctrl runs 0.25 % slow at tt, so the phase error in the ten-cycle run
+reaches 62 ps at its third edge instead of its fourth, inside the cycles that the spur is taken over.
