@@ -1,4 +1,4 @@
-* pfd bench: reset delay, up and dn skew, pulse widths around zero offset
+* pfd bench: reset delay, up and dn skew, pulse widths around zero offset, release from rst
 
 vdd vdd 0 {vdd}
 vddp vddp 0 {vdd}
@@ -37,6 +37,29 @@ xm20 rs rst vdd vdd vctl stage dt=-20p
 xz rs rst vdd vddp vctl stage dt=0
 xp20 rs rst vdd vdd vctl stage dt=20p
 xp100 rs rst vdd vdd vctl stage dt=100p
+
+* release cases, each stage with its own rst
+.subckt hold rst vdd rel=0
+vrst rsts 0 pwl(0 {vdd} {rel} {vdd} {rel + 100p} 0)
+rrst rsts rsti 1k
+xdrst rsti rst vdd 0 drv
+.ends
+
+* ref high at release, just after its edge, with fb 10 ns behind
+xhref rst_ref vdd hold rel=2.5n
+xrel_ref rs rst_ref vdd vdd vctl stage dt=10n
+
+* fb high, while ref has risen and fallen during the hold
+xhfb rst_fb vdd hold rel=13n
+xrel_fb rs rst_fb vdd vdd vctl stage dt=5n
+
+* both high
+xhboth rst_both vdd hold rel=9.5n
+xrel_both rs rst_both vdd vdd vctl stage dt=5n
+
+* both low, each after an edge during the hold
+xhlow rst_low vdd hold rel=19n
+xrel_low rs rst_low vdd vdd vctl stage dt=5n
 
 .control
 set num_threads=1
@@ -120,6 +143,38 @@ if ipwr > 1e90
   let failed = failed + 1
 end
 let pfd_power_mw = -1e3 * ipwr * v(vdd)[0]
+
+* release: first up and dn edges after rst falls at the pin, in ns from the release
+foreach st ref fb both low
+  let trel = 9e99
+  meas tran trel when v(rst_{$st})=$&vh fall=1
+  if trel > 1e90
+    let failed = failed + 1
+  else
+    let ur = 9e99
+    let uf = 9e99
+    let dr = 9e99
+    let df = 9e99
+    meas tran ur when v(xrel_{$st}.up)=$&vh td=$&trel rise=1
+    meas tran uf when v(xrel_{$st}.up)=$&vh td=$&trel fall=1
+    meas tran dr when v(xrel_{$st}.dn)=$&vh td=$&trel rise=1
+    meas tran df when v(xrel_{$st}.dn)=$&vh td=$&trel fall=1
+    if ur > 1e90 or uf > 1e90 or dr > 1e90 or df > 1e90
+      let failed = failed + 1
+    else
+      let a = 1e9 * (ur - trel)
+      let b = 1e9 * (uf - ur)
+      let c = 1e9 * (dr - trel)
+      let d = 1e9 * (df - dr)
+      let r = 1e9 * trel
+      echo "release_{$st}_at_ns = $&r"
+      echo "release_{$st}_up_start_ns = $&a"
+      echo "release_{$st}_up_width_ns = $&b"
+      echo "release_{$st}_dn_start_ns = $&c"
+      echo "release_{$st}_dn_width_ns = $&d"
+    end
+  end
+end
 
 if failed = 0
   echo "reset_delay_ps = $&reset_delay_ps"

@@ -12,6 +12,21 @@ into a MIM capacitor and fed back as ``rst``. The true output goes through two
 inverters and the complement through a pass gate and one inverter, so ``up``
 and ``upb`` cross near the same instant.
 
+The sequencer's ``rst`` reaches only the clear of the two flops, through the
+NAND that also carries the delayed reset. The arm latches and the set nodes
+keep working while ``rst`` is held, so an edge that arrives during the hold
+is remembered for as long as its input stays high, and one whose input has
+gone low again is forgotten. At the release a flop whose input is high after
+such an edge sets at once (0.31 to 0.47 ns after ``rst`` crosses
+mid-supply), and any other flop waits for its next edge. The sequencer
+releases ``rst`` just after a reference edge, so ``up`` sets at once and
+lasts until the next fb edge, which reads fb's lag behind that reference
+edge. We keep this on purpose, because a release that waited for a fresh
+edge on both inputs would read a lag under half a period as a lead. The
+model's detector (``model/detector.sv``) releases the same way, and
+``tests/test_detector.py`` runs it through the four release cases of the
+``pfd`` bench (Results) against the tt figures.
+
 The pump (``cells/cp.sch``) steers an up source and a down sink between
 ``vctrl`` and a dump node. A follower made of parallel NMOS-input and
 PMOS-input pairs holds the dump node at ``vctrl`` over 0.45 to 1.25 V. A
@@ -69,8 +84,28 @@ offset_ps                  30      42      21      22       35          40      
 cp_power_mw                0.135   0.132   0.150   0.135    0.131       0.133      0.151
 =========================  ======  ======  ======  =======  ==========  =========  ==========
 
+The release cases of the ``pfd`` bench run with a 20 ns reference and fb
+10 ns late (ref high) or 5 ns late (the others). With fb high at the release,
+ref has risen and fallen during the hold, and with both low each has. Starts
+are from the release at the ``rst`` pin and widths are of the first pulse
+after it, in ns. Each case's other output gives one reset pulse at its next
+edge.
+
+===================================  ======  ======  ======
+figure                               tt      ss      ff
+===================================  ======  ======  ======
+ref high: up start                   0.38    0.46    0.31
+ref high: up width                   9.55    9.60    9.52
+fb high: dn start                    0.38    0.47    0.31
+fb high: dn width                    9.04    9.09    9.01
+both high: up and dn width           0.21    0.28    0.15
+both low: up start                   3.22    3.29    3.17
+both low: up width                   5.20    5.26    5.15
+===================================  ======  ======  ======
+
 A pump run takes 190 to 325 s of CPU (three bias cells, 64 operating points,
-three DC sweeps and three 140 ns transients), a detector run 170 to 220 s.
+three DC sweeps and three 140 ns transients). A detector run with the
+release cases took 324 to 399 s on a loaded machine (2026-12-21).
 
 The code range, taken in units of the feed, is 0.97 (ss_cold) to 1.23
 times icp at code 0 and 8.8 to 10.6 times icp at code 63 over these
@@ -81,21 +116,18 @@ Failures and fixes
 ------------------
 
 Netlist was not a subcircuit
-    The Makefile passed ``set top_subckt 1`` to xschem, which this xschem
-    ignores, so ``build/cells/pfd.spice`` came out with ``**.subckt`` and
-    signoff dropped the cell. The variable is ``top_is_subckt``; the
-    Makefile now sets that.
+    This xschem ignores ``set top_subckt 1``, so the netlist came out with
+    ``**.subckt`` and signoff dropped the cell. The Makefile now sets
+    ``top_is_subckt``.
 
 Reset loop too slow
-    The first detector had minimum-size gates and a 13 k, 9.5 fF RC. Its
-    zero-offset pulse was 464 ps at tt and 627 ps at ss (bench ``pfd``).
-    We had expected the poly resistor to fall with temperature and offset the
-    slow gates at ss, but it does not: a 12 um res_high_po_0p35 read
-    12.9 k (tt), 15.0 k (ss) and 11.1 k (ff). Every part of the loop scales by
-    about 1.6 from ff to ss, so the only fix is to make the loop short and
-    centre it. We widened the NOR pull-down and the NAND to 2 to 3 um, made
-    the reset inverter 3/6 um and cut the resistor to 3.5 um. The pulse is
-    now 217 ps at tt, 284 ps at ss and 162 ps at ff.
+    The first detector had minimum-size gates and a 13 k, 9.5 fF RC, and
+    its pulse was 464 ps at tt and 627 ps at ss. The poly resistor does not
+    fall with temperature to offset the slow gates at ss (a 12 um
+    res_high_po_0p35 reads 12.9 k at tt, 15.0 k at ss and 11.1 k at ff), and
+    every part of the loop scales by about 1.6 from ff to ss, so we made the
+    loop short and centred it: the NOR pull-down and the NAND at 2 to 3 um,
+    the reset inverter at 3/6 um and a shorter resistor.
 
 Width measure counted a start-up pulse
     ``rise=3`` in a ``meas`` picked a pulse that the detector makes while it
@@ -124,48 +156,32 @@ Static offset of the pump in lock
     ==========================================  ======  ======  ======
 
     The skewed drivers moved the ``dnb`` edge by 75 ps, far outside the
-    10 ps match of up and dn, so we kept the slow symmetric drivers and then
-    sized the dn NMOS (0.62 um) and the up PMOS (0.85 um) to match the
-    different switch loads. The remaining offset grows towards high vctrl and
-    goes into the static phase error budget of the loop.
+    10 ps match of up and dn, so we kept the slow symmetric drivers and sized
+    the dn NMOS (0.62 um) and the up PMOS (0.85 um) to the switch loads. The
+    remaining offset goes into the loop's static phase error budget.
 
 Input-range limit of the dump follower
     At the ends of the range only one pair of the follower is active, and
-    the dump node sits off vctrl. It was 25 mV below vctrl at 1.25 V and
-    11 mV above at 0.45 V (tt). With the low-threshold loads (see below) a
-    scratch DC run of the idle pump, fed by a bias cell, gives -11 mV at
-    1.25 V and +15 mV at 0.45 V at tt, and -8 to -14 mV and +14 to +16 mV
-    at ss, ss_cold and ff. This adds a few ps of offset at the ends of the
-    range.
+    the dump node sits off vctrl. With the low-threshold loads (see below) a
+    scratch DC run of the idle pump gives -8 to -14 mV at 1.25 V and +14 to
+    +16 mV at 0.45 V over tt, ss, ss_cold and ff, a few ps of offset.
 
 Down current lost at vctrl 1.25 V, ss, -40 C
-    At the ss_cold crossing (ss, 1.71 V, -40 C, high R and C) up and down
-    differed by 191 to 199 % at every code, from a down current that
-    collapsed at vctrl 1.25 V only. At 0.45 and 0.85 V both matched within
-    1 %. The DC operating point of the static down pump at code 0 shows why.
-    The down switch M28 had its source ``sd`` at 0.95 V and a threshold of
-    0.93 V with body effect, so with 0.76 V of gate drive it passed 0.15 uA
-    against 6.59 uA of up current. The replica's own NMOS switch M33 was off
-    the same way, so the replica source pulled ``rep`` to vdd. The replica
-    amplifier then could not raise ``vbn``. Its PMOS diode load has a 1.1 V
-    threshold at this corner, which held ``da2`` at 0.53 V and left the input
-    device M45 in triode with 1 mV across it, so ``vbn`` sat at 0.54 V. The up
-    side was not the cause (its switch node ``su`` was at 1.27 V and the up
-    current 2.6 % below its 0.85 V value), nor was the sink's headroom.
-
-    We made M28, M29 and M33 nfet_01v8_lvt and the amplifier loads M37, M38,
-    M47 and M48 pfet_01v8_lvt, all at their old sizes. At ss_cold ``sd`` now
-    sits at 0.92 V with the switch on, ``vbn`` at 0.69 V, and the mismatch is
-    0.80 %. The change moves no up current (the same 6.80 uA at code 0 with
-    the old feed) and moves the down current only where it had failed.
+    At ss_cold up and down differed by 191 to 199 % at every code, from a
+    down current that collapsed at vctrl 1.25 V only. The down switch M28
+    had its source ``sd`` at 0.95 V and a threshold of 0.93 V with body
+    effect, so it passed 0.15 uA against 6.59 uA of up current. The
+    replica's switch M33 was off the same way, and the replica amplifier,
+    whose PMOS diode load has a 1.1 V threshold there, left its input device
+    M45 in triode with ``vbn`` at 0.54 V. We made M28, M29 and M33
+    nfet_01v8_lvt and the loads M37, M38, M47 and M48 pfet_01v8_lvt at their
+    old sizes. At ss_cold ``sd`` now sits at 0.92 V with the switch on,
+    ``vbn`` at 0.69 V, and the mismatch is 0.80 %, with no up current moved.
 
 Bench feed did not follow the bias block
-    The bench used to feed the pumps from a 60 um res_high_po into a PMOS
-    diode, which gives (vdd - Vsg) / R. At ss_cold the PMOS needs 1.1 V, and
-    the feed fell to 6.88 uA where the bias block gives 8.90 uA. This alone
-    scaled every current down by a quarter (code 0 at 6.76 uA, code 63 at
-    60.9 uA) but did not cause the mismatch. Each pump in the bench now has
-    its own bias cell, so its feed is the bias block's icp at every corner.
+    A 60 um res_high_po into a PMOS diode gave 6.88 uA at ss_cold where the
+    bias block gives 8.90 uA, which scaled every current down by a quarter.
+    Each pump in the bench now has its own bias cell.
 
 Reset pulse over 300 ps at ss, -40 C
     The detector's pulse with aligned inputs was 335 ps at ss_cold, 286 ps
@@ -184,31 +200,23 @@ Reset pulse over 300 ps at ss, -40 C
     ============================  ====  =======  ====
 
     The gate that drives ``clr`` varies most, because its PMOS has a 1.1 V
-    threshold at ss, -40 C and turns on late on the slow RC ramp. With R1
-    cut to 0.5 um the gates alone gave 199, 246 and 149 ps, a spread of 1.65
-    that fits the 2 to 1 window, so the resistor only has to centre it. Over
-    all seven corners an R1 of 1.6 um gave 165 to 293 ps (ss at 125 C is the
-    slowest), and 1.2 um gave 158 to 284 ps. We took 1.2 um, which leaves
-    about 5 % at each end. The bench then reads 159 ps (ff) to 282 ps (ss)
-    over the seven corners, with up and dn within 7.6 ps.
+    threshold at ss, -40 C and turns on late on the slow RC ramp. The gates
+    alone (R1 at 0.5 um) spread by 1.65, inside the 2 to 1 window, so R1
+    only centres it. An R1 of 1.6 um gave 165 to 293 ps over the seven
+    corners and 1.2 um gave 158 to 284 ps, which we took.
 
 Output sources at L = 1 um (not kept)
-    With the up source, its diode and the replica source at L = 1 um and
-    W = 8 um, the current at tt varied less with vctrl (1.4 % from 0.45 to
-    1.25 V at code 0, against 4.2 %) and code 63 rose from 99.85 to
-    102.6 uA. The offset in lock grew from 29 to 41 ps at tt (both runs
-    with the detector's earlier 3.5 um R1), because the larger switch node
-    shares more charge. The offset goes straight into the static phase
-    error, so the sources stay at 0.5 um.
+    Sources at L = 1 um varied less with vctrl (1.4 % against 4.2 % at code
+    0, tt) and lifted code 63 to 102.6 uA, but the larger switch node shares
+    more charge and the offset in lock grew from 29 to 41 ps at tt, so the
+    sources stay at 0.5 um.
 
 Code range against the corners
-    The code map is fixed at 15 + code[4:0] units times 1 or 3.17, a span of
-    9.7 (8.7 measured at tt, since the mirrors compress at high current).
-    The bias block's icp follows 1/R on purpose, from 8.17 uA at ss to
-    12.30 uA at ff, so holding 12 and 100 uA at every corner would need a
-    span of about 100/12 times 1.51, near 12.6. What the gain trim needs is
-    a given Icp times R, which the code span covers in units of icp. At tt
-    the top code reads 99.85 uA, 0.15 % short of 100 uA. The only cell
-    changes that reach 100 uA (longer sources above, or 1.5 % more current
-    on every code) cost offset or move the reset current that the loop and
-    the model were sized for, so we left the currents where they were.
+    The code map spans 9.7 (8.7 measured at tt, since the mirrors compress
+    at high current), while icp follows 1/R on purpose (8.17 uA at ss to
+    12.30 uA at ff), so 12 and 100 uA at every corner would need a span near
+    12.6. The gain trim needs a given Icp times R, which the span covers in
+    units of icp. At tt the top code reads 99.85 uA, 0.15 % short of
+    100 uA. Longer sources or 1.5 % more current on every code would reach
+    it but cost offset or move the reset current the loop was sized for, so
+    we left the currents where they were.
