@@ -13,19 +13,16 @@ inverters and the complement through a pass gate and one inverter, so ``up``
 and ``upb`` cross near the same instant.
 
 The sequencer's ``rst`` reaches only the clear of the two flops, through the
-NAND that also carries the delayed reset. The arm latches and the set nodes
-keep working while ``rst`` is held, so an edge that arrives during the hold
-is remembered for as long as its input stays high, and one whose input has
-gone low again is forgotten. At the release a flop whose input is high after
-such an edge sets at once (0.31 to 0.47 ns after ``rst`` crosses
-mid-supply), and any other flop waits for its next edge. The sequencer
-releases ``rst`` just after a reference edge, so ``up`` sets at once and
-lasts until the next fb edge, which reads fb's lag behind that reference
-edge. We keep this on purpose, because a release that waited for a fresh
-edge on both inputs would read a lag under half a period as a lead. The
-model's detector (``model/detector.sv``) releases the same way, and
-``tests/test_detector.py`` runs it through the four release cases of the
-``pfd`` bench (Results) against the tt figures.
+NAND that also carries the delayed reset. The arm latches keep working while
+``rst`` is held, so an edge that arrives during the hold is remembered while
+its input stays high and forgotten once it falls. At the release a flop whose
+input is high after such an edge sets at once (0.31 to 0.47 ns after ``rst``
+crosses mid-supply), and any other flop waits for its next edge. The
+sequencer releases ``rst`` just after a reference edge, so ``up`` sets at
+once and lasts until the next fb edge, a reading of fb's lag. We keep this,
+because a release that waited for fresh edges would read a lag under half a
+period as a lead. The model's detector (``model/detector.sv``) does the same,
+and ``tests/test_detector.py`` checks it against the tt release cases below.
 
 The pump (``cells/cp.sch``) steers an up source and a down sink between
 ``vctrl`` and a dump node. A follower made of parallel NMOS-input and
@@ -35,12 +32,9 @@ quarter-size replica of the source, the switches and the sink sits at
 (``vbn``) until ``rep`` equals ``vctrl``. The down current therefore matches
 the up current at any ``vctrl``. The current code is an exponent times a
 mantissa in the reference path, so the output devices never change size.
-
-The NMOS switches (both in the core and in the replica) are low-threshold
-devices. At vctrl 1.25 V their source sits near 0.9 V, and at ss, 1.71 V and
--40 C a standard NMOS with that source and a 1.71 V gate does not turn on.
-The diode loads of both amplifiers are low-threshold PMOS for a similar
-reason, so the NMOS input pairs stay out of triode at the top of the range.
+The NMOS switches of the core and the replica are low-threshold devices,
+because at vctrl 1.25 V their source sits near 0.9 V, and the amplifiers'
+diode loads are low-threshold PMOS to keep the input pairs out of triode.
 
 ============  ==========================================================
 code bits     effect
@@ -53,18 +47,43 @@ Code 27 gives 30.7 uA at tt, which is the reset code for N = 16. With the
 6.4 k filter the gain trim lands on codes 20 to 33 at tt, ss and ff
 (``model.rst``), near the middle of the trim's codes 0 to 50 in log terms.
 
+The phase-error sampler (``cells/pesample.sch``) hangs on the detector's
+inputs and true outputs. The logic synchronises its two levels into the
+reference domain and calls a cycle's phase error high when either is set.
+Each side is an inverter that puts about 2 fF on its input, a 26 um
+res_high_po_0p35 into the gate of a 2 by 2 um NMOS, three inverters for the
+clock pair and a static master-slave flip-flop of minimum devices, which
+holds its sample even if its clock stops. The delay d from an input edge
+to the sampling clock is held within 0.6 to 1.3 ns.
+
+==============  ===  ===================================================
+port            dir  function
+==============  ===  ===================================================
+ref, fb         in   the detector's inputs
+up, dn          in   the detector's true outputs
+pe_up, pe_dn    out  ``up`` sampled d after ``ref`` rises, ``dn`` d after ``fb`` rises
+==============  ===  ===================================================
+
+A sample reads high when fb lags (``pe_up``) or leads (``pe_dn``) by more
+than a threshold. The ``up`` pulse starts an input delay after ``ref`` and
+ends an input delay and a reset delay after ``fb``, so the threshold is d
+less those delays and about 0.15 ns that the flip-flop needs. In lock the
+pulse ends about 0.44 ns after the edge at tt, well before the sample. d
+and the detector's delays move together, so the threshold stays at 0.39 to
+0.43 ns over the corners. The model's detector has no input delay, so a
+model samples its ``up`` at the edge plus the threshold plus the reset delay
+(0.57 to 0.67 ns) to read as the cell does.
+
 Results
 -------
 
-Schematics as in this tree, one corner a call:
-``signoff sim benches/design.toml pump --corner C --out DIR`` for
-tt, ss and ff, and ``signoff sim benches/crossings.toml pump --corner C --out DIR``
-for the crossings, and the same for ``pfd``. The pump bench feeds each pump
-from its own bias cell with ``cal`` low, as in lock, so the currents follow
-the bias block's icp (``icp_feed_ua``). The offset is the net charge per
-cycle in lock over the pump current, worst of vctrl 0.45, 0.85 and 1.25 V, at
-the code nearest 31 uA. The mismatch is the worst of codes 0, the reset code
-and 63 over vctrl 0.45 to 1.25 V.
+Schematics as in this tree, one corner a call of ``signoff sim
+benches/design.toml BENCH --corner C`` (``benches/crossings.toml`` for the
+crossings). The pump bench feeds each pump from its own bias cell with
+``cal`` low, as in lock. The offset is the net charge per cycle in lock over
+the pump current, worst of vctrl 0.45, 0.85 and 1.25 V, at the code nearest
+31 uA. The mismatch is the worst of codes 0, the reset code and 63. The
+release and sampler figures come from runs of 2026-12-21.
 
 =========================  ======  ======  ======  =======  ==========  =========  ==========
 figure                     tt      ss      ff      ss_cold  ff_hot_low  ss_low_rc  ff_high_rc
@@ -84,48 +103,50 @@ offset_ps                  30      42      21      22       35          40      
 cp_power_mw                0.135   0.132   0.150   0.135    0.131       0.133      0.151
 =========================  ======  ======  ======  =======  ==========  =========  ==========
 
-The release cases of the ``pfd`` bench run with a 20 ns reference and fb
-10 ns late (ref high) or 5 ns late (the others). With fb high at the release,
-ref has risen and fallen during the hold, and with both low each has. Starts
-are from the release at the ``rst`` pin and widths are of the first pulse
-after it, in ns. Each case's other output gives one reset pulse at its next
-edge.
+The ``pfd`` bench's release cases have fb 10 ns (ref high) or 5 ns late.
+With fb high ref has risen and fallen in the hold, and with both low each
+has. Starts are from the release at the ``rst`` pin, widths are of the first
+pulse, and each case's other output gives one reset pulse. The ``pesample``
+bench drives the detector with its pump and the sampler with the input
+inverter of a kit flip-flop (sky130_fd_sc_hd__dfxtp_1) on each output. fb
+runs 20 ps a period slow from 0.1 ns late, or fast from 0.1 ns early, so in
+50 cycles the error walks to 1.08 ns as a ring 0.1 % off does. The threshold
+is the mean pin lag of the last low and first high sample (within 10 ps),
+and the other output never read high.
 
-===================================  ======  ======  ======
-figure                               tt      ss      ff
-===================================  ======  ======  ======
-ref high: up start                   0.38    0.46    0.31
-ref high: up width                   9.55    9.60    9.52
-fb high: dn start                    0.38    0.47    0.31
-fb high: dn width                    9.04    9.09    9.01
-both high: up and dn width           0.21    0.28    0.15
-both low: up start                   3.22    3.29    3.17
-both low: up width                   5.20    5.26    5.15
-===================================  ======  ======  ======
+=========================================  ======  ======  ======
+figure (ns, power in uW)                   tt      ss      ff
+=========================================  ======  ======  ======
+release, ref high: up start                0.38    0.46    0.31
+release, ref high: up width                9.55    9.60    9.52
+release, fb high: dn start                 0.38    0.47    0.31
+release, fb high: dn width                 9.04    9.09    9.01
+release, both high: up width               0.21    0.27    0.15
+release, both low: up start                3.22    3.29    3.17
+release, both low: up width                5.20    5.26    5.15
+d_up_ns and d_dn_ns, to the sampler clock  1.02    1.17    0.87
+threshold_up_ns, fb late                   0.43    0.39    0.41
+threshold_dn_ns, fb early                  0.43    0.39    0.41
+threshold plus reset delay (model)         0.64    0.67    0.57
+pesample_power_uw                          14.2    13.1    15.7
+=========================================  ======  ======  ======
 
-A pump run takes 190 to 325 s of CPU (three bias cells, 64 operating points,
-three DC sweeps and three 140 ns transients). A detector run with the
-release cases took 324 to 399 s on a loaded machine (2026-12-21).
-
-The code range, taken in units of the feed, is 0.97 (ss_cold) to 1.23
-times icp at code 0 and 8.8 to 10.6 times icp at code 63 over these
-corners. In microamps it moves with the feed, so no corner holds both 12 and
-100 uA, and tt misses 100 uA by 0.15 %; see the last section below.
+The window that reads no error is 0.78 to 0.86 ns wide, so a ring held
+0.1 % off leaves it within 43 of the 128 cycles that lock needs. A pump run
+takes 190 to 325 s of CPU, and on a loaded machine (2026-12-21) a detector
+run with the release cases took 324 to 399 s and a sampler run 260 to 346 s.
 
 Failures and fixes
 ------------------
 
 Netlist was not a subcircuit
-    This xschem ignores ``set top_subckt 1``, so the netlist came out with
-    ``**.subckt`` and signoff dropped the cell. The Makefile now sets
-    ``top_is_subckt``.
+    This xschem ignores ``set top_subckt 1`` and wrote ``**.subckt``, so
+    signoff dropped the cell. The Makefile now sets ``top_is_subckt``.
 
 Reset loop too slow
-    The first detector had minimum-size gates and a 13 k, 9.5 fF RC, and
-    its pulse was 464 ps at tt and 627 ps at ss. The poly resistor does not
-    fall with temperature to offset the slow gates at ss (a 12 um
-    res_high_po_0p35 reads 12.9 k at tt, 15.0 k at ss and 11.1 k at ff), and
-    every part of the loop scales by about 1.6 from ff to ss, so we made the
+    Minimum-size gates and a 13 k, 9.5 fF RC gave 464 ps at tt and 627 ps
+    at ss. The poly resistor does not fall at ss to offset the slow gates
+    (12.9 k at tt, 15.0 k at ss, 11.1 k at ff for 12 um), so we made the
     loop short and centred it: the NOR pull-down and the NAND at 2 to 3 um,
     the reset inverter at 3/6 um and a shorter resistor.
 
@@ -135,14 +156,12 @@ Width measure counted a start-up pulse
     now measures the first edges after 40 ns with ``td``.
 
 Static offset of the pump in lock
-    With aligned inputs, code 27 and the detector driving the pump, the net
-    charge per cycle was worth +11, -27 and -64 ps at vctrl 0.45, 0.85 and
-    1.25 V (tt, W = 4 um switches, 1/2 um detector drivers). DC mismatch is
-    under 0.6 %, so the charge comes from the switching itself. Near the
-    crossing of ``dn`` and ``dnb`` both NMOS switches are nearly off, since at
-    vctrl 1.25 V their shared source ``sd`` sits at 0.9 V. The sink pulls
-    ``sd`` down by about 0.13 V and the switch that turns on refills it from
-    ``vctrl``. We tried, all at tt:
+    With aligned inputs and code 27 the net charge per cycle was worth +11,
+    -27 and -64 ps at vctrl 0.45, 0.85 and 1.25 V (tt), with under 0.6 % of
+    DC mismatch. Near the crossing of ``dn`` and ``dnb`` both NMOS switches
+    are nearly off, the sink pulls their shared source ``sd`` down by about
+    0.13 V, and the switch that turns on refills it from ``vctrl``. We
+    tried, all at tt:
 
     ==========================================  ======  ======  ======
     change                                      0.45 V  0.85 V  1.25 V
@@ -161,22 +180,19 @@ Static offset of the pump in lock
     remaining offset goes into the loop's static phase error budget.
 
 Input-range limit of the dump follower
-    At the ends of the range only one pair of the follower is active, and
-    the dump node sits off vctrl. With the low-threshold loads (see below) a
-    scratch DC run of the idle pump gives -8 to -14 mV at 1.25 V and +14 to
-    +16 mV at 0.45 V over tt, ss, ss_cold and ff, a few ps of offset.
+    At the ends of the range only one pair of the follower is active. A
+    scratch DC run of the idle pump puts the dump node -8 to -14 mV off at
+    1.25 V and +14 to +16 mV at 0.45 V, a few ps of offset.
 
 Down current lost at vctrl 1.25 V, ss, -40 C
     At ss_cold up and down differed by 191 to 199 % at every code, from a
     down current that collapsed at vctrl 1.25 V only. The down switch M28
     had its source ``sd`` at 0.95 V and a threshold of 0.93 V with body
     effect, so it passed 0.15 uA against 6.59 uA of up current. The
-    replica's switch M33 was off the same way, and the replica amplifier,
-    whose PMOS diode load has a 1.1 V threshold there, left its input device
-    M45 in triode with ``vbn`` at 0.54 V. We made M28, M29 and M33
-    nfet_01v8_lvt and the loads M37, M38, M47 and M48 pfet_01v8_lvt at their
-    old sizes. At ss_cold ``sd`` now sits at 0.92 V with the switch on,
-    ``vbn`` at 0.69 V, and the mismatch is 0.80 %, with no up current moved.
+    replica's switch M33 was off too, and the replica amplifier's 1.1 V PMOS
+    load left M45 in triode with ``vbn`` at 0.54 V. We made M28, M29 and M33
+    nfet_01v8_lvt and M37, M38, M47 and M48 pfet_01v8_lvt at their old
+    sizes, which gives 0.80 % with no up current moved.
 
 Bench feed did not follow the bias block
     A 60 um res_high_po into a PMOS diode gave 6.88 uA at ss_cold where the
@@ -184,10 +200,8 @@ Bench feed did not follow the bias block
     Each pump in the bench now has its own bias cell.
 
 Reset pulse over 300 ps at ss, -40 C
-    The detector's pulse with aligned inputs was 335 ps at ss_cold, 286 ps
-    at ss_low_rc, 250 ps at ff_high_rc and 237 ps at ff_hot_low. A scratch
-    copy of one stage of ``benches/pfd.sp`` timed each part of the reset
-    loop (ps):
+    The pulse was 335 ps at ss_cold and 286 ps at ss_low_rc. One stage of
+    ``benches/pfd.sp`` timed each part of the reset loop (ps):
 
     ============================  ====  =======  ====
     part                          tt    ss_cold  ff
@@ -200,10 +214,9 @@ Reset pulse over 300 ps at ss, -40 C
     ============================  ====  =======  ====
 
     The gate that drives ``clr`` varies most, because its PMOS has a 1.1 V
-    threshold at ss, -40 C and turns on late on the slow RC ramp. The gates
-    alone (R1 at 0.5 um) spread by 1.65, inside the 2 to 1 window, so R1
-    only centres it. An R1 of 1.6 um gave 165 to 293 ps over the seven
-    corners and 1.2 um gave 158 to 284 ps, which we took.
+    threshold at ss, -40 C. The gates alone spread by 1.65, inside the 2 to
+    1 window, so R1 only centres it: 1.2 um gives 158 to 284 ps over the
+    seven corners (1.6 um gave 165 to 293 ps).
 
 Output sources at L = 1 um (not kept)
     Sources at L = 1 um varied less with vctrl (1.4 % against 4.2 % at code
@@ -212,11 +225,20 @@ Output sources at L = 1 um (not kept)
     sources stay at 0.5 um.
 
 Code range against the corners
-    The code map spans 9.7 (8.7 measured at tt, since the mirrors compress
-    at high current), while icp follows 1/R on purpose (8.17 uA at ss to
-    12.30 uA at ff), so 12 and 100 uA at every corner would need a span near
-    12.6. The gain trim needs a given Icp times R, which the span covers in
-    units of icp. At tt the top code reads 99.85 uA, 0.15 % short of
-    100 uA. Longer sources or 1.5 % more current on every code would reach
-    it but cost offset or move the reset current the loop was sized for, so
-    we left the currents where they were.
+    The code map runs from 0.97 to 1.23 times icp at code 0 to 8.8 to 10.6
+    at code 63, while icp follows 1/R on purpose (8.17 uA at ss to 12.30 uA
+    at ff), so 12 and 100 uA at every corner would need a span near 12.6.
+    The gain trim needs a given Icp times R, which the span covers. At tt
+    the top code reads 99.85 uA. Reaching 100 uA would cost offset or move
+    the reset current the loop was sized for, so the currents stay.
+
+Sampler delay spread with MIM
+    With a MIM capacitor on the RC node, scratch runs of the delay alone gave
+    0.91, 1.18 and 0.67 ns at tt, ss and ff, so d at 1.0 ns at tt would
+    reach 1.30 ns at ss. With NMOS gate capacitance in its place d spreads
+    1.15 to 1 from tt to ss (1.02, 1.17 and 0.87 ns in the bench).
+
+Sampler bench read every cycle as a change
+    In ngspice's control language ``let bit = a > b`` redirects output to a
+    file named ``b`` instead of comparing, and ``vector(2)`` holds 0 and 1,
+    not zeros. The bench now compares with ``gt`` and clears with ``0 *``.
