@@ -12,7 +12,7 @@ module detector_tb;
     localparam int  CASES    = 4;
 
     string case_name  [CASES]    = '{"ref", "fb", "both", "low"};
-    real   release_at [CASES]    = '{2.624, 13.126, 9.628, 19.131};
+    real   release_at [CASES]    = '{2.628, 13.128, 9.628, 19.128};
     real   fb_offset  [CASES]    = '{10.0, 5.0, 5.0, 5.0};
     real   measured   [CASES][4] = '{'{0.375, 9.547, 9.729, 0.196}, '{9.227, 0.193, 0.382, 9.045},
                                      '{0.379, 0.206, 0.381, 0.208}, '{3.222, 5.200, 8.228, 0.196}};
