@@ -12,17 +12,16 @@ into a MIM capacitor and fed back as ``rst``. The true output goes through two
 inverters and the complement through a pass gate and one inverter, so ``up``
 and ``upb`` cross near the same instant.
 
-The sequencer's ``rst`` reaches only the clear of the two flops, through the
-NAND that also carries the delayed reset. The arm latches keep working while
-``rst`` is held, so an edge that arrives during the hold is remembered while
-its input stays high and forgotten once it falls. At the release a flop whose
-input is high after such an edge sets at once (0.31 to 0.47 ns after ``rst``
-crosses mid-supply), and any other flop waits for its next edge. The
-sequencer releases ``rst`` just after a reference edge, so ``up`` sets at
-once and lasts until the next fb edge, a reading of fb's lag. We keep this,
-because a release that waited for fresh edges would read a lag under half a
-period as a lead. The model's detector (``model/detector.sv``) does the same,
-and ``tests/test_detector.py`` checks it against the tt release cases below.
+The sequencer's ``rst`` drives only the flops' clear, so an edge that
+arrives during the hold stays in its arm latch while its input is high and
+is forgotten once the input falls. At the release a flop whose input is high
+after such an edge sets at once (0.31 to 0.47 ns after ``rst`` crosses
+mid-supply), and any other flop waits for its next edge. The sequencer
+releases just after a reference edge, so ``up`` sets at once and lasts until
+the next fb edge, a reading of fb's lag. We keep this, because a release
+that waited for fresh edges would read a lag under half a period as a lead.
+``model/detector.sv`` does the same, and ``tests/test_detector.py`` checks
+it against the tt release cases below.
 
 The pump (``cells/cp.sch``) steers an up source and a down sink between
 ``vctrl`` and a dump node. A follower made of parallel NMOS-input and
@@ -65,12 +64,10 @@ pe_up, pe_dn    out  ``up`` sampled d after ``ref`` rises, ``dn`` d after ``fb``
 ==============  ===  ===================================================
 
 A sample reads high when fb lags (``pe_up``) or leads (``pe_dn``) by more
-than a threshold. The ``up`` pulse starts an input delay after ``ref`` and
-ends an input delay and a reset delay after ``fb``, so the threshold is d
-less those delays and about 0.15 ns that the flip-flop needs. In lock the
-pulse ends about 0.44 ns after the edge at tt, well before the sample. d
-and the detector's delays move together, so the threshold stays at 0.39 to
-0.43 ns over the corners. The model's detector has no input delay, so a
+than a threshold, which is d less the input delay, the reset delay and about
+0.15 ns for the flip-flop. In lock the pulse ends about 0.44 ns after the
+edge at tt, well before the sample, and the threshold stays at 0.39 to
+0.43 ns over tt, ss and ff. The model's detector has no input delay, so a
 model samples its ``up`` at the edge plus the threshold plus the reset delay
 (0.57 to 0.67 ns) to read as the cell does.
 
@@ -105,14 +102,12 @@ cp_power_mw                0.135   0.132   0.150   0.135    0.131       0.133   
 
 The ``pfd`` bench's release cases have fb 10 ns (ref high) or 5 ns late.
 With fb high ref has risen and fallen in the hold, and with both low each
-has. Starts are from the release at the ``rst`` pin, widths are of the first
-pulse, and each case's other output gives one reset pulse. The ``pesample``
-bench drives the detector with its pump and the sampler with the input
-inverter of a kit flip-flop (sky130_fd_sc_hd__dfxtp_1) on each output. fb
-runs 20 ps a period slow from 0.1 ns late, or fast from 0.1 ns early, so in
-50 cycles the error walks to 1.08 ns as a ring 0.1 % off does. The threshold
-is the mean pin lag of the last low and first high sample (within 10 ps),
-and the other output never read high.
+has. Starts are from the release at the ``rst`` pin, and each case's other
+output gives one reset pulse. The ``pesample`` bench loads each output with
+the input inverter of a kit flip-flop (sky130_fd_sc_hd__dfxtp_1). fb runs
+20 ps a period slow from 0.1 ns late, or fast from 0.1 ns early, as a ring
+0.1 % off does. The threshold is the mean pin lag of the last low and first
+high sample (within 10 ps), and the other output never read high.
 
 =========================================  ======  ======  ======
 figure (ns, power in uW)                   tt      ss      ff
@@ -132,7 +127,12 @@ pesample_power_uw                          14.2    13.1    15.7
 =========================================  ======  ======  ======
 
 The window that reads no error is 0.78 to 0.86 ns wide, so a ring held
-0.1 % off leaves it within 43 of the 128 cycles that lock needs. A pump run
+0.1 % off leaves it within 43 of the 128 cycles that lock needs. At the
+crossings (``benches/crossings.toml``) the RC and the detector's devices part
+ways: d is 1.36, 0.87, 0.96 and 1.09 ns at ss_cold, ff_hot_low, ss_low_rc and
+ff_high_rc, with thresholds of 0.58, 0.33, 0.21 and 0.61 ns. d passes 1.3 ns
+at ss_cold, but its 1.16 ns window still fails a ring 0.1 % off within 58
+cycles, and ss_low_rc keeps 0.21 ns against 0.1 ns of static error. A pump run
 takes 190 to 325 s of CPU, and on a loaded machine (2026-12-21) a detector
 run with the release cases took 324 to 399 s and a sampler run 260 to 346 s.
 
@@ -151,9 +151,8 @@ Reset loop too slow
     the reset inverter at 3/6 um and a shorter resistor.
 
 Width measure counted a start-up pulse
-    ``rise=3`` in a ``meas`` picked a pulse that the detector makes while it
-    leaves its power-up state, and the widths came out negative. The bench
-    now measures the first edges after 40 ns with ``td``.
+    ``rise=3`` picked a pulse from the detector's power-up state and gave
+    negative widths. The bench now measures the first edges after 40 ns.
 
 Static offset of the pump in lock
     With aligned inputs and code 27 the net charge per cycle was worth +11,
@@ -233,10 +232,9 @@ Code range against the corners
     the reset current the loop was sized for, so the currents stay.
 
 Sampler delay spread with MIM
-    With a MIM capacitor on the RC node, scratch runs of the delay alone gave
-    0.91, 1.18 and 0.67 ns at tt, ss and ff, so d at 1.0 ns at tt would
-    reach 1.30 ns at ss. With NMOS gate capacitance in its place d spreads
-    1.15 to 1 from tt to ss (1.02, 1.17 and 0.87 ns in the bench).
+    With MIM on the RC node, scratch runs of the delay alone gave 0.91, 1.18
+    and 0.67 ns at tt, ss and ff, so 1.0 ns at tt would reach 1.30 ns at ss.
+    NMOS gate capacitance gives 1.02, 1.17 and 0.87 ns in the bench.
 
 Sampler bench read every cycle as a change
     In ngspice's control language ``let bit = a > b`` redirects output to a
