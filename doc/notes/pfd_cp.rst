@@ -53,7 +53,8 @@ Each side is an inverter that puts about 2 fF on its input, a 26 um
 res_high_po_0p35 into the gate of a 2 by 2 um NMOS, three inverters for the
 clock pair and a static master-slave flip-flop of minimum devices, which
 holds its sample even if its clock stops. The delay d from an input edge
-to the sampling clock is held within 0.6 to 1.3 ns.
+to the sampling clock is held within 0.6 to 1.3 ns. ``pll_core`` and
+``clockgen`` carry the outputs as ports ``pe_up`` and ``pe_dn``.
 
 ==============  ===  ===================================================
 port            dir  function
@@ -131,10 +132,10 @@ The window that reads no error is 0.78 to 0.86 ns wide, so a ring held
 crossings (``benches/crossings.toml``) the RC and the detector's devices part
 ways: d is 1.36, 0.87, 0.96 and 1.09 ns at ss_cold, ff_hot_low, ss_low_rc and
 ff_high_rc, with thresholds of 0.58, 0.33, 0.21 and 0.61 ns. d passes 1.3 ns
-at ss_cold, but its 1.16 ns window still fails a ring 0.1 % off within 58
+at ss_cold, but a ring 0.1 % off still leaves its 1.16 ns window within 58
 cycles, and ss_low_rc keeps 0.21 ns against 0.1 ns of static error. A pump run
 takes 190 to 325 s of CPU, and on a loaded machine (2026-12-21) a detector
-run with the release cases took 324 to 399 s and a sampler run 260 to 346 s.
+run with the release cases took 324 to 454 s and a sampler run 260 to 346 s.
 
 Failures and fixes
 ------------------
