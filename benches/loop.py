@@ -157,7 +157,7 @@ def release_delay(time_axis, ref, rst, vdd):
 def pll_core_line(band):
     return "\n".join([
         f"xcore ref pfd_rst {bits(band, 4)} {bits(RESET_CODE, 6)} {bits(N, 5)} 0 0 0 vlo vhi vmid icp ivco",
-        "+ ck ckb fb vctrl vtune vdd 0 pll_core",
+        "+ ck ckb fb vctrl vtune pe_up pe_dn vdd 0 pll_core",
     ])
 
 
@@ -166,7 +166,7 @@ def clockgen_line(band):
     weights_i, weights_q = bits(31, 6), bits(0, 6)
     return "\n".join([
         f"xip ref pfd_rst 0 {bits(band, 4)} {bits(RESET_CODE, 6)} {bits(N, 5)} 0 0 0",
-        f"+ vdd 0 0 0 vdd 0 {weights_i} {weights_q} vdd vdd clk_i clk_p fb vctrl vdd 0 clockgen",
+        f"+ vdd 0 0 0 vdd 0 {weights_i} {weights_q} vdd vdd clk_i clk_p fb vctrl pe_up pe_dn vdd 0 clockgen",
     ])
 
 

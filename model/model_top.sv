@@ -189,7 +189,10 @@ module model_top;
     real   vctrl_arg = 0.85;
     real   step_ps = 0.0;
     real   ramp_us = 10.0;
-    real   sample_delay_ns = 1.0;
+    // The model's detector has no input delay, so the sampler's window is the pesample
+    // threshold plus the reset delay: 0.64, 0.67 and 0.57 ns at tt, ss and ff in its design
+    // bench. The narrowest of the three is kept for every corner, the harder case for lock.
+    real   sample_delay_ns = 0.57;
     string problem;
 
     // cold start trace for benches/plot_reset.py, one line a reference cycle (+trace=1)
