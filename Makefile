@@ -9,7 +9,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS := ss_cold ff_hot_low ss_low_rc ff_high_rc
-CROSSING_BENCHES := vco drift fbdiv phase pfd pump bias
+CROSSING_BENCHES := vco drift fbdiv phase pfd pesample pump bias
 
 .PHONY: all netlists test clean typical design-benches crossings
 
@@ -29,7 +29,7 @@ typical: netlists $(VENV)/ready
 
 # single-block benches at tt, outside the sign-off run
 design-benches: netlists $(VENV)/ready
-	-signoff sim benches/design.toml pfd pump bias outdiv bringup --corner tt --out build/design
+	-signoff sim benches/design.toml pfd pesample pump bias outdiv bringup --corner tt --out build/design
 
 # each block's shortest bench at the crossings of the specification's ranges, once outside CI
 crossings: netlists $(VENV)/ready
