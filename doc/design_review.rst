@@ -290,3 +290,155 @@ The changes made after that review were read once more by working cases through 
      - minor
      - Lock needs zero accumulated error.
      - ``logic``: pull_0p5_* and pull_2_*
+
+Review of the third landing
+---------------------------
+
+The landing with the logic, the model, the noise budget and the corners was read from its
+netlists, RTL, model and waveforms. The faults below lie between two parts, so no bench showed them
+until the cases in the last column were added. The rows marked open belong to the phase
+generator's second round or to the drawn ring and stay on signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The detector keeps an edge that arrives while ``rst`` holds it, so at the sequencer's
+       release just after a reference edge up sets at once. The loop bench released 1 ns before
+       the first edge and the model's detector waited for a fresh edge, so neither reproduced the
+       first cycle after close.
+     - serious
+     - The cell keeps its behaviour, which is now written down. The model's detector keeps an
+       edge seen during the hold, and the loop bench and the model's step mode release a
+       ``dfstp_1`` clock-to-output delay after a reference edge.
+     - ``pfd`` design bench, release cases at tt, ss and ff; ``tests/test_detector.py``;
+       ``loop``: model_match at every corner
+   * - D2
+     - Lock by count alone passed a ring held 0.5 % fast, lost it 300 cycles later and declared
+       it again, every 400 cycles, and nothing timed out.
+     - serious
+     - The ``pesample`` cell samples up about 1 ns after the reference edge and dn about 1 ns
+       after the fb edge. Lock also needs 128 cycles with no phase-error sample, loss also comes
+       on four samples running, lock is never declared again without a restart when relock is
+       off, and ``lock_timeout`` is set 1024 cycles after close.
+     - ``pesample`` design bench at tt, ss, ff and the crossings; ``logic``: held_errors (0.1 to
+       1.0 % fast and slow, after lock and while locking, relock on and off), short_band
+   * - D3
+     - A divider that stops on a ring too fast for it gives empty windows, which the search read
+       as too slow.
+     - serious
+     - An empty window reads as too fast in the search, the band 0 count and the recount.
+     - ``logic``: stopped_divider
+   * - D4
+     - model_match can't see an error in the ring's gain, because the settling run's ring comes
+       from the model's own table.
+     - serious
+     - The ten-cycle transistor run's ring frequency is held to the model's table.
+     - ``loop``: ring_table_error at tt, ss and ff
+   * - D5
+     - A failed trim keeps the reset code and enters the rows after trim unseen, and the model's
+       assertions passed with no output edge and were not re-armed after a loss.
+     - serious
+     - Failed trims are counted as a row; the assertions re-arm and fail a lock with no output
+       edge within 2 us.
+     - ``model``: trim_fail at every corner; ``logic``: model_assertions
+   * - D6
+     - The weight bits have no load clock.
+     - serious
+     - ``load_clk`` from the interpolator's gain stage (phase generator's second round).
+     - open: weight_load_clock
+   * - D7
+     - The worst mismatch sample gives 8.44 degrees at 400 MHz against 4.
+     - serious
+     - Code-turning offsets sized against the edge amplitude (phase generator's second round).
+     - open: inl_100, inl_400
+   * - D8
+     - The sign-off run used 229 CPU minutes, and its last 20 held the phase bench's ff run
+       alone.
+     - serious
+     - Benches listed longest first; CPU targets for each bench.
+     - ``make test``: cpu_min total; README, Benches and their CPU time; open: cpu_budget
+   * - D9
+     - The re-centred ring survives an extraction loss of 22 % and no more.
+     - serious
+     - One stage is drawn and extracted first (the ring's layout). With the off-plate holds and
+       the wider mirror band 0 keeps 1297 MHz at vmid at ss at its worse temperature.
+     - open: layout
+   * - D10
+     - The band bank's off plates had no DC path and swung below vss, and the supply mirror had
+       0.26 V across it at 1.71 V at the top of the window.
+     - serious
+     - A weak hold on each off plate and a 400/1 supply mirror.
+     - ``vco``: off_plate_min_v, mirror_headroom_v, gain_linearity_pct; ``drift``; crossings
+       ss_cold and ff_hot_low; open: ring_gain_linearity
+   * - D11
+     - The ring's .noise held vring as AC ground, so the supply mirror and bias chain reached
+       vring nowhere.
+     - minor
+     - vring is left free in the .noise deck, and the supply path is measured through AC probes
+       at the ring's bias points.
+     - ``model``: jitter at ss; doc/plots/phase_noise_ss.png
+
+Review of the plan's changes after the third landing
+----------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - A weight register inside the synthesised logic lands the load past the falling crossing
+       at 475 MHz.
+     - serious
+     - Weight flip-flops beside the unit cells in ``interp`` (phase generator's second round).
+     - open: weight_load_clock
+   * - E2
+     - Sampling up and dn after the reference edge alone misses a fast ring.
+     - serious
+     - up is sampled after the reference edge and dn after the fb edge.
+     - ``logic``: held_errors fast and slow
+   * - E3
+     - An output-divide write during a phase step can leave a mixed code.
+     - serious
+     - Stop requests, wait for the acknowledge, gate ``load_clk``, resend (phase generator's
+       second round).
+     - open: weight_load_clock
+   * - E4
+     - The interpolator budget took the worst of 8 samples as 1.5 sigma.
+     - serious
+     - Random part held to about 1.0 degree one sigma (phase generator's second round).
+     - open: inl_100, inl_400
+   * - E5
+     - A trim override of code 50 on the band of largest untrimmed gain gives about 8 MHz and 17
+       degrees.
+     - serious
+     - Overrides above ``TRIM_OVR_MAX`` (code 40, set from the largest untrimmed gains of tt, ss
+       and ff) are refused.
+     - ``model``: bw_override, pm_override; ``logic``: override_trim_above_cap
+   * - E6
+     - A frequency check at one vtune can't see a gain error.
+     - minor
+     - Two open runs at the locked vctrl plus and minus 50 mV.
+     - ``loop``: ring_gain_error
+   * - E7
+     - A table entry with zero weights stops ``load_clk``.
+     - minor
+     - Table writes that leave both magnitudes under 16 are refused. The stepper's resend
+       belongs to the phase generator's second round.
+     - ``logic``: bad_writes; open: weight_load_clock
+   * - E8
+     - The per-bench targets leave about 29 CPU minutes for the faults and the drawn ring.
+     - minor
+     - Faults aimed at short benches.
+     - ``make test``: cpu_min total
