@@ -382,7 +382,7 @@ def measure_delay(runner, band, volts):
              f"xdiv ck {bits(DELAY_RATIO, 5)} fb vdd 0 fbdiv",
              "xload ck ckb 0 loadq loadqb vdd 0 div2", ring_kick(env["netlist"]),
              f".option method=trap {SOLVER}",
-             f".tran {period / 50:.3e} 30n", ".control", "set num_threads=1", "save v(ck) v(fb) v(ring)", "run",
+             f".tran {period / 50:.3e} 40n", ".control", "set num_threads=1", "save v(ck) v(fb) v(ring)", "run",
              "write delay.raw v(ck) v(fb) v(ring)", ".endc", ".end"]
     runner.run("delay", "\n".join(lines) + "\n")
     data = cm.read_raw(runner.folder / "delay.raw")
