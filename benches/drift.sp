@@ -46,6 +46,7 @@ let p = 0
 let vn = 0
 let fx = 0
 let fguess = 1.6e9
+let ffloor = 0
 let tstep = 0
 let span = 0
 let tries = 0
@@ -101,6 +102,23 @@ foreach pass 1 2
         * three periods that hold two rising edges after it
         let tstep = 1/(50*1.15*fguess)
         let span = 2.5n + 3*1.15/fguess
+
+        * In pass 2 the span comes from a floor on the frequency instead, with 3 % for the
+        * slower first edges: 0.65 of the 0.85 V frequency at 0.45 V (0.69 to 0.75 seen),
+        * 1.15 of it at 1.20 V (1.19 to 1.27 seen), and the point below at 0.50 and 1.25 V.
+        * The step stays as above. A floor that is too high only costs a retry.
+        if $pass = 2
+          let ffloor = fguess
+          if p = 0
+            let ffloor = fmid[ti*16+bi]*0.65e6
+          end
+          if p = 1 or p = 3
+            let ffloor = frng[(ti*16+bi)*4+p-1]*1e6
+          end
+          if ffloor > 0
+            let span = 2.5n + 3*1.03/ffloor
+          end
+        end
         let tries = 0
         while tries < 3
           tran $&tstep $&span

@@ -66,6 +66,12 @@ foreach b 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
     let tstep = 1/(50*1.15*fguess)
     let span = 2.5n + 3*1.15/fguess
 
+    * Within a band the frequency only rises with vctrl, so three periods of the point
+    * below, with 3 % for the slower first edges, always hold both edges.
+    if k > 0 and good = 1
+      let span = 2.5n + 3*1.03/fguess
+    end
+
     * The very first point has no measured neighbour: its step suits a ring of up to
     * 1.84 GHz and its span one of down to 830 MHz (band 0 at 0.45 V runs near 1.05 GHz
     * at ss and -40 C).
