@@ -62,23 +62,29 @@ Bench time
 Each point runs 2.5 ns of start-up and then the three periods that hold its two
 measured rising edges, and the bench skips the direct Newton attempt at each
 operating point (``noopiter``), which fails there every time. Band 0 at 125 C
-used to take its first guess from band 15 at -40 C, which gave it a step of a
-tenth to a fifteenth of its period and a span of 20 to 26 periods. It now starts
-from 0.85 of its own cold frequency. On the same ring at ss the bench before
-these cuts gave the same drift_margin_pct (10.60 %), gain_drift_pct -27.46
-against -27.42 %, and every one of its 80 frequencies within 0.04 %.
+starts from 0.85 of its own cold frequency rather than from band 15 at -40 C,
+which gave it a span of 20 to 26 periods. The range points of the second pass
+now take their span from a floor on their own frequency, with the step as
+before: 0.65 of the band's 0.85 V frequency at 0.45 V (0.69 to 0.75 in the runs
+below), 1.15 of it at 1.20 V (1.19 to 1.27), and the point just measured at 0.50
+and 1.25 V, each with 3 % for the slower first edges. A floor set too high costs
+a retry and no figure, and none of the runs below needed one. Every printed
+figure and all frequencies came out the same to the last digit at tt and ff.
 
-=========================================  =======  =======  =======
-drift bench, CPU seconds                   tt       ss       ff
-=========================================  =======  =======  =======
-ring before the holds, sign-off run        108      72       186
-new ring, bench before the cuts                     114
-new ring, bench after the cuts             113      106      170
-=========================================  =======  =======  =======
+===========================  =======  =======  =======
+drift bench, schematic       tt       ss       ff
+===========================  =======  =======  =======
+time points before           40954             53366
+time points after            38193    30409    49369
+CPU seconds before           136               168
+CPU seconds after            128      96       162
+===========================  =======  =======  =======
 
-All ran on a loaded machine, and the holds make every time point about 30 %
-dearer (``vco.rst``, Bench time). The bench is within 120 s at tt and ss, and
-not at ff, where two runs of the same ring took 152 and 170 s.
+These are ``signoff sim signoff/clockgen.toml drift --corner C`` runs of
+2026-12-21 on a loaded machine (the ss run only after the change), and the time
+points are the summed transient rows, which the load does not move. The bench
+is within 120 s at ss only. As in bench ``vco`` (``vco.rst``, Bench time), what
+is left is each point's 2.5 ns start-up and operating point.
 
 How the ring was changed
 ------------------------

@@ -207,28 +207,32 @@ Failures and their fixes
 Bench time
 ----------
 
-Each point runs 2.5 ns of start-up and then the three periods that hold its
-two measured rising edges (three and a half before), with a step of a fiftieth
-of a period of a ring 1.15 times faster than the previous point. The first
-point, with no neighbour to guess from, gets a span for a ring down to 830 MHz.
-The bench skips the direct Newton step at each operating point
-(``noopiter``), which fails there every time. Every printed figure at ss is
-unchanged to the last digit. The holds raise the slice from 97 to 123 transistors, and a
-scratch run of band 7 at tt took about 30 % longer with them for the same
-number of time points and iterations.
+Each point runs 2.5 ns of start-up, then three periods of the point below plus
+3 % for the slower first edges (3.45 before), since within a band the frequency
+only rises with vctrl. The step is still a fiftieth of a period of a ring 1.15
+times faster, so every printed figure and f_b value is the same to the last
+digit at tt and ff. Time follows simulated periods, not the step: band 7 at
+0.85 V at tt took 480, 479, 493 and 478 time points at 45, 50, 57.5 and 66 steps
+a cycle, set by the truncation error on the buffer's edges. Of its 1.2 s the
+operating point (``noopiter`` and about 300 iterations of gmin stepping, as
+direct Newton fails even with 400) took a seventh and the start-up a quarter.
+The holds raised the slice from 97 to 123 transistors, which made every time
+point about 30 % dearer.
 
-============================================  =======  =======  =======
-vco bench, CPU seconds                        tt       ss       ff
-============================================  =======  =======  =======
-ring before the holds, sign-off run           168      156      180
-ring before the holds, bench after the cuts            119
-new ring, bench before the cuts                        156
-new ring, bench after the cuts                143      125      153
-============================================  =======  =======  =======
+===========================  =======  =======  =======
+vco bench, schematic         tt       ss       ff
+===========================  =======  =======  =======
+time points before           48013             53091
+time points after            45110    41432    50158
+CPU seconds before           167               181
+CPU seconds after            143      141      173
+===========================  =======  =======  =======
 
-All of these ran on a loaded machine, where the same deck moved by 10 to 15 %
-from one run to the next (160 and 143 s at tt). The bench stays over its
-target of 120 s a corner at tt and ff.
+These are ``signoff sim signoff/clockgen.toml vco --corner C`` runs of
+2026-12-21 on a loaded machine, where one deck moved by 10 to 15 % in CPU, so
+the summed transient rows are the fairer measure. The bench stays over 120 s a
+corner. The start-up is what is left: reading band 7 at tt from 1.5 ns instead
+of 2.5 ns gives 604.5 instead of 609.3 MHz (settled 613.0).
 
 Open points
 -----------
