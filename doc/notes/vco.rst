@@ -229,10 +229,15 @@ CPU seconds after            143      141      173
 ===========================  =======  =======  =======
 
 These are ``signoff sim signoff/clockgen.toml vco --corner C`` runs of
-2026-12-21 on a loaded machine, where one deck moved by 10 to 15 % in CPU, so
-the summed transient rows are the fairer measure. The bench stays over 120 s a
-corner. The start-up is what is left: reading band 7 at tt from 1.5 ns instead
-of 2.5 ns gives 604.5 instead of 609.3 MHz (settled 613.0).
+2026-12-21 on a loaded machine, where CPU moves with the load, so the summed
+transient rows are the fairer measure. Run side by side at ff, the two decks
+took 160 and 149 s. The bench stays over 120 s a corner. The start-up is what
+is left. Band 7 at tt reads 609.3 MHz from 2.5 ns,
+604.5 from 1.5 ns and 613.0 settled, and two parts settle. The buffer's
+coupling bias starts 0.6 V off, and the ring starts fast (634 MHz in its first
+period) while vring falls from 1.40 V at the operating point to 1.23 V. A
+scratch ``.ic`` on the buffer's inputs removed the first part, but the ring
+then read 0.2 % high at 2.5 ns, so a shorter start-up moves every figure.
 
 Open points
 -----------
