@@ -208,16 +208,14 @@ Bench time
 ----------
 
 Each point runs 2.5 ns of start-up, then three periods of the point below plus
-3 % for the slower first edges (3.45 before), since within a band the frequency
-only rises with vctrl. The step is still a fiftieth of a period of a ring 1.15
-times faster, so every printed figure and f_b value is the same to the last
-digit at tt and ff. Time follows simulated periods, not the step: band 7 at
-0.85 V at tt took 480, 479, 493 and 478 time points at 45, 50, 57.5 and 66 steps
-a cycle, set by the truncation error on the buffer's edges. Of its 1.2 s the
-operating point (``noopiter`` and about 300 iterations of gmin stepping, as
-direct Newton fails even with 400) took a seventh and the start-up a quarter.
-The holds raised the slice from 97 to 123 transistors, which made every time
-point about 30 % dearer.
+3 % for the slower first edges (3.45 before), as within a band the frequency
+only rises with vctrl. The step is unchanged, so every printed figure and f_b
+value stays the same to the last digit. Time follows simulated periods, not
+the step: band 7 at 0.85 V at tt took 480, 479, 493 and 478 time points at 45,
+50, 57.5 and 66 steps a cycle, set by the truncation error on the buffer's
+edges. Of its 1.2 s the operating point (``noopiter``, then about 300 gmin
+iterations, as direct Newton fails even with 400) took a seventh and the
+start-up a quarter.
 
 ===========================  =======  =======  =======
 vco bench, schematic         tt       ss       ff
@@ -229,15 +227,14 @@ CPU seconds after            143      141      173
 ===========================  =======  =======  =======
 
 These are ``signoff sim signoff/clockgen.toml vco --corner C`` runs of
-2026-12-21 on a loaded machine, where CPU moves with the load, so the summed
-transient rows are the fairer measure. Run side by side at ff, the two decks
-took 160 and 149 s. The bench stays over 120 s a corner. The start-up is what
-is left. Band 7 at tt reads 609.3 MHz from 2.5 ns,
-604.5 from 1.5 ns and 613.0 settled, and two parts settle. The buffer's
-coupling bias starts 0.6 V off, and the ring starts fast (634 MHz in its first
-period) while vring falls from 1.40 V at the operating point to 1.23 V. A
-scratch ``.ic`` on the buffer's inputs removed the first part, but the ring
-then read 0.2 % high at 2.5 ns, so a shorter start-up moves every figure.
+2026-12-21 on a loaded machine. CPU moves with the load (side by side at ff the
+two decks took 160 and 149 s), so the summed transient rows are the fairer
+measure. The bench stays over 120 s a corner, and the start-up is what is left.
+Band 7 at tt reads 609.3 MHz from 2.5 ns, 604.5 from 1.5 ns and 613.0 settled.
+The buffer's coupling bias starts 0.6 V off, and the ring starts fast (634 MHz)
+while vring falls from 1.40 V at the operating point to 1.23 V. A scratch
+``.ic`` on the buffer's inputs removed the first part, but the ring then read
+0.2 % high at 2.5 ns, so a shorter start-up moves every figure.
 
 Open points
 -----------
