@@ -104,8 +104,8 @@ foreach pass 1 2
         let span = 2.5n + 3*1.15/fguess
 
         * In pass 2 the span comes from a floor on the frequency instead, with 3 % for the
-        * slower first edges: 0.65 of the 0.85 V frequency at 0.45 V (0.69 to 0.75 seen),
-        * 1.15 of it at 1.20 V (1.19 to 1.27 seen), and the point below at 0.50 and 1.25 V.
+        * slower first edges: 0.65 of the 0.85 V frequency at 0.45 V (0.67 to 0.75 seen),
+        * 1.15 of it at 1.20 V (1.19 to 1.31 seen), and the point below at 0.50 and 1.25 V.
         * The step stays as above. A floor that is too high only costs a retry.
         if $pass = 2
           let ffloor = fguess

@@ -65,8 +65,8 @@ operating point (``noopiter``), which fails there every time. Band 0 at 125 C
 starts from 0.85 of its own cold frequency rather than from band 15 at -40 C,
 which gave it a span of 20 to 26 periods. The range points of the second pass
 now take their span from a floor on their own frequency, with the step as
-before: 0.65 of the band's 0.85 V frequency at 0.45 V (0.69 to 0.75 in the runs
-below), 1.15 of it at 1.20 V (1.19 to 1.27), and the point just measured at 0.50
+before: 0.65 of the band's 0.85 V frequency at 0.45 V (0.67 to 0.75 in the runs
+below), 1.15 of it at 1.20 V (1.19 to 1.31), and the point just measured at 0.50
 and 1.25 V, each with 3 % for the slower first edges. A floor set too high costs
 a retry and no figure, and none of the runs below needed one. Every printed
 figure and all frequencies came out the same to the last digit at tt and ff.
