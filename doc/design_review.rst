@@ -423,7 +423,7 @@ Review of the plan's changes after the third landing
      - A trim override of code 50 on the band of largest untrimmed gain gives about 8 MHz and 17
        degrees.
      - serious
-     - Overrides above ``TRIM_OVR_MAX`` (code 40, set from the largest untrimmed gains of tt, ss
+     - Overrides above ``TRIM_OVR_MAX`` (code 38, set from the largest untrimmed gains of tt, ss
        and ff) are refused.
      - ``model``: bw_override, pm_override; ``logic``: override_trim_above_cap
    * - E6
