@@ -272,21 +272,28 @@ def ring_kick(netlist):
     return ".ic v(xvco.a1)=0 v(xvco.b1)={vdd}"
 
 
-def ring_deck(env, name, plan, temp=None, period=1e-9):
-    """One transient a point, each sized from the period of the last, with two longer retries."""
+def ring_deck(env, name, plan, temp=None, period=1e-9, periods=None):
+    """One transient a point, each sized from the period of the last, with two longer retries.
+
+    A point listed in periods, keyed (band, volts), is sized from the period given there instead.
+    Every point prints the period that sizes the next one, so a later deck can size a point alike.
+    """
+    periods = periods or {}
     vh = env["vdd"] / 2
     lines = [preamble(env, f"ring tuning, every band, {name}", temp), bias_lines(unused=("itail", "iedge", "icp")),
              ring_core(), "\n".join(f"vb{bit} b{bit} 0 0" for bit in range(4)), ring_load_lines(),
              ring_kick(env["netlist"]), f".option method=trap trtol=20 {SOLVER} {RING_POINTS_SOLVER}", ".control", "set num_threads=1",
-             "save v(ring) v(ck)",
+             "set numdgt=17", "save v(ring) v(ck)",
              f"let per = {period:.4e}", f"let first = {period:.4e}", "let ta = 0", "let tb = 0", "let tstep = 0", "let tstop = 0",
              "let tries = 0"]
     for band, points in plan:
         lines += [f"alter vb{bit} dc={env['vdd'] if band >> bit & 1 else 0}" for bit in range(4)]
         lines.append("let per = first")
         for index, volts in enumerate(points):
+            lines.append(f"alter vsrc dc={volts:.6f}")
+            if (band, volts) in periods:
+                lines.append(f"let per = {periods[(band, volts)]!r}")
             lines += [
-                f"alter vsrc dc={volts:.6f}",
                 "let tstep = per / 50",
                 f"let tstop = {RING_SETTLE:.1e} + {RING_PERIODS} * per",
                 "let tries = 0",
@@ -298,6 +305,8 @@ def ring_deck(env, name, plan, temp=None, period=1e-9):
                 f"  meas tran tb when v(ring)={vh * 0.6:.3f} rise=5 td={RING_SETTLE:.1e}",
                 "  if ta > 0 and tb > ta",
                 "    let per = (tb - ta) / 3",
+                f"    let ring_period_{band:02d}_{index} = per",
+                f"    print ring_period_{band:02d}_{index}",
                 f"    write {name}_b{band:02d}_{index}.raw v(ring) v(ck)",
                 "    let tries = 9",
                 "  else",
@@ -307,10 +316,32 @@ def ring_deck(env, name, plan, temp=None, period=1e-9):
                 "  destroy all",
                 "end",
             ]
-            if index == 0:
+            if index == 0 and (band, volts) not in periods:
                 lines.append("let first = per")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def deck_periods(text, name, plan):
+    """The period each point of a ring deck measured, keyed (band, volts), from its print lines."""
+    found = {}
+    for line in text.splitlines():
+        line = line.strip()
+        if not line.startswith("ring_period_"):
+            continue
+        match = re.fullmatch(r"ring_period_(\d\d)_(\d+) = (\S+)", line)
+        try:
+            band, index, value = int(match[1]), int(match[2]), float(match[3])
+        except (TypeError, ValueError):
+            raise BenchError(f"{name}: garbled period line {line!r}") from None
+        points = dict(plan).get(band, ())
+        if index >= len(points) or (band, points[index]) in found or not (math.isfinite(value) and value > 0):
+            raise BenchError(f"{name}: period line {line!r} is repeated, out of the plan or not positive")
+        found[(band, points[index])] = value
+    missing = [(band, volts) for band, points in plan for volts in points if (band, volts) not in found]
+    if missing:
+        raise BenchError(f"{name}: no period printed for band {missing[0][0]} at {missing[0][1]} V")
+    return found
 
 
 def ring_points(levels, base=RING_POINTS):
@@ -353,9 +384,10 @@ def ring_frequency(path, vdd, settle=None):
     return (len(rises) - 1) / (rises[-1] - rises[0])
 
 
-def measure_ring(runner, name, plan, temp=None, period=1e-9):
+def measure_ring(runner, name, plan, temp=None, period=1e-9, periods=None, measured_periods=None):
+    """A table of the plan's points; measured_periods, when given, receives deck_periods of the run."""
     env = runner.env
-    runner.run(name, ring_deck(env, name, plan, temp, period), minutes=15, expected=("measure",))
+    text = runner.run(name, ring_deck(env, name, plan, temp, period, periods), minutes=15, expected=("measure",))
     table = {}
     for band, points in plan:
         table[band] = []
@@ -368,6 +400,8 @@ def measure_ring(runner, name, plan, temp=None, period=1e-9):
         frequencies = [frequency for _, frequency in table[band]]
         if any(later <= earlier for earlier, later in zip(frequencies, frequencies[1:])):
             raise BenchError(f"{name}: band {band} does not speed up with vctrl: {frequencies}")
+    if measured_periods is not None:
+        measured_periods.update(deck_periods(text, name, plan))
     return table
 
 
@@ -733,28 +767,38 @@ def selectable_anywhere(ring, vmid):
 def extreme_rings(runner, levels, here):
     """Ring tables at both temperature extremes.
 
-    Every band gets the window's ends and vmid, and the bands that a trim can select at either
-    extreme also get vlo and vhi, where the trim counts. The slow and fast corners sit at one
-    extreme, whose table is then the corner's own.
+    Every band gets the window's low end and vmid, which the band choice reads. The bands that a
+    trim can select at either extreme also get vlo and vhi, where the trim counts, and the window's
+    high end. The slow and fast corners sit at one extreme, whose table is then the corner's own.
     """
     temp, vmid = runner.env.get("temp"), levels["mid"]
     short = short_points(levels)
-    rings = {}
+    rings, periods = {}, {}
     for name, degrees in EXTREMES.items():
         if temp == degrees:
             rings[name] = here
         else:
-            rings[name] = measure_ring(runner, f"ring_{name}", [(band, short) for band in range(fit.BANDS)], degrees)
+            periods[name] = {}
+            rings[name] = measure_ring(runner, f"ring_{name}", [(band, short[:2]) for band in range(fit.BANDS)],
+                                       degrees, measured_periods=periods[name])
 
     wanted = sorted(set.union(*(selectable_anywhere(rings[name], vmid) for name in EXTREMES)))
     extra = tuple(volts for volts in ring_points(levels, EXTREME_POINTS) if volts not in short)
     for name, degrees in EXTREMES.items():
-        if rings[name] is here and wanted:
-            add_points(runner, here, wanted, ring_points(levels), "ring_drift")
-        if rings[name] is here or not wanted or not extra:
+        if rings[name] is here:
+            if wanted:
+                add_points(runner, here, wanted, ring_points(levels), "ring_drift")
             continue
+
+        if not wanted:
+            continue
+
+        # The high end is sized from the period at vmid, as it was when it followed vmid in one deck,
+        # so that its frequency does not move with the order of the runs.
+        sizes = {(band, short[2]): periods[name][(band, vmid)] for band in wanted}
         period = 1 / rings[name][wanted[0]][0][1]
-        more = measure_ring(runner, f"ring_{name}_trim", [(band, extra) for band in wanted], degrees, period)
+        more = measure_ring(runner, f"ring_{name}_trim", [(band, extra + short[2:]) for band in wanted], degrees,
+                            period, periods=sizes)
         for band in wanted:
             rings[name][band] = rising_table(f"ring_{name}", band, rings[name][band] + more[band])
     return rings
@@ -811,7 +855,8 @@ def write_files(measured, folder, env):
         if name != "here":
             path = pathlib.Path(folder) / f"params_{name}.txt"
             fit.write_params(path, dict(params, ring=rings[name]),
-                             heading + [f"ring at {EXTREMES[name]} C, every other block at the corner's temperature"])
+                             heading + [f"ring at {EXTREMES[name]} C, every other block at the corner's temperature",
+                                        "bands that no trim at either extreme selects end at vmid"], partial=True)
             measured["files"][name] = path
     return measured["files"]
 
@@ -1081,8 +1126,8 @@ def main(argv):
     folder = env["folder"]
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
     measured = measure_blocks(folder, env, extremes=True)
-    for path in measured["files"].values():
-        fit.read_params(path)
+    for name, path in measured["files"].items():
+        fit.read_params(path, partial=name != "here")
     figures, cold = model_figures(folder, measured)
     for name, (cpu, _) in measured["runner"].cpu.items():
         figures[f"{name}_cpu_s"] = cpu

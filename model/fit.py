@@ -42,8 +42,12 @@ def _integer(text, what, low, high):
 
 # parameter file
 
-def check_params(params):
-    """Raise FitError unless every kind of entry is there and sensible."""
+def check_params(params, partial=False):
+    """Raise FitError unless every kind of entry is there and sensible.
+
+    With partial, a band may stop short of the window's high end, as the temperature extremes'
+    bands that only the band choice at vmid reads do.
+    """
     if not params.get("corner"):
         raise FitError("no corner entry")
     for name in SCALARS:
@@ -57,13 +61,12 @@ def check_params(params):
         points = ring.get(band)
         if not points:
             raise FitError(f"no ring entries for band {band}")
-        if len(points) < 3:
-            raise FitError(f"band {band} has {len(points)} ring points, need at least 3")
         volts = [volts for volts, _ in points]
         if any(later <= earlier for earlier, later in zip(volts, volts[1:])):
             raise FitError(f"band {band}: vctrl is not ascending")
-        if volts[0] > WINDOW[0] + 1e-9 or volts[-1] < WINDOW[1] - 1e-9:
-            raise FitError(f"band {band}: points span {volts[0]} to {volts[-1]} V, not {WINDOW[0]} to {WINDOW[1]} V")
+        if not (whole(points) or partial and len(points) >= 2 and volts[0] <= WINDOW[0] + 1e-9):
+            raise FitError(f"band {band}: {len(points)} points from {volts[0]} to {volts[-1]} V, need at least 3 "
+                           f"from {WINDOW[0]} to {WINDOW[1]} V" + (", or 2 from 0.45 V on" if partial else ""))
         if any(frequency <= 0 for _, frequency in points):
             raise FitError(f"band {band}: a frequency is not positive")
 
@@ -82,8 +85,8 @@ def check_params(params):
             raise FitError(f"no positive force {level} entry")
 
 
-def format_params(params, heading=()):
-    check_params(params)
+def format_params(params, heading=(), partial=False):
+    check_params(params, partial)
     lines = [f"# {line}" for line in heading]
     lines += [f"corner {params['corner']}", f"vdd {params['vdd']:.6g}"]
     for band in range(BANDS):
@@ -98,13 +101,13 @@ def format_params(params, heading=()):
     return "\n".join(lines) + "\n"
 
 
-def write_params(path, params, heading=()):
-    text = format_params(params, heading)
+def write_params(path, params, heading=(), partial=False):
+    text = format_params(params, heading, partial)
     with open(path, "w") as handle:
         handle.write(text)
 
 
-def parse_params(text, source="parameter file"):
+def parse_params(text, source="parameter file", partial=False):
     params = {"ring": {}, "pump": {}, "filter": {}, "force": {}}
     seen = set()
     for number, line in enumerate(text.splitlines(), 1):
@@ -142,22 +145,29 @@ def parse_params(text, source="parameter file"):
             params["force"][fields[1]] = _number(fields[2], where)
         else:
             params[kind] = _number(fields[1], where)
-    check_params(params)
+    check_params(params, partial)
     return params
 
 
-def read_params(path):
+def read_params(path, partial=False):
     try:
         with open(path) as handle:
             text = handle.read()
     except OSError as error:
         raise FitError(f"cannot read {path}: {error}") from None
-    return parse_params(text, str(path))
+    return parse_params(text, str(path), partial)
 
 
 # ring
 
+def whole(points):
+    """A band's table holds at least 3 points and covers the tuning window."""
+    return len(points) >= 3 and points[0][0] <= WINDOW[0] + 1e-9 and points[-1][0] >= WINDOW[1] - 1e-9
+
+
 def _curve(points):
+    if len(points) < 2:
+        raise FitError(f"a band of {len(points)} point cannot be read between points")
     volts, frequency = np.array(points, dtype=float).T
     # not-a-knot spline: exact for a cubic, so a gently curved band keeps its local gain
     return CubicSpline(volts, frequency, extrapolate=False)
@@ -172,6 +182,8 @@ def frequency_at(points, volts):
 
 def locked_vctrl(points, target):
     """vctrl at which the band runs at target, or None when the window does not reach it."""
+    if not whole(points):
+        raise FitError("the band's table does not cover the window, so its reach is unknown")
     volts, frequency = np.array(points, dtype=float).T
     if np.any(np.diff(frequency) <= 0):
         raise FitError("the band's frequency does not rise with vctrl")
@@ -190,6 +202,8 @@ def locked_vctrl(points, target):
 
 def local_gain(points, volts):
     """Hz/V of the cubic spline through the measured points."""
+    if not whole(points):
+        raise FitError("the band's table does not cover the window")
     value = float(_curve(points).derivative()(volts))
     if not (math.isfinite(value) and value > 0):
         raise FitError(f"no positive gain at {volts} V")

@@ -11,6 +11,7 @@ package model_params;
     string corner;
     real   vdd;
     int    ring_points [2][16];
+    bit    ring_whole  [2][16];
     real   ring_v      [2][16][MAX_POINTS];
     real   ring_f      [2][16][MAX_POINTS];
     real   pump_up     [64];
@@ -120,6 +121,7 @@ package model_params;
         real   local_force [3];
         real   local_up [64];
         real   local_down [64];
+        bit    whole [16];
 
         fd = $fopen(file, "r");
         if (fd == 0) return $sformatf("cannot open %s", file);
@@ -251,17 +253,20 @@ package model_params;
             if (!seen_force[k]) return $sformatf("%s: force level %0d missing", file, k);
         foreach (seen_pump[k])
             if (!seen_pump[k]) return $sformatf("%s: no pump entry for code %0d", file, k);
+        // A band that stops short of 1.25 V is taken, as the temperature extremes give for bands
+        // that no trim selects there, and table_frequency stops the run if the ring goes past it.
         for (int k = 0; k < 16; k++) begin
-            if (points[k] < 3)
-                return $sformatf("%s: band %0d has %0d ring points, at least 3 needed",
-                                 file, k, points[k]);
-            if (v[k][0] > 0.45 || v[k][points[k] - 1] < 1.25)
-                return $sformatf("%s: band %0d does not cover 0.45 to 1.25 V", file, k);
+            if (points[k] < 2)
+                return $sformatf("%s: band %0d has %0d ring points, at least 2 needed", file, k, points[k]);
+            if (v[k][0] > 0.45)
+                return $sformatf("%s: band %0d starts above 0.45 V", file, k);
+            whole[k] = points[k] >= 3 && v[k][points[k] - 1] >= 1.25;
         end
 
         // take it
         for (int k = 0; k < 16; k++) begin
             ring_points[set][k] = points[k];
+            ring_whole[set][k]  = whole[k];
             for (int p = 0; p < points[k]; p++) begin
                 ring_v[set][k][p] = v[k][p];
                 ring_f[set][k][p] = f[k][p];
@@ -287,6 +292,7 @@ package model_params;
             end
             for (int k = 0; k < 16; k++) begin
                 ring_points[1][k] = points[k];
+                ring_whole[1][k]  = whole[k];
                 for (int p = 0; p < points[k]; p++) begin
                     ring_v[1][k][p] = v[k][p];
                     ring_f[1][k][p] = f[k][p];
@@ -303,6 +309,9 @@ package model_params;
         int  p;
         real slope;
         last = ring_points[set][band] - 1;
+        if (!ring_whole[set][band] && vctrl > ring_v[set][band][last])
+            $fatal(1, "ring table %0d: band %0d was measured up to %0.3f V only, and the ring ran on it at %0.3f V",
+                   set, band, ring_v[set][band][last], vctrl);
         p = 0;
         while (p < last - 1 && vctrl > ring_v[set][band][p + 1]) p++;
         slope = (ring_f[set][band][p + 1] - ring_f[set][band][p])

@@ -153,6 +153,43 @@ def test_ring_frequency_unsettled_short_or_unbuffered_fails(tmp_path):
         bench.ring_frequency(tmp_path / "flat.raw", VDD, settle=2e-9)
 
 
+def test_ring_deck_sizes_a_listed_point_from_its_own_period():
+    env = environment(pathlib.Path("."))
+    deck = bench.ring_deck(env, "ring_cold_trim", [(4, (0.5, 1.2, 1.25)), (5, (0.5, 1.2, 1.25))], -40, 1.3e-9,
+                           periods={(4, 1.25): 1.234567890123457e-09})
+    lines = deck.splitlines()
+    given = lines.index("let per = 1.234567890123457e-09")
+    assert lines[given - 1] == "alter vsrc dc=1.250000" and lines[given + 1] == "let tstep = per / 50"
+    # only the first point of a band hands its period on to the next band
+    assert deck.count("let first = per") == 2
+    assert "set numdgt=17" in lines
+    assert [line.strip() for line in lines if line.strip().startswith("print ")] == [
+        f"print ring_period_{band:02d}_{index}" for band in (4, 5) for index in range(3)]
+
+
+PLAN = [(3, (0.45, 0.85)), (4, (0.45, 0.85))]
+PERIOD_LINES = ("ring_period_03_0 = 1.46e-09\nring_period_03_1 = 1.02345678901234567e-09\n"
+                "ring_period_04_0 = 1.59e-09\nring_period_04_1 = 1.11e-09\n")
+
+
+def test_deck_periods_known():
+    found = bench.deck_periods("Circuit: ring\n  " + PERIOD_LINES, "ring_cold", PLAN)
+    assert found[(3, 0.85)] == 1.02345678901234567e-09
+    assert found[(4, 0.45)] == 1.59e-09
+    assert len(found) == 4
+
+
+@pytest.mark.parametrize("text", [PERIOD_LINES.replace("ring_period_04_1 = 1.11e-09\n", ""),
+                                  PERIOD_LINES + "ring_period_04_1 = 1.11e-09\n",
+                                  PERIOD_LINES.replace("1.11e-09", "1.1le-09"),
+                                  PERIOD_LINES.replace("1.11e-09", "-1.11e-09"),
+                                  PERIOD_LINES + "ring_period_04_2 = 1.0e-09\n",
+                                  PERIOD_LINES + "ring_period_04 = 1.0e-09\n", ""])
+def test_deck_periods_missing_or_garbled_fail(text):
+    with pytest.raises(bench.BenchError):
+        bench.deck_periods(text, "ring_cold", PLAN)
+
+
 # filter text
 
 def test_read_ac(tmp_path):
@@ -425,18 +462,23 @@ class FakeRunner:
         self.env = {"temp": temp}
 
 
-def fake_band_ring(calls, shift):
-    """Bands 8 % apart, 250 MHz/V, the whole table `shift` off the corner's own."""
-    def measure(runner, name, plan, temp=None, period=1e-9):
+def fake_band_ring(calls, shift, sizes=None):
+    """Bands 8 % apart, 250 MHz/V, the whole table `shift` off the corner's own; each point's period is 1/f."""
+    def measure(runner, name, plan, temp=None, period=1e-9, periods=None, measured_periods=None):
         calls.append((name, [band for band, _ in plan], plan[0][1]))
-        return {band: [(volts, (1400e6 * 0.92 ** band + 250e6 * (volts - 0.85)) * shift) for volts in points]
-                for band, points in plan}
+        if sizes is not None:
+            sizes.append(dict(periods or {}))
+        table = {band: [(volts, (1400e6 * 0.92 ** band + 250e6 * (volts - 0.85)) * shift) for volts in points]
+                 for band, points in plan}
+        if measured_periods is not None:
+            measured_periods.update({(band, volts): 1 / frequency for band in table for volts, frequency in table[band]})
+        return table
     return measure
 
 
 def test_extreme_rings_add_trim_points_to_selectable_bands_only(monkeypatch):
-    calls = []
-    monkeypatch.setattr(bench, "measure_ring", fake_band_ring(calls, 1.0))
+    calls, sizes = [], []
+    monkeypatch.setattr(bench, "measure_ring", fake_band_ring(calls, 1.0, sizes))
     levels = {"lo": 0.5, "mid": 0.85, "hi": 1.2}
     here = {band: [(volts, 1400e6 * 0.92 ** band + 250e6 * (volts - 0.85)) for volts in (0.45, 0.5, 0.85, 1.2, 1.25)]
             for band in range(fit.BANDS)}
@@ -445,9 +487,16 @@ def test_extreme_rings_add_trim_points_to_selectable_bands_only(monkeypatch):
     # band 4 runs 1003 MHz at vmid and band 13 473 MHz, the last ones the search can leave for 1000 and 500 MHz
     assert wanted == list(range(4, 14))
     assert [call[0] for call in calls] == ["ring_cold", "ring_hot", "ring_cold_trim", "ring_hot_trim"]
-    assert calls[2][1] == wanted and calls[2][2] == (0.5, 1.2)
+    assert calls[0][1] == list(range(fit.BANDS)) and calls[0][2] == (0.45, 0.85)
+    assert calls[2][1] == wanted and calls[2][2] == (0.5, 1.2, 1.25)
     assert [volts for volts, _ in rings["cold"][8]] == [0.45, 0.5, 0.85, 1.2, 1.25]
-    assert [volts for volts, _ in rings["hot"][0]] == [0.45, 0.85, 1.25]
+    assert [volts for volts, _ in rings["hot"][0]] == [0.45, 0.85]
+    assert [volts for volts, _ in rings["hot"][14]] == [0.45, 0.85]
+
+    # the high end takes its time step from the band's own vmid point, 1/f there in this stand-in
+    assert sorted(sizes[2]) == [(band, 1.25) for band in wanted]
+    assert sizes[2][(8, 1.25)] == pytest.approx(1 / (1400e6 * 0.92 ** 8))
+    assert sizes[0] == {} and sizes[1] == {}
 
 
 def test_extreme_rings_reuse_the_corner_table_at_its_own_extreme(monkeypatch):
@@ -519,7 +568,9 @@ def test_add_points_that_break_the_order_fail(monkeypatch):
 
 
 def test_extreme_rings_that_break_the_order_fail(monkeypatch):
-    def backwards(runner, name, plan, temp=None, period=1e-9):
+    def backwards(runner, name, plan, temp=None, period=1e-9, periods=None, measured_periods=None):
+        if measured_periods is not None:
+            measured_periods.update({(band, volts): 1e-9 for band, points in plan for volts in points})
         return {band: [(volts, 900e6 - 100e6 * volts if name.endswith("trim") else 700e6 + 200e6 * volts)
                        for volts in points] for band, points in plan}
 

@@ -111,6 +111,35 @@ def test_params_ring_rules():
         fit.parse_params(text_without(lambda line: line.startswith("ring 4 1.250000")))
 
 
+def test_params_partial_band_only_where_allowed(tmp_path):
+    params = sample_params()
+    params["ring"][12] = params["ring"][12][:3]
+    with pytest.raises(fit.FitError):
+        fit.write_params(tmp_path / "params.txt", params)
+    fit.write_params(tmp_path / "params_cold.txt", params, partial=True)
+    with pytest.raises(fit.FitError):
+        fit.read_params(tmp_path / "params_cold.txt")
+    back = fit.read_params(tmp_path / "params_cold.txt", partial=True)
+    assert [volts for volts, _ in back["ring"][12]] == [0.45, 0.50, 0.85]
+
+    # the band choice reads it at vmid, but nothing reads past its last point
+    assert fit.frequency_at(back["ring"][12], 0.85) == pytest.approx(1300e6 * 0.92 ** 12, rel=1e-6)
+    with pytest.raises(fit.FitError):
+        fit.frequency_at(back["ring"][12], 1.0)
+    with pytest.raises(fit.FitError):
+        fit.locked_vctrl(back["ring"][12], 1300e6 * 0.92 ** 12)
+    with pytest.raises(fit.FitError):
+        fit.local_gain(back["ring"][12], 0.7)
+
+
+@pytest.mark.parametrize("points", [[(0.45, 500e6)], [(0.50, 500e6), (0.85, 600e6)]])
+def test_params_partial_band_needs_two_points_from_the_low_end(points):
+    params = sample_params()
+    params["ring"][3] = points
+    with pytest.raises(fit.FitError):
+        fit.check_params(params, partial=True)
+
+
 def test_params_unreadable_file_fails(tmp_path):
     with pytest.raises(fit.FitError):
         fit.read_params(tmp_path / "absent.txt")
