@@ -30,6 +30,8 @@ RING_SETTLE = 2e-9
 RING_PERIODS = 6.5
 EXTREMES = {"cold": -40, "hot": 125}
 DELAY_RATIO = 8
+DELAY_PERIODS = 25
+DELAY_MIN_STOP = 30e-9
 FORCE_START = 50e-9
 # each level holds about seven time constants of the 82.5 pF filter at ss (119 ns)
 FORCE_SLOT = 800e-9
@@ -407,7 +409,16 @@ def measure_ring(runner, name, plan, temp=None, period=1e-9, periods=None, measu
 
 # divider delay, with the real loads
 
-def measure_delay(runner, band, volts):
+def delay_stop(frequency):
+    """End of the delay run, past its second fb edge.
+
+    The divider's first fb edge came 14.7 ring periods in at every corner and the second 8 later, so
+    the run holds 25 periods, and at least the 30 ns that keeps the typical corner's run as it was.
+    """
+    return max(DELAY_MIN_STOP, DELAY_PERIODS / frequency)
+
+
+def measure_delay(runner, band, volts, frequency):
     env = runner.env
     vdd = env["vdd"]
     period = 1 / 800e6
@@ -416,7 +427,7 @@ def measure_delay(runner, band, volts):
              f"xdiv ck {bits(DELAY_RATIO, 5)} fb vdd 0 fbdiv",
              "xload ck ckb 0 loadq loadqb vdd 0 div2", ring_kick(env["netlist"]),
              f".option method=trap {SOLVER}",
-             f".tran {period / 50:.3e} 30n", ".control", "set num_threads=1", "save v(ck) v(fb) v(ring)", "run",
+             f".tran {period / 50:.3e} {delay_stop(frequency):.4e}", ".control", "set num_threads=1", "save v(ck) v(fb) v(ring)", "run",
              "write delay.raw v(ck) v(fb) v(ring)", ".endc", ".end"]
     runner.run("delay", "\n".join(lines) + "\n")
     data = cm.read_raw(runner.folder / "delay.raw")
@@ -745,7 +756,7 @@ def measure_blocks(folder, env=None, bands=None, extremes=False, runner=None, de
         return measured
 
     # the delay run also checks the ring's stand-in load at one point
-    params["divider_delay"], loaded = measure_delay(runner, band, vmid)
+    params["divider_delay"], loaded = measure_delay(runner, band, vmid, fit.frequency_at(rings["here"][band], vmid))
     measured["ring_load_shift_pct"] = (loaded / fit.frequency_at(rings["here"][band], vmid) - 1) * 100
     if abs(measured["ring_load_shift_pct"]) > LOAD_SHIFT_LIMIT:
         raise BenchError(f"band {band} at vmid runs {measured['ring_load_shift_pct']:.2f} % off its table with the "

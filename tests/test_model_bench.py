@@ -111,6 +111,12 @@ def test_divider_delay_known():
     assert frequency == pytest.approx(800e6, rel=1e-4)
 
 
+def test_delay_run_holds_two_fb_edges_at_a_slow_ring():
+    # the ring at ss ran 1.361 ns a period, and its second fb edge came about 31 ns in
+    assert bench.delay_stop(1 / 1.361e-9) == pytest.approx(34.0e-9, rel=1e-3)
+    assert bench.delay_stop(846.6e6) == pytest.approx(30e-9)
+
+
 def test_divider_delay_late_edges_fail():
     with pytest.raises(cm.MeasureError):
         bench.divider_delay(divider_data(255e-12, wander=500e-12), VDD)
