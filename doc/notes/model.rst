@@ -19,7 +19,7 @@ Each run is a plain ngspice deck that includes ``$SIGNOFF_HEADER`` and
 drives the input of its next stage.
 
 =================  ======================================================  ==================================
-run                circuit                                                 result
+run                circuit                                          result
 =================  ======================================================  ==================================
 ``force``          bias block with ``cal`` high, filter and force          force levels, ``force_tau``,
                    switches, the ring's V-to-I stage, 800 ns a level       ``force_settle_ns``
@@ -28,7 +28,7 @@ run                circuit                                                 resul
                                                                            bands a figure uses
 ``ring_cold``,     the same at -40 C and 125 C (at ss and ff the           all bands as ``ring``, and vlo
 ``ring_hot``       corner's table serves its own extreme)                  and vhi where a trim can select
-``delay``          the ring at vmid into the real divider (ratio 8)        ``divider_delay``, load check
+``delay``          the ring at vm   into the real divider (ratio 8)        ``divider_delay``, load check
 ``pump``           a sourcing and a sinking pump, one operating point      up and down current, codes 0 to 63
                    a code at vmid
 ``pfd``            detector with aligned inputs driving the pump           ``pfd_reset``
@@ -135,48 +135,52 @@ with 45.1 degrees.
 Bench CPU
 ---------
 
-Every ngspice run prints its own CPU time (``ring_cpu_s`` and so on), and ``cpu_s``
-now also counts the bench's own Python (``python_cpu_s``). The ring tables are about
-three quarters of the bench at tt, where both temperature extremes need their own, at
-about 1.4 CPU seconds a point. This cut makes the N = 16 cold start that the figures
-use also print the trace for ``plot_reset.py``, in place of a second run, and lets the
-ring points' gmin stepping take three steps. On nine ring points run side by side at
-tt that deck took 3 to 19 % less CPU in three pairs, with frequencies equal to 3e-9.
-The pump and noise decks took as long or a third longer that way and were left alone.
+Every ngspice run prints its own CPU time (``ring_cpu_s`` and so on). At tt the ring
+tables are four fifths of ``cpu_s``, at 1.8 to 2.0 CPU seconds a point on a loaded
+machine, because tt measures both temperature extremes besides its own table.
 
-Before is a rerun of the commit before this work at tt (``build/model-tt0``) and at ss
-in a scratch copy of it, after is runs ``model-tt2``, ``model-ss2`` and ``model-ff2``.
-Other simulations shared the machine at a load of 4 to 9 before and 9 to 11 after, and
-a deck took up to a quarter more or less CPU from one run to the next, more than the
-cut. CPU seconds, and every figure that moved:
+The extremes measure only what a figure or the model reads. Every band gets 0.45 V and
+vmid for the band choice, and the bands that a trim selects at either extreme also get
+vlo, vhi and 1.25 V. At tt this leaves out 1.25 V on seven bands at each extreme. A
+point's frequency moves by about 1e-4 when its time step changes by a tenth, and each
+point is sized from the period of the one before it, so 0.45 V stays on every band and
+the 1.25 V point is sized from its band's vmid period, which the first deck prints to
+17 digits. The extremes' files then hold bands that end at vmid. ``fit.read_params``
+takes them only with ``partial``, and the model's ``table_frequency`` stops the run if
+the ring runs on such a band above its last point (it runs on bands 0 and 8 at vtune = 0
+before and during the reset, which such a band reads as before).
 
-=================================  ==========  ==========  ==========  ==========  ==========
-run or figure                      tt before   tt after    ss before   ss after    ff after
-=================================  ==========  ==========  ==========  ==========  ==========
-ring decks                         303.0       320.3       186.1       180.7       218.7
-``delay``                          44.5        41.6        28.3        33.4        42.6
-``pump``                           16.3        16.9        11.3        13.2        16.8
-``force``, ``filter``, ``pfd``     9.6         10.5        10.0        9.5         9.7
-build                              27.6        29.0        27.1        29.3        28.1
-model runs (count)                 5.4 (78)    5.3 (77)    5.1 (77)    4.6 (76)    5.2 (77)
-noise budget                                               58.9        81.6
-``python_cpu_s``                               3.6                     4.2         3.5
-``cpu_s``                          406.4       427.2       326.9       356.6       324.5
-``jitter_ps``                                              9.161       9.253
-``jitter_ring_ps``                                         8.667       8.764
-``jitter_pump_ps``                                         1.547       1.550
-``ring_supply_share_1mhz_pct``                             94.6        95.6
-``ring_b15_mid_mhz``                                       251.44      251.45
-=================================  ==========  ==========  ==========  ==========  ==========
+At ss the divider's second fb edge came after the delay run's 30 ns (at about 31 ns), and
+the bench stopped there. The fb edges come 14.7 and 22.7 ring periods in at every corner,
+so the run now holds 25 periods of its band, and at least 30 ns to keep the tt run as it
+was.
 
-The sign-off run of 2026-12-21 printed 7.6, 6.7 and 5.5 CPU minutes at tt, ss and ff,
-and the runs above 7.1, 5.9 and 5.4, so the bench is not within its 6 minutes at tt. A
-repeat at ss (``model-ss3``) took 6.3 minutes with every figure equal. Every loop figure
-is equal before and after. Two larger cuts lie outside this bench. The
-model's parameter reader wants every band across the whole window, so each extreme at
-tt measures 0.45 and 1.25 V of seven bands that no figure reads (28 points, about
-35 s). A ring point runs 2 ns and 6.5 periods because the off band switches' floating
-drains keep the period moving, and a hold on them could shorten every point.
+The runs (CPU seconds) are ``signoff sim signoff/clockgen.toml model --corner C`` of
+2026-12-21 at a machine load of 4 to 8, model with blocks on the schematic. Before is the
+commit before this work (``build/model2-tt-before`` and so on), at ss with the new delay
+run alone, and after is ``model2-tt-after`` and so on.
+
+========================  =========  =========  =========  =========  =========  =========
+run                       tt before  tt after   ss before  ss after   ff before  ff after
+========================  =========  =========  =========  =========  =========  =========
+ring points               232        218        146        137        147        143
+ring decks                419.5      406.7      255.2      257.1      269.8      284.0
+``delay``                 35.2       46.3       32.0       38.6       42.5       38.6
+other decks and Python    24.7       32.4       24.0       29.0       34.2       30.3
+build and model runs      29.4       36.1       32.3       34.1       33.3       30.7
+noise budget                                    103.8      110.0
+``cpu_s``                 508.9      521.4      447.4      468.9      379.7      383.6
+========================  =========  =========  =========  =========  =========  =========
+
+Every printed figure is equal before and after at tt and ss, and at ff all but
+``ring_load_shift_pct`` (-0.0315 to -0.0348 %), whose delay run is now 32.3 ns. The points
+both runs measured agree to the 8 digits of the parameter files. The unchanged delay and
+pump decks took a third and a half more CPU in the second tt run, which hides the cut, but
+run side by side, the cold extreme's two decks at tt took 98.4 s before and 80.0 s after.
+The bench is not within its 6 minutes at tt. Every ring point left is read by a figure or
+by the model, and what is left is the cost of a point (2 ns and 6.5 periods, because the
+off band switches' floating drains keep the period moving) and the delay run's first 14.7
+periods, which wait for the divider's first edge.
 
 Failures and fixes
 ------------------
