@@ -796,12 +796,10 @@ def extreme_rings(runner, levels, here):
     wanted = sorted(set.union(*(selectable_anywhere(rings[name], vmid) for name in EXTREMES)))
     extra = tuple(volts for volts in ring_points(levels, EXTREME_POINTS) if volts not in short)
     for name, degrees in EXTREMES.items():
-        if rings[name] is here:
-            if wanted:
-                add_points(runner, here, wanted, ring_points(levels), "ring_drift")
-            continue
-
         if not wanted:
+            continue
+        if rings[name] is here:
+            add_points(runner, here, wanted, ring_points(levels), "ring_drift")
             continue
 
         # The high end is sized from the period at vmid, as it was when it followed vmid in one deck,

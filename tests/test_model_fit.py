@@ -2,6 +2,7 @@
 
 import math
 import pathlib
+import subprocess
 import sys
 
 import numpy as np
@@ -342,3 +343,71 @@ def test_worst_bad_input_fails():
         fit.worst([], "bw")
     with pytest.raises(fit.FitError):
         fit.worst([{"bw": float("nan")}], "bw")
+
+
+# the model's own reader of the parameter file
+
+READER_TOP = """
+module reader_top;
+    string file, problem;
+    int    band;
+    real   volts;
+    initial begin
+        void'($value$plusargs("params=%s", file));
+        void'($value$plusargs("band=%d", band));
+        void'($value$plusargs("volts=%f", volts));
+        problem = model_params::load(file, 0);
+        if (problem != "") $display("problem: %s", problem);
+        else $display("frequency = %0.6e", model_params::table_frequency(0, band, volts));
+        $finish;
+    end
+endmodule
+"""
+
+
+@pytest.fixture(scope="module")
+def reader(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("reader")
+    (folder / "reader_top.sv").write_text(READER_TOP)
+    root = pathlib.Path(__file__).resolve().parent.parent
+    done = subprocess.run(["verilator", "--binary", "-Wno-fatal", "-Wno-lint", "-Wno-style", "--top-module", "reader_top",
+                           "-Mdir", str(folder / "obj"), "-o", str(folder / "reader"), "-CFLAGS", "-O0",
+                           "-MAKEFLAGS", "VM_PARALLEL_BUILDS=0", "-j", "1",
+                           str(root / "model" / "model_params.sv"), str(folder / "reader_top.sv")],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+
+    def run(params, band, volts):
+        path = folder / "params.txt"
+        path.write_text(params)
+        return subprocess.run([str(folder / "reader"), f"+params={path}", f"+band={band}", f"+volts={volts}"],
+                              capture_output=True, text=True)
+    return run
+
+
+def partial_params():
+    params = sample_params()
+    params["ring"][12] = params["ring"][12][:3]
+    return params
+
+
+def test_model_reader_takes_a_band_that_ends_at_vmid(reader):
+    text = fit.format_params(partial_params(), partial=True)
+    middle, gain = 1300e6 * 0.92 ** 12, 250e6 * 0.92 ** 12
+    done = reader(text, 12, 0.7)
+    assert done.returncode == 0 and f"frequency = {middle + gain * (0.7 - 0.85):.6e}" in done.stdout
+    whole = reader(text, 3, 1.0)
+    assert f"frequency = {1300e6 * 0.92 ** 3 + 250e6 * 0.92 ** 3 * 0.15:.6e}" in whole.stdout
+
+
+def test_model_reader_stops_past_a_short_band(reader):
+    done = reader(fit.format_params(partial_params(), partial=True), 12, 1.0)
+    assert done.returncode != 0 and "measured up to 0.850 V only" in done.stdout + done.stderr
+
+
+@pytest.mark.parametrize("keep", [lambda line: not line.startswith("ring 3 ") or " 0.450000 " in line,
+                                  lambda line: not line.startswith("ring 3 0.450000")])
+def test_model_reader_refuses_a_band_of_one_point_or_above_the_low_end(reader, keep):
+    text = "".join(line + "\n" for line in fit.format_params(sample_params()).splitlines() if keep(line))
+    done = reader(text, 5, 0.85)
+    assert "problem:" in done.stdout and "band 3" in done.stdout
