@@ -156,31 +156,32 @@ so the run now holds 25 periods of its band, and at least 30 ns to keep the tt r
 was.
 
 The runs (CPU seconds) are ``signoff sim signoff/clockgen.toml model --corner C`` of
-2026-12-21 at a machine load of 4 to 8, model with blocks on the schematic. Before is the
-commit before this work (``build/model2-tt-before`` and so on), at ss with the new delay
-run alone, and after is ``model2-tt-after`` and so on.
+2026-12-21 at a machine load of 3 to 8, model with blocks on the schematic. Before is the
+commit before this work (``build/model2-tt-before2`` and so on), at ss with the new delay
+run alone, and after is ``model2-tt-after2`` and so on. The tt pair ran side by side.
 
 ========================  =========  =========  =========  =========  =========  =========
 run                       tt before  tt after   ss before  ss after   ff before  ff after
 ========================  =========  =========  =========  =========  =========  =========
 ring points               232        218        146        137        147        143
-ring decks                419.5      406.7      255.2      257.1      269.8      284.0
-``delay``                 35.2       46.3       32.0       38.6       42.5       38.6
-other decks and Python    24.7       32.4       24.0       29.0       34.2       30.3
-build and model runs      29.4       36.1       32.3       34.1       33.3       30.7
+ring decks                389.4      363.9      255.2      257.1      269.8      284.0
+``delay``                 41.0       39.4       32.0       38.6       42.5       38.6
+other decks and Python    28.8       30.7       24.0       29.0       34.2       30.3
+build and model runs      29.0       32.7       32.3       34.1       33.3       30.7
 noise budget                                    103.8      110.0
-``cpu_s``                 508.9      521.4      447.4      468.9      379.7      383.6
+``cpu_s``                 488.2      466.7      447.4      468.9      379.7      383.6
 ========================  =========  =========  =========  =========  =========  =========
 
 Every printed figure is equal before and after at tt and ss, and at ff all but
 ``ring_load_shift_pct`` (-0.0315 to -0.0348 %), whose delay run is now 32.3 ns. The points
-both runs measured agree to the 8 digits of the parameter files. The unchanged delay and
-pump decks took a third and a half more CPU in the second tt run, which hides the cut, but
-run side by side, the cold extreme's two decks at tt took 98.4 s before and 80.0 s after.
-The bench is not within its 6 minutes at tt. Every ring point left is read by a figure or
-by the model, and what is left is the cost of a point (2 ns and 6.5 periods, because the
-off band switches' floating drains keep the period moving) and the delay run's first 14.7
-periods, which wait for the divider's first edge.
+both runs measured agree to the 8 digits of the parameter files. The load moves a run by
+more than the cut. An earlier tt pair at a load of 4 to 8 printed 508.9 and 521.4 s, and
+the final commit alone at a load of about 3 (``model2-tt-final``) printed 354.4 s with
+every figure equal, so the bench keeps its 6 minutes at tt only on a quiet machine. Every
+ring point left is read by a figure or by the model, and what is left is the cost of a
+point (2 ns and 6.5 periods, because the off band switches' floating drains keep the
+period moving) and the delay run's first 14.7 periods, which wait for the divider's first
+edge.
 
 Failures and fixes
 ------------------
