@@ -30,6 +30,8 @@ RING_SETTLE = 2e-9
 RING_PERIODS = 6.5
 EXTREMES = {"cold": -40, "hot": 125}
 DELAY_RATIO = 8
+DELAY_PERIODS = 25
+DELAY_MIN_STOP = 30e-9
 FORCE_START = 50e-9
 # each level holds about seven time constants of the 82.5 pF filter at ss (119 ns)
 FORCE_SLOT = 800e-9
@@ -272,21 +274,28 @@ def ring_kick(netlist):
     return ".ic v(xvco.a1)=0 v(xvco.b1)={vdd}"
 
 
-def ring_deck(env, name, plan, temp=None, period=1e-9):
-    """One transient a point, each sized from the period of the last, with two longer retries."""
+def ring_deck(env, name, plan, temp=None, period=1e-9, periods=None):
+    """One transient a point, each sized from the period of the last, with two longer retries.
+
+    A point listed in periods, keyed (band, volts), is sized from the period given there instead.
+    Every point prints the period that sizes the next one, so a later deck can size a point alike.
+    """
+    periods = periods or {}
     vh = env["vdd"] / 2
     lines = [preamble(env, f"ring tuning, every band, {name}", temp), bias_lines(unused=("itail", "iedge", "icp")),
              ring_core(), "\n".join(f"vb{bit} b{bit} 0 0" for bit in range(4)), ring_load_lines(),
              ring_kick(env["netlist"]), f".option method=trap trtol=20 {SOLVER} {RING_POINTS_SOLVER}", ".control", "set num_threads=1",
-             "save v(ring) v(ck)",
+             "set numdgt=17", "save v(ring) v(ck)",
              f"let per = {period:.4e}", f"let first = {period:.4e}", "let ta = 0", "let tb = 0", "let tstep = 0", "let tstop = 0",
              "let tries = 0"]
     for band, points in plan:
         lines += [f"alter vb{bit} dc={env['vdd'] if band >> bit & 1 else 0}" for bit in range(4)]
         lines.append("let per = first")
         for index, volts in enumerate(points):
+            lines.append(f"alter vsrc dc={volts:.6f}")
+            if (band, volts) in periods:
+                lines.append(f"let per = {periods[(band, volts)]!r}")
             lines += [
-                f"alter vsrc dc={volts:.6f}",
                 "let tstep = per / 50",
                 f"let tstop = {RING_SETTLE:.1e} + {RING_PERIODS} * per",
                 "let tries = 0",
@@ -298,6 +307,8 @@ def ring_deck(env, name, plan, temp=None, period=1e-9):
                 f"  meas tran tb when v(ring)={vh * 0.6:.3f} rise=5 td={RING_SETTLE:.1e}",
                 "  if ta > 0 and tb > ta",
                 "    let per = (tb - ta) / 3",
+                f"    let ring_period_{band:02d}_{index} = per",
+                f"    print ring_period_{band:02d}_{index}",
                 f"    write {name}_b{band:02d}_{index}.raw v(ring) v(ck)",
                 "    let tries = 9",
                 "  else",
@@ -307,10 +318,32 @@ def ring_deck(env, name, plan, temp=None, period=1e-9):
                 "  destroy all",
                 "end",
             ]
-            if index == 0:
+            if index == 0 and (band, volts) not in periods:
                 lines.append("let first = per")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def deck_periods(text, name, plan):
+    """The period each point of a ring deck measured, keyed (band, volts), from its print lines."""
+    found = {}
+    for line in text.splitlines():
+        line = line.strip()
+        if not line.startswith("ring_period_"):
+            continue
+        match = re.fullmatch(r"ring_period_(\d\d)_(\d+) = (\S+)", line)
+        try:
+            band, index, value = int(match[1]), int(match[2]), float(match[3])
+        except (TypeError, ValueError):
+            raise BenchError(f"{name}: garbled period line {line!r}") from None
+        points = dict(plan).get(band, ())
+        if index >= len(points) or (band, points[index]) in found or not (math.isfinite(value) and value > 0):
+            raise BenchError(f"{name}: period line {line!r} is repeated, out of the plan or not positive")
+        found[(band, points[index])] = value
+    missing = [(band, volts) for band, points in plan for volts in points if (band, volts) not in found]
+    if missing:
+        raise BenchError(f"{name}: no period printed for band {missing[0][0]} at {missing[0][1]} V")
+    return found
 
 
 def ring_points(levels, base=RING_POINTS):
@@ -353,9 +386,10 @@ def ring_frequency(path, vdd, settle=None):
     return (len(rises) - 1) / (rises[-1] - rises[0])
 
 
-def measure_ring(runner, name, plan, temp=None, period=1e-9):
+def measure_ring(runner, name, plan, temp=None, period=1e-9, periods=None, measured_periods=None):
+    """A table of the plan's points; measured_periods, when given, receives deck_periods of the run."""
     env = runner.env
-    runner.run(name, ring_deck(env, name, plan, temp, period), minutes=15, expected=("measure",))
+    text = runner.run(name, ring_deck(env, name, plan, temp, period, periods), minutes=15, expected=("measure",))
     table = {}
     for band, points in plan:
         table[band] = []
@@ -368,12 +402,23 @@ def measure_ring(runner, name, plan, temp=None, period=1e-9):
         frequencies = [frequency for _, frequency in table[band]]
         if any(later <= earlier for earlier, later in zip(frequencies, frequencies[1:])):
             raise BenchError(f"{name}: band {band} does not speed up with vctrl: {frequencies}")
+    if measured_periods is not None:
+        measured_periods.update(deck_periods(text, name, plan))
     return table
 
 
 # divider delay, with the real loads
 
-def measure_delay(runner, band, volts):
+def delay_stop(frequency):
+    """End of the delay run, past its second fb edge.
+
+    The divider's first fb edge came 14.7 ring periods in at every corner and the second 8 later, so
+    the run holds 25 periods, and at least the 30 ns that keeps the typical corner's run as it was.
+    """
+    return max(DELAY_MIN_STOP, DELAY_PERIODS / frequency)
+
+
+def measure_delay(runner, band, volts, frequency):
     env = runner.env
     vdd = env["vdd"]
     period = 1 / 800e6
@@ -382,7 +427,7 @@ def measure_delay(runner, band, volts):
              f"xdiv ck {bits(DELAY_RATIO, 5)} fb vdd 0 fbdiv",
              "xload ck ckb 0 loadq loadqb vdd 0 div2", ring_kick(env["netlist"]),
              f".option method=trap {SOLVER}",
-             f".tran {period / 50:.3e} 40n", ".control", "set num_threads=1", "save v(ck) v(fb) v(ring)", "run",
+             f".tran {period / 50:.3e} {delay_stop(frequency):.4e}", ".control", "set num_threads=1", "save v(ck) v(fb) v(ring)", "run",
              "write delay.raw v(ck) v(fb) v(ring)", ".endc", ".end"]
     runner.run("delay", "\n".join(lines) + "\n")
     data = cm.read_raw(runner.folder / "delay.raw")
@@ -711,7 +756,7 @@ def measure_blocks(folder, env=None, bands=None, extremes=False, runner=None, de
         return measured
 
     # the delay run also checks the ring's stand-in load at one point
-    params["divider_delay"], loaded = measure_delay(runner, band, vmid)
+    params["divider_delay"], loaded = measure_delay(runner, band, vmid, fit.frequency_at(rings["here"][band], vmid))
     measured["ring_load_shift_pct"] = (loaded / fit.frequency_at(rings["here"][band], vmid) - 1) * 100
     if abs(measured["ring_load_shift_pct"]) > LOAD_SHIFT_LIMIT:
         raise BenchError(f"band {band} at vmid runs {measured['ring_load_shift_pct']:.2f} % off its table with the "
@@ -733,28 +778,36 @@ def selectable_anywhere(ring, vmid):
 def extreme_rings(runner, levels, here):
     """Ring tables at both temperature extremes.
 
-    Every band gets the window's ends and vmid, and the bands that a trim can select at either
-    extreme also get vlo and vhi, where the trim counts. The slow and fast corners sit at one
-    extreme, whose table is then the corner's own.
+    Every band gets the window's low end and vmid, which the band choice reads. The bands that a
+    trim can select at either extreme also get vlo and vhi, where the trim counts, and the window's
+    high end. The slow and fast corners sit at one extreme, whose table is then the corner's own.
     """
     temp, vmid = runner.env.get("temp"), levels["mid"]
     short = short_points(levels)
-    rings = {}
+    rings, periods = {}, {}
     for name, degrees in EXTREMES.items():
         if temp == degrees:
             rings[name] = here
         else:
-            rings[name] = measure_ring(runner, f"ring_{name}", [(band, short) for band in range(fit.BANDS)], degrees)
+            periods[name] = {}
+            rings[name] = measure_ring(runner, f"ring_{name}", [(band, short[:2]) for band in range(fit.BANDS)],
+                                       degrees, measured_periods=periods[name])
 
     wanted = sorted(set.union(*(selectable_anywhere(rings[name], vmid) for name in EXTREMES)))
     extra = tuple(volts for volts in ring_points(levels, EXTREME_POINTS) if volts not in short)
     for name, degrees in EXTREMES.items():
-        if rings[name] is here and wanted:
-            add_points(runner, here, wanted, ring_points(levels), "ring_drift")
-        if rings[name] is here or not wanted or not extra:
+        if not wanted:
             continue
+        if rings[name] is here:
+            add_points(runner, here, wanted, ring_points(levels), "ring_drift")
+            continue
+
+        # The high end is sized from the period at vmid, as it was when it followed vmid in one deck,
+        # so that its frequency does not move with the order of the runs.
+        sizes = {(band, short[2]): periods[name][(band, vmid)] for band in wanted}
         period = 1 / rings[name][wanted[0]][0][1]
-        more = measure_ring(runner, f"ring_{name}_trim", [(band, extra) for band in wanted], degrees, period)
+        more = measure_ring(runner, f"ring_{name}_trim", [(band, extra + short[2:]) for band in wanted], degrees,
+                            period, periods=sizes)
         for band in wanted:
             rings[name][band] = rising_table(f"ring_{name}", band, rings[name][band] + more[band])
     return rings
@@ -811,7 +864,8 @@ def write_files(measured, folder, env):
         if name != "here":
             path = pathlib.Path(folder) / f"params_{name}.txt"
             fit.write_params(path, dict(params, ring=rings[name]),
-                             heading + [f"ring at {EXTREMES[name]} C, every other block at the corner's temperature"])
+                             heading + [f"ring at {EXTREMES[name]} C, every other block at the corner's temperature",
+                                        "bands that no trim at either extreme selects end at vmid"], partial=True)
             measured["files"][name] = path
     return measured["files"]
 
@@ -1081,8 +1135,8 @@ def main(argv):
     folder = env["folder"]
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
     measured = measure_blocks(folder, env, extremes=True)
-    for path in measured["files"].values():
-        fit.read_params(path)
+    for name, path in measured["files"].items():
+        fit.read_params(path, partial=name != "here")
     figures, cold = model_figures(folder, measured)
     for name, (cpu, _) in measured["runner"].cpu.items():
         figures[f"{name}_cpu_s"] = cpu
