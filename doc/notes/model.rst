@@ -26,8 +26,8 @@ run                circuit                                          result
 ``ring``           ``vco`` and ``vcobuf`` with vctrl through the filter    every band at 0.45 V, vmid, 1.25 V
 ``ring_more``      the same                                                vlo, vhi, 0.65, 1.05 V of the
                                                                            bands a figure uses
-``ring_cold``,     the same at -40 C and 125 C (at ss and ff the           all bands as ``ring``, and vlo
-``ring_hot``       corner's table serves its own extreme)                  and vhi where a trim can select
+``ring_cold``,     the same at -40 C and 125 C (at ss and ff the           every band at 0.45 V and vmid,
+``ring_hot``       corner's table serves its own extreme)                  1.25 V, vlo, vhi where a trim selects
 ``delay``          the ring at vm   into the real divider (ratio 8)        ``divider_delay``, load check
 ``pump``           a sourcing and a sinking pump, one operating point      up and down current, codes 0 to 63
                    a code at vmid
@@ -52,7 +52,7 @@ readers refuse a file with a missing, repeated or garbled entry.
 entry                                          meaning
 =============================================  ====================================================
 ``corner <name>``, ``vdd <volts>``             corner of the run and its supply
-``ring <band> <vctrl_volts> <frequency_hz>``   at least 3 points a band covering 0.45 to 1.25 V
+``ring <band> <vctrl_volts> <frequency_hz>``   0.45 to 1.25 V, or to vmid where no trim selects
 ``pump <code> <up_amps> <down_amps>``          codes 0 to 63
 ``filter <r|c1|c2|r3|c3> <value>``             ohms or farads
 ``divider_delay``, ``pfd_reset`` (seconds)     divider input edge to fb edge, reset pulse
@@ -100,7 +100,10 @@ Results
 -------
 
 One run a corner, ``signoff sim signoff/clockgen.toml model --corner C --out
-build/model-C2`` on 2026-12-21, model with block measurements on the schematic.
+build/model-C2`` on 2026-12-21, model with block measurements on the schematic of the
+ring as it was before its off-plate holds and wider supply mirror, with the override cap
+at code 31. The README's table of results gives the figures of the sign-off run with the
+present ring and the cap at code 38.
 
 ==================================  ==========  ==========  ==========  ================================
 figure                              tt          ss          ff          limit
