@@ -16,7 +16,11 @@ Operation
 
 The detector (``pfd``) is a tri-state detector with a reset delay of about 210 ps, which removes the
 dead zone. Its ``rst`` input, driven by the sequencer, holds both flip-flops clear until the loop
-closes. The pump (``cp``) steers its up and down currents between vctrl and a dump node that a
+closes. An edge that arrives during the hold is kept, so at the sequencer's release, just after a
+reference edge, up rises at once and reads fb's lag behind that edge. A small sampler
+(``pesample``) takes up about 1 ns after each reference edge and dn about 1 ns after each fb edge
+(1.02, 1.17 and 0.87 ns at tt, ss and ff in its design bench), which the logic reads as a phase
+error beside the count. The pump (``cp``) steers its up and down currents between vctrl and a dump node that a
 follower holds at vctrl, and a replica sets the down current equal to the up current. Its 6-bit
 code spans 11.5 to 100 uA at tt in steps under 6.4 %, and code 27 gives 31 uA, the reset value. The
 filter (``lpf``) is R = 6.4 k, C1 = 82.5 pF, C2 = 4.5 pF, R3 = 4 k and C3 = 1.04 pF of MIM plus the
@@ -25,13 +29,14 @@ the middle of the pump's codes. Its force switches drive the pump node and the C
 1.20 V while the sequencer calibrates.
 
 The ring (``vco``) has three pseudo-differential stages of lvt inverters on a supply node fed by a
-PMOS mirror. Part of its current is fixed, from the bias block through an RC low-pass of about
-50 kHz on the mirror gate (a power-up timer shorts its resistor until the bias has settled), and the
-rest comes from a degenerated V-to-I on vtune, so every band tunes by a similar fraction of its frequency, 40 to 60 %
-over 0.45 to 1.25 V, enough to hold a band chosen at one temperature extreme at the other. A
-binary bank of MIM capacitors on every stage sets 16 bands, band 0 fastest. The buffer
-(``vcobuf``) turns the ring's swing into full-swing complementary clocks for the feedback divider
-and the phase generator.
+400/1 PMOS mirror, which stays saturated across the tuning window at 1.71 V. Part of its current is
+fixed, from the bias block through an RC low-pass of about 50 kHz on the mirror gate (a power-up
+timer shorts its resistor until the bias has settled), and the rest comes from a degenerated V-to-I
+on vtune, so every band tunes by a similar fraction of its frequency, 40 to 60 % over 0.45 to
+1.25 V, enough to hold a band chosen at one temperature extreme at the other. A binary bank of MIM
+capacitors on every stage sets 16 bands, band 0 fastest, and a weak hold on each off plate keeps it
+from swinging below vss. The buffer (``vcobuf``) turns the ring's swing into full-swing
+complementary clocks for the feedback divider and the phase generator.
 
 The feedback divider (``fbdiv``) is four TSPC 2/3 cells with range extension, so N runs from 8 to
 31, and a retiming flop clocked by the ring, so the chain's delay drops out of fb. The phase
@@ -45,11 +50,16 @@ glitch-free gates drive the I clock and the shifted clock into 150 fF each.
 Calibration and lock
 --------------------
 
-The logic (``rtl/``, clocked by the reference) starts the ring at vmid with the divider at 8, finds
-the band by a binary search on 32-cycle counts, recounts the last band and the next over 80 cycles
-and keeps the nearer, trims the pump code from two 128-cycle counts at vctrl forced to 0.50 and
-1.20 V, closes the loop and declares lock after 128 cycles of zero accumulated count error. Both
-outputs stay low until lock. doc/logic.rst has the sequence, the registers and the ports.
+The logic (``rtl/``, clocked by the reference) waits 250 cycles (5 us) after reset for the ring's
+bias, so ``rst_n`` must be held until the supply is within its range. It then starts the ring at
+vmid with the divider at 8, finds the band by a binary search on 32-cycle counts (a window with no
+fb edge reads as too fast), recounts the last band and the next over 80 cycles and keeps the
+nearer, trims the pump code from two 128-cycle counts at vctrl forced to 0.50 and 1.20 V, closes
+the loop and declares lock after 128 cycles of zero accumulated count error with no phase-error
+sample from ``pesample``. A ring held 0.2 % or more off its target is never declared locked. Loss
+is two counts of accumulated error or four phase-error cycles running, and with no lock 1024
+cycles after close the sticky ``lock_timeout`` bit is set. A trim override above code 38 is
+refused. Both outputs stay low until lock. doc/logic.rst has the sequence, the registers and the ports.
 
 .. image:: plots/lock_reset_tt.png
    :width: 480
@@ -214,9 +224,11 @@ Plots
 
 .. image:: plots/tuning_tt.png
 
-The ring's tuning at tt (``vco`` bench, schematic).
+The ring's tuning at tt (``vco`` bench, schematic), drawn by ``make typical`` from its own
+``signoff sim`` run of the ``vco`` and ``loop`` benches at tt.
 
 .. image:: plots/lock_tt.png
 
 The settling run at tt from a 2 ns phase step (``loop`` bench, detector, pump, filter and bias on
-transistors, ring and divider behavioural), drawn by ``make typical`` from the first loop's run.
+transistors, ring and divider behavioural), drawn by ``make typical`` from the same run, with the
+detector released just after a reference edge as the sequencer releases it.
