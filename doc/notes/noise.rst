@@ -17,7 +17,10 @@ Kvco there, the measured filter and the measured reset pulse. The budget writes
 the phase noise by source into ``phase_noise.txt`` in the bench's run folder,
 and the plot is drawn from it with::
 
-    python3 benches/plot_noise.py build/model-ss2/spec/model/ss/phase_noise.txt doc/plots/phase_noise_ss.png
+    python3 benches/plot_noise.py build/signoff/clockgen/spec/model/ss/phase_noise.txt doc/plots/phase_noise_ss.png
+
+where the run folder is the one that ``make test`` leaves, and the committed plot comes from the
+sign-off run of 2026-12-21 on the ring with its off-plate holds and 400/1 supply mirror.
 
 Sources and how they reach the oscillator
 -----------------------------------------
@@ -121,33 +124,36 @@ every reference edge. It gives 0.15 ps at the oscillator.
 Results at ss
 -------------
 
-Model bench at ss, ``signoff sim signoff/clockgen.toml model --corner ss --out
-build/model-ss2`` on 2026-12-21, block measurements and ring noise on the
-schematic. The loop is band 2, code 26 (25.8 uA), vctrl 0.709 V, Kvco
-580 MHz/V, the filter measured at ss (7.43 k, 92.5 pF, 5.04 pF, 4.62 k,
-1.46 pF) and a 283 ps reset pulse.
+Model bench at ss in the sign-off run of 2026-12-21 (``make test`` on a clean clone, ``signoff run
+signoff/clockgen.toml``), block measurements and ring noise on the schematic of the ring with its
+off-plate holds and 400/1 supply mirror. The loop is the jitter case's band at 800 MHz, pump code 21
+(22.8 uA) at the locked vctrl of 0.707 V, the filter measured at ss and a 283 ps reset pulse. The
+second column gives the figures of the development run before the ring change
+(``build/model-ss2``, band 2, code 26).
 
-===============================  ==========  ===================================
-figure                           ss          budget in the architecture
-===============================  ==========  ===================================
-jitter_ps                        9.25        7.7 (row: at most 14, stretch 10)
-jitter_ring_ps                   8.76        5.8
-jitter_pump_ps                   1.55        4
-jitter_filter_ps                 2.52        2
-jitter_divider_pfd_ps            0.15        2 (estimate, not simulated)
-jitter_reference_ps              0.22
-ring_pn_1mhz_dbc                 -94.6
-ring_fom_db                      147.4       at least 152
-ring_flicker_corner_hz           10.3 k      under 1 M
-ring_supply_share_1mhz_pct       95.6
-noise_ring_core_pn_1mhz_dbc      -108.2
-noise_ring_mhz                   798.4
-noise_ring_power_mw              3.37        5
-noise_supply_gain_mhz_per_ma     247.1
-noise_vring_ohm                  90.5
-===============================  ==========  ===================================
+===============================  ==========  ==========  ===================================
+figure                           ss          ss, before  budget in the architecture
+===============================  ==========  ==========  ===================================
+jitter_ps                        10.36       9.25        7.7 (row: at most 14, stretch 10)
+jitter_ring_ps                   9.83        8.76        5.8
+jitter_pump_ps                   1.64        1.55        4
+jitter_filter_ps                 2.81        2.52        2
+jitter_divider_pfd_ps            0.15        0.15        2 (estimate, not simulated)
+jitter_reference_ps              0.22        0.22
+ring_pn_1mhz_dbc                 -93.6       -94.6
+ring_fom_db                      146.2       147.4       at least 152
+ring_flicker_corner_hz           9.5 k       10.3 k      under 1 M
+ring_supply_share_1mhz_pct       96.4        95.6
+noise_ring_core_pn_1mhz_dbc      -108.0      -108.2
+noise_ring_mhz                   793.7       798.4
+noise_ring_power_mw              3.44        3.37        5
+noise_supply_gain_mhz_per_ma     261.8       247.1
+noise_vring_ohm                  93.2        90.5
+===============================  ==========  ==========  ===================================
 
-The jitter row and its stretch goal are met. The lpf fault of the sign-off run
+The jitter row is met, and its 10 ps stretch goal is missed by 0.36 ps since the ring's supply
+mirror was widened (its larger gate area moves the mirror-gate pole from 98 to 19 MHz at ss and
+raises the supply path's gain into vring). The lpf fault of the sign-off run
 (``tests/faults/lpf_short_zero_resistor.patch`` on a scratch copy, ``make
 netlists``, the same command) gives 18.19 ps, so the row still catches it. The ring's own devices alone
 would give 1.73 ps in the loop, so 95.6 % of the ring's phase noise at 1 MHz is
@@ -218,7 +224,7 @@ Rows 1 to 3 ran ``model/noise.py`` from the command line on a scratch copy of
 the first ring's ``vco`` netlist at ss (band 2, 0.931 V, Kvco 242 MHz/V), once on
 a provisional loop (31 uA and the first filter) and once on the model bench's
 own loop. The other rows are model bench runs at ss on the re-centred ring, the
-last two on 2026-12-21 (``signoff sim``, schematic).
+last three on 2026-12-21 (two ``signoff sim`` runs and the sign-off run, schematic).
 
 =========================================================  ===========  =========  ===========  ======================
 attempt                                                    provisional  bench      ring_fom_db  note
@@ -230,4 +236,5 @@ low-pass and the larger mirror (8/4)                       7.5          8.8     
 re-centred ring, first filter, vring held                               9.73                    filter 3.90 ps
 scaled filter, vring held (the bench before this change)                9.16       147.5        ring 8.67 ps
 scaled filter, vring free, pump at its code and vctrl                   9.25       147.4        ring 8.76 ps
+off-plate holds and 400/1 supply mirror (sign-off run)                  10.36      146.2        ring 9.83 ps
 =========================================================  ===========  =========  ===========  ======================
