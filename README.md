@@ -18,13 +18,15 @@ phases in 11.25 degree steps. It runs from 1.8 V within 5 % either way, from -40
        | fbdiv: 4 x div23,   |<---------------------------------------------+
        | retime to ring      |  N
        +---------------------+
+   pesample: up about 1 ns after ref, dn about 1 ns after fb, as phase-error samples for the logic
    bias: pump reference (tracks R), ring, interpolator and edge-load currents, force levels 0.50/0.85/1.20 V
    clockgen_logic @ ref: registers, start-up sequencer, band search and recount, gain trim, lock and
    loss of lock, output gates, pfd_rst, interpolator code table and phase stepper
 ```
 
-The logic (registers, start-up sequencer, band search with the recount and reach check, gain trim,
-lock and loss-of-lock detection, output gating, the detector's reset line and the interpolator's
+The logic (registers, start-up sequencer with its power-up wait, band search with the recount and
+reach check, gain trim, lock and loss-of-lock detection on the count and the sampled phase error,
+lock time-out, output gating, the detector's reset line and the interpolator's
 code table with its phase stepper) is synthesisable SystemVerilog in `rtl/`. The real-number model
 in `model/` wraps that logic with the analog blocks, each taking the values that the block benches
 measure at the run's corner, and a Python noise budget gives the jitter. The logic has not been
@@ -33,35 +35,41 @@ through the OpenROAD flow yet, and the ring is not drawn yet.
 ## Results
 
 Every figure below comes from `signoff run signoff/clockgen.toml` (the run that `make test` does),
-made on 2026-12-21 on a clean clone of this repository at the merge of the CPU cuts (only the
-README, the datasheet and the pending list were edited after the run). The source column says
-whether a figure comes from the schematics (junction areas and estimated wire loads) or from the real-number model, whose blocks were measured on those schematics
-at the same corner. Nothing is drawn yet, so no figure is from an extracted layout. Rows that are not
-met stand on `signoff/pending` with their reason, and the rows of the OpenROAD flow (setup, hold,
-routing) have no source yet. The run ended in SIGNOFF OPEN with 25 of its 32 rows passed, and each of its
-three faults was caught.
+made on 2026-12-21 by `.ci/run` on a clean clone of this repository at commit ee14dfb, with an
+empty HOME. Only the README, the pending list, the noise note and its plot were edited after that
+run. The source column says whether a figure comes from the schematics (junction areas and
+estimated wire loads) or from the real-number model, whose blocks were measured on those schematics
+at the same corner. Nothing is drawn yet, so no figure is from an extracted layout. Rows that are
+not met stand on `signoff/pending` with their reason, and the rows of the OpenROAD flow (setup,
+hold, routing) have no source yet. The run ended in SIGNOFF OPEN with 30 of its 37 rows passed,
+and each of its three faults was caught.
 
 | row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
-| lowest band frequency in the tuning window (MHz) | at most 500 | 248.4 | 189.3 | 340.8 | schematic |
-| highest band frequency in the tuning window (MHz) | at least 1000 | 1960.5 | 1508.1 | 2475.8 | schematic |
-| least overlap of adjacent bands (%) | at least 5 | 33.4 | 27.1 | 36.6 | schematic |
+| lowest band frequency in the tuning window (MHz) | at most 500 | 243.4 | 186.3 | 330.7 | schematic |
+| highest band frequency in the tuning window (MHz) | at least 1000 | 2015.5 | 1563.4 | 2524.1 | schematic |
+| least overlap of adjacent bands (%) | at least 5 | 40.9 | 35.1 | 43.9 | schematic |
 | 50 MHz steps that no band covers | 0 | 0 | 0 | 0 | schematic |
-| tuning left to a band chosen at the other temperature extreme (%) | at least 0 | 5.51 | 5.10 | 2.76 | schematic |
+| tuning left to a band chosen at the other temperature extreme (%) | at least 0 | 6.34 | 10.60 | 4.15 | schematic |
 | feedback ratios that divide wrongly | 0 | 0 | 0 | 0 | schematic |
-| lock time from reset, worst N (us) | at most 25 | 18.40 | 18.64 | 18.34 | model |
-| least bandwidth after trim (MHz) | at least 1.0 | 1.45 | 1.36 | 1.50 | model |
-| greatest bandwidth after trim (MHz) | at most 2.5 | 1.71 | 1.83 | 1.67 | model |
-| least phase margin after trim (deg) | at least 45 | 55.6 | 54.8 | 53.4 | model |
-| greatest bandwidth at the reset code (MHz) | at most 5.0 | 2.26 | 2.08 | 2.41 | model |
-| least bandwidth, trim at the other temperature (MHz) | at least 1.0 | 0.94 | 1.07 | 0.82 | model |
-| greatest bandwidth, trim at the other temperature (MHz) | at most 2.5 | 2.60 | 2.69 | 2.54 | model |
-| jitter at 800 MHz, 10 kHz to 25 MHz (ps rms) | at most 14 (ss) |  | 9.2 |  | model, estimate |
+| lock time from reset, worst N, power-up wait included (us) | at most 25 | 23.60 | 24.48 | 23.32 | model |
+| least bandwidth after trim (MHz) | at least 1.0 | 1.53 | 1.56 | 1.53 | model |
+| greatest bandwidth after trim (MHz) | at most 2.5 | 1.72 | 1.76 | 1.68 | model |
+| least phase margin after trim (deg) | at least 45 | 55.6 | 55.1 | 53.6 | model |
+| greatest bandwidth at the reset code (MHz) | at most 5.0 | 2.46 | 2.28 | 2.65 | model |
+| least bandwidth, trim at the other temperature (MHz) | at least 1.0 | 1.07 | 1.17 | 0.96 | model |
+| greatest bandwidth, trim at the other temperature (MHz) | at most 2.5 | 2.48 | 2.55 | 2.40 | model |
+| trims that fail at any N and selectable band | 0 | 0 | 0 | 0 | model |
+| bandwidth at the top trim override, code 38 (MHz) | at most 5 | 3.70 | 3.29 | 4.10 | model |
+| phase margin at the top trim override (deg) | at least 45 | 47.5 | 45.0 | 49.0 | model |
+| jitter at 800 MHz, 10 kHz to 25 MHz (ps rms) | at most 14 (ss) |  | 10.36 |  | model, estimate |
 | loop locks from a 2 ns phase step (1 = yes) | 1 | 1 | 1 | 1 | schematic |
-| static phase error (ps) | at most 100 | 9.4 | 27.3 | 4.1 | schematic |
-| reference spur at 800 MHz (dBc) | at most -35 | -70.1 | -67.3 | -83.2 | schematic |
-| power, 800 MHz, divide by 2, interpolator on (mW) | at most 16 (tt) | 8.81 |  |  | schematic |
-| model against the transistor loop on the phase step (%) | at most 20 | 5.5 | 6.9 | 9.2 | model and schematic |
+| static phase error (ps) | at most 100 | 8.3 | 30.7 | 3.7 | schematic |
+| reference spur at 800 MHz (dBc) | at most -35 | -60.0 | -63.1 | -64.5 | schematic |
+| power, 800 MHz, divide by 2, interpolator on (mW) | at most 16 (tt) | 8.84 |  |  | schematic |
+| model against the transistor loop on the phase step (%) | at most 20 | 2.1 | 4.4 | 3.9 | model and schematic |
+| ring frequency in the loop against the model's table (%) | at most 1 | 0.33 | 0.35 | 0.12 | model and schematic |
+| ring gain in the loop against the model's table (%) | at most 5 | 0.25 | 0.98 | 0.53 | model and schematic |
 | interpolator phase error, 100 MHz, nominal (deg) |  | 1.73 | 2.06 | 1.22 | schematic |
 | interpolator phase error, 400 MHz, nominal (deg) |  | 1.13 | 1.11 | 0.86 | schematic |
 | output failures across each octave | 0 | 0 | 0 | 0 | schematic |
@@ -71,46 +79,51 @@ three faults was caught.
 | interpolator phase error, 100 MHz, worst of 8 mismatch samples at tt (deg) | at most 4 | 7.90 | | | schematic |
 | interpolator phase error, 400 MHz, worst of 8 mismatch samples at tt (deg) | at most 4 | 8.44 | | | schematic |
 
-The logic bench passes every check (`failures` 0) and the gate-level reset test finds no unknown
-output (`reset_unknowns` 0). The divider also holds every ratio at ff devices, 125 C and 1.71 V
-(project row divider_hot_low), and each band keeps at least 2.7 % of tuning in hand when the part
-moves to the other temperature extreme (project row band_hold_drift). The two drift bandwidth rows
-fail because the ring's gain changes by 0.55 to 1.64 between -40 and 125 C, so no trim taken at one
-extreme holds the bandwidth inside 1.0 to 2.5 MHz at the other (doc/notes/model.rst). The jitter is
-also under the 10 ps stretch row. The loop figures come from the two runs that the specification
-allows (doc/notes/loop_bringup.rst), and power from a 0.10 us run of the whole IP on transistors at
-tt. The model's cold start at tt is in `doc/plots/lock_reset_tt.png`, the phase noise by source at ss
-in `doc/plots/phase_noise_ss.png` and the ring's tuning at tt in `doc/plots/tuning_tt.png`. The
-crossing corners are in doc/crossings.rst.
+The logic bench passes every check (`failures` 0, `listed_misses` 0), including rings held 0.1 to
+1.0 % fast and slow after lock and while locking, the lock time-out, a band override that tops out
+short of its target and a divider that stops on the fastest bands, and the gate-level reset test
+finds no unknown output (`reset_unknowns` 0). The divider also holds every ratio at ff devices,
+125 C and 1.71 V (project row divider_hot_low). The two drift bandwidth rows each fail at one
+corner, because each band's gain still changes by about 28 % between -40 and 125 C, so a trim
+taken at one extreme leaves the other just outside 1.0 to 2.5 MHz (doc/notes/drift.rst). The
+jitter is 0.36 ps over the 10 ps stretch row since the ring's supply mirror was widened
+(doc/notes/noise.rst). The loop figures come from the two runs that the specification allows
+(doc/notes/loop_bringup.rst), with the detector released just after a reference edge as the
+sequencer releases it, and power from a 0.10 us run of the whole IP on transistors at tt. The
+model's cold start at tt is in `doc/plots/lock_reset_tt.png`, the phase noise by source at ss in
+`doc/plots/phase_noise_ss.png`, the settling run at tt in `doc/plots/lock_tt.png` and the ring's
+tuning at tt in `doc/plots/tuning_tt.png`. The crossing corners are in doc/crossings.rst.
 
 ## Benches and their CPU time
 
 Each bench prints its own CPU time (`cpu_s`), and `make test` prints the sum over every bench run
 of each `signoff run`, faults included (`cpu_min total`). The figures below are CPU minutes from the
-same sign-off run, on an 8-core machine that ran eight simulations at a time.
+same sign-off run, on an 8-core machine that ran eight simulations at a time, against each bench's
+target.
 
-| bench | tt | ss | ff | mismatch samples at tt |
-|---|---|---|---|---|
-| `vco` | 2.8 | 2.6 | 3.0 |  |
-| `drift` | 1.8 | 1.2 | 3.1 |  |
-| `fbdiv` | 6.4 | 6.5 | 6.5 |  |
-| `phase` | 15.9 | 16.1 | 21.7 | 65.3 for 8 |
-| `model` | 7.6 | 6.7 | 5.5 |  |
-| `loop` | 16.2 | 9.8 | 12.5 |  |
-| `logic` | 1.7 |  |  |  |
-| `fbdiv` at ff, 125 C, 1.71 V | | | 6.7 | |
+| bench | tt | ss | ff | mismatch samples at tt | target a run |
+|---|---|---|---|---|---|
+| `phase` | 13.9 | 14.4 | 19.6 | 64.0 for 8 | 8, 4 a sample |
+| `loop` | 18.3 | 11.3 | 14.8 |  | 8, 12 at tt |
+| `model` | 7.5 | 6.9 | 6.0 |  | 6 |
+| `fbdiv` | 5.4 | 5.1 | 5.8 |  | 3 |
+| `fbdiv` at ff, 125 C, 1.71 V | | | 5.6 | | 3 |
+| `vco` | 2.3 | 1.9 | 2.3 |  | 2 |
+| `drift` | 1.8 | 1.4 | 2.4 |  | 2 |
+| `logic` | 1.1 |  |  |  | 2 |
 
-The whole run took 233.5 CPU minutes, of which the three faults took 13.6 (the logic bench once,
-the vco bench at every corner and the model bench at ss). That is over the 150 CPU minutes the run
-must fit; the run took 47 minutes on 8 cores. Half of it is the phase bench, whose time points cost
-16 to 21 ms each with about 80 of them a nanosecond at the 800 MHz clock's edges (development runs
-with `signoff sim` at tt, schematic, in doc/notes/interp.rst, CPU). The cuts of this release (a settled start of the phase bench's sweeps, a ten-cycle loop run
-that starts from the open run's state, a shorter power run, a model built as one unit, full ring
-tables only for the bands a figure uses, a divider bench whose step follows the ring's period) cut the time points
-or Newton iterations of the runs they touch by 2 to 29 % in the development runs before and after
-each cut (`signoff sim`, schematic, tables in doc/notes/interp.rst, model.rst and fbdiv.rst). The
-total of the sign-off run moved little, because the phase bench's ss and ff runs keep the long
-settling and its ff run also pays for the pilot run. This is on `signoff/pending` (cpu_budget).
+The whole run took 226.2 CPU minutes, of which the three faults took 14.4 (the logic bench once,
+the vco bench at every corner and the model bench at ss), against the 150 CPU minutes the run must
+fit. It took 46 minutes on 8 cores. Although the phase bench is listed first, its corner runs
+started after its eight mismatch samples, 17 minutes into the run, and its ff run was the last to
+end. Half of the total is the phase bench, whose cut belongs to the phase generator's next
+round. The loop, model, divider, vco and drift benches are also over their targets. The cuts of
+this release (shorter open, settling and ten-cycle runs in the loop bench, the temperature
+extremes' shorter ring tables in the model bench, the divider's ratio order, the ring benches'
+neighbour-based spans) removed 5 to 10 % of the time points of the runs they touch in development
+runs (`signoff sim`, schematic), and about as much was added by the new runs and devices (the loop
+bench's two gain runs, the sampler in pll_core, the off-plate holds in the ring). What is left in
+each bench is recorded in its note and on `signoff/pending` (cpu_budget).
 
 ## Building and testing
 
