@@ -36,8 +36,8 @@ through the OpenROAD flow yet, and the ring is not drawn yet.
 
 Every figure below comes from `signoff run signoff/clockgen.toml` (the run that `make test` does),
 made on 2026-12-21 by `.ci/run` on a clean clone of this repository at commit ee14dfb, with an
-empty HOME. Only the README, the pending list, the noise note and its plot were edited after that
-run. The source column says whether a figure comes from the schematics (junction areas and
+empty HOME. Only the README, the pending list, the noise note, its plot and one sentence of the
+datasheet were edited after that run. The source column says whether a figure comes from the schematics (junction areas and
 estimated wire loads) or from the real-number model, whose blocks were measured on those schematics
 at the same corner. Nothing is drawn yet, so no figure is from an extracted layout. Rows that are
 not met stand on `signoff/pending` with their reason, and the rows of the OpenROAD flow (setup,
