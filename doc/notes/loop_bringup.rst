@@ -60,13 +60,13 @@ clear at once, and the loop carries on from lock. The model's step mode now hold
 lines the reference up with fb, step included, and releases it the measured delay after a
 reference edge. Its first error is taken at that edge, as in the settling run.
 
-The model's detector in this tree waits for a fresh edge after the release, so in the first cycle it
-sets dn on fb and holds it for 18 ns until the next reference edge. Its step response then slips a
-cycle, and ``model_error_pct`` reads 526, 607 and 519 % at tt, ss and ff. A scratch copy of the
-model whose detector sets a flop at the release when its input is still high (not committed) gives
-2.8, 5.1 and 4.3 % on the same transistor runs, against 5.5 and 6.9 % at tt and ss for the former
-bench, which released the detector before the first edge. The committed model must get that
-behaviour before ``model_match`` can be judged.
+The model's former detector waited for a fresh edge after the release, so in the first cycle it
+set dn on fb and held it for 18 ns until the next reference edge. Its step response then slipped a
+cycle, and ``model_match`` read 526, 607 and 519 % at tt, ss and ff. The detector now keeps an edge
+seen during the hold as the cell does (``doc/notes/pfd_cp.rst``), and the sign-off run of 2026-12-21
+(``make test`` on a clean clone at ee14dfb, schematic) gives ``model_error_pct`` of 2.1, 4.4 and
+3.9 %, against 5.5 and 6.9 % at tt and ss for the former bench, which released the detector before
+the first edge.
 
 Ring against the model's table
 ------------------------------
@@ -85,25 +85,28 @@ against the table as the model reads it (straight between measured points).
 
 The gain runs start from their own operating point without a kick, as the open run does. In a
 scratch run at tt a kick of two ring nodes left the band bank's off plates swinging between 0 and
-1.17 V instead of -0.52 and 0.75 V, and the ring ran 2.4 % faster at the same vctrl. These plates
-have no DC path, so their charge depends on how the run started. The bench also prints where the
+1.17 V instead of -0.52 and 0.75 V, and the ring ran 2.4 % faster at the same vctrl. That run
+was on the ring before its off-plate holds, whose plates had no DC path, so their charge depended
+on how the run started. The bench also prints where the
 loop's own ring sits against the line through the two gain runs (``ring_gain_line_offset_pct``),
 which shows such a jump.
 
-Figures of runs ``signoff sim signoff/clockgen.toml loop --corner C`` (schematic, 2026-12-21):
+Figures of the sign-off run of 2026-12-21 (``make test`` on a clean clone at ee14dfb, schematic,
+the ring with its off-plate holds and 400/1 supply mirror):
 
 ======  ====  ===========  ==========  ==========  ======  ==========  ==========  ======  ======
 corner  band  locked (V)   fb x N      table       error   gain runs   table       error   line
                            (MHz)       (MHz)       (%)     (MHz/V)     (MHz/V)     (%)     (%)
 ======  ====  ===========  ==========  ==========  ======  ==========  ==========  ======  ======
-tt      4     0.7844       797.94      799.54      -0.20   589.8       594.9       -0.86   0.09
-ss      2     0.7094       795.45      799.98      -0.57   577.7       575.2       0.45    0.13
-ff      8     0.9483       799.68      799.31      0.05    510.2       507.9       0.46    0.06
+tt      4     0.7775       797.22      799.88      -0.33   651.2       652.8       -0.25   0.09
+ss      3     0.9300       796.58      799.40      -0.35   518.8       523.9       -0.98   0.24
+ff      8     0.9371       798.73      799.70      -0.12   569.3       566.3       0.53    0.04
 ======  ====  ===========  ==========  ==========  ======  ==========  ==========  ======  ======
 
-The last column is ``ring_gain_line_offset_pct``. The ring in the loop runs 0.2 to 0.6 % under the
-table at tt and ss, which is also how far the ten-cycle run's ring misses 800 MHz at the preset
-vctrl (``cycles_locked_offset_pct``).
+The last column is ``ring_gain_line_offset_pct``. The ring in the loop runs 0.1 to 0.4 % under the
+table, which is also how far the ten-cycle run's ring misses 800 MHz at the preset vctrl
+(``cycles_locked_offset_pct``). Development runs on the ring before its holds gave -0.20, -0.57
+and 0.05 % and -0.86, 0.45 and 0.46 %.
 
 Bring-up
 --------
@@ -220,7 +223,8 @@ figure                        tt before  tt after   ss before  ss after   ff bef
 ============================  =========  =========  =========  =========  =========  =========
 
 ``static_phase_ps`` moved with the step's direction and the shorter settling run (above), and
-``model_error_pct`` with the release (Detector release). ``cycles_spur_dbc`` is 6 dB worse at tt and
+``model_error_pct`` with the release and the former model detector (Detector release; the sign-off
+run with the present detector gives 2.1, 4.4 and 3.9 %). ``cycles_spur_dbc`` is 6 dB worse at tt and
 ss because the reference now follows the open run's edges to 70 ns and then runs at 50 MHz one cycle
 earlier. The ring at the preset vctrl runs 0.25 % slow at tt, so the phase error in the ten-cycle run
 reaches 62 ps at its third edge instead of its fourth, inside the cycles that the spur is taken over.
