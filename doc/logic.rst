@@ -319,8 +319,10 @@ subcircuit yet, and the port table below has none of them. The model makes ``loa
 interpolator's output. The phase generator must give a clock a quarter period after the shifted
 clock's rising edge before the logic can be joined to the transistors. The model's phase samples
 come from a behavioural sampler (``model/phase_sampler.sv``) whose d is a model parameter
-(``model_params::sample_delay``, 1.0 ns unless a bench sets it, ``+sample_delay_ns`` for
-``model/run.sh``).
+(``model_params::sample_delay``). ``model/run.sh`` takes 0.57 ns unless ``+sample_delay_ns`` sets
+it, because the model's detector has no input delay and the ``pesample`` threshold plus the reset
+delay is 0.64, 0.67 and 0.57 ns at tt, ss and ff in the cell's design bench. The logic bench sets
+its own windows per case.
 
 Rules
 -----
