@@ -45,38 +45,16 @@ bandwidth and 55.7 degrees for 31 uA, 500 MHz/V, N = 16 and this filter,
 exactly as for the plan's loop. The trim's constant in ``rtl/trim_calc.sv``
 moves by the same factor (``doc/logic.rst``, Gain trim).
 
-.. list-table::
-   :header-rows: 1
-   :widths: 30 20 20 30
-
-   * - element
-     - first filter
-     - now
-     - drawn as
-   * - R
-     - 16 k
-     - 6.4 k
-     - res_high_po_0p35, L = 5.462 um
-   * - C1
-     - 33 pF
-     - 82.5 pF
-     - 45 x 30 x 30.2 um
-   * - C2
-     - 1.8 pF
-     - 4.5 pF
-     - 47.1 x 47.1 um
-   * - R3
-     - 10 k
-     - 4 k
-     - res_high_po_0p35, L = 3.05 um
-   * - C3 with the ring's input
-     - 0.5 pF (measured 0.66)
-     - 1.25 pF (measured 1.26)
-     - 22.6 x 22.6 um
-   * - trim constant
-     - 3764
-     - 9410
-     - ``rtl/trim_calc.sv``
+=========================  ==================  ==========  ====================================
+element                    first filter        now         drawn as
+=========================  ==================  ==========  ====================================
+R                          16 k                6.4 k       res_high_po_0p35, L = 5.462 um
+C1                         33 pF               82.5 pF     45 x 30 x 30.2 um
+C2                         1.8 pF              4.5 pF      47.1 x 47.1 um
+R3                         10 k                4 k         res_high_po_0p35, L = 3.05 um
+C3 with the ring's input   0.5 pF (0.66 meas)  1.25 pF     22.6 x 22.6 um (1.26 measured)
+trim constant              3764                9410        ``rtl/trim_calc.sv``
+=========================  ==================  ==========  ====================================
 
 The resistor lengths follow the kit's 965 + 995 L ohm for this width (see
 Design failures below), and the model bench fits R = 6.398 k, C1 = 82.49 pF
@@ -113,38 +91,13 @@ by about a quarter of a count at the ring's largest Kvco. The plate and
 ``vctrl`` switches are a small part of the time constant, so wider switches
 do not help, while a lower-impedance ladder in the bias block would.
 
-Note that the model bench holds each force level for 400 ns. At ss its
-settling fit finds fewer than three time constants in that window and stops,
-so the ss figures in ``model.rst`` come from a scratch copy of the bench with
-800 ns levels.
+The model bench holds each force level for 800 ns, so its settling fit sees more than three time
+constants at every corner.
 
-Transistor loop with the 6.4 k filter
--------------------------------------
+Transistor loop
+---------------
 
-``signoff sim signoff/clockgen.toml loop --corner tt --out /tmp/gain/loop_tt``
-ran once at tt, on the schematic, at the reset code and N = 16 (band 4, Kvco
-591 MHz/V at the preset vctrl of 0.778 V). Its two runs are the settling run
-(detector, pump, filter and bias on transistors, ring and divider
-behavioural) and ten cycles of pll_core on transistors.
-
-====================  ========  =======
-figure                value     limit
-====================  ========  =======
-locked                1         1
-static_phase_ps       9.2       100
-spur_dbc              -69.9     -35
-settle_time_us        1.30
-power_mw              8.70      16
-model_error_pct       60.7      20
-cpu_s                 1975
-====================  ========  =======
-
-The loop settles from the 2 ns step with 472 ps of overshoot at cycle 22,
-and the spur is 6 dB lower than with the first filter (-63.7 dBc in the
-sign-off run), because C2 is 2.5 times larger. model_error_pct is missed for
-a reason outside the filter (``model.rst``, Model step started before its own
-loop had settled). With the model's residual taken off, the same runs agree
-within 5.9 % of the step. The loop bench was not run at ss or ff.
+The loop bench's runs with this filter, at tt, ss and ff, are in ``loop_bringup.rst``.
 
 Fault on the zero resistor
 --------------------------
@@ -179,16 +132,12 @@ the outputs. Every branch is set by a resistor and there is no self-biased
 loop, so no start-up device is needed. A 3.6 pF MIM from the gate to vdd sets
 the dominant pole.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 30 70
-
-   * - output
-     - what it tracks
-   * - icp
-     - Icp x R = vdd / 2 x R / R_set, so it tracks the filter R
-   * - ivco, itail, iedge
-     - plain 10 uA copies of the same current
+==================  ==================================================
+output              what it tracks
+==================  ==================================================
+icp                 Icp x R = vdd / 2 x R / R_set, so it tracks the filter R
+ivco, itail, iedge  plain 10 uA copies of the same current
+==================  ==================================================
 
 Note that Icp x R moves with vdd on purpose. The force span vhi - vlo moves
 the same way, so the trim's Kvco estimate cancels it. Of the 5 % spread of
@@ -203,24 +152,13 @@ vhi from 0 V, vlo, vhi and vmid for 1.2 us each, and returns to lock at
 5.8 us. Each current output ends in a diode-connected NMOS (2/1). The pump
 node carries two off pump devices, and ``vtune`` the gate of an NMOS 4/0.5.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 30 70
-
-   * - figure
-     - how it is measured
-   * - icp_ua, ivco_ua, itail_ua, iedge_ua
-     - mean from 6.3 to 6.8 us, in lock after a calibration
-   * - vlo_v, vmid_v, vhi_v
-     - tap voltage at the end of its force
-   * - icp_r_ratio
-     - icp times a 16 k ``res_high_po_0p35`` of the filter's width (the first filter's R), over the tt value typed into the deck (icp_r_v, 0.160318 V)
-   * - force_settle_ns
-     - last time the worst of ``vctrl``, the C1 plate and ``vtune`` is more than 1 mV from the tap, from the control edge, worst of the four forces
-   * - force_leak_na
-     - current into two idle filters whose pump node is held at 0.45 V and at 1.25 V, worst of the two
-   * - bias_power_lock_mw, bias_power_cal_mw
-     - bias supply, including the four 10 uA outputs
+The deck prints the currents (``icp_ua`` and the others) as their mean from 6.3 to 6.8 us, in
+lock after a calibration, and each tap voltage at the end of its force. ``icp_r_ratio`` is icp times
+a 16 k ``res_high_po_0p35`` of the filter's width (the first filter's R), over the tt value typed
+into the deck (icp_r_v, 0.160318 V). ``force_settle_ns`` is the last time the worst of ``vctrl``,
+the C1 plate and ``vtune`` is more than 1 mV from the tap, from the control edge, worst of the four
+forces. ``force_leak_na`` is the current into two idle filters whose pump node is held at 0.45 V
+and at 1.25 V, worst of the two, and the two power figures hold the four 10 uA outputs.
 
 Any failed measure or a transient that stops early makes the deck exit with
 code 1, so no figure is printed.
