@@ -7,13 +7,18 @@ drift bench: does a band picked at one temperature extreme still lock at the oth
 
 .include vco_slice.spice
 
+* Time as a node voltage for the stop conditions below. A stop on time itself, set while
+* a run is paused, makes ngspice place a breakpoint there, which changes the time steps.
+Vclock tclock 0 pwl(0 0 1 1)
+
 * The direct Newton attempt fails at every operating point of this ring, so noopiter goes
-* straight to gmin stepping, which gives the same frequencies in less time.
-.option method=trap klu noopiter
+* straight to gmin stepping, which gives the same frequencies in less time. Steps of 3
+* instead of 10 in gmin take about a quarter fewer iterations to the same operating point.
+.option method=trap klu noopiter gminfactor=3
 
 .control
 set num_threads=1
-save v(vdd) v(o)
+save v(vdd) v(o) v(tclock)
 
 * tables indexed by temperature * 16 + band; range points 0.45, 0.50, 1.20, 1.25 V
 let fmid = vector(32)*0
@@ -56,10 +61,14 @@ let hi = -1
 let lo = 99
 let lower = 0
 let upper = 0
-op
-let vddv = v(vdd)
+let pstop = 0
+let tnow = 0
+let tgate = 0
+let nt = 0
+let rises = 0
+let rows = 0
+let vddv = @v1[dc]
 let vh = vddv/2
-destroy
 
 * pass 1: every band at 0.85 V; pass 2: the range of each selectable band
 foreach pass 1 2
@@ -90,7 +99,17 @@ foreach pass 1 2
       alter vt2 dc = $&bit2*$&vddv
       alter vt3 dc = $&bit3*$&vddv
       let p = 0
-      while p < np
+      let pstop = np
+
+      * A band's 0.45 and 1.25 V points are read only by the margin from the other
+      * temperature, so they are left out where the band is not selectable there.
+      if np = 4
+        if (ti = 0 and sel[bi] = 1) or (ti = 1 and sel[bi] = 2)
+          let p = 1
+          let pstop = 3
+        end
+      end
+      while p < pstop
         let vn = 0.85
         if $pass = 2
           let vn = vpts[p]
@@ -121,7 +140,41 @@ foreach pass 1 2
         end
         let tries = 0
         while tries < 3
+
+          * Nothing after t3 is simulated. The run pauses at the first low point after 2.5 ns,
+          * then at the first rise two periods of the span's frequency floor later, which is the
+          * third rise when the floor holds, and otherwise at every crossing until it is. The
+          * count of rises comes from a mean, so it is compared with 2.5. delete all also drops
+          * the saves, so they are set again before each run.
+          delete all
+          save v(vdd) v(o) v(tclock)
+          stop when v(tclock) gt 2.5n when v(o) lt $&vh
           tran $&tstep $&span
+          let tnow = vecmax(time)
+          if tnow < 0.9999*span
+            let tgate = tnow + 2*(span - 2.5n)/3
+            delete all
+            stop when v(tclock) gt $&tgate when v(o) gt $&vh
+            resume
+            let tnow = vecmax(time)
+          end
+          let nt = length(time)
+          let rises = mean(((v(o)[1,nt-1] gt vh) - (v(o)[0,nt-2] gt vh) gt 0.5)*(time[0,nt-2] ge 2.5n))*(nt-1)
+          while rises < 2.5 and tnow < 0.9999*span
+            delete all
+            stop when v(o) lt $&vh
+            resume
+            let tnow = vecmax(time)
+            if tnow < 0.9999*span
+              delete all
+              stop when v(o) gt $&vh
+              resume
+              let tnow = vecmax(time)
+            end
+            let nt = length(time)
+            let rises = mean(((v(o)[1,nt-1] gt vh) - (v(o)[0,nt-2] gt vh) gt 0.5)*(time[0,nt-2] ge 2.5n))*(nt-1)
+          end
+          let rows = rows + length(time)
           let t1 = -1
           let t3 = -1
           meas tran t1 when v(o)=$&vh rise=1 td=2.5n
@@ -263,6 +316,7 @@ else
     echo "gain_drift_pct = $&gworst"
   end
 end
+echo "transient time points: $&rows"
 shell python3 $ROOT/benches/cpu_time.py
 .endc
 

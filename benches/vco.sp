@@ -4,13 +4,18 @@ vco bench: 16 bands of vco + vcobuf over vctrl 0.45 to 1.25 V
 
 .include vco_slice.spice
 
+* Time as a node voltage for the stop conditions below. A stop on time itself, set while
+* a run is paused, makes ngspice place a breakpoint there, which changes the time steps.
+Vclock tclock 0 pwl(0 0 1 1)
+
 * The direct Newton attempt fails at every operating point of this ring, so noopiter goes
-* straight to gmin stepping, which gives the same frequencies in less time.
-.option method=trap klu noopiter
+* straight to gmin stepping, which gives the same frequencies in less time. Steps of 3
+* instead of 10 in gmin take about a quarter fewer iterations to the same operating point.
+.option method=trap klu noopiter gminfactor=3
 
 .control
 set num_threads=1
-save v(vdd) v(o) v(ob) i(vr) i(vb) v(xs.xvco.vring) v(xs.xvco.sck3)
+save v(vdd) v(o) v(ob) i(vr) i(vb) v(xs.xvco.vring) v(xs.xvco.sck3) v(tclock)
 let nv = 7
 let ftab = vector(112)*0
 let ptab = vector(112)*0
@@ -35,10 +40,13 @@ let t1 = -1
 let t3 = -1
 let plate = 9
 let vrmax = 0
-op
-let vddv = v(vdd)
+let tnow = 0
+let tgate = 0
+let np = 0
+let rises = 0
+let rows = 0
+let vddv = @v1[dc]
 let vh = vddv/2
-destroy
 
 foreach b 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
   let bi = $b
@@ -82,7 +90,41 @@ foreach b 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
     let t1 = -1
     let t3 = -1
     while tries < 3
+
+      * Nothing after t3 is simulated. The run pauses at the first low point after 2.5 ns,
+      * then at the first rise two periods of the span's frequency floor later, which is the
+      * third rise when the floor holds, and otherwise at every crossing until it is. The
+      * count of rises comes from a mean, so it is compared with 2.5. delete all also drops
+      * the saves, so they are set again before each run.
+      delete all
+      save v(vdd) v(o) v(ob) i(vr) i(vb) v(xs.xvco.vring) v(xs.xvco.sck3) v(tclock)
+      stop when v(tclock) gt 2.5n when v(o) lt $&vh
       tran $&tstep $&span
+      let tnow = vecmax(time)
+      if tnow < 0.9999*span
+        let tgate = tnow + 2*(span - 2.5n)/3
+        delete all
+        stop when v(tclock) gt $&tgate when v(o) gt $&vh
+        resume
+        let tnow = vecmax(time)
+      end
+      let np = length(time)
+      let rises = mean(((v(o)[1,np-1] gt vh) - (v(o)[0,np-2] gt vh) gt 0.5)*(time[0,np-2] ge 2.5n))*(np-1)
+      while rises < 2.5 and tnow < 0.9999*span
+        delete all
+        stop when v(o) lt $&vh
+        resume
+        let tnow = vecmax(time)
+        if tnow < 0.9999*span
+          delete all
+          stop when v(o) gt $&vh
+          resume
+          let tnow = vecmax(time)
+        end
+        let np = length(time)
+        let rises = mean(((v(o)[1,np-1] gt vh) - (v(o)[0,np-2] gt vh) gt 0.5)*(time[0,np-2] ge 2.5n))*(np-1)
+      end
+      let rows = rows + length(time)
       let t1 = -1
       let t3 = -1
       meas tran t1 when v(o)=$&vh rise=1 td=2.5n
@@ -263,6 +305,7 @@ else
   echo "vcobuf_power_mw = $&pbuf"
   echo "ring_power_vmid_mw = $&pmid"
 end
+echo "transient time points: $&rows"
 shell python3 $ROOT/benches/cpu_time.py
 .endc
 
