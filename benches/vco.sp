@@ -127,8 +127,12 @@ foreach b 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
       let rows = rows + length(time)
       let t1 = -1
       let t3 = -1
-      meas tran t1 when v(o)=$&vh rise=1 td=2.5n
-      meas tran t3 when v(o)=$&vh rise=3 td=2.5n
+
+      * A run that ended short of the third rise goes to the retry without a failed measure.
+      if rises > 2.5
+        meas tran t1 when v(o)=$&vh rise=1 td=2.5n
+        meas tran t3 when v(o)=$&vh rise=3 td=2.5n
+      end
       if t1 > 0 and t3 > t1
         let tries = 9
       else
