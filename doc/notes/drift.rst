@@ -59,32 +59,42 @@ and -13.6 % on the older form of this bench, which judged a fixed set of bands
 Bench time
 ~~~~~~~~~~
 
-Each point runs 2.5 ns of start-up and then the three periods that hold its two
-measured rising edges, and the bench skips the direct Newton attempt at each
-operating point (``noopiter``), which fails there every time. Band 0 at 125 C
-starts from 0.85 of its own cold frequency rather than from band 15 at -40 C,
-which gave it a span of 20 to 26 periods. The range points of the second pass
-now take their span from a floor on their own frequency, with the step as
-before: 0.65 of the band's 0.85 V frequency at 0.45 V (0.67 to 0.75 in the runs
-below), 1.15 of it at 1.20 V (1.19 to 1.31), and the point just measured at 0.50
-and 1.25 V, each with 3 % for the slower first edges. A floor set too high costs
-a retry and no figure, and none of the runs below needed one. Every printed
-figure and all frequencies came out the same to the last digit at tt and ff.
+Each point runs 2.5 ns of start-up from its own operating point and is read
+from the first to the third rising edge after that. As in bench ``vco``
+(``vco.rst``, Bench time), the run pauses at the first low point after 2.5 ns
+and stops at the third rise, so the span only limits a run, and the operating
+point takes gmin steps of 3 instead of 10. Band 0 at 125 C starts from 0.85 of
+its own cold frequency, and a range point takes its span from a floor on its
+own frequency: 0.65 of the band's 0.85 V frequency at 0.45 V (0.67 to 0.75
+seen), 1.15 of it at 1.20 V (1.19 to 1.31 seen) and the point just measured at
+0.50 and 1.25 V, each with 3 % for the slower first edges. A floor set too high costs a retry, which now ends without
+a failed measure. A band's 0.45 and 1.25 V points are read only by the margin
+from the other temperature, so they are left out where the band is not
+selectable there (band 2 at 125 C at tt). At tt every printed figure is
+unchanged to the last digit. At ss and ff a few moved in their fifth or sixth
+digit (gain_drift_b7_pct at ff from -27.9156 to -27.9168 %, one frequency by
+1 kHz), and drift_margin_pct did not move.
 
-===========================  =======  =======  =======
-drift bench, schematic       tt       ss       ff
-===========================  =======  =======  =======
-time points before           40954             53366
-time points after            38193    30409    49369
-CPU seconds before           136               168
-CPU seconds after            128      96       162
-===========================  =======  =======  =======
+=============================  =======  =======  =======
+drift bench, schematic         tt       ss       ff
+=============================  =======  =======  =======
+time points, sign-off run      38193    30409    49369
+time points now                31443    24890    40406
+CPU s, sign-off run            111      82       147
+CPU s now                      108      78       149
+=============================  =======  =======  =======
 
-These are ``signoff sim signoff/clockgen.toml drift --corner C`` runs of
-2026-12-21 on a loaded machine (the ss run only after the change), and the time
-points are the summed transient rows, which the load does not move. The bench
-is within 120 s at ss only. As in bench ``vco`` (``vco.rst``, Bench time), what
-is left is each point's 2.5 ns start-up and operating point.
+The rows marked now come from ``signoff sim signoff/clockgen.toml drift --corner
+C`` runs of 2026-12-21 on a loaded machine, and the two ff decks run side by
+side by hand took 163 and 139 s. The bench is over 120 s at ff. The attempts of
+bench ``vco`` apply here too, and one more was left out.
+
+==================================  ===============================================
+attempt, not kept                   result
+==================================  ===============================================
+no pass 1 points past the last      saves the slowest points, but rests on the band
+band a target can pick              order, which only the measurement shows
+==================================  ===============================================
 
 How the ring was changed
 ------------------------

@@ -71,10 +71,9 @@ have the least width, one per plate, because each adds capacitance to its
 plate: one per unit of capacitance (90 in all) slowed band 0 by 2.9 %, one per
 plate by 0.6 %. An on switch sinks 26 to 62 nA from its hold at ss.
 
-Scratch transients of the bench's slice at ss (125 C, 1.71 V), band 0 (every
-plate off), vctrl 1.25 V, 200 ns from the bench's start, give the plates' lowest
-voltage over the last periods. The plate on ck starts where the operating
-point puts it, and the MSB plate on b1 starts 0.7 V below vss, as after a band
+Scratch transients of the bench's slice at ss (125 C, 1.71 V), band 0, vctrl
+1.25 V, 200 ns long, give the plates' lowest voltage. The plate on ck starts at
+the operating point, and the MSB plate on b1 0.7 V below vss, as after a band
 change:
 
 =======================================  ==========  ==========
@@ -87,12 +86,12 @@ b1, MSB, lowest after 190 ns             -0.33       -0.19
 =======================================  ==========  ==========
 
 The vco bench prints the first row as off_plate_min_v (the MSB plate on ck
-over bands 0 to 7), 0.21 to 0.29 V in the table above and -0.002 V on the ring
-before the hold. One 0.42/1 hold brings an MSB plate back slowly after a band
-change, so its junction conducts a little for a few hundred nanoseconds. Plates
-in that state held band 0 0.25 % slow in the ring before the hold, far under a
-count of the band search. Note that a settled plate tops out at 1.73 V at a
-1.71 V supply, across the off switch's gate and drain only.
+over bands 0 to 7), 0.21 to 0.29 V above and -0.002 V before the hold. One
+0.42/1 hold brings an MSB plate back slowly after a band change, so its
+junction conducts a little for a few hundred nanoseconds, which held band 0
+0.25 % slow before the hold, far under a count of the band search. A settled
+plate tops out at 1.73 V at a 1.71 V supply, across the off switch's gate and
+drain only.
 
 Supply mirror
 -------------
@@ -207,34 +206,38 @@ Failures and their fixes
 Bench time
 ----------
 
-Each point runs 2.5 ns of start-up, then three periods of the point below plus
-3 % for the slower first edges (3.45 before), as within a band the frequency
-only rises with vctrl. The step is unchanged, so every printed figure and f_b
-value stays the same to the last digit. Time follows simulated periods, not
-the step: band 7 at 0.85 V at tt took 480, 479, 493 and 478 time points at 45,
-50, 57.5 and 66 steps a cycle, set by the truncation error on the buffer's
-edges. Of its 1.2 s the operating point (``noopiter``, then about 300 gmin
-iterations, as direct Newton fails even with 400) took a seventh and the
-start-up a quarter.
+Each point runs 2.5 ns of start-up and is read from the first to the third
+rising edge of out after it, with the step as before. The run pauses (``stop
+when``, then ``resume``) at the first low point after 2.5 ns and at the first
+rise two periods of the span's frequency floor later, the third rise whenever
+the floor holds, and otherwise at every crossing until three rises are counted.
+The conditions test ``tclock``, a node ramped at 1 V/s, as a ``stop when time``
+set in a pause puts a breakpoint there. A pause nudges the integrator, which
+moved four printed figures by at most 6e-6 (band 4 at 1.05 V at tt, 961.103 to
+961.108 MHz). Gmin steps of 3 instead of 10 took 32 operating points at tt from
+9603 to 7403 iterations, every node within 50 nV.
 
-===========================  =======  =======  =======
-vco bench, schematic         tt       ss       ff
-===========================  =======  =======  =======
-time points before           48013             53091
-time points after            45110    41432    50158
-CPU seconds before           167               181
-CPU seconds after            143      141      173
-===========================  =======  =======  =======
+=================================  ============  ============  ============
+vco bench, schematic               tt            ss            ff
+=================================  ============  ============  ============
+time points, sign-off run and now  45110, 37307  41432, 34179  50158, 42529
+CPU s, sign-off run and now        140, 126      111, 113      136, 151
+=================================  ============  ============  ============
 
-These are ``signoff sim signoff/clockgen.toml vco --corner C`` runs of
-2026-12-21 on a loaded machine. CPU moves with the load (side by side at ff the
-two decks took 160 and 149 s), so the summed transient rows are the fairer
-measure. The bench stays over 120 s a corner, and the start-up is what is left.
-Band 7 at tt reads 609.3 MHz from 2.5 ns, 604.5 from 1.5 ns and 613.0 settled.
-The buffer's coupling bias starts 0.6 V off, and the ring starts fast (634 MHz)
-while vring falls from 1.40 V at the operating point to 1.23 V. A scratch
-``.ic`` on the buffer's inputs removed the first part, but the ring then read
-0.2 % high at 2.5 ns, so a shorter start-up moves every figure.
+The second figures come from ``signoff sim signoff/clockgen.toml vco --corner
+C`` runs of 2026-12-21 on a loaded machine. The old and new decks run side by
+side by hand took 98 and 82 s at tt and 170 and 147 s at ff.
+
+=================================  ==================================================
+attempt, not kept                  result
+=================================  ==================================================
+pause at every crossing            CPU 146 s at tt, f_b moved by up to 8.5e-5
+``autostop`` on a ``.meas``        checks every time point, 1.48 s against 1.43 s
+span from extrapolated frequency   misses of up to 7.7 % at ff cut points short
+gminfactor 4, 6 and 8              7152, 13641 and 9779 iterations (4 not benched)
+fixed gmin steps, source stepping  1.7 times the time, off plate moved by 6 mV
+shorter start-up                   band 7 at tt 609.3 MHz at 2.5 ns, 604.5 at 1.5 ns
+=================================  ==================================================
 
 Open points
 -----------
