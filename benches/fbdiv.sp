@@ -61,6 +61,11 @@ cfb fb 0 20f
 * kick the ring into its differential mode
 .ic v(xvco.a1)=0 v(xvco.b1)={vdd}
 
+* The operating point leaves the last cell's m flop low, so the chain misses its first end of
+* cycle and gives no fb edge for 32 input cycles. Holding that flop high through the operating
+* point starts the chain one end of cycle later, and its first fb edge comes after 15 or 16.
+.ic v(xdut.x3.xm)=0 v(xdut.x3.ym)={vdd} v(xdut.x3.mb)=0
+
 .control
 set num_threads=1
 save v(vdd) v(clk) v(fb) i(vdiv)
@@ -150,12 +155,12 @@ foreach band 0 15
     let tstop = 2u
     let twait = 600n
     let tprobe = 40n
-    let steps = 56
+    let steps = 40
   end
 
   * step limit from the ring period
-  * A fortieth of the period on band 0 and a 56th on band 15 is 10 and 50 ps at ff. The slower
-  * corners get the same steps a cycle, not more.
+  * A fortieth of the period is 10 ps on band 0 and 73 ps on band 15 at ff, and every corner gets
+  * the same steps a cycle. The probe itself runs at the band's ff step.
   reset
   let tring = 0
   delete all
