@@ -62,8 +62,8 @@ cfb fb 0 20f
 .ic v(xvco.a1)=0 v(xvco.b1)={vdd}
 
 * The operating point leaves the last cell's m flop low, so the chain misses its first end of
-* cycle and gives no fb edge for 32 input cycles. Holding that flop high through the operating
-* point starts the chain one end of cycle later, and its first fb edge comes after 15 or 16.
+* cycle and gives no fb edge for about 32 input cycles. Holding that flop high through the
+* operating point starts the chain just after that cell's end of cycle, 16 input cycles sooner.
 .ic v(xdut.x3.xm)=0 v(xdut.x3.ym)={vdd} v(xdut.x3.mb)=0
 
 .control
@@ -209,7 +209,7 @@ foreach band 0 15
   * ratio register, stepped at each rising fb edge
   * An fb edge within eight ring periods of power-up is the retime flop's own glitch from its DC
   * state at the first clock edge, not a chain cycle, and is skipped. The chain's first edge
-  * comes about 30 input cycles after power-up.
+  * comes 15 to 19 input cycles after power-up.
   * Each wait for an fb edge gives up after twait, longer than any fb period, so a divider
   * that stops ends its run early instead of running on to tstop.
   let tlimit = twait

@@ -63,9 +63,9 @@ filter's R3 and with ivco from the bias block. The buffer outputs also carry the
 generator's first divide-by-two, fb carries the detector and lock counter inputs, and the ratio
 bits come from DC sources through 2 k, as the register drives them.
 
-Each band starts with a short run up to the fourth rising clock edge. The shorter of the last two
-periods sets the step limit of the band's run, a 40th of the period on band 0 and a 56th on band
-15, so every corner gets the steps a cycle that ff had with 10 and 50 ps. Then one transient runs
+Each band starts with a short run up to the fourth rising clock edge, stepped at 10 ps on band 0
+and 50 ps on band 15. The shorter of the last two periods sets the step limit of the band's run, a
+40th of the period on both bands, so every corner gets the same steps a cycle. Then one transient runs
 every ratio for one fb period. The control section stops the run at each rising fb edge, writes
 the next ratio with ``alter`` and resumes, as the logic writes N in lock. The 4-cell ratios come
 first, because a falling n4 costs only the short period 5.
@@ -82,8 +82,12 @@ period   ratio                        note
 A counted period, from one recorded fb edge to the next, must hold exactly its ratio in rising clock
 edges, and a ratio whose period never came counts as an error. An fb edge within eight ring periods
 of power-up is the retime flop's own pulse from its DC state at the first clock edge (0.3 ns into
-the run at ff), so it is skipped. The chain's own first edge comes about 30 input cycles after
-power-up. Each wait for an fb edge gives up after 60 ns on band 0 and 600 ns on band 15, several
+the run at ff), so it is skipped. Left to itself, the operating point leaves every cell with a
+high and m low, and the chain then misses the last cell's first end of cycle, so its first fb edge
+comes 32 input cycles in. The deck holds the last cell's m flop high through the operating point
+(``.ic`` on its xm, ym and mb), which is the state the chain has just after that cell's end of
+cycle, and the first fb edge comes 15 to 19 input cycles in (16 at tt on band 0). Period 0 still
+runs from that edge to the next, so it is judged like the others. Each wait for an fb edge gives up after 60 ns on band 0 and 600 ns on band 15, several
 times the longest wait that can occur, so a divider that stops ends the run early with its missing
 ratios as errors. The ring frequency is taken from the clock edges after 5 ns. Power is the mean
 divider current over the N = 16 period of band 0, scaled to 800 MHz, since the divider's power is
@@ -93,55 +97,63 @@ each run is the pause's return code, not a failed time point.
 Results and CPU
 ---------------
 
-Every ratio divides at tt, ss, ff and ff, 125 C, 1.71 V (the project row divider_hot_low), and at
-tt, 125 C, 1.71 V, which ``signoff sim`` ran beside the tt run. Every ratio also divides at the four
-crossings (Crossing corners, section Ring and divider), with band 0 at 1635 to 2202 MHz and band 15
-at 166 to 325 MHz. Those runs took 308 to 451 s, the most at ff_high_rc, whose band 15 runs 929 ns.
+Every ratio divides at tt, ss and ff, at ff, 125 C, 1.71 V (the project row divider_hot_low), and
+at tt, 125 C, 1.71 V, which ``signoff sim`` runs beside the tt run. The table comes from ``signoff
+sim signoff/clockgen.toml fbdiv --corner tt`` (then ss and ff) on the schematics on 2026-12-21, on a
+machine that ran six to eight other simulations at once. The sign-off run of the same day, with the
+deck before the start-up and step changes, took 324, 309, 347 and 335 s at tt, ss, ff and ff,
+125 C, 1.71 V, and simulated 105.7 and 868.9 ns at tt.
+
+=====================  =======  =================  =======  =======  =================
+figure                 tt       tt, 125 C, 1.71 V  ss       ff       ff, 125 C, 1.71 V
+=====================  =======  =================  =======  =======  =================
+ratio_errors           0        0                  0        0        0
+fin_b00_mhz            2037.2   1739.1             1583.1   2544.7   1912.3
+fin_b15_mhz            243.22   240.53             186.45   329.83   311.52
+fbdiv_power_mw         0.4234   0.4005             0.3938   0.4601   0.4115
+sim_b00_ns             97.8     114.0              125.9    78.3     103.2
+sim_b15_ns             803.5    812.6              1048.3   592.5    627.4
+cpu_s                  337      321                341      427      372
+=====================  =======  =================  =======  =======  =================
+
 The power sits well under the 1.4 mW planned for the chain and retime together, because only the
 first cell and the retime flops run at the input rate.
 
-The bench's CPU goes with the clock cycles it runs through the transistor chain. The divider's 294
-transistors are three quarters of the deck, and they set both the time points and the cost of each.
-On band 0 the step limit sets nearly every point, and on band 15 the chain's internal edges need 35
-to 50 points after each clock edge, so at tt a clock cycle costs about 206 Newton iterations on band
-0 and 483 on band 15. The ring itself adds little. We ran 25 cycles of band 15 at tt, and the
-ring-fed deck took 11805 iterations while the same divider and buffer fed by a stand-in (a trapezoid
-with the ring's period, swing and slope through 1 k) took 12314.
+CPU moves with the machine's load (the present deck took 427 s at ff, where the former one took
+347 s in the sign-off run with 7 % more simulated time), so we compare decks by their Newton
+iterations. Scratch copies of the present and the former deck with ``rusage`` after each
+transient ran side by side at tt and gave these counts (former deck after the slash). They took
+353 and 383 s.
 
-At tt the schedule above runs 215 clock cycles on band 0 and 211 on band 15, where the former bench
-ran 239 and 235. The first period now counts, so the settling period of 8 is gone, and the n4 change
-costs one period of 8 cycles where the rising n4 cost two (24 and 16). The 4-cell power-up costs
-about 16 cycles more than the 3-cell one did. The table gives the former bench before the slash and
-the present one after it, both run with ``signoff sim signoff/clockgen.toml fbdiv`` on the
-schematics on 2026-12-21. The tt runs and the present bench's runs were made on a loaded machine
-(five to ten other simulations at once), and the other figures of the former bench are its own
-development runs. The iterations come from scratch copies of both benches with ``rusage`` added,
-which gave the same figures.
+==============  ===============  ===============  ===============
+run             accepted points  rejected points  iterations
+==============  ===============  ===============  ===============
+probe, band 0   289              8                1231
+band 0          8406 / 9078      1242 / 1348      41896 / 45214
+probe, band 15  326              39               1626 / 1625
+band 15         13914 / 17194    3790 / 3955      91131 / 103723
+total           22935 / 26887    5079 / 5350      135884 / 151793
+==============  ===============  ===============  ===============
 
-=====================  ===============  ================  ===============  =================
-figure                 tt               ss                ff               ff, 125 C, 1.71 V
-=====================  ===============  ================  ===============  =================
-ratio_errors           0 / 0            0 / 0             0 / 0            0 / 0
-fin_b00_mhz            1975.1 / 1975.0  1522.3 / 1522.1   2489.4 / 2489.2  1840.3 / 1840.2
-fin_b15_mhz            249.31 / 249.31  190.18 / 190.17   342.01 / 342.01  325.14 / 325.14
-fbdiv_power_mw         0.4227 / 0.4225  0.3947 / 0.3938   0.4606 / 0.4598  0.4118 / 0.4119
-sim_b00_ns             121.2 / 109.1    not run / 141.5   not run / 86.5   not run / 115.9
-sim_b15_ns             944.5 / 848.2    not run / 1112.0  not run / 618.3  not run / 650.5
-iterations, thousands  166.3 / 149.6    158.6 / not run   179.3 / not run  154.7 / not run
-cpu_s                  378 / 352, 343   372 / 312, 335    454 / 364        397 / 315
-=====================  ===============  ================  ===============  =================
+No time point failed to converge. In ngspice a Newton solve that fails within its ten iterations
+cuts the step by eight, and no step in 20 ns of band 0 and 60 ns of band 15 at tt was cut that way.
+Every rejected point was a truncation-error rejection (13 % of the attempts on band 0 and 21 % on
+band 15), and four in five of the short steps on band 15 fall where the clock has settled, so the
+chain's internal edges set them. An attempt takes 4.3 iterations on band 0 and 5.1 on band 15,
+where the simulator's least is two. ngspice gives no count by node, and we did not find
+which nodes take the extra corrections. The ratio inputs move only at the twelve writes, so the 2 k
+inputs are not behind the count.
 
-The present deck took 312 and 335 s at ss in two runs side by side (ss is already at 125 C and
-1.71 V, so ``signoff sim`` ran it twice), and 352 and 343 s in two tt runs, so CPU moves by about
-10 % with the load and the iterations are the better measure. The sign-off run of 2026-12-21 gave
-the former bench 6.4, 6.5, 6.5 and 6.7 CPU minutes.
-
-The bench does not meet the 3 CPU minutes a run that the architecture (section Verification) sets.
-Every ratio counted once on both bands is 173 clock cycles a band, which at the costs above is about
-122k iterations with the step probes, before any power-up. An iteration took 2.0 to 2.4 ms of CPU in
-the full runs on this machine under load, so that floor alone is 240 to 290 s. Below it a bench must
-count fewer ratios or bands, or loosen the tolerances or the step limit. In the attempts a looser
-step cost more iterations, and looser tolerances changed the counts or the ring or saved under 10 %.
+A clock cycle costs about 210 iterations on band 0 and 466 on band 15, and the ring itself adds
+little (see the stand-in in the attempts). Every ratio counted once on both bands is 173 clock
+cycles a band, which at these costs is 117k iterations. The present deck adds about 3k in the
+probes and about 16k in the start-up (15 or 16 cycles a band) and the period after the falling n4
+(8 cycles a band). An iteration took 2.0 to 2.6 ms of CPU in these runs, so the floor alone is 235
+to 305 s, against the 3 CPU minutes a run that the architecture (section Verification) sets.
+Reaching them takes about 80k iterations at 2.2 ms, which needs fewer ratios or bands or looser
+tolerances. In the attempts a looser step cost more iterations, and looser tolerances changed the
+counts or the ring or saved under 10 %. The probes are 2 % of the iterations, and we left them as
+they are.
 
 The shortened bench can still fail. We ran a copy of the deck with n0 held low through its 2 k
 (``rn0 0 n0 2k``) with ``signoff sim`` at tt on 2026-12-21, and it gave ratio_errors = 10. Every odd
@@ -218,4 +230,9 @@ ring stand-in on band 15                       tt, 100 ns, N = 16               
 the period after a rising n4 counted           tt, band 0                       that period read 24 for 16
 4-cell ratios first, first period skipped      tt, both bands                   158k iterations against 163k
 4-cell ratios first, first period counted      tt, both bands (kept)            147k iterations
+step limit of a 40th on band 15 (kept)         tt, 60 ns, N = 16                5.3 % fewer iterations than 56th
+step limit of a 28th on band 15                same                             0.8 % more iterations than 56th
+step limit of a 30th on band 0                 tt, 20 ns, N = 16                8.4 % more iterations than 40th
+last cell's m flop high at power-up (kept)     tt band 0, ff band 15            first fb edge after 16 and 15, not 32
+both in the whole bench (kept)                 tt, beside the former deck       135.9k iterations against 151.8k
 =============================================  ===============================  ========================================
