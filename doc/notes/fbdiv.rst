@@ -63,12 +63,12 @@ filter's R3 and with ivco from the bias block. The buffer outputs also carry the
 generator's first divide-by-two, fb carries the detector and lock counter inputs, and the ratio
 bits come from DC sources through 2 k, as the register drives them.
 
-Each band starts with a short run up to the fourth rising clock edge, stepped at 10 ps on band 0
-and 50 ps on band 15. The shorter of the last two periods sets the step limit of the band's run, a
-40th of the period on both bands, so every corner gets the same steps a cycle. Then one transient runs
-every ratio for one fb period. The control section stops the run at each rising fb edge, writes
-the next ratio with ``alter`` and resumes, as the logic writes N in lock. The 4-cell ratios come
-first, because a falling n4 costs only the short period 5.
+Each band starts with a short run up to the fourth rising clock edge, stepped at 10 ps on band 0 and
+50 ps on band 15. The shorter of the last two periods sets the step limit of the band's run, a 40th
+of the period on both bands, so every corner gets the same steps a cycle. Then one transient runs
+every ratio for one fb period. The control section stops the run at each rising fb edge, writes the
+next ratio with ``alter`` and resumes, as the logic writes N in lock. The 4-cell ratios come first,
+because a falling n4 costs only the short period 5.
 
 =======  ===========================  ======================================================
 period   ratio                        note
@@ -82,27 +82,26 @@ period   ratio                        note
 A counted period, from one recorded fb edge to the next, must hold exactly its ratio in rising clock
 edges, and a ratio whose period never came counts as an error. An fb edge within eight ring periods
 of power-up is the retime flop's own pulse from its DC state at the first clock edge (0.3 ns into
-the run at ff), so it is skipped. Left to itself, the operating point leaves every cell with a
-high and m low, and the chain then misses the last cell's first end of cycle, so its first fb edge
-comes 32 input cycles in. The deck holds the last cell's m flop high through the operating point
-(``.ic`` on its xm, ym and mb), which is the state the chain has just after that cell's end of
-cycle, and the first fb edge comes 15 to 19 input cycles in (16 at tt on band 0). Period 0 still
-runs from that edge to the next, so it is judged like the others. Each wait for an fb edge gives up after 60 ns on band 0 and 600 ns on band 15, several
-times the longest wait that can occur, so a divider that stops ends the run early with its missing
-ratios as errors. The ring frequency is taken from the clock edges after 5 ns. Power is the mean
-divider current over the N = 16 period of band 0, scaled to 800 MHz, since the divider's power is
-dynamic. The "Too many iterations without convergence" that ngspice prints at the first pause of
-each run is the pause's return code, not a failed time point.
+the run at ff), so it is skipped. The operating point leaves every cell with a high and m low, and
+the chain then misses the last cell's first end of cycle and gives its first fb edge 32 input cycles
+in. The deck holds the last cell's m flop high through the operating point (``.ic`` on its xm, ym
+and mb), the state just after that cell's end of cycle, so the first fb edge comes 15 to 19 input
+cycles in. Period 0 still runs from that edge to the next and is judged like the others. Each wait
+for an fb edge gives up after 60 ns on band 0 and 600 ns on band 15, several times the longest wait
+that can occur, so a divider that stops ends the run early with its missing ratios as errors. The
+ring frequency is taken from the clock edges after 5 ns. Power is the mean divider current over the
+N = 16 period of band 0, scaled to 800 MHz, since the divider's power is dynamic. The "Too many
+iterations without convergence" that ngspice prints at the first pause of each run is the pause's
+return code, not a failed time point.
 
 Results and CPU
 ---------------
 
-Every ratio divides at tt, ss and ff, at ff, 125 C, 1.71 V (the project row divider_hot_low), and
-at tt, 125 C, 1.71 V, which ``signoff sim`` runs beside the tt run. The table comes from ``signoff
-sim signoff/clockgen.toml fbdiv --corner tt`` (then ss and ff) on the schematics on 2026-12-21, on a
-machine that ran six to eight other simulations at once. The sign-off run of the same day, with the
-deck before the start-up and step changes, took 324, 309, 347 and 335 s at tt, ss, ff and ff,
-125 C, 1.71 V, and simulated 105.7 and 868.9 ns at tt.
+Every ratio divides at tt, ss and ff, at ff, 125 C, 1.71 V (the project row divider_hot_low) and at
+tt, 125 C, 1.71 V, which ``signoff sim`` runs beside tt. The table comes from ``signoff sim
+signoff/clockgen.toml fbdiv --corner tt`` (then ss and ff) on the schematics on 2026-12-21, with six
+to eight other simulations on the machine. In the sign-off run of the same day the deck before the
+start-up and step changes took 324, 309, 347 and 335 s, and simulated 105.7 and 868.9 ns at tt.
 
 =====================  =======  =================  =======  =======  =================
 figure                 tt       tt, 125 C, 1.71 V  ss       ff       ff, 125 C, 1.71 V
@@ -119,11 +118,19 @@ cpu_s                  337      321                341      427      372
 The power sits well under the 1.4 mW planned for the chain and retime together, because only the
 first cell and the retime flops run at the input rate.
 
-CPU moves with the machine's load (the present deck took 427 s at ff, where the former one took
-347 s in the sign-off run with 7 % more simulated time), so we compare decks by their Newton
-iterations. Scratch copies of the present and the former deck with ``rusage`` after each
-transient ran side by side at tt and gave these counts (former deck after the slash). They took
-353 and 383 s.
+We ran the present deck at three crossings (Crossing corners) on 2026-12-21 with ``signoff sim`` at
+the corners of ``benches/crossings.toml``, the bench alone without its rows (ff_hot_low is the
+corner of divider_hot_low). Every ratio divides at ss_low_rc (1716.6 and 278.98 MHz) and at
+ff_high_rc (2219.7 and 215.30 MHz). At ss_cold band 0 runs at 1936.6 MHz, 5 % above the 1836.9 MHz
+of the ring before its off-plate holds and wider supply mirror, and N = 15 reads 16 (ratio_errors =
+1) with both the present deck and the one before it. Every fb edge there comes 384 ps after a clock
+edge and 131 ps before the next, so the chain did run 16 input cycles with all three p bits high,
+while N = 11, 13 and 14 and every ratio on band 15 divide. The cell was not changed here.
+
+CPU moves with the load (427 s at ff, where the former deck took 347 s in the sign-off run with 7 %
+more simulated time), so we compare decks by their Newton iterations. Copies of both decks with
+``rusage`` after each transient ran side by side at tt, took 353 and 383 s and gave these counts
+(former deck after the slash).
 
 ==============  ===============  ===============  ===============
 run             accepted points  rejected points  iterations
@@ -135,30 +142,23 @@ band 15         13914 / 17194    3790 / 3955      91131 / 103723
 total           22935 / 26887    5079 / 5350      135884 / 151793
 ==============  ===============  ===============  ===============
 
-No time point failed to converge. In ngspice a Newton solve that fails within its ten iterations
-cuts the step by eight, and no step in 20 ns of band 0 and 60 ns of band 15 at tt was cut that way.
-Every rejected point was a truncation-error rejection (13 % of the attempts on band 0 and 21 % on
-band 15), and four in five of the short steps on band 15 fall where the clock has settled, so the
-chain's internal edges set them. An attempt takes 4.3 iterations on band 0 and 5.1 on band 15,
-where the simulator's least is two. ngspice gives no count by node, and we did not find
-which nodes take the extra corrections. The ratio inputs move only at the twelve writes, so the 2 k
-inputs are not behind the count.
+No time point failed to converge, since no step was cut by eight (ngspice's answer to a failed
+Newton solve) in 20 ns of band 0 and 60 ns of band 15 at tt. Every rejection is on truncation error
+(13 % of the attempts on band 0, 21 % on band 15), and four in five short steps on band 15 fall
+where the clock has settled, so the chain's internal edges set them. An attempt takes 4.3 iterations
+on band 0 and 5.1 on band 15, against the least of two. ngspice gives no count by node, and we did
+not find which nodes take the extra corrections.
 
-A clock cycle costs about 210 iterations on band 0 and 466 on band 15, and the ring itself adds
-little (see the stand-in in the attempts). Every ratio counted once on both bands is 173 clock
-cycles a band, which at these costs is 117k iterations. The present deck adds about 3k in the
-probes and about 16k in the start-up (15 or 16 cycles a band) and the period after the falling n4
-(8 cycles a band). An iteration took 2.0 to 2.6 ms of CPU in these runs, so the floor alone is 235
-to 305 s, against the 3 CPU minutes a run that the architecture (section Verification) sets.
-Reaching them takes about 80k iterations at 2.2 ms, which needs fewer ratios or bands or looser
-tolerances. In the attempts a looser step cost more iterations, and looser tolerances changed the
-counts or the ring or saved under 10 %. The probes are 2 % of the iterations, and we left them as
-they are.
+A clock cycle costs about 210 iterations on band 0 and 466 on band 15, so every ratio once on both
+bands (173 cycles a band) is 117k iterations. The probes add 3k, and the start-up (15 to 19 cycles)
+and the period after the falling n4 (8 cycles) about 16k. At 2.0 to 2.6 ms an iteration that floor
+is 235 to 305 s, and the 3 CPU minutes of the architecture (section Verification) would take about
+80k iterations, which only fewer ratios or bands or looser tolerances give. In the attempts a looser
+step cost more iterations, and looser tolerances changed the counts or the ring or saved under 10 %.
 
-The shortened bench can still fail. We ran a copy of the deck with n0 held low through its 2 k
-(``rn0 0 n0 2k``) with ``signoff sim`` at tt on 2026-12-21, and it gave ratio_errors = 10. Every odd
-ratio (11, 13, 15, 17 and 19) read N - 1 on both bands, and every even ratio read right, the first
-period (16) and the period after the falling n4 (8) included.
+The bench can still fail. A copy of the deck with n0 held low through its 2 k (``rn0 0 n0 2k``), run
+with ``signoff sim`` at tt on 2026-12-21, gave ratio_errors = 10. Every odd ratio read N - 1 on both
+bands, and every even ratio read right, 16 in period 0 and 8 after the falling n4 included.
 
 Failures and fixes
 ------------------
@@ -230,9 +230,8 @@ ring stand-in on band 15                       tt, 100 ns, N = 16               
 the period after a rising n4 counted           tt, band 0                       that period read 24 for 16
 4-cell ratios first, first period skipped      tt, both bands                   158k iterations against 163k
 4-cell ratios first, first period counted      tt, both bands (kept)            147k iterations
-step limit of a 40th on band 15 (kept)         tt, 60 ns, N = 16                5.3 % fewer iterations than 56th
-step limit of a 28th on band 15                same                             0.8 % more iterations than 56th
+band 15 step a 40th (kept) or a 28th           tt, 60 ns, N = 16                5.3 % fewer, 0.8 % more than 56th
 step limit of a 30th on band 0                 tt, 20 ns, N = 16                8.4 % more iterations than 40th
 last cell's m flop high at power-up (kept)     tt band 0, ff band 15            first fb edge after 16 and 15, not 32
-both in the whole bench (kept)                 tt, beside the former deck       135.9k iterations against 151.8k
+and the third cell's m flop high too           tt, band 0, 25 ns                an fb edge after 8, the next still at 16
 =============================================  ===============================  ========================================
