@@ -82,17 +82,17 @@ period   ratio                        note
 A counted period, from one recorded fb edge to the next, must hold exactly its ratio in rising clock
 edges, and a ratio whose period never came counts as an error. An fb edge within eight ring periods
 of power-up is the retime flop's own pulse from its DC state at the first clock edge (0.3 ns into
-the run at ff), so it is skipped. The operating point leaves every cell with a high and m low, and
-the chain then misses the last cell's first end of cycle and gives its first fb edge 32 input cycles
-in. The deck holds the last cell's m flop high through the operating point (``.ic`` on its xm, ym
-and mb), the state just after that cell's end of cycle, so the first fb edge comes 15 to 19 input
-cycles in. Period 0 still runs from that edge to the next and is judged like the others. Each wait
-for an fb edge gives up after 60 ns on band 0 and 600 ns on band 15, several times the longest wait
-that can occur, so a divider that stops ends the run early with its missing ratios as errors. The
-ring frequency is taken from the clock edges after 5 ns. Power is the mean divider current over the
-N = 16 period of band 0, scaled to 800 MHz, since the divider's power is dynamic. The "Too many
-iterations without convergence" that ngspice prints at the first pause of each run is the pause's
-return code, not a failed time point.
+the run at ff), so it is skipped. At tt on band 0 the operating point leaves every cell with a high
+and m low, and the chain then misses the last cell's first end of cycle and gives its first fb edge
+32 input cycles in. The deck holds the last cell's m flop high through the operating point (``.ic``
+on its xm, ym and mb), the state just after that cell's end of cycle, so the first fb edge comes 15
+to 19 input cycles in. Period 0 still runs from that edge to the next and is judged like the others.
+Each wait for an fb edge gives up after 60 ns on band 0 and 600 ns on band 15, several times the
+longest wait that can occur, so a divider that stops ends the run early with its missing ratios as
+errors. The ring frequency is taken from the clock edges after 5 ns. Power is the mean divider
+current over the N = 16 period of band 0, scaled to 800 MHz, since the divider's power is dynamic.
+The "Too many iterations without convergence" that ngspice prints at the first pause of each run is
+the pause's return code, not a failed time point.
 
 Results and CPU
 ---------------
