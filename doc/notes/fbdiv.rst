@@ -63,12 +63,12 @@ filter's R3 and with ivco from the bias block. The buffer outputs also carry the
 generator's first divide-by-two, fb carries the detector and lock counter inputs, and the ratio
 bits come from DC sources through 2 k, as the register drives them.
 
-Each band starts with a short run up to the fourth rising clock edge. The shorter of the last two
-periods sets the step limit of the band's run, a 40th of the period on band 0 and a 56th on band
-15, so every corner gets the steps a cycle that ff had with 10 and 50 ps. Then one transient runs
-every ratio for one fb period. The control section stops the run at each rising fb edge, writes
-the next ratio with ``alter`` and resumes, as the logic writes N in lock. The 4-cell ratios come
-first, because a falling n4 costs only the short period 5.
+Each band starts with a short run up to the fourth rising clock edge, stepped at 10 ps on band 0 and
+50 ps on band 15. The shorter of the last two periods sets the step limit of the band's run, a 40th
+of the period on both bands, so every corner gets the same steps a cycle. Then one transient runs
+every ratio for one fb period. The control section stops the run at each rising fb edge, writes the
+next ratio with ``alter`` and resumes, as the logic writes N in lock. The 4-cell ratios come first,
+because a falling n4 costs only the short period 5.
 
 =======  ===========================  ======================================================
 period   ratio                        note
@@ -82,71 +82,83 @@ period   ratio                        note
 A counted period, from one recorded fb edge to the next, must hold exactly its ratio in rising clock
 edges, and a ratio whose period never came counts as an error. An fb edge within eight ring periods
 of power-up is the retime flop's own pulse from its DC state at the first clock edge (0.3 ns into
-the run at ff), so it is skipped. The chain's own first edge comes about 30 input cycles after
-power-up. Each wait for an fb edge gives up after 60 ns on band 0 and 600 ns on band 15, several
-times the longest wait that can occur, so a divider that stops ends the run early with its missing
-ratios as errors. The ring frequency is taken from the clock edges after 5 ns. Power is the mean
-divider current over the N = 16 period of band 0, scaled to 800 MHz, since the divider's power is
-dynamic. The "Too many iterations without convergence" that ngspice prints at the first pause of
-each run is the pause's return code, not a failed time point.
+the run at ff), so it is skipped. At tt on band 0 the operating point leaves every cell with a high
+and m low, and the chain then misses the last cell's first end of cycle and gives its first fb edge
+32 input cycles in. The deck holds the last cell's m flop high through the operating point (``.ic``
+on its xm, ym and mb), the state just after that cell's end of cycle, so the first fb edge comes 15
+to 19 input cycles in. Period 0 still runs from that edge to the next and is judged like the others.
+Each wait for an fb edge gives up after 60 ns on band 0 and 600 ns on band 15, several times the
+longest wait that can occur, so a divider that stops ends the run early with its missing ratios as
+errors. The ring frequency is taken from the clock edges after 5 ns. Power is the mean divider
+current over the N = 16 period of band 0, scaled to 800 MHz, since the divider's power is dynamic.
+The "Too many iterations without convergence" that ngspice prints at the first pause of each run is
+the pause's return code, not a failed time point.
 
 Results and CPU
 ---------------
 
-Every ratio divides at tt, ss, ff and ff, 125 C, 1.71 V (the project row divider_hot_low), and at
-tt, 125 C, 1.71 V, which ``signoff sim`` ran beside the tt run. Every ratio also divides at the four
-crossings (Crossing corners, section Ring and divider), with band 0 at 1635 to 2202 MHz and band 15
-at 166 to 325 MHz. Those runs took 308 to 451 s, the most at ff_high_rc, whose band 15 runs 929 ns.
+Every ratio divides at tt, ss and ff, at ff, 125 C, 1.71 V (the project row divider_hot_low) and at
+tt, 125 C, 1.71 V, which ``signoff sim`` runs beside tt. The table comes from ``signoff sim
+signoff/clockgen.toml fbdiv --corner tt`` (then ss and ff) on the schematics on 2026-12-21, with six
+to eight other simulations on the machine. In the sign-off run of the same day the deck before the
+start-up and step changes took 324, 309, 347 and 335 s, and simulated 105.7 and 868.9 ns at tt.
+
+=====================  =======  =================  =======  =======  =================
+figure                 tt       tt, 125 C, 1.71 V  ss       ff       ff, 125 C, 1.71 V
+=====================  =======  =================  =======  =======  =================
+ratio_errors           0        0                  0        0        0
+fin_b00_mhz            2037.2   1739.1             1583.1   2544.7   1912.3
+fin_b15_mhz            243.22   240.53             186.45   329.83   311.52
+fbdiv_power_mw         0.4234   0.4005             0.3938   0.4601   0.4115
+sim_b00_ns             97.8     114.0              125.9    78.3     103.2
+sim_b15_ns             803.5    812.6              1048.3   592.5    627.4
+cpu_s                  337      321                341      427      372
+=====================  =======  =================  =======  =======  =================
+
 The power sits well under the 1.4 mW planned for the chain and retime together, because only the
 first cell and the retime flops run at the input rate.
 
-The bench's CPU goes with the clock cycles it runs through the transistor chain. The divider's 294
-transistors are three quarters of the deck, and they set both the time points and the cost of each.
-On band 0 the step limit sets nearly every point, and on band 15 the chain's internal edges need 35
-to 50 points after each clock edge, so at tt a clock cycle costs about 206 Newton iterations on band
-0 and 483 on band 15. The ring itself adds little. We ran 25 cycles of band 15 at tt, and the
-ring-fed deck took 11805 iterations while the same divider and buffer fed by a stand-in (a trapezoid
-with the ring's period, swing and slope through 1 k) took 12314.
+We ran the present deck at three crossings (Crossing corners) on 2026-12-21 with ``signoff sim`` at
+the corners of ``benches/crossings.toml``, the bench alone without its rows (ff_hot_low is the
+corner of divider_hot_low). Every ratio divides at ss_low_rc (1716.6 and 278.98 MHz) and at
+ff_high_rc (2219.7 and 215.30 MHz). At ss_cold band 0 runs at 1936.6 MHz, 5 % above the 1836.9 MHz
+of the ring before its off-plate holds and wider supply mirror, and N = 15 reads 16 (ratio_errors =
+1) with both the present deck and the one before it. Every fb edge there comes 384 ps after a clock
+edge and 131 ps before the next, so the chain did run 16 input cycles with all three p bits high,
+while N = 11, 13 and 14 and every ratio on band 15 divide. The cell was not changed here.
 
-At tt the schedule above runs 215 clock cycles on band 0 and 211 on band 15, where the former bench
-ran 239 and 235. The first period now counts, so the settling period of 8 is gone, and the n4 change
-costs one period of 8 cycles where the rising n4 cost two (24 and 16). The 4-cell power-up costs
-about 16 cycles more than the 3-cell one did. The table gives the former bench before the slash and
-the present one after it, both run with ``signoff sim signoff/clockgen.toml fbdiv`` on the
-schematics on 2026-12-21. The tt runs and the present bench's runs were made on a loaded machine
-(five to ten other simulations at once), and the other figures of the former bench are its own
-development runs. The iterations come from scratch copies of both benches with ``rusage`` added,
-which gave the same figures.
+CPU moves with the load (427 s at ff, where the former deck took 347 s in the sign-off run with 7 %
+more simulated time), so we compare decks by their Newton iterations. Copies of both decks with
+``rusage`` after each transient ran side by side at tt, took 353 and 383 s and gave these counts
+(former deck after the slash).
 
-=====================  ===============  ================  ===============  =================
-figure                 tt               ss                ff               ff, 125 C, 1.71 V
-=====================  ===============  ================  ===============  =================
-ratio_errors           0 / 0            0 / 0             0 / 0            0 / 0
-fin_b00_mhz            1975.1 / 1975.0  1522.3 / 1522.1   2489.4 / 2489.2  1840.3 / 1840.2
-fin_b15_mhz            249.31 / 249.31  190.18 / 190.17   342.01 / 342.01  325.14 / 325.14
-fbdiv_power_mw         0.4227 / 0.4225  0.3947 / 0.3938   0.4606 / 0.4598  0.4118 / 0.4119
-sim_b00_ns             121.2 / 109.1    not run / 141.5   not run / 86.5   not run / 115.9
-sim_b15_ns             944.5 / 848.2    not run / 1112.0  not run / 618.3  not run / 650.5
-iterations, thousands  166.3 / 149.6    158.6 / not run   179.3 / not run  154.7 / not run
-cpu_s                  378 / 352, 343   372 / 312, 335    454 / 364        397 / 315
-=====================  ===============  ================  ===============  =================
+==============  ===============  ===============  ===============
+run             accepted points  rejected points  iterations
+==============  ===============  ===============  ===============
+probe, band 0   289              8                1231
+band 0          8406 / 9078      1242 / 1348      41896 / 45214
+probe, band 15  326              39               1626 / 1625
+band 15         13914 / 17194    3790 / 3955      91131 / 103723
+total           22935 / 26887    5079 / 5350      135884 / 151793
+==============  ===============  ===============  ===============
 
-The present deck took 312 and 335 s at ss in two runs side by side (ss is already at 125 C and
-1.71 V, so ``signoff sim`` ran it twice), and 352 and 343 s in two tt runs, so CPU moves by about
-10 % with the load and the iterations are the better measure. The sign-off run of 2026-12-21 gave
-the former bench 6.4, 6.5, 6.5 and 6.7 CPU minutes.
+No time point failed to converge, since no step was cut by eight (ngspice's answer to a failed
+Newton solve) in 20 ns of band 0 and 60 ns of band 15 at tt. Every rejection is on truncation error
+(13 % of the attempts on band 0, 21 % on band 15), and four in five short steps on band 15 fall
+where the clock has settled, so the chain's internal edges set them. An attempt takes 4.3 iterations
+on band 0 and 5.1 on band 15, against the least of two. ngspice gives no count by node, and we did
+not find which nodes take the extra corrections.
 
-The bench does not meet the 3 CPU minutes a run that the architecture (section Verification) sets.
-Every ratio counted once on both bands is 173 clock cycles a band, which at the costs above is about
-122k iterations with the step probes, before any power-up. An iteration took 2.0 to 2.4 ms of CPU in
-the full runs on this machine under load, so that floor alone is 240 to 290 s. Below it a bench must
-count fewer ratios or bands, or loosen the tolerances or the step limit. In the attempts a looser
+A clock cycle costs about 210 iterations on band 0 and 466 on band 15, so every ratio once on both
+bands (173 cycles a band) is 117k iterations. The probes add 3k, and the start-up (15 to 19 cycles)
+and the period after the falling n4 (8 cycles) about 16k. At 2.0 to 2.6 ms an iteration that floor
+is 235 to 305 s, and the 3 CPU minutes of the architecture (section Verification) would take about
+80k iterations, which only fewer ratios or bands or looser tolerances give. In the attempts a looser
 step cost more iterations, and looser tolerances changed the counts or the ring or saved under 10 %.
 
-The shortened bench can still fail. We ran a copy of the deck with n0 held low through its 2 k
-(``rn0 0 n0 2k``) with ``signoff sim`` at tt on 2026-12-21, and it gave ratio_errors = 10. Every odd
-ratio (11, 13, 15, 17 and 19) read N - 1 on both bands, and every even ratio read right, the first
-period (16) and the period after the falling n4 (8) included.
+The bench can still fail. A copy of the deck with n0 held low through its 2 k (``rn0 0 n0 2k``), run
+with ``signoff sim`` at tt on 2026-12-21, gave ratio_errors = 10. Every odd ratio read N - 1 on both
+bands, and every even ratio read right, 16 in period 0 and 8 after the falling n4 included.
 
 Failures and fixes
 ------------------
@@ -218,4 +230,8 @@ ring stand-in on band 15                       tt, 100 ns, N = 16               
 the period after a rising n4 counted           tt, band 0                       that period read 24 for 16
 4-cell ratios first, first period skipped      tt, both bands                   158k iterations against 163k
 4-cell ratios first, first period counted      tt, both bands (kept)            147k iterations
+band 15 step a 40th (kept) or a 28th           tt, 60 ns, N = 16                5.3 % fewer, 0.8 % more than 56th
+step limit of a 30th on band 0                 tt, 20 ns, N = 16                8.4 % more iterations than 40th
+last cell's m flop high at power-up (kept)     tt band 0, ff band 15            first fb edge after 16 and 15, not 32
+and the third cell's m flop high too           tt, band 0, 25 ns                an fb edge after 8, the next still at 16
 =============================================  ===============================  ========================================
