@@ -61,7 +61,7 @@ band 15 at 0.85 V   254      426         not run    not run
 off_plate_min_v     0.220    0.209       not run    not run
 drift_margin_pct    10.60    4.28        not run    not run
 gain_drift_pct      -27.4    -30.9       not run    not run
-fbdiv ratio_errors  0        0           0          0
+fbdiv ratio_errors  1        0           0          0
 ==================  =======  ==========  =========  ==========
 
 The ring holds its rows at both crossings it was run at. Its gain linearity is worst at ff_hot_low,
@@ -74,11 +74,18 @@ the first 2/3 cell, because leakage lifted the nodes that the cell leaves floati
 keepers mended it, and the case is kept as the project row divider_hot_low. At ss_cold the
 first run gave no feedback edge on band 0 at 1833 MHz, the same failure as the fast band at ff.
 The 2/3 cell was made faster for the re-centred ring (Feedback divider, section Failures and
-fixes). The divider's row above comes from the mended cell and the bench that counts each ratio
-once on both bands, run on 2026-12-21 with ``signoff sim benches/crossings.toml fbdiv --corner
-CORNER --samples 0`` on the schematics, with the ring as it was before its off-plate holds and
-wider supply mirror. Every ratio divides at all four crossings, with the fast band at 1836.9,
-1840.2, 1635.2 and 2201.8 MHz and the slow band at 165.93, 325.14, 280.13 and 227.47 MHz.
+fixes), and with the ring of that time every ratio divided at all four crossings, the fast band
+running at 1836.9, 1840.2, 1635.2 and 2201.8 MHz.
+
+The divider's row above comes from the present ring (off-plate holds, 400/1 supply mirror) and the
+present divider bench, run on 2026-12-21 at each crossing with the divider bench alone from
+``benches/crossings.toml`` on the schematics (ff_hot_low is the sign-off row divider_hot_low). At
+ss_cold band 0 now runs at 1936.6 MHz at 1.25 V, and N = 15 runs exactly 16 input cycles (each fb
+edge 384 ps after a clock edge and 131 ps before the next), while N = 11, 13 and 14 and every
+ratio on the slow band divide correctly. That points to a timing margin of the 2/3 cells with all
+three p bits high, at 1.9 times the top of the loop's range, and the case is listed on
+signoff/pending.
+ss_low_rc and ff_high_rc divide every ratio.
 
 Phase generator
 ---------------
