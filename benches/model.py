@@ -56,6 +56,10 @@ MANY_POINTS = "noopiter"
 # The ring's points also settle in three gmin steps, which reached the same frequencies to 3e-9 in
 # 3 to 19 % less CPU in paired runs. The pump deck took a third more that way, so it keeps the default.
 RING_POINTS_SOLVER = "noopiter gminsteps=3"
+# Device bypass skips a device whose terminal voltages moved less than reltol and abstol allow since
+# its last evaluation, which most of the bias, filter and band-bank devices do within a ring period.
+# It took a quarter off a ring point, and the tolerances themselves stay as they are.
+RING_BYPASS = "bypass=1"
 
 RUNS = """Runs behind the figures, all from the model with block measurements on the schematic at this corner:
   force: bias ladder and force switches, vmid to vlo to vhi to vmid, the ring's V-to-I stage on vtune (force_*)
@@ -284,7 +288,7 @@ def ring_deck(env, name, plan, temp=None, period=1e-9, periods=None):
     vh = env["vdd"] / 2
     lines = [preamble(env, f"ring tuning, every band, {name}", temp), bias_lines(unused=("itail", "iedge", "icp")),
              ring_core(), "\n".join(f"vb{bit} b{bit} 0 0" for bit in range(4)), ring_load_lines(),
-             ring_kick(env["netlist"]), f".option method=trap trtol=20 {SOLVER} {RING_POINTS_SOLVER}", ".control", "set num_threads=1",
+             ring_kick(env["netlist"]), f".option method=trap trtol=20 {SOLVER} {RING_POINTS_SOLVER} {RING_BYPASS}", ".control", "set num_threads=1",
              "set numdgt=17", "save v(ring) v(ck)",
              f"let per = {period:.4e}", f"let first = {period:.4e}", "let ta = 0", "let tb = 0", "let tstep = 0", "let tstop = 0",
              "let tries = 0"]

@@ -383,7 +383,9 @@ def noise_deck(loop, names, bias_points):
     # 1 kHz, so at every offset of the sweep vring is loaded only by its mirror, decoupling and ring.
     lines += [f"vhold hold 0 dc {bias_points[0][RING_SUPPLY]:.6f}", f"lhold hold {supply} {HOLD_INDUCTANCE:.0e}",
               f"iprobe 0 {supply} dc 0 ac 1"]
-    lines += [".options sparse", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    # Direct Newton fails at every bias point and dynamic gmin stepping finds each one anyway, so the
+    # deck starts there. The output spectra stayed the same to 1e-12 in a quarter fewer iterations.
+    lines += [".options sparse noopiter", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     count = 0
 
     def analysis(output, name):

@@ -173,6 +173,15 @@ def test_ring_deck_sizes_a_listed_point_from_its_own_period():
         f"print ring_period_{band:02d}_{index}" for band in (4, 5) for index in range(3)]
 
 
+
+def test_ring_deck_bypasses_devices_with_the_tolerances_left_alone():
+    deck = bench.ring_deck(environment(pathlib.Path(".")), "ring", [(0, (0.45, 0.85, 1.25))])
+    options = [line for line in deck.splitlines() if line.startswith(".option")]
+    assert len(options) == 1 and "bypass=1" in options[0].split()
+    assert not any(word in options[0] for word in ("reltol", "abstol", "vntol", "chgtol"))
+    assert "trtol=20" in options[0].split() and "let tstep = per / 50" in deck
+
+
 PLAN = [(3, (0.45, 0.85)), (4, (0.45, 0.85))]
 PERIOD_LINES = ("ring_period_03_0 = 1.46e-09\nring_period_03_1 = 1.02345678901234567e-09\n"
                 "ring_period_04_0 = 1.59e-09\nring_period_04_1 = 1.11e-09\n")

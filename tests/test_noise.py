@@ -462,6 +462,8 @@ def test_decks_kick_every_node_and_force_every_ring_node():
         assert line.split()[2] == names[node]
         assert line.count(" 4.000000e-04") == noise.KICKS_PER_NODE
     assert minus.count(" -4.000000e-04") == len(kicks)
+    # the kicks' phase shifts are far below what device bypass keeps
+    assert "bypass" not in plus and "bypass" not in minus
     points = [{node: 0.5 for node in names} for _ in range(3)]
     deck = noise.noise_deck(loop, names, points)
     assert all(f"vf{node} {names[node]} 0" in deck for node in noise.RING_SIDE + noise.RING_MIRROR)
@@ -471,4 +473,4 @@ def test_decks_kick_every_node_and_force_every_ring_node():
     assert "lhold hold xvco.vring 1e+12" in deck and "iprobe 0 xvco.vring dc 0 ac 1" in deck
     assert deck.count("noise v(") == 3 * len(noise.RING_SIDE) + 1
     assert deck.count("\nac dec") == 3 and "noise v(xvco.vring) iprobe" in deck
-    assert ".options sparse" in deck
+    assert ".options sparse noopiter" in deck and "bypass" not in deck
