@@ -19,7 +19,7 @@ Each run is a plain ngspice deck that includes ``$SIGNOFF_HEADER`` and
 drives the input of its next stage.
 
 =================  ======================================================  ==================================
-run                circuit                                          result
+run                circuit                                                 result
 =================  ======================================================  ==================================
 ``force``          bias block with ``cal`` high, filter and force          force levels, ``force_tau``,
                    switches, the ring's V-to-I stage, 800 ns a level       ``force_settle_ns``
@@ -28,17 +28,16 @@ run                circuit                                          result
                                                                            bands a figure uses
 ``ring_cold``,     the same at -40 C and 125 C (at ss and ff the           every band at 0.45 V and vmid,
 ``ring_hot``       corner's table serves its own extreme)                  1.25 V, vlo, vhi where a trim selects
-``delay``          the ring at vm   into the real divider (ratio 8)        ``divider_delay``, load check
+``delay``          the ring at vmid into the real divider (ratio 8)        ``divider_delay``, load check
 ``pump``           a sourcing and a sinking pump, one operating point      up and down current, codes 0 to 63
                    a code at vmid
 ``pfd``            detector with aligned inputs driving the pump           ``pfd_reset``
 ``filter``         AC run, 1 A into vctrl and then vtune                   R, C1, C2, R3, C3
 =================  ======================================================  ==================================
 
-Each ring point is its own operating point and transient of 2 ns plus 6.5 periods. Two
-ring nodes start apart so the ring runs at once. The frequency is the mean over the
-periods at the ring's own output after 2 ns, leaving out the first, and the buffer
-must toggle once in each. A force level outside 0.45 to 1.25 V takes the place of the
+Each ring point is its own operating point and transient of 2 ns plus 6.5 periods, with
+two ring nodes started apart. The frequency is the mean over the periods at the ring's own
+output after 2 ns, leaving out the first, and the buffer must toggle once in each. A force level outside 0.45 to 1.25 V takes the place of the
 window's end (vhi is 1.26 V at ff), so the model's trim counts measured frequencies.
 
 Parameter file
@@ -88,103 +87,91 @@ figure                          over which cases
 ``bw_drift_*``                  trimmed at one temperature extreme, judged at the other
 ==============================  ================================================================
 
-The loop gain is Icp Kvco R / N, and ``gain_untrimmed_max_rel`` gives the largest at
-code 27 over the trim's aim (31 uA, 500 MHz/V, 6.4 k, N = 16). The worst case of each
-row is printed with its N, band and code (``bw_min_n`` and so on). The bench reads
-``TRIM_OVR_MAX`` from its single line ``localparam int TRIM_OVR_MAX = <code>;`` and
-stops if that line is missing, repeated or holds no code from 0 to 63. A drift case
-whose band cannot reach its target at the other temperature is judged at the end of
-the window and counted in ``drift_unreachable_cases``.
+The loop gain is Icp Kvco R / N, and ``gain_untrimmed_max_rel`` gives the largest at code
+27 over the trim's aim (31 uA, 500 MHz/V, 6.4 k, N = 16). The worst case of each row is
+printed with its N, band and code (``bw_min_n`` and so on). ``TRIM_OVR_MAX`` is read from
+its single ``localparam`` line, and the bench stops if that line is missing, repeated or
+holds no code from 0 to 63. A drift case whose band cannot reach its target at the other
+temperature is judged at the end of the window (``drift_unreachable_cases``).
 
 Results
 -------
 
-One run a corner, ``signoff sim signoff/clockgen.toml model --corner C --out
-build/model-C2`` on 2026-12-21, model with block measurements on the schematic of the
-ring as it was before its off-plate holds and wider supply mirror, with the override cap
-at code 31. The README's table of results gives the figures of the sign-off run with the
-present ring and the cap at code 38.
+One run a corner, ``signoff sim signoff/clockgen.toml model --corner C`` on 2026-12-21 (the
+after runs of Bench CPU), model with block measurements on the schematic of the present
+ring, with the override cap at code 38.
 
 ==================================  ==========  ==========  ==========  ================================
 figure                              tt          ss          ff          limit
 ==================================  ==========  ==========  ==========  ================================
-``lock_time_us``                    18.40       18.64       18.34       at most 25
-``bw_min_mhz``                      1.452       1.358       1.499       at least 1.0
-``bw_max_mhz``                      1.713       1.829       1.674       at most 2.5
-``pm_min_deg``                      55.57       54.82       53.44       at least 45
+``lock_time_us``                    23.60       24.48       23.28       at most 25
+``bw_min_mhz``                      1.527       1.564       1.535       at least 1.0
+``bw_max_mhz``                      1.719       1.755       1.679       at most 2.5
+``pm_min_deg``                      55.63       55.14       53.60       at least 45
 ``trim_fail_cases``                 0           0           0           at most 0 (project row)
-``bw_max_untrimmed_mhz``            2.260       2.079       2.407       at most 5.0
-``bw_max_override_mhz``             2.473       2.262       2.642       at most 5.0 (project row)
-``pm_override_deg``                 53.67       52.50       53.84       at least 45 (project row)
-``bw_drift_min_mhz``                0.939       1.069       0.824       at least 1.0 (project row)
-``bw_drift_max_mhz``                2.596       2.692       2.538       at most 2.5 (project row)
-``jitter_ps``                                   9.25                    at most 14 at ss, stretch 10
+``bw_max_untrimmed_mhz``            2.464       2.276       2.653       at most 5.0
+``bw_max_override_mhz``             3.695       3.294       4.102       at most 5.0 (project row)
+``pm_override_deg``                 47.52       45.02       49.05       at least 45 (project row)
+``bw_drift_min_mhz``                1.073       1.165       0.960       at least 1.0 (project row)
+``bw_drift_max_mhz``                2.477       2.548       2.403       at most 2.5 (project row)
+``jitter_ps``                                   10.30                   at most 14 at ss, stretch 10
 ==================================  ==========  ==========  ==========  ================================
 
-Every loop row except the drift rows is met at the three corners, and no trim fails.
-At ff the ring's local gain at lock changes by 0.55 to 1.64 between -40 and 125 C, so
-even an exact trim at one extreme gives 0.95 to 2.70 MHz at the other (``drift.rst``).
-
-The override rows are taken at ``TRIM_OVR_MAX`` = 31 on the case of largest loop gain
-at the reset code, which is N = 10 on band 7 at tt, band 4 at ss and band 11 at ff, at
-1.40, 1.31 and 1.47 times the trim's aim. Code 31 gives 2.47, 2.26 and 2.64 MHz with
-53.7, 52.5 and 53.8 degrees. On the same cases the highest code that keeps 5 MHz and
-45 degrees is 43 at tt, 40 at ss and 45 at ff, and the phase margin sets it at every
-corner, well before the bandwidth. The largest untrimmed gain of the three is ff's,
-where code 45 is the highest, but only codes up to 40 hold at all three corners. For
-example, code 41 at ss gives 3.38 MHz with 44.3 degrees, and code 40 gives 3.28 MHz
-with 45.1 degrees.
+Every row is met except ``bw_drift_min_mhz`` at ff and ``bw_drift_max_mhz`` at ss, no trim
+fails, and the drift rows are
+set by the ring's gain over temperature (``drift.rst``). The override rows are taken on the
+case of largest loop gain at the reset code (N = 10 on band 7 at tt and band 4 at ss, N = 11
+on band 9 at ff), where the phase margin limits the code to 40, 38 and 43.
 
 Bench CPU
 ---------
 
-Every ngspice run prints its own CPU time (``ring_cpu_s`` and so on). At tt the ring
-tables are four fifths of ``cpu_s``, at 1.8 to 2.0 CPU seconds a point on a loaded
-machine, because tt measures both temperature extremes besides its own table.
+Every ngspice run prints its own CPU time (``ring_cpu_s`` and so on). The ring tables are
+two thirds to four fifths of ``cpu_s``, as tt also measures both temperature extremes. These
+get 0.45 V and vmid on every band and vlo, vhi and 1.25 V only where a trim selects. The
+delay run holds 25 periods (at least 30 ns), as the fb edges come 14.7 and 22.7 periods in.
 
-The extremes measure only what a figure or the model reads. Every band gets 0.45 V and
-vmid for the band choice, and the bands that a trim selects at either extreme also get
-vlo, vhi and 1.25 V. At tt this leaves out 1.25 V on seven bands at each extreme. A
-point's frequency moves by about 1e-4 when its time step changes by a tenth, and each
-point is sized from the period of the one before it, so 0.45 V stays on every band and
-the 1.25 V point is sized from its band's vmid period, which the first deck prints to
-17 digits. The extremes' files then hold bands that end at vmid. ``fit.read_params``
-takes them only with ``partial``, and the model's ``table_frequency`` stops the run if
-the ring runs on such a band above its last point (it runs on bands 0 and 8 at vtune = 0
-before and during the reset, which such a band reads as before).
+The ring decks run with device bypass (``bypass=1``). A device whose terminals moved less
+than reltol and abstol allow keeps its last evaluation, as most of the bias block, filter
+and band bank's holds do within a period. The tolerances and the step are unchanged. A point
+moves by at most 2.2e-4 (a mean of 3e-5 to 7e-5), and the figures that read a band's slope
+by up to 6.5e-4. No selected band changes, but the trim's counts integrate the ring's phase over
+microseconds, so a point moved by 1e-4 can shift a count window by a cycle. One count in
+about 80 runs moved by one at tt and at ss, and at ff 11 counts and 5 pump codes moved by
+one, which moved ``bw_drift_min_mhz`` by 1e-3 and the longest lock from 23.32 us (N = 15)
+to 23.28 us (N = 20). The jitter's kicks follow the ring's period at the locked vctrl,
+so a shift of 3e-5 moved the rms sensitivity at a1 by 1.6 % and the jitter by 0.5 %. The
+noise deck skips its direct Newton attempt, which failed at every bias point, and its
+spectra agree to 1e-12.
 
-At ss the divider's second fb edge came after the delay run's 30 ns (at about 31 ns), and
-the bench stopped there. The fb edges come 14.7 and 22.7 ring periods in at every corner,
-so the run now holds 25 periods of its band, and at least 30 ns to keep the tt run as it
-was.
+Before is the commit before this work (which gave every figure of the sign-off run) and
+after is the commit with bypass, each run as ``signoff sim signoff/clockgen.toml model --corner C`` on
+2026-12-21 in a scratch copy, side by side on a loaded machine, model with blocks on the
+schematic. CPU is in seconds.
 
-The runs (CPU seconds) are ``signoff sim signoff/clockgen.toml model --corner C`` of
-2026-12-21 at a machine load of 3 to 8, model with blocks on the schematic. Before is the
-commit before this work (``build/model2-tt-before2`` and so on), at ss with the new delay
-run alone, and after is ``model2-tt-after2`` and so on. The tt pair ran side by side.
+===============================  =========  =========  =========  =========  =========  =========
+run or figure                    tt before  tt after   ss before  ss after   ff before  ff after
+===============================  =========  =========  =========  =========  =========  =========
+ring decks                       411.8      332.5      263.5      209.1      195.7      158.9
+``delay``                        34.6       37.5       44.1       42.4       26.7       27.7
+other decks and Python           29.5       31.2       31.2       30.1       20.6       21.9
+build and model runs             28.2       27.3       35.9       38.4       24.2       23.4
+noise budget                                           111.6      112.2
+``cpu_s``                        504.2      428.6      486.3      432.2      267.2      232.0
+largest change of a ring point              2.2e-4                1.7e-4                1.7e-4
+``bw_min_mhz``                   1.5259     1.5268     1.5647     1.5643     1.5341     1.5348
+``bw_drift_min_mhz``             1.0722     1.0726     1.1653     1.1651     0.9607     0.9597
+``bw_drift_max_mhz``             2.4756     2.4765     2.5480     2.5484     2.4026     2.4025
+``jitter_ps``                                          10.357     10.303
+===============================  =========  =========  =========  =========  =========  =========
 
-========================  =========  =========  =========  =========  =========  =========
-run                       tt before  tt after   ss before  ss after   ff before  ff after
-========================  =========  =========  =========  =========  =========  =========
-ring points               232        218        146        137        147        143
-ring decks                389.4      363.9      255.2      257.1      269.8      284.0
-``delay``                 41.0       39.4       32.0       38.6       42.5       38.6
-other decks and Python    28.8       30.7       24.0       29.0       34.2       30.3
-build and model runs      29.0       32.7       32.3       34.1       33.3       30.7
-noise budget                                    103.8      110.0
-``cpu_s``                 488.2      466.7      447.4      468.9      379.7      383.6
-========================  =========  =========  =========  =========  =========  =========
-
-Every printed figure is equal before and after at tt and ss, and at ff all but
-``ring_load_shift_pct`` (-0.0315 to -0.0348 %), whose delay run is now 32.3 ns. The points
-both runs measured agree to the 8 digits of the parameter files. The load moves a run by
-more than the cut. An earlier tt pair at a load of 4 to 8 printed 508.9 and 521.4 s, and
-the final commit alone at a load of about 3 (``model2-tt-final``) printed 354.4 s with
-every figure equal, so the bench keeps its 6 minutes at tt only on a quiet machine. Every
-ring point left is read by a figure or by the model, and what is left is the cost of a
-point (2 ns and 6.5 periods, because the off band switches' floating drains keep the
-period moving) and the delay run's first 14.7 periods, which wait for the divider's first
-edge.
+The bench still takes more than 6 CPU minutes at tt and ss. Scaled by these pairs, the
+sign-off run's 448, 417 and 358 s would be about 381, 371 and 311 s. What is left is the
+cost of a ring point, the delay run's first 14.7 periods (which wait for the divider's first
+edge) and, at ss, the noise budget's kick runs. The attempts not kept are in the last table.
+The build is the C++ compiler's (Verilator itself takes 0.6 s). The delay run keeps full
+device evaluation because bypass has misread a ring-fed divider before (feedback divider
+note, attempts).
 
 Failures and fixes
 ------------------
@@ -208,38 +195,46 @@ Model step started before its own loop had settled
 Silent fallbacks
     A ring netlist without ``a1`` and ``b1`` started from the solver's noise, and the noise
     budget chose its own pump code when given none. Both now stop the bench with exit
-    status 1, as every failed measurement does (``tests/test_model_bench.py`` feeds it decks
-    that crash or print nothing through a stand-in ngspice).
+    status 1, as every failed measurement does.
 
 Agreement with the transistor loop
 ----------------------------------
 
-The loop bench runs the model in step mode from the settling run's band, code and
-preset vctrl, and row ``model_match`` takes the largest difference of the two
-per-cycle phase errors as a share of the 2 ns step. The sign-off run of 2026-12-20
-gave 17.3, 23.2 and 11.1 % at tt, ss and ff. Releasing the detector between aligned
-edges and taking the divider delay from the loop bench's own open run (266.8 ps at tt,
-349.9 ps at ss, where the ``delay`` run reads 254 and 341 ps at ratio 8) brought them
-to 6.4, 7.3 and 6.9 %. A slower correction is left. Near the fourth cycle the model
-reads 130 to 145 ps above the transistors at every corner, for a reason we have not
-found.
+The loop bench runs the model in step mode from the settling run's band, code and preset
+vctrl, and row ``model_match`` takes the largest difference of the two per-cycle phase
+errors as a share of the 2 ns step. Releasing the detector between aligned edges and taking
+the divider delay from the loop bench's own open run (266.8 ps at tt, where the ``delay`` run
+reads 254 ps) brought the sign-off run's 17.3, 23.2 and 11.1 % at tt, ss and ff to 6.4, 7.3
+and 6.9 %. Near the fourth cycle the model reads 130 to 145 ps above the transistors at every
+corner, for a reason we have not found.
 
-Attempts on the loop gain
--------------------------
+Attempts
+--------
 
-The offline rows ran ``model/pll.py`` and the trim's arithmetic on the tables of the
-sign-off run of the first filter. They are estimates that the bench runs replaced.
+The offline rows ran ``model/pll.py`` and the trim's arithmetic on the first filter's tables
+(estimates that bench runs replaced), and the CPU rows scratch copies of a bench run's decks.
 
-=================================================  ===========  ==========================================================
-attempt                                            source       result
-=================================================  ===========  ==========================================================
-first filter (16 k, 33 pF, 1.8 pF, 10 k, 0.5 pF)   model bench  every loop row but bw_drift at ss, trim codes 11 to 24
-the same filter on the re-centred ring             sign-off     6 failed trims, bw_max 4.82 MHz, pm_min 38.2 deg
-filter divided by 2.3 to 2.75                      offline      1.37 to 1.93 MHz and 52.4 to 56.1 deg, drift 0.81 to 2.80
-factor 2.5 with C3 at 1.44, 1.04 or 0.8 pF         offline      pm_min 52.4, 53.4 and 54.0 deg at ff, 1.04 pF taken
-factor 2.5 with C1 at 60 or 55 pF                  offline      drift min up 0.1 MHz, pm_min down to 44.6 deg, not taken
-factor 2.5: 6.4 k, 82.5 pF, 4.5 pF, 4 k, 1.04 pF   model bench  the results above
-=================================================  ===========  ==========================================================
+================================================  ============  ==================================================================
+attempt                                           run           result
+================================================  ============  ==================================================================
+first filter (16 k, 33 pF, 1.8 pF, 10 k, 0.5 pF)  model bench   every loop row but bw_drift at ss, trim codes 11 to 24
+the same filter on the re-centred ring            sign-off      6 failed trims, bw_max 4.82 MHz, pm_min 38.2 deg
+filter divided by 2.3 to 2.75                     offline       1.37 to 1.93 MHz and 52.4 to 56.1 deg, drift 0.81 to 2.80
+factor 2.5 with C3 at 1.44, 1.04 or 0.8 pF        offline       pm_min 52.4, 53.4 and 54.0 deg at ff, 1.04 pF taken
+factor 2.5 with C1 at 60 or 55 pF                 offline       drift min up 0.1 MHz, pm_min down to 44.6 deg, not taken
+factor 2.5: 6.4 k, 82.5 pF, 4.5 pF, 4 k, 1.04 pF  model bench   the results above
+ring point: operating point reused, .nodeset      not built     it is about 120 of a point's 2200 to 5000 iterations
+ring point: a start closer to the oscillation     not built     band 8, vmid, tt: 1776 ps at 4 ns, 1787 ps at 30 ns, so 1e-3
+three points on bands only untrimmed reach        offline       their gain off by up to 19, 12, 44 % at tt, ss, ff, past the max
+no 0.45 V point on the extremes' unused bands     not built     the model reads every band from 0.45 V, bands 0 and 8 in reset
+bypass in the delay run                           scratch, tt   25.0 against 37.3 s, but delay 254.70 for 255.31 ps
+three gmin steps in the delay run                 scratch, tt   46.4 against 42.9 s, and delay 256.04 ps
+bypass, or the sparse solver, in the kick runs    scratch, ss   13 % less CPU but rms 0.7 % off, or no faster (42.0 against 41.4 s)
+three gmin steps in the noise deck                scratch, ss   spice3 stepping failed first at every point, 22 % more iterations
+bypass in the pump deck, or one DC sweep          scratch, tt   11.1 against 10.5 s, or 20.1 s with gmin stepping at every code
+the model compiled at -O0                         scratch       build 19.3 against 26.7 s, but runs 5 times slower (77 a corner)
+Verilator's own -O1 or -O0                        scratch       the same 26.5 s, and -O0 does not build
+================================================  ============  ==================================================================
 
 Not run
 -------
