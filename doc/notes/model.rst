@@ -117,37 +117,35 @@ figure                              tt          ss          ff          limit
 ``jitter_ps``                                   10.30                   at most 14 at ss, stretch 10
 ==================================  ==========  ==========  ==========  ================================
 
-Every row is met except ``bw_drift_min_mhz`` at ff and ``bw_drift_max_mhz`` at ss, no trim
-fails, and the drift rows are
-set by the ring's gain over temperature (``drift.rst``). The override rows are taken on the
-case of largest loop gain at the reset code (N = 10 on band 7 at tt and band 4 at ss, N = 11
-on band 9 at ff), where the phase margin limits the code to 40, 38 and 43.
+Every row is met except ``bw_drift_min_mhz`` at ff and ``bw_drift_max_mhz`` at ss, which the
+ring's gain over temperature sets (``drift.rst``), and no trim fails. The override rows are
+taken on the case of largest loop gain at the reset code (N = 10 on band 7 at tt and band 4
+at ss, N = 11 on band 9 at ff), where the phase margin limits the code to 40, 38 and 43.
 
 Bench CPU
 ---------
 
 Every ngspice run prints its own CPU time (``ring_cpu_s`` and so on). The ring tables are
-two thirds to four fifths of ``cpu_s``, as tt also measures both temperature extremes. These
-get 0.45 V and vmid on every band and vlo, vhi and 1.25 V only where a trim selects. The
-delay run holds 25 periods (at least 30 ns), as the fb edges come 14.7 and 22.7 periods in.
+two thirds to four fifths of ``cpu_s``, as tt also measures both temperature extremes, which
+get 0.45 V and vmid on every band and vlo, vhi and 1.25 V only where a trim selects.
 
 The ring decks run with device bypass (``bypass=1``). A device whose terminals moved less
 than reltol and abstol allow keeps its last evaluation, as most of the bias block, filter
 and band bank's holds do within a period. The tolerances and the step are unchanged. A point
 moves by at most 2.2e-4 (a mean of 3e-5 to 7e-5), and the figures that read a band's slope
-by up to 6.5e-4. No selected band changes, but the trim's counts integrate the ring's phase over
-microseconds, so a point moved by 1e-4 can shift a count window by a cycle. One count in
-about 80 runs moved by one at tt and at ss, and at ff 11 counts and 5 pump codes moved by
-one, which moved ``bw_drift_min_mhz`` by 1e-3 and the longest lock from 23.32 us (N = 15)
-to 23.28 us (N = 20). The jitter's kicks follow the ring's period at the locked vctrl,
-so a shift of 3e-5 moved the rms sensitivity at a1 by 1.6 % and the jitter by 0.5 %. The
-noise deck skips its direct Newton attempt, which failed at every bias point, and its
-spectra agree to 1e-12.
+by up to 6.5e-4. No selected band changes, but the trim's counts integrate the ring's phase
+over microseconds, so a point moved by 1e-4 can shift a count window by a cycle. One count
+in about 80 runs moved by one at tt and at ss, and at ff 11 counts and 5 pump codes moved by
+one, which moved ``bw_drift_min_mhz`` by 1e-3 and the longest lock from 23.32 us (N = 15) to
+23.28 us (N = 20). The jitter's kicks follow the ring's period at the locked vctrl, so a
+shift of 3e-5 moved the rms sensitivity at a1 by 1.6 % and the jitter by 0.5 %. The noise
+deck skips its direct Newton attempt, which failed at every bias point, and its spectra
+agree to 1e-12.
 
 Before is the commit before this work (which gave every figure of the sign-off run) and
-after is the commit with bypass, each run as ``signoff sim signoff/clockgen.toml model --corner C`` on
-2026-12-21 in a scratch copy, side by side on a loaded machine, model with blocks on the
-schematic. CPU is in seconds.
+after is the commit with bypass, each run on 2026-12-21 in a scratch copy as
+``signoff sim signoff/clockgen.toml model --corner C``, side by side on a loaded machine,
+model with blocks on the schematic. CPU is in seconds.
 
 ===============================  =========  =========  =========  =========  =========  =========
 run or figure                    tt before  tt after   ss before  ss after   ff before  ff after
@@ -166,12 +164,16 @@ largest change of a ring point              2.2e-4                1.7e-4        
 ===============================  =========  =========  =========  =========  =========  =========
 
 The bench still takes more than 6 CPU minutes at tt and ss. Scaled by these pairs, the
-sign-off run's 448, 417 and 358 s would be about 381, 371 and 311 s. What is left is the
-cost of a ring point, the delay run's first 14.7 periods (which wait for the divider's first
-edge) and, at ss, the noise budget's kick runs. The attempts not kept are in the last table.
-The build is the C++ compiler's (Verilator itself takes 0.6 s). The delay run keeps full
-device evaluation because bypass has misread a ring-fed divider before (feedback divider
-note, attempts).
+sign-off run's 448, 417 and 358 s would be about 381, 371 and 311 s, and the build at
+``-Og`` takes about 4 s more off each. What is left is the cost of a ring point, the delay run's
+first 14.7 of its 25 periods (which wait for the divider's first edge) and, at ss, the noise
+budget's kick runs. The attempts not kept are in the last table.
+
+The build is the C++ compiler's, as Verilator itself takes 0.6 s. At ``-Og`` instead of
+``-O1`` it took 19.7 against 25.7 s and the 77 runs of a corner about 1.3 s more, and every
+model run of the after runs printed the same output from both builds. The delay run keeps
+full device evaluation because bypass has misread a ring-fed divider before (feedback
+divider note, attempts).
 
 Failures and fixes
 ------------------
