@@ -161,9 +161,9 @@ its supply path, and the figure of merit stays under the budget's 152 dB. The
 filter's share is above its 2 ps because the re-centred ring's Kvco is about
 2.5 times the plan's.
 
-With device bypass in the ring tables (model bench note, Bench CPU) the same bench at ss gives
-10.30 ps, ring 9.77 ps (``signoff sim``, 2026-12-21, schematic). The locked vctrl moved by a few
-1e-5 V, and the kicks, which follow the ring's period, moved with it.
+With device bypass in the ring tables (model bench note, Bench CPU) the bench at ss gives
+10.30 ps, ring 9.77 ps (``signoff sim``, 2026-12-21), as the kicks follow the ring's period at
+a locked vctrl moved by a few 1e-5 V. The lpf fault then gives 20.17 ps on a scratch copy.
 
 With the supply devices taken one at a time through the same path (a scratch
 computation on the spectra of a noise run of the same loop), the 11-times NMOS
