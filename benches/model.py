@@ -56,9 +56,9 @@ MANY_POINTS = "noopiter"
 # The ring's points also settle in three gmin steps, which reached the same frequencies to 3e-9 in
 # 3 to 19 % less CPU in paired runs. The pump deck took a third more that way, so it keeps the default.
 RING_POINTS_SOLVER = "noopiter gminsteps=3"
-# Device bypass skips a device whose terminal voltages moved less than reltol and abstol allow since
-# its last evaluation, which most of the bias, filter and band-bank devices do within a ring period.
-# It took a quarter off a ring point, and the tolerances themselves stay as they are.
+# Device bypass keeps a device's last evaluation while its terminal voltages move less than reltol
+# and abstol allow, as most of the bias, filter and band-bank devices do within a ring period. It took
+# a fifth off the ring decks in paired runs and moved a point by at most 2.2e-4. The tolerances stay.
 RING_BYPASS = "bypass=1"
 
 RUNS = """Runs behind the figures, all from the model with block measurements on the schematic at this corner:

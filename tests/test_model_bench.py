@@ -173,7 +173,6 @@ def test_ring_deck_sizes_a_listed_point_from_its_own_period():
         f"print ring_period_{band:02d}_{index}" for band in (4, 5) for index in range(3)]
 
 
-
 def test_ring_deck_bypasses_devices_with_the_tolerances_left_alone():
     deck = bench.ring_deck(environment(pathlib.Path(".")), "ring", [(0, (0.45, 0.85, 1.25))])
     options = [line for line in deck.splitlines() if line.startswith(".option")]
