@@ -163,9 +163,11 @@ largest change of a ring point              2.2e-4                1.7e-4        
 ``jitter_ps``                                          10.357     10.303
 ===============================  =========  =========  =========  =========  =========  =========
 
-The bench still takes more than 6 CPU minutes at tt and ss. Scaled by these pairs, the
-sign-off run's 448, 417 and 358 s would be about 381, 371 and 311 s, and the build at
-``-Og`` takes about 4 s more off each. What is left is the cost of a ring point, the delay run's
+The final commit printed 262.6 s at tt alone and 254.3 and 222.8 s at ss and ff side by
+side, at a load of 2 to 4, with every figure as in the after runs (``build/cpu-model-C``).
+Scaled by the pairs instead, the sign-off run's 448, 417 and 358 s would be about 381, 371
+and 311 s, and the build at ``-Og`` takes about 4 s more off each, so under the sign-off
+run's load the bench can still exceed 6 CPU minutes at tt and ss. What is left is the cost of a ring point, the delay run's
 first 14.7 of its 25 periods (which wait for the divider's first edge) and, at ss, the noise
 budget's kick runs. The attempts not kept are in the last table.
 
