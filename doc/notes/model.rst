@@ -132,15 +132,14 @@ get 0.45 V and vmid on every band and vlo, vhi and 1.25 V only where a trim sele
 The ring decks run with device bypass (``bypass=1``). A device whose terminals moved less
 than reltol and abstol allow keeps its last evaluation, as most of the bias block, filter
 and band bank's holds do within a period. The tolerances and the step are unchanged. A point
-moves by at most 2.2e-4 (a mean of 3e-5 to 7e-5), and the figures that read a band's slope
-by up to 6.5e-4. No selected band changes, but the trim's counts integrate the ring's phase
-over microseconds, so a point moved by 1e-4 can shift a count window by a cycle. One count
-in about 80 runs moved by one at tt and at ss, and at ff 11 counts and 5 pump codes moved by
-one, which moved ``bw_drift_min_mhz`` by 1e-3 and the longest lock from 23.32 us (N = 15) to
-23.28 us (N = 20). The jitter's kicks follow the ring's period at the locked vctrl, so a
-shift of 3e-5 moved the rms sensitivity at a1 by 1.6 % and the jitter by 0.5 %. The noise
-deck skips its direct Newton attempt, which failed at every bias point, and its spectra
-agree to 1e-12.
+moves by at most 2.2e-4, and the figures that read a band's slope by up to 6.5e-4. No
+selected band changes, but the trim's counts integrate the ring's phase over microseconds,
+so a point moved by 1e-4 can shift a count window by a cycle. One count in about 80 runs
+moved by one at tt and at ss, and at ff 11 counts and 5 pump codes moved by one, which moved
+``bw_drift_min_mhz`` by 1e-3 and the longest lock from 23.32 us (N = 15) to 23.28 us
+(N = 20). The jitter moved by 0.5 % through its kicks, which follow the ring's period (noise
+note). The noise deck skips its direct Newton attempt, which failed at every bias point, and
+its spectra agree to 1e-12.
 
 Before is the commit before this work (which gave every figure of the sign-off run) and
 after is the commit with bypass, each run on 2026-12-21 in a scratch copy as
@@ -165,17 +164,16 @@ largest change of a ring point              2.2e-4                1.7e-4        
 
 The final commit printed 262.6 s at tt alone and 254.3 and 222.8 s at ss and ff side by
 side, at a load of 2 to 4, with every figure as in the after runs (``build/cpu-model-C``).
-Scaled by the pairs instead, the sign-off run's 448, 417 and 358 s would be about 381, 371
-and 311 s, and the build at ``-Og`` takes about 4 s more off each, so under the sign-off
-run's load the bench can still exceed 6 CPU minutes at tt and ss. What is left is the cost of a ring point, the delay run's
-first 14.7 of its 25 periods (which wait for the divider's first edge) and, at ss, the noise
-budget's kick runs. The attempts not kept are in the last table.
+Scaled by the pairs, the sign-off run's 448, 417 and 358 s would be about 381, 371 and
+311 s, less about 4 s for the build, so under that load tt and ss can still exceed 6 CPU
+minutes. What is left is the cost of a ring point, the delay run's first 14.7 of its 25
+periods (which wait for the divider's first edge) and, at ss, the noise budget's kick runs.
 
 The build is the C++ compiler's, as Verilator itself takes 0.6 s. At ``-Og`` instead of
-``-O1`` it took 19.7 against 25.7 s and the 77 runs of a corner about 1.3 s more, and every
-model run of the after runs printed the same output from both builds. The delay run keeps
-full device evaluation because bypass has misread a ring-fed divider before (feedback
-divider note, attempts).
+``-O1`` it took 19.7 against 25.7 s and a corner's 77 runs about 1.3 s more, with the same
+output from every run. The delay run keeps full device evaluation because bypass has misread
+a ring-fed divider before (feedback divider note, attempts). The attempts not kept are in
+the last table.
 
 Failures and fixes
 ------------------
