@@ -11,7 +11,9 @@ Vclock tclock 0 pwl(0 0 1 1)
 * The direct Newton attempt fails at every operating point of this ring, so noopiter goes
 * straight to gmin stepping, which gives the same frequencies in less time. Steps of 3
 * instead of 10 in gmin take about a quarter fewer iterations to the same operating point.
-.option method=trap klu noopiter gminfactor=3
+* Device bypass keeps a device's last evaluation while its terminals move less than reltol
+* and abstol allow, as the bias and band-bank devices mostly do within a period.
+.option method=trap klu noopiter gminfactor=3 bypass=1
 
 .control
 set num_threads=1

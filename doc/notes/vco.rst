@@ -46,11 +46,10 @@ cpu_s                          143      125      153
 =============================  =======  =======  =======
 
 The rows osc_low, osc_high, band_overlap and steps_reachable are met at every
-corner, and so are the extraction margins: at ss band 0 at 0.85 V runs at 1481
+corner, and so are the extraction margins. At ss band 0 at 0.85 V runs at 1481
 MHz at -40 C and 1297 MHz at 125 C (3.8 % above 1250 MHz), and at ff band 15
-at 475 and 443 MHz (5 % under 500 MHz). The new mirror adds about 8 % of current at the top
-of the window, so tuning and overlap grew (tuning_min_pct was 60.4, 52.4 and
-62.1).
+at 475 and 443 MHz (5 % under 500 MHz). The new mirror adds about 8 % of
+current at the top of the window (tuning_min_pct was 60.4, 52.4 and 62.1).
 
 Off-plate hold
 --------------
@@ -86,32 +85,27 @@ b1, MSB, lowest after 190 ns             -0.33       -0.19
 =======================================  ==========  ==========
 
 The vco bench prints the first row as off_plate_min_v (the MSB plate on ck
-over bands 0 to 7), 0.21 to 0.29 V above and -0.002 V before the hold. One
-0.42/1 hold brings an MSB plate back slowly after a band change, so its
-junction conducts a little for a few hundred nanoseconds, which held band 0
-0.25 % slow before the hold, far under a count of the band search. A settled
-plate tops out at 1.73 V at a 1.71 V supply, across the off switch's gate and
+over bands 0 to 7), 0.21 to 0.29 V, against -0.002 V before the hold. After a
+band change a plate's junction conducts for a few hundred nanoseconds, which
+held band 0 0.25 % slow before the hold, far under a count of the band search.
+A settled plate tops out at 1.73 V at 1.71 V, across the off switch's gate and
 drain only.
 
 Supply mirror
 -------------
 
 MPD and MPR were 80/0.5. At ss, vctrl 1.25 V and vring 1.45 V the ring side
-had 0.26 V across it against a Vdsat of 0.29 V, so the mirror left
-saturation at the top of the window, and even inside it the short channel lost
-22 % of its current from 1.0 to 1.45 V on vring. Both devices are now 400/1
-(MPR still 11 of them). In a DC deck of the mirror and the bias chain at ss
-with vring forced to 1.45 V, Vdsat is 0.19 V against 0.26 V across, and the
-loss from 1.0 to 1.45 V is 9.8 %. The bench prints the headroom left at the
+had 0.26 V across it against a Vdsat of 0.29 V, and the short channel lost 22 %
+of its current from 1.0 to 1.45 V on vring. Both are now 400/1 (MPR still 11 of
+them). A DC deck of the mirror and bias chain at ss with vring at 1.45 V gives
+a Vdsat of 0.19 V and a loss of 9.8 %. The bench prints the headroom left at the
 highest vring of its table (mirror_headroom_v, 0.27 V at ss).
 
-The larger devices cut the mirror's own noise. At the same current the gate
-area is ten times larger, so its flicker is about ten times lower, and the
-vctrl-referred noise of the whole bias chain into vring at 1 MHz fell from 75.4
-to 72.3 nV/sqrt(Hz) (scratch ``.noise`` at ss with vring held at 1.3 V). The
-price is a slower mirror gate: the pole of the tuning path moved from 98 to
-19 MHz at ss, which costs about 3 degrees of phase at a 1 MHz crossover. The
-loop bench sees it, because it runs the ring on transistors.
+The larger devices cut the mirror's own noise. Its flicker is about ten times
+lower, and the vctrl-referred noise of the bias chain into vring at 1 MHz fell
+from 75.4 to 72.3 nV/sqrt(Hz) (scratch ``.noise`` at ss, vring held at 1.3 V).
+The slower mirror gate moved the tuning path's pole from 98 to 19 MHz at ss,
+about 3 degrees of phase at a 1 MHz crossover, which the loop bench sees.
 
 Gain linearity
 --------------
@@ -119,16 +113,14 @@ Gain linearity
 gain_linearity_pct is the largest gap, over all 16 bands, between the gain of
 one of the four segments from 0.50 to 1.20 V and the secant over that span,
 which the trim measures. The mirror removed a third of it at ss (27.3 to 19.1
-%). The rest is the ring itself. At ss the frequency per unit of current falls
-by a third across the window (band 0 goes from 359 to 246 MHz per mA between
-the 0.50 to 0.65 V and the 1.05 to 1.20 V segments), because vring, and with
-it the swing, rises from 1.09 to 1.42 V. Meeting 10 % needs a V-to-I whose
-gain rises by about a third across the window. A smaller MV in strong
-inversion gives that, but it also lowers the current at vmid, so band 0 misses
-1250 MHz at ss, and with a fifth of the gate area its flicker is about five
-times larger. Adding current only at the top does not help either, because
-vring then climbs into the mirror's headroom (attempts below). The cell keeps
-MV, and ring_gain_linearity stays on the pending list with 19.1 % at ss.
+%). The rest is the ring itself. At ss its frequency per unit of current falls
+by a third across the window (band 0 from 359 to 246 MHz per mA between the
+lowest and highest segment), because vring, and with it the swing, rises from
+1.09 to 1.42 V. Meeting 10 % needs a V-to-I whose gain rises by about a third
+across the window. A smaller MV in strong inversion gives that, but band 0 then
+misses 1250 MHz at ss and its flicker is about five times larger. Current added
+only at the top drives vring into the mirror's headroom (attempts below). The
+cell keeps MV, and ring_gain_linearity stays pending with 19.1 % at ss.
 
 Attempts
 --------
@@ -198,39 +190,47 @@ Failures and their fixes
   made before the first analysis, where ``destroy`` cannot remove it.
 - With MV at 20/1 the gain from 0.50 to 0.65 V was 16 to 23 % below the
   secant (gm R about 3 at 0.5 V). At 200/0.5 it stays in weak inversion.
-- The first ring reached 1158 MHz at ss and 445 MHz at ff, too little margin
-  for extraction, and a band chosen at one temperature lost lock at the other.
-  It was re-centred (16/32 um inverters, 3/6 um cross-coupling, 2.3 k, an
-  11-times fixed part, 4.8 um units), with its attempts in ``drift.rst``.
+- The first ring (1158 MHz at ss, 445 MHz at ff) lost lock over temperature.
+  It was re-centred, with its attempts in ``drift.rst``.
 
 Bench time
 ----------
 
 Each point runs 2.5 ns of start-up and is read from the first to the third
-rising edge of out after it, with the step as before. The run pauses (``stop
-when``, then ``resume``) at the first low point after 2.5 ns and at the first
-rise two periods of the span's frequency floor later, the third rise whenever
-the floor holds, and otherwise at every crossing until three rises are counted.
-The conditions test ``tclock``, a node ramped at 1 V/s, as a ``stop when time``
-set in a pause puts a breakpoint there. A pause nudges the integrator, which
-moved four printed figures by at most 6e-6 (band 4 at 1.05 V at tt, 961.103 to
-961.108 MHz). Gmin steps of 3 instead of 10 took 32 operating points at tt from
-9603 to 7403 iterations, every node within 50 nV.
+rising edge of out after it. The run pauses (``stop when``, then ``resume``) at
+the first low point after 2.5 ns, at the first rise two periods of the span's
+frequency floor later, and then at every crossing until three rises are
+counted. The conditions test ``tclock``, a node ramped at 1 V/s, because a
+``stop when time`` set in a pause puts a breakpoint there. A pause moved four
+printed figures by at most 6e-6. Gmin steps of 3 instead of 10 took 32
+operating points at tt from 9603 to 7403 iterations, every node within 50 nV.
+
+Device bypass (``bypass=1``) lets a device whose terminal voltages moved less
+than reltol and abstol allow keep its last evaluation, as the bias and
+band-bank devices mostly do within a period. The tolerances and the step are
+unchanged. A frequency point moved by at most 1.6e-4 at tt and ff (a mean of
+4e-5). gain_linearity_pct, read from segments 0.15 to 0.2 V wide, moved from
+13.103 to 13.181 % at tt, overlap_min_pct by 0.016 and off_plate_min_v by 0.3 mV
+at ff. The buffer's supply current, mostly the charge of fast edges, moved by
+up to 1.9 % at a point (vcobuf_power_mw 0.2315 to 0.2273 mW at tt).
 
 =================================  ============  ============  ============
 vco bench, schematic               tt            ss            ff
 =================================  ============  ============  ============
-time points, sign-off run and now  45110, 37307  41432, 34179  50158, 42529
-CPU s, sign-off run and now        140, 126      111, 113      136, 151
+time points, sign-off run and now  45110, 37304  41432, 34188  50158, 42532
+CPU s, sign-off run and now        140, 61       111, 57       136, 80
 =================================  ============  ============  ============
 
-The second figures come from ``signoff sim signoff/clockgen.toml vco --corner
-C`` runs of 2026-12-21 on a loaded machine. The old and new decks run side by
-side by hand took 98 and 82 s at tt and 170 and 147 s at ff.
+The second figures are ``signoff sim signoff/clockgen.toml vco --corner C`` runs
+of 2026-12-21 with bypass on a loaded machine. With the fault
+vco_long_degeneration applied the same deck read overlap_min_pct -9.80 % at tt.
+The CPU figures below are the old deck against the new one run side by side.
 
 =================================  ==================================================
-attempt, not kept                  result
+attempt                            result
 =================================  ==================================================
+end at the third rise (kept)       98 against 82 s at tt, 170 against 147 s at ff
+device bypass (kept)               76 against 61 s at tt, 86 against 80 s at ff
 pause at every crossing            CPU 146 s at tt, f_b moved by up to 8.5e-5
 ``autostop`` on a ``.meas``        checks every time point, 1.48 s against 1.43 s
 span from extrapolated frequency   misses of up to 7.7 % at ff cut points short
