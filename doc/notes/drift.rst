@@ -37,8 +37,8 @@ Results
 
 Schematic with wire load estimates, ``signoff sim signoff/clockgen.toml drift
 --corner C --out build/ring-drift-C``, run on 2026-12-21 on the ring with the
-off-plate holds and the 400/1 supply mirror (``vco.rst``), on a machine shared
-with other simulations.
+off-plate holds and the 400/1 supply mirror (Ring oscillator and buffer notes),
+on a machine shared with other simulations.
 
 =======  ================  ================  ==============  ==========
 corner   drift_margin_pct  gain_drift_pct    selectable      CPU
@@ -52,48 +52,62 @@ The row band_hold_drift is met at every corner. Before the holds and the new
 mirror the same bench gave 5.51, 5.10 and 2.76 % and -29.7, -27.2 and -31.0 %.
 The mirror keeps its current at the top of the window, so every band reaches
 further up, the end that a band chosen cold needs once it is hot and slower. The
-crossing corners are in ``doc/crossings.rst``. The first ring gave -10.0, -4.1
-and -13.6 % on the older form of this bench, which judged a fixed set of bands
-(0, 1, 4, 7, 10 and 14) whether a target could pick them or not.
+crossing corners are in the Crossing corners document. The first ring gave
+-10.0, -4.1 and -13.6 % on the older form of this bench, which judged a fixed
+set of bands (0, 1, 4, 7, 10 and 14) whether a target could pick them or not.
 
 Bench time
 ~~~~~~~~~~
 
-Each point runs 2.5 ns of start-up from its own operating point and is read
-from the first to the third rising edge after that. As in bench ``vco``
-(``vco.rst``, Bench time), the run pauses at the first low point after 2.5 ns
-and stops at the third rise, so the span only limits a run, and the operating
-point takes gmin steps of 3 instead of 10. Band 0 at 125 C starts from 0.85 of
-its own cold frequency, and a range point takes its span from a floor on its
-own frequency: 0.65 of the band's 0.85 V frequency at 0.45 V (0.67 to 0.75
+Each point runs 2.5 ns of start-up from its own operating point and is read from
+the first to the third rising edge after that. As in bench ``vco`` (Ring
+oscillator and buffer notes, Bench time), the run pauses at the first low point
+after 2.5 ns and stops at the third rise, so the span only limits a run, and the
+operating point takes gmin steps of 3 instead of 10. Band 0 at 125 C starts from
+0.85 of its own cold frequency, and a range point takes its span from a floor on
+its own frequency: 0.65 of the band's 0.85 V frequency at 0.45 V (0.67 to 0.75
 seen), 1.15 of it at 1.20 V (1.19 to 1.31 seen) and the point just measured at
-0.50 and 1.25 V, each with 3 % for the slower first edges. A floor set too high costs a retry, which now ends without
-a failed measure. A band's 0.45 and 1.25 V points are read only by the margin
-from the other temperature, so they are left out where the band is not
-selectable there (band 2 at 125 C at tt). At tt every printed figure is
-unchanged to the last digit. At ss and ff a few moved in their fifth or sixth
-digit (gain_drift_b7_pct at ff from -27.9156 to -27.9168 %, one frequency by
-1 kHz), and drift_margin_pct did not move.
+0.50 and 1.25 V, each with 3 % for the slower first edges. A floor set too high
+costs a retry, which now ends without a failed measure. A band's 0.45 and 1.25 V
+points are read only by the margin from the other temperature, so they are left
+out where the band is not selectable there (band 2 at 125 C at tt). At tt every
+printed figure is unchanged to the last digit. At ss and ff a few moved in their
+fifth or sixth digit (gain_drift_b7_pct at ff from -27.9156 to -27.9168 %, one
+frequency by 1 kHz), and drift_margin_pct did not move.
+
+The decks run with device bypass (``bypass=1``), as in bench ``vco``. A device
+whose terminal voltages moved less than reltol and abstol allow keeps its last
+evaluation, and the tolerances and the step are unchanged. Against the deck
+without it a frequency point moved by at most 1.8e-4 at tt and 2.2e-4 at ff (a
+mean of 4e-5), and the figures built from differences moved by what that
+explains. drift_margin_pct went from 6.345 to 6.329 % at tt and from 4.149 to
+4.153 % at ff, and gain_drift_pct from -27.736 to -27.726 % at tt and from
+-28.307 to -28.297 % at ff. The largest move of a band's figure was
+gain_drift_b7_pct at ff (-27.917 to -27.863 %), whose 125 C secant holds the
+point that moved most. No band became selectable or stopped being so.
 
 =============================  =======  =======  =======
 drift bench, schematic         tt       ss       ff
 =============================  =======  =======  =======
 time points, sign-off run      38193    30409    49369
-time points now                31443    24890    40406
+time points now                31447    24893    40406
 CPU s, sign-off run            111      82       147
-CPU s now                      108      78       149
+CPU s now                      51       39       80
 =============================  =======  =======  =======
 
 The rows marked now come from ``signoff sim signoff/clockgen.toml drift --corner
-C`` runs of 2026-12-21 on a loaded machine, and the two ff decks run side by
-side by hand took 163 and 139 s. The bench is over 120 s at ff. The attempts of
-bench ``vco`` apply here too, and one more was left out.
+C`` runs of 2026-12-21 with bypass on a loaded machine. The CPU figures below
+are the old deck against the new one run side by side. The attempts of bench
+``vco`` apply here too, and one more was left out.
 
 ==================================  ===============================================
-attempt, not kept                   result
+attempt                             result
 ==================================  ===============================================
-no pass 1 points past the last      saves the slowest points, but rests on the band
-band a target can pick              order, which only the measurement shows
+end at the third rise (kept)        163 against 139 s at ff
+device bypass (kept)                64 against 51 s at tt, 92 against 80 s at ff
+no pass 1 points past the last      not kept, as it saves the slowest points but
+band a target can pick              rests on the band order, which only the
+                                    measurement shows
 ==================================  ===============================================
 
 How the ring was changed
@@ -104,7 +118,7 @@ by 61 to 70 % (tuning_min_pct at ss and ff) over 0.45 to 1.25 V, where the
 first ring tuned by 26 to 29 %.
 At ff the selectable bands still slow down by 7 to 11 % from -40 to 125 C, and
 the widened range covers that drift plus half a band step on each side. See
-``vco.rst`` for the sizes.
+Ring oscillator and buffer notes for the sizes.
 
 Attempts on the way, all on the schematic with ``signoff sim ... drift`` or
 ``vco`` at the corner named:

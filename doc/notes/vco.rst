@@ -62,18 +62,15 @@ as source) conduct, and it only creeps back through that conduction.
 
 Each plate now has a hold (MH\ *node bit*, nfet_01v8 0.42/1) from vdd with its
 gate on vhold. It conducts only when the plate falls to about 0.3 V, so it sets
-the bottom of the plate's swing, not its average, and the top then sits about
-one swing higher, near vdd. A hold to vss would centre the swing on vss and
-make things worse. vhold comes from MHD (8 units of the hold, diode) fed by
-MHP, a 0.42/1 copy of MPD (0.17 to 0.40 uA over the window at ss). The holds
-have the least width, one per plate, because each adds capacitance to its
-plate: one per unit of capacitance (90 in all) slowed band 0 by 2.9 %, one per
-plate by 0.6 %. An on switch sinks 26 to 62 nA from its hold at ss.
+the bottom of the plate's swing and the top sits one swing higher, near vdd (a
+hold to vss would centre the swing on vss). vhold comes from MHD (8 units of
+the hold, diode) fed by MHP, a 0.42/1 copy of MPD (0.17 to 0.40 uA at ss). One
+hold a plate slowed band 0 by 0.6 %, one a capacitor unit (90 in all) by 2.9 %.
+An on switch sinks 26 to 62 nA from its hold at ss.
 
-Scratch transients of the bench's slice at ss (125 C, 1.71 V), band 0, vctrl
-1.25 V, 200 ns long, give the plates' lowest voltage. The plate on ck starts at
-the operating point, and the MSB plate on b1 0.7 V below vss, as after a band
-change:
+Scratch transients (200 ns) of the bench's slice at ss, band 0, vctrl 1.25 V
+give the plates' extremes. The plate on ck starts at the operating point and
+the MSB plate on b1 0.7 V below vss, as after a band change:
 
 =======================================  ==========  ==========
 plate                                    before      after
@@ -150,7 +147,7 @@ Low-pass on the mirror gate
 ---------------------------
 
 Most of the ring's phase noise came from the fixed part of its current
-(``noise.rst``). The NMOS mirror's gate (``ivf``) is fed from the ``ivco``
+(Noise budget notes). The NMOS mirror's gate (``ivf``) is fed from the ``ivco``
 diode through RF (res_high_po_0p35, 300 um, about 320 k at tt) and held by CF
 (8.2 pF) plus about 2 pF of MBM gate, a corner near 50 kHz. MB and MBM are 8/4,
 because MBM's own noise is not filtered. The V-to-I feeds the PMOS mirror
@@ -191,7 +188,7 @@ Failures and their fixes
 - With MV at 20/1 the gain from 0.50 to 0.65 V was 16 to 23 % below the
   secant (gm R about 3 at 0.5 V). At 200/0.5 it stays in weak inversion.
 - The first ring (1158 MHz at ss, 445 MHz at ff) lost lock over temperature.
-  It was re-centred, with its attempts in ``drift.rst``.
+  It was re-centred, with its attempts in Band hold over temperature.
 
 Bench time
 ----------
@@ -236,6 +233,7 @@ pause at every crossing            CPU 146 s at tt, f_b moved by up to 8.5e-5
 span from extrapolated frequency   misses of up to 7.7 % at ff cut points short
 gminfactor 4, 6 and 8              7152, 13641 and 9779 iterations (4 not benched)
 fixed gmin steps, source stepping  1.7 times the time, off plate moved by 6 mV
+three fixed gmin steps, bypass     61 against 60 s at tt (unpaired), f moved 2.6e-4
 shorter start-up                   band 7 at tt 609.3 MHz at 2.5 ns, 604.5 at 1.5 ns
 =================================  ==================================================
 
