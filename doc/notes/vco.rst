@@ -155,8 +155,8 @@ directly, so the filter adds no pole to the tuning path.
 
 RF and CF alone would take 26 us at ss to settle within 1 %, so MBY shorts RF
 until CT (1.8 pF, charged by about ivco / 16 through MSC, MSP and MST) reaches
-the MEP/MEN trip, and stays off after that, so a restart never disturbs the
-filter. A scratch deck of the bias branch with vdd ramped from 0 V gave:
+the MEP/MEN trip and stays off after that. A scratch deck of the bias branch
+with vdd ramped from 0 V gave:
 
 ==========================  =========  =========  =========  =========
 event, time from vdd at 0   ss, 1 us   ss, 10 us  ff, 1 us   ff, 10 us
@@ -170,8 +170,8 @@ MBY opens (en at vdd / 2)   8.3 us     15.4 us    5.1 us     12.4 us
 
 The bias block's own start-up (3 to 4 us) is the longer wait, longer than the
 sequencer's 1 us start-up step (pending row power_up_wait). A band step from 7
-to 8 at ss settled within 0.1 % in 6 ns. These runs are of the ring before
-the new mirror, whose larger gate settles with a time constant of about 8 ns.
+to 8 at ss settled within 0.1 % in 6 ns. These runs are of the ring before the
+new mirror, whose larger gate settles in about 8 ns.
 
 Failures and their fixes
 ------------------------
@@ -180,11 +180,11 @@ Failures and their fixes
   modelname"), because the kit bins pfet_01v8_lvt from 0.35 um.
 - With 4/8 um inverters vring rose to 1.70 V and the mirror fell into triode.
   Five times the width and lvt pull-ups fixed it.
-- A pfet_01v8 ivco diode in the first bench (1.2 V from gate to source) gave
-  the ring half its current. The bench now takes ivco from the bias block.
-- Sixteen rings in one deck kept the time step small (15 minutes a corner),
-  so the bench runs one slice in short transients, with every loop variable
-  made before the first analysis, where ``destroy`` cannot remove it.
+- A pfet_01v8 ivco diode in the first bench gave the ring half its current.
+  The bench now takes ivco from the bias block.
+- Sixteen rings in one deck took 15 minutes a corner, so the bench runs one
+  slice in short transients, with every loop variable made before the first
+  analysis, where ``destroy`` cannot remove it.
 - With MV at 20/1 the gain from 0.50 to 0.65 V was 16 to 23 % below the
   secant (gm R about 3 at 0.5 V). At 200/0.5 it stays in weak inversion.
 - The first ring (1158 MHz at ss, 445 MHz at ff) lost lock over temperature.
@@ -203,13 +203,14 @@ printed figures by at most 6e-6. Gmin steps of 3 instead of 10 took 32
 operating points at tt from 9603 to 7403 iterations, every node within 50 nV.
 
 Device bypass (``bypass=1``) lets a device whose terminal voltages moved less
-than reltol and abstol allow keep its last evaluation, as the bias and
-band-bank devices mostly do within a period. The tolerances and the step are
-unchanged. A frequency point moved by at most 1.6e-4 at tt and ff (a mean of
-4e-5). gain_linearity_pct, read from segments 0.15 to 0.2 V wide, moved from
-13.103 to 13.181 % at tt, overlap_min_pct by 0.016 and off_plate_min_v by 0.3 mV
-at ff. The buffer's supply current, mostly the charge of fast edges, moved by
-up to 1.9 % at a point (vcobuf_power_mw 0.2315 to 0.2273 mW at tt).
+than reltol and abstol allow keep its last evaluation, as the bias and band-bank
+devices mostly do within a period. The tolerances and the step are unchanged. It
+took a fifth of the CPU off at tt but only 3 to 7 % at ff (attempts below). A
+frequency point moved by at most 1.6e-4 at tt and ff (a mean of 4e-5).
+gain_linearity_pct, read from segments 0.15 to 0.2 V wide, moved from 13.103 to
+13.181 % at tt, overlap_min_pct by 0.016 and off_plate_min_v by 0.3 mV at ff.
+The buffer's supply current, mostly the charge of fast edges, moved by up to
+1.9 % at a point (vcobuf_power_mw 0.2315 to 0.2273 mW at tt).
 
 =================================  ============  ============  ============
 vco bench, schematic               tt            ss            ff
@@ -223,11 +224,11 @@ of 2026-12-21 with bypass on a loaded machine. With the fault
 vco_long_degeneration applied the same deck read overlap_min_pct -9.80 % at tt.
 The CPU figures below are the old deck against the new one run side by side.
 
-=================================  ==================================================
+=================================  ==============================================================
 attempt                            result
-=================================  ==================================================
+=================================  ==============================================================
 end at the third rise (kept)       98 against 82 s at tt, 170 against 147 s at ff
-device bypass (kept)               76 against 61 s at tt, 86 against 80 s at ff
+device bypass (kept)               76 against 61 s at tt, 86 against 80 and 97 against 94 s at ff
 pause at every crossing            CPU 146 s at tt, f_b moved by up to 8.5e-5
 ``autostop`` on a ``.meas``        checks every time point, 1.48 s against 1.43 s
 span from extrapolated frequency   misses of up to 7.7 % at ff cut points short
@@ -235,13 +236,14 @@ gminfactor 4, 6 and 8              7152, 13641 and 9779 iterations (4 not benche
 fixed gmin steps, source stepping  1.7 times the time, off plate moved by 6 mV
 three fixed gmin steps, bypass     61 against 60 s at tt (unpaired), f moved 2.6e-4
 shorter start-up                   band 7 at tt 609.3 MHz at 2.5 ns, 604.5 at 1.5 ns
-=================================  ==================================================
+last point's ``.nodeset``          not built, as ngspice reads nodesets only with the netlist
+=================================  ==============================================================
 
 Open points
 -----------
 
 Start-up without the bench's ``.ic`` kick was checked only at tt with an
-earlier sizing. The ring's vctrl input capacitance, which the filter's C3
-budget assumes, has not been measured. The bench reads each point 2.5 ns after
-its start, while the buffer's coupling bias and the mirror gate still settle,
-so every table above reads about 1 % away from the settled frequency.
+earlier sizing. The ring's vctrl input capacitance (the filter's C3 budget) has
+not been measured. The bench reads each point 2.5 ns after its start, while the
+buffer's coupling bias and the mirror gate still settle, so every table above
+reads about 1 % away from the settled frequency.
