@@ -100,15 +100,14 @@ C`` runs of 2026-12-21 with bypass on a loaded machine. The CPU figures below
 are the old deck against the new one run side by side. The attempts of bench
 ``vco`` apply here too, and one more was left out.
 
-==================================  ===============================================
+==================================  ============================================================
 attempt                             result
-==================================  ===============================================
+==================================  ============================================================
 end at the third rise (kept)        163 against 139 s at ff
-device bypass (kept)                64 against 51 s at tt, 92 against 80 s at ff
-no pass 1 points past the last      not kept, as it saves the slowest points but
-band a target can pick              rests on the band order, which only the
-                                    measurement shows
-==================================  ===============================================
+device bypass (kept)                64 against 51 s at tt, 92 against 80 and 85 against 73 s at ff
+no pass 1 points past the last      not kept, as it saves the slowest points but rests on the
+band a target can pick              band order, which only the measurement shows
+==================================  ============================================================
 
 How the ring was changed
 ------------------------
