@@ -23,9 +23,8 @@ Results
 -------
 
 Schematic with wire load estimates, ``signoff sim signoff/clockgen.toml vco
---corner C --out build/ring-vco-C``, run on 2026-12-21 on a machine shared with
-other simulations. Band 0 and band 15 at the other temperature come from bench
-``drift`` at the same corner.
+--corner C --out build/ring-vco-C`` of 2026-12-21 on a loaded machine, before
+bypass. Band 0 and 15 at the other temperature come from bench ``drift``.
 
 =============================  =======  =======  =======
 figure                         tt       ss       ff
@@ -196,11 +195,11 @@ Bench time
 Each point runs 2.5 ns of start-up and is read from the first to the third
 rising edge of out after it. The run pauses (``stop when``, then ``resume``) at
 the first low point after 2.5 ns, at the first rise two periods of the span's
-frequency floor later, and then at every crossing until three rises are
-counted. The conditions test ``tclock``, a node ramped at 1 V/s, because a
-``stop when time`` set in a pause puts a breakpoint there. A pause moved four
-printed figures by at most 6e-6. Gmin steps of 3 instead of 10 took 32
-operating points at tt from 9603 to 7403 iterations, every node within 50 nV.
+frequency floor later, and then at every crossing until three rises are counted.
+The conditions test ``tclock``, a node ramped at 1 V/s, because a ``stop when
+time`` set in a pause puts a breakpoint there. A pause moved four figures by at
+most 6e-6. Gmin steps of 3 instead of 10 took 32 operating points at tt from
+9603 to 7403 iterations, every node within 50 nV.
 
 Device bypass (``bypass=1``) lets a device whose terminal voltages moved less
 than reltol and abstol allow keep its last evaluation, as the bias and band-bank
@@ -220,9 +219,10 @@ CPU s, sign-off run and now        140, 61       111, 57       136, 80
 =================================  ============  ============  ============
 
 The second figures are ``signoff sim signoff/clockgen.toml vco --corner C`` runs
-of 2026-12-21 with bypass on a loaded machine. With the fault
-vco_long_degeneration applied the same deck read overlap_min_pct -9.80 % at tt.
-The CPU figures below are the old deck against the new one run side by side.
+of 2026-12-21 with bypass on a loaded machine, not a sign-off run with eight
+benches at once. With the fault vco_long_degeneration applied the same deck read
+overlap_min_pct -9.80 % at tt. The CPU figures below are the old deck against
+the new one run side by side.
 
 =================================  ==============================================================
 attempt                            result
