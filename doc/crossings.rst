@@ -29,7 +29,7 @@ The first run of the pump bench failed at ss_cold. Its down switch and the repli
 switch could not turn on with their sources near 1 V at -40 C, so up and down differed by 199 %.
 Both switches and the amplifier's loads are now low-threshold devices, and the detector's reset
 delay, 335 ps at ss_cold against the plan's 150 to 300 ps, was centred. After the mend
-(doc/notes/pfd_cp.rst):
+(*Detector and charge pump: design notes*):
 
 ==================  =======  ==========  =========  ==========
 figure              ss_cold  ff_hot_low  ss_low_rc  ff_high_rc

@@ -59,7 +59,7 @@ the loop and declares lock after 128 cycles of zero accumulated count error with
 sample from ``pesample``. A ring held 0.2 % or more off its target is never declared locked. Loss
 is two counts of accumulated error or four phase-error cycles running, and with no lock 1024
 cycles after close the sticky ``lock_timeout`` bit is set. A trim override above code 38 is
-refused. Both outputs stay low until lock. doc/logic.rst has the sequence, the registers and the ports.
+refused. Both outputs stay low until lock. *Calibration and lock logic* has the sequence, the registers and the ports.
 
 .. image:: plots/lock_reset_tt.png
    :width: 480
@@ -77,7 +77,7 @@ Phase noise at the oscillator by source at ss, 800 MHz (model bench at ss, an es
 ``.noise`` at the ring's bias points through its impulse sensitivity function, with the pump,
 filter, divider and reference sources shaped by the loop), drawn from the model bench at ss in the
 sign-off run of 2026-12-21, with the ring's bias low-pass, off-plate holds and 400/1 supply
-mirror and the scaled filter (doc/notes/noise.rst). The integrated jitter from 10 kHz to 25 MHz is
+mirror and the scaled filter (*Noise budget notes*). The integrated jitter from 10 kHz to 25 MHz is
 in the results table of the README.
 
 Ports
@@ -135,7 +135,7 @@ Results
 The sign-off rows, with every corner, are in the project's README, made by ``signoff run
 signoff/clockgen.toml`` on the schematics. The block figures below come from the design benches,
 each run by ``signoff sim benches/design.toml BENCH --corner C`` on the schematics on 2026-12-20
-(the detector and pump after their mend for the crossings, doc/notes/pfd_cp.rst). These benches
+(the detector and pump after their mend for the crossings, *Detector and charge pump: design notes*). These benches
 carry no rows and run outside the sign-off run.
 
 .. list-table::
@@ -214,7 +214,7 @@ carry no rows and run outside the sign-off run.
 
 The ring and divider figures are from the sign-off run of 2026-12-21 (``vco`` and ``fbdiv``
 benches), the detector, pump and force settling figures from runs of their design benches on the
-designs of this release (doc/notes/pfd_cp.rst, doc/notes/lpf_bias.rst), and the other bias and the
+designs of this release (*Detector and charge pump: design notes*, *Loop filter and bias*), and the other bias and the
 output divider figures from earlier runs of their benches. The re-centred ring's gain near 800 MHz is 490 to 550 MHz/V at tt, more than twice
 the 200 MHz/V of the plan, so the filter was scaled by 2.5 (R down, the capacitors up) and the trim
 now lands near the middle of the pump's codes. The I to Q skew over eight mismatch samples at tt was 1.42 ps rms for the

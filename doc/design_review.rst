@@ -26,7 +26,7 @@ Findings on the plan
        the secant gain, so the stack is 0.69 to 1.40 of nominal. The re-centred ring has about 2.5
        times the plan's Kvco / N, so the filter's impedance is divided by 2.5 (6.4 k, 82.5 pF,
        4.5 pF, 4 k, 1.25 pF) and the trim's constant multiplied by it, which keeps the same loop
-       (doc/notes/lpf_bias.rst).
+       (*Loop filter and bias*).
      - ``model``: rows bandwidth_min, bandwidth_max, phase_margin over every N and selectable band at tt, ss and ff, with the sampling delay
    * - 2
      - The binary search keeps the band just faster than the target, so at tt with N = 19 the lock
@@ -146,7 +146,7 @@ that a block bench can show was simulated.
        and band 7 at ff (about 820 MHz) runs out of range by 1 % when the part warms.
      - serious
      - Wider tuning: each band now tunes by 40 to 50 % over 0.45 to 1.25 V (Band hold over
-       temperature, in doc/notes/drift.rst).
+       temperature, in *Band hold over temperature*).
      - ``drift``: drift_margin_pct, project row band_hold_drift, at tt, ss and ff
    * - 19
      - Loss of lock never sees a frequency error under about 3 %, because a 32-cycle window at 2 %
@@ -187,7 +187,7 @@ sign-off run at tt, ss and ff. Each finding was shown by a figure of that run or
        codes and the output buffer, fed about 70 mV, turned slope into delay.
      - serious
      - Edge load of three poles (a steered triangle and two more poles of the load's code), the
-       rounded cosine table, and gain stages before the buffer (doc/notes/interp.rst).
+       rounded cosine table, and gain stages before the buffer (*Edge load and interpolator*).
      - ``phase``: inl_100, inl_400 with 8 samples; the error-by-source bench in benches/design.toml
    * - R2
      - At ss clk_p stayed high at a 1000 MHz ring and divide by 2, and its duty was 10.2 % off.
@@ -205,7 +205,7 @@ sign-off run at tt, ss and ff. Each finding was shown by a figure of that run or
      - Band 0 reached 1158 MHz at ss on the schematic, too little for a 20 % extraction loss.
      - serious
      - Ring re-centred: band 0 at vmid is 1290 MHz at ss and 125 C, band 15 at vmid 475 MHz at ff
-       and -40 C, each at the worse temperature (doc/notes/vco.rst).
+       and -40 C, each at the worse temperature (*Ring oscillator and buffer notes*).
      - ``vco`` and ``drift`` on the schematic; the extracted ring is not drawn yet
    * - R5
      - CI used 517 CPU minutes and ended in SIGNOFF FAIL when two phase runs passed 30 minutes.
@@ -224,13 +224,13 @@ sign-off run at tt, ss and ff. Each finding was shown by a figure of that run or
      - minor
      - Spur from the ten-cycle run's vtune ripple and the measured Kvco, the row on the worse of
        the two. The 0.75 % was a starting-phase offset of the ring between two decks, not a
-       frequency offset (doc/notes/loop_bringup.rst).
+       frequency offset (*Loop bench notes*).
      - ``loop``: spur_dbc, spur_settle_dbc, cycles_spur_dbc, cycles_locked_offset_pct
    * - R8
      - At ff, 125 C and 1.71 V the divider divided 18 and 19 wrongly.
      - serious
      - Weak keepers on the nodes of the 2/3 cell that float low, regular-Vt pull-downs in stage 2
-       (doc/notes/fbdiv.rst).
+       (*Feedback divider*).
      - ``fbdiv``: project row divider_hot_low
 
 Review of the plan's changes
@@ -262,7 +262,7 @@ The changes made after that review were read once more by working cases through 
      - serious
      - Judged by the model with the trim taken at the other extreme. The ring's gain still drifts by
        about 30 %, and its local gain at lock by a factor of 0.55 to 1.64, which alone takes both
-       drift rows out of reach at tt and ff (doc/notes/model.rst).
+       drift rows out of reach at tt and ff (*Model bench and parameter file*).
      - ``model``: bw_drift_min_mhz, bw_drift_max_mhz
    * - C4
      - The plan's bench times added to 169 CPU minutes before faults.

@@ -124,7 +124,7 @@ The first start-up after reset holds until 250 reference cycles (5.0 us) have pa
 ``rst_n`` rose, and every later restart keeps its 48 cycles. The band search must not count a ring
 whose bias is still moving. From a 1 us supply ramp the bias block's ``ivco`` takes 3.0 to 3.9 us
 from vdd at 0 V (ff and ss), and the ring's filtered bias is within 0.2 % of its value 5.4 us after
-vdd left 0 V at ss and 3.7 us at ff (``doc/notes/vco.rst``, scratch runs on the schematic), which is
+vdd left 0 V at ss and 3.7 us at ff (*Ring oscillator and buffer notes*, scratch runs on the schematic), which is
 4.4 us after the end of the ramp at ss. ``rst_n`` must be held until the supply is within its range,
 as a power-on reset does, so the wait leaves 0.6 us in hand at ss. The wait counts from the reset,
 not from ``enable``, so a part enabled late does not wait again. A supply that ramps more slowly
@@ -145,7 +145,7 @@ Gain trim
 
 The trim holds Icp Kvco R / N at its nominal value. With the 6.4 k filter that is 30.7 uA (the
 reset code) times 500 MHz/V over 16, the same loop gain as the plan's 31 uA, 200 MHz/V and 16 k
-(``doc/notes/lpf_bias.rst``, Sizing for the ring's gain). At divide by 8 a 128-cycle window counts
+(*Loop filter and bias*, Sizing for the ring's gain). At divide by 8 a 128-cycle window counts
 f_ring x 320 ns, so the difference d between the two counts gives Kvco = d x 50 MHz x 8 / 128 /
 0.70 V = d x 4.46 MHz/V. The pump needs
 

@@ -26,14 +26,14 @@ Sizing for the ring's gain
 
 The first filter (16 k, 33 pF, 1.8 pF, 10 k and 0.5 pF) was sized for the
 plan's ring, whose Kvco / N was about 12.5 MHz/V. The re-centred ring tunes
-about twice as far, for band hold over temperature (``drift.rst``). Its
+about twice as far, for band hold over temperature (*Band hold over temperature*). Its
 secant gain over N, taken between vlo and vhi as the trim takes it, lies
 between 26.7 and 37.1 MHz/V over every N and selectable band at tt, ss and ff,
 and between 22.7 and 47.6 MHz/V with the ring at -40 C and 125 C (ring tables
 of the model bench in the sign-off run of the first filter). With the first
 filter the trim asked for fewer units than the pump's least code, failed and
 kept the reset code for some N and bands, and the loop rows failed
-(``model.rst``, Attempts on the loop gain).
+(*Model bench and parameter file*, Attempts on the loop gain).
 
 We kept the pump at 12 to 100 uA and divided the filter's impedance by 2.5,
 the ratio of the ring's middle Kvco / N (about 31 MHz/V) to the plan's
@@ -43,7 +43,7 @@ crossover, and the loop at the reset code with the ring's middle gain is the
 plan's nominal loop. ``model/pll.py`` gives 0.95 MHz crossover, 1.59 MHz
 bandwidth and 55.7 degrees for 31 uA, 500 MHz/V, N = 16 and this filter,
 exactly as for the plan's loop. The trim's constant in ``rtl/trim_calc.sv``
-moves by the same factor (``doc/logic.rst``, Gain trim).
+moves by the same factor (*Calibration and lock logic*, Gain trim).
 
 =========================  ==================  ==========  ====================================
 element                    first filter        now         drawn as
@@ -61,7 +61,7 @@ Design failures below), and the model bench fits R = 6.398 k, C1 = 82.49 pF
 and C2 = 4.498 pF at tt.
 
 The trim lands between codes 20 and 30 at tt, 20 and 26 at ff and 24 and
-33 at ss (model bench runs in ``model.rst``), that is 35 to 51 units of
+33 at ss (model bench runs in *Model bench and parameter file*), that is 35 to 51 units of
 0.73 uA around the reset code's 42. The trim's own range is 15 to 105 units
 (codes 0 to 50), so in log terms the spread sits in its middle, 2.3 times
 above the least code and 2.1 times below the greatest. At the reset code the
@@ -97,7 +97,7 @@ constants at every corner.
 Transistor loop
 ---------------
 
-The loop bench's runs with this filter, at tt, ss and ff, are in ``loop_bringup.rst``.
+The loop bench's runs with this filter, at tt, ss and ff, are in *Loop bench notes*.
 
 Fault on the zero resistor
 --------------------------

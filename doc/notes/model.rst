@@ -118,7 +118,7 @@ figure                              tt          ss          ff          limit
 ==================================  ==========  ==========  ==========  ================================
 
 Every row is met except ``bw_drift_min_mhz`` at ff and ``bw_drift_max_mhz`` at ss, which the
-ring's gain over temperature sets (``drift.rst``), and no trim fails. The override rows are
+ring's gain over temperature sets (*Band hold over temperature*), and no trim fails. The override rows are
 taken on the case of largest loop gain at the reset code (N = 10 on band 7 at tt and band 4
 at ss, N = 11 on band 9 at ff), where the phase margin limits the code to 40, 38 and 43.
 

@@ -44,7 +44,7 @@ code4..code0  15 + code[4:0] units of mantissa
 
 Code 27 gives 30.7 uA at tt, which is the reset code for N = 16. With the
 6.4 k filter the gain trim lands on codes 20 to 33 at tt, ss and ff
-(``model.rst``), near the middle of the trim's codes 0 to 50 in log terms.
+(*Model bench and parameter file*), near the middle of the trim's codes 0 to 50 in log terms.
 
 The phase-error sampler (``cells/pesample.sch``) hangs on the detector's
 inputs and true outputs. The logic synchronises its two levels into the
