@@ -454,3 +454,29 @@ def test_ring_against_table_known_answer_and_worst_drift(monkeypatch, drifts):
     assert figures["ring_gain_drift_pct"] == pytest.approx(0.03)
     # the line through the gain runs reads 777.8 MHz at 0.75 V
     assert figures["ring_gain_line_offset_pct"] == pytest.approx((779.2 * 0.995 / 777.8 - 1) * 100, abs=1e-6)
+
+
+# partial parameter file
+
+def partial_params(band=4):
+    params = loop.fit.read_params(pathlib.Path(__file__).parent / "cases" / "model_tt.params")
+    params["ring"] = {one: points[:2] if one != band else points for one, points in params["ring"].items()}
+    return params
+
+
+def test_write_params_holds_the_band_whole_and_says_it_is_partial(tmp_path):
+    files = loop.write_params(partial_params(), 4, tmp_path, "tt")
+    text = files["here"].read_text()
+    assert "partial ring table: band 4 is whole" in text
+    assert sum(line.startswith("ring 4 ") for line in text.splitlines()) == 5
+    assert sum(line.startswith("ring 5 ") for line in text.splitlines()) == 2
+    back = loop.fit.read_params(files["here"], partial=True)
+    assert back["ring"][4][-1] == pytest.approx((1.25, 1.164398e9))
+    with pytest.raises(loop.fit.FitError):
+        loop.fit.read_params(files["here"])
+
+
+def test_write_params_refuses_a_band_in_use_that_is_not_whole(tmp_path):
+    with pytest.raises(loop.LoopError):
+        loop.write_params(partial_params(), 5, tmp_path, "tt")
+    assert not (tmp_path / "params.txt").exists()
