@@ -64,9 +64,10 @@ GAIN_FROM = 16e-9
 GAIN_SETTLED_PCT = 0.05
 
 RUNS = """Runs behind the figures:
-  blocks: every block measured as the model bench measures it (benches/model.py), the ring at 0.45 V,
-    vmid and 1.25 V in every band; the band comes from the sequencer's search at vmid, then that band
-    gets the model bench's whole table (ring_band) and the preset vctrl comes from its curve
+  blocks: every block measured as the model bench measures it (benches/model.py), the ring at 0.45 V
+    and vmid in every band; the band comes from the sequencer's search at vmid, then that band gets the
+    model bench's whole table (ring_band) and the preset vctrl comes from its curve; the model's
+    parameter file is partial, with only that band whole
   open: pll_core on transistors with the detector held in reset, for the feedback edges, the divider
     delay (divider_delay_ps, which the model's parameter file takes) and fb's high time (fb_high_ns)
   settle: detector, pump, filter and bias on transistors, ring and divider behavioural and fitted to
@@ -88,9 +89,9 @@ RUNS = """Runs behind the figures:
   spur_dbc: the worse of spur_settle_dbc and cycles_spur_dbc
   locked: settle_locked, cycles_count_ok and cycles_correction_ok, with the ring within
     LOCKED_OFFSET_PCT of its target over the locked cycles
-  power (tt only): the whole IP on transistors for 0.10 us from lock, divide by two, interpolator on,
-    averaged over the last reference period (power_mw), which must lie within 0.5 % of the period
-    before (power_cycle_before_mw)
+  power (tt only): the whole IP on transistors from lock to 0.10 us, its pll_core started from the open
+    run's nodes where the cycles run starts, divide by two, interpolator on, averaged over the last
+    reference period (power_mw), which must lie within 0.5 % of the period before (power_cycle_before_mw)
   CPU of every ngspice run (*_cpu_s), the model's build and run, and of the whole bench (cpu_s)"""
 
 
@@ -681,23 +682,50 @@ def ring_against_table(runner, band, cycles, points):
     }
 
 
-def power_run(runner, vdd, band, vtune, edges, static, driver_delay, corner):
-    lines = [preamble("whole IP locked, divide by two, interpolator on"),
-             f".include {ROOT}/spice/phase_gen.spice", f".include {ROOT}/spice/clockgen.spice"]
-    reference, starts = following_reference(edges, static, POWER_TIME, driver_delay)
+# pll_core and bias nodes that keep their names in the whole IP, and those that move inside it
+SHARED_NODES = {"ref", "pfd_rst", "fb", "vctrl", "pe_up", "pe_dn", "refin", "rstin"}
+INNER_NODES = {"vlo", "vhi", "vmid", "icp", "ivco", "ck", "ckb", "vtune"}
+
+
+def clockgen_state(state):
+    """The open run's pll_core, bias and driver nodes under their names in the whole IP.
+
+    The open run's stand-in loads (the divide-by-two stage and the two bias sinks) are left out,
+    so the phase generator starts from its operating point.
+    """
+    moved = {}
+    for node, volts in state.items():
+        if node.startswith(("xcore.", "xbias.")) or node in INNER_NODES:
+            moved[f"xip.{node}"] = volts
+        elif node in SHARED_NODES or node.startswith(("xref.", "xrst.")):
+            moved[node] = volts
+    if "xip.xcore.xvco.a1" not in moved:
+        raise LoopError("the open run's state holds no ring nodes for the whole IP")
+    return moved
+
+
+def power_run(runner, vdd, band, edges, nodes, static, driver_delay, corner):
+    """The whole IP, its pll_core started from the open run's nodes where the ten-cycle run starts, so
+    the ring and divider go on as in the open run and the reference meets fb as it does there."""
     start = first_full_cycle(edges)
-    lines += [
-        reference, detector_reset(release_time(starts[start], corner)), clockgen_line(band),
-        "cload_i clk_i 0 150f",
-        "cload_p clk_p 0 150f",
-        f".ic v(vctrl)={vtune:.6f} v(xip.vtune)={vtune:.6f}",
-        ".option trtol=20",
-        f".tran 10p {POWER_TIME:.3e} 0 20p",
-        ".control", "set num_threads=1", "save v(clk_i) v(clk_p) v(fb) v(ref) i(vdd)", "run",
-        "write power.raw v(clk_i) v(clk_p) v(fb) v(ref) i(vdd)", ".endc", ".end",
-    ]
+    _, starts = following_reference(edges, static, POWER_TIME, driver_delay)
+    origin, state = node_state(nodes, starts[start] - STATE_LEAD)
+    reference, _ = following_reference(edges, static, POWER_TIME, driver_delay, origin=origin)
+    # The operating point under these .ic lines took 194 CPU s with gmin stepping at tt and 96 s
+    # with source stepping alone, so the deck goes straight to source stepping.
+    lines = [preamble("whole IP locked, divide by two, interpolator on"),
+             f".include {ROOT}/spice/phase_gen.spice", f".include {ROOT}/spice/clockgen.spice",
+             reference, detector_reset(release_time(starts[start], corner) - origin), clockgen_line(band),
+             "cload_i clk_i 0 150f",
+             "cload_p clk_p 0 150f",
+             *[f".ic v({node})={volts:.9g}" for node, volts in sorted(clockgen_state(state).items())],
+             ".option trtol=20 noopiter gminsteps=0",
+             f".tran 10p {POWER_TIME - origin + 20e-12:.4e} 0 20p",
+             ".control", "set num_threads=1", "save v(clk_i) v(clk_p) v(fb) v(ref) i(vdd)", "run",
+             "write power.raw v(clk_i) v(clk_p) v(fb) v(ref) i(vdd)", ".endc", ".end"]
     runner.run("power", "\n".join(lines) + "\n", 40)
     data = cm.read_raw(runner.folder / "power.raw")
+    data["time"] = data["time"] + origin
     return power_figures(data, vdd)
 
 
@@ -757,7 +785,6 @@ def main(argv):
     static = figures["static_phase_signed_ps"] * 1e-12
     figures |= transistor_cycles(runner, vdd, band, vtune, edges, nodes, static, divider_delay, driver_delay, gain,
                                  corner)
-    del nodes
     figures |= ring_against_table(runner, band, figures, ring[band])
     figures["spur_settle_dbc"] = figures.pop("spur_dbc")
     figures["spur_dbc"] = max(figures["spur_settle_dbc"], figures["cycles_spur_dbc"])
@@ -769,7 +796,8 @@ def main(argv):
 
     # power is bound at tt alone, and the whole IP's run is the longest of the bench
     if corner == "tt":
-        figures |= power_run(runner, vdd, band, vtune, edges, static, driver_delay, corner)
+        figures |= power_run(runner, vdd, band, edges, nodes, static, driver_delay, corner)
+    del nodes
 
     for name, (cpu, _) in measured["runner"].cpu.items():
         figures[f"{name}_cpu_s"] = cpu

@@ -480,3 +480,26 @@ def test_write_params_refuses_a_band_in_use_that_is_not_whole(tmp_path):
     with pytest.raises(loop.LoopError):
         loop.write_params(partial_params(), 5, tmp_path, "tt")
     assert not (tmp_path / "params.txt").exists()
+
+
+# power run from the open run's nodes
+
+def test_clockgen_state_renames_core_nodes_and_drops_stand_in_loads():
+    state = {"xcore.xvco.a1": 0.4, "xcore.vctrl": 0.78, "xbias.x1": 1.1, "ck": 1.2, "vtune": 0.779, "vmid": 0.85,
+             "fb": 0.0, "vctrl": 0.78, "ref": 1.8, "xref.x1": 0.1, "xload.q": 1.8, "loadq": 1.8, "itail": 0.5,
+             "iedge": 0.6}
+    moved = loop.clockgen_state(state)
+    assert moved == {"xip.xcore.xvco.a1": 0.4, "xip.xcore.vctrl": 0.78, "xip.xbias.x1": 1.1, "xip.ck": 1.2,
+                     "xip.vtune": 0.779, "xip.vmid": 0.85, "fb": 0.0, "vctrl": 0.78, "ref": 1.8, "xref.x1": 0.1}
+
+
+def test_clockgen_state_needs_the_ring():
+    with pytest.raises(loop.LoopError):
+        loop.clockgen_state({"vctrl": 0.78, "xbias.x1": 1.1})
+
+
+def test_clockgen_line_names_the_renamed_nodes():
+    # every inner node the state renames is a node of clockgen's own pll_core or bias instance
+    text = (pathlib.Path(loop.ROOT) / "spice" / "clockgen.spice").read_text().split()
+    for node in loop.INNER_NODES:
+        assert node in text
