@@ -17,12 +17,17 @@ uses the two runs that the specification allows, and every figure names the run 
 Four more runs serve these two. The open run is pll_core on transistors with the detector held in
 reset and the reference quiet. It gives the feedback edges that the later reference follows, the
 divider's delay, fb's high time, and the node voltages from which the ten-cycle run starts. Two
-gain runs measure the ring against the model's table (below), and at tt a 0.10 us run of the whole
-IP gives power. The real-number model then runs the settling run's step, and ``model_error_pct``
-is the largest difference of the two per-cycle phase errors, as a share of the step.
+gain runs measure the ring against the model's table (below), and at tt a run of the whole IP to
+0.10 us gives power, its pll_core started from the open run's nodes as the ten-cycle run is. The
+real-number model then runs the settling run's step, and ``model_error_pct`` is the largest
+difference of the two per-cycle phase errors, as a share of the step.
 
 Before that, the bench measures every block as the model bench does and picks the band with the
-sequencer's search at vmid, so the model's parameter file and the preset come from this corner.
+sequencer's search at vmid, so the model's parameter file and the preset come from this corner. The
+ring is measured at 0.45 V and vmid in every band and over the whole window only in the band in use,
+so the parameter file is partial and says so in its heading. The model's ring stops the run if a
+partial band is read above its last point. The step run holds the band fixed, and at ff it printed
+the same 149 step lines from the partial file as from the sign-off run's whole one.
 
 Detector release
 ----------------
@@ -60,13 +65,11 @@ clear at once, and the loop carries on from lock. The model's step mode now hold
 lines the reference up with fb, step included, and releases it the measured delay after a
 reference edge. Its first error is taken at that edge, as in the settling run.
 
-The model's former detector waited for a fresh edge after the release, so in the first cycle it
-set dn on fb and held it for 18 ns until the next reference edge. Its step response then slipped a
-cycle, and ``model_match`` read 526, 607 and 519 % at tt, ss and ff. The detector now keeps an edge
-seen during the hold as the cell does (``doc/notes/pfd_cp.rst``), and the sign-off run of 2026-12-21
-(``make test`` on a clean clone at ee14dfb, schematic) gives ``model_error_pct`` of 2.1, 4.4 and
-3.9 %, against 5.5 and 6.9 % at tt and ss for the former bench, which released the detector before
-the first edge.
+The model's former detector waited for a fresh edge after the release, so it held dn for 18 ns
+in the first cycle, its step response slipped a cycle, and ``model_match`` read 526, 607 and 519 %
+at tt, ss and ff. It now keeps an edge seen during the hold as the cell does
+(``doc/notes/pfd_cp.rst``), and the sign-off run of 2026-12-21 (``make test`` on a clean clone at
+ee14dfb, schematic) gives 2.1, 4.4 and 3.9 %.
 
 Ring against the model's table
 ------------------------------
@@ -83,12 +86,10 @@ against the table as the model reads it (straight between measured points).
   vctrl there, give a secant gain, which is held to the table's secant over the same voltages. Each
   run must hold its frequency within 0.05 % between the two halves of the window.
 
-The gain runs start from their own operating point without a kick, as the open run does. In a
-scratch run at tt a kick of two ring nodes left the band bank's off plates swinging between 0 and
-1.17 V instead of -0.52 and 0.75 V, and the ring ran 2.4 % faster at the same vctrl. That run
-was on the ring before its off-plate holds, whose plates had no DC path, so their charge depended
-on how the run started. The bench also prints where the
-loop's own ring sits against the line through the two gain runs (``ring_gain_line_offset_pct``),
+The gain runs start from their own operating point without a kick, as the open run does. On the
+ring before its off-plate holds, a kick of two ring nodes left the plates swinging between 0 and
+1.17 V instead of -0.52 and 0.75 V, and the ring ran 2.4 % fast at tt. The bench also prints where
+the loop's ring sits against the line through the two gain runs (``ring_gain_line_offset_pct``),
 which shows such a jump.
 
 Figures of the sign-off run of 2026-12-21 (``make test`` on a clean clone at ee14dfb, schematic,
@@ -105,8 +106,7 @@ ff      8     0.9371       798.73      799.70      -0.12   569.3       566.3    
 
 The last column is ``ring_gain_line_offset_pct``. The ring in the loop runs 0.1 to 0.4 % under the
 table, which is also how far the ten-cycle run's ring misses 800 MHz at the preset vctrl
-(``cycles_locked_offset_pct``). Development runs on the ring before its holds gave -0.20, -0.57
-and 0.05 % and -0.86, 0.45 and 0.46 %.
+(``cycles_locked_offset_pct``).
 
 Bring-up
 --------
@@ -148,7 +148,11 @@ Ring phase differs between decks
     A ring started from its operating point grows out of numerical noise, and two decks that differ
     anywhere start it at another phase (630 ps apart at tt). The ten-cycle run therefore starts from
     the open run's nodes a nanosecond before its first checked reference edge, so both share the
-    ring's phase and the reference placed from the open run's edges holds.
+    ring's phase and the reference placed from the open run's edges holds. The power run started its
+    own ring from the operating point and met the open run's edges within 5 ps at tt only by chance.
+    When the open run was shortened to 66 ns its first fb edge moved by 170 ps, the power run's fb
+    then came 0.73 ns after the reference, and power read 8.879 mW instead of 8.845 mW. The power
+    run's pll_core now starts from the open run's nodes as well.
 
 Lock figure too weak
     A window from one fb edge to the next holds N ring edges even with the ring far off, so
@@ -162,69 +166,78 @@ Spur without the ring's kickback
 Run time
 --------
 
-The bench prints each run's CPU time (``*_cpu_s``), and the ngspice logs give the time points. The
-machine was loaded with other simulations throughout, so one deck's CPU time moved by up to 30 %
-between runs (the power run took 262 s and 322 s for 5354 and 5358 points), and the time points
-are the firmer measure.
+The bench prints each run's CPU time (``*_cpu_s``), and the ngspice logs give the time points,
+which are the firmer measure because a deck's CPU time moves by a third with the machine's load.
+pll_core on transistors costs 1.2 to 1.7 CPU s a simulated nanosecond at its 25 ps step (50 steps a
+ring period). We cut simulated time and time points only, and every tolerance stays as it was.
 
-The cuts shorten simulated time only.
+- The ring is measured at 0.45 V and vmid in every band (32 points instead of 48), and the band in
+  use gets its whole table afterwards.
+- At ff the settling run held 333 time points a reference cycle: about 135 at the reference and fb
+  edges (detector, pump and reset), 60 at the reference's fall, 44 at fb's fall, and nearly all the
+  rest from the 200 ps step cap. The cap is now 1 ns, because between edges nothing moves faster
+  than R3 C3 (4 to 7 ns), and the truncation error sets the step there. In paired decks at ff the
+  static phase error moved from 3.667 to 3.684 ps and no cycle's phase error by more than 4.9 ps.
+- The open run lasts 66 ns instead of 70 ns. Its second whole fb edge comes by 61.7 ns and ends by
+  64.3 ns at every corner, so the divider's delay and fb's high time come from the same cycles.
+- The power run's pll_core starts from the open run's nodes where the ten-cycle run starts (40.2 ns
+  at tt), so it covers 60 ns instead of 100 ns. The operating point under its 332 ``.ic`` lines took
+  194 CPU s with gmin stepping and 96 s with source stepping alone, which the deck now uses. Three
+  gmin steps failed, and a start where ck crosses ckb was still in gmin stepping after 3 minutes.
+- Earlier cuts stay: the open run from 90 to 70 ns, the ten-cycle run's tail from 10 to 4 ns, and
+  the settling run from 3.5 to 3.0 us, which leaves the static phase error about 2.5 ps low at ss.
 
-- The open run lasts 70 ns instead of 90 ns. The divider's first fb edge comes at 41.6, 42.0 and
-  40.4 ns at tt, ss and ff (at ff after a runt at 2.2 ns), and the start check now needs one whole
-  cycle after it, not two.
-- The settling run lasts 3.0 us instead of 3.5 us. With the reference leading, the phase error
-  approaches its static value from below, and at ss it still rises at the end (17.9 ps over the last
-  20 cycles up to 2.5 us, 22.3 ps up to 3.0 us). An exponential through the last three half
-  microseconds puts the 3.0 us figure about 2.5 ps low at ss, 0.5 ps at tt and 0.2 ps at ff.
-- The ten-cycle run ends 4 ns after its eleventh fb edge instead of 10 ns.
-- The power run stays at 0.10 us. An 80 ns run averaged over 60 to 80 ns read 8.814 mW with
-  8.772 mW in the cycle before, 0.48 % apart against the 0.5 % the bench holds it to, which is too
-  close to stand.
+Before is the bench of ee14dfb and after the one of e94c5d6, each pair run side by side with
+``signoff sim signoff/clockgen.toml loop --corner C`` on 2026-12-21 (schematic, ``model_error_pct``
+also from the model) on a machine that other designers' runs shared. CPU seconds, with ngspice's
+time points in brackets:
 
-CPU seconds of each run, with ngspice's time points in brackets. Before is the bench of commit
-c94a5a7 and after the present one, each run once a corner with ``signoff sim signoff/clockgen.toml
-loop --corner C`` on 2026-12-21 (schematic).
+=====================  ============  ============  ============  ============  ============  ============
+run or figure          tt before     tt after      ss before     ss after      ff before     ff after
+=====================  ============  ============  ============  ============  ============  ============
+block measurements     73            55            82            61            92            71
+model build and run    19            19            19            19            23            21
+open                   71 (3080)     61 (2901)     66 (2947)     64 (2781)     86 (3209)     83 (3024)
+settle                 103 (48854)   91 (38592)    99 (48370)    87 (37851)    109 (50006)   94 (39769)
+cycles                 225 (9239)    214 (9239)    169 (8779)    175 (8783)    274 (9668)    270 (9684)
+gain_low, gain_high    60 (2460)     56 (2459)     50 (2349)     48 (2348)     83 (2562)     87 (2569)
+power                  288 (5359)    237 (3239)
+whole bench            838           734           485           455           668           626
+``locked``             1             1             1             1             1             1
+``static_phase_ps``    8.28          8.25          30.68         30.63         3.67          3.68
+``spur_dbc``           -60.0         -60.2         -63.1         -63.1         -64.5         -65.0
+``model_error_pct``    2.12          2.01          4.42          4.47          3.89          3.94
+ring table error (%)   0.33          0.34          0.35          0.35          0.12          0.11
+ring gain error (%)    0.25          0.19          0.98          0.99          0.53          0.53
+``power_mw``           8.845         8.850
+=====================  ============  ============  ============  ============  ============  ============
 
-====================  ============  ============  ============  ============  ============  ============
-run                   tt before     tt after      ss before     ss after      ff before     ff after
-====================  ============  ============  ============  ============  ============  ============
-block measurements    101           93            85            104           111           98
-model build and run   24            28            20            29            29            26
-open                  102 (3955)    88 (3076)     91 (3789)     84 (2947)     151 (4131)    111 (3212)
-settle                142 (54571)   169 (48898)   165 (54300)   162 (47862)   197 (55220)   173 (50155)
-cycles                234 (9531)    267 (9243)    214 (9059)    199 (8778)    310 (9986)    293 (9678)
-gain_low, gain_high   none          73 (2464)     none          64 (2352)     none          101 (2567)
-power                 262 (5354)    322 (5358)    none          none          none          none
-whole bench           866           1041          576           642           800           803
-====================  ============  ============  ============  ============  ============  ============
+The bench of ee14dfb gave the same figures as in the sign-off run, where eight benches at once
+made it 1096, 680 and 889 s at tt, ss and ff. The band in use now gets its 1.25 V point in the deck
+of its other points, sized from vhi's period instead of vmid's, so it has 48 steps a period instead
+of 39 and reads 0.09 % higher at tt. The shorter open run starts its ring at another phase (its
+first fb edge 170 ps earlier at tt), and the runs that start from its nodes move a little with it.
 
-The two gain runs are new, and the cuts pay for them and little more. The bench therefore stays over
-its targets of 12 CPU minutes at tt with the power run and 8 at ss and ff. What remains is set by
-what the runs hold: about 100 s of block measurements, which the model bench makes too but cannot
-pass on because benches share no results, 200 to 290 s for the ten cycles at 25 ps steps (50 a ring
-period) with the divider's 294 transistors evaluated at every step, 140 to 170 s for the settling
-run, and 260 to 340 s for the power run.
+These attempts were not kept:
 
-Figures of the same runs (``model_error_pct`` from the model and the schematic):
+=============================================  ===========================================================
+attempt                                        result
+=============================================  ===========================================================
+ring at vmid in the searched bands alone       the model's loader needs two points from 0.45 V in every band
+settling ring and divider as one d_osc at f/N  50362 points against 50006 at ff, so the behavioural
+                                               block's edges set no time points
+gain runs from the open run's end, filter      the ring settles from 792.5 to 769.0 MHz over 15 ns, so the
+moved to the new vctrl, window 3 to 13 ns      window drifts 0.52 % against 0.05 %
+power run from the open run's nodes at 39 ns,  the last two cycles are 1.36 % apart, because the phase
+to 80 ns                                       generator settles for about 20 ns from its start
+=============================================  ===========================================================
 
-============================  =========  =========  =========  =========  =========  =========
-figure                        tt before  tt after   ss before  ss after   ff before  ff after
-============================  =========  =========  =========  =========  =========  =========
-``locked``                    1          1          1          1          1          1
-``static_phase_ps``           9.37       8.66       27.28      22.28      4.06       4.10
-``settle_time_us``            1.30       1.22       1.60       1.30       1.14       1.16
-``spur_settle_dbc``           -94.5      -94.3      -92.7      -92.5      -96.1      -96.1
-``cycles_spur_dbc``           -70.1      -63.8      -67.3      -61.1      -83.2      -86.2
-``cycles_locked_offset_pct``  -0.27      -0.25      -0.60      -0.57      -0.03      -0.03
-``model_error_pct``           5.5        526        6.9        607        9.2        519
-``power_mw``                  8.81       8.82
-``ring_table_error_pct``                 0.20                  0.57                  0.05
-``ring_gain_error_pct``                  0.86                  0.45                  0.46
-============================  =========  =========  =========  =========  =========  =========
+Over 16 to 28 ns at ff that gain run read 769.05 MHz at 0.8854 V, against 769.92 MHz at 0.8871 V
+from the operating point, the same within 0.01 % after the local gain, but it settled no sooner.
 
-``static_phase_ps`` moved with the step's direction and the shorter settling run (above), and
-``model_error_pct`` with the release and the former model detector (Detector release; the sign-off
-run with the present detector gives 2.1, 4.4 and 3.9 %). ``cycles_spur_dbc`` is 6 dB worse at tt and
-ss because the reference now follows the open run's edges to 70 ns and then runs at 50 MHz one cycle
-earlier. The ring at the preset vctrl runs 0.25 % slow at tt, so the phase error in the ten-cycle run
-reaches 62 ps at its third edge instead of its fourth, inside the cycles that the spur is taken over.
+In these pairs the bench meets its 8 CPU minutes at ss (455 s), and stays over 12 at tt with the
+power run (734 s) and 8 at ff (626 s). The sign-off run's load made the former bench 1.3 to 1.4
+times slower than here, which would put this one over at every corner. What remains is what the
+runs hold: the block measurements and the model's build, which the model bench makes too but
+cannot pass on, the ten cycles with the divider's 294 transistors at every step, the open run up
+to its second whole cycle, the two gain runs and the settling run's edges.
