@@ -183,7 +183,8 @@ ring period). We cut simulated time and time points only, and every tolerance st
 - The power run's pll_core starts from the open run's nodes where the ten-cycle run starts (40.2 ns
   at tt), so it covers 60 ns instead of 100 ns. The operating point under its 332 ``.ic`` lines took
   194 CPU s with gmin stepping and 96 s with source stepping alone, which the deck now uses. Three
-  gmin steps failed, and a start where ck crosses ckb was still in gmin stepping after 3 minutes.
+  gmin steps failed, a start where ck crosses ckb was still in gmin stepping after 3 minutes, and
+  setting the first divide-by-two stage from the open run's stand-in load too took 90 s against 66 s.
 - Earlier cuts stay: the open run from 90 to 70 ns, the ten-cycle run's tail from 10 to 4 ns, and
   the settling run from 3.5 to 3.0 us, which leaves the static phase error about 2.5 ps low at ss.
 
