@@ -68,7 +68,7 @@ reference edge. Its first error is taken at that edge, as in the settling run.
 The model's former detector waited for a fresh edge after the release, so it held dn for 18 ns
 in the first cycle, its step response slipped a cycle, and ``model_match`` read 526, 607 and 519 %
 at tt, ss and ff. It now keeps an edge seen during the hold as the cell does
-(``doc/notes/pfd_cp.rst``), and the sign-off run of 2026-12-21 (``make test`` on a clean clone at
+(*Detector and charge pump: design notes*), and the sign-off run of 2026-12-21 (``make test`` on a clean clone at
 ee14dfb, schematic) gives 2.1, 4.4 and 3.9 %.
 
 Ring against the model's table
