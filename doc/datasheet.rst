@@ -186,21 +186,21 @@ carry no rows and run outside the sign-off run.
      - 416
      - 570
      - 301
-   * - ring tuning per band, least (%)
+   * - ring tuning per band, least f_max / f_min - 1 (%)
      - vco
-     - 60.4
-     - 52.4
-     - 62.1
+     - 68.5
+     - 61.0
+     - 70.2
    * - local against secant gain, worst (%, plan 10)
      - vco
-     - 14.3
-     - 27.3
-     - 14.2
+     - 13.2
+     - 19.2
+     - 12.2
    * - band 0 and band 15 at vctrl 0.85 V (MHz)
      - vco
-     - 1623, 344
-     - 1287, 256
-     - 2033, 473
+     - 1633, 348
+     - 1297, 260
+     - 2030, 475
    * - I to Q skew at 400 MHz, nominal (ps)
      - outdiv
      - 0.51
@@ -212,8 +212,8 @@ carry no rows and run outside the sign-off run.
      - 0.39
      - 0.46
 
-The ring and divider figures are from the sign-off run of 2026-12-21 (``vco`` and ``fbdiv``
-benches), the detector, pump and force settling figures from runs of their design benches on the
+The ring and divider figures are from the sign-off run of 2026-12-21 at 5e08f52 (``vco`` and
+``fbdiv`` benches, schematic), the detector, pump and force settling figures from runs of their design benches on the
 designs of this release (*Detector and charge pump: design notes*, *Loop filter and bias*), and the other bias and the
 output divider figures from earlier runs of their benches. The re-centred ring's gain near 800 MHz is 490 to 550 MHz/V at tt, more than twice
 the 200 MHz/V of the plan, so the filter was scaled by 2.5 (R down, the capacitors up) and the trim

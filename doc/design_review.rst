@@ -362,7 +362,10 @@ generator's second round or to the drawn ring and stay on signoff/pending.
      - The sign-off run used 229 CPU minutes, and its last 20 held the phase bench's ff run
        alone.
      - serious
-     - Benches listed longest first; CPU targets for each bench.
+     - Benches listed longest first; CPU targets for each bench. The loop, model, divider and
+       ring benches were cut, and the sign-off run of 2026-12-21 at 5e08f52 took 174.8 CPU
+       minutes and 32 minutes on 8 cores. The model, vco, drift and logic benches are within
+       their targets, and the loop and divider benches are over at every corner.
      - ``make test``: cpu_min total; README, Benches and their CPU time; open: cpu_budget
    * - D9
      - The re-centred ring survives an extraction loss of 22 % and no more.

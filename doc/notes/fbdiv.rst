@@ -155,6 +155,9 @@ and the period after the falling n4 (8 cycles) about 16k. At 2.0 to 2.6 ms an it
 is 235 to 305 s, and the 3 CPU minutes of the architecture (section Verification) would take about
 80k iterations, which only fewer ratios or bands or looser tolerances give. In the attempts a looser
 step cost more iterations, and looser tolerances changed the counts or the ring or saved under 10 %.
+In the sign-off run of 2026-12-21 at 5e08f52 (``make test`` on a clean clone, eight benches at once) the
+bench took 229, 217 and 275 s at tt, ss and ff and 198 s at ff, 125 C and 1.71 V, so it stays over
+its 180 s at every corner.
 
 The bench can still fail. A copy of the deck with n0 held low through its 2 k (``rn0 0 n0 2k``), run
 with ``signoff sim`` at tt on 2026-12-21, gave ratio_errors = 10. Every odd ratio read N - 1 on both

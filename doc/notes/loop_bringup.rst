@@ -242,3 +242,7 @@ times slower than here, which would put this one over at every corner. What rema
 runs hold: the block measurements and the model's build, which the model bench makes too but
 cannot pass on, the ten cycles with the divider's 294 transistors at every step, the open run up
 to its second whole cycle, the two gain runs and the settling run's edges.
+
+In the sign-off run of 2026-12-21 at 5e08f52 (``make test`` on a clean clone, eight benches at once) the bench took
+925, 525 and 780 s at tt, ss and ff, over its targets at every corner, and the ten-cycle run alone
+took 268, 211 and 380 s of it.

@@ -163,10 +163,11 @@ largest change of a ring point              2.2e-4                1.7e-4        
 ===============================  =========  =========  =========  =========  =========  =========
 
 The final commit printed 262.6 s at tt alone and 254.3 and 222.8 s at ss and ff side by
-side, at a load of 2 to 4, with every figure as in the after runs (``build/cpu-model-C``).
+side, at a load of 2 to 4, with every figure as in the after runs.
 Scaled by the pairs, the sign-off run's 448, 417 and 358 s would be about 381, 371 and
 311 s, less about 4 s for the build, so under that load tt and ss can still exceed 6 CPU
-minutes. What is left is the cost of a ring point, the delay run's first 14.7 of its 25
+minutes. In the sign-off run of 2026-12-21 at 5e08f52 (``make test`` on a clean clone, eight benches at once) the bench took
+286, 279 and 242 s at tt, ss and ff, inside its 360 s. What is left is the cost of a ring point, the delay run's first 14.7 of its 25
 periods (which wait for the divider's first edge) and, at ss, the noise budget's kick runs.
 
 The build is the C++ compiler's, as Verilator itself takes 0.6 s. At ``-Og`` instead of

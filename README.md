@@ -35,9 +35,9 @@ through the OpenROAD flow yet, and the ring is not drawn yet.
 ## Results
 
 Every figure below comes from `signoff run signoff/clockgen.toml` (the run that `make test` does),
-made on 2026-12-21 by `.ci/run` on a clean clone of this repository at commit ee14dfb, with an
-empty HOME. Only the README, the pending list, the noise note, its plot and one sentence of the
-datasheet were edited after that run. The source column says whether a figure comes from the schematics (junction areas and
+made on 2026-12-21 by `.ci/run` on a clean clone of this repository at commit 5e08f52, with an
+empty HOME. Only the README, the pending list, the design review, the benches' notes (one sentence
+each with this run's CPU), the noise plot and the datasheet's figures were edited after that run. The source column says whether a figure comes from the schematics (junction areas and
 estimated wire loads) or from the real-number model, whose blocks were measured on those schematics
 at the same corner. Nothing is drawn yet, so no figure is from an extracted layout. Rows that are
 not met stand on `signoff/pending` with their reason, and the rows of the OpenROAD flow (setup,
@@ -47,12 +47,12 @@ and each of its three faults was caught.
 | row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
 | lowest band frequency in the tuning window (MHz) | at most 500 | 243.4 | 186.3 | 330.7 | schematic |
-| highest band frequency in the tuning window (MHz) | at least 1000 | 2015.5 | 1563.4 | 2524.1 | schematic |
+| highest band frequency in the tuning window (MHz) | at least 1000 | 2015.5 | 1563.4 | 2524.2 | schematic |
 | least overlap of adjacent bands (%) | at least 5 | 40.9 | 35.1 | 43.9 | schematic |
 | 50 MHz steps that no band covers | 0 | 0 | 0 | 0 | schematic |
-| tuning left to a band chosen at the other temperature extreme (%) | at least 0 | 6.34 | 10.60 | 4.15 | schematic |
+| tuning left to a band chosen at the other temperature extreme (%) | at least 0 | 6.33 | 10.61 | 4.15 | schematic |
 | feedback ratios that divide wrongly | 0 | 0 | 0 | 0 | schematic |
-| lock time from reset, worst N, power-up wait included (us) | at most 25 | 23.60 | 24.48 | 23.32 | model |
+| lock time from reset, worst N, power-up wait included (us) | at most 25 | 23.60 | 24.48 | 23.28 | model |
 | least bandwidth after trim (MHz) | at least 1.0 | 1.53 | 1.56 | 1.53 | model |
 | greatest bandwidth after trim (MHz) | at most 2.5 | 1.72 | 1.76 | 1.68 | model |
 | least phase margin after trim (deg) | at least 45 | 55.6 | 55.1 | 53.6 | model |
@@ -62,14 +62,14 @@ and each of its three faults was caught.
 | trims that fail at any N and selectable band | 0 | 0 | 0 | 0 | model |
 | bandwidth at the top trim override, code 38 (MHz) | at most 5 | 3.70 | 3.29 | 4.10 | model |
 | phase margin at the top trim override (deg) | at least 45 | 47.5 | 45.0 | 49.0 | model |
-| jitter at 800 MHz, 10 kHz to 25 MHz (ps rms) | at most 14 (ss) |  | 10.36 |  | model, estimate |
+| jitter at 800 MHz, 10 kHz to 25 MHz (ps rms) | at most 14 (ss) |  | 10.30 |  | model, estimate |
 | loop locks from a 2 ns phase step (1 = yes) | 1 | 1 | 1 | 1 | schematic |
-| static phase error (ps) | at most 100 | 8.3 | 30.7 | 3.7 | schematic |
-| reference spur at 800 MHz (dBc) | at most -35 | -60.0 | -63.1 | -64.5 | schematic |
-| power, 800 MHz, divide by 2, interpolator on (mW) | at most 16 (tt) | 8.84 |  |  | schematic |
-| model against the transistor loop on the phase step (%) | at most 20 | 2.1 | 4.4 | 3.9 | model and schematic |
+| static phase error (ps) | at most 100 | 8.3 | 30.6 | 3.7 | schematic |
+| reference spur at 800 MHz (dBc) | at most -35 | -60.4 | -63.0 | -65.3 | schematic |
+| power, 800 MHz, divide by 2, interpolator on (mW) | at most 16 (tt) | 8.85 |  |  | schematic |
+| model against the transistor loop on the phase step (%) | at most 20 | 2.0 | 4.5 | 3.9 | model and schematic |
 | ring frequency in the loop against the model's table (%) | at most 1 | 0.33 | 0.35 | 0.12 | model and schematic |
-| ring gain in the loop against the model's table (%) | at most 5 | 0.25 | 0.98 | 0.53 | model and schematic |
+| ring gain in the loop against the model's table (%) | at most 5 | 0.28 | 1.00 | 0.52 | model and schematic |
 | interpolator phase error, 100 MHz, nominal (deg) |  | 1.73 | 2.06 | 1.22 | schematic |
 | interpolator phase error, 400 MHz, nominal (deg) |  | 1.13 | 1.11 | 0.86 | schematic |
 | output failures across each octave | 0 | 0 | 0 | 0 | schematic |
@@ -86,7 +86,7 @@ finds no unknown output (`reset_unknowns` 0). The divider also holds every ratio
 125 C and 1.71 V (project row divider_hot_low). The two drift bandwidth rows each fail at one
 corner, because each band's gain still changes by about 28 % between -40 and 125 C, so a trim
 taken at one extreme leaves the other just outside 1.0 to 2.5 MHz (doc/notes/drift.rst). The
-jitter is 0.36 ps over the 10 ps stretch row since the ring's supply mirror was widened
+jitter is 0.30 ps over the 10 ps stretch row since the ring's supply mirror was widened
 (doc/notes/noise.rst). The loop figures come from the two runs that the specification allows
 (doc/notes/loop_bringup.rst), with the detector released just after a reference edge as the
 sequencer releases it, and power from a 0.10 us run of the whole IP on transistors at tt. The
@@ -103,27 +103,28 @@ target.
 
 | bench | tt | ss | ff | mismatch samples at tt | target a run |
 |---|---|---|---|---|---|
-| `phase` | 13.9 | 14.4 | 19.6 | 64.0 for 8 | 8, 4 a sample |
-| `loop` | 18.3 | 11.3 | 14.8 |  | 8, 12 at tt |
-| `model` | 7.5 | 6.9 | 6.0 |  | 6 |
-| `fbdiv` | 5.4 | 5.1 | 5.8 |  | 3 |
-| `fbdiv` at ff, 125 C, 1.71 V | | | 5.6 | | 3 |
-| `vco` | 2.3 | 1.9 | 2.3 |  | 2 |
-| `drift` | 1.8 | 1.4 | 2.4 |  | 2 |
-| `logic` | 1.1 |  |  |  | 2 |
+| `phase` | 10.9 | 11.1 | 14.7 | 57.2 for 8 (6.5 to 9.0 each) | 8, 4 a sample |
+| `loop` | 15.4 | 8.7 | 13.0 |  | 8, 12 at tt |
+| `model` | 4.8 | 4.6 | 4.0 |  | 6 |
+| `fbdiv` | 3.8 | 3.6 | 4.6 |  | 3 |
+| `fbdiv` at ff, 125 C, 1.71 V | | | 3.3 | | 3 |
+| `vco` | 1.1 | 0.9 | 1.5 |  | 2 |
+| `drift` | 0.9 | 0.7 | 1.2 |  | 2 |
+| `logic` | 0.8 |  |  |  | 2 |
 
-The whole run took 226.2 CPU minutes, of which the three faults took 14.4 (the logic bench once,
+The whole run took 174.8 CPU minutes, of which the three faults took 7.7 (the logic bench once,
 the vco bench at every corner and the model bench at ss), against the 150 CPU minutes the run must
-fit. It took 46 minutes on 8 cores. Although the phase bench is listed first, its corner runs
-started after its eight mismatch samples, 17 minutes into the run, and its ff run was the last to
-end. Half of the total is the phase bench, whose cut belongs to the phase generator's next
-round. The loop, model, divider, vco and drift benches are also over their targets. The cuts of
-this release (shorter open, settling and ten-cycle runs in the loop bench, the temperature
-extremes' shorter ring tables in the model bench, the divider's ratio order, the ring benches'
-neighbour-based spans) removed 5 to 10 % of the time points of the runs they touch in development
-runs (`signoff sim`, schematic), and about as much was added by the new runs and devices (the loop
-bench's two gain runs, the sampler in pll_core, the off-plate holds in the ring). What is left in
-each bench is recorded in its note and on `signoff/pending` (cpu_budget).
+fit, and 32 minutes on 8 cores. The phase bench is more than half of it, and its cut belongs to
+the phase generator's next round. The model, vco, drift and logic benches are within their
+targets. The loop bench is over at every corner, because its ten cycles of pll_core on transistors
+alone took 268, 211 and 380 CPU seconds of it, and the divider bench is over at every corner,
+because counting every ratio once on both bands is about 117k Newton iterations. The cuts of this
+release are a two-point ring table, a 1 ns step cap in the settling run and a power run that starts
+from the open run's nodes (loop), device bypass in the ring decks (model, vco, drift), a start of
+the divider chain held at its end of cycle (fbdiv), ring points that end at their third rise (vco,
+drift), and the model built at -Og. Each bench's attempts are in its note, and what is over stays on
+`signoff/pending` (cpu_budget). A deck's CPU time moves by about a third with the machine's load,
+and these figures are from the sign-off run, with eight benches at a time.
 
 ## Building and testing
 
