@@ -76,7 +76,7 @@ Phase noise
 Phase noise at the oscillator by source at ss, 800 MHz (model bench at ss, an estimate from
 ``.noise`` at the ring's bias points through its impulse sensitivity function, with the pump,
 filter, divider and reference sources shaped by the loop), drawn from the model bench at ss in the
-sign-off run of 2026-12-21, with the ring's bias low-pass, off-plate holds and 400/1 supply
+sign-off run of 2026-12-21 at 5e08f52, with the ring's bias low-pass, off-plate holds and 400/1 supply
 mirror and the scaled filter (*Noise budget notes*). The integrated jitter from 10 kHz to 25 MHz is
 in the results table of the README.
 

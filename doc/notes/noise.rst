@@ -20,7 +20,8 @@ and the plot is drawn from it with::
     python3 benches/plot_noise.py build/signoff/clockgen/spec/model/ss/phase_noise.txt doc/plots/phase_noise_ss.png
 
 where the run folder is the one that ``make test`` leaves, and the committed plot comes from the
-sign-off run of 2026-12-21 on the ring with its off-plate holds and 400/1 supply mirror.
+sign-off run of 2026-12-21 at 5e08f52, with the ring's off-plate holds and 400/1 supply mirror
+and device bypass in the ring tables.
 
 Sources and how they reach the oscillator
 -----------------------------------------
@@ -162,7 +163,8 @@ filter's share is above its 2 ps because the re-centred ring's Kvco is about
 2.5 times the plan's.
 
 With device bypass in the ring tables (model bench note, Bench CPU) the bench at ss gives
-10.30 ps, ring 9.77 ps (``signoff sim``, 2026-12-21), as the kicks follow the ring's period at
+10.30 ps, ring 9.77 ps (``signoff sim``, 2026-12-21, and the same in the sign-off run at
+5e08f52), as the kicks follow the ring's period at
 a locked vctrl moved by a few 1e-5 V. The lpf fault then gives 20.17 ps on a scratch copy.
 
 With the supply devices taken one at a time through the same path (a scratch
