@@ -205,29 +205,6 @@ class Runner:
         return done.stdout
 
 
-def measure_blocks(folder, env):
-    """Every block as the model bench measures it, but the ring at the window's low end and vmid alone.
-
-    The band search reads vmid only, and the band in use gets its whole table later. The filter is
-    measured on the band nearest the target at vmid, as in the model bench.
-    """
-    runner = blocks.Runner(folder, env)
-    blocks.check_ports(env["netlist"])
-    levels, tau, _ = blocks.measure_force(runner)
-    vmid = levels["mid"]
-    ends = blocks.short_points(levels)[:2]
-    ring = blocks.measure_ring(runner, "ring", [(band, ends) for band in range(BANDS)])
-    nearest = min(range(BANDS), key=lambda one: abs(fit.frequency_at(ring[one], vmid) - F_TARGET))
-    params = {
-        "corner": env["corner"], "vdd": env["vdd"], "ring": ring,
-        "pump": blocks.measure_pump(runner, vmid),
-        "filter": blocks.measure_filter(runner, vmid, nearest),
-        "pfd_reset": blocks.measure_pfd(runner, vmid),
-        "force": levels, "force_tau": tau,
-    }
-    return {"params": params, "runner": runner}
-
-
 def write_params(params, band, folder, corner):
     """The model's parameter file, partial: only the band in use holds its whole table."""
     if not fit.whole(params["ring"][band]):
@@ -751,7 +728,7 @@ def main(argv):
     figures = {}
 
     # blocks as the model bench measures them, the ring at the window's low end and vmid
-    measured = measure_blocks(folder, env)
+    measured = blocks.measure_blocks(folder, env, bands=(), delay=False, first_points=2)
     ring, levels = measured["params"]["ring"], measured["params"]["force"]
     band = search_band(lambda one: fit.frequency_at(ring[one], levels["mid"]))
 

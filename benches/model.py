@@ -726,12 +726,13 @@ class Model:
 
 # block measurements for a corner
 
-def measure_blocks(folder, env=None, bands=None, extremes=False, runner=None, delay=True):
+def measure_blocks(folder, env=None, bands=None, extremes=False, runner=None, delay=True, first_points=3):
     """Measure every block, write params.txt (and params_cold.txt, params_hot.txt) and return the data.
 
-    Every band gets three points first. The full tuning table then goes to the given bands, or by
-    default to every band that a trim or an untrimmed lock can use at this corner. Without the delay
-    run the caller supplies divider_delay and calls write_files itself.
+    Every band first gets the window's low end, vmid and high end, or the first first_points of them
+    (the loop bench reads vmid alone and takes two). The full tuning table then goes to the given
+    bands, or by default to every band that a trim or an untrimmed lock can use at this corner.
+    Without the delay run the caller supplies divider_delay and writes the parameter file itself.
     """
     env = env or environment()
     folder = pathlib.Path(folder)
@@ -740,7 +741,8 @@ def measure_blocks(folder, env=None, bands=None, extremes=False, runner=None, de
 
     levels, tau, settle = measure_force(runner)
     vmid = levels["mid"]
-    rings = {"here": measure_ring(runner, "ring", [(band, short_points(levels)) for band in range(fit.BANDS)])}
+    first = short_points(levels)[:first_points]
+    rings = {"here": measure_ring(runner, "ring", [(band, first) for band in range(fit.BANDS)])}
     wanted = needed_bands(rings["here"], vmid) if bands is None else sorted(bands)
     if wanted:
         add_points(runner, rings["here"], wanted, ring_points(levels), "ring_more")
