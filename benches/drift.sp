@@ -20,7 +20,8 @@ Vclock tclock 0 pwl(0 0 1 1)
 
 .control
 set num_threads=1
-save v(vdd) v(o) v(tclock)
+set probes = ( v(vdd) v(o) v(tclock) )
+save $probes
 
 * tables indexed by temperature * 16 + band; range points 0.45, 0.50, 1.20, 1.25 V
 let fmid = vector(32)*0
@@ -140,59 +141,7 @@ foreach pass 1 2
             let span = 2.5n + 3*1.03/ffloor
           end
         end
-        let tries = 0
-        while tries < 3
-
-          * Nothing after t3 is simulated. The run pauses at the first low point after 2.5 ns,
-          * then at the first rise two periods of the span's frequency floor later, which is the
-          * third rise when the floor holds, and otherwise at every crossing until it is. The
-          * count of rises comes from a mean, so it is compared with 2.5. delete all also drops
-          * the saves, so they are set again before each run.
-          delete all
-          save v(vdd) v(o) v(tclock)
-          stop when v(tclock) gt 2.5n when v(o) lt $&vh
-          tran $&tstep $&span
-          let tnow = vecmax(time)
-          if tnow < 0.9999*span
-            let tgate = tnow + 2*(span - 2.5n)/3
-            delete all
-            stop when v(tclock) gt $&tgate when v(o) gt $&vh
-            resume
-            let tnow = vecmax(time)
-          end
-          let nt = length(time)
-          let rises = mean(((v(o)[1,nt-1] gt vh) - (v(o)[0,nt-2] gt vh) gt 0.5)*(time[0,nt-2] ge 2.5n))*(nt-1)
-          while rises < 2.5 and tnow < 0.9999*span
-            delete all
-            stop when v(o) lt $&vh
-            resume
-            let tnow = vecmax(time)
-            if tnow < 0.9999*span
-              delete all
-              stop when v(o) gt $&vh
-              resume
-              let tnow = vecmax(time)
-            end
-            let nt = length(time)
-            let rises = mean(((v(o)[1,nt-1] gt vh) - (v(o)[0,nt-2] gt vh) gt 0.5)*(time[0,nt-2] ge 2.5n))*(nt-1)
-          end
-          let rows = rows + length(time)
-          let t1 = -1
-          let t3 = -1
-
-          * A run that ended short of the third rise goes to the retry without a failed measure.
-          if rises > 2.5
-            meas tran t1 when v(o)=$&vh rise=1 td=2.5n
-            meas tran t3 when v(o)=$&vh rise=3 td=2.5n
-          end
-          if t1 > 0 and t3 > t1
-            let tries = 9
-          else
-            let tries = tries + 1
-            let span = span*3
-            destroy
-          end
-        end
+        .include third_rise.inc
         let fx = 0
         if tries < 9
           echo "ERROR: $t C band $&bi vctrl $&vn no oscillation at out"

@@ -17,7 +17,8 @@ Vclock tclock 0 pwl(0 0 1 1)
 
 .control
 set num_threads=1
-save v(vdd) v(o) v(ob) i(vr) i(vb) v(xs.xvco.vring) v(xs.xvco.sck3) v(tclock)
+set probes = ( v(vdd) v(o) v(ob) i(vr) i(vb) v(xs.xvco.vring) v(xs.xvco.sck3) v(tclock) )
+save $probes
 let nv = 7
 let ftab = vector(112)*0
 let ptab = vector(112)*0
@@ -44,7 +45,7 @@ let plate = 9
 let vrmax = 0
 let tnow = 0
 let tgate = 0
-let np = 0
+let nt = 0
 let rises = 0
 let rows = 0
 let vddv = @v1[dc]
@@ -88,61 +89,7 @@ foreach b 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
     if bi = 0 and k = 0
       let span = 2.5n + 3*1.15/(0.6*fguess)
     end
-    let tries = 0
-    let t1 = -1
-    let t3 = -1
-    while tries < 3
-
-      * Nothing after t3 is simulated. The run pauses at the first low point after 2.5 ns,
-      * then at the first rise two periods of the span's frequency floor later, which is the
-      * third rise when the floor holds, and otherwise at every crossing until it is. The
-      * count of rises comes from a mean, so it is compared with 2.5. delete all also drops
-      * the saves, so they are set again before each run.
-      delete all
-      save v(vdd) v(o) v(ob) i(vr) i(vb) v(xs.xvco.vring) v(xs.xvco.sck3) v(tclock)
-      stop when v(tclock) gt 2.5n when v(o) lt $&vh
-      tran $&tstep $&span
-      let tnow = vecmax(time)
-      if tnow < 0.9999*span
-        let tgate = tnow + 2*(span - 2.5n)/3
-        delete all
-        stop when v(tclock) gt $&tgate when v(o) gt $&vh
-        resume
-        let tnow = vecmax(time)
-      end
-      let np = length(time)
-      let rises = mean(((v(o)[1,np-1] gt vh) - (v(o)[0,np-2] gt vh) gt 0.5)*(time[0,np-2] ge 2.5n))*(np-1)
-      while rises < 2.5 and tnow < 0.9999*span
-        delete all
-        stop when v(o) lt $&vh
-        resume
-        let tnow = vecmax(time)
-        if tnow < 0.9999*span
-          delete all
-          stop when v(o) gt $&vh
-          resume
-          let tnow = vecmax(time)
-        end
-        let np = length(time)
-        let rises = mean(((v(o)[1,np-1] gt vh) - (v(o)[0,np-2] gt vh) gt 0.5)*(time[0,np-2] ge 2.5n))*(np-1)
-      end
-      let rows = rows + length(time)
-      let t1 = -1
-      let t3 = -1
-
-      * A run that ended short of the third rise goes to the retry without a failed measure.
-      if rises > 2.5
-        meas tran t1 when v(o)=$&vh rise=1 td=2.5n
-        meas tran t3 when v(o)=$&vh rise=3 td=2.5n
-      end
-      if t1 > 0 and t3 > t1
-        let tries = 9
-      else
-        let tries = tries + 1
-        let span = span*3
-        destroy
-      end
-    end
+    .include third_rise.inc
     let good = 1
     if tries < 9
       echo "ERROR: band $b vctrl $&vn no oscillation at out"
