@@ -10,6 +10,10 @@ BUDGET_MIN = 150.0
 LOGS = ("run.log", "command.log")
 CPU_LINE = re.compile(r"^\s*cpu_s\s*=\s*(\S+)\s*$", re.MULTILINE)
 
+# the line of the Makefile's GNU time format (TIME_FORMAT)
+TIME_LINE = re.compile(r"^signoff_cpu user (\S+) system (\S+)$")
+TIME_NOTE = re.compile(r"^Command (exited with non-zero status|terminated by signal) \d+$")
+
 
 class CpuTotalError(RuntimeError):
     pass
@@ -63,10 +67,45 @@ def summary(runs):
     return groups, sum(groups.values()), missing
 
 
+def process_seconds(path):
+    """User and system seconds of one signoff run and all it started, from GNU time's file."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise CpuTotalError(f"no CPU time file {path}")
+    found = []
+    for line in path.read_text(errors="replace").splitlines():
+        line = line.strip()
+        # GNU time puts a line of its own ahead of the figures when the command failed
+        if not line or TIME_NOTE.match(line):
+            continue
+        match = TIME_LINE.match(line)
+        if not match:
+            raise CpuTotalError(f"unreadable line in {path}: {line[:80]!r}")
+        found.append(match.groups())
+    if len(found) != 1:
+        raise CpuTotalError(f"{path} holds {len(found)} CPU time lines, not one")
+    try:
+        user, system = (float(value) for value in found[0])
+    except ValueError:
+        raise CpuTotalError(f"unreadable CPU time in {path}: {found[0]}") from None
+    if user < 0 or system < 0:
+        raise CpuTotalError(f"negative CPU time in {path}")
+    return user, system
+
+
+def budget_note(minutes):
+    if minutes <= BUDGET_MIN:
+        return f"within the {BUDGET_MIN:.0f} CPU minute budget"
+    return f"over the {BUDGET_MIN:.0f} CPU minute budget"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folders", nargs="+", help="sign-off output folders, such as build/signoff/clockgen")
+    parser.add_argument("--run-time", action="append", default=[], metavar="FILE",
+                        help="GNU time's file for one whole signoff run (repeat for each)")
     args = parser.parse_args(argv)
+    runs = [(path, *process_seconds(path)) for path in args.run_time]
 
     total = 0.0
     unknown = []
@@ -81,11 +120,16 @@ def main(argv=None):
 
     if unknown:
         note = f"at least, {len(unknown)} runs printed no CPU time"
-    elif total <= BUDGET_MIN:
-        note = f"within the {BUDGET_MIN:.0f} CPU minute budget"
     else:
-        note = f"over the {BUDGET_MIN:.0f} CPU minute budget"
+        note = budget_note(total)
     print(f"cpu_min total = {total:.1f} ({note})")
+
+    # Magic, Netgen and KLayout in the drawn checks print no cpu_s, so only these hold them.
+    if runs:
+        for path, user, system in runs:
+            print(f"cpu_min run {path} = {(user + system) / 60:.1f} (user {user / 60:.1f}, system {system / 60:.1f})")
+        whole = sum(user + system for _, user, system in runs) / 60
+        print(f"cpu_min whole run = {whole:.1f} (signoff and all it started, {budget_note(whole)})")
     return 0
 
 

@@ -74,3 +74,47 @@ def test_other_logs_are_not_runs(tmp_path):
     groups, total, missing = cpu_total.summary(cpu_total.collect(tmp_path))
     assert groups == {"spec/logic": 1.0}
     assert missing == []
+
+
+def write_time(path, text):
+    path.write_text(text)
+    return str(path)
+
+
+def test_whole_run_known_answer(tmp_path, capsys):
+    write(tmp_path, "spec/vco/tt", "cpu_s = 60\n")
+    first = write_time(tmp_path / "clockgen.time", "signoff_cpu user 5400.50 system 599.50\n")
+    second = write_time(tmp_path / "ring.time", "Command exited with non-zero status 1\nsignoff_cpu user 540.0 system 60.0\n")
+    assert cpu_total.process_seconds(first) == (5400.5, 599.5)
+    assert cpu_total.main([str(tmp_path), "--run-time", first, "--run-time", second]) == 0
+    out = capsys.readouterr().out
+    assert "cpu_min total = 1.0 (within" in out
+    assert f"cpu_min run {first} = 100.0 (user 90.0, system 10.0)" in out
+    assert f"cpu_min run {second} = 10.0 (user 9.0, system 1.0)" in out
+    assert "cpu_min whole run = 110.0 (signoff and all it started, within" in out
+
+
+def test_whole_run_over_budget_is_said(tmp_path, capsys):
+    write(tmp_path, "spec/vco/tt", "cpu_s = 60\n")
+    first = write_time(tmp_path / "clockgen.time", "signoff_cpu user 9000 system 60\n")
+    cpu_total.main([str(tmp_path), "--run-time", first])
+    assert "cpu_min whole run = 151.0 (signoff and all it started, over the 150" in capsys.readouterr().out
+
+
+def test_missing_time_file_fails(tmp_path):
+    write(tmp_path, "spec/vco/tt", "cpu_s = 60\n")
+    with pytest.raises(cpu_total.CpuTotalError, match="no CPU time file"):
+        cpu_total.main([str(tmp_path), "--run-time", str(tmp_path / "absent.time")])
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "Command terminated by signal 9\n",
+    "signoff_cpu user fast system 1\n",
+    "signoff_cpu user 10 system -1\n",
+    "0:12.34elapsed 99%CPU\n",
+    "signoff_cpu user 1 system 1\nsignoff_cpu user 1 system 1\n",
+])
+def test_garbled_time_file_fails(tmp_path, text):
+    with pytest.raises(cpu_total.CpuTotalError):
+        cpu_total.process_seconds(write_time(tmp_path / "run.time", text))
