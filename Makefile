@@ -10,8 +10,10 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS := ss_cold ff_hot_low ss_low_rc ff_high_rc
 CROSSING_BENCHES := vco drift fbdiv phase pfd pesample pump bias
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+TIME_FORMAT := signoff_cpu user %U system %S
 
-.PHONY: all netlists test clean typical design-benches crossings
+.PHONY: all netlists layout layout-plot test clean typical design-benches crossings
 
 # The model's cold start from reset to lock at tt, from this corner's block measurements. Rows
 # still open make signoff sim exit 1, so only the plot below judges these targets.
@@ -46,17 +48,36 @@ build/cells/%.spice: cells/%.sch
 		-o build/cells -N $*.spice $<
 	@test -s $@
 
+# The old GDS goes first, so a failed run leaves none that a later check could take for new.
+layout:
+	rm -rf build/layout
+	@test -f layout/vco.tcl || { echo "layout: layout/vco.tcl is missing, so build/layout/vco.gds can't be built" >&2; exit 1; }
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/vco.tcl </dev/null || { rm -f build/layout/vco.gds; exit 1; }
+	@test -s build/layout/vco.gds || { echo "layout: magic wrote no build/layout/vco.gds" >&2; exit 1; }
+
+# KLayout's Python module is in $PYTHON_EXE, not in the venv
+layout-plot:
+	@test -n "$(PYTHON_EXE)" || { echo "layout-plot: PYTHON_EXE must name the Python that has KLayout's module" >&2; exit 1; }
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/vco.gds doc/plots/vco_layout.png
+
 $(VENV)/ready:
 	python3 -m venv $(VENV)
 	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check $(PACKAGES)
 	touch $@
 
-test: netlists $(VENV)/ready
+# GNU time gives each sign-off run's CPU with everything it started, Magic, Netgen and KLayout too.
+test: netlists layout $(VENV)/ready
 	python3 -m pytest -q tests
-	status=0; for config in $(CONFIGS); do \
-		signoff run $$config || status=1; \
-		python3 benches/cpu_total.py build/signoff/$$(basename $$config .toml) || status=1; \
-	done; exit $$status
+	mkdir -p build/cpu
+	status=0; folders=; times=; for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		rm -f build/cpu/$$name.time; \
+		/usr/bin/time -f "$(TIME_FORMAT)" -o build/cpu/$$name.time signoff run $$config || status=1; \
+		folders="$$folders build/signoff/$$name"; times="$$times --run-time build/cpu/$$name.time"; \
+	done; \
+	python3 benches/cpu_total.py $$folders $$times || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build
