@@ -1,7 +1,8 @@
 ring bench: vco alone over its 16 bands and the tuning window 0.45 to 1.25 V
 * Each band is read at 0.45, 0.85 and 1.25 V. Its range runs from the least to the greatest of
 * these, which is what the vco bench's seven points give, because the frequency only rises
-* with vctrl. A band with a point that fails covers nothing.
+* with vctrl. A point that fails is printed without ERROR, so that signoff keeps the run and
+* judges the figure: its band covers nothing and it adds one to unreachable_steps.
 
 .include ../build/cells/bias.spice
 
@@ -156,7 +157,7 @@ foreach b 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
 
     let good = 1
     if tries < 9
-      echo "ERROR: band $b vctrl $&vn no oscillation at ck"
+      echo "band $b vctrl $&vn: no oscillation at ck, counted"
       let good = 0
     else
 
@@ -166,7 +167,7 @@ foreach b 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
       let tq = t1 + (t3-t1)/8
       meas tran tor when v(ob)=$&vh rise=1 td=$&tq
       if tor < 0 or abs(tor - t1 - (t3-t1)/4) > (t3-t1)/16
-        echo "ERROR: band $b vctrl $&vn ring not in its differential mode"
+        echo "band $b vctrl $&vn: ring not in its differential mode, counted"
         let good = 0
       end
       let hi = -1
@@ -174,7 +175,7 @@ foreach b 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
       meas tran hi max v(o) from=$&t1 to=$&t3
       meas tran lo min v(o) from=$&t1 to=$&t3
       if hi < 0 or lo > 98
-        echo "ERROR: band $b vctrl $&vn swing not measured"
+        echo "band $b vctrl $&vn: swing not measured, counted"
         let good = 0
       end
       let swing = hi - lo
@@ -192,7 +193,11 @@ foreach b 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
       let fails = fails + 1
     end
     let k = k + 1
-    destroy
+
+    * a point that never oscillated has had its last run destroyed already
+    if tries = 9
+      destroy
+    end
   end
 end
 
@@ -227,7 +232,7 @@ echo "unreachable_steps = $&steps"
 
 * the record, for which every band must have run
 if fails > 0
-  echo "ERROR: $&fails points failed, the range, overlap and vmid figures withheld"
+  echo "$&fails points failed, so the range, overlap and vmid figures are withheld"
 else
   let omin = 1e9
   let bi = 0
