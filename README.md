@@ -127,21 +127,18 @@ drift), and the model built at -Og. Each bench's attempts are in its note, and w
 `signoff/pending` (cpu_budget). A deck's CPU time moves by about a third with the machine's load,
 and these figures are from the sign-off run, with eight benches at a time.
 
-The ring also has a configuration of its own, `signoff/ring.toml`, of kind analog. It judges the
-drawn oscillator: DRC and LVS of `build/layout/vco.gds`, the ring's area, and the `ring` bench on
-the extracted netlist at tt, ss and ff. That bench holds the ring alone, fed by the bias block and
-loaded on ck and ckb by copies of vcobuf's input stage, so the figure belongs to the ring and not
-to its buffer. It reads every band at 0.45, 0.85 and 1.25 V and prints `unreachable_steps` with
-the vco bench's definition. A point that does not oscillate leaves its band covering nothing and
-adds one to the figure. The layout is built by `make layout`, which deletes `build/layout`, runs
-`layout/vco.tcl` in Magic from the project's root and fails unless a new `vco.gds` appears, and
-`make test` builds it before pytest and the sign-off runs. Until `layout/vco.tcl` exists, `make
-layout` (and so `make test`) stops with a message that names it. `make layout-plot` draws the GDS
-into `doc/plots/vco_layout.png` with KLayout's Python module, under `$PYTHON_EXE`. The ring row in
-the table above comes from `signoff sim signoff/ring.toml ring --corner C --schematic` on
-2026-12-21 on a loaded machine, not from a sign-off run. `make test` runs each sign-off run under
-GNU time and prints, once for all configurations, the bench sum (`cpu_min total`) and beside it
-each whole run's own CPU (`cpu_min whole run`), which also holds Magic, Netgen and KLayout.
+The ring also has a configuration of its own, `signoff/ring.toml`, of kind analog, which judges
+the drawn oscillator by DRC, LVS, its area and the `ring` bench on the extracted netlist at tt, ss
+and ff. The bench holds the ring alone, fed by the bias block and loaded on ck and ckb by copies of
+vcobuf's input stage, and reads every band at 0.45, 0.85 and 1.25 V. It prints `unreachable_steps`
+as the vco bench defines it, and a point that does not oscillate leaves its band covering nothing
+and adds one to the figure. `make layout` deletes `build/layout`, runs `layout/vco.tcl` in Magic
+and fails unless a new `build/layout/vco.gds` appears (or if the script is missing), and `make
+test` builds the layout first. `make layout-plot` draws it into `doc/plots/vco_layout.png` with
+KLayout under `$PYTHON_EXE`. The ring's CPU row above is from `signoff sim signoff/ring.toml ring
+--corner C --schematic` on 2026-12-21 on a loaded machine, not from a sign-off run. `make test`
+also times each sign-off run with GNU time and prints its whole CPU (`cpu_min whole run`), which
+holds Magic, Netgen and KLayout too, beside the bench sum.
 
 ## Building and testing
 
