@@ -1,0 +1,509 @@
+# vco: ring oscillator with its band bank, drawn from the kit's device generators
+
+set netlist build/cells/vco.spice
+set outdir build/layout
+if {[info exists ::env(VCO_NETLIST)]} {set netlist $::env(VCO_NETLIST)}
+if {[info exists ::env(VCO_OUTDIR)]} {set outdir $::env(VCO_OUTDIR)}
+
+# what is drawn: name kind W L nf m (MOS), name cap W L m, name res L m
+set ports {vctrl band0 band1 band2 band3 ivco ck ckb vdd vss}
+set bits {0 1 2 3}
+set ring_n {nfet_01v8_lvt 16 0.3 4}
+set ring_p {pfet_01v8_lvt 32 0.35 8}
+set latch_n {nfet_01v8_lvt 3 0.3 1}
+set latch_p {pfet_01v8_lvt 6 0.35 1}
+set switch {nfet_01v8 1.6 0.15 1}
+set hold {nfet_01v8 0.42 1 1}
+set unit_side 4.8
+
+set drawn {}
+foreach side {a b} {
+    foreach stage {0 1 2} {
+        lappend drawn [list MN$side$stage mos {*}$ring_n 1] [list MP$side$stage mos {*}$ring_p 1]
+        lappend drawn [list MXN$side$stage mos {*}$latch_n 1] [list MXP$side$stage mos {*}$latch_p 1]
+    }
+}
+foreach node {ck a1 a2 ckb b1 b2} {
+    foreach bit $bits {
+        set units [expr {1 << $bit}]
+        lappend drawn [list C$node$bit cap $unit_side $unit_side $units]
+        lappend drawn [list MS$node$bit mos {*}$switch $units]
+        lappend drawn [list MH$node$bit mos {*}$hold 1]
+    }
+}
+lappend drawn {MV mos nfet_01v8_lvt 200 0.5 20 1} {RV res res_high_po_1p41 10 1}
+lappend drawn {MB mos nfet_01v8 8 4 1 1} {MBM mos nfet_01v8 8 4 1 11}
+lappend drawn {MPD mos pfet_01v8_lvt 400 1 40 1} {MPR mos pfet_01v8_lvt 400 1 40 11}
+lappend drawn {CDEC cap 20 20 1} {RF res res_high_po_0p35 300 1} {CF cap 21.3 21.3 9}
+lappend drawn {MSC mos nfet_01v8 0.5 4 1 1} {MSP mos pfet_01v8 0.5 4 1 1}
+lappend drawn {MST mos pfet_01v8 0.5 4 1 1} {CT cap 15 15 4}
+lappend drawn {MEP mos pfet_01v8 0.42 0.5 1 1} {MEN mos nfet_01v8 0.42 0.5 1 1}
+lappend drawn {MBY mos nfet_01v8 1 0.15 1 1}
+lappend drawn {MHP mos pfet_01v8_lvt 0.42 1 1 1} {MHD mos nfet_01v8 0.42 1 1 8}
+
+# schematic check
+proc fail {message} {
+    error $message
+}
+
+proc read_netlist {path} {
+    set handle [open $path]
+    set lines {}
+    foreach line [split [read $handle] "\n"] {
+        if {[string match "+*" $line] && [llength $lines]} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    close $handle
+    set ports {}
+    set devices [dict create]
+    set inside 0
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        set head [string tolower [lindex $words 0]]
+        if {$head eq ".subckt" && [lindex $words 1] eq "vco"} {
+            set inside 1
+            set ports [lrange $words 2 end]
+        } elseif {$head eq ".ends"} {
+            set inside 0
+        } elseif {$inside && [string match x* $head]} {
+            set model ""
+            foreach word $words {
+                if {[regexp {^sky130_fd_pr__(\S+)$} $word -> model]} break
+            }
+            set values [dict create]
+            foreach key {W L nf m MF} {
+                if {[regexp "\\m$key=(\[0-9.eE+-\]+)" $line -> value]} {dict set values $key $value}
+            }
+            dict set devices [string range [lindex $words 0] 1 end] [list $model $values]
+        }
+    }
+    if {![llength $ports]} {fail "$path: no subcircuit vco"}
+    return [list $ports $devices]
+}
+
+proc same {a b} {
+    expr {abs($a - $b) <= 1e-6 * max(abs($a), abs($b), 1e-3)}
+}
+
+proc check_schematic {path} {
+    global ports drawn
+    lassign [read_netlist $path] found devices
+    if {$found ne $ports} {
+        foreach want $ports have $found {
+            if {$want ne $have} {fail "port differs: schematic has '$have' where the layout has '$want'"}
+        }
+    }
+    foreach row $drawn {
+        set name [lindex $row 0]
+        if {![dict exists $devices $name]} {fail "device $name is drawn but not in the schematic"}
+        lassign [dict get $devices $name] model values
+        set kind [lindex $row 1]
+        switch $kind {
+            mos {lassign [lrange $row 2 end] want_model w l nf m; set want [list W $w L $l nf $nf m $m]}
+            cap {lassign [lrange $row 2 end] w l m; set want_model cap_mim_m3_1; set want [list W $w L $l MF $m m $m]}
+            res {lassign [lrange $row 2 end] want_model l m; set want [list L $l m $m]}
+        }
+        if {$model ne $want_model} {fail "device $name: schematic kind $model, layout draws $want_model"}
+        dict for {key value} $want {
+            if {![dict exists $values $key]} {fail "device $name: schematic gives no $key"}
+            if {![same [dict get $values $key] $value]} {
+                fail "device $name: schematic $key=[dict get $values $key], layout draws $key=$value"
+            }
+        }
+        dict unset devices $name
+    }
+    if {[dict size $devices]} {fail "schematic devices not drawn: [dict keys $devices]"}
+}
+
+# drawing primitives, in um
+proc grid {value} {
+    expr {round($value * 200) / 200.0}
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    set xa [grid [expr {min($x1, $x2)}]]
+    set xb [grid [expr {max($x1, $x2)}]]
+    set ya [grid [expr {min($y1, $y2)}]]
+    set yb [grid [expr {max($y1, $y2)}]]
+    box ${xa}um ${ya}um ${xb}um ${yb}um
+    paint $layer
+}
+
+proc hwire {layer y x1 x2 {width 0.3}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2) - $half}] [expr {$y - $half}] [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
+}
+
+proc vwire {layer x y1 y2 {width 0.3}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - $half}] [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
+}
+
+# cut box and landing pads for each via
+array set via_size {
+    via1 {0.26 metal1 0.40 metal2 0.40}
+    via2 {0.28 metal2 0.48 metal3 0.52}
+    via3 {0.32 metal3 0.50 metal4 0.50}
+    via4 {1.18 metal4 1.40 metal5 1.70}
+}
+
+proc via {kind x y} {
+    global via_size
+    lassign $via_size($kind) cut lower lower_pad upper upper_pad
+    set h [expr {$lower_pad / 2.0}]
+    rect $lower [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    set h [expr {$upper_pad / 2.0}]
+    rect $upper [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    set h [expr {$cut / 2.0}]
+    rect $kind [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+proc stack {x y from to} {
+    for {set level $from} {$level < $to} {incr level} {
+        via via$level $x $y
+    }
+}
+
+# generated device with its centre moved to x y
+proc device {name model x y args} {
+    box 0um 0um 0um 0um
+    magic::gencell sky130::sky130_fd_pr__$model $name {*}$args
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    set dx [grid [expr {$x - ($x1 + $x2) / 400.0}]]
+    set dy [grid [expr {$y - ($y1 + $y2) / 400.0}]]
+    if {$dx > 0} {move e ${dx}um} elseif {$dx < 0} {move w [expr {-$dx}]um}
+    if {$dy > 0} {move n ${dy}um} elseif {$dy < 0} {move s [expr {-$dy}]um}
+    select clear
+}
+
+# MOS geometry: strip x, gate pad y and guard bar y, all from the generator's own rules
+proc mos {name model x y w l nf} {
+    device $name $model $x $y w $w l $l nf $nf guard 1 viagb 100
+    set pitch [expr {$l + 0.29}]
+    set strips {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend strips [expr {$x + ($k - $nf / 2.0) * $pitch}]
+    }
+    set p [string match pfet* $model]
+    set gate_y [expr {$y + $w / 2.0 + ($p ? 0.32 : 0.275)}]
+    set guard_y [expr {$y - $w / 2.0 - ($p ? 0.83 : 0.785)}]
+    set guard_x [expr {$nf * $pitch / 2.0 + 0.57}]
+    set pad [expr {max(0.145, ($l - 0.04) / 2.0)}]
+    set first [expr {[lindex $strips 0] + $pitch / 2.0}]
+    set last [expr {[lindex $strips end] - $pitch / 2.0}]
+    hwire metal1 $gate_y [expr {$first - $pad + 0.115}] [expr {$last + $pad - 0.115}] 0.23
+    return [dict create x $x y $y strips $strips gate_y $gate_y guard_y $guard_y guard_x $guard_x]
+}
+
+# every odd (or even) strip gets a via1 at height y, joined by a met2 bar
+proc strap {geometry parity y} {
+    set xs {}
+    set k 0
+    foreach sx [dict get $geometry strips] {
+        if {$k % 2 == $parity} {
+            via via1 $sx $y
+            lappend xs $sx
+        }
+        incr k
+    }
+    hwire metal2 $y [lindex $xs 0] [lindex $xs end] 0.4
+    return $xs
+}
+
+# source strips down to the guard, and the guard down to a rail
+proc source_to_guard {geometry y} {
+    set guard_y [dict get $geometry guard_y]
+    foreach sx [strap $geometry 0 $y] {
+        vwire metal2 $sx $y $guard_y 0.4
+        via via1 $sx $guard_y
+    }
+}
+
+proc guard_to_rail {geometry x rail_y} {
+    set guard_y [dict get $geometry guard_y]
+    vwire metal1 $x $guard_y $rail_y 0.4
+    via via1 $x $rail_y
+}
+
+proc gate_up {geometry x line_y} {
+    vwire metal1 $x [dict get $geometry gate_y] $line_y 0.26
+    via via1 $x $line_y
+}
+
+proc label_at {name layer x y {port 0}} {
+    rect $layer [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    label $name c $layer
+    if {$port} {
+        select area label
+        port make
+        select clear
+    }
+}
+
+# floorplan: three rows (ck/ckb on top, then a1/b1, a2/b2), side a to the left of x = 0
+set row_height 11.2
+set row_nodes {a {ck a1 a2} b {ckb b1 b2}}
+set unit_pitch 5.8
+set bank_start 25.9
+set node_stack 22.6
+set vring_trunk 21.0
+set node_track {6.65 7.55 8.45}
+set crossing 0.8
+set bank_lines {vdd vhold band0 band1 band2 band3}
+
+proc row_base {row} {
+    global row_height
+    expr {(2 - $row) * $row_height}
+}
+
+proc outward {side} {
+    expr {$side eq "a" ? -1 : 1}
+}
+
+proc node_of {side row} {
+    global row_nodes
+    lindex [dict get $row_nodes $side] $row
+}
+
+# one half of a ring row: driver stage, latch pair, supplies and lines
+proc ring_half {side row} {
+    global ring_n ring_p latch_n latch_p node_stack vring_trunk node_track crossing bank_start
+    set s [outward $side]
+    set other [expr {$side eq "a" ? "b" : "a"}]
+    set y0 [row_base $row]
+    set yc [expr {$y0 + 5.6}]
+    set drain_y [expr {$yc + 0.6}]
+    set source_y [expr {$yc - 0.6}]
+    set vss_y [expr {$y0 + 0.5}]
+    set vring_y [expr {$y0 + 1.1}]
+    set stage_line [expr {$y0 + 9.6}]
+    set latch_line [expr {$y0 + ($side eq "a" ? 10.2 : 10.8)}]
+    set stage [expr {($row + 2) % 3}]
+
+    # devices, outermost first
+    lassign $ring_p model w l nf
+    set p [mos MP$side$stage $model [expr {$s * 16.7}] $yc [expr {$w / $nf}] $l $nf]
+    lassign $ring_n model w l nf
+    set n [mos MN$side$stage $model [expr {$s * 10.6}] $yc [expr {$w / $nf}] $l $nf]
+    lassign $latch_n model w l nf
+    set xn [mos MXN$other$row $model [expr {$s * 5.2}] $yc $w $l $nf]
+    lassign $latch_p model w l nf
+    set xp [mos MXP$other$row $model [expr {$s * 2.5}] $yc $w $l $nf]
+
+    # drains on one met2 line from the bank stack to the crossing
+    hwire metal2 $drain_y [expr {$s * $node_stack}] [expr {$s * $crossing}] 0.4
+    foreach geometry [list $p $n $xn $xp] rail [list $vring_y $vss_y $vss_y $vring_y] {
+        lassign [terminals $geometry $s] drains sources
+        foreach sx $drains {via via1 $sx $drain_y}
+
+        # sources to their guard, the guard to its rail
+        foreach sx $sources {
+            via via1 $sx $source_y
+            vwire metal2 $sx $source_y [dict get $geometry guard_y] 0.4
+            via via1 $sx [dict get $geometry guard_y]
+        }
+        hwire metal2 $source_y [lindex $sources 0] [lindex $sources end] 0.4
+        guard_to_rail $geometry [dict get $geometry x] $rail
+    }
+
+    # gates up to their lines
+    set track [expr {$s * [lindex $node_track [expr {($row + 2) % 3}]]}]
+    gate_up $p [dict get $p x] $stage_line
+    gate_up $n [dict get $n x] $stage_line
+    hwire metal2 $stage_line [dict get $p x] $track
+    via via2 $track $stage_line
+    gate_up $xn [dict get $xn x] $latch_line
+    gate_up $xp [dict get $xp x] $latch_line
+    hwire metal2 $latch_line [dict get $xn x] [expr {-$s * $crossing}]
+
+    # this node's track to the next row, and its crossing to the other side's latch gates
+    set own [expr {$s * [lindex $node_track $row]}]
+    set next [expr {($row + 1) % 3}]
+    via via2 $own $drain_y
+    vwire metal3 $own $drain_y [expr {[row_base $next] + 9.6}]
+    set other_line [expr {$y0 + ($side eq "a" ? 10.8 : 10.2)}]
+    via via2 [expr {$s * $crossing}] $drain_y
+    via via2 [expr {$s * $crossing}] $other_line
+    vwire metal3 [expr {$s * $crossing}] $drain_y $other_line
+
+    # up to met4 at the bank edge
+    stack [expr {$s * $node_stack}] $drain_y 2 4
+
+    # rails, vring trunk
+    hwire metal2 $vring_y [expr {$s * $vring_trunk}] 0
+    via via2 [expr {$s * $vring_trunk}] $vring_y
+    hwire metal2 $vss_y [expr {$s * ($bank_start - 0.5)}] 0
+}
+
+# drains and sources of a device: odd and even strips, or inner and outer for one finger
+proc terminals {geometry s} {
+    set strips [dict get $geometry strips]
+    if {[llength $strips] == 2} {
+        set x [dict get $geometry x]
+        if {($s < 0) == ([lindex $strips 1] > $x)} {
+            return [list [lrange $strips 1 1] [lrange $strips 0 0]]
+        }
+        return [list [lrange $strips 0 0] [lrange $strips 1 1]]
+    }
+    set drains {}
+    set sources {}
+    set k 0
+    foreach sx $strips {
+        if {$k % 2} {lappend drains $sx} else {lappend sources $sx}
+        incr k
+    }
+    return [list $drains $sources]
+}
+
+# one half of a bank row: 15 unit MIMs, each with its own switch, and one hold per bit
+proc bank_half {side row} {
+    global bits switch hold unit_side unit_pitch bank_start bank_lines node_stack
+    set s [outward $side]
+    set node [node_of $side $row]
+    set y0 [row_base $row]
+    set strap_y [expr {$y0 + 6.2}]
+    set plate_y [expr {$strap_y - 0.73}]
+    set switch_y [expr {$y0 + 3.0}]
+    set hold_y [expr {$y0 + 2.41}]
+    set vss_y [expr {$y0 + 0.5}]
+    set line_y [dict create]
+    set k 0
+    foreach line $bank_lines {
+        dict set line_y $line [expr {$y0 + 5.2 + 0.6 * $k}]
+        incr k
+    }
+    lassign $switch switch_model switch_w switch_l
+    lassign $hold hold_model hold_w hold_l
+
+    set column 0
+    foreach bit $bits {
+        for {set unit 0} {$unit < (1 << $bit)} {incr unit} {
+            set ux [expr {$s * ($bank_start + $column * $unit_pitch)}]
+
+            # unit capacitor, bottom plate on met3, top plate joined on met4
+            box 0um 0um 0um 0um
+            magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 C$node${bit}_$unit w $unit_side l $unit_side
+            select cell C$node${bit}_$unit
+            clockwise 90
+            select clear
+            place C$node${bit}_$unit $ux $plate_y
+            if {$unit > 0} {
+                rect metal3 $ux [expr {$plate_y - 1.5}] [expr {$ux - $s * $unit_pitch}] [expr {$plate_y + 1.5}]
+            }
+
+            # switch: source tied to its guard in li, drain up to the plate
+            set g [mos MS$node${bit}_$unit $switch_model $ux $switch_y $switch_w $switch_l 1]
+            rect locali [expr {$ux + $s * 0.135}] [expr {$switch_y - 0.1}] [expr {$ux + $s * 0.875}] [expr {$switch_y + 0.1}]
+            set drain [expr {$ux - $s * 0.22}]
+            via via1 $drain $switch_y
+            hwire metal2 $switch_y $drain [expr {$ux - $s * 0.75}] 0.4
+            via via2 [expr {$ux - $s * 0.75}] $switch_y
+            gate_up $g $ux [dict get $line_y band$bit]
+            guard_to_rail $g $ux $vss_y
+
+            # hold on the bit's first unit
+            if {$unit == 0} {
+                set hx [expr {$ux + $s * 2.5}]
+                set h [mos MH$node$bit $hold_model $hx $hold_y $hold_w $hold_l 1]
+                set source [expr {$hx - $s * 0.645}]
+                via via1 $source $hold_y
+                hwire metal2 $hold_y $source [expr {$ux + $s * 1.4}] 0.4
+                via via2 [expr {$ux + $s * 1.4}] $hold_y
+                set drain [expr {$hx + $s * 0.645}]
+                via via1 $drain $hold_y
+                vwire metal2 $drain $hold_y [dict get $line_y vdd] 0.4
+                gate_up $h $hx [dict get $line_y vhold]
+                guard_to_rail $h $hx $vss_y
+            }
+            if {$unit == 0} {label_at s$node$bit metal3 $ux $plate_y}
+            incr column
+        }
+    }
+
+    # top plates on one met4 strap from the ring's stack
+    set last [expr {$s * ($bank_start + ($column - 1) * $unit_pitch)}]
+    hwire metal4 $strap_y [expr {$s * $node_stack}] $last 1.0
+
+    # lines out to the trunks at the far end
+    set trunk [expr {$s * ($bank_start + $column * $unit_pitch - 2.9 + 0.8)}]
+    set start [expr {$s * ($bank_start - 0.5)}]
+    set k 0
+    foreach line [concat vss $bank_lines] {
+        set x [expr {$trunk + $s * 0.9 * $k}]
+        set y [expr {$line eq "vss" ? $vss_y : [dict get $line_y $line]}]
+        hwire metal2 $y $start $x
+        via via2 $x $y
+        incr k
+    }
+    return $trunk
+}
+
+proc place {name x y} {
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    set dx [grid [expr {$x - ($x1 + $x2) / 400.0}]]
+    set dy [grid [expr {$y - ($y1 + $y2) / 400.0}]]
+    if {$dx > 0} {move e ${dx}um} elseif {$dx < 0} {move w [expr {-$dx}]um}
+    if {$dy > 0} {move n ${dy}um} elseif {$dy < 0} {move s [expr {-$dy}]um}
+    select clear
+}
+
+# ring, bank and the bus below them
+proc draw_core {} {
+    global bank_lines vring_trunk
+    set bus [concat vss $bank_lines]
+    foreach side {a b} {
+        set s [outward $side]
+        foreach row {0 1 2} {
+            ring_half $side $row
+            set trunk [bank_half $side $row]
+        }
+        set k 0
+        foreach line $bus {
+            set x [expr {$trunk + $s * 0.9 * $k}]
+            set y [expr {-0.8 - 0.6 * $k}]
+            vwire metal3 $x $y [expr {[row_base 0] + 8.2}]
+            via via2 $x $y
+            hwire metal2 $y 0 $x
+            incr k
+        }
+        vwire metal3 [expr {$s * $vring_trunk}] [expr {-0.8 - 0.6 * [llength $bus]}] [expr {[row_base 0] + 1.1}]
+    }
+    foreach side {a b} {
+        foreach row {0 1 2} {
+            set node [node_of $side $row]
+            label_at $node metal4 [expr {[outward $side] * 23.5}] [expr {[row_base $row] + 6.2}] [expr {$row == 0}]
+        }
+    }
+    label_at vring metal2 0 [expr {[row_base 0] + 1.1}]
+}
+
+proc main {} {
+    global netlist outdir
+    set gds $outdir/vco.gds
+    file delete -force $gds $gds.part $outdir/vco.mag
+    check_schematic $netlist
+    file mkdir $outdir
+    cellname rename (UNNAMED) vco
+    draw_core
+    select top cell
+    drc style drc(full)
+    drc check
+    drc catchup
+    set errors [drc list count total]
+    puts "vco: $errors DRC errors in Magic's rules"
+    cd $outdir
+    save vco
+    gds write vco.gds.part
+    file rename -force vco.gds.part vco.gds
+}
+
+if {[catch {main} message]} {
+    puts stderr "vco.tcl: $message"
+    exit 1
+}
+quit -noprompt
