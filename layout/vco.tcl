@@ -150,13 +150,14 @@ array set via_size {
     via4 {1.18 metal4 1.40 metal5 1.70}
 }
 
-proc via {kind x y} {
+proc via {kind x y {pad_width 0} {pad_height 0}} {
     global via_size
     lassign $via_size($kind) cut lower lower_pad upper upper_pad
-    set h [expr {$lower_pad / 2.0}]
-    rect $lower [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-    set h [expr {$upper_pad / 2.0}]
-    rect $upper [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    foreach layer [list $lower $upper] pad [list $lower_pad $upper_pad] {
+        set w [expr {$pad_width > 0 ? $pad_width / 2.0 : $pad / 2.0}]
+        set h [expr {$pad_height > 0 ? $pad_height / 2.0 : $pad / 2.0}]
+        rect $layer [expr {$x - $w}] [expr {$y - $h}] [expr {$x + $w}] [expr {$y + $h}]
+    }
     set h [expr {$cut / 2.0}]
     rect $kind [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
@@ -235,7 +236,8 @@ proc gate_up {geometry x line_y} {
 }
 
 proc label_at {name layer x y {port 0}} {
-    rect $layer [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    set h [expr {$layer eq "metal3" ? 0.25 : 0.15}]
+    rect $layer [expr {$x - 0.35}] [expr {$y - $h}] [expr {$x + 0.35}] [expr {$y + $h}]
     label $name c $layer
     if {$port} {
         select area label
@@ -472,6 +474,7 @@ proc draw_core {} {
             incr k
         }
         vwire metal3 [expr {$s * $vring_trunk}] [expr {-0.8 - 0.6 * [llength $bus]}] [expr {[row_base 0] + 1.1}]
+        via via2 [expr {$s * $vring_trunk}] [expr {-0.8 - 0.6 * [llength $bus]}]
     }
     foreach side {a b} {
         foreach row {0 1 2} {
@@ -482,6 +485,234 @@ proc draw_core {} {
     label_at vring metal2 0 [expr {[row_base 0] + 1.1}]
 }
 
+
+# bias part: rows of devices below the ring, each routed up on met3 to the channel of met2 lines above it
+set bias_nets {vss vdd vhold vring pd sup tm en ivco ivf vctrl sv}
+set edge_trunk 120.0
+set bias_right 116.0
+
+proc channel {top} {
+    global bias_nets edge_trunk bias_right
+    set lines [dict create]
+    set k 0
+    foreach net $bias_nets {
+        set y [expr {$top - 0.6 * $k}]
+        dict set lines $net $y
+        set x [expr {-$edge_trunk - 0.9 * $k}]
+        hwire metal2 $y $x $bias_right
+        via via2 $x $y
+        incr k
+    }
+    return $lines
+}
+
+# met2 pin at x y up to its net's line: via2 beside the pin, then met3
+proc pin_up {lines net x y column {width 0.4}} {
+    hwire metal2 $y $x $column $width
+    via via2 $column $y
+    vwire metal3 $column $y [dict get $lines $net]
+    via via2 $column [dict get $lines $net]
+}
+
+proc gate_pin {lines net geometry} {
+    set x [dict get $geometry x]
+    set y [expr {[dict get $geometry gate_y] + 0.1}]
+    via via1 $x $y
+    rect metal2 [expr {$x - 0.24}] [expr {$y - 0.2}] [expr {$x + 0.24}] [expr {$y + 0.69}]
+    via via2 $x [expr {$y + 0.45}]
+    vwire metal3 $x [expr {$y + 0.45}] [dict get $lines $net]
+    via via2 $x [dict get $lines $net]
+}
+
+# a row of MOS devices with aligned guards: items are name model w l nf gate drain source
+proc mos_row {lines guard_y x items body} {
+    set first $x
+    set top $guard_y
+    foreach item $items {
+        lassign $item name model w l nf gate drain source
+        set p [string match pfet* $model]
+        set pitch [expr {$l + 0.29}]
+        set half [expr {$nf * $pitch / 2.0 + 0.655}]
+        set x [expr {$x + $half}]
+        set y [expr {$guard_y + $w / 2.0 + ($p ? 0.83 : 0.785)}]
+        set g [mos $name $model $x $y $w $l $nf]
+        set strips [dict get $g strips]
+        if {$nf == 1} {
+            # narrow pads, clear of the gate contact and of each other at the least length
+            via via1 [lindex $strips 0] $y 0.26 0.32
+            via via1 [lindex $strips 1] $y 0.26 0.32
+            pin_up $lines $source [lindex $strips 0] $y [expr {[lindex $strips 0] - 0.6}] 0.26
+            pin_up $lines $drain [lindex $strips 1] $y [expr {[lindex $strips 1] + 0.6}] 0.26
+        } else {
+            set drain_y [expr {$y + $w / 4.0}]
+            set source_y [expr {$y - $w / 4.0}]
+            set k 0
+            foreach sx $strips {
+                via via1 $sx [expr {$k % 2 ? $drain_y : $source_y}]
+                incr k
+            }
+            hwire metal2 $drain_y [lindex $strips 1] [lindex $strips end-1] 0.4
+            hwire metal2 $source_y [lindex $strips 0] [lindex $strips end] 0.4
+            set middle [expr {$nf / 2 - 2}]
+            set sx [lindex $strips [expr {$middle - $middle % 2}]]
+            set dx [lindex $strips [expr {$middle - $middle % 2 + 1}]]
+            vwire metal2 $sx $source_y [expr {$source_y + 0.45}] 0.48
+            pin_up $lines $source $sx [expr {$source_y + 0.45}] $sx
+            vwire metal2 $dx $drain_y [expr {$drain_y + 0.45}] 0.48
+            pin_up $lines $drain $dx [expr {$drain_y + 0.45}] $dx
+        }
+        gate_pin $lines $gate $g
+        set top [expr {max($top, [dict get $g gate_y] + 0.6)}]
+        set x [expr {$x + $half + 1.0}]
+    }
+
+    # guards joined on met1, then up at the row's left end
+    hwire metal1 $guard_y [expr {$first + 0.2}] [expr {$x - 1.2}] 0.23
+    set column [expr {$first - 0.6}]
+    hwire metal1 $guard_y $column [expr {$first + 0.2}] 0.23
+    via via1 $column $guard_y
+    vwire metal2 $column $guard_y [expr {$guard_y + 0.45}] 0.48
+    pin_up $lines $body $column [expr {$guard_y + 0.45}] $column
+    return $x
+}
+
+# unit MIMs in a row: top plates up on met4, bottom plates up on met3
+proc cap_row {lines bottom_y x name side count top bottom} {
+    set half [expr {$side / 2.0 + 0.93}]
+    set y [expr {$bottom_y + $side / 2.0 + 0.2}]
+    for {set unit 0} {$unit < $count} {incr unit} {
+        set x [expr {$x + $half}]
+        set instance [expr {$count > 1 ? "${name}_$unit" : $name}]
+        device $instance cap_mim_m3_1 $x $y w $side l $side
+        set tx [expr {$x - 0.73}]
+        set line [dict get $lines $top]
+        vwire metal4 $tx $y [expr {$line + 0.5}] 1.0
+        via via3 $tx [expr {$line + 0.5}]
+        vwire metal3 $tx [expr {$line + 0.5}] $line
+        via via2 $tx $line
+        set bx [expr {$x + $side / 4.0}]
+        vwire metal3 $bx [expr {$y + $side / 2.0}] [dict get $lines $bottom] 1.0
+        via via2 $bx [dict get $lines $bottom]
+        set x [expr {$x + $half + 1.0}]
+    }
+    return $x
+}
+
+# two series segments of the filter resistor, drawn across, joined at their right ends
+proc filter_resistor {lines y x} {
+    set length 150
+    set end [expr {$length / 2.0 + 1.0}]
+    set guard [expr {$length / 2.0 + 2.645}]
+    set x [expr {$x + $guard + 0.2}]
+    foreach segment {0 1} net {ivf ivco} {
+        set sy [expr {$y - 2.5 * $segment}]
+        box 0um 0um 0um 0um
+        magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 RF_$segment l $length guard 1 viagb 100
+        select cell RF_$segment
+        clockwise 90
+        select clear
+        place RF_$segment $x $sy
+        via via1 [expr {$x - $end}] $sy
+        pin_up $lines $net [expr {$x - $end}] $sy [expr {$x - $end + 0.6 + 1.0 * $segment}]
+        via via1 [expr {$x + $end}] $sy
+    }
+    vwire metal1 [expr {$x + $end}] $y [expr {$y - 2.5}] 0.4
+    vwire metal1 [expr {$x - $guard}] $y [expr {$y - 2.5}] 0.4
+    set column [expr {$x - $guard - 0.7}]
+    hwire metal1 $y $column [expr {$x - $guard}] 0.23
+    via via1 $column $y
+    vwire metal2 $column $y [expr {$y + 0.45}] 0.48
+    pin_up $lines vss $column [expr {$y + 0.45}] $column
+    return [expr {$x + $guard + 1.0}]
+}
+
+# degeneration resistor, standing in the nfet row with its guard on the row's guard line
+proc degeneration_resistor {lines guard_y x} {
+    set length 10
+    set half 1.61
+    set x [expr {$x + $half}]
+    set y [expr {$guard_y + $length / 2.0 + 2.645}]
+    device RV res_high_po_1p41 $x $y l $length guard 1 viagb 100
+    set end [expr {$length / 2.0 + 1.0}]
+    vwire metal1 $x [expr {$y - $end}] $guard_y 0.4
+    via via1 $x [expr {$y + $end}]
+    pin_up $lines sv $x [expr {$y + $end}] [expr {$x + 0.6}]
+    return [list [expr {$x + $half + 1.0}] [expr {$y + $end + 1.2}]]
+}
+
+proc draw_bias {} {
+    global bias_nets edge_trunk bias_right
+
+    # the bus under the ring carries the bias nets too
+    set bus [dict create vss -0.8 vdd -1.4 vhold -2.0]
+    set k 0
+    foreach net [lrange $bias_nets 3 end] {
+        dict set bus $net [expr {-5.0 - 0.6 * $k}]
+        incr k
+    }
+    set k 0
+    foreach net $bias_nets {
+        set x [expr {-$edge_trunk - 0.9 * $k}]
+        hwire metal2 [dict get $bus $net] $x [expr {$k < 3 ? 0 : $bias_right}]
+        via via2 $x [dict get $bus $net]
+        incr k
+    }
+    set start -108.0
+
+    # mirror pfets, hold and start-up pfets
+    set guard_y -32.8
+    set items [list [list MPD pfet_01v8_lvt 20 1 20 pd pd vdd]]
+    for {set k 0} {$k < 5} {incr k} {lappend items [list MPR_$k pfet_01v8_lvt 20 1 20 pd vring vdd]}
+    lappend items {MHP pfet_01v8_lvt 0.42 1 1 pd vhold vdd} {MSP pfet_01v8 0.5 4 1 sup sup vdd}
+    lappend items {MST pfet_01v8 0.5 4 1 sup tm vdd} {MEP pfet_01v8 0.42 0.5 1 tm en vdd}
+    mos_row $bus $guard_y $start $items vdd
+    set lines [channel [expr {$guard_y - 1.3}]]
+
+    # the rest of the mirror, and the vring decoupling
+    set guard_y [expr {$guard_y - 1.3 - 6.6 - 1.0 - 22.0}]
+    set items {}
+    for {set k 5} {$k < 11} {incr k} {lappend items [list MPR_$k pfet_01v8_lvt 20 1 20 pd vring vdd]}
+    set x [mos_row $lines $guard_y $start $items vdd]
+    cap_row $lines $guard_y $x CDEC 20 1 vring vss
+    set lines [channel [expr {$guard_y - 1.3}]]
+
+    # V-to-I, its degeneration, mirrors, timer and hold bias
+    set guard_y [expr {$guard_y - 1.3 - 6.6 - 1.0 - 16.0}]
+    lassign [degeneration_resistor $lines $guard_y $start] x
+    set items {{MV nfet_01v8_lvt 10 0.5 20 vctrl pd sv} {MB nfet_01v8 8 4 1 ivco ivco vss}}
+    for {set k 0} {$k < 11} {incr k} {lappend items [list MBM_$k nfet_01v8 8 4 1 ivf pd vss]}
+    lappend items {MSC nfet_01v8 0.5 4 1 ivco sup vss} {MEN nfet_01v8 0.42 0.5 1 tm en vss}
+    lappend items {MBY nfet_01v8 1 0.15 1 en ivco ivf}
+    for {set k 0} {$k < 8} {incr k} {lappend items [list MHD_$k nfet_01v8 0.42 1 1 vhold vhold vss]}
+    mos_row $lines $guard_y [expr {$x + 0.6}] $items vss
+    hwire metal1 $guard_y [expr {$start + 1.6}] [expr {$x + 0.8}] 0.23
+    set lines [channel [expr {$guard_y - 1.3}]]
+
+    # filter capacitor
+    set bottom_y [expr {$guard_y - 1.3 - 6.6 - 1.0 - 22.0}]
+    cap_row $lines $bottom_y $start CF 21.3 9 ivf vss
+    set lines [channel [expr {$bottom_y - 1.3}]]
+
+    # timer capacitor and the filter resistor
+    set bottom_y [expr {$bottom_y - 1.3 - 6.6 - 1.0 - 16.0}]
+    set x [cap_row $lines $bottom_y $start CT 15 4 tm vss]
+    filter_resistor $lines [expr {$bottom_y + 8.0}] $x
+
+    # edge trunks down from the bus
+    set k 0
+    foreach net $bias_nets {
+        set x [expr {-$edge_trunk - 0.9 * $k}]
+        vwire metal3 $x [dict get $lines $net] [dict get $bus $net]
+        incr k
+    }
+    foreach net {vctrl ivco} {
+        label_at $net metal2 [expr {$bias_right - 1.0}] [dict get $bus $net] 1
+    }
+    foreach net {vss vdd vhold band0 band1 band2 band3} y {-0.8 -1.4 -2.0 -2.6 -3.2 -3.8 -4.4} {
+        label_at $net metal2 50.0 $y [expr {$net ne "vhold"}]
+    }
+}
+
 proc main {} {
     global netlist outdir
     set gds $outdir/vco.gds
@@ -490,15 +721,17 @@ proc main {} {
     file mkdir $outdir
     cellname rename (UNNAMED) vco
     draw_core
+    draw_bias
+    cd $outdir
+    save vco
+    gds write vco.gds.part
+
+    # DRC last, because its style also changes the GDS output layers
     select top cell
     drc style drc(full)
     drc check
     drc catchup
-    set errors [drc list count total]
-    puts "vco: $errors DRC errors in Magic's rules"
-    cd $outdir
-    save vco
-    gds write vco.gds.part
+    puts "vco: [drc list count total] DRC errors in Magic's full rules"
     file rename -force vco.gds.part vco.gds
 }
 
