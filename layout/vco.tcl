@@ -193,10 +193,11 @@ proc mos {name model x y w l nf} {
     set gate_y [expr {$y + $w / 2.0 + ($p ? 0.32 : 0.275)}]
     set guard_y [expr {$y - $w / 2.0 - ($p ? 0.83 : 0.785)}]
     set guard_x [expr {$nf * $pitch / 2.0 + 0.57}]
-    set pad [expr {max(0.145, ($l - 0.04) / 2.0)}]
+    set pad [expr {max(0.2, ($l - 0.04) / 2.0)}]
     set first [expr {[lindex $strips 0] + $pitch / 2.0}]
     set last [expr {[lindex $strips end] - $pitch / 2.0}]
     hwire metal1 $gate_y [expr {$first - $pad + 0.115}] [expr {$last + $pad - 0.115}] 0.23
+    hwire metal1 [expr {2 * $y - $gate_y}] [expr {$first - $pad + 0.115}] [expr {$last + $pad - 0.115}] 0.23
     return [dict create x $x y $y strips $strips gate_y $gate_y guard_y $guard_y guard_x $guard_x]
 }
 
@@ -250,7 +251,9 @@ proc label_at {name layer x y {port 0}} {
 set row_height 11.2
 set row_nodes {a {ck a1 a2} b {ckb b1 b2}}
 set unit_pitch 5.8
-set bank_start 25.9
+set bank_start 27.0
+# bottom plates of different bits must stand 1.2 um apart, so each bit boundary gets this much more
+set bit_gap 0.6
 set node_stack 22.6
 set vring_trunk 21.0
 set node_track {6.65 7.55 8.45}
@@ -363,7 +366,7 @@ proc terminals {geometry s} {
 
 # one half of a bank row: 15 unit MIMs, each with its own switch, and one hold per bit
 proc bank_half {side row} {
-    global bits switch hold unit_side unit_pitch bank_start bank_lines node_stack
+    global bits switch hold unit_side unit_pitch bank_start bank_lines node_stack bit_gap
     set s [outward $side]
     set node [node_of $side $row]
     set y0 [row_base $row]
@@ -384,7 +387,7 @@ proc bank_half {side row} {
     set column 0
     foreach bit $bits {
         for {set unit 0} {$unit < (1 << $bit)} {incr unit} {
-            set ux [expr {$s * ($bank_start + $column * $unit_pitch)}]
+            set ux [expr {$s * ($bank_start + $column * $unit_pitch + $bit * $bit_gap)}]
 
             # unit capacitor, bottom plate on met3, top plate joined on met4
             box 0um 0um 0um 0um
@@ -394,14 +397,14 @@ proc bank_half {side row} {
             select clear
             place C$node${bit}_$unit $ux $plate_y
             if {$unit > 0} {
-                rect metal3 $ux [expr {$plate_y - 1.5}] [expr {$ux - $s * $unit_pitch}] [expr {$plate_y + 1.5}]
+                rect metal3 $ux [expr {$plate_y - 3.33}] [expr {$ux - $s * $unit_pitch}] [expr {$plate_y + 3.33}]
             }
 
             # switch: source tied to its guard in li, drain up to the plate
             set g [mos MS$node${bit}_$unit $switch_model $ux $switch_y $switch_w $switch_l 1]
             rect locali [expr {$ux + $s * 0.135}] [expr {$switch_y - 0.1}] [expr {$ux + $s * 0.875}] [expr {$switch_y + 0.1}]
             set drain [expr {$ux - $s * 0.22}]
-            via via1 $drain $switch_y
+            via via1 $drain $switch_y 0.26 0.32
             hwire metal2 $switch_y $drain [expr {$ux - $s * 0.75}] 0.4
             via via2 [expr {$ux - $s * 0.75}] $switch_y
             gate_up $g $ux [dict get $line_y band$bit]
@@ -427,11 +430,11 @@ proc bank_half {side row} {
     }
 
     # top plates on one met4 strap from the ring's stack
-    set last [expr {$s * ($bank_start + ($column - 1) * $unit_pitch)}]
+    set last $ux
     hwire metal4 $strap_y [expr {$s * $node_stack}] $last 1.0
 
     # lines out to the trunks at the far end
-    set trunk [expr {$s * ($bank_start + $column * $unit_pitch - 2.9 + 0.8)}]
+    set trunk [expr {$ux + $s * 4.1}]
     set start [expr {$s * ($bank_start - 0.5)}]
     set k 0
     foreach line [concat vss $bank_lines] {
@@ -488,7 +491,7 @@ proc draw_core {} {
 
 # bias part: rows of devices below the ring, each routed up on met3 to the channel of met2 lines above it
 set bias_nets {vss vdd vhold vring pd sup tm en ivco ivf vctrl sv}
-set edge_trunk 120.0
+set edge_trunk 123.0
 set bias_right 116.0
 
 proc channel {top} {
@@ -528,6 +531,7 @@ proc gate_pin {lines net geometry} {
 proc mos_row {lines guard_y x items body} {
     set first $x
     set top $guard_y
+    set well_top $guard_y
     foreach item $items {
         lassign $item name model w l nf gate drain source
         set p [string match pfet* $model]
@@ -563,7 +567,13 @@ proc mos_row {lines guard_y x items body} {
         }
         gate_pin $lines $gate $g
         set top [expr {max($top, [dict get $g gate_y] + 0.6)}]
+        set well_top [expr {max($well_top, $y + $w / 2.0 + 1.095)}]
         set x [expr {$x + $half + 1.0}]
+    }
+
+    # one well for a row of pfets, so that no two wells stand closer than their spacing
+    if {$body eq "vdd"} {
+        rect nwell [expr {$first - 0.2}] [expr {$guard_y - 0.265}] [expr {$x - 0.8}] [expr {$well_top}]
     }
 
     # guards joined on met1, then up at the row's left end
@@ -593,7 +603,7 @@ proc cap_row {lines bottom_y x name side count top bottom} {
         set bx [expr {$x + $side / 4.0}]
         vwire metal3 $bx [expr {$y + $side / 2.0}] [dict get $lines $bottom] 1.0
         via via2 $bx [dict get $lines $bottom]
-        set x [expr {$x + $half + 1.0}]
+        set x [expr {$x + $half + 1.5}]
     }
     return $x
 }
@@ -603,7 +613,7 @@ proc filter_resistor {lines y x} {
     set length 150
     set end [expr {$length / 2.0 + 1.0}]
     set guard [expr {$length / 2.0 + 2.645}]
-    set x [expr {$x + $guard + 0.2}]
+    set x [expr {$x + $guard + 0.7}]
     foreach segment {0 1} net {ivf ivco} {
         set sy [expr {$y - 2.5 * $segment}]
         box 0um 0um 0um 0um
@@ -666,18 +676,18 @@ proc draw_bias {} {
     lappend items {MHP pfet_01v8_lvt 0.42 1 1 pd vhold vdd} {MSP pfet_01v8 0.5 4 1 sup sup vdd}
     lappend items {MST pfet_01v8 0.5 4 1 sup tm vdd} {MEP pfet_01v8 0.42 0.5 1 tm en vdd}
     mos_row $bus $guard_y $start $items vdd
-    set lines [channel [expr {$guard_y - 1.3}]]
+    set lines [channel [expr {$guard_y - 2.0}]]
 
     # the rest of the mirror, and the vring decoupling
-    set guard_y [expr {$guard_y - 1.3 - 6.6 - 1.0 - 22.0}]
+    set guard_y [expr {$guard_y - 2.0 - 6.6 - 1.0 - 22.0}]
     set items {}
     for {set k 5} {$k < 11} {incr k} {lappend items [list MPR_$k pfet_01v8_lvt 20 1 20 pd vring vdd]}
     set x [mos_row $lines $guard_y $start $items vdd]
     cap_row $lines $guard_y $x CDEC 20 1 vring vss
-    set lines [channel [expr {$guard_y - 1.3}]]
+    set lines [channel [expr {$guard_y - 2.0}]]
 
     # V-to-I, its degeneration, mirrors, timer and hold bias
-    set guard_y [expr {$guard_y - 1.3 - 6.6 - 1.0 - 16.0}]
+    set guard_y [expr {$guard_y - 2.0 - 6.6 - 1.0 - 16.0}]
     lassign [degeneration_resistor $lines $guard_y $start] x
     set items {{MV nfet_01v8_lvt 10 0.5 20 vctrl pd sv} {MB nfet_01v8 8 4 1 ivco ivco vss}}
     for {set k 0} {$k < 11} {incr k} {lappend items [list MBM_$k nfet_01v8 8 4 1 ivf pd vss]}
@@ -686,15 +696,15 @@ proc draw_bias {} {
     for {set k 0} {$k < 8} {incr k} {lappend items [list MHD_$k nfet_01v8 0.42 1 1 vhold vhold vss]}
     mos_row $lines $guard_y [expr {$x + 0.6}] $items vss
     hwire metal1 $guard_y [expr {$start + 1.6}] [expr {$x + 0.8}] 0.23
-    set lines [channel [expr {$guard_y - 1.3}]]
+    set lines [channel [expr {$guard_y - 2.0}]]
 
     # filter capacitor
-    set bottom_y [expr {$guard_y - 1.3 - 6.6 - 1.0 - 22.0}]
+    set bottom_y [expr {$guard_y - 2.0 - 6.6 - 1.0 - 22.0}]
     cap_row $lines $bottom_y $start CF 21.3 9 ivf vss
-    set lines [channel [expr {$bottom_y - 1.3}]]
+    set lines [channel [expr {$bottom_y - 2.0}]]
 
     # timer capacitor and the filter resistor
-    set bottom_y [expr {$bottom_y - 1.3 - 6.6 - 1.0 - 16.0}]
+    set bottom_y [expr {$bottom_y - 2.0 - 6.6 - 1.0 - 16.0}]
     set x [cap_row $lines $bottom_y $start CT 15 4 tm vss]
     filter_resistor $lines [expr {$bottom_y + 8.0}] $x
 
