@@ -4,6 +4,7 @@ set netlist build/cells/vco.spice
 set outdir build/layout
 if {[info exists ::env(VCO_NETLIST)]} {set netlist $::env(VCO_NETLIST)}
 if {[info exists ::env(VCO_OUTDIR)]} {set outdir $::env(VCO_OUTDIR)}
+set outdir [file normalize $outdir]
 
 # what is drawn: name kind W L nf m (MOS), name cap W L m, name res L m
 set ports {vctrl band0 band1 band2 band3 ivco ck ckb vdd vss}
@@ -747,6 +748,7 @@ proc main {} {
 
 if {[catch {main} message]} {
     puts stderr "vco.tcl: $message"
+    file delete -force $outdir/vco.gds.part $outdir/vco.gds
     exit 1
 }
 quit -noprompt
