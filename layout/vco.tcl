@@ -35,6 +35,7 @@ foreach node {ck a1 a2 ckb b1 b2} {
 lappend drawn {MV mos nfet_01v8_lvt 200 0.5 20 1} {RV res res_high_po_1p41 10 1}
 lappend drawn {MB mos nfet_01v8 8 4 1 1} {MBM mos nfet_01v8 8 4 1 11}
 lappend drawn {MPD mos pfet_01v8_lvt 400 1 40 1} {MPR mos pfet_01v8_lvt 400 1 40 11}
+# RF is drawn as two series halves
 lappend drawn {CDEC cap 20 20 1} {RF res res_high_po_0p35 300 1} {CF cap 21.3 21.3 9}
 lappend drawn {MSC mos nfet_01v8 0.5 4 1 1} {MSP mos pfet_01v8 0.5 4 1 1}
 lappend drawn {MST mos pfet_01v8 0.5 4 1 1} {CT cap 15 15 4}
@@ -117,6 +118,20 @@ proc check_schematic {path} {
         dict unset devices $name
     }
     if {[dict size $devices]} {fail "schematic devices not drawn: [dict keys $devices]"}
+}
+
+# sizes from the table
+proc size {name} {
+    global drawn
+    foreach row $drawn {
+        if {[lindex $row 0] eq $name} {return [lrange $row 1 end]}
+    }
+    fail "$name is not in the table"
+}
+
+proc fingers {name instance gate drain source} {
+    lassign [size $name] kind model width length count
+    list $instance $model [expr {$width / $count}] $length $count $gate $drain $source
 }
 
 # drawing primitives, in um
@@ -493,7 +508,7 @@ proc draw_core {} {
 # bias part: rows of devices below the ring, each routed up on met3 to the channel of met2 lines above it
 set bias_nets {vss vdd vhold vring pd sup tm en ivco ivf vctrl sv}
 set edge_trunk 123.0
-set bias_right 116.0
+set bias_right 140.0
 
 proc channel {top} {
     global bias_nets edge_trunk bias_right
@@ -611,7 +626,7 @@ proc cap_row {lines bottom_y x name side count top bottom} {
 
 # two series segments of the filter resistor, drawn across, joined at their right ends
 proc filter_resistor {lines y x} {
-    set length 150
+    set length [expr {[lindex [size RF] 2] / 2.0}]
     set end [expr {$length / 2.0 + 1.0}]
     set guard [expr {$length / 2.0 + 2.645}]
     set x [expr {$x + $guard + 0.7}]
@@ -639,7 +654,7 @@ proc filter_resistor {lines y x} {
 
 # degeneration resistor, standing in the nfet row with its guard on the row's guard line
 proc degeneration_resistor {lines guard_y x} {
-    set length 10
+    set length [lindex [size RV] 2]
     set half 1.61
     set x [expr {$x + $half}]
     set y [expr {$guard_y + $length / 2.0 + 2.645}]
@@ -670,43 +685,48 @@ proc draw_bias {} {
     }
     set start -108.0
 
-    # mirror pfets, hold and start-up pfets
-    set guard_y -32.8
-    set items [list [list MPD pfet_01v8_lvt 20 1 20 pd pd vdd]]
-    for {set k 0} {$k < 5} {incr k} {lappend items [list MPR_$k pfet_01v8_lvt 20 1 20 pd vring vdd]}
-    lappend items {MHP pfet_01v8_lvt 0.42 1 1 pd vhold vdd} {MSP pfet_01v8 0.5 4 1 sup sup vdd}
-    lappend items {MST pfet_01v8 0.5 4 1 sup tm vdd} {MEP pfet_01v8 0.42 0.5 1 tm en vdd}
-    mos_row $bus $guard_y $start $items vdd
-    set lines [channel [expr {$guard_y - 2.0}]]
+    # mirror pfets in three rows of four equal units, then the hold and start-up pfets;
+    # the first row stays clear of the band trunks, which come down to the bus at its right
+    set guard_y -23.3
+    set lines $bus
+    set items [list [fingers MPD MPD pd pd vdd]]
+    foreach row {0 1 2} {
+        for {set k [expr {4 * $row - ($row > 0)}]} {$k < 4 * $row + 3} {incr k} {
+            lappend items [fingers MPR MPR_$k pd vring vdd]
+        }
+        if {$row == 1} {
+            lappend items [fingers MHP MHP pd vhold vdd] [fingers MSP MSP sup sup vdd]
+            lappend items [fingers MST MST sup tm vdd] [fingers MEP MEP tm en vdd]
+        }
+        mos_row $lines $guard_y $start $items vdd
+        set lines [channel [expr {$guard_y - 2.0}]]
+        set guard_y [expr {$guard_y - 2.0 - 6.6 - 1.0 - 12.5}]
+        set items {}
+    }
 
-    # the rest of the mirror, and the vring decoupling
-    set guard_y [expr {$guard_y - 2.0 - 6.6 - 1.0 - 22.0}]
-    set items {}
-    for {set k 5} {$k < 11} {incr k} {lappend items [list MPR_$k pfet_01v8_lvt 20 1 20 pd vring vdd]}
-    set x [mos_row $lines $guard_y $start $items vdd]
-    cap_row $lines $guard_y $x CDEC 20 1 vring vss
-    set lines [channel [expr {$guard_y - 2.0}]]
-
-    # V-to-I, its degeneration, mirrors, timer and hold bias
-    set guard_y [expr {$guard_y - 2.0 - 6.6 - 1.0 - 16.0}]
+    # V-to-I with its degeneration, mirrors, timer, hold bias and the vring decoupling
+    set guard_y [expr {$guard_y + 12.5 - 21.0}]
     lassign [degeneration_resistor $lines $guard_y $start] x
-    set items {{MV nfet_01v8_lvt 10 0.5 20 vctrl pd sv} {MB nfet_01v8 8 4 1 ivco ivco vss}}
-    for {set k 0} {$k < 11} {incr k} {lappend items [list MBM_$k nfet_01v8 8 4 1 ivf pd vss]}
-    lappend items {MSC nfet_01v8 0.5 4 1 ivco sup vss} {MEN nfet_01v8 0.42 0.5 1 tm en vss}
-    lappend items {MBY nfet_01v8 1 0.15 1 en ivco ivf}
-    for {set k 0} {$k < 8} {incr k} {lappend items [list MHD_$k nfet_01v8 0.42 1 1 vhold vhold vss]}
-    mos_row $lines $guard_y [expr {$x + 0.6}] $items vss
-    hwire metal1 $guard_y [expr {$start + 1.6}] [expr {$x + 0.8}] 0.23
+    set items [list [fingers MV MV vctrl pd sv] [fingers MB MB ivco ivco vss]]
+    for {set k 0} {$k < 11} {incr k} {lappend items [fingers MBM MBM_$k ivf pd vss]}
+    lappend items [fingers MSC MSC ivco sup vss] [fingers MEN MEN tm en vss] [fingers MBY MBY en ivco ivf]
+    for {set k 0} {$k < 8} {incr k} {lappend items [fingers MHD MHD_$k vhold vhold vss]}
+    set x [mos_row $lines $guard_y [expr {$x + 0.6}] $items vss]
+    hwire metal1 $guard_y [expr {$start + 1.6}] [expr {$start + 4.0}] 0.23
+    lassign [size CDEC] kind side
+    cap_row $lines $guard_y [expr {$x + 0.5}] CDEC $side 1 vring vss
     set lines [channel [expr {$guard_y - 2.0}]]
 
     # filter capacitor
+    lassign [size CF] kind side - count
     set bottom_y [expr {$guard_y - 2.0 - 6.6 - 1.0 - 22.0}]
-    cap_row $lines $bottom_y $start CF 21.3 9 ivf vss
+    cap_row $lines $bottom_y $start CF $side $count ivf vss
     set lines [channel [expr {$bottom_y - 2.0}]]
 
     # timer capacitor and the filter resistor
+    lassign [size CT] kind side - count
     set bottom_y [expr {$bottom_y - 2.0 - 6.6 - 1.0 - 16.0}]
-    set x [cap_row $lines $bottom_y $start CT 15 4 tm vss]
+    set x [cap_row $lines $bottom_y $start CT $side $count tm vss]
     filter_resistor $lines [expr {$bottom_y + 8.0}] $x
 
     # edge trunks down from the bus
