@@ -76,7 +76,7 @@ proc read_netlist {path} {
                 if {[regexp {^sky130_fd_pr__(\S+)$} $word -> model]} break
             }
             set values [dict create]
-            foreach key {W L nf m MF} {
+            foreach key {W L nf m mult MF} {
                 if {[regexp "\\m$key=(\[0-9.eE+-\]+)" $line -> value]} {dict set values $key $value}
             }
             dict set devices [string range [lindex $words 0] 1 end] [list $model $values]
@@ -104,9 +104,9 @@ proc check_schematic {path} {
         lassign [dict get $devices $name] model values
         set kind [lindex $row 1]
         switch $kind {
-            mos {lassign [lrange $row 2 end] want_model w l nf m; set want [list W $w L $l nf $nf m $m]}
+            mos {lassign [lrange $row 2 end] want_model w l nf m; set want [list W $w L $l nf $nf m $m mult $m]}
             cap {lassign [lrange $row 2 end] w l m; set want_model cap_mim_m3_1; set want [list W $w L $l MF $m m $m]}
-            res {lassign [lrange $row 2 end] want_model l m; set want [list L $l m $m]}
+            res {lassign [lrange $row 2 end] want_model l m; set want [list L $l m $m mult $m]}
         }
         if {$model ne $want_model} {fail "device $name: schematic kind $model, layout draws $want_model"}
         dict for {key value} $want {
@@ -163,7 +163,6 @@ array set via_size {
     via1 {0.26 metal1 0.40 metal2 0.40}
     via2 {0.28 metal2 0.48 metal3 0.52}
     via3 {0.32 metal3 0.50 metal4 0.50}
-    via4 {1.18 metal4 1.40 metal5 1.70}
 }
 
 proc via {kind x y {pad_width 0} {pad_height 0}} {
@@ -185,9 +184,7 @@ proc stack {x y from to} {
 }
 
 # generated device with its centre moved to x y
-proc device {name model x y args} {
-    box 0um 0um 0um 0um
-    magic::gencell sky130::sky130_fd_pr__$model $name {*}$args
+proc place {name x y} {
     select cell $name
     lassign [box values] x1 y1 x2 y2
     set dx [grid [expr {$x - ($x1 + $x2) / 400.0}]]
@@ -195,6 +192,12 @@ proc device {name model x y args} {
     if {$dx > 0} {move e ${dx}um} elseif {$dx < 0} {move w [expr {-$dx}]um}
     if {$dy > 0} {move n ${dy}um} elseif {$dy < 0} {move s [expr {-$dy}]um}
     select clear
+}
+
+proc device {name model x y args} {
+    box 0um 0um 0um 0um
+    magic::gencell sky130::sky130_fd_pr__$model $name {*}$args
+    place $name $x $y
 }
 
 # MOS geometry: strip x, gate pad y and guard bar y, all from the generator's own rules
@@ -208,37 +211,12 @@ proc mos {name model x y w l nf} {
     set p [string match pfet* $model]
     set gate_y [expr {$y + $w / 2.0 + ($p ? 0.32 : 0.275)}]
     set guard_y [expr {$y - $w / 2.0 - ($p ? 0.83 : 0.785)}]
-    set guard_x [expr {$nf * $pitch / 2.0 + 0.57}]
     set pad [expr {max(0.2, ($l - 0.04) / 2.0)}]
     set first [expr {[lindex $strips 0] + $pitch / 2.0}]
     set last [expr {[lindex $strips end] - $pitch / 2.0}]
     hwire metal1 $gate_y [expr {$first - $pad + 0.115}] [expr {$last + $pad - 0.115}] 0.23
     hwire metal1 [expr {2 * $y - $gate_y}] [expr {$first - $pad + 0.115}] [expr {$last + $pad - 0.115}] 0.23
-    return [dict create x $x y $y strips $strips gate_y $gate_y guard_y $guard_y guard_x $guard_x]
-}
-
-# every odd (or even) strip gets a via1 at height y, joined by a met2 bar
-proc strap {geometry parity y} {
-    set xs {}
-    set k 0
-    foreach sx [dict get $geometry strips] {
-        if {$k % 2 == $parity} {
-            via via1 $sx $y
-            lappend xs $sx
-        }
-        incr k
-    }
-    hwire metal2 $y [lindex $xs 0] [lindex $xs end] 0.4
-    return $xs
-}
-
-# source strips down to the guard, and the guard down to a rail
-proc source_to_guard {geometry y} {
-    set guard_y [dict get $geometry guard_y]
-    foreach sx [strap $geometry 0 $y] {
-        vwire metal2 $sx $y $guard_y 0.4
-        via via1 $sx $guard_y
-    }
+    return [dict create x $x y $y strips $strips gate_y $gate_y guard_y $guard_y]
 }
 
 proc guard_to_rail {geometry x rail_y} {
@@ -463,15 +441,6 @@ proc bank_half {side row} {
     return $trunk
 }
 
-proc place {name x y} {
-    select cell $name
-    lassign [box values] x1 y1 x2 y2
-    set dx [grid [expr {$x - ($x1 + $x2) / 400.0}]]
-    set dy [grid [expr {$y - ($y1 + $y2) / 400.0}]]
-    if {$dx > 0} {move e ${dx}um} elseif {$dx < 0} {move w [expr {-$dx}]um}
-    if {$dy > 0} {move n ${dy}um} elseif {$dy < 0} {move s [expr {-$dy}]um}
-    select clear
-}
 
 # ring, bank and the bus below them
 proc draw_core {} {
