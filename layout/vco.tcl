@@ -242,7 +242,7 @@ proc label_at {name layer x y {port 0}} {
 }
 
 # floorplan: three rows (ck/ckb on top, then a1/b1, a2/b2), side a to the left of x = 0
-set row_height 11.2
+set row_height 12.8
 set row_nodes {a {ck a1 a2} b {ckb b1 b2}}
 set unit_pitch 5.8
 set bank_start 27.0
@@ -369,10 +369,12 @@ proc bank_half {side row} {
     set switch_y [expr {$y0 + 3.0}]
     set hold_y [expr {$y0 + 2.41}]
     set vss_y [expr {$y0 + 0.5}]
+    # The bank lines run beside the plates, not under them. Under a plate they added about 2.3 fF a unit
+    # to its capacitance to ground, which an off bit puts in series with the ring node.
     set line_y [dict create]
     set k 0
     foreach line $bank_lines {
-        dict set line_y $line [expr {$y0 + 5.2 + 0.6 * $k}]
+        dict set line_y $line [expr {$y0 + 9.2 + 0.6 * $k}]
         incr k
     }
     lassign $switch switch_model switch_w switch_l
@@ -456,7 +458,7 @@ proc draw_core {} {
         foreach line $bus {
             set x [expr {$trunk + $s * 0.9 * $k}]
             set y [expr {-0.8 - 0.6 * $k}]
-            vwire metal3 $x $y [expr {[row_base 0] + 8.2}]
+            vwire metal3 $x $y [expr {[row_base 0] + 12.2}]
             via via2 $x $y
             hwire metal2 $y 0 $x
             incr k
