@@ -208,9 +208,9 @@ proc mos {name model x y w l nf} {
     for {set k 0} {$k <= $nf} {incr k} {
         lappend strips [expr {$x + ($k - $nf / 2.0) * $pitch}]
     }
-    set p [string match pfet* $model]
-    set gate_y [expr {$y + $w / 2.0 + ($p ? 0.32 : 0.275)}]
-    set guard_y [expr {$y - $w / 2.0 - ($p ? 0.83 : 0.785)}]
+    set pfet [string match pfet* $model]
+    set gate_y [expr {$y + $w / 2.0 + ($pfet ? 0.32 : 0.275)}]
+    set guard_y [expr {$y - $w / 2.0 - ($pfet ? 0.83 : 0.785)}]
     set pad [expr {max(0.2, ($l - 0.04) / 2.0)}]
     set first [expr {[lindex $strips 0] + $pitch / 2.0}]
     set last [expr {[lindex $strips end] - $pitch / 2.0}]
@@ -285,17 +285,17 @@ proc ring_half {side row} {
 
     # devices, outermost first
     lassign $ring_p model w l nf
-    set p [mos MP$side$stage $model [expr {$s * 16.7}] $yc [expr {$w / $nf}] $l $nf]
+    set pullup [mos MP$side$stage $model [expr {$s * 16.7}] $yc [expr {$w / $nf}] $l $nf]
     lassign $ring_n model w l nf
-    set n [mos MN$side$stage $model [expr {$s * 10.6}] $yc [expr {$w / $nf}] $l $nf]
+    set pulldown [mos MN$side$stage $model [expr {$s * 10.6}] $yc [expr {$w / $nf}] $l $nf]
     lassign $latch_n model w l nf
-    set xn [mos MXN$other$row $model [expr {$s * 5.2}] $yc $w $l $nf]
+    set cross_down [mos MXN$other$row $model [expr {$s * 5.2}] $yc $w $l $nf]
     lassign $latch_p model w l nf
-    set xp [mos MXP$other$row $model [expr {$s * 2.5}] $yc $w $l $nf]
+    set cross_up [mos MXP$other$row $model [expr {$s * 2.5}] $yc $w $l $nf]
 
     # drains on one met2 line from the bank stack to the crossing
     hwire metal2 $drain_y [expr {$s * $node_stack}] [expr {$s * $crossing}] 0.4
-    foreach geometry [list $p $n $xn $xp] rail [list $vring_y $vss_y $vss_y $vring_y] {
+    foreach geometry [list $pullup $pulldown $cross_down $cross_up] rail [list $vring_y $vss_y $vss_y $vring_y] {
         lassign [terminals $geometry $s] drains sources
         foreach sx $drains {via via1 $sx $drain_y}
 
@@ -311,13 +311,13 @@ proc ring_half {side row} {
 
     # gates up to their lines
     set track [expr {$s * [lindex $node_track [expr {($row + 2) % 3}]]}]
-    gate_up $p [dict get $p x] $stage_line
-    gate_up $n [dict get $n x] $stage_line
-    hwire metal2 $stage_line [dict get $p x] $track
+    gate_up $pullup [dict get $pullup x] $stage_line
+    gate_up $pulldown [dict get $pulldown x] $stage_line
+    hwire metal2 $stage_line [dict get $pullup x] $track
     via via2 $track $stage_line
-    gate_up $xn [dict get $xn x] $latch_line
-    gate_up $xp [dict get $xp x] $latch_line
-    hwire metal2 $latch_line [dict get $xn x] [expr {-$s * $crossing}]
+    gate_up $cross_down [dict get $cross_down x] $latch_line
+    gate_up $cross_up [dict get $cross_up x] $latch_line
+    hwire metal2 $latch_line [dict get $cross_down x] [expr {-$s * $crossing}]
 
     # this node's track to the next row, and its crossing to the other side's latch gates
     set own [expr {$s * [lindex $node_track $row]}]
@@ -383,7 +383,7 @@ proc bank_half {side row} {
     set column 0
     foreach bit $bits {
         for {set unit 0} {$unit < (1 << $bit)} {incr unit} {
-            set ux [expr {$s * ($bank_start + $column * $unit_pitch + $bit * $bit_gap)}]
+            set unit_x [expr {$s * ($bank_start + $column * $unit_pitch + $bit * $bit_gap)}]
 
             # unit capacitor, bottom plate on met3, top plate joined on met4
             box 0um 0um 0um 0um
@@ -391,46 +391,46 @@ proc bank_half {side row} {
             select cell C$node${bit}_$unit
             clockwise 90
             select clear
-            place C$node${bit}_$unit $ux $plate_y
+            place C$node${bit}_$unit $unit_x $plate_y
             if {$unit > 0} {
-                rect metal3 $ux [expr {$plate_y - 3.33}] [expr {$ux - $s * $unit_pitch}] [expr {$plate_y + 3.33}]
+                rect metal3 $unit_x [expr {$plate_y - 3.33}] [expr {$unit_x - $s * $unit_pitch}] [expr {$plate_y + 3.33}]
             }
 
             # switch: source tied to its guard in li, drain up to the plate
-            set g [mos MS$node${bit}_$unit $switch_model $ux $switch_y $switch_w $switch_l 1]
-            rect locali [expr {$ux + $s * 0.135}] [expr {$switch_y - 0.1}] [expr {$ux + $s * 0.875}] [expr {$switch_y + 0.1}]
-            set drain [expr {$ux - $s * 0.22}]
+            set unit_switch [mos MS$node${bit}_$unit $switch_model $unit_x $switch_y $switch_w $switch_l 1]
+            rect locali [expr {$unit_x + $s * 0.135}] [expr {$switch_y - 0.1}] [expr {$unit_x + $s * 0.875}] [expr {$switch_y + 0.1}]
+            set drain [expr {$unit_x - $s * 0.22}]
             via via1 $drain $switch_y 0.26 0.32
-            hwire metal2 $switch_y $drain [expr {$ux - $s * 0.75}] 0.4
-            via via2 [expr {$ux - $s * 0.75}] $switch_y
-            gate_up $g $ux [dict get $line_y band$bit]
-            guard_to_rail $g $ux $vss_y
+            hwire metal2 $switch_y $drain [expr {$unit_x - $s * 0.75}] 0.4
+            via via2 [expr {$unit_x - $s * 0.75}] $switch_y
+            gate_up $unit_switch $unit_x [dict get $line_y band$bit]
+            guard_to_rail $unit_switch $unit_x $vss_y
 
             # hold on the bit's first unit
             if {$unit == 0} {
-                set hx [expr {$ux + $s * 2.5}]
-                set h [mos MH$node$bit $hold_model $hx $hold_y $hold_w $hold_l 1]
-                set source [expr {$hx - $s * 0.645}]
+                set hold_x [expr {$unit_x + $s * 2.5}]
+                set unit_hold [mos MH$node$bit $hold_model $hold_x $hold_y $hold_w $hold_l 1]
+                set source [expr {$hold_x - $s * 0.645}]
                 via via1 $source $hold_y
-                hwire metal2 $hold_y $source [expr {$ux + $s * 1.4}] 0.4
-                via via2 [expr {$ux + $s * 1.4}] $hold_y
-                set drain [expr {$hx + $s * 0.645}]
+                hwire metal2 $hold_y $source [expr {$unit_x + $s * 1.4}] 0.4
+                via via2 [expr {$unit_x + $s * 1.4}] $hold_y
+                set drain [expr {$hold_x + $s * 0.645}]
                 via via1 $drain $hold_y
                 vwire metal2 $drain $hold_y [dict get $line_y vdd] 0.4
-                gate_up $h $hx [dict get $line_y vhold]
-                guard_to_rail $h $hx $vss_y
+                gate_up $unit_hold $hold_x [dict get $line_y vhold]
+                guard_to_rail $unit_hold $hold_x $vss_y
             }
-            if {$unit == 0} {label_at s$node$bit metal3 $ux $plate_y}
+            if {$unit == 0} {label_at s$node$bit metal3 $unit_x $plate_y}
             incr column
         }
     }
 
     # top plates on one met4 strap from the ring's stack
-    set last $ux
+    set last $unit_x
     hwire metal4 $strap_y [expr {$s * $node_stack}] $last 1.0
 
     # lines out to the trunks at the far end
-    set trunk [expr {$ux + $s * 4.1}]
+    set trunk [expr {$unit_x + $s * 4.1}]
     set start [expr {$s * ($bank_start - 0.5)}]
     set k 0
     foreach line [concat vss $bank_lines] {
@@ -521,13 +521,13 @@ proc mos_row {lines guard_y x items body} {
     set well_top $guard_y
     foreach item $items {
         lassign $item name model w l nf gate drain source
-        set p [string match pfet* $model]
+        set pfet [string match pfet* $model]
         set pitch [expr {$l + 0.29}]
         set half [expr {$nf * $pitch / 2.0 + 0.655}]
         set x [expr {$x + $half}]
-        set y [expr {$guard_y + $w / 2.0 + ($p ? 0.83 : 0.785)}]
-        set g [mos $name $model $x $y $w $l $nf]
-        set strips [dict get $g strips]
+        set y [expr {$guard_y + $w / 2.0 + ($pfet ? 0.83 : 0.785)}]
+        set geometry [mos $name $model $x $y $w $l $nf]
+        set strips [dict get $geometry strips]
         if {$nf == 1} {
             # narrow pads, clear of the gate contact and of each other at the least length
             via via1 [lindex $strips 0] $y 0.26 0.32
@@ -552,8 +552,8 @@ proc mos_row {lines guard_y x items body} {
             vwire metal2 $dx $drain_y [expr {$drain_y + 0.45}] 0.48
             pin_up $lines $drain $dx [expr {$drain_y + 0.45}] $dx
         }
-        gate_pin $lines $gate $g
-        set top [expr {max($top, [dict get $g gate_y] + 0.6)}]
+        gate_pin $lines $gate $geometry
+        set top [expr {max($top, [dict get $geometry gate_y] + 0.6)}]
         set well_top [expr {max($well_top, $y + $w / 2.0 + 1.095)}]
         set x [expr {$x + $half + 1.0}]
     }
