@@ -183,6 +183,23 @@ proc stack {x y from to} {
     }
 }
 
+# vias filling the crossing of two wide wires
+proc via_grid {kind x y width height} {
+    global via_size
+    foreach layer [lrange $via_size($kind) 1 end] {
+        if {[string match metal* $layer]} {
+            rect $layer [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
+        }
+    }
+    set columns [expr {max(1, int(($width - 0.4) / 0.6) + 1)}]
+    set rows [expr {max(1, int(($height - 0.4) / 0.6) + 1)}]
+    for {set i 0} {$i < $columns} {incr i} {
+        for {set j 0} {$j < $rows} {incr j} {
+            via $kind [expr {$x + ($i - ($columns - 1) / 2.0) * 0.6}] [expr {$y + ($j - ($rows - 1) / 2.0) * 0.6}]
+        }
+    }
+}
+
 # generated device with its centre moved to x y
 proc place {name x y} {
     select cell $name
@@ -248,8 +265,9 @@ set unit_pitch 5.8
 set bank_start 27.0
 # bottom plates of different bits must stand 1.2 um apart, so each bit boundary gets this much more
 set bit_gap 0.6
-set node_stack 22.6
+set node_stack 22.9
 set vring_trunk 21.0
+set vss_trunk 21.95
 set node_track {6.65 7.55 8.45}
 set crossing 0.8
 set bank_lines {vdd vhold band0 band1 band2 band3}
@@ -446,25 +464,36 @@ proc bank_half {side row} {
 
 # ring, bank and the bus below them
 proc draw_core {} {
-    global bank_lines vring_trunk
-    set bus [concat vss $bank_lines]
+    global bank_lines vring_trunk vss_trunk
+    set bus [bus_lines]
     foreach side {a b} {
         set s [outward $side]
         foreach row {0 1 2} {
             ring_half $side $row
             set trunk [bank_half $side $row]
         }
+
+        # bank trunks down to the bus
         set k 0
-        foreach line $bus {
+        foreach line [concat vss $bank_lines] {
             set x [expr {$trunk + $s * 0.9 * $k}]
-            set y [expr {-0.8 - 0.6 * $k}]
+            set y [dict get $bus $line]
             vwire metal3 $x $y [expr {[row_base 0] + 12.2}]
             via via2 $x $y
-            hwire metal2 $y 0 $x
+            hwire metal2 $y 0 $x [line_width $line]
             incr k
         }
-        vwire metal3 [expr {$s * $vring_trunk}] [expr {-0.8 - 0.6 * [llength $bus]}] [expr {[row_base 0] + 1.1}]
-        via via2 [expr {$s * $vring_trunk}] [expr {-0.8 - 0.6 * [llength $bus]}]
+
+        # the ring's own supply trunks
+        set x [expr {$s * $vring_trunk}]
+        vwire metal3 $x [dict get $bus vring] [expr {[row_base 0] + 1.1}] 0.6
+        via_grid via2 $x [dict get $bus vring] 0.6 2.0
+        set x [expr {$s * $vss_trunk}]
+        vwire metal3 $x [dict get $bus vss] [expr {[row_base 0] + 0.5}] 0.6
+        via_grid via2 $x [dict get $bus vss] 0.6 2.0
+        foreach row {0 1 2} {
+            via via2 $x [expr {[row_base $row] + 0.5}]
+        }
     }
     foreach side {a b} {
         foreach row {0 1 2} {
@@ -481,17 +510,47 @@ set bias_nets {vss vdd vhold vring pd sup tm en ivco ivf vctrl sv}
 set edge_trunk 123.0
 set bias_right 140.0
 
-proc channel {top} {
-    global bias_nets edge_trunk bias_right
+# The supplies and vring carry the ring's 3 mA, so they are 2 um wide wherever they run along the bias part.
+proc line_width {net} {
+    expr {$net in {vss vdd vring} ? 2.0 : 0.3}
+}
+
+proc stack_lines {nets top} {
     set lines [dict create]
-    set k 0
-    foreach net $bias_nets {
-        set y [expr {$top - 0.6 * $k}]
-        dict set lines $net $y
-        set x [expr {-$edge_trunk - 0.9 * $k}]
-        hwire metal2 $y $x $bias_right
-        via via2 $x $y
-        incr k
+    set y $top
+    foreach net $nets {
+        set half [expr {[line_width $net] / 2.0}]
+        dict set lines $net [expr {$y - $half}]
+        set y [expr {$y - 2 * $half - 0.45}]
+    }
+    return $lines
+}
+
+proc edge_x {net} {
+    global bias_nets edge_trunk
+    set x [expr {-$edge_trunk}]
+    foreach other $bias_nets {
+        set half [expr {[line_width $other] / 2.0}]
+        if {$other eq $net} {return [expr {$x - $half}]}
+        set x [expr {$x - 2 * $half - 0.6}]
+    }
+}
+
+proc bus_lines {} {
+    global bank_lines bias_nets
+    stack_lines [concat vss $bank_lines vring [lrange $bias_nets 4 end]] -0.3
+}
+
+set channel_height [expr {[dict get [stack_lines $bias_nets 0] sv] * -1 + 0.15}]
+
+proc channel {top} {
+    global bias_nets bias_right
+    set lines [stack_lines $bias_nets $top]
+    dict for {net y} $lines {
+        set width [line_width $net]
+        set x [edge_x $net]
+        hwire metal2 $y $x $bias_right $width
+        via_grid via2 $x $y $width $width
     }
     return $lines
 }
@@ -638,27 +697,21 @@ proc degeneration_resistor {lines guard_y x} {
 }
 
 proc draw_bias {} {
-    global bias_nets edge_trunk bias_right
+    global bias_nets bias_right channel_height
 
     # the bus under the ring carries the bias nets too
-    set bus [dict create vss -0.8 vdd -1.4 vhold -2.0]
-    set k 0
-    foreach net [lrange $bias_nets 3 end] {
-        dict set bus $net [expr {-5.0 - 0.6 * $k}]
-        incr k
-    }
-    set k 0
+    set bus [bus_lines]
     foreach net $bias_nets {
-        set x [expr {-$edge_trunk - 0.9 * $k}]
-        hwire metal2 [dict get $bus $net] $x [expr {$k < 3 ? 0 : $bias_right}]
-        via via2 $x [dict get $bus $net]
-        incr k
+        set x [edge_x $net]
+        set width [line_width $net]
+        hwire metal2 [dict get $bus $net] $x [expr {$net in {vss vdd vhold} ? 0 : $bias_right}] $width
+        via_grid via2 $x [dict get $bus $net] $width $width
     }
     set start -108.0
 
     # mirror pfets in three rows of four equal units, then the hold and start-up pfets;
     # the first row stays clear of the band trunks, which come down to the bus at its right
-    set guard_y -23.3
+    set guard_y [expr {[dict get $bus sv] - 0.15 - 1.0 - 12.5}]
     set lines $bus
     set items [list [fingers MPD MPD pd pd vdd]]
     foreach row {0 1 2} {
@@ -671,7 +724,7 @@ proc draw_bias {} {
         }
         mos_row $lines $guard_y $start $items vdd
         set lines [channel [expr {$guard_y - 2.0}]]
-        set guard_y [expr {$guard_y - 2.0 - 6.6 - 1.0 - 12.5}]
+        set guard_y [expr {$guard_y - 2.0 - $channel_height - 1.0 - 12.5}]
         set items {}
     }
 
@@ -690,28 +743,25 @@ proc draw_bias {} {
 
     # filter capacitor
     lassign [size CF] kind side - count
-    set bottom_y [expr {$guard_y - 2.0 - 6.6 - 1.0 - 22.0}]
+    set bottom_y [expr {$guard_y - 2.0 - $channel_height - 1.0 - 22.0}]
     cap_row $lines $bottom_y $start CF $side $count ivf vss
     set lines [channel [expr {$bottom_y - 2.0}]]
 
     # timer capacitor and the filter resistor
     lassign [size CT] kind side - count
-    set bottom_y [expr {$bottom_y - 2.0 - 6.6 - 1.0 - 16.0}]
+    set bottom_y [expr {$bottom_y - 2.0 - $channel_height - 1.0 - 16.0}]
     set x [cap_row $lines $bottom_y $start CT $side $count tm vss]
     filter_resistor $lines [expr {$bottom_y + 8.0}] $x
 
     # edge trunks down from the bus
-    set k 0
     foreach net $bias_nets {
-        set x [expr {-$edge_trunk - 0.9 * $k}]
-        vwire metal3 $x [dict get $lines $net] [dict get $bus $net]
-        incr k
+        vwire metal3 [edge_x $net] [dict get $lines $net] [dict get $bus $net] [line_width $net]
     }
     foreach net {vctrl ivco} {
         label_at $net metal2 [expr {$bias_right - 1.0}] [dict get $bus $net] 1
     }
-    foreach net {vss vdd vhold band0 band1 band2 band3} y {-0.8 -1.4 -2.0 -2.6 -3.2 -3.8 -4.4} {
-        label_at $net metal2 50.0 $y [expr {$net ne "vhold"}]
+    foreach net {vss vdd vhold band0 band1 band2 band3} {
+        label_at $net metal2 50.0 [dict get $bus $net] [expr {$net ne "vhold"}]
     }
 }
 
