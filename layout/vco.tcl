@@ -6,7 +6,7 @@ if {[info exists ::env(VCO_NETLIST)]} {set netlist $::env(VCO_NETLIST)}
 if {[info exists ::env(VCO_OUTDIR)]} {set outdir $::env(VCO_OUTDIR)}
 set outdir [file normalize $outdir]
 
-# what is drawn: name kind W L nf m (MOS), name cap W L m, name res L m
+# drawn devices: name mos model W L nf m, name cap W L m, name res model L m
 set ports {vctrl band0 band1 band2 band3 ivco ck ckb vdd vss}
 set bits {0 1 2 3}
 set ring_n {nfet_01v8_lvt 16 0.3 4}
@@ -134,7 +134,7 @@ proc fingers {name instance gate drain source} {
     list $instance $model [expr {$width / $count}] $length $count $gate $drain $source
 }
 
-# drawing primitives, in um
+# primitives, in um
 proc grid {value} {
     expr {round($value * 200) / 200.0}
 }
@@ -158,7 +158,7 @@ proc vwire {layer x y1 y2 {width 0.3}} {
     rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - $half}] [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
 }
 
-# cut box and landing pads for each via
+# via cut and pads
 array set via_size {
     via1 {0.26 metal1 0.40 metal2 0.40}
     via2 {0.28 metal2 0.48 metal3 0.52}
@@ -183,7 +183,7 @@ proc stack {x y from to} {
     }
 }
 
-# vias filling the crossing of two wide wires
+# vias across a wide crossing
 proc via_grid {kind x y width height} {
     global via_size
     foreach layer [lrange $via_size($kind) 1 end] {
@@ -200,7 +200,7 @@ proc via_grid {kind x y width height} {
     }
 }
 
-# generated device with its centre moved to x y
+# device placement
 proc place {name x y} {
     select cell $name
     lassign [box values] x1 y1 x2 y2
@@ -217,7 +217,7 @@ proc device {name model x y args} {
     place $name $x $y
 }
 
-# MOS geometry: strip x, gate pad y and guard bar y, all from the generator's own rules
+# generated MOS with gate bars
 proc mos {name model x y w l nf} {
     device $name $model $x $y w $w l $l nf $nf guard 1 viagb 100
     set pitch [expr {$l + 0.29}]
@@ -258,12 +258,12 @@ proc label_at {name layer x y {port 0}} {
     }
 }
 
-# floorplan: three rows (ck/ckb on top, then a1/b1, a2/b2), side a to the left of x = 0
+# ring floorplan
 set row_height 12.8
 set row_nodes {a {ck a1 a2} b {ckb b1 b2}}
 set unit_pitch 5.8
 set bank_start 27.0
-# bottom plates of different bits must stand 1.2 um apart, so each bit boundary gets this much more
+# Bottom plates of different bits must stand 1.2 um apart, so each bit boundary adds this gap.
 set bit_gap 0.6
 set node_stack 22.9
 set vring_trunk 21.0
@@ -286,7 +286,7 @@ proc node_of {side row} {
     lindex [dict get $row_nodes $side] $row
 }
 
-# one half of a ring row: driver stage, latch pair, supplies and lines
+# half ring row
 proc ring_half {side row} {
     global ring_n ring_p latch_n latch_p node_stack vring_trunk node_track crossing bank_start
     set s [outward $side]
@@ -311,13 +311,13 @@ proc ring_half {side row} {
     lassign $latch_p model w l nf
     set cross_up [mos MXP$other$row $model [expr {$s * 2.5}] $yc $w $l $nf]
 
-    # drains on one met2 line from the bank stack to the crossing
+    # drain line
     hwire metal2 $drain_y [expr {$s * $node_stack}] [expr {$s * $crossing}] 0.4
     foreach geometry [list $pullup $pulldown $cross_down $cross_up] rail [list $vring_y $vss_y $vss_y $vring_y] {
         lassign [terminals $geometry $s] drains sources
         foreach sx $drains {via via1 $sx $drain_y}
 
-        # sources to their guard, the guard to its rail
+        # sources to guards and rails
         foreach sx $sources {
             via via1 $sx $source_y
             vwire metal2 $sx $source_y [dict get $geometry guard_y] 0.4
@@ -337,7 +337,7 @@ proc ring_half {side row} {
     gate_up $cross_up [dict get $cross_up x] $latch_line
     hwire metal2 $latch_line [dict get $cross_down x] [expr {-$s * $crossing}]
 
-    # this node's track to the next row, and its crossing to the other side's latch gates
+    # node track and crossing
     set own [expr {$s * [lindex $node_track $row]}]
     set next [expr {($row + 1) % 3}]
     via via2 $own $drain_y
@@ -350,13 +350,13 @@ proc ring_half {side row} {
     # up to met4 at the bank edge
     stack [expr {$s * $node_stack}] $drain_y 2 4
 
-    # rails, vring trunk
+    # rails
     hwire metal2 $vring_y [expr {$s * $vring_trunk}] 0
     via via2 [expr {$s * $vring_trunk}] $vring_y
     hwire metal2 $vss_y [expr {$s * ($bank_start - 0.5)}] 0
 }
 
-# drains and sources of a device: odd and even strips, or inner and outer for one finger
+# drains and sources
 proc terminals {geometry s} {
     set strips [dict get $geometry strips]
     if {[llength $strips] == 2} {
@@ -376,7 +376,7 @@ proc terminals {geometry s} {
     return [list $drains $sources]
 }
 
-# one half of a bank row: 15 unit MIMs, each with its own switch, and one hold per bit
+# half bank row
 proc bank_half {side row} {
     global bits switch hold unit_side unit_pitch bank_start bank_lines node_stack bit_gap
     set s [outward $side]
@@ -403,7 +403,7 @@ proc bank_half {side row} {
         for {set unit 0} {$unit < (1 << $bit)} {incr unit} {
             set unit_x [expr {$s * ($bank_start + $column * $unit_pitch + $bit * $bit_gap)}]
 
-            # unit capacitor, bottom plate on met3, top plate joined on met4
+            # unit capacitor
             box 0um 0um 0um 0um
             magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 C$node${bit}_$unit w $unit_side l $unit_side
             select cell C$node${bit}_$unit
@@ -414,7 +414,7 @@ proc bank_half {side row} {
                 rect metal3 $unit_x [expr {$plate_y - 3.33}] [expr {$unit_x - $s * $unit_pitch}] [expr {$plate_y + 3.33}]
             }
 
-            # switch: source tied to its guard in li, drain up to the plate
+            # switch
             set unit_switch [mos MS$node${bit}_$unit $switch_model $unit_x $switch_y $switch_w $switch_l 1]
             rect locali [expr {$unit_x + $s * 0.135}] [expr {$switch_y - 0.1}] [expr {$unit_x + $s * 0.875}] [expr {$switch_y + 0.1}]
             set drain [expr {$unit_x - $s * 0.22}]
@@ -424,7 +424,7 @@ proc bank_half {side row} {
             gate_up $unit_switch $unit_x [dict get $line_y band$bit]
             guard_to_rail $unit_switch $unit_x $vss_y
 
-            # hold on the bit's first unit
+            # hold on the first unit
             if {$unit == 0} {
                 set hold_x [expr {$unit_x + $s * 2.5}]
                 set unit_hold [mos MH$node$bit $hold_model $hold_x $hold_y $hold_w $hold_l 1]
@@ -443,11 +443,11 @@ proc bank_half {side row} {
         }
     }
 
-    # top plates on one met4 strap from the ring's stack
+    # top plate strap
     set last $unit_x
     hwire metal4 $strap_y [expr {$s * $node_stack}] $last 1.0
 
-    # lines out to the trunks at the far end
+    # lines to the far trunks
     set trunk [expr {$unit_x + $s * 4.1}]
     set start [expr {$s * ($bank_start - 0.5)}]
     set k 0
@@ -462,7 +462,7 @@ proc bank_half {side row} {
 }
 
 
-# ring, bank and the bus below them
+# ring, bank and bus
 proc draw_core {} {
     global bank_lines vring_trunk vss_trunk
     set bus [bus_lines]
@@ -505,12 +505,12 @@ proc draw_core {} {
 }
 
 
-# bias part: rows of devices below the ring, each routed up on met3 to the channel of met2 lines above it
+# bias part
 set bias_nets {vss vdd vhold vring pd sup tm en ivco ivf vctrl sv}
 set edge_trunk 123.0
 set bias_right 140.0
 
-# The supplies and vring carry the ring's 3 mA, so they are 2 um wide wherever they run along the bias part.
+# Supplies and vring are 2 um wide in the bias part, because they carry the ring current.
 proc line_width {net} {
     expr {$net in {vss vdd vring} ? 2.0 : 0.3}
 }
@@ -555,7 +555,7 @@ proc channel {top} {
     return $lines
 }
 
-# met2 pin at x y up to its net's line: via2 beside the pin, then met3
+# pin up to its line
 proc pin_up {lines net x y column {width 0.4}} {
     hwire metal2 $y $x $column $width
     via via2 $column $y
@@ -573,7 +573,7 @@ proc gate_pin {lines net geometry} {
     via via2 $x [dict get $lines $net]
 }
 
-# a row of MOS devices with aligned guards: items are name model w l nf gate drain source
+# MOS row: name model w l nf gate drain source
 proc mos_row {lines guard_y x items body} {
     set first $x
     set top $guard_y
@@ -588,7 +588,7 @@ proc mos_row {lines guard_y x items body} {
         set geometry [mos $name $model $x $y $w $l $nf]
         set strips [dict get $geometry strips]
         if {$nf == 1} {
-            # narrow pads, clear of the gate contact and of each other at the least length
+            # Narrow pads keep clear of the gate contact and of each other at the least length.
             via via1 [lindex $strips 0] $y 0.26 0.32
             via via1 [lindex $strips 1] $y 0.26 0.32
             pin_up $lines $source [lindex $strips 0] $y [expr {[lindex $strips 0] - 0.6}] 0.26
@@ -617,12 +617,12 @@ proc mos_row {lines guard_y x items body} {
         set x [expr {$x + $half + 1.0}]
     }
 
-    # one well for a row of pfets, so that no two wells stand closer than their spacing
+    # One well for a pfet row, because separate wells would stand closer than their spacing.
     if {$body eq "vdd"} {
         rect nwell [expr {$first - 0.2}] [expr {$guard_y - 0.265}] [expr {$x - 0.8}] [expr {$well_top}]
     }
 
-    # guards joined on met1, then up at the row's left end
+    # guard line
     hwire metal1 $guard_y [expr {$first + 0.2}] [expr {$x - 1.2}] 0.23
     set column [expr {$first - 0.6}]
     hwire metal1 $guard_y $column [expr {$first + 0.2}] 0.23
@@ -632,7 +632,7 @@ proc mos_row {lines guard_y x items body} {
     return $x
 }
 
-# unit MIMs in a row: top plates up on met4, bottom plates up on met3
+# row of unit MIMs
 proc cap_row {lines bottom_y x name side count top bottom} {
     set half [expr {$side / 2.0 + 0.93}]
     set y [expr {$bottom_y + $side / 2.0 + 0.2}]
@@ -654,7 +654,7 @@ proc cap_row {lines bottom_y x name side count top bottom} {
     return $x
 }
 
-# two series segments of the filter resistor, drawn across, joined at their right ends
+# filter resistor in two halves
 proc filter_resistor {lines y x} {
     set length [expr {[lindex [size RF] 2] / 2.0}]
     set end [expr {$length / 2.0 + 1.0}]
@@ -682,7 +682,7 @@ proc filter_resistor {lines y x} {
     return [expr {$x + $guard + 1.0}]
 }
 
-# degeneration resistor, standing in the nfet row with its guard on the row's guard line
+# degeneration resistor
 proc degeneration_resistor {lines guard_y x} {
     set length [lindex [size RV] 2]
     set half 1.61
@@ -699,7 +699,7 @@ proc degeneration_resistor {lines guard_y x} {
 proc draw_bias {} {
     global bias_nets bias_right channel_height
 
-    # the bus under the ring carries the bias nets too
+    # bias nets on the bus
     set bus [bus_lines]
     foreach net $bias_nets {
         set x [edge_x $net]
@@ -709,8 +709,8 @@ proc draw_bias {} {
     }
     set start -108.0
 
-    # mirror pfets in three rows of four equal units, then the hold and start-up pfets;
-    # the first row stays clear of the band trunks, which come down to the bus at its right
+    # mirror, hold and start-up pfets
+    # The first row stays clear of the band trunks, which come down to the bus at its right.
     set guard_y [expr {[dict get $bus sv] - 0.15 - 1.0 - 12.5}]
     set lines $bus
     set items [list [fingers MPD MPD pd pd vdd]]
@@ -728,7 +728,7 @@ proc draw_bias {} {
         set items {}
     }
 
-    # V-to-I with its degeneration, mirrors, timer, hold bias and the vring decoupling
+    # V-to-I, mirrors, timer, hold bias
     set guard_y [expr {$guard_y + 12.5 - 21.0}]
     lassign [degeneration_resistor $lines $guard_y $start] x
     set items [list [fingers MV MV vctrl pd sv] [fingers MB MB ivco ivco vss]]
@@ -747,13 +747,13 @@ proc draw_bias {} {
     cap_row $lines $bottom_y $start CF $side $count ivf vss
     set lines [channel [expr {$bottom_y - 2.0}]]
 
-    # timer capacitor and the filter resistor
+    # timer capacitor, filter resistor
     lassign [size CT] kind side - count
     set bottom_y [expr {$bottom_y - 2.0 - $channel_height - 1.0 - 16.0}]
     set x [cap_row $lines $bottom_y $start CT $side $count tm vss]
     filter_resistor $lines [expr {$bottom_y + 8.0}] $x
 
-    # edge trunks down from the bus
+    # edge trunks
     foreach net $bias_nets {
         vwire metal3 [edge_x $net] [dict get $lines $net] [dict get $bus $net] [line_width $net]
     }
