@@ -1,0 +1,114 @@
+Ring layout notes
+=================
+
+The ring with its band bank is drawn by ``layout/vco.tcl``, a Magic script that
+places the kit's own device generators and draws every wire itself. It first
+compares every device's kind and size and the ports in ``build/cells/vco.spice``
+with its own table and stops on any difference, naming the device or port. The
+GDS is renamed into place only after every step has passed.
+
+Floorplan
+---------
+
+The ring sits on top in three rows, one per node pair: ck/ckb, a1/b1 and a2/b2.
+Side a is drawn left of x = 0 and side b is its mirror image. From the centre
+outwards, a half row holds the latch pfet and nfet whose drains are the row's
+node, the stage nfet and pfet that drive it, and then the node's half of the
+band bank. For example, the ck half row holds MXPb0, MXNb0, MNa2 and MPa2, and
+every drain of ck sits on one met2 line that ends in a via stack to the bank.
+
+Each node reaches the next row's stage gates on its own met3 track (the a2 track
+climbs two rows). The only break in the symmetry is where a node crosses to its
+latch gates on the other side, on met3 jumpers of equal length. Each row has its
+vss and vring rails along its bottom, and trunks beside the ring take them down
+to a bus of met2 lines under the ring, where band0 to band3, vdd and vss are
+labelled. The bank lines reach the same bus at the far ends of the rows.
+
+Band bank
+---------
+
+Every unit is the same cell: a 4.8 um cap_mim_m3_1 with its own 1.6/0.15 switch
+under it, whose drain goes straight up into the bottom plate (met3). A bit's
+weight is the number of units it takes (1, 2, 4 and 8 in columns 0, 1-2, 3-6 and
+7-14 from the ring), so bit 0 sees the same wiring as every other unit. Each
+bit's hold sits beside its first unit. The plates of one bit are merged, and
+plates of different bits stand 1.2 um apart (capm.2b). A 1 um met4 strap joins a
+node's 15 top plates. The six bank lines run beside the plates, because under a
+plate they added 2.3 fF a unit to its capacitance to ground, which an off bit
+puts in series with its MIM on the ring node.
+
+Bias part
+---------
+
+The bias devices stand in rows under the bus, each with a channel of twelve met2
+lines above it, one per net, and every pin rises to its line on its own met3
+column. The mirror is twelve equal pfets (MPD and MPR) of 40 fingers of 10/1.
+The vss, vdd and vring lines are 2 um wide because they carry the ring current
+of about 2.7 mA. From sheet resistance we expect about 40 mV of drop between the
+mirror and the ring, which the capacitance-only extraction does not show. The
+kit's MIM side is at most 30 um, so in the schematic CF became 9 units of 21.3
+um (0.9 % above one 64 um plate) and CT 4 units of 15 um (1.3 % above one 30 um
+plate). RF is drawn as two 150 um halves in series.
+
+Results
+-------
+
+``signoff run signoff/ring.toml --only drc,lvs,pex`` of 2026-12-21 on commit
+03ef9ec found no DRC violation in Magic's full rules or the kit's KLayout deck,
+matched 114 devices and 10 ports, and gave vco.area_um2 = 65874 and
+vco.wiring_fF = 6184 (extracted layout), most of it in the bias part. From
+``signoff extract signoff/ring.toml vco``, each ring node carries about 24 fF
+to ground and static nets, 6 fF to the other ring nodes and 42 fF to its own
+bank plates (2.8 fF a unit), and an off plate keeps 2.6 fF a unit to ground.
+
+The vco bench (``signoff sim signoff/clockgen.toml vco --corner C``, 2026-12-21,
+loaded machine) was run on the schematic without wire loads and on the layout
+of 03ef9ec, in a scratch copy whose configuration gives vco a layout key.
+
+==================  =======  =======  =======  =======
+figure              tt sch.  tt ext.  ss sch.  ss ext.
+==================  =======  =======  =======  =======
+f_b0_vmid_mhz       1676.0   1236.9   1328.9   990.7
+f_b15_vmid_mhz      350.0    330.6    261.0    246.9
+f_low_mhz           244.8    232.2    187.2    177.6
+f_high_mhz          2067.2   1539.4   1600.8   1201.0
+overlap_min_pct     40.1     47.3     34.5     40.5
+gain_linearity_pct  13.5     9.8      18.9     16.4
+cpu_s               72.6     579.0    48.6     521.2
+==================  =======  =======  =======  =======
+
+Band 0 at vmid loses 26 % to the layout at tt and 25 % at ss, band 15 only 6 %,
+because the wiring adds a similar capacitance to every band. That is more than
+the 20 % that the band plan keeps in hand, and band 0 at vmid at ss (125 C)
+falls just under the plan's 1000 MHz, although no step is unreachable at either
+corner. The extracted netlist takes about eight times the schematic's CPU time.
+
+Failures and fixes
+------------------
+
+=================================  ===================================================
+failure                            cause and fix
+=================================  ===================================================
+resistors extracted as generic     ``drc style drc(full)`` also switches the GDS style:
+                                   the GDS is now written before the DRC count
+capm.2b and capm.11 in the bank    plates 0.6 um apart: bit gaps and merged plates
+nwell.2a in the pfet rows          wells 0.64 um apart: one well a row
+met1.6 on gate contacts            lone bottom gate pads: a bottom gate bar
+met1.2 and met2.2 at one finger    0.4 um via pads by the gate: 0.26 by 0.32 um pads
+vring split in two (LVS)           no via from the vring trunks onto the bus
+=================================  ===================================================
+
+Attempts
+--------
+
+====  ==============================================  =========  ===========  =====
+step  change                                          Magic DRC  KLayout DRC  LVS
+====  ==============================================  =========  ===========  =====
+1     ring core and bank                              0          not run      not run
+2     bias rows and channels                          126        not run      fail
+3     pad and column fixes, GDS before DRC            0          fail         match
+4     bit gaps, wells, bottom gate bars               0          no error     match
+5     mirror as 40 fingers of 10 um                   0          no error     match
+6     bank lines beside the plates                    0          no error     match
+7     2 um supplies and vring                         0          no error     match
+====  ==============================================  =========  ===========  =====
