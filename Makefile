@@ -48,13 +48,19 @@ build/cells/%.spice: cells/%.sch
 		-o build/cells -N $*.spice $<
 	@test -s $@
 
-# The old GDS goes first, so a failed run leaves none that a later check could take for new.
+# The old GDS and netlists go first, so a failed run leaves none that a later check could take for new.
+# Magic's flat extraction writes every finger apart, so the fingers are merged before any bench reads it.
 layout:
 	rm -rf build/layout
 	@test -f layout/vco.tcl || { echo "layout: layout/vco.tcl is missing, so build/layout/vco.gds can't be built" >&2; exit 1; }
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/vco.tcl </dev/null || { rm -f build/layout/vco.gds; exit 1; }
 	@test -s build/layout/vco.gds || { echo "layout: magic wrote no build/layout/vco.gds" >&2; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl </dev/null || { rm -f build/layout/vco_flat.spice; exit 1; }
+	@test -s build/layout/vco_flat.spice || { echo "layout: magic wrote no build/layout/vco_flat.spice" >&2; exit 1; }
+	python3 layout/merge_fingers.py build/layout/vco_flat.spice build/layout/vco.spice \
+		--schematic build/cells/vco.spice || { rm -f build/layout/vco.spice; exit 1; }
+	@test -s build/layout/vco.spice || { echo "layout: no build/layout/vco.spice was written" >&2; exit 1; }
 
 # KLayout's Python module is in $PYTHON_EXE, not in the venv
 layout-plot:
