@@ -16,6 +16,13 @@ proc main {} {
     load vco
     select top cell
 
+    # Magic counts some junction areas twice where a node crosses the generators' cells (ring nodes
+    # ck and b1 came out 0.87 and 2.32 um2 high), so we extract a flattened copy of the layout.
+    cellname rename vco vco_drawn
+    flatten vco
+    load vco
+    select top cell
+
     # the same settings as signoff's own extraction
     extract do local
     extract no resistance
