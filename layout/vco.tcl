@@ -760,6 +760,10 @@ proc draw_bias {} {
     foreach net {vctrl ivco} {
         label_at $net metal2 [expr {$bias_right - 1.0}] [dict get $bus $net] 1
     }
+    # inner bias nets keep their names in the extraction, for probes and saved states
+    foreach net {pd sv sup tm en ivf} {
+        label_at $net metal2 [expr {$bias_right - 1.0}] [dict get $bus $net]
+    }
     foreach net {vss vdd vhold band0 band1 band2 band3} {
         label_at $net metal2 50.0 [dict get $bus $net] [expr {$net ne "vhold"}]
     }
