@@ -57,6 +57,9 @@ let fguess = 1.6e9
 let ffloor = 0
 let tstep = 0
 let span = 0
+* The drawn ring's supply node settles with a time constant near 8 ns from its operating
+* point, so a point is read after 10 ns, within about 0.3 % of its settled frequency.
+let tsettle = 10n
 let tries = 0
 let t1 = -1
 let t3 = -1
@@ -120,10 +123,10 @@ foreach pass 1 2
         end
         alter vc dc = $&vn
 
-        * 50 steps a cycle of a ring up to 1.15 times the guess, 2.5 ns start-up and the
+        * 50 steps a cycle of a ring up to 1.15 times the guess, tsettle of start-up and the
         * three periods that hold two rising edges after it
         let tstep = 1/(50*1.15*fguess)
-        let span = 2.5n + 3*1.15/fguess
+        let span = tsettle + 3*1.15/fguess
 
         * In pass 2 the span comes from a floor on the frequency instead, with 3 % for the
         * slower first edges: 0.65 of the 0.85 V frequency at 0.45 V (0.67 to 0.75 seen),
@@ -138,7 +141,7 @@ foreach pass 1 2
             let ffloor = frng[(ti*16+bi)*4+p-1]*1e6
           end
           if ffloor > 0
-            let span = 2.5n + 3*1.03/ffloor
+            let span = tsettle + 3*1.03/ffloor
           end
         end
         .include third_rise.inc

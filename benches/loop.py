@@ -57,10 +57,11 @@ RELEASE_DELAY = {"tt": 0.377e-9, "ss": 0.734e-9, "ff": 0.241e-9}
 
 # The ring gain runs start from their own operating point without a kick, as the open run does. A
 # kick of two ring nodes left the band bank's off plates at other levels, and the ring then ran 2.4 %
-# faster at tt.
+# faster at tt. The drawn ring's supply node settles from that point with a time constant near
+# 10 ns, so the gain is read from 48 ns on.
 GAIN_STEP = 50e-3
-GAIN_TIME = 28e-9
-GAIN_FROM = 16e-9
+GAIN_TIME = 60e-9
+GAIN_FROM = 48e-9
 GAIN_SETTLED_PCT = 0.05
 
 RUNS = """Runs behind the figures:

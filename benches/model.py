@@ -26,7 +26,9 @@ RESET_CODE = 27
 RING_POINTS = (0.45, 0.65, 1.05, 1.25)
 EXTREME_POINTS = (0.45, 1.25)
 FORCE_CLEARANCE = 0.05
-RING_SETTLE = 2e-9
+# The drawn ring's supply node starts from its operating point about 17 mV above its running
+# level and settles with a time constant near 8 ns, so a point is read after 15 ns.
+RING_SETTLE = 15e-9
 RING_PERIODS = 6.5
 EXTREMES = {"cold": -40, "hot": 125}
 DELAY_RATIO = 8

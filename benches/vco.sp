@@ -37,6 +37,9 @@ let fx = 0
 let fguess = 1.6e9
 let tstep = 0
 let span = 0
+* The drawn ring's supply node settles with a time constant near 8 ns from its operating
+* point, so a point is read after 10 ns, within about 0.3 % of its settled frequency.
+let tsettle = 10n
 let tries = 0
 let good = 0
 let t1 = -1
@@ -72,22 +75,22 @@ foreach b 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
     alter vc dc = $&vn
 
     * Step and length follow the expected frequency: 50 steps a cycle of a ring up to
-    * 1.15 times faster, 2.5 ns of start-up and the three periods that hold two rising
+    * 1.15 times faster, tsettle of start-up and the three periods that hold two rising
     * edges after it, with two longer retries.
     let tstep = 1/(50*1.15*fguess)
-    let span = 2.5n + 3*1.15/fguess
+    let span = tsettle + 3*1.15/fguess
 
     * Within a band the frequency only rises with vctrl, so three periods of the point
     * below, with 3 % for the slower first edges, always hold both edges.
     if k > 0 and good = 1
-      let span = 2.5n + 3*1.03/fguess
+      let span = tsettle + 3*1.03/fguess
     end
 
     * The very first point has no measured neighbour: its step suits a ring of up to
     * 1.84 GHz and its span one of down to 830 MHz (band 0 at 0.45 V runs near 1.05 GHz
     * at ss and -40 C).
     if bi = 0 and k = 0
-      let span = 2.5n + 3*1.15/(0.6*fguess)
+      let span = tsettle + 3*1.15/(0.6*fguess)
     end
     .include third_rise.inc
     let good = 1
