@@ -34,7 +34,7 @@ foreach node {ck a1 a2 ckb b1 b2} {
 }
 lappend drawn {MV mos nfet_01v8_lvt 200 0.5 20 1} {RV res res_high_po_1p41 10 1}
 lappend drawn {MB mos nfet_01v8 8 4 1 1} {MBM mos nfet_01v8 8 4 1 11}
-lappend drawn {MPD mos pfet_01v8_lvt 400 1 40 1} {MPR mos pfet_01v8_lvt 400 1 40 11}
+lappend drawn {MPD mos pfet_01v8_lvt 360 1 36 1} {MPR mos pfet_01v8_lvt 400 1 40 11}
 # RF is drawn as two series halves
 lappend drawn {CDEC cap 20 20 1} {RF res res_high_po_0p35 300 1} {CF cap 21.3 21.3 9}
 lappend drawn {MSC mos nfet_01v8 0.5 4 1 1} {MSP mos pfet_01v8 0.5 4 1 1}
@@ -601,8 +601,9 @@ proc mos_row {lines guard_y x items body} {
                 via via1 $sx [expr {$k % 2 ? $drain_y : $source_y}]
                 incr k
             }
-            hwire metal2 $drain_y [lindex $strips 1] [lindex $strips end-1] 0.4
-            hwire metal2 $source_y [lindex $strips 0] [lindex $strips end] 0.4
+            # An odd finger count ends on a drain, so each line runs to its own last strip.
+            hwire metal2 $drain_y [lindex $strips 1] [lindex $strips [expr {$nf - 1 + $nf % 2}]] 0.4
+            hwire metal2 $source_y [lindex $strips 0] [lindex $strips [expr {$nf - $nf % 2}]] 0.4
             set middle [expr {$nf / 2 - 2}]
             set sx [lindex $strips [expr {$middle - $middle % 2}]]
             set dx [lindex $strips [expr {$middle - $middle % 2 + 1}]]
@@ -732,7 +733,7 @@ proc draw_bias {} {
     set guard_y [expr {$guard_y + 12.5 - 21.0}]
     lassign [degeneration_resistor $lines $guard_y $start] x
     set items [list [fingers MV MV vctrl pd sv] [fingers MB MB ivco ivco vss]]
-    for {set k 0} {$k < 11} {incr k} {lappend items [fingers MBM MBM_$k ivf pd vss]}
+    for {set k 0} {$k < [lindex [size MBM] 5]} {incr k} {lappend items [fingers MBM MBM_$k ivf pd vss]}
     lappend items [fingers MSC MSC ivco sup vss] [fingers MEN MEN tm en vss] [fingers MBY MBY en ivco ivf]
     for {set k 0} {$k < 8} {incr k} {lappend items [fingers MHD MHD_$k vhold vhold vss]}
     set x [mos_row $lines $guard_y [expr {$x + 0.6}] $items vss]
