@@ -3,18 +3,19 @@ Ring oscillator and buffer notes
 
 The ring is three pseudo-differential stages of lvt inverters (N 16/0.3, P
 32/0.35) with cross-coupled inverters at 0.19 of their size between the two
-halves. The pull-ups sit on a supply node (vring) fed by a PMOS mirror (MPR, 11
-times MPD), and vring carries 0.8 pF of MIM decoupling. The mirror's input
-current is a fixed part (11 times ivco, through an NMOS mirror whose gate is
-low-passed at about 50 kHz) plus a V-to-I, a wide nfet_01v8_lvt (MV, 200/0.5)
-with 2.3 k of res_high_po in its source. About 45 % of the ring current at
+halves. The pull-ups sit on a supply node (vring) fed by a PMOS mirror (MPR, 440
+fingers of 10/1 against MPD's 36, a ratio of 12.2), and vring carries 0.8 pF of
+MIM decoupling. The mirror's input current is a fixed part (11 times ivco,
+through an NMOS mirror whose gate is low-passed at about 50 kHz) plus a V-to-I,
+a wide nfet_01v8_lvt (MV, 200/0.5) with 2.3 k of res_high_po in its source. About 45 % of the ring current at
 vctrl 0.85 V is the fixed part, because a degenerated NMOS conducts almost
 nothing at 0.45 V and alone would tune a band by a factor of three or more.
 
 Every ring node carries a binary bank of cap_mim_m3_1 units (4.8 um square)
 switched to vss by nfet_01v8 switches of 1.6 um per unit, each switch's drain
-(the plate) with a weak hold, and 5 fF of estimated wire load. The benches take
-ivco from the bias block, so its temperature and corner behaviour is the IP's.
+(the plate) with a weak hold. The schematic has no wire load, because the
+ring's benches simulate its extracted layout (Ring layout notes). The benches
+take ivco from the bias block, so its temperature and corner behaviour is the IP's.
 The vcobuf couples each ring output through 32 fF into a self-biased inverter
 (100 k from output to input), so its trip point follows the ring swing, and two
 more inverters, weakly cross-coupled in the middle, bring it to full swing.
@@ -92,9 +93,10 @@ Supply mirror
 
 MPD and MPR were 80/0.5. At ss, vctrl 1.25 V and vring 1.45 V the ring side
 had 0.26 V across it against a Vdsat of 0.29 V, and the short channel lost 22 %
-of its current from 1.0 to 1.45 V on vring. Both are now 400/1 (MPR still 11 of
-them). A DC deck of the mirror and bias chain at ss with vring at 1.45 V gives
-a Vdsat of 0.19 V and a loss of 9.8 %. The bench prints the headroom left at the
+of its current from 1.0 to 1.45 V on vring. Both were then made 400/1 (MPR 11
+of them), and MPD later lost four fingers to 360/1 when the extracted ring was
+re-centred (Ring layout notes). A DC deck of the 400/1 mirror and bias chain
+at ss with vring at 1.45 V gives a Vdsat of 0.19 V and a loss of 9.8 %. The bench prints the headroom left at the
 highest vring of its table (mirror_headroom_v, 0.27 V at ss).
 
 The larger devices cut the mirror's own noise. Its flicker is about ten times
