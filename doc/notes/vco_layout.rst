@@ -42,13 +42,13 @@ Bias part
 
 The bias devices stand in rows under the bus, each with a channel of twelve met2
 lines above it, one per net, and every pin rises to its line on its own met3
-column. The mirror is twelve equal pfets (MPD and MPR) of 40 fingers of 10/1.
-The vss, vdd and vring lines are 2 um wide because they carry the ring current
-of about 2.7 mA. From sheet resistance we expect about 40 mV of drop between the
-mirror and the ring, which the capacitance-only extraction does not show. The
-kit's MIM side is at most 30 um, so in the schematic CF became 9 units of 21.3
-um (0.9 % above one 64 um plate) and CT 4 units of 15 um (1.3 % above one 30 um
-plate). RF is drawn as two 150 um halves in series.
+column. The mirror is twelve pfets of 10/1 fingers in three rows of four, MPD
+with 36 fingers and each MPR unit with 40 (Re-centre below). The vss, vdd and
+vring lines are 2 um wide because they carry the ring current of about 3 mA.
+From sheet resistance we expect about 40 mV of drop between the mirror and the
+ring, which the capacitance-only extraction does not show. The kit's MIM side
+is at most 30 um, so in the schematic CF became 9 units of 21.3 um (0.9 % above
+one 64 um plate) and CT 4 units of 15 um (1.3 % above one 30 um plate). RF is drawn as two 150 um halves in series.
 
 Results
 -------
@@ -83,6 +83,77 @@ the 20 % that the band plan keeps in hand, and band 0 at vmid at ss (125 C)
 falls just under the plan's 1000 MHz, although no step is unreachable at either
 corner. The extracted netlist takes about eight times the schematic's CPU time.
 
+Re-centre
+---------
+
+Because of that loss the ring's current was raised, which wins back band 0. We
+use the supply mirror's ratio as the knob. The ring sees only its total current,
+so every bias knob moves all bands together, but the mirror scales the fixed
+part and the V-to-I alike. The fixed part's share of the current (about 45 % at
+vmid), the shape of the tuning curve and the balance of their noise then stay as
+they were. More MBM units would do the same at vmid, but they cut the tuning
+range and add current from MBM, whose own flicker is not filtered. The ratio is
+set by MPD's finger count rather than by a twelfth MPR unit, because one finger
+moves it by about 2.8 % against 9.1 % for a unit, and the mirror stays twelve
+pfets in whole rows. MPD is now 36 fingers and MPR 11 units of 40, a ratio of
+12.2 (11.1 % above 11).
+
+The ring bench (``signoff sim signoff/ring.toml ring --corner C``, with ``--at
+temp=-40`` at ss and ``--at temp=125`` at ff, 2026-12-21, loaded machine)
+simulates the extracted layout at commit e95c840, whose ``signoff run
+signoff/ring.toml --only drc,lvs,pex`` again found no DRC violation in either
+deck, matched 114 devices and 10 ports and gave vco.wiring_fF = 6169 with the
+same area. tuning_min is the smallest fmax / fmin - 1 of any band over 0.45 to
+1.25 V, read from the bench's point lines.
+
+==================  =======  =======  =======  =======  =======
+figure              tt       ss       ss       ff       ff
+                             125 C    -40 C    -40 C    125 C
+==================  =======  =======  =======  =======  =======
+f_b0_vmid_mhz       1317.6   1056.0   1174.5   1638.1   1382.0
+f_b15_vmid_mhz      355.5    264.9    260.7    484.3    448.1
+f_low_mhz           248.8    190.0    172.9    338.1    335.7
+f_high_mhz          1631.9   1263.3   1510.4   2045.0   1647.0
+overlap_min_pct     47.0     38.4     53.2     50.1     38.6
+unreachable_steps   0        0        0        0        0
+tuning_min (%)      69.5     59.7     82.5     71.1     55.1
+cpu_s               220.0    184.0    198.3    290.3    268.3
+==================  =======  =======  =======  =======  =======
+
+Band 0 at vmid now clears 1050 MHz at ss at both temperatures, but band 15 at
+vmid at ff (-40 C) runs at 484.3 MHz, above the 480 MHz that we aimed for,
+although inside the plan's 500 MHz. A current step alone can't meet both,
+because band 15 gains more than band 0 from the same current (7.2 against 6.3 %
+in attempt A at ss), and attempt D, one MPD finger more, meets 480 MHz but
+leaves band 0 at 1041.6 MHz. We kept C, because band 0 at ss was the figure
+that the drawn ring missed. From the drawn ring, band 0 at ss needs 4.9 % more
+and band 15 at ff may gain only 5.6 %, which at that ratio leaves almost no
+room. Meeting both needs less fixed capacitance on the ring nodes, which loads band 0
+far more than band 15. Each node carries about 37 fF from its 15 off units
+(2.6 fF under each plate in series with its MIM) and 24 fF of wiring to ground.
+
+The supply current is the vco bench's ring_power_vmid_mw over 1.8 V (``signoff
+sim signoff/clockgen.toml vco --corner tt``, band 0 at 0.85 V, on the
+schematic). The schematic has no wire load, but the mirror sets the current. It
+rose by 9.2 % (2.777 to 3.031 mA). In the same runs mirror_headroom_v fell from
+0.376 to 0.327 V and gain_linearity_pct rose from 13.5 to 15.7 %, because the
+ring's frequency per unit of current falls as vring rises. The headroom at ss
+has not been rerun. Attempts A and B were drawn before the fix for odd finger
+counts (Failures and fixes), so one MPD finger had its drain open and they ran
+with one finger fewer than their schematic, given in parentheses. Every attempt
+ran the ring bench above on its own extracted layout.
+
+========================  =========  =========  ==========  ==========  =======
+knob                      band 0 ss  band 0 ss  band 15 ff  band 15 ff  current
+                          125 C      -40 C      -40 C       125 C       tt (mA)
+========================  =========  =========  ==========  ==========  =======
+drawn, MPD 40             1001.1     not run    454.5       not run     2.777
+A: MPD 35 (34), MBM 10    1063.8     not run    487.2       not run     not run
+B: MPD 37 (36)            1056.0     1174.5     484.3       not run     not run
+C: MPD 36 (kept)          1056.0     1174.5     484.3       448.1       3.031
+D: MPD 37                 1041.6     not run    476.5       not run     2.962
+========================  =========  =========  ==========  ==========  =======
+
 Failures and fixes
 ------------------
 
@@ -96,6 +167,9 @@ nwell.2a in the pfet rows          wells 0.64 um apart: one well a row
 met1.6 on gate contacts            lone bottom gate pads: a bottom gate bar
 met1.2 and met2.2 at one finger    0.4 um via pads by the gate: 0.26 by 0.32 um pads
 vring split in two (LVS)           no via from the vring trunks onto the bus
+MPD in two parts (LVS)             an odd finger count ends on a drain, which the
+                                   drain line missed: each line runs to its own last
+                                   strip
 =================================  ===================================================
 
 Attempts
@@ -111,4 +185,5 @@ step  change                                          Magic DRC  KLayout DRC  LV
 5     mirror as 40 fingers of 10 um                   0          no error     match
 6     bank lines beside the plates                    0          no error     match
 7     2 um supplies and vring                         0          no error     match
+8     MPD 36 fingers, lines to the last strip         0          no error     match
 ====  ==============================================  =========  ===========  =====
