@@ -136,9 +136,13 @@ The supply current is the vco bench's ring_power_vmid_mw over 1.8 V (``signoff
 sim signoff/clockgen.toml vco --corner tt``, band 0 at 0.85 V, on the
 schematic). The schematic has no wire load, but the mirror sets the current. It
 rose by 9.2 % (2.777 to 3.031 mA). In the same runs mirror_headroom_v fell from
-0.376 to 0.327 V and gain_linearity_pct rose from 13.5 to 15.7 %, because the
-ring's frequency per unit of current falls as vring rises. The headroom at ss
-has not been rerun. Attempts A and B were drawn before the fix for odd finger
+0.376 to 0.327 V and gain_linearity_pct rose from 13.5 to 15.7 %. At ss the vco
+bench on the kept schematic gives a headroom of 0.231 V and a gain linearity of
+26.3 %, against 18.9 % for the drawn ring's schematic (Results). We expect
+that the higher vring at the top of the window takes the mirror closer to
+triode, but the segments have not been read to confirm it, and the loss is left
+open.
+Attempts A and B were drawn before the fix for odd finger
 counts (Failures and fixes), so one MPD finger had its drain open and they ran
 with one finger fewer than their schematic, given in parentheses. Every attempt
 ran the ring bench above on its own extracted layout.
