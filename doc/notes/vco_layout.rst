@@ -138,14 +138,16 @@ schematic). The schematic has no wire load, but the mirror sets the current. It
 rose by 9.2 % (2.777 to 3.031 mA). In the same runs mirror_headroom_v fell from
 0.376 to 0.327 V and gain_linearity_pct rose from 13.5 to 15.7 %. At ss the vco
 bench on the kept schematic gives a headroom of 0.231 V and a gain linearity of
-26.3 %, against 18.9 % for the drawn ring's schematic (Results). We expect
-that the higher vring at the top of the window takes the mirror closer to
-triode, but the segments have not been read to confirm it, and the loss is left
-open.
-Attempts A and B were drawn before the fix for odd finger
-counts (Failures and fixes), so one MPD finger had its drain open and they ran
-with one finger fewer than their schematic, given in parentheses. Every attempt
-ran the ring bench above on its own extracted layout.
+26.3 %, against 0.270 V and 18.9 % for the drawn ring's schematic in a paired
+run. The loss is at the top of the window, where vring is highest and the
+mirror has least headroom. At band 0 the segment from 1.05 to 1.20 V fell from
+623 to 568 MHz/V, while the secant stayed at 770 MHz/V. This cost of the
+re-centre is left open.
+
+Attempts A and B were drawn before the fix for odd finger counts (Failures and
+fixes), so one MPD finger had its drain open and they ran with one finger fewer
+than their schematic, given in parentheses. Every attempt ran the ring bench
+above on its own extracted layout.
 
 ========================  =========  =========  ==========  ==========  =======
 knob                      band 0 ss  band 0 ss  band 15 ff  band 15 ff  current
