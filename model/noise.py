@@ -37,7 +37,9 @@ KICKS_PER_NODE = 12
 KICK_SPACING = 3
 KICK_CHARGE = 2e-15
 KICK_WIDTH = 10e-12
-SETTLE_PERIODS = 10
+# The drawn ring's supply settles with a time constant near 10 ns, and a period still moving by
+# 0.5 % when it is measured puts the last kicks a whole cycle off, so the kicks start 40 periods in.
+SETTLE_PERIODS = 40
 STEPS_PER_PERIOD = 200
 LOAD_CAPACITANCE = 15e-15
 MAX_PHASE_GAP = 0.25
