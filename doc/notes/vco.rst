@@ -222,8 +222,8 @@ CPU s, sign-off run and now        140, 61       111, 57       136, 80
 
 The second figures are ``signoff sim signoff/clockgen.toml vco --corner C`` runs
 of 2026-12-21 with bypass on a loaded machine, not a sign-off run with eight
-benches at once. With the fault vco_long_degeneration applied the same deck read
-overlap_min_pct -9.80 % at tt. In the sign-off run of 2026-12-21 at 5e08f52 (``make test`` on a clean clone, eight benches at once)
+benches at once. On that schematic ring the fault vco_long_degeneration read
+overlap_min_pct -9.80 % at tt; the drawn ring's layout match now refuses it first. In the sign-off run of 2026-12-21 at 5e08f52 (``make test`` on a clean clone, eight benches at once)
 the bench took 64, 57 and 90 s at tt, ss and ff. The CPU figures below are the old deck against
 the new one run side by side.
 

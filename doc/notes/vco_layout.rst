@@ -81,7 +81,46 @@ Band 0 at vmid loses 26 % to the layout at tt and 25 % at ss, band 15 only 6 %,
 because the wiring adds a similar capacitance to every band. That is more than
 the 20 % that the band plan keeps in hand, and band 0 at vmid at ss (125 C)
 falls just under the plan's 1000 MHz, although no step is unreachable at either
-corner. The extracted netlist takes about eight times the schematic's CPU time.
+corner. signoff's extraction writes every finger as an instance of its own, so
+that netlist took about eight times the schematic's CPU time.
+
+Extracted netlist
+-----------------
+
+The benches simulate the project's own extraction instead (``extracted`` in
+both configurations). ``make layout`` runs ``layout/extract.tcl``, which gives
+Magic's flat, capacitance-only netlist of a flattened copy with signoff's
+settings, and ``layout/merge_fingers.py`` then writes every group of parallel
+fingers (same model, W, L and terminals) as one instance with ``m``, its
+junction areas and perimeters the group's mean, so every total stays exact.
+The 592 instances of signoff's netlist become 115. Magic's own merge was not
+used, because it gave some merged devices wrong junction areas. Magic's
+extraction of the hierarchical GDS also counted some junction areas twice (vring
+65 um2 high), which the flattened copy avoids. On the ring bench at tt every
+band agreed with signoff's own netlist within 0.010 %, at 18 against 144 CPU
+seconds (2026-12-21, loaded machine). signoff checks that the netlist matches
+the schematic and holds at least half of Magic's capacitance.
+
+The drawn ring's supply node starts from its operating point about 17 mV above
+its running level at tt (6 mV on the schematic) and settles with a time
+constant near 8 ns, longer at low vctrl. Its period moved by 1.9 % over the
+first 25 ns in the model's ring deck at band 1 and 0.85 V, so every bench that
+reads the ring from its operating point now waits for it:
+
+=========================  ==========================  ===========================
+bench                      read from                   reason
+=========================  ==========================  ===========================
+model ring tables          15 ns (was 2 ns)            its 1 % spread check failed
+vco, drift, ring points    10 ns (was 2.5 ns)          within 0.1 % of a 15 ns read
+                                                       at the top of the window and
+                                                       0.9 % at 0.45 V, where the
+                                                       read is high, which is the
+                                                       pessimistic side for overlap
+                                                       and band hold
+loop gain runs             48 to 60 ns (was 16 to 28)  drift of 0.36 % in the window
+                                                       against 0.05 %
+noise kicks                40 periods (was 10)         0.57 of a cycle unsampled
+=========================  ==========================  ===========================
 
 Re-centre
 ---------
