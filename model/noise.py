@@ -216,7 +216,8 @@ def ring_elements(netlist):
 
     The others (the V-to-I stage, the mirrors, the bias filter) reach the ring only through vring. Gates
     are no path, so a device biased from the chain, such as a hold on the band bank's plates, does not
-    pull the chain onto the ring's side.
+    pull the chain onto the ring's side. Nor is a plain capacitor, such as the extraction's coupling
+    between a ring node and the mirror's gate, which carries no noise of its own.
     """
     _, body = subckt_body(netlist, "vco")
     elements = dict(element_nodes(line) for line in element_lines(body))
@@ -224,7 +225,9 @@ def ring_elements(netlist):
     grown = True
     while grown:
         grown = False
-        for nodes in elements.values():
+        for name, nodes in elements.items():
+            if name.startswith("c"):
+                continue
             inner = set(nodes) - set(RAILS)
             if inner & reached and not inner <= reached:
                 reached |= inner

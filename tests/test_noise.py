@@ -357,6 +357,9 @@ def test_ring_elements_split_at_vring(tmp_path):
     netlist.write_text(f".subckt vco {noise.PORTS['vco']}\n{VCO_BODY}xmh sck ivf vss vss "
                        "sky130_fd_pr__nfet_01v8 l=4 w=0.42\n.ends\n")
     assert noise.ring_elements(netlist) == inside | {"xmh"}
+    # a parasitic capacitor from a ring node to the mirror's gate keeps the mirror off the ring's side
+    netlist.write_text(f".subckt vco {noise.PORTS['vco']}\n{VCO_BODY}c9 a1 pd 0.2f\n.ends\n")
+    assert noise.ring_elements(netlist) == inside | {"c9"}
     ring_only = "".join(VCO_BODY.splitlines(keepends=True)[:10])
     netlist.write_text(f".subckt vco {noise.PORTS['vco']}\n{ring_only}.ends\n")
     with pytest.raises(noise.NoiseError):
