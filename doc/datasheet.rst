@@ -58,7 +58,7 @@ nearer, trims the pump code from two 128-cycle counts at vctrl forced to 0.50 an
 the loop and declares lock after 128 cycles of zero accumulated count error with no phase-error
 sample from ``pesample``. A ring held 0.2 % or more off its target is never declared locked. Loss
 is two counts of accumulated error or four phase-error cycles running, and with no lock 1024
-cycles after close the sticky ``lock_timeout`` bit is set. A trim override above code 38 is
+cycles after close the sticky ``lock_timeout`` bit is set. A trim override above code 37 is
 refused. Both outputs stay low until lock. *Calibration and lock logic* has the sequence, the registers and the ports.
 
 .. image:: plots/lock_reset_tt.png

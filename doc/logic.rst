@@ -169,13 +169,14 @@ reset code 27 and sets ``trim_fail``, and the sequence goes on to close the loop
 bands of low gain.
 
 A trim override is not matched to the band, so it is capped lower, at ``TRIM_OVR_MAX`` in
-``rtl/clockgen_logic.sv``, code 38. The cap is the highest code that keeps 5 MHz and 45 degrees
+``rtl/clockgen_logic.sv``, code 37. The cap is the highest code that keeps 5 MHz and 45 degrees
 at the largest untrimmed loop gain of any corner, which the model bench measures and prints
-(``bw_max_override_mhz``, ``pm_override_deg`` and ``override_code_safe_max``). With the ring's
-off-plate holds and wider supply mirror the model bench allowed codes 40, 38 and 43 at tt, ss and ff
-(largest untrimmed gain 1.44 times nominal at ss), and phase margin sets the limit: code 40 at ss
-gives 3.52 MHz and 43.1 degrees (``signoff sim signoff/clockgen.toml model``, each corner,
-2026-12-21, model fitted to the schematics). At the plan's allowance of 4.6 MHz at the reset
+(``bw_max_override_mhz``, ``pm_override_deg`` and ``override_code_safe_max``). On the schematic
+ring the model bench allowed codes 40, 38 and 43 at tt, ss and ff. The drawn ring, extracted and
+re-centred, allows 37 at ss (largest untrimmed gain 1.40 times nominal), where code 38 gave 3.19 MHz
+and 44.4 degrees, so the cap came down by one code (``signoff sim signoff/clockgen.toml model
+--corner ss``, 2026-12-21, model fitted to the extracted ring and the other blocks' schematics).
+Phase margin sets the limit. At the plan's allowance of 4.6 MHz at the reset
 code the cap would have been about code 31. Code 50 on such a band would give about 8 MHz and 17
 degrees. A trim override above the cap is a bad write (cases
 ``override_trim_above_cap`` and ``override_trim_top_of_range``). The model bench reads the cap from

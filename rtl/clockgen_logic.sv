@@ -42,7 +42,7 @@ module clockgen_logic (
     localparam int         TRIM_CODE_MAX = 50;
 
     // Overrides stop at the code that keeps 5 MHz and 45 degrees at the largest untrimmed gain
-    localparam int         TRIM_OVR_MAX  = 38;
+    localparam int         TRIM_OVR_MAX  = 37;
 
     // registers
     logic       enable;

@@ -613,16 +613,16 @@ module logic_tb;
         check(value == 8'd22 && status[4], "override_trim_above_range",
               $sformatf("trim_ovr %0d, bad_write %0d", value, status[4]));
         write_register(STATUS, 8'h10);
-        write_register(TRIM_OVR, 8'd39);
+        write_register(TRIM_OVR, 8'd38);
         read_register(TRIM_OVR, value);
         read_register(STATUS, status);
         check(value == 8'd22 && status[4], "override_trim_above_cap",
               $sformatf("trim_ovr %0d, bad_write %0d", value, status[4]));
         write_register(STATUS, 8'h10);
-        write_register(TRIM_OVR, 8'd38);
+        write_register(TRIM_OVR, 8'd37);
         read_register(TRIM_OVR, value);
         read_register(STATUS, status);
-        check(value == 8'd38 && !status[4], "override_trim_top_of_range",
+        check(value == 8'd37 && !status[4], "override_trim_top_of_range",
               $sformatf("trim_ovr %0d, bad_write %0d", value, status[4]));
         write_register(CTRL, 8'h21);
         read_register(RESULT, result);
