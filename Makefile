@@ -26,7 +26,7 @@ all: netlists $(VENV)/ready
 typical: netlists $(VENV)/ready
 	-signoff sim signoff/clockgen.toml loop vco --corner tt --out build/typical
 	python3 benches/plot_lock.py build/typical/spec/loop/tt/settle.raw doc/plots/lock_tt.png \
-		--title "settling run, tt, schematic"
+		--title "settling run, tt, ring fitted to its extracted layout"
 	python3 benches/plot_tuning.py build/typical/spec/vco/tt/run.log doc/plots/tuning_tt.png
 
 # single-block benches at tt, outside the sign-off run

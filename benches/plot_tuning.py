@@ -64,7 +64,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("log", help="run.log of the vco bench, or the output of signoff sim")
     parser.add_argument("png", nargs="?", default="doc/plots/tuning_tt.png")
-    parser.add_argument("--title", default="vco bands, tt, schematic")
+    parser.add_argument("--title", default="vco bands, tt, extracted layout")
     args = parser.parse_args(argv)
     plot(read_table(args.log), args.png, args.title)
     return 0

@@ -6,10 +6,11 @@ oscillator at 0.5 to 1.0 GHz, divides the ring by 2, 4 or 8 into I and Q, and pl
 at any of 32 phases in 11.25 degree steps. It runs from one 1.8 V supply (1.71 to 1.89 V) from -40 to
 125 C in SKY130.
 
-Every figure below names its source. In this release every analog figure comes from the schematics
-with junction areas and estimated wire loads, and the loop's cold start, bandwidth and jitter come
-from the real-number model around the synthesisable logic, with its parameters measured on those
-schematics at the same corner. Nothing is drawn yet, so there is no extracted figure.
+Every figure below names its source. The ring with its band bank (``vco``) is drawn, and every
+bench that holds it simulates its extracted layout (capacitance only). Every other analog block is
+simulated from its schematic with junction areas and estimated wire loads. The loop's cold start,
+bandwidth and jitter come from the real-number model around the synthesisable logic, with its
+parameters measured at the same corner on the extracted ring and the other blocks' schematics.
 
 Operation
 ---------
@@ -28,8 +29,9 @@ ring's input, scaled from the plan's values by the ring's measured gain so that 
 the middle of the pump's codes. Its force switches drive the pump node and the C1 plate together to 0.50, 0.85 or
 1.20 V while the sequencer calibrates.
 
-The ring (``vco``) has three pseudo-differential stages of lvt inverters on a supply node fed by a
-400/1 PMOS mirror, which stays saturated across the tuning window at 1.71 V. Part of its current is
+The ring (``vco``) has three pseudo-differential stages of lvt inverters on a supply node fed by an
+lvt PMOS mirror of ratio 12.2 (440 fingers of 10/1 against 36), which stays saturated across the
+tuning window at 1.71 V. Part of its current is
 fixed, from the bias block through an RC low-pass of about 50 kHz on the mirror gate (a power-up
 timer shorts its resistor until the bias has settled), and the rest comes from a degenerated V-to-I
 on vtune, so every band tunes by a similar fraction of its frequency, 40 to 60 % over 0.45 to
@@ -65,7 +67,8 @@ refused. Both outputs stay low until lock. *Calibration and lock logic* has the 
    :width: 480
 
 The plot is the model's cold start at tt with N = 16 (``make``, which runs ``signoff sim
-benches/design.toml reset --corner tt``), from block measurements on the schematics.
+benches/design.toml reset --corner tt``, run on 2026-12-21 at f9e73dd), from block measurements on
+the extracted ring and the other blocks' schematics.
 
 Phase noise
 -----------
@@ -76,9 +79,9 @@ Phase noise
 Phase noise at the oscillator by source at ss, 800 MHz (model bench at ss, an estimate from
 ``.noise`` at the ring's bias points through its impulse sensitivity function, with the pump,
 filter, divider and reference sources shaped by the loop), drawn from the model bench at ss in the
-sign-off run of 2026-12-21 at 5e08f52, with the ring's bias low-pass, off-plate holds and 400/1 supply
-mirror and the scaled filter (*Noise budget notes*). The integrated jitter from 10 kHz to 25 MHz is
-in the results table of the README.
+sign-off run of 2026-12-21 at f9e73dd, with the ring simulated from its extracted layout (*Noise
+budget notes*, *Ring layout notes*). The integrated jitter from 10 kHz to 25 MHz is in the results
+table of the README.
 
 Ports
 -----
@@ -133,7 +136,7 @@ Results
 -------
 
 The sign-off rows, with every corner, are in the project's README, made by ``signoff run
-signoff/clockgen.toml`` on the schematics. The block figures below come from the design benches,
+signoff/clockgen.toml`` and ``signoff run signoff/ring.toml`` with the ring from its extracted layout. The block figures below come from the design benches,
 each run by ``signoff sim benches/design.toml BENCH --corner C`` on the schematics on 2026-12-20
 (the detector and pump after their mend for the crossings, *Detector and charge pump: design notes*). These benches
 carry no rows and run outside the sign-off run.
@@ -188,19 +191,24 @@ carry no rows and run outside the sign-off run.
      - 301
    * - ring tuning per band, least f_max / f_min - 1 (%)
      - vco
-     - 68.5
-     - 61.0
-     - 70.2
+     - 71.4
+     - 61.9
+     - 74.1
    * - local against secant gain, worst (%, plan 10)
      - vco
-     - 13.2
-     - 19.2
-     - 12.2
+     - 12.3
+     - 21.6
+     - 10.6
    * - band 0 and band 15 at vctrl 0.85 V (MHz)
      - vco
-     - 1633, 348
-     - 1297, 260
-     - 2030, 475
+     - 1304, 352
+     - 1045, 263
+     - 1616, 478
+   * - ring power at vctrl 0.85 V, band 0 (mW)
+     - vco
+     - 5.46
+     - 4.49
+     - 6.78
    * - I to Q skew at 400 MHz, nominal (ps)
      - outdiv
      - 0.51
@@ -212,8 +220,8 @@ carry no rows and run outside the sign-off run.
      - 0.39
      - 0.46
 
-The ring and divider figures are from the sign-off run of 2026-12-21 at 5e08f52 (``vco`` and
-``fbdiv`` benches, schematic), the detector, pump and force settling figures from runs of their design benches on the
+The ring figures are from the sign-off run of 2026-12-21 at f9e73dd (``vco`` bench, extracted
+ring), the divider's power from the run at 5e08f52 (``fbdiv`` bench, schematic ring), the detector, pump and force settling figures from runs of their design benches on the
 designs of this release (*Detector and charge pump: design notes*, *Loop filter and bias*), and the other bias and the
 output divider figures from earlier runs of their benches. The re-centred ring's gain near 800 MHz is 490 to 550 MHz/V at tt, more than twice
 the 200 MHz/V of the plan, so the filter was scaled by 2.5 (R down, the capacitors up) and the trim
@@ -225,11 +233,46 @@ Plots
 
 .. image:: plots/tuning_tt.png
 
-The ring's tuning at tt (``vco`` bench, schematic), drawn by ``make typical`` from its own
-``signoff sim`` run of the ``vco`` and ``loop`` benches at tt.
+The ring's tuning at tt (``vco`` bench, extracted layout), drawn by ``benches/plot_tuning.py`` from
+the sign-off run of 2026-12-21 at f9e73dd (``make typical`` draws it from its own run at tt).
 
 .. image:: plots/lock_tt.png
 
 The settling run at tt from a 2 ns phase step (``loop`` bench, detector, pump, filter and bias on
-transistors, ring and divider behavioural), drawn by ``make typical`` from the same run, with the
-detector released just after a reference edge as the sequencer releases it.
+transistors, ring and divider behavioural and fitted to the extracted ring), drawn by
+``benches/plot_lock.py`` from the same sign-off run, with the detector released just after a
+reference edge as the sequencer releases it.
+
+Layout
+------
+
+.. image:: plots/vco_layout.png
+   :width: 600
+
+The ring with its band bank (``make layout``, drawn by ``make layout-plot``). The six ring nodes
+sit in three mirrored rows at the top with their bank units beside them, and the bias part (V-to-I,
+supply mirror, filter and timer capacitors) lies below. From ``signoff run signoff/ring.toml`` of
+2026-12-21 at f9e73dd (extracted layout):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - area (um2)
+     - 65874
+   * - extracted wiring capacitance, whole cell (fF)
+     - 6169
+   * - wiring on each ring node, to ground and static nets (fF)
+     - about 24
+   * - ring node to its own bank plates (fF a unit)
+     - 2.8
+   * - off plate to ground (fF a unit)
+     - 2.6
+   * - DRC errors, Magic's full rules and the kit's KLayout deck
+     - 0
+   * - LVS
+     - match, 114 devices and 10 ports
+
+The per-node figures are from ``signoff extract signoff/ring.toml vco`` on the layout before the
+re-centre, whose ring core is the same (*Ring layout notes*).

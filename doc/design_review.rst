@@ -206,7 +206,7 @@ sign-off run at tt, ss and ff. Each finding was shown by a figure of that run or
      - serious
      - Ring re-centred: band 0 at vmid is 1290 MHz at ss and 125 C, band 15 at vmid 475 MHz at ff
        and -40 C, each at the worse temperature (*Ring oscillator and buffer notes*).
-     - ``vco`` and ``drift`` on the schematic; the extracted ring is not drawn yet
+     - ``vco`` and ``drift`` on the schematic, then ``ring``: ring_reach on the extracted layout (D9)
    * - R5
      - CI used 517 CPU minutes and ended in SIGNOFF FAIL when two phase runs passed 30 minutes.
      - serious
@@ -370,9 +370,12 @@ generator's second round or to the drawn ring and stay on signoff/pending.
    * - D9
      - The re-centred ring survives an extraction loss of 22 % and no more.
      - serious
-     - One stage is drawn and extracted first (the ring's layout). With the off-plate holds and
-       the wider mirror band 0 keeps 1297 MHz at vmid at ss at its worse temperature.
-     - open: layout
+     - The ring core was drawn and extracted first. It lost 26 % at band 0 at tt and 25 % at ss,
+       mostly to the off plates' 2.6 fF a unit to ground in series with their MIMs and 24 fF of
+       wiring a node, so the ring was re-centred by its supply mirror's ratio (11 to 12.2). On the
+       extracted layout band 0 at vmid runs 1056 MHz at ss and 125 C and 1175 MHz at ss and -40 C,
+       and band 15 484 MHz at ff and -40 C (*Ring layout notes*).
+     - ``ring``: ring_reach; ``vco`` and ``drift`` on the extracted ring
    * - D10
      - The band bank's off plates had no DC path and swung below vss, and the supply mirror had
        0.26 V across it at 1.71 V at the top of the window.

@@ -199,6 +199,20 @@ C: MPD 36 (kept)          1056.0     1174.5     484.3       448.1       3.031
 D: MPD 37                 1041.6     not run    476.5       not run     2.962
 ========================  =========  =========  ==========  ==========  =======
 
+What the drawn ring moved in the loop
+-------------------------------------
+
+The model bench at ss on the extracted ring (``signoff sim signoff/clockgen.toml model --corner
+ss``, 2026-12-21, before and after the re-centre) missed two rows that the schematic ring met.
+The highest safe trim override fell from 38 to 37, where code 38 gave 44.4 degrees, so the
+register block's cap is now code 37. The lock time at N = 19 is 25.24 us on both rings, against
+25. That run locks in band 0 at vctrl 0.713 V, because the drawn ring's top band step at ss is
+about 17 % (band 0 at vmid 1045 MHz, band 1 891 MHz in the vco bench), and the sequence takes
+20.34 us up to the loop's close. After it the loop needs 2.3 us to pull vctrl 0.10 V down from
+vmid and 2.56 us of clean cycles to declare lock. The row stays on the pending list. Shorter
+forced settles in the trim and the close (48 cycles each, against 570 ns measured at ss on the
+schematic) would save up to 1 us, once the drawn ring's larger vctrl load has been measured.
+
 Failures and fixes
 ------------------
 
