@@ -220,12 +220,11 @@ time points, sign-off run and now  45110, 37304  41432, 34188  50158, 42532
 CPU s, sign-off run and now        140, 61       111, 57       136, 80
 =================================  ============  ============  ============
 
-The second figures are ``signoff sim signoff/clockgen.toml vco --corner C`` runs
-of 2026-12-21 with bypass on a loaded machine, not a sign-off run with eight
-benches at once. On that schematic ring the fault vco_long_degeneration read
-overlap_min_pct -9.80 % at tt; the drawn ring's layout match now refuses it first. In the sign-off run of 2026-12-21 at 5e08f52 (``make test`` on a clean clone, eight benches at once)
-the bench took 64, 57 and 90 s at tt, ss and ff. The CPU figures below are the old deck against
-the new one run side by side.
+The second figures are ``signoff sim`` runs of 2026-12-21 with bypass on a loaded
+machine. On that schematic ring the fault vco_long_degeneration read overlap_min_pct
+-9.80 % at tt (the drawn ring's layout match now refuses it first), and the sign-off
+run at 5e08f52 took 64, 57 and 90 s at tt, ss and ff. Below, the old deck against
+the new one, run side by side.
 
 =================================  ==============================================================
 attempt                            result
@@ -247,6 +246,5 @@ Open points
 
 Start-up without the bench's ``.ic`` kick was checked only at tt with an
 earlier sizing. The ring's vctrl input capacitance (the filter's C3 budget) has
-not been measured. The bench reads each point 2.5 ns after its start, while the
-buffer's coupling bias and the mirror gate still settle, so every table above
-reads about 1 % away from the settled frequency.
+not been measured. The tables above read each point 2.5 ns after its start, about
+1 % from the settled frequency; the bench now waits 10 ns (*Ring layout notes*).
