@@ -50,7 +50,7 @@ build/cells/%.spice: cells/%.sch
 
 # The old GDS and netlists go first, so a failed run leaves none that a later check could take for new.
 # Magic's flat extraction writes every finger apart, so the fingers are merged before any bench reads it.
-layout:
+layout: build/cells/vco.spice
 	rm -rf build/layout
 	@test -f layout/vco.tcl || { echo "layout: layout/vco.tcl is missing, so build/layout/vco.gds can't be built" >&2; exit 1; }
 	mkdir -p build/layout
