@@ -34,15 +34,19 @@ def stale_output(tmp_path):
 
 # bad input
 
-def test_changed_size_names_the_device_and_leaves_no_gds(tmp_path, real_netlist):
-    changed, count = re.subn(r"(XMSck2 sck2 band2 vss vss sky130_fd_pr__nfet_01v8 L=0.15) W=1.6",
-                             r"\1 W=1.8", real_netlist)
+def run_changed(tmp_path, text, pattern, replacement, flags=0):
+    """The script on a copy of the netlist with one substitution, over a stale GDS."""
+    changed, count = re.subn(pattern, replacement, text, flags=flags)
     assert count == 1
     netlist = tmp_path / "vco.spice"
     netlist.write_text(changed)
     outdir = stale_output(tmp_path)
+    return run_script(netlist, outdir), outdir
 
-    result = run_script(netlist, outdir)
+
+def test_changed_size_names_the_device_and_leaves_no_gds(tmp_path, real_netlist):
+    result, outdir = run_changed(tmp_path, real_netlist,
+                                 r"(XMSck2 sck2 band2 vss vss sky130_fd_pr__nfet_01v8 L=0.15) W=1.6", r"\1 W=1.8")
 
     assert result.returncode != 0
     assert "device MSck2" in result.stderr
@@ -51,13 +55,8 @@ def test_changed_size_names_the_device_and_leaves_no_gds(tmp_path, real_netlist)
 
 
 def test_renamed_port_is_named_and_leaves_no_gds(tmp_path, real_netlist):
-    changed, count = re.subn(r"^\.subckt vco (.*) ivco ", r".subckt vco \1 iref ", real_netlist, flags=re.M)
-    assert count == 1
-    netlist = tmp_path / "vco.spice"
-    netlist.write_text(changed)
-    outdir = stale_output(tmp_path)
-
-    result = run_script(netlist, outdir)
+    result, outdir = run_changed(tmp_path, real_netlist, r"^\.subckt vco (.*) ivco ", r".subckt vco \1 iref ",
+                                 flags=re.M)
 
     assert result.returncode != 0
     assert "'iref'" in result.stderr and "'ivco'" in result.stderr

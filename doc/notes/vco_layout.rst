@@ -93,12 +93,14 @@ Magic's flat, capacitance-only netlist of a flattened copy with signoff's
 settings, and ``layout/merge_fingers.py`` then writes every group of parallel
 fingers (same model, W, L and terminals) as one instance with ``m``, its
 junction areas and perimeters the group's mean, so every total stays exact.
-The 592 instances of signoff's netlist become 115. Magic's own merge was not
+On the layout at 166d93d signoff's netlist holds 828 instances and ours 115
+(``make layout`` and the ring's sign-off run). Magic's own merge was not
 used, because it gave some merged devices wrong junction areas. Magic's
 extraction of the hierarchical GDS also counted some junction areas twice (vring
 65 um2 high), which the flattened copy avoids. On the ring bench at tt every
 band agreed with signoff's own netlist within 0.010 %, at 18 against 144 CPU
-seconds (2026-12-21, loaded machine). signoff checks that the netlist matches
+seconds (2026-12-21, loaded machine, layout of 0baaa07 with the bank lines
+still under the plates, then 592 against 115 instances). signoff checks that the netlist matches
 the schematic and holds at least half of Magic's capacitance.
 
 The drawn ring's supply node starts from its operating point about 17 mV above
@@ -207,8 +209,8 @@ ss``, 2026-12-21, before and after the re-centre) missed two rows that the schem
 The highest safe trim override fell from 38 to 37, where code 38 gave 44.4 degrees, so the
 register block's cap is now code 37. The lock time at N = 19 is 25.24 us on both rings, against
 25. That run locks in band 0 at vctrl 0.713 V, because the drawn ring's top band step at ss is
-about 17 % (band 0 at vmid 1045 MHz, band 1 891 MHz in the vco bench), and the sequence takes
-20.34 us up to the loop's close. After it the loop needs 2.3 us to pull vctrl 0.10 V down from
+about 17 % (band 0 at vmid 1045 MHz, band 1 891 MHz, vco bench at ss in the sign-off run at
+f9e73dd), and the trace of that N = 19 cold start shows 20.34 us up to the loop's close. After it the loop needs 2.3 us to pull vctrl 0.10 V down from
 vmid and 2.56 us of clean cycles to declare lock. The row stays on the pending list. Shorter
 forced settles in the trim and the close (48 cycles each, against 570 ns measured at ss on the
 schematic) would save up to 1 us, once the drawn ring's larger vctrl load has been measured.
