@@ -22,8 +22,8 @@ Bias, detector and pump
 -----------------------
 
 The bias block works at every crossing: icp is 8.88, 10.18, 10.88 and 9.20 uA in the order of the
-table above, and a forced vctrl settles within 308 ns, well inside the 48 reference cycles the
-sequencer waits.
+table above, and a forced vctrl comes within 1 mV of its ladder tap within 308 ns, well inside the
+48 reference cycles the sequencer waits.
 
 The first run of the pump bench failed at ss_cold. Its down switch and the replica amplifier's
 switch could not turn on with their sources near 1 V at -40 C, so up and down differed by 199 %.
@@ -104,6 +104,7 @@ duty_err_pct        9.9      1.54        3.91       not run
 At ss_cold the output buffer's delay is 1.02 ns, 0.41 of a period at 400 MHz, and clk_p sits at
 59.9 % duty. In the 100 MHz sweep clk_p stays high after the first code pair, so no inl_100 figure
 comes out, and the bench's post script stopped; the figures in that column were read from its raw
-files with the post script's own functions. The buffer needs a faster receiver at slow devices
-and -40 C. The ff_high_rc run was not made for lack of machine time. Both are listed on
-signoff/pending.
+files with the post script's own functions. The same delay lets the latched enable of a gate
+change land inside a high phase, so at the top of the octave a gate change can cut a pulse. The
+buffer needs a faster receiver at slow devices and -40 C. The ff_high_rc run was not made for lack
+of machine time. All three are listed on signoff/pending.

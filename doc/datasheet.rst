@@ -9,8 +9,9 @@ at any of 32 phases in 11.25 degree steps. It runs from one 1.8 V supply (1.71 t
 Every figure below names its source. The ring with its band bank (``vco``) is drawn, and every
 bench that holds it simulates its extracted layout (capacitance only). Every other analog block is
 simulated from its schematic with junction areas and estimated wire loads. The loop's cold start,
-bandwidth and jitter come from the real-number model around the synthesisable logic, with its
-parameters measured at the same corner on the extracted ring and the other blocks' schematics.
+bandwidth (the closed-loop -3 dB frequency from reference phase to output phase) and jitter come
+from the real-number model around the synthesisable logic, with its parameters measured at the same
+corner on the extracted ring and the other blocks' schematics.
 
 Operation
 ---------
@@ -31,14 +32,13 @@ the middle of the pump's codes. Its force switches drive the pump node and the C
 
 The ring (``vco``) has three pseudo-differential stages of lvt inverters on a supply node fed by an
 lvt PMOS mirror of ratio 12.2 (440 fingers of 10/1 against 36), which stays saturated across the
-tuning window at 1.71 V. Part of its current is
-fixed, from the bias block through an RC low-pass of about 50 kHz on the mirror gate (a power-up
-timer shorts its resistor until the bias has settled), and the rest comes from a degenerated V-to-I
-on vtune, so every band tunes by a similar fraction of its frequency, 40 to 60 % over 0.45 to
-1.25 V, enough to hold a band chosen at one temperature extreme at the other. A binary bank of MIM
-capacitors on every stage sets 16 bands, band 0 fastest, and a weak hold on each off plate keeps it
-from swinging below vss. The buffer (``vcobuf``) turns the ring's swing into full-swing
-complementary clocks for the feedback divider and the phase generator.
+tuning window at 1.71 V. Part of its current is fixed, from the bias block through an RC low-pass of
+about 50 kHz on the mirror gate (a power-up timer shorts its resistor at first), and the rest comes
+from a degenerated V-to-I on vtune, so every band tunes by a similar fraction of its frequency, 40
+to 60 % over 0.45 to 1.25 V, enough to hold a band chosen at one temperature extreme at the other. A
+binary bank of MIM capacitors on every stage sets 16 bands, band 0 fastest, and a weak hold on each
+off plate keeps it from swinging below vss. The buffer (``vcobuf``) turns the ring's swing into
+full-swing complementary clocks for the feedback divider and the phase generator.
 
 The feedback divider (``fbdiv``) is four TSPC 2/3 cells with range extension, so N runs from 8 to
 31, and a retiming flop clocked by the ring, so the chain's delay drops out of fb. The phase
@@ -46,22 +46,26 @@ generator (``phase_gen``) has two pre-divider stages, a 3:1 differential clock m
 divide-by-two (``iqdiv``), whose master and slave give I and Q. An edge load (``edgeload``) turns I
 and Q into near-sinusoidal edges, a steered triangle followed by two more poles, all switched by the
 output divide, and the interpolator (``interp``) adds them with sign and 5-bit magnitude weights
-from a rounded cosine table, then lifts the sum through two gain stages. Two output buffers (``outbuf``) with
-glitch-free gates drive the I clock and the shifted clock into 150 fF each.
+from a rounded cosine table, then lifts the sum through two gain stages. Two output buffers
+(``outbuf``) drive the I clock and the shifted clock into 150 fF each, with gates that never cut a
+pulse at the sign-off corners, except at ss, -40 C, where a gate change at the top of the octave can
+cut a pulse.
 
 Calibration and lock
 --------------------
 
-The logic (``rtl/``, clocked by the reference) waits 250 cycles (5 us) after reset for the ring's
-bias, so ``rst_n`` must be held until the supply is within its range. It then starts the ring at
-vmid with the divider at 8, finds the band by a binary search on 32-cycle counts (a window with no
-fb edge reads as too fast), recounts the last band and the next over 80 cycles and keeps the
-nearer, trims the pump code from two 128-cycle counts at vctrl forced to 0.50 and 1.20 V, closes
-the loop and declares lock after 128 cycles of zero accumulated count error with no phase-error
-sample from ``pesample``. A ring held 0.2 % or more off its target is never declared locked. Loss
-is two counts of accumulated error or four phase-error cycles running, and with no lock 1024
-cycles after close the sticky ``lock_timeout`` bit is set. A trim override above code 37 is
-refused. Both outputs stay low until lock. *Calibration and lock logic* has the sequence, the registers and the ports.
+The logic (``rtl/``, clocked by the reference) waits 250 cycles (5 us) after reset for the bias
+block's start-up, so ``rst_n`` must be held until the supply is within its range. The timer on the
+ring's bias filter releases near the end of the wait or during the band search, so the search may
+count a ring whose bias is still settling. The logic starts the ring at vmid with the divider at 8,
+finds the band by a binary search on 32-cycle counts (a window with no fb edge reads as too fast),
+recounts the last band and the next over 80 cycles and keeps the nearer, trims the pump code from
+two 128-cycle counts at vctrl forced to 0.50 and 1.20 V, closes the loop and declares lock after 128
+cycles of zero accumulated count error with no phase-error sample from ``pesample``. A ring held 0.2
+% or more off its target is never declared locked. Loss is two counts of accumulated error or four
+phase-error cycles running, and with no lock 1024 cycles after close the sticky ``lock_timeout`` bit
+is set. A trim override above code 37 is refused. Both outputs stay low until lock. *Calibration and
+lock logic* has the sequence, the registers and the ports.
 
 .. image:: plots/lock_reset_tt.png
    :width: 480
@@ -184,7 +188,7 @@ carry no rows and run outside the sign-off run.
      - 0.501, 0.850, 1.200
      - 0.478, 0.809, 1.140
      - 0.523, 0.891, 1.259
-   * - forced filter settling to 1 mV (ns, limit 960)
+   * - forced filter within 1 mV of the ladder tap (ns, the sequencer waits 960)
      - bias
      - 416
      - 570
@@ -223,7 +227,9 @@ carry no rows and run outside the sign-off run.
 The ring figures are from the sign-off run of 2026-12-21 at f9e73dd (``vco`` bench, extracted
 ring), the divider's power from the run at 5e08f52 (``fbdiv`` bench, schematic ring), the detector, pump and force settling figures from runs of their design benches on the
 designs of this release (*Detector and charge pump: design notes*, *Loop filter and bias*), and the other bias and the
-output divider figures from earlier runs of their benches. The re-centred ring's gain near 800 MHz is 490 to 550 MHz/V at tt, more than twice
+output divider figures from earlier runs of their benches. The ladder tap itself is pulled by the
+closing force switch and recovers with the filter, so vtune reaches its own final value later than
+the force figure. The re-centred ring's gain near 800 MHz is 490 to 550 MHz/V at tt, more than twice
 the 200 MHz/V of the plan, so the filter was scaled by 2.5 (R down, the capacitors up) and the trim
 now lands near the middle of the pump's codes. The I to Q skew over eight mismatch samples at tt was 1.42 ps rms for the
 last divider alone, from a hand run of the outdiv deck that is not part of sign-off.

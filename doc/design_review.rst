@@ -429,7 +429,7 @@ Review of the plan's changes after the third landing
      - A trim override of code 50 on the band of largest untrimmed gain gives about 8 MHz and 17
        degrees.
      - serious
-     - Overrides above ``TRIM_OVR_MAX`` (code 38, set from the largest untrimmed gains of tt, ss
+     - Overrides above ``TRIM_OVR_MAX`` (code 37, set from the largest untrimmed gains of tt, ss
        and ff) are refused.
      - ``model``: bw_override, pm_override; ``logic``: override_trim_above_cap
    * - E6
@@ -448,3 +448,9 @@ Review of the plan's changes after the third landing
      - minor
      - Faults aimed at short benches.
      - ``make test``: cpu_min total
+   * - E9
+     - The documents claimed a settled ring bias after the power-up wait, gates that never cut a
+       pulse even at ss and -40 C, an unnamed bandwidth, and force settling of vtune itself.
+     - minor
+     - Each narrowed to what holds.
+     - documents only

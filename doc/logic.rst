@@ -120,15 +120,14 @@ clear state with fb already near the reference, and the trimmed code only acts i
 Power-up wait
 -------------
 
-The first start-up after reset holds until 250 reference cycles (5.0 us) have passed since
-``rst_n`` rose, and every later restart keeps its 48 cycles. The band search must not count a ring
-whose bias is still moving. From a 1 us supply ramp the bias block's ``ivco`` takes 3.0 to 3.9 us
-from vdd at 0 V (ff and ss), and the ring's filtered bias is within 0.2 % of its value 5.4 us after
-vdd left 0 V at ss and 3.7 us at ff (*Ring oscillator and buffer notes*, scratch runs on the schematic), which is
-4.4 us after the end of the ramp at ss. ``rst_n`` must be held until the supply is within its range,
-as a power-on reset does, so the wait leaves 0.6 us in hand at ss. The wait counts from the reset,
-not from ``enable``, so a part enabled late does not wait again. A supply that ramps more slowly
-than 1 us needs ``rst_n`` held until the supply is up.
+The first start-up after reset holds until 250 reference cycles (5.0 us) have passed since ``rst_n``
+rose, and every later restart keeps its 48 cycles. From a 1 us supply ramp the bias block's ``ivco``
+takes 3.0 to 3.9 us from vdd at 0 V (ff and ss; *Ring oscillator and buffer notes*, scratch runs on
+the schematic), so the wait covers the bias block's start-up when ``rst_n`` is held until the supply
+is within its range, as a power-on reset does. The timer that shorts the ring's bias filter releases
+near the end of the wait or inside the band search, so the search may count a ring whose bias is
+still settling. The wait counts from the reset, not from ``enable``, so a part enabled late does not
+wait again. A supply that ramps more slowly than 1 us needs ``rst_n`` held until the supply is up.
 
 A first wait of 300 cycles, which would also cover a reset released as the ramp begins, gave a worst
 lock time from reset of 24.82 us at ss against 25 us, which left too little margin, so the wait
@@ -232,10 +231,12 @@ Outputs
 -------
 
 ``en_i`` and ``en_p`` are low from any restart until lock. The outbuf cell latches its enable while
-its own clock is low, so a gate change never cuts a pulse. A write of the output divide does not
-restart the loop. It closes both gates, waits two reference cycles so that the slowest output
-(62.5 MHz) has latched the closed gate, switches ``sel``, ``load``, ``en_pre1`` and ``en_pre2``,
-waits four cycles for the dividers, and opens the gates again.
+its own clock is low, so at the sign-off corners a gate change never cuts a pulse, except at ss,
+-40 C, where a gate change at the top of the octave can cut a pulse: the buffer's own delay there
+(1.02 ns, *Crossing corners*) lets the latched enable land inside a high phase. A write of the
+output divide does not restart the loop. It closes both gates, waits two reference cycles so that
+the slowest output (62.5 MHz) has latched the closed gate, switches ``sel``, ``load``, ``en_pre1``
+and ``en_pre2``, waits four cycles for the dividers, and opens the gates again.
 
 .. list-table::
    :header-rows: 1

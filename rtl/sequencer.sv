@@ -56,19 +56,20 @@ module sequencer #(
     localparam int FORCE_CYCLES   = 48;
     localparam int LOCK_CYCLES    = 1024;
 
-    // The first start-up after reset holds until 250 cycles (5.0 us) after rst_n rises. The
-    // ring's bias settles within 0.2 % 4.4 us after the end of a 1 us supply ramp at ss
-    // (2.7 us at ff), and rst_n is held until the supply is up, so 0.6 us is left in hand.
+    // The first start-up after reset holds until 250 cycles (5.0 us) after rst_n rises, which
+    // covers the bias block's start-up when rst_n is held until the supply is up. The timer on
+    // the ring's bias filter releases near the end of the wait or during the band search, so
+    // the search may count a ring whose bias is still settling.
     localparam int POWER_UP_CYCLES = 250;
 
     logic [8:0] power_up_count;
-    logic       bias_settled;
+    logic       power_up_done;
 
-    assign bias_settled = power_up_count == 9'(POWER_UP_CYCLES - 1);
+    assign power_up_done = power_up_count == 9'(POWER_UP_CYCLES - 1);
 
     always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n)            power_up_count <= '0;
-        else if (!bias_settled) power_up_count <= power_up_count + 9'd1;
+        if (!rst_n)             power_up_count <= '0;
+        else if (!power_up_done) power_up_count <= power_up_count + 9'd1;
 
     logic [7:0]  timer;
     logic [1:0]  step;
@@ -257,7 +258,7 @@ module sequencer #(
                             force_mid   <= 1'b1;
                             force_hi    <= 1'b0;
                         end
-                        if (timer == 8'(STARTUP_CYCLES - 1) && !bias_settled) begin
+                        if (timer == 8'(STARTUP_CYCLES - 1) && !power_up_done) begin
                             timer <= timer;
                         end else if (timer == 8'(STARTUP_CYCLES - 1)) begin
                             timer <= '0;

@@ -82,14 +82,16 @@ Force settling with the larger C1
 ---------------------------------
 
 The forced vctrl settles through the ladder's tap resistance (about 0.9 k at
-vmid) into C1, so its time constant grew with C1, from 39 to 86 ns at tt,
-from 57 to 119 ns at ss and from 27 to 62 ns at ff (``force_tau`` of the
-model bench). The bias bench reads 416, 570 and 301 ns to 1 mV at tt, ss and
-ff, and 533 ns at ss and -40 C (Results below), inside the 48 reference
-cycles (960 ns) that the logic waits. A 1 mV error would move the trim's count
-by about a quarter of a count at the ring's largest Kvco. The plate and
-``vctrl`` switches are a small part of the time constant, so wider switches
-do not help, while a lower-impedance ladder in the bias block would.
+vmid) into C1, so its time constant grew with C1, from 39 to 86 ns at tt, from
+57 to 119 ns at ss and from 27 to 62 ns at ff (``force_tau`` of the model
+bench). The bias bench reads 416, 570 and 301 ns to within 1 mV of the ladder
+tap at tt, ss and ff, and 533 ns at ss and -40 C (Results below), inside the
+48 reference cycles (960 ns) that the logic waits. The tap itself is pulled by
+the closing force switch and recovers with the filter, so vtune reaches its
+own final value later than these figures. A 1 mV error would move the trim's
+count by about a quarter of a count at the ring's largest Kvco. The plate and
+``vctrl`` switches are a small part of the time constant, so wider switches do
+not help, while a lower-impedance ladder in the bias block would.
 
 The model bench holds each force level for 800 ns, so its settling fit sees more than three time
 constants at every corner.
@@ -197,8 +199,8 @@ ff, 125 C, 1.71 V             340              1.19           0.949
 ============================  ===============  =============  ===========
 
 The worst leakage, 1.19 nA, against a 31 uA pump on a 20 ns reference gives
-a static phase error of about 0.8 ps. Every force settles to 1 mV well inside
-the 960 ns that the logic waits.
+a static phase error of about 0.8 ps. Every force comes within 1 mV of its
+ladder tap well inside the 960 ns that the logic waits.
 
 A 1 uA step pulled from the R_set node settles without overshoot in about
 80 ns at tt and ss, with 0.6 % overshoot at ff (scratch run of the bench

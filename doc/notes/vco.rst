@@ -164,15 +164,14 @@ event, time from vdd at 0   ss, 1 us   ss, 10 us  ff, 1 us   ff, 10 us
                             ramp       ramp       ramp       ramp
 ==========================  =========  =========  =========  =========
 ivco reaches 0.5 V          3.9 us     11.0 us    3.0 us     10.3 us
-fixed part within 1 %       5.1 us     12.2 us    3.6 us     10.9 us
-fixed part within 0.2 %     5.4 us     12.5 us    3.7 us     11.0 us
 MBY opens (en at vdd / 2)   8.3 us     15.4 us    5.1 us     12.4 us
 ==========================  =========  =========  =========  =========
 
-The bias block's own start-up (3 to 4 us) is the longer wait, longer than the
-sequencer's 1 us start-up step (pending row power_up_wait). A band step from 7
-to 8 at ss settled within 0.1 % in 6 ns. These runs are of the ring before the
-new mirror, whose larger gate settles in about 8 ns.
+MBY opens near the end of the sequencer's power-up wait of 5 us or during the
+band search, and the fixed part steps again when it does (*Calibration and
+lock logic*, Power-up wait). A band step from 7 to 8 at ss settled within
+0.1 % in 6 ns. These runs are of the ring before the new mirror, whose larger
+gate settles in about 8 ns.
 
 Failures and their fixes
 ------------------------

@@ -38,16 +38,17 @@ simulates its extracted layout.
 
 Every figure below comes from `signoff run signoff/clockgen.toml` and `signoff run
 signoff/ring.toml` (the runs that `make test` does), made on 2026-12-21 by `.ci/run` on a clean
-clone of this repository at commit f9e73dd, with an empty HOME. Only the README, the pending list,
-the design review, the datasheet, the ring's layout note, the plots (redrawn from that run, the
-cold start by `make` at that commit) and the plot titles in the Makefile and the tuning plot script were edited after that
-run. The ring with its band bank is simulated from its extracted layout (capacitance only) in every
-bench that holds it. The source column says whether a figure comes from that extracted ring with the
-other blocks as schematics (junction areas and estimated wire loads), from the schematics alone, or
-from the real-number model, whose blocks were measured the same way at the same corner. Rows that
-are not met stand on `signoff/pending` with their reason, and the rows of the OpenROAD flow (setup,
-hold, routing) have no source yet. The IP's run ended in SIGNOFF OPEN with 29 of its 37 rows passed
-and each of its three faults caught. The ring's own run ended in SIGNOFF PASS: zero DRC errors in
+clone of this repository at commit f9e73dd, with an empty HOME. Only the documents (README, pending
+list, design review, datasheet, logic, crossing and design notes), the plots (redrawn from that run,
+the cold start by `make` at that commit), the plot titles in the Makefile and the tuning plot
+script, and the sequencer's power-up comment with its signal's name were edited after that run. The
+ring with its band bank is simulated from its extracted layout (capacitance only) in every bench
+that holds it. The source column says whether a figure comes from that extracted ring with the other
+blocks as schematics (junction areas and estimated wire loads), from the schematics alone, or from
+the real-number model, whose blocks were measured the same way at the same corner. Rows that are not
+met stand on `signoff/pending` with their reason, and the rows of the OpenROAD flow (setup, hold,
+routing) have no source yet. The IP's run ended in SIGNOFF OPEN with 29 of its 37 rows passed and
+each of its three faults caught. The ring's own run ended in SIGNOFF PASS: zero DRC errors in
 Magic's full rules and the kit's KLayout deck, an LVS match, no unreachable step at tt, ss and ff,
 an area of 65874 um2 and 6169 fF of extracted wiring capacitance (most of it in the bias part), and
 both of its faults caught.
@@ -62,7 +63,7 @@ both of its faults caught.
 | tuning left to a band chosen at the other temperature extreme (%) | at least 0 | 5.65 | 7.52 | 4.01 | extracted ring |
 | feedback ratios that divide wrongly | 0 | 0 | 0 | 0 | extracted ring |
 | lock time from reset, worst N, power-up wait included (us) | at most 25 | 23.52 | 25.24 | 23.36 | model |
-| least bandwidth after trim (MHz) | at least 1.0 | 1.53 | 1.42 | 1.54 | model |
+| least bandwidth after trim (MHz; closed-loop -3 dB, reference phase to output phase, as in every bandwidth row) | at least 1.0 | 1.53 | 1.42 | 1.54 | model |
 | greatest bandwidth after trim (MHz) | at most 2.5 | 1.72 | 1.85 | 1.68 | model |
 | least phase margin after trim (deg) | at least 45 | 55.0 | 53.9 | 53.0 | model |
 | greatest bandwidth at the reset code (MHz) | at most 5.0 | 2.47 | 2.21 | 2.67 | model |
