@@ -56,16 +56,16 @@ Calibration and lock
 
 The logic (``rtl/``, clocked by the reference) waits 250 cycles (5 us) after reset for the bias
 block's start-up, so ``rst_n`` must be held until the supply is within its range. The timer on the
-ring's bias filter releases near the end of the wait or during the band search, so the search may
-count a ring whose bias is still settling. The logic starts the ring at vmid with the divider at 8,
-finds the band by a binary search on 32-cycle counts (a window with no fb edge reads as too fast),
-recounts the last band and the next over 80 cycles and keeps the nearer, trims the pump code from
-two 128-cycle counts at vctrl forced to 0.50 and 1.20 V, closes the loop and declares lock after 128
-cycles of zero accumulated count error with no phase-error sample from ``pesample``. A ring held 0.2
-% or more off its target is never declared locked. Loss is two counts of accumulated error or four
-phase-error cycles running, and with no lock 1024 cycles after close the sticky ``lock_timeout`` bit
-is set. A trim override above code 37 is refused. Both outputs stay low until lock. *Calibration and
-lock logic* has the sequence, the registers and the ports.
+ring's bias filter releases during the wait or the band search, so the search may count a ring whose
+bias is still settling. The logic starts the ring at vmid with the divider at 8, finds the band by a
+binary search on 32-cycle counts (a window with no fb edge reads as too fast), recounts the last
+band and the next over 80 cycles and keeps the nearer, trims the pump code from two 128-cycle counts
+at vctrl forced to 0.50 and 1.20 V, closes the loop and declares lock after 128 cycles of zero
+accumulated count error with no phase-error sample from ``pesample``. A ring held 0.2 % or more off
+its target is never declared locked. Loss is two counts of accumulated error or four phase-error
+cycles running, and with no lock 1024 cycles after close the sticky ``lock_timeout`` bit is set. A
+trim override above code 37 is refused. Both outputs stay low until lock. *Calibration and lock
+logic* has the sequence, the registers and the ports.
 
 .. image:: plots/lock_reset_tt.png
    :width: 480

@@ -125,9 +125,9 @@ rose, and every later restart keeps its 48 cycles. From a 1 us supply ramp the b
 takes 3.0 to 3.9 us from vdd at 0 V (ff and ss; *Ring oscillator and buffer notes*, scratch runs on
 the schematic), so the wait covers the bias block's start-up when ``rst_n`` is held until the supply
 is within its range, as a power-on reset does. The timer that shorts the ring's bias filter releases
-near the end of the wait or inside the band search, so the search may count a ring whose bias is
-still settling. The wait counts from the reset, not from ``enable``, so a part enabled late does not
-wait again. A supply that ramps more slowly than 1 us needs ``rst_n`` held until the supply is up.
+during the wait or the band search, so the search may count a ring whose bias is still settling. The
+wait counts from the reset, not from ``enable``, so a part enabled late does not wait again. A
+supply that ramps more slowly than 1 us needs ``rst_n`` held until the supply is up.
 
 A first wait of 300 cycles, which would also cover a reset released as the ramp begins, gave a worst
 lock time from reset of 24.82 us at ss against 25 us, which left too little margin, so the wait

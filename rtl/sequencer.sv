@@ -58,8 +58,8 @@ module sequencer #(
 
     // The first start-up after reset holds until 250 cycles (5.0 us) after rst_n rises, which
     // covers the bias block's start-up when rst_n is held until the supply is up. The timer on
-    // the ring's bias filter releases near the end of the wait or during the band search, so
-    // the search may count a ring whose bias is still settling.
+    // the ring's bias filter releases during the wait or the band search, and the ring's bias
+    // settles after that, so the search may count a ring whose bias is still settling.
     localparam int POWER_UP_CYCLES = 250;
 
     logic [8:0] power_up_count;

@@ -167,11 +167,11 @@ ivco reaches 0.5 V          3.9 us     11.0 us    3.0 us     10.3 us
 MBY opens (en at vdd / 2)   8.3 us     15.4 us    5.1 us     12.4 us
 ==========================  =========  =========  =========  =========
 
-MBY opens near the end of the sequencer's power-up wait of 5 us or during the
-band search, and the fixed part steps again when it does (*Calibration and
-lock logic*, Power-up wait). A band step from 7 to 8 at ss settled within
-0.1 % in 6 ns. These runs are of the ring before the new mirror, whose larger
-gate settles in about 8 ns.
+MBY opens during the sequencer's power-up wait of 5 us or the band search, and
+the fixed part steps again when it does (*Calibration and lock logic*,
+Power-up wait). A band step from 7 to 8 at ss settled within 0.1 % in 6 ns.
+These runs are of the ring before the new mirror, whose larger gate settles in
+about 8 ns.
 
 Failures and their fixes
 ------------------------
